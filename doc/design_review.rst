@@ -1,0 +1,183 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers had the specification and the plan
+and nothing else. Every finding below was worked through by hand against the plan, and the plan carries
+each fix. No limit of the specification was eased. A second reading of the plan and the specification
+later added the cases S1 to S6, which nobody simulated when they were raised.
+
+The last column names the test or run that covers the finding. Where that test is not built yet, it
+says so, and the finding's row stands in ``signoff/pending`` until it is.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A detector with one pulse edge cannot tell a level held on a rising ramp from one held on a
+       falling ramp. At T1 = 350 ps (2.0 GHz) detector R fires at T1 itself, and FB lands 200 ps late
+       for half of all tree delays.
+     - high
+     - freeze latches CKI at each freeze as SLOPE_R and SLOPE_F, and each detector fires only on the
+       crossing opposite to its SLOPE (``sel`` input of the detector).
+     - Loop run at 150 ps (SLOPE_R = 1). Not built yet: ``alignment_any_skew`` in the model,
+       ``make sweep-skew`` at T1 = 0.3 T and 0.7 T, correction bench with both slopes.
+   * - R2
+     - Freezing C2 and C3 themselves unbalances their integrators. The servo moves the running
+       mid-level by VCM − V(held), 25 mV (25 ps) at T1 = 150 ps, beyond the trim range for half of
+       all skews.
+     - high
+     - The integrating capacitors are never switched. Each of the four nodes drives its own
+       track-and-hold, the two running ones never open, and the servo senses only the integrating
+       capacitors.
+     - Built in ``spice/domsaw_core.sp`` and ``spice/hold.sp``. Not built yet: the hold bench
+       frozen at T1 = 30, 150, 220 and 350 ps for 200 cycles at ss and ff.
+   * - R3
+     - A re-armed hold starts away from its node. After a 100 ps step the held capacitor rejoins up
+       to 150 mV away, and a 20-period servo leaves 20 to 56 ps at the next freeze.
+     - high
+     - A relock re-tracks for 20 input cycles (five servo time constants of at most 4 periods)
+       before the escape check and ARM.
+     - Not built yet: the loop run's relock after the tree step (``model_agreement``) and the
+       logic's relock sequence.
+   * - R4
+     - One trim code moves the edge the wrong way on the other ramp. A code found at a 150 ps tree
+       makes a 350 ps tree's edge 20 ps later instead of earlier.
+     - high
+     - The DAC polarity is the code's sign exclusive-ORed with SLOPE (``spice/hold_trim.sp``).
+     - Loop run with the codes applied at the freeze. Not built yet: acquisitions at 150 and 350 ps
+       with one code, model ``alignment_any_skew``.
+   * - R5
+     - The windows with no crossing leave 20 to 50 ps for good. At T1 = 480 ps the mux passes
+       CLK_IN and FB stays 20 ps early, under the relock threshold.
+     - high
+     - Replica latency legs in the CLK_IN paths of the mux, an escape check in bypass with a
+       40 ps window, and an offset delay of about T/4 ahead of outbuf.
+     - Replica legs and the offset delay are built. Not built yet: the escape check (logic and a
+       NEAR signal, see S5), correction bench at T1 = 480 ps and T/2 ± 10 ps, ``make sweep-skew``.
+   * - R6
+     - ACTIVE opened on the 500 MHz grid lets a stray pulse set D1 before the freeze, and CLKOUT
+       stops.
+     - high
+     - freeze opens ACTIVE at FRZ_R and closes it on FB edges one period after the later freeze.
+       D1 and D2 are cleared while ARM is low.
+     - Loop run. Not built yet: correction bench with 5 mV between C1 and C3 before the freeze.
+   * - R7
+     - Input duty error breaks the triangle: at 55 % a first-order servo settles at a rail, and at
+       45 % the crossing error grows with T1 to 50 ps.
+     - high
+     - dcc gives the integrators a 50 % clock. Each node has a servo with integral action and a
+       range of at least 10 % of the band current. TRIM_F covers (1 − 2D)T.
+     - Not built yet: integrator bench at 45, 50 and 55 % duty, model ``duty_follows``, a loop at
+       45 % duty as a make target.
+   * - R8
+     - Integrator current noise wanders over the restoring time, not half a period, and the detector
+       noise integrated only to 1 GHz reads √10 low. The jitter sum was 3.2 ps against 2.5 ps.
+     - high
+     - Servo time constant of at most 4 periods and degenerated current sources. The model adds the
+       current noise over the real restoring time and folds the detector's full-band noise.
+     - Not built yet: the model's unit test against a first-order restoring loop, and
+       ``random_jitter`` at every corner.
+   * - R9
+     - Hold leakage of a switch that passes the integrating current is 0.5 to 1.4 nA a fin at
+       125 °C, far above budget.
+     - high
+     - Track-and-hold with a T-switch whose middle node a unity-gain buffer holds at the held level
+       after the freeze, high-threshold devices at twice the minimum length, 0.4 nA on 64 fF.
+     - Built in ``spice/hold.sp``. Not built yet: the hold bench at ff, 125 °C (``hold_drift``).
+   * - R10
+     - CI time did not close: 255 to 274 CPU-minutes against 240, and a loop bench near 25 minutes a
+       corner.
+     - high
+     - The loop runs from preset band, trim and sawtooth voltages with no trim search on
+       transistors. CI prints each bench's time. A 20-cycle pilot is timed first.
+     - Loop bench times in the CI log; the pilot's time is recorded in ``doc/failures.rst``.
+   * - R11
+     - LOCK waited for the trim, 72 input cycles against 32.
+     - high
+     - LOCK after three clean samples with no dependence on the trim.
+     - Not built yet: the logic bench case timing LOCK.
+   * - R12
+     - A phase step of the forwarded clock leaves runts on OUT for about 28 cycles.
+     - high
+     - Two trips in a row (TRIP2) switch the mux to bypass within two cycles in lock mode.
+     - TRIP2 fallback is built in ``spice/correction.sp``. ``no_runt_loop`` in the loop run. Not
+       built yet: the input-step make target.
+   * - R13
+     - The band plan missed 1.6 GHz at ff, where I/C reaches 2.1 to 2.3 × of tt.
+     - medium
+     - Eight bands spaced 1.25 × over a nominal 0.6 to 4.3 GHz.
+     - Built in ``spice/integrator.sp``. Not built yet: the integrator bench (``band_low``,
+       ``band_high``, ``band_overlap``).
+   * - R14
+     - A stopped forwarded clock stops the logic with LOCK high and hangs the register port.
+     - medium
+     - clkdet asserts CLK_LOST after 2 ns without a CKP edge.
+     - Built in ``spice/clkdet.sp``. Not built yet: the logic bench case and the clkdet bench at ss.
+   * - R15
+     - A threshold delay biased from the band current scales with the period.
+     - medium
+     - The phase comparator's threshold is a fixed delay, 25 to 40 ps at every corner.
+     - Not built yet: the phasecomp bench (``relock_trigger``).
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A detector offset of 16 ps (3σ of a 16-fin pair) is trimmed on one ramp. After the tree
+       steps by 200 ps the held level lies on the other ramp, the offset changes sign in time while
+       the trim keeps its direction, and the skew is 32 ps.
+     - high
+     - Split each trim into a voltage-offset code that ignores SLOPE and a latency code that follows
+       it, and calibrate both before the first LOCK.
+     - Still open and listed in ``signoff/pending``: a relock across T/2 with detector mismatch.
+   * - S2
+     - A trim search step of 32 codes moves the edge by 64 ps, TRIP2 forces bypass within two cycles
+       and the search reads the bypass skew.
+     - high
+     - Mask TRIP2 from ARM until the tree has flushed and, at start-up, until the trim search has
+       ended. Search in single-LSB steps from code 0.
+     - The loop bench holds the flags clear until the tree has flushed. Not built yet: the logic.
+   * - S3
+     - At 2.4 GHz and 45 % duty, one offset delay of 125 ps moves one freeze clear of a switching
+       edge and the other to 23 ps from the next one.
+     - high
+     - Two switchable steps of about 75 ps, with the escape check repeated after each.
+     - Still open and listed: outbuf has one step, and the sweeps at 1.6 and 2.4 GHz are not built.
+   * - S4
+     - Changing the offset select at an arbitrary phase puts a runt on the running leaf clock.
+     - medium
+     - Change the select only while both clocks are low, and stretch the low time when delay is
+       removed.
+     - Still open and listed: outbuf bench over all select phases.
+   * - S5
+     - Nothing tells the logic that an FB edge lies near an integrator switching edge, so the
+       escape check has no input.
+     - high
+     - A NEAR output comparing each FB edge with both CKI edges, with its own window of at least
+       40 ps.
+     - Still open and listed: NEAR is not built.
+   * - S6
+     - With a 1,000 ps tree at 2.4 GHz the first aligned edge reaches the leaf 3.9 cycles after the
+       first freeze, before the mux, offset and glitch-free switching are counted.
+     - high
+     - Hand over to OUT at the first detector pulses, keeping the fallback for a missed crossing,
+       and sweep the tree delay up to 1,000 ps.
+     - Still open and listed: the loop run covers a 150 ps tree only.

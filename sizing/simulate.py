@@ -1,0 +1,131 @@
+# Sizing sweep helpers
+
+import re
+import subprocess
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+SIZING = Path(__file__).resolve().parent
+ROOT = SIZING.parent
+TABLES = SIZING / "tables"
+CORNERS = ("tt", "ss", "ff", "ff_cold")
+OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+PARALLEL_RUNS = 2
+
+# ngspice can abort an analysis and still exit with code 0, so its log is searched too
+FAILURE_PATTERN = re.compile(r"error|abort|timestep too small|cannot|unknown", re.IGNORECASE)
+HARMLESS_PATTERN = re.compile(r"unrecognized parameter|model issue|no compatibility mode", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# read one corner header
+def read_corner(name):
+    header = ROOT / "benches" / "corners" / f"{name}.spice"
+    text = header.read_text()
+    model = re.search(r"^\.include\s+(\S+)", text, re.MULTILINE)
+    temperature = re.search(r"^\.temp\s+(\S+)", text, re.MULTILINE)
+    vdd = re.search(r"\bvdd\s*=\s*([0-9.eE+-]+)", text)
+    if not (model and temperature and vdd):
+        raise SimulationError(f"{header}: missing .include, .temp or vdd")
+    return {
+        "name": name,
+        "header": header,
+        "model": Path(model.group(1)).stem.split("_")[-1],
+        "temperature": float(temperature.group(1)),
+        "vdd": float(vdd.group(1)),
+    }
+
+
+def describe(corner):
+    return f"corner {corner['name']}, {corner['model']} models, {corner['vdd']:.3f} V, {corner['temperature']:g} C"
+
+
+# build the common deck head
+def deck_head(title, corner):
+    return [f"* {title}", f".include {corner['header']}"]
+
+
+def control_head():
+    return [".control", "set num_threads=1", f"pre_osdi {OSDI}", "set wr_singlescale", "set wr_vecnames",
+            "option numdgt=7"]
+
+
+# run one deck in its own folder
+def run_deck(name, lines, outputs):
+    with tempfile.TemporaryDirectory(prefix=f"sizing_{name}_") as folder:
+        deck = Path(folder) / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        started = time.monotonic()
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                timeout=600)
+        log = result.stdout + result.stderr
+        problems = [line for line in log.splitlines()
+                    if FAILURE_PATTERN.search(line) and not HARMLESS_PATTERN.search(line)]
+        if result.returncode != 0 or problems:
+            tail = "\n".join((problems or log.splitlines())[-15:])
+            raise SimulationError(f"{name}: ngspice failed (exit {result.returncode})\n{tail}")
+        tables = {}
+        for output in outputs:
+            path = Path(folder) / output
+            if not path.exists():
+                raise SimulationError(f"{name}: ngspice wrote no {output}\n" + "\n".join(log.splitlines()[-15:]))
+            tables[output] = read_wrdata(path)
+        return tables, time.monotonic() - started
+
+
+# run decks two at a time
+def run_decks(jobs, script):
+    results = {}
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        futures = {key: pool.submit(run_deck, *job) for key, job in jobs.items()}
+        for key, future in futures.items():
+            results[key], seconds = future.result()
+            print(f"{script}: {key} simulated in {seconds:.1f} s", flush=True)
+    return results
+
+
+# parse wrdata output with vector names
+def read_wrdata(path):
+    lines = Path(path).read_text().split("\n")
+    names = lines[0].split()
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if not names or not rows or any(len(row) != len(names) for row in rows):
+        raise SimulationError(f"{path}: garbled wrdata output")
+    values = numpy.array(rows, dtype=float)
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+# interpolate a level crossing
+def crossing_time(time_points, values, level, rising, after=0.0):
+    """Time of the first crossing of level in the given direction at or after `after`."""
+    time_points = numpy.asarray(time_points, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    before = values[:-1] - level
+    next_ = values[1:] - level
+    hits = (before < 0) & (next_ >= 0) if rising else (before > 0) & (next_ <= 0)
+    hits &= time_points[1:] >= after
+    indices = numpy.flatnonzero(hits)
+    if indices.size == 0:
+        raise SimulationError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g}")
+    index = indices[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time_points[index] + fraction * (time_points[index + 1] - time_points[index])
+
+
+# write a generated table
+def write_table(filename, script, note, header, rows):
+    TABLES.mkdir(exist_ok=True)
+    path = TABLES / filename
+    with path.open("w") as table:
+        table.write(f"# Generated by sizing/{script} ({note}); do not edit by hand.\n")
+        table.write(",".join(header) + "\n")
+        for row in rows:
+            table.write(",".join(row) + "\n")
+    return path
