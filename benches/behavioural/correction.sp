@@ -1,5 +1,5 @@
 * correction stand-in
-.subckt correction ckp ckn cki fbp out pr pf active arm byp tripen trip2 clkmux d1 d2 d3 vdd vss
+.subckt correction ckp ckn cki fbp out pr pf active frz_f arm byp tripen trip2 clkmux d1 d2 d3 vdd vss
 .model correction_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model correction_dac dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 .model correction_dff d_dff(clk_delay=4p set_delay=4p reset_delay=4p rise_delay=1p fall_delay=1p)

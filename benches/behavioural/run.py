@@ -27,9 +27,27 @@ def supply(deck_text):
     return float(re.search(r"\bvdd\s*=\s*([0-9.eE+-]+)", text).group(1))
 
 
+SPICE = HERE.parent.parent / "spice"
+OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+TRANSISTOR = []
+
+
+def swap_blocks(text):
+    """Replace the stand-ins named in TRANSISTOR by the transistor blocks of spice/."""
+    for block in TRANSISTOR:
+        real = [SPICE / f"{block}.sp"] + ([SPICE / "hold_trim.sp"] if block == "hold" else [])
+        text, count = re.subn(r"^\.include %s\.sp$" % block,
+                              "\n".join(".include " + str(path) for path in real), text, flags=re.M)
+        if count != 1 or not all(path.exists() for path in real):
+            raise ValueError("no stand-in or no transistor block for %s" % block)
+    if TRANSISTOR:
+        text = text.replace("set num_threads=1\n", "set num_threads=1\npre_osdi %s\n" % OSDI)
+    return text
+
+
 def write_case(scratch, name, params, stop):
     """Copy the deck with absolute includes, the case's parameters and its own output."""
-    text = DECK.read_text()
+    text = swap_blocks(DECK.read_text())
     text = re.sub(r"^\.include\s+(\S+)",
                   lambda m: ".include " + str((DECK.parent / m.group(1)).resolve()),
                   text, flags=re.M)
@@ -204,7 +222,10 @@ def main():
     parser.add_argument("--skews", default=",".join(str(s) for s in SKEWS_PS),
                         help="initial skews in ps, comma separated")
     parser.add_argument("--edges", action="store_true", help="print the skew of every FB edge")
+    parser.add_argument("--transistor", default="",
+                        help="blocks to take from spice/ instead of their stand-ins, comma separated")
     args = parser.parse_args()
+    TRANSISTOR.extend(block for block in args.transistor.split(",") if block)
     scratch = pathlib.Path(args.scratch)
     scratch.mkdir(parents=True, exist_ok=True)
     deck_text = DECK.read_text()

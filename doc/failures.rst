@@ -1,0 +1,92 @@
+Design failures
+===============
+
+Each entry is a failure met while the first loop was built, with its cause and the fix. Figures name
+the run that showed them. Schematic means a block bench in ngspice on the transistor netlist.
+
+Loop and benches
+----------------
+
+Loop operating point
+   The whole core gave no DC operating point (gmin and source stepping both failed, with singular
+   nodes in the latches and the pulse generators' MOS capacitors). Cause: bistable latches and
+   floating track-and-hold nodes with nothing to steer the solver. Fix: the loop bench presets the
+   sawtooth, servo, bias, receiver and hold nodes from a short integrator run at the same corner, and
+   the operating point then converges. Starting with ``uic`` instead let the band mirrors run away
+   within 0.5 ns, so that route was dropped.
+
+Freeze at a triangle peak
+   The first loop pilot (tt, transistors with behavioural correction and phase comparator) froze the
+   rising hold 10 ps before the C1 peak and never saw a crossing, so the mux selected an OUT that did
+   not toggle and CLKOUT stopped. Cause: CKI lags CLK_IN by about 150 ps through the receiver and the
+   duty-cycle corrector, so a 150 ps initial skew puts FB on a switching edge. Fix: the loop bench
+   makes the escape check that the logic will make (an FB edge within 40 ps of a CKI edge switches in
+   the offset delay before ARM). The missing fallback on a missed crossing is listed in
+   ``signoff/pending``.
+
+Residual skew of two corrector delays
+   The behavioural loop showed a residual of about twice the delay from CLK_IN to CKI, and the
+   transistor duty-cycle corrector delays CKI by 120 ps at tt (157 ps at ss), so the residual would have
+   been about 240 ps, beyond the trim range. Cause: the triangles are clocked one corrector delay late
+   and the level is held one corrector delay late in their frame, so the crossing lands two corrector
+   delays after the ideal point, while the replica legs held only the pulse generator and flop. Fix:
+   the replica legs are driven through a second duty-cycle corrector on CKI, which carries the same
+   delay again and tracks it over corners.
+
+Swapping blocks into the behavioural loop
+   Mixing transistor blocks with the behavioural stand-ins (B-sources and XSPICE gates) ran about
+   200 times slower than either alone and stopped with "timestep too small" at a behavioural hold
+   plate after 0.64 ns. Cause: the stand-ins' ideal edges against transistor loads. Fix: the blocks
+   were swapped in as a group, with correction and the phase comparator as the only stand-ins, and
+   then those two as well.
+
+Behavioural loop
+----------------
+
+XSPICE flops 1 ns late
+   ``d_dff`` adds its own rise and fall delay, 1 ns by default, to the clock delay, so the freeze
+   missed two FB edges. Fix: every flop model sets both delays.
+
+SLOPE_F of the wrong polarity
+   C2 rises while CKI is high, so CKI latched at the falling freeze means the opposite of "held on a
+   falling ramp". Detector F fired at the freeze phase every cycle and OUT was high for 91 ps. Fix:
+   freeze latches the inverse of CKI for SLOPE_F (also in the transistor freeze).
+
+Slope read before the hold opened
+   Read at the FB edge, the slope could disagree with the ramp at the hold's opening about 10 ps later,
+   near a peak. Fix in the stand-in: read it at the hold's opening. The transistor freeze latches it
+   20 to 25 ps after the FB edge, inside the 40 ps escape window.
+
+Late pulse near a peak
+   A level held within about 20 ps of a peak leaves the comparator a quiet phase shorter than the
+   40 ps pulse, so the pulse starts up to 14 ps late. Not fixed: it lies inside the escape window.
+
+Blocks
+------
+
+Track-and-hold pedestal
+   With both switches opening together, the inner switch's channel charge landed on the held node, a
+   14 % gain error. Fix: the outer switch opens after the inner one, with separately sized dummies.
+
+Trim step lost at the freeze
+   SLOPE is latched by the same FB edge as the freeze, so the trim plates saw no change of phase and
+   the step was lost (0.3 LSB for a code of 32). Fix: hold_trim moves its plates about 50 ps after the
+   hold opens.
+
+Trim written while frozen
+   With plate = d AND q, a code written while frozen moves the level only upward: for a downward step
+   every plate already sits low. Not fixed in this cut (plate = d ? q : NOT up needs about 16 more
+   devices); listed in ``signoff/pending``. The loop bench steps codes only upward while frozen.
+
+Pulse generator width over corners
+   A gate chain varied about 2 times over corners. Fix: an slvt PMOS charging a long PMOS gate
+   capacitor, 1.18 times.
+
+Detector latency
+   A high-gain two-stage comparator lagged a 0.8 mV/ps ramp by 50 ps, because each stage lags by its
+   gain over its bandwidth. Fix: gain-limiting and shunt resistors, 33 to 35 ps at tt. The 20 ps of the
+   plan is not met; listed.
+
+Freeze flop glitches
+   A TSPC freeze flop glitched its output on every clock while its data was low. Fix: C2MOS flops on
+   the complementary FB clocks.

@@ -1,0 +1,552 @@
+#!/usr/bin/env python3
+"""domsaw bench runner"""
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import measure  # noqa: E402
+
+OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_R.sp"
+TREE_CELL = "INVx2_ASAP7_75t_R"
+CELLS = ["bias", "inbuf", "dcc", "integrator", "hold", "hold_trim", "freeze", "detector",
+         "pulsegen", "srflop", "correction", "phasecomp", "div4", "clkdet", "outbuf"]
+
+FREQUENCY = 2.0e9
+PERIOD = 1.0 / FREQUENCY
+EDGE = 25e-12
+INITIAL_SKEW = 150e-12
+RELOCK_WINDOW = 40e-12
+ALIGN_WINDOW = 15e-12
+ROOT_LOAD = "15f"
+TRIM_STEP = 8
+ARM_TIME = 2.0e-9
+CLEAR_UNTIL = 5.0e-9
+CALIBRATION_STOP = 9.0e-9
+CODE_STEP_TIME = 6.8e-9
+LOCK_STOP = 13.0e-9
+LOCKED_CYCLES = 16
+
+
+FAILURE = re.compile(r"(?i)\berror\b|aborted|timestep too small|interrupted")
+
+
+class BenchError(RuntimeError):
+    """A simulation or measurement that did not give a figure"""
+
+
+def log(text):
+    print(f"[run] {text}", flush=True)
+
+
+def block_file(cell):
+    """Transistor block, or its behavioural stand-in where STAND_IN names it"""
+    if cell in os.environ.get("STAND_IN", "").split(","):
+        return ROOT / "benches" / "behavioural" / f"{cell}.sp"
+    return ROOT / "spice" / f"{cell}.sp"
+
+
+class Corner:
+    """Header, netlist and folder of one corner, from signoff or from the project"""
+
+    def __init__(self, corner=None):
+        if corner is None:
+            names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+            missing = [name for name in names if not os.environ.get(name)]
+            if missing:
+                raise BenchError("not run by signoff and no --corner given: missing " + ", ".join(missing))
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        else:
+            self.name = corner
+            self.folder = ROOT / "build" / "run" / corner
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = ROOT / "benches" / "corners" / f"{corner}.spice"
+            text = self.header.read_text()
+            self.vdd = float(re.search(r"vdd=([0-9.]+)", text).group(1))
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text("".join(block_file(cell).read_text() for cell in CELLS))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+        self.wfac = float(os.environ.get("WFAC", "1"))
+        self.pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+    def preamble(self, title):
+        return (f"* {title}\n.include {self.header}\n.param wfac={self.wfac:g}\n"
+                f".include {self.netlist}\n")
+
+
+def simulate(corner, name, deck):
+    """Run one ngspice deck in the corner's folder and return its log"""
+    deck_path = corner.folder / f"{name}.sp"
+    log_path = corner.folder / f"{name}.log"
+    deck_path.write_text(deck)
+    start = time.time()
+    result = subprocess.run(["ngspice", "-b", "-o", str(log_path), str(deck_path)],
+                            cwd=corner.folder, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = log_path.read_text(errors="replace") if log_path.exists() else ""
+    text += result.stdout
+    # ngspice can abort with exit code 0, so the log decides
+    bad = [line for line in text.splitlines() if FAILURE.search(line)]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed ({result.returncode}): " + " | ".join(bad[:5]))
+    log(f"{name}: {time.time() - start:.0f} s")
+    return text
+
+
+# A 2 ps step keeps 250 points a cycle and moved edges by 0.5 ps against 1 ps, the same on every edge
+STEP = "tran 1p {stop:.4g} 0 2p"
+
+
+def control(lines):
+    # noopiter goes straight to gmin stepping, the only route to the whole core's operating point
+    return (".option noopiter\n.control\nset num_threads=1\nset wr_singlescale\n"
+            f"pre_osdi {OSDI}\n" + "\n".join(lines) + "\nquit\n.endc\n.end\n")
+
+
+def kit_cell(corner, cell):
+    """Copy a kit cell out of the kit netlist with OSDI device names"""
+    source = pathlib.Path(corner.pdk) / KIT_NETLIST
+    text = source.read_text()
+    blocks = [match.group(0) for match in
+              re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends[^\n]*", text) if cell in match.group(1)]
+    if not blocks:
+        raise BenchError(f"kit cell {cell} not found in {source}")
+    body = "\n".join(blocks)
+    body = re.sub(r"(?m)^M", "N", body)
+    body = re.sub(r" W=[0-9.eE+-]+", "", body)
+    path = corner.folder / f"{cell}.sp"
+    path.write_text(body + "\n")
+    return path
+
+
+def read_table(path, names):
+    time_axis, data = measure.read_wrdata(path, names, single_scale=True)
+    data["time"] = time_axis
+    return data
+
+
+def clock_source(node, start=0.0):
+    high = PERIOD / 2 - EDGE
+    return (f"vclk {node}_src 0 pulse(0 {{vdd}} {start:.4g} {EDGE:.3g} {EDGE:.3g} {high:.4g} {PERIOD:.4g})\n"
+            f"rclk {node}_src {node} 50\n")
+
+
+def tree(stages, load, root, leaf, supply, prefix="tree"):
+    lines = [f"c{prefix}root {root} 0 {ROOT_LOAD}"]
+    previous = root
+    for stage in range(stages):
+        node = leaf if stage == stages - 1 else f"{prefix}{stage + 1}"
+        lines.append(f"x{prefix}{stage} 0 {supply} {previous} {node} {TREE_CELL}")
+        lines.append(f"c{prefix}{stage} {node} 0 {load * 1e15:.4g}f")
+        previous = node
+    return "\n".join(lines) + "\n"
+
+
+LIGHT_LOAD = 1e-15
+HEAVY_LOAD = 5e-15
+PROBE_STAGES = 10
+
+
+def tree_stage_delays(corner, cell_path):
+    """Delay of one tree stage at a light and a heavy load, at this corner"""
+    deck = corner.preamble("tree stages") + f".include {cell_path}\n"
+    deck += "vdd vdd 0 {vdd}\n" + clock_source("root_in")
+    deck += "xdrv 0 vdd root_in root_b INVx2_ASAP7_75t_R\nxdrv2 0 vdd root_b root INVx2_ASAP7_75t_R\n"
+    for name, load in (("light", LIGHT_LOAD), ("heavy", HEAVY_LOAD)):
+        deck += tree(PROBE_STAGES, load, "root", f"{name}{PROBE_STAGES}", "vdd", prefix=name)
+    vectors = [f"v({name}{stage})" for name in ("light", "heavy") for stage in (2, PROBE_STAGES)]
+    deck += control(["tran 1p 2n", "wrdata tree.txt " + " ".join(vectors)])
+    simulate(corner, "tree", deck)
+    data = read_table(corner.folder / "tree.txt", vectors)
+    delays = []
+    for name in ("light", "heavy"):
+        first = measure.edge_times(data["time"], data[f"v({name}2)"], corner.vdd, +1)
+        last = measure.edge_times(data["time"], data[f"v({name}{PROBE_STAGES})"], corner.vdd, +1)
+        delays.append(float(np.median(measure.skew_per_edge(first, last, PERIOD))) / (PROBE_STAGES - 2))
+    return delays
+
+
+def tree_for(delay, light, heavy):
+    """Even stage count and load per stage that give the wanted tree delay"""
+    if not 0 < light < heavy:
+        raise BenchError(f"tree stage delays out of order: {light}, {heavy}")
+    stages = max(2, 2 * math.ceil(delay / heavy / 2))
+    per_stage = delay / stages
+    if per_stage < light:
+        raise BenchError(f"a tree of {delay * 1e12:.1f} ps is shorter than two light stages")
+    load = LIGHT_LOAD + (HEAVY_LOAD - LIGHT_LOAD) * (per_stage - light) / (heavy - light)
+    return stages, load
+
+
+# The operating point of the whole core converges only with the sawtooth, servo, bias and
+# corrector nodes preset, so every core deck carries the presets
+SUPPLY = "vdd vdd 0 {vdd}\n"
+ESCAPE_WINDOW = 40e-12
+OFFSET_SWITCH = 1.9e-9
+BYPASS_START = 1.2e-9
+BYPASS_STOP = 6 * PERIOD
+
+
+def bypass_run(corner, preset_lines):
+    """Bypass latency without and with the offset delay, and the integrator switching edges"""
+    deck = corner.preamble("bypass path") + f".include {ROOT / 'spice' / 'domsaw_core.sp'}\n"
+    deck += SUPPLY + clock_source("clk_in")
+    deck += f"cclkout clkout 0 {ROOT_LOAD}\n"
+    deck += core_instance() + "vfb fb 0 0\n"
+    deck += static_controls(arm=False, band=0, trims=(0, 0), offset=(OFFSET_SWITCH, 1)) + preset_lines
+    deck += control(["set filetype=ascii", f"tran 1p {BYPASS_STOP:.4g} {BYPASS_START:.4g} 2p",
+                     "wrdata bypass.txt v(clk_in) v(clkout) v(xcore.cki)", "write bypass.raw"])
+    simulate(corner, "bypass", deck)
+    data = read_table(corner.folder / "bypass.txt", ["v(clk_in)", "v(clkout)", "v(xcore.cki)"])
+    ref = measure.edge_times(data["time"], data["v(clk_in)"], corner.vdd, +1)
+    out = measure.edge_times(data["time"], data["v(clkout)"], corner.vdd, +1)
+    cki = measure.edge_times(data["time"], data["v(xcore.cki)"], corner.vdd, +1)
+
+    def latency(start, stop):
+        chosen = out[(out > start) & (out < stop)]
+        if len(chosen) < 1:
+            raise BenchError(f"bypass: CLKOUT does not toggle between {start} and {stop}")
+        return float(np.median([edge - ref[ref <= edge].max() for edge in chosen]))
+
+    direct = latency(1.3e-9, OFFSET_SWITCH)
+    delayed = latency(OFFSET_SWITCH + PERIOD, BYPASS_STOP)
+    lag = float(np.median([edge - ref[ref <= edge].max() for edge in cki[cki > 1.3e-9]]))
+    snapshot = snapshot_presets(read_ascii_raw(corner.folder / "bypass.raw", BYPASS_STOP))
+    return direct, delayed, lag, snapshot
+
+
+def escape_needed(skew, cki_lag):
+    """Whether a feedback edge at this skew lies within the window of a switching edge"""
+    for edge in (skew, skew + PERIOD / 2):
+        for switching in (cki_lag, cki_lag + PERIOD / 2):
+            distance = (edge - switching + PERIOD / 2) % PERIOD - PERIOD / 2
+            if abs(distance) < ESCAPE_WINDOW:
+                return True
+    return False
+
+
+CORE_PINS = ("clk_in fb clkout ckl arm byp tripen offs b0 b1 b2 rstint clrflags "
+             "trs tr0 tr1 tr2 tr3 tr4 tr5 tfs tf0 tf1 tf2 tf3 tf4 tf5 "
+             "early late sign_r sign_f trip2 fired_hi fired_lo lost d1 d2 d3 active")
+
+
+def core_instance():
+    return f"xcore {CORE_PINS} vdd 0 domsaw_core\n"
+
+
+def code_bits(code):
+    magnitude = min(abs(int(code)), 63)
+    return (1 if code < 0 else 0), [(magnitude >> bit) & 1 for bit in range(6)]
+
+
+def static_controls(arm, band, trims, arm_time=ARM_TIME, clear_until=CLEAR_UNTIL, tripen=True,
+                    code_step=None, offset=(0.0, 0)):
+    """Bench sources on the pins that the logic will drive"""
+    high = "{vdd}"
+    lines = []
+    if arm:
+        lines.append(f"varm arm 0 pwl(0 0 {arm_time:.4g} 0 {arm_time + 20e-12:.4g} {high})")
+    else:
+        lines.append("varm arm 0 0")
+    lines.append(f"vclr clrflags 0 pwl(0 {high} {clear_until:.4g} {high} {clear_until + 20e-12:.4g} 0)")
+    lines += ["vbyp byp 0 0", f"vtripen tripen 0 {high if tripen else 0}", "vrst rstint 0 0"]
+    switch_time, offset_on = offset
+    if offset_on and switch_time > 0:
+        lines.append(f"voffs offs 0 pwl(0 0 {switch_time:.4g} 0 {switch_time + 20e-12:.4g} {high})")
+    else:
+        lines.append(f"voffs offs 0 {high if offset_on else 0}")
+    for bit in range(3):
+        lines.append(f"vb{bit} b{bit} 0 {high if (band >> bit) & 1 else 0}")
+    for prefix, code in zip(("tr", "tf"), trims):
+        sign, bits = code_bits(code)
+        if code_step is None:
+            lines.append(f"v{prefix}s {prefix}s 0 {high if sign else 0}")
+            lines += [f"v{prefix}{bit} {prefix}{bit} 0 {high if bits[bit] else 0}" for bit in range(6)]
+        else:
+            step_time, step_code = code_step
+            new_sign, new_bits = code_bits(step_code)
+            def pwl(before, after):
+                a = "{vdd}" if before else "0"
+                b = "{vdd}" if after else "0"
+                return f"pwl(0 {a} {step_time:.4g} {a} {step_time + 20e-12:.4g} {b})"
+            lines.append(f"v{prefix}s {prefix}s 0 {pwl(sign, new_sign)}")
+            lines += [f"v{prefix}{bit} {prefix}{bit} 0 {pwl(bits[bit], new_bits[bit])}" for bit in range(6)]
+    return "\n".join(lines) + "\n"
+
+
+def read_ascii_raw(path, at_time):
+    """Node voltages of an ngspice ASCII raw file at the point nearest to at_time"""
+    lines = pathlib.Path(path).read_text().splitlines()
+    if not lines:
+        raise BenchError(f"{path}: empty")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise BenchError(f"{path}: not an ASCII raw file") from error
+    names = [lines[start + index].split()[1] for index in range(count)]
+    numbers = []
+    for line in lines[values_at:]:
+        fields = line.split()
+        if fields:
+            numbers.append(float(fields[-1]))
+    if len(numbers) % count:
+        raise BenchError(f"{path}: truncated values")
+    table = np.array(numbers).reshape(-1, count)
+    row = table[np.argmin(np.abs(table[:, 0] - at_time))]
+    return dict(zip(names, row))
+
+
+INTEGRATOR_PARTS = ("xbias vbn vbp vcm vwl vwh vdd 0 bias\n"
+                    "xinclk clk_in ckp ckn vdd 0 inbuf\n"
+                    "xdcc ckp cki ckib vdd 0 dcc\n"
+                    "xinta cki ckib b0 b1 b2 rstint vbn vbp vcm c1 c2 vdd 0 integrator\n"
+                    "xintb cki ckib b0 b1 b2 rstint vbn vbp vcm c3 c4 vdd 0 integrator\n"
+                    "xh1 c1 h1 0 0 0 0 0 0 0 vbn vdd 0 hold\n"
+                    "xh2 c2 h2 0 0 0 0 0 0 0 vbn vdd 0 hold\n"
+                    "xh3 c3 h3 0 0 0 0 0 0 0 vbn vdd 0 hold\n"
+                    "xh4 c4 h4 0 0 0 0 0 0 0 vbn vdd 0 hold\n")
+PRESET_STOP = 24 * PERIOD
+
+
+def integrator_run(corner, band):
+    """Swing of C1 and the settled node voltages at one band"""
+    deck = corner.preamble(f"integrator band {band}") + "vdd vdd 0 {vdd}\n" + clock_source("clk_in")
+    deck += INTEGRATOR_PARTS
+    deck += f"vrst rstint 0 pwl(0 {{vdd}} {2 * PERIOD:.4g} {{vdd}} {2 * PERIOD + 10e-12:.4g} 0)\n"
+    for bit in range(3):
+        deck += f"vb{bit} b{bit} 0 {'{vdd}' if (band >> bit) & 1 else 0}\n"
+    deck += control(["set filetype=ascii", f"tran 1p {PRESET_STOP:.4g} {PRESET_STOP - 4 * PERIOD:.4g} 2p",
+                     "wrdata integrator.txt v(c1) v(c2) v(vcm)", f"write integrator{band}.raw"])
+    simulate(corner, f"integrator{band}", deck)
+    data = read_table(corner.folder / "integrator.txt", ["v(c1)", "v(c2)", "v(vcm)"])
+    last = data["time"] > PRESET_STOP - 4 * PERIOD
+    swing = float(np.ptp(data["v(c1)"][last]))
+    middle = float(np.mean(data["v(c1)"][last]) - np.mean(data["v(vcm)"][last]))
+    nodes = read_ascii_raw(corner.folder / f"integrator{band}.raw", PRESET_STOP)
+    return swing, middle, nodes
+
+
+def pick_band(swing_at_probe, probe=4, low=0.160, high=0.250):
+    """Highest band whose swing stays inside the window, with I = I0 * 1.25^k"""
+    for band in range(7, -1, -1):
+        swing = swing_at_probe * 1.25 ** (band - probe)
+        if low <= swing <= high:
+            return band, swing
+    raise BenchError(f"no band gives a swing of 160 to 250 mV (band {probe}: {swing_at_probe * 1e3:.0f} mV)")
+
+
+PHASECOMP_PINS = ("early", "late", "sign_r", "sign_f", "trip2")
+
+
+def phasecomp_presets(corner):
+    """.ic lines for the phase comparator, from its own operating point with the clocks low"""
+    deck = corner.preamble("phase comparator at rest") + "vdd vdd 0 {vdd}\n"
+    deck += "vckp ckp 0 0\nvckn ckn 0 {vdd}\nvfbp fbp 0 0\nvfbn fbn 0 {vdd}\nvclr clr 0 {vdd}\n"
+    deck += f"xpc ckp ckn fbp fbn clr {' '.join(PHASECOMP_PINS)} vdd 0 phasecomp\n"
+    text = simulate(corner, "phasecomp_rest", deck + control(["op", "print all"]))
+    values = dict(re.findall(r"(?m)^(\S+) = (\S+)$", text))
+    lines = [f".ic v(xcore.{name})={float(value):.6g}" for name, value in values.items()
+             if name.startswith("xpc.") and "#" not in name]
+    lines += [f".ic v({name})={float(values[name]):.6g}" for name in PHASECOMP_PINS if name in values]
+    if len(lines) < 10:
+        raise BenchError("the phase comparator's operating point gave no node voltages")
+    return "\n".join(lines) + "\n"
+
+
+def snapshot_presets(nodes):
+    """.ic lines for every core node, from a bypass run stopped at a whole number of periods"""
+    outputs = CORE_PINS.split()[2:4] + CORE_PINS.split()[-12:]
+    lines = []
+    for name, value in nodes.items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if "#" not in node and (node.startswith("xcore.") or node in outputs):
+            lines.append(f".ic v({node})={value:.6g}")
+    if len(lines) < 100:
+        raise BenchError(f"the bypass snapshot holds only {len(lines)} core nodes")
+    return "\n".join(lines) + "\n"
+
+
+def presets(nodes):
+    """.ic lines for the sawtooth, servo and clock nodes of the loop"""
+    lines = []
+    for name, value in nodes.items():
+        match = re.fullmatch(r"v\((.+)\)", name) or re.fullmatch(r"([^#(]+)", name)
+        if not match or name == "time" or "#" in name:
+            continue
+        node = match.group(1)
+        if node.startswith(("xinta.", "xintb.", "xdcc.", "xbias.", "xinclk.", "xh")) or node in (
+                "c1", "c2", "c3", "c4", "h1", "h2", "h3", "h4", "vbn", "vbp", "vcm", "vwl", "vwh",
+                "cki", "ckib", "ckp", "ckn"):
+            lines.append(f".ic v(xcore.{node})={value:.6g}")
+        # the replica corrector in the correction stage runs at the same operating point
+        if node.startswith("xdcc."):
+            lines.append(f".ic v(xcore.xcor.xreplica.{node[5:]})={value:.6g}")
+    if not lines:
+        raise BenchError("no integrator node to preset")
+    return "\n".join(lines) + "\n"
+
+
+LOOP_VECTORS = ["v(clk_in)", "v(fb)", "v(clkout)", "i(vdd)", "v(trip2)", "v(active)", "v(d1)", "v(d2)",
+                "v(xcore.frz_r)", "v(xcore.frz_f)", "v(xcore.c1)", "v(xcore.c3)", "v(xcore.h1)",
+                "v(xcore.h3)", "v(xcore.out)", "v(fired_lo)", "v(fired_hi)"]
+
+
+def loop_run(corner, name, setup, stop, **controls):
+    deck = corner.preamble(f"domsaw loop, {name}")
+    deck += f".include {ROOT / 'spice' / 'domsaw_core.sp'}\n.include {setup['tree_cell']}\n"
+    deck += SUPPLY + "vddtree vddtree 0 {vdd}\n" + clock_source("clk_in")
+    deck += core_instance() + tree(setup["stages"], setup["load"], "clkout", "fb", "vddtree")
+    deck += static_controls(arm=True, band=setup["band"], offset=setup["offset"], **controls) + setup["presets"]
+    deck += control([STEP.format(stop=stop), f"wrdata {name}.txt " + " ".join(LOOP_VECTORS)])
+    simulate(corner, name, deck)
+    return read_table(corner.folder / f"{name}.txt", LOOP_VECTORS)
+
+
+def edges(data, vdd):
+    return {direction: measure.edge_times(data["time"], data[vector], vdd, sign)
+            for vector, tag in (("v(clk_in)", "ref"), ("v(fb)", "fb"))
+            for direction, sign in ((f"{tag}_rise", +1), (f"{tag}_fall", -1))}
+
+
+def mean_skew(found, start, stop):
+    """Mean skew of rising and of falling feedback edges in a time window"""
+    result = []
+    for direction in ("rise", "fall"):
+        fb_edges = found[f"fb_{direction}"]
+        chosen = fb_edges[(fb_edges >= start) & (fb_edges <= stop)]
+        if len(chosen) < 2:
+            raise BenchError(f"too few feedback {direction} edges between {start} and {stop}")
+        result.append(float(np.mean(measure.skew_per_edge(found[f"ref_{direction}"], chosen, PERIOD))))
+    return result
+
+
+def freeze_time(data, vdd):
+    frozen = measure.crossings(data["time"], data["v(xcore.frz_r)"], vdd / 2, +1)
+    if len(frozen) == 0:
+        raise BenchError("the rising hold never froze")
+    return float(frozen[0])
+
+
+def loop_bench(corner):
+    start = time.time()
+    log(f"corner {corner.name}, vdd {corner.vdd}, wfac {corner.wfac:g}")
+
+    # pick the band from the swing
+    swing4, _, nodes = integrator_run(corner, 4)
+    band, predicted = pick_band(swing4)
+    if band != 4:
+        swing, middle, nodes = integrator_run(corner, band)
+    else:
+        swing, middle = swing4, _
+    log(f"band 4 swing {swing4 * 1e3:.1f} mV; band {band} swing {swing * 1e3:.1f} mV")
+
+    # choose the tree tap for the initial skew
+    # The whole core finds its operating point only with the sawtooth, bias, corrector and phase
+    # comparator nodes pinned
+    preset_lines = presets(nodes) + phasecomp_presets(corner)
+    tree_cell = kit_cell(corner, TREE_CELL)
+    light, heavy = tree_stage_delays(corner, tree_cell)
+    direct, delayed, cki_lag, snapshot = bypass_run(corner, preset_lines)
+    wanted = (INITIAL_SKEW - direct) % PERIOD
+    if wanted < 2 * light:
+        wanted += PERIOD
+    stages, load = tree_for(wanted, light, heavy)
+    skew = (direct + wanted) % PERIOD
+    log(f"bypass latency {direct * 1e12:.1f} ps, {delayed * 1e12:.1f} ps with the offset delay; "
+        f"tree of {stages} stages at {load * 1e15:.2f} fF for {wanted * 1e12:.1f} ps; "
+        f"CKI lags CLK_IN by {cki_lag * 1e12:.1f} ps")
+
+    # escape check, as the logic will make it in bypass
+    offset_on = int(escape_needed(skew, cki_lag))
+    if offset_on and escape_needed(skew + delayed - direct, cki_lag):
+        raise BenchError("the offset delay does not move the feedback edges clear of the switching edges")
+    log(f"initial skew {skew * 1e12:.1f} ps; offset delay {'in' if offset_on else 'out'}")
+    setup = {"band": band, "stages": stages, "load": load, "tree_cell": tree_cell, "presets": snapshot,
+             "offset": (0.0, offset_on)}
+
+    # acquire untrimmed, then step both codes to find the trim step
+    data = loop_run(corner, "calibration", setup, CALIBRATION_STOP, trims=(0, 0), tripen=False,
+                    code_step=(CODE_STEP_TIME, TRIM_STEP))
+    found = edges(data, corner.vdd)
+    before = mean_skew(found, CLEAR_UNTIL, CODE_STEP_TIME)
+    after = mean_skew(found, CODE_STEP_TIME + 2 * PERIOD, CALIBRATION_STOP)
+    steps = [(b - a) / TRIM_STEP for a, b in zip(before, after)]
+    if min(abs(step) for step in steps) < 0.2e-12:
+        raise BenchError(f"trim step too small to use: {steps}")
+    codes = tuple(int(np.clip(round(-skew / step), -63, 63)) for skew, step in zip(before, steps))
+    untrimmed, _ = measure.worst_abs(before)
+    log(f"untrimmed skew rise {before[0] * 1e12:.1f} ps, fall {before[1] * 1e12:.1f} ps; "
+        f"step {steps[0] * 1e12:.2f}/{steps[1] * 1e12:.2f} ps; codes {codes}")
+
+    # acquire with the codes
+    data = loop_run(corner, "lock", setup, LOCK_STOP, trims=codes)
+    found = edges(data, corner.vdd)
+    t_freeze = freeze_time(data, corner.vdd)
+    window_start = LOCK_STOP - LOCKED_CYCLES * PERIOD
+    rise, fall = mean_skew(found, window_start, LOCK_STOP)
+    skew, _ = measure.worst_abs([rise, fall])
+    align = max(measure.align_cycles(found[f"ref_{d}"], found[f"fb_{d}"], PERIOD, t_freeze, ALIGN_WINDOW)
+                for d in ("rise", "fall"))
+    last_skews = np.concatenate([measure.skew_per_edge(found[f"ref_{d}"],
+                                 found[f"fb_{d}"][found[f"fb_{d}"] >= window_start], PERIOD)
+                                 for d in ("rise", "fall")])
+    after_clear = data["time"] > CLEAR_UNTIL + 100e-12
+    tripped = bool(np.any(data["v(trip2)"][after_clear] > corner.vdd / 2))
+    locked = int(align <= LOCKED_CYCLES and np.all(np.abs(last_skews) <= RELOCK_WINDOW) and not tripped)
+    duty_error = 100 * (measure.duty(data["time"], data["v(fb)"], corner.vdd, window_start, LOCK_STOP)
+                        - measure.duty(data["time"], data["v(clk_in)"], corner.vdd, window_start, LOCK_STOP))
+    narrowest = 100 * measure.min_pulse_fraction(data["time"], data["v(clkout)"], corner.vdd, PERIOD,
+                                                 1e-9, LOCK_STOP)
+    power = measure.average_power(data["time"], data["i(vdd)"], corner.vdd, window_start, LOCK_STOP)
+
+    print(f"locked = {locked}")
+    print(f"align_cycles = {align}")
+    print(f"skew_ps = {abs(skew) * 1e12:.2f}")
+    print(f"skew_untrimmed_ps = {abs(untrimmed) * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"duty_error_pct = {abs(duty_error):.2f}")
+    print(f"min_pulse_pct = {narrowest:.1f}")
+    print(f"band = {band}")
+    print(f"swing_mv = {swing * 1e3:.1f}")
+    print(f"initial_skew_ps = {skew * 1e12:.1f}")
+    print(f"offset_delay = {offset_on}")
+    print(f"trim_rise_code = {codes[0]}")
+    print(f"trim_fall_code = {codes[1]}")
+    print(f"trip2_after_lock = {int(tripped)}")
+    log(f"loop bench {time.time() - start:.0f} s")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="domsaw benches")
+    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("--corner", help="run outside signoff at this corner (tt, ss, ff, ff_cold)")
+    args = parser.parse_args(argv)
+    try:
+        corner = Corner(args.corner)
+        if args.bench == "loop":
+            loop_bench(corner)
+    except (BenchError, ValueError, OSError) as error:
+        print(f"[run] FAILED: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

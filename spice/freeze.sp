@@ -1,0 +1,110 @@
+* freeze sequencer
+.subckt freeze arm fbp fbn cki frz_r frz_f slope_r slope_f active vdd vss
+
+* C2MOS flop on the rising edge of ck, cleared to q high while clrh is high (clrl its inverse)
+* The master is open while ck is low and the slave while ck is high. ckb is the complementary clock.
+* The clear pulls the master node low and q high. Neither fights the clocked stages, because the
+* data input is already at its cleared level whenever the clear is applied.
+.subckt freeze_dff d ck ckb clrh clrl q vdd vss
+Nm1p ma d vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: master
+Nm2p m ck ma vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nm2n m ckb mb vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nm1n mb d vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Ns1p sa m vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: slave
+Ns2p q ckb sa vdd pmos_slvt l=20n nfin=2 $ 2 fins, clock device beside q
+Ns2n q ck sb vss nmos_slvt l=20n nfin=3 $ 3 fins: fast clock to q fall, clock device beside q
+Ns1n sb m vss vss nmos_slvt l=20n nfin=3 $ 3 fins
+Ncm m clrh vss vss nmos_lvt l=20n nfin=1 $ 1 fin: clears the master
+Ncq q clrl vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: clears the output
+Cw1 ma vss {0.15f*wfac}
+Cw2 m vss {0.15f*wfac}
+Cw3 mb vss {0.15f*wfac}
+Cw4 sa vss {0.15f*wfac}
+Cw5 sb vss {0.15f*wfac}
+Cw6 q vss {0.15f*wfac}
+.ends
+
+* static latch, open while enb is low, output equal to the data
+.subckt freeze_latch d enb q vdd vss
+Npass l enb d vdd pmos_slvt l=20n nfin=3 $ 3 fins: PMOS pass, the keeper restores a low
+Nin lb l vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nip lb l vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nkn l lb vss vss nmos_rvt l=100n nfin=1 $ weak keeper, the pass device wins
+Nkp l lb vdd vdd pmos_rvt l=100n nfin=1 $ weak keeper, loses to the pass device at its threshold
+Non q lb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives sel of two detectors
+Nop q lb vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins
+Cw1 l vss {0.15f*wfac}
+Cw2 lb vss {0.15f*wfac}
+Cw3 q vss {0.15f*wfac}
+.ends
+
+
+* clear driver
+Nan armb arm vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives four clear gates
+Nap armb arm vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins
+
+* arm synchroniser
+* A late arm leaves half a period for the slave to settle before the FB rising edge samples it.
+Xsync armb fbn fbp armb arm s1b vdd vss freeze_dff
+Nsbn s1 s1b vss vss nmos_lvt l=20n nfin=1 $ light load
+Nsbp s1 s1b vdd vdd pmos_lvt l=20n nfin=1 $ light load
+
+* freeze flops
+* Each flop stores the inverted freeze state, so the freezing edge makes its slave fall through
+* the NMOS stack. Both flops, their output inverters and their loads are the same, so FB rising
+* to frz_r and FB falling to frz_f take the same time.
+Xfr s1b fbp fbn armb arm sr vdd vss freeze_dff
+Nrn frz_r sr vss vss nmos_slvt l=20n nfin=3 $ 3 fins
+Nrp frz_r sr vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: FB edge to frz_r in 13 ps with 2 fF of hold gates
+Xff sr fbn fbp armb arm sf vdd vss freeze_dff
+Nfn frz_f sf vss vss nmos_slvt l=20n nfin=3 $ matched to Nrn
+Nfp frz_f sf vdd vdd pmos_slvt l=20n nfin=4 $ matched to Nrp
+Cdfn frz_f vss {0.12f*cfac} $ gate load of two fins: frz_r also feeds two NANDs
+Cdfp frz_f vdd {0.12f*cfac} $ gate load of two fins, as above
+
+* active window
+* The end flop samples frz_f on the next FB falling edge, so ends falls on the second FB falling
+* edge after frz_r. It reads high while frz_f is low, which keeps active open from frz_r on.
+Xend sf fbn fbp armb arm ends vdd vss freeze_dff
+Nacn1 actb frz_r acx vss nmos_lvt l=20n nfin=1 $ NAND of frz_r and ends, 1 fin
+Nacn2 acx ends vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nacp1 actb frz_r vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nacp2 actb ends vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nain active actb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the correction stage
+Naip active actb vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins
+
+* slope latches
+* Each latch is open for the half period before its freeze and closes one flop delay after the
+* freezing edge, so it holds cki as sampled by that edge until the next arm. cki must be steady
+* for 25 ps after the FB edge, which the 40 ps escape window gives.
+Nrwn1 wrb s1 wrx vss nmos_lvt l=20n nfin=1 $ NAND of s1 and sr
+Nrwn2 wrx sr vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nrwp1 wrb s1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nrwp2 wrb sr vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Xlr cki wrb slope_r vdd vss freeze_latch
+Nfwn1 wfb frz_r wfx vss nmos_lvt l=20n nfin=1 $ NAND of frz_r and sf
+Nfwn2 wfx sf vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nfwp1 wfb frz_r vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nfwp2 wfb sf vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+* C2 rises while cki is high, so the falling freeze latches the inverse of cki.
+Ncfn ckin cki vss vss nmos_lvt l=20n nfin=1 $ 1 fin: one latch input
+Ncfp ckin cki vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: one latch input
+Xlf ckin wfb slope_f vdd vss freeze_latch
+
+* clock load balance
+Cdck fbp vss {0.12f*cfac} $ gate load of two fins: fbn clocks one more slave stage than fbp
+
+* wire load
+Cw1 armb vss {0.15f*wfac}
+Cw3 s1 vss {0.15f*wfac}
+Cw8 frz_r vss {0.15f*wfac}
+Cw11 frz_f vss {0.15f*wfac}
+Cw13 actb vss {0.15f*wfac}
+Cw14 acx vss {0.15f*wfac}
+Cw15 active vss {0.15f*wfac}
+Cw16 wrb vss {0.15f*wfac}
+Cw17 wrx vss {0.15f*wfac}
+Cw18 wfb vss {0.15f*wfac}
+Cw19 wfx vss {0.15f*wfac}
+Cw20 ckin vss {0.15f*wfac}
+.ends freeze

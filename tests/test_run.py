@@ -1,0 +1,128 @@
+# Loop bench decisions
+import pytest
+
+from model import run
+
+PERIOD = run.PERIOD
+
+
+# band search
+@pytest.mark.parametrize("swing, band", [(0.2245, 4), (0.150, 6), (0.400, 1), (0.120, 7)])
+def test_pick_band_known_answers(swing, band):
+    chosen, predicted = run.pick_band(swing)
+    assert chosen == band
+    assert 0.160 <= predicted <= 0.250
+
+
+def test_pick_band_prefers_the_larger_current():
+    # 210 mV at band 4 fits bands 3 (168 mV) and 4, so the higher band wins
+    assert run.pick_band(0.210)[0] == 4
+
+
+def test_pick_band_fails_without_a_band():
+    with pytest.raises(run.BenchError):
+        run.pick_band(0.010)
+    with pytest.raises(run.BenchError):
+        run.pick_band(20.0)
+
+
+# escape check
+def test_escape_needed_near_a_switching_edge():
+    assert run.escape_needed(150e-12, 153e-12)
+    assert run.escape_needed(150e-12, 153e-12 + PERIOD / 2)
+    assert run.escape_needed(120e-12, 153e-12)
+
+
+def test_escape_not_needed_mid_ramp():
+    assert not run.escape_needed(275e-12, 153e-12)
+    assert not run.escape_needed(150e-12, 30e-12)
+
+
+def test_escape_window_is_40_ps_on_both_sides():
+    assert run.escape_needed(200e-12 + 39e-12, 200e-12)
+    assert run.escape_needed(200e-12 - 39e-12, 200e-12)
+    assert not run.escape_needed(200e-12 + 41e-12, 200e-12)
+    assert not run.escape_needed(200e-12 - 41e-12, 200e-12)
+
+
+def test_escape_wraps_the_period():
+    assert run.escape_needed(PERIOD - 5e-12, 10e-12)
+    assert run.escape_needed(5e-12, PERIOD - 10e-12)
+
+
+# trim codes
+@pytest.mark.parametrize("code, sign, bits", [(0, 0, [0] * 6), (5, 0, [1, 0, 1, 0, 0, 0]),
+                                              (-6, 1, [0, 1, 1, 0, 0, 0]), (63, 0, [1] * 6),
+                                              (-100, 1, [1] * 6)])
+def test_code_bits(code, sign, bits):
+    assert run.code_bits(code) == (sign, bits)
+
+
+# presets
+def test_presets_map_integrator_nodes_into_the_core():
+    lines = run.presets({"time": 0.0, "v(xinta.za)": 0.3488, "v(c1)": 0.44, "v(xdcc.ctrl)": 0.35,
+                         "v(xfoo.bar)": 0.1, "i(vdd)": -1e-4})
+    assert ".ic v(xcore.xinta.za)=0.3488" in lines
+    assert ".ic v(xcore.c1)=0.44" in lines
+    assert ".ic v(xcore.xcor.xreplica.ctrl)=0.35" in lines
+    assert "xfoo" not in lines and "vdd" not in lines
+
+
+def test_presets_fail_when_empty():
+    with pytest.raises(run.BenchError):
+        run.presets({"time": 0.0, "v(other)": 0.1})
+
+
+# raw file
+def test_read_ascii_raw_picks_the_nearest_point(tmp_path):
+    raw = tmp_path / "a.raw"
+    raw.write_text("Title: x\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n"
+                   "\t1\tv(c1)\tvoltage\nValues:\n 0\t0.0\n\t0.30\n 1\t1e-9\n\t0.40\n")
+    assert run.read_ascii_raw(raw, 0.9e-9)["v(c1)"] == pytest.approx(0.40)
+    assert run.read_ascii_raw(raw, 0.1e-9)["v(c1)"] == pytest.approx(0.30)
+
+
+def test_read_ascii_raw_rejects_garbage(tmp_path):
+    raw = tmp_path / "b.raw"
+    raw.write_text("not a raw file\n")
+    with pytest.raises(run.BenchError):
+        run.read_ascii_raw(raw, 0.0)
+    with pytest.raises(FileNotFoundError):
+        run.read_ascii_raw(tmp_path / "missing.raw", 0.0)
+
+
+def test_read_ascii_raw_rejects_a_truncated_file(tmp_path):
+    raw = tmp_path / "c.raw"
+    raw.write_text("No. Variables: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(c1)\tvoltage\n"
+                   "Values:\n 0\t0.0\n\t0.30\n 1\t1e-9\n")
+    with pytest.raises(run.BenchError):
+        run.read_ascii_raw(raw, 0.0)
+
+
+# corner environment
+def test_corner_needs_signoff_variables(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(run.BenchError):
+        run.Corner()
+
+
+# tree sizing
+def test_tree_for_known_answer():
+    stages, load = run.tree_for(335e-12, 8.8e-12, 20e-12)
+    assert stages == 18
+    assert load == pytest.approx(1e-15 + 4e-15 * (335e-12 / 18 - 8.8e-12) / 11.2e-12)
+
+
+def test_tree_for_uses_an_even_count():
+    for delay in (40e-12, 95e-12, 150e-12, 333e-12):
+        stages, load = run.tree_for(delay, 8e-12, 20e-12)
+        assert stages % 2 == 0
+        assert 1e-15 <= load <= 5e-15 * (1 + 1e-9)
+
+
+def test_tree_for_rejects_bad_inputs():
+    with pytest.raises(run.BenchError):
+        run.tree_for(5e-12, 8e-12, 20e-12)
+    with pytest.raises(run.BenchError):
+        run.tree_for(100e-12, 20e-12, 8e-12)

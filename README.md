@@ -1,0 +1,67 @@
+# domsaw
+
+domsaw is a deskew delay-locked loop for the receive die of a 3-D stacked die-to-die link. It sits
+beside the link PHY and aligns the leaf of the receive clock tree (FB) to the clock forwarded through
+the vertical interconnect (CLK_IN, 1.6 to 2.4 GHz). It is a pre-layout design on the ASAP7 predictive
+FinFET kit at 0.7 V ± 5 % from −40 to 125 °C.
+
+In place of a delay line, domsaw generates its delay from sawtooth waveforms, as in "Delay Locked Loop
+Based on Sawtooth Waveforms" (Ayes and Friedman, Sections 3 and 4). Two current-steering integrators
+charge four capacitors into triangles. The first feedback edges after ARM freeze two of them as held
+levels, and the output fires where a running triangle crosses its held level in the opposite direction,
+so the output edge lands at T2 = T − T1 (or 2T − T1) and the leaf edge at T. Acquisition is single-shot
+and relock is event-driven.
+
+```
+CLK_IN -[inbuf]-+-CKP/CKN--------------------------------------------+--> [correction: D1 D2 D3,   ]
+                +-[dcc]-CKI-> [integrator A] -[hold x2]- C1,C2 -+     |    [replica legs, 2:1+glitch-]-[outbuf]-> CLKOUT
+                |             [integrator B] -[hold x2]- C3,C4 -+     |    [free mux                 ]
+                |                   ^ band, bias                v     |          ^ OUT
+                |                [bias]              [detector R, F] -PR/PF-> [srflop]
+                |                                    [swing monitors HI, LO] -> FIRED flags
+FB -----[inbuf]-+--FBP/FBN--> [freeze] -FRZ_R, FRZ_F, SLOPE_R, SLOPE_F, ACTIVE-> holds, detectors, correction
+                |         --> [phasecomp] -EARLY, LATE, SIGN_R, SIGN_F, TRIP2
+                +-> [div4] -CKL 500 MHz-> logic (not built yet)
+                +-> [clkdet] -CLK_LOST
+```
+
+## Results
+
+Every figure below comes from ngspice on the transistor netlists of `spice/` (schematic, no layout;
+every net carries 0.15 fF of wire load). The loop figures come from the `loop` bench, `model/run.py loop`,
+run by `signoff run signoff/domsaw.toml` in CI at each corner. The bench drives the pins that the logic
+will own (ARM, band, trims, offset delay, flag clear) from bench sources, because the logic is not built
+yet.
+
+RESULTS_TABLE
+
+What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
+
+## Set-up
+
+You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with NumPy and pytest, and
+`signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off.
+
+Run the main job, the closed loop on transistors at the typical corner:
+
+    make loop
+
+Run the tests of the measurement code and the loop bench's decisions:
+
+    make test
+
+`make signoff` runs the whole sign-off at every corner (about 30 minutes on 8 cores), and `bash .ci/run`
+is what CI runs. `make sizing` regenerates the gm/ID and delay tables in `sizing/tables/`, and
+`make behavioural` runs the loop on the behavioural stand-ins of `benches/behavioural/`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | One block a file, and `domsaw_core.sp`, the analog top |
+| `model/` | `run.py`, the loop bench, and `measure.py`, its waveform measurements |
+| `benches/` | Block benches (`blocks/`), the behavioural loop (`behavioural/`), corner headers |
+| `sizing/` | gm/ID and delay table sweeps, and their tables |
+| `tests/` | pytest for the measurement code and the bench's decisions |
+| `signoff/` | `domsaw.toml`, the locked limits copy, `pending` |
+| `doc/` | `design_review.rst`, `failures.rst`, plots |
