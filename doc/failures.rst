@@ -8,12 +8,22 @@ Loop and benches
 ----------------
 
 Loop operating point
-   The whole core gave no DC operating point (gmin and source stepping both failed, with singular
-   nodes in the latches and the pulse generators' MOS capacitors). Cause: bistable latches and
-   floating track-and-hold nodes with nothing to steer the solver. Fix: the loop bench presets the
-   sawtooth, servo, bias, receiver and hold nodes from a short integrator run at the same corner, and
-   the operating point then converges. Starting with ``uic`` instead let the band mirrors run away
-   within 0.5 ns, so that route was dropped.
+   The whole core gave no DC operating point: gmin and source stepping both failed, first with
+   singular internal nodes of MOS devices whose drain and source were one net (the pulse generator's
+   MOS capacitor, the freeze block's dummy gates), then with NaN from the phase comparator's dynamic
+   nodes. Starting with ``uic``, or from a supply ramp, let the integrators' band mirrors run away
+   and park the triangles at ground, a state the servo cannot leave. Fixes: the MOS capacitor and the
+   dummy gates are capacitors (3.8 fF gives the pulse generator's 40 ps at tt); the loop bench runs
+   ``noopiter`` and pins the sawtooth, servo, bias, corrector and phase comparator nodes with
+   ``.ic`` values from short runs of those blocks alone at the same corner (the phase comparator from
+   its own operating point with the clocks low); the loop runs then start from a snapshot of every
+   core node taken from the bypass run at a whole number of periods.
+
+Phase comparator with no operating point
+   The first phase comparator, built from precharged stages with high-threshold devices, gave NaN
+   at its own operating point with the clocks low. It was replaced by a plain one: two RC window
+   delays, C2MOS flops with weak keepers and a 1 GΩ bleed on each master node, and sticky flags. Its
+   first netlist inverted the delayed clocks, found from the operating point (CKD high with CKP low).
 
 Freeze at a triangle peak
    The first loop pilot (tt, transistors with behavioural correction and phase comparator) froze the

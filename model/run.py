@@ -140,9 +140,15 @@ def read_table(path, names):
     return data
 
 
-def clock_source(node, start=0.0):
-    high = PERIOD / 2 - EDGE
-    return (f"vclk {node}_src 0 pulse(0 {{vdd}} {start:.4g} {EDGE:.3g} {EDGE:.3g} {high:.4g} {PERIOD:.4g})\n"
+# Every deck starts 75 ps after a rising edge of CLK_IN, where the receivers have settled and
+# CKI has not yet risen at any corner, so presets taken at whole periods match the start.
+CLOCK_PHASE = 75e-12
+
+
+def clock_source(node):
+    low = PERIOD / 2 - EDGE
+    fall = PERIOD / 2 - CLOCK_PHASE
+    return (f"vclk {node}_src 0 pulse({{vdd}} 0 {fall:.4g} {EDGE:.3g} {EDGE:.3g} {low:.4g} {PERIOD:.4g})\n"
             f"rclk {node}_src {node} 50\n")
 
 
@@ -202,13 +208,13 @@ BYPASS_START = 1.2e-9
 BYPASS_STOP = 6 * PERIOD
 
 
-def bypass_run(corner, preset_lines):
+def bypass_run(corner, preset_lines, band):
     """Bypass latency without and with the offset delay, and the integrator switching edges"""
     deck = corner.preamble("bypass path") + f".include {ROOT / 'spice' / 'domsaw_core.sp'}\n"
     deck += SUPPLY + clock_source("clk_in")
     deck += f"cclkout clkout 0 {ROOT_LOAD}\n"
     deck += core_instance() + "vfb fb 0 0\n"
-    deck += static_controls(arm=False, band=0, trims=(0, 0), offset=(OFFSET_SWITCH, 1)) + preset_lines
+    deck += static_controls(arm=False, band=band, trims=(0, 0), offset=(OFFSET_SWITCH, 1)) + preset_lines
     deck += control(["set filetype=ascii", f"tran 1p {BYPASS_STOP:.4g} {BYPASS_START:.4g} 2p",
                      "wrdata bypass.txt v(clk_in) v(clkout) v(xcore.cki)", "write bypass.raw"])
     simulate(corner, "bypass", deck)
@@ -356,9 +362,9 @@ PHASECOMP_PINS = ("early", "late", "sign_r", "sign_f", "trip2")
 
 
 def phasecomp_presets(corner):
-    """.ic lines for the phase comparator, from its own operating point with the clocks low"""
+    """.ic lines for the phase comparator, from its own operating point with CLK_IN high and FB low"""
     deck = corner.preamble("phase comparator at rest") + "vdd vdd 0 {vdd}\n"
-    deck += "vckp ckp 0 0\nvckn ckn 0 {vdd}\nvfbp fbp 0 0\nvfbn fbn 0 {vdd}\nvclr clr 0 {vdd}\n"
+    deck += "vckp ckp 0 {vdd}\nvckn ckn 0 0\nvfbp fbp 0 0\nvfbn fbn 0 {vdd}\nvclr clr 0 {vdd}\n"
     deck += f"xpc ckp ckn fbp fbn clr {' '.join(PHASECOMP_PINS)} vdd 0 phasecomp\n"
     text = simulate(corner, "phasecomp_rest", deck + control(["op", "print all"]))
     values = dict(re.findall(r"(?m)^(\S+) = (\S+)$", text))
@@ -463,7 +469,7 @@ def loop_bench(corner):
     preset_lines = presets(nodes) + phasecomp_presets(corner)
     tree_cell = kit_cell(corner, TREE_CELL)
     light, heavy = tree_stage_delays(corner, tree_cell)
-    direct, delayed, cki_lag, snapshot = bypass_run(corner, preset_lines)
+    direct, delayed, cki_lag, snapshot = bypass_run(corner, preset_lines, band)
     wanted = (INITIAL_SKEW - direct) % PERIOD
     if wanted < 2 * light:
         wanted += PERIOD
