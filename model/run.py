@@ -30,7 +30,8 @@ ALIGN_WINDOW = 15e-12
 ROOT_LOAD = "15f"
 TRIM_STEP = 8
 ARM_TIME = 2.0e-9
-CLEAR_UNTIL = 5.0e-9
+ALIGNED_FROM = 5.0e-9
+CLEAR_UNTIL = 6.0e-9
 CALIBRATION_STOP = 9.0e-9
 CODE_STEP_TIME = 6.8e-9
 LOCK_STOP = 13.0e-9
@@ -223,15 +224,16 @@ def bypass_run(corner, preset_lines, band):
     out = measure.edge_times(data["time"], data["v(clkout)"], corner.vdd, +1)
     cki = measure.edge_times(data["time"], data["v(xcore.cki)"], corner.vdd, +1)
 
-    def latency(start, stop):
-        chosen = out[(out > start) & (out < stop)]
-        if len(chosen) < 1:
-            raise BenchError(f"bypass: CLKOUT does not toggle between {start} and {stop}")
-        return float(np.median([edge - ref[ref <= edge].max() for edge in chosen]))
+    # delays are taken modulo the period, since an edge may follow a CLK_IN edge older than the data
+    def latency(edges, start, stop):
+        chosen = edges[(edges > start) & (edges < stop)]
+        if len(chosen) < 1 or len(ref) < 1:
+            raise BenchError(f"bypass: no edge between {start} and {stop}")
+        return float(np.median((chosen - ref[0]) % PERIOD))
 
-    direct = latency(1.3e-9, OFFSET_SWITCH)
-    delayed = latency(OFFSET_SWITCH + PERIOD, BYPASS_STOP)
-    lag = float(np.median([edge - ref[ref <= edge].max() for edge in cki[cki > 1.3e-9]]))
+    direct = latency(out, 1.3e-9, OFFSET_SWITCH)
+    delayed = latency(out, OFFSET_SWITCH + PERIOD, BYPASS_STOP)
+    lag = latency(cki, 1.3e-9, BYPASS_STOP)
     snapshot = snapshot_presets(read_ascii_raw(corner.folder / "bypass.raw", BYPASS_STOP))
     return direct, delayed, lag, snapshot
 
@@ -491,7 +493,7 @@ def loop_bench(corner):
     data = loop_run(corner, "calibration", setup, CALIBRATION_STOP, trims=(0, 0), tripen=False,
                     code_step=(CODE_STEP_TIME, TRIM_STEP))
     found = edges(data, corner.vdd)
-    before = mean_skew(found, CLEAR_UNTIL, CODE_STEP_TIME)
+    before = mean_skew(found, ALIGNED_FROM, CODE_STEP_TIME)
     after = mean_skew(found, CODE_STEP_TIME + 2 * PERIOD, CALIBRATION_STOP)
     steps = [(b - a) / TRIM_STEP for a, b in zip(before, after)]
     if min(abs(step) for step in steps) < 0.2e-12:
@@ -506,6 +508,8 @@ def loop_bench(corner):
     found = edges(data, corner.vdd)
     t_freeze = freeze_time(data, corner.vdd)
     window_start = LOCK_STOP - LOCKED_CYCLES * PERIOD
+    if window_start < ALIGNED_FROM:
+        raise BenchError("the lock run is too short for the locked window")
     rise, fall = mean_skew(found, window_start, LOCK_STOP)
     skew, _ = measure.worst_abs([rise, fall])
     align = max(measure.align_cycles(found[f"ref_{d}"], found[f"fb_{d}"], PERIOD, t_freeze, ALIGN_WINDOW)

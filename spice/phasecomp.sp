@@ -62,11 +62,13 @@ Nfd3p fbdb fbd vdd vdd pmos_rvt l=20n nfin=1 $ as for the clock delay
 
 * late: FB still low a window after CLK_IN rose, two cycles in a row
 Xlate1 fbp ckd ckdb l1 l1b vdd vss phasecomp_dff
-Xlate2 l1 ckd ckdb l2 l2b vdd vss phasecomp_dff
+* The second flop takes the first one's result half a period later, on the falling edge, so it
+* holds the previous cycle's result when the first one updates.
+Xlate2 l1 ckdb ckd l2 l2b vdd vss phasecomp_dff
 
 * early: CLK_IN still low a window after FB rose, two cycles in a row
 Xearly1 ckp fbd fbdb e1 e1b vdd vss phasecomp_dff
-Xearly2 e1 fbd fbdb e2 e2b vdd vss phasecomp_dff
+Xearly2 e1 fbdb fbd e2 e2b vdd vss phasecomp_dff
 
 * signs: FB still low when CLK_IN moves
 Xsignr fbp ckp ckn sr sign_r vdd vss phasecomp_dff
