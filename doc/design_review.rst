@@ -166,7 +166,10 @@ Second reading
      - medium
      - Change the select only while both clocks are low, and stretch the low time when delay is
        removed.
-     - Still open and listed: outbuf bench over all select phases.
+     - outbuf changes its select only while both of its mux inputs are low (outbuf select bench,
+       2.0 GHz, every 40 ps of phase: narrowest high pulse 242 to 249 ps at tt, ss and ff_cold).
+       Removing the delay still leaves one low pulse of T/2 minus the offset, 104 to 149 ps, so the
+       case stays open and listed.
    * - S5
      - Nothing tells the logic that an FB edge lies near an integrator switching edge, so the
        escape check has no input.

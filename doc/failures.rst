@@ -43,12 +43,32 @@ Residual skew of two corrector delays
    the replica legs are driven through a second duty-cycle corrector on CKI, which carries the same
    delay again and tracks it over corners.
 
+Bypass run in the wrong band
+   The loop pilot at tt drifted by 6 to 8 ps a cycle after alignment. Cause: the bypass run that
+   provides the loop's starting snapshot ran at band 0 while the loop ran at band 3, so the servos
+   were still settling. Fix: the bypass run uses the band that the swing measurement picked. After
+   the fix the untrimmed skew held at 55 ps (rise) and 62 ps (fall) within a few ps.
+
+Trip right after the flags were released
+   In the first trimmed acquisition at tt the feedback edges lay within 6 ps of CLK_IN, yet TRIP2 rose
+   64 ps after the clear was released and the mux fell back to bypass. The second flop of each
+   two-in-a-row pair was clocked by the same edge as the first, a race that could let it take the new
+   result, so one late or early cycle counted as two. Fix: the second flop takes the first one's
+   result on the falling edge, and the loop bench holds the flags clear for two cycles after the first
+   aligned edge.
+
+Bypass delays past a period
+   At ss the bypass run found no CLK_IN edge before the first CLKOUT edge in its window, because the
+   bypass path (two corrector delays) is longer than the data before it. Fix: the bench takes the
+   delays modulo the period.
+
 Swapping blocks into the behavioural loop
    Mixing transistor blocks with the behavioural stand-ins (B-sources and XSPICE gates) ran about
    200 times slower than either alone and stopped with "timestep too small" at a behavioural hold
-   plate after 0.64 ns. Cause: the stand-ins' ideal edges against transistor loads. Fix: the blocks
-   were swapped in as a group, with correction and the phase comparator as the only stand-ins, and
-   then those two as well.
+   plate after 0.64 ns. Cause: the stand-ins' ideal edges against transistor loads. The blocks were
+   therefore not swapped one at a time. They went in as a group with behavioural correction and phase
+   comparator stand-ins (the rising hold froze and both detectors fired), then with the phase
+   comparator alone as a stand-in, then with none.
 
 Behavioural loop
 ----------------

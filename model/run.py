@@ -184,7 +184,8 @@ def tree_stage_delays(corner, cell_path):
     for name in ("light", "heavy"):
         first = measure.edge_times(data["time"], data[f"v({name}2)"], corner.vdd, +1)
         last = measure.edge_times(data["time"], data[f"v({name}{PROBE_STAGES})"], corner.vdd, +1)
-        delays.append(float(np.median(measure.skew_per_edge(first, last, PERIOD))) / (PROBE_STAGES - 2))
+        # a slow corner's eight heavy stages can exceed half a period, so take the delay modulo the period
+        delays.append(float(np.median((measure.skew_per_edge(first, last, PERIOD)) % PERIOD)) / (PROBE_STAGES - 2))
     return delays
 
 
@@ -476,16 +477,16 @@ def loop_bench(corner):
     if wanted < 2 * light:
         wanted += PERIOD
     stages, load = tree_for(wanted, light, heavy)
-    skew = (direct + wanted) % PERIOD
+    initial = (direct + wanted) % PERIOD
     log(f"bypass latency {direct * 1e12:.1f} ps, {delayed * 1e12:.1f} ps with the offset delay; "
         f"tree of {stages} stages at {load * 1e15:.2f} fF for {wanted * 1e12:.1f} ps; "
         f"CKI lags CLK_IN by {cki_lag * 1e12:.1f} ps")
 
     # escape check, as the logic will make it in bypass
-    offset_on = int(escape_needed(skew, cki_lag))
-    if offset_on and escape_needed(skew + delayed - direct, cki_lag):
+    offset_on = int(escape_needed(initial, cki_lag))
+    if offset_on and escape_needed(initial + delayed - direct, cki_lag):
         raise BenchError("the offset delay does not move the feedback edges clear of the switching edges")
-    log(f"initial skew {skew * 1e12:.1f} ps; offset delay {'in' if offset_on else 'out'}")
+    log(f"initial skew {initial * 1e12:.1f} ps; offset delay {'in' if offset_on else 'out'}")
     setup = {"band": band, "stages": stages, "load": load, "tree_cell": tree_cell, "presets": snapshot,
              "offset": (0.0, offset_on)}
 
@@ -535,7 +536,7 @@ def loop_bench(corner):
     print(f"min_pulse_pct = {narrowest:.1f}")
     print(f"band = {band}")
     print(f"swing_mv = {swing * 1e3:.1f}")
-    print(f"initial_skew_ps = {skew * 1e12:.1f}")
+    print(f"initial_skew_ps = {initial * 1e12:.1f}")
     print(f"offset_delay = {offset_on}")
     print(f"trim_rise_code = {codes[0]}")
     print(f"trim_fall_code = {codes[1]}")

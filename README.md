@@ -33,7 +33,27 @@ run by `signoff run signoff/domsaw.toml` in CI at each corner. The bench drives 
 will own (ARM, band, trims, offset delay, flag clear) from bench sources, because the logic is not built
 yet.
 
-RESULTS_TABLE
+The figures come from a clean-clone run of `.ci/run` on commit 9830437, at 2.0 GHz,
+150 ps initial skew (the escape check switched in the offset delay at both corners), all blocks as
+transistors. The loop was run at all four corners. At ss the bench stopped while sizing the clock
+tree (fixed in the next commit, whose CI run is the one that lands), and at ff_cold the integrator
+run found no operating point, so those two corners gave no figure.
+
+| Row (limit) | tt | ff | Status |
+|---|---|---|---|
+| lock_typical, locked (1) | 1 | 1 | met |
+| skew_after_trim (≤ 15 ps) | 5.79 ps | 9.37 ps | pending: no figure at ss, ff_cold |
+| skew_before_trim (reported) | 62.3 ps | 40.1 ps | reported |
+| alignment (≤ 4 cycles) | 5 | 5 | pending: missed |
+| power (≤ 2 mW, tt) | 0.686 mW | 1.144 mW | met |
+| leaf_duty (≤ 3 %) | 0.47 % | 0.48 % | pending: no figure at ss, ff_cold |
+| no_runt_loop (≥ 40 %) | 48.5 % | 48.6 % | pending: no figure at ss, ff_cold |
+
+At tt the bench picked band 3 (197 mV swing) and trim codes −18 (rise) and −21 (fall), at about
+3 ps a code. Each corner's loop bench took about 14.5 minutes on one thread (871 s at tt, 876 s at
+ff), against the plan's 12 minutes. Every other row of the specification stands in `signoff/pending`.
+`doc/lock_transient.png` shows the tt run: the held level H3 freezes at 2.7 ns, and FB lies on CLK_IN
+from 5 ns on.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 
