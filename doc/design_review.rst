@@ -61,8 +61,10 @@ First review
      - high
      - Replica latency legs in the CLK_IN paths of the mux, an escape check in bypass with a
        40 ps window, and an offset delay of about T/4 ahead of outbuf.
-     - Replica legs and the offset delay are built. Not built yet: the escape check (logic and a
-       NEAR signal, see S5), correction bench at T1 = 480 ps and T/2 ± 10 ps, ``make sweep-skew``.
+     - Replica legs (through a second duty-cycle corrector, see ``doc/failures.rst``) and the offset
+       delay are built; the loop bench makes the escape check and switched the offset in at tt and ff.
+       Not built yet: the escape check in the logic with a NEAR signal (S5), correction bench at
+       T1 = 480 ps and T/2 ± 10 ps, ``make sweep-skew``.
    * - R6
      - ACTIVE opened on the 500 MHz grid lets a stray pulse set D1 before the freeze, and CLKOUT
        stops.
@@ -99,7 +101,8 @@ First review
      - high
      - The loop runs from preset band, trim and sawtooth voltages with no trim search on
        transistors. CI prints each bench's time. A 20-cycle pilot is timed first.
-     - Loop bench times in the CI log; the pilot's time is recorded in ``doc/failures.rst``.
+     - Loop bench times in the CI log (871 s at tt, over the 12 minutes of the plan); the timing of
+       the first runs is recorded in ``doc/failures.rst``.
    * - R11
      - LOCK waited for the trim, 72 input cycles against 32.
      - high

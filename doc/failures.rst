@@ -25,6 +25,15 @@ Phase comparator with no operating point
    delays, C2MOS flops with weak keepers and a 1 GΩ bleed on each master node, and sticky flags. Its
    first netlist inverted the delayed clocks, found from the operating point (CKD high with CKP low).
 
+Loop bench over its CPU budget
+   A 1,000-device inverter array measured first took 38 ms of CPU a 1 ps step, about 35 us a
+   device, whether it switched or not. The first timed pilot of the core in bypass (3.2 ns, 1 ps
+   steps, all blocks as transistors) took 250 s. Fix: the loop runs limit the step to 2 ps (250
+   points a cycle), which moved every edge by the same 0.5 ps against 1 ps steps, and the runs were
+   shortened to 9 ns (untrimmed acquisition and trim step) and 13 ns (trimmed acquisition and 16
+   locked cycles). The whole loop bench then took 871 s at tt and 876 s at ff in CI, still over the
+   plan's 12 minutes; no separate 20-cycle pilot was run.
+
 Freeze at a triangle peak
    The first loop pilot (tt, transistors with behavioural correction and phase comparator) froze the
    rising hold 10 ps before the C1 peak and never saw a crossing, so the mux selected an OUT that did
@@ -56,6 +65,14 @@ Trip right after the flags were released
    result, so one late or early cycle counted as two. Fix: the second flop takes the first one's
    result on the falling edge, and the loop bench holds the flags clear for two cycles after the first
    aligned edge.
+
+Drift after acquisition at ss
+   At ss the trimmed acquisition drifted from 7 to 52 ps and back to 30 ps over 16 cycles, so the
+   bench never saw every edge within 15 ps and stopped. The calibration run had also measured its
+   untrimmed skew while the skew was moving, so the trim codes were wrong as well. Cause: the
+   integrator servos at ss are at the limit of four periods (2 ns for a 1/e recovery on the
+   integrator bench) and were still settling from the bypass snapshot. Not fixed: listed under the
+   lock row in ``signoff/pending``.
 
 Bypass delays past a period
    At ss the bypass run found no CLK_IN edge before the first CLKOUT edge in its window, because the

@@ -1,6 +1,7 @@
 # Sizing sweep helpers
 
 import re
+import sys
 import subprocess
 import tempfile
 import time
@@ -8,6 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import measure  # noqa: E402
 
 SIZING = Path(__file__).resolve().parent
 ROOT = SIZING.parent
@@ -102,21 +106,14 @@ def read_wrdata(path):
     return {name: values[:, index] for index, name in enumerate(names)}
 
 
-# interpolate a level crossing
+# first level crossing after a time
 def crossing_time(time_points, values, level, rising, after=0.0):
     """Time of the first crossing of level in the given direction at or after `after`."""
-    time_points = numpy.asarray(time_points, dtype=float)
-    values = numpy.asarray(values, dtype=float)
-    before = values[:-1] - level
-    next_ = values[1:] - level
-    hits = (before < 0) & (next_ >= 0) if rising else (before > 0) & (next_ <= 0)
-    hits &= time_points[1:] >= after
-    indices = numpy.flatnonzero(hits)
-    if indices.size == 0:
+    found = measure.crossings(time_points, values, level, +1 if rising else -1)
+    found = found[found >= after]
+    if found.size == 0:
         raise SimulationError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g}")
-    index = indices[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time_points[index] + fraction * (time_points[index + 1] - time_points[index])
+    return float(found[0])
 
 
 # write a generated table

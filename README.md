@@ -33,11 +33,13 @@ run by `signoff run signoff/domsaw.toml` in CI at each corner. The bench drives 
 will own (ARM, band, trims, offset delay, flag clear) from bench sources, because the logic is not built
 yet.
 
-The figures come from a clean-clone run of `.ci/run` on commit 9830437, at 2.0 GHz,
+The figures come from clean-clone runs of `.ci/run` on commits 9830437 and d25082c, which gave the
+same figures at tt and ff, at 2.0 GHz,
 150 ps initial skew (the escape check switched in the offset delay at both corners), all blocks as
-transistors. The loop was run at all four corners. At ss the bench stopped while sizing the clock
-tree (fixed in the next commit, whose CI run is the one that lands), and at ff_cold the integrator
-run found no operating point, so those two corners gave no figure.
+transistors. The loop was run at all four corners. At ff_cold the integrator run found no operating
+point. At ss the first run stopped while sizing the clock tree. Commit d25082c fixed that, and in
+its run ss acquired but drifted from 7 to 52 ps and back to 30 ps while the integrator servos
+settled, so the bench stopped there without figures.
 
 | Row (limit) | tt | ff | Status |
 |---|---|---|---|
@@ -50,8 +52,9 @@ run found no operating point, so those two corners gave no figure.
 | no_runt_loop (≥ 40 %) | 48.5 % | 48.6 % | pending: no figure at ss, ff_cold |
 
 At tt the bench picked band 3 (197 mV swing) and trim codes −18 (rise) and −21 (fall), at about
-3 ps a code. Each corner's loop bench took about 14.5 minutes on one thread (871 s at tt, 876 s at
-ff), against the plan's 12 minutes. Every other row of the specification stands in `signoff/pending`.
+3 ps a code. Each corner's loop bench took about 14 minutes on one thread (809 s at tt and 861 s
+at ff in the run of d25082c), against the plan's 12 minutes. Every other row of the specification
+stands in `signoff/pending`.
 `doc/lock_transient.png` shows the tt run: the held level H3 freezes at 2.7 ns, and FB lies on CLK_IN
 from 5 ns on.
 
