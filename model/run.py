@@ -2,10 +2,8 @@
 """domsaw bench runner"""
 import argparse
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
 import time
 
@@ -14,16 +12,11 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import measure  # noqa: E402
+from model.deck import (PERIOD, BenchError, Corner, log, simulate, control,  # noqa: E402
+                        kit_cell, read_table, clock_source, read_ascii_raw)
 
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
-KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_R.sp"
 TREE_CELL = "INVx2_ASAP7_75t_R"
-CELLS = ["bias", "inbuf", "dcc", "integrator", "hold", "hold_trim", "freeze", "detector",
-         "pulsegen", "srflop", "correction", "phasecomp", "div4", "clkdet", "outbuf"]
 
-FREQUENCY = 2.0e9
-PERIOD = 1.0 / FREQUENCY
-EDGE = 25e-12
 INITIAL_SKEW = 150e-12
 RELOCK_WINDOW = 40e-12
 ALIGN_WINDOW = 15e-12
@@ -38,119 +31,8 @@ LOCK_STOP = 13.0e-9
 LOCKED_CYCLES = 16
 
 
-FAILURE = re.compile(r"(?i)\berror\b|aborted|timestep too small|interrupted")
-
-
-class BenchError(RuntimeError):
-    """A simulation or measurement that did not give a figure"""
-
-
-def log(text):
-    print(f"[run] {text}", flush=True)
-
-
-def block_file(cell):
-    """Transistor block, or its behavioural stand-in where STAND_IN names it"""
-    if cell in os.environ.get("STAND_IN", "").split(","):
-        return ROOT / "benches" / "behavioural" / f"{cell}.sp"
-    return ROOT / "spice" / f"{cell}.sp"
-
-
-class Corner:
-    """Header, netlist and folder of one corner, from signoff or from the project"""
-
-    def __init__(self, corner=None):
-        if corner is None:
-            names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-            missing = [name for name in names if not os.environ.get(name)]
-            if missing:
-                raise BenchError("not run by signoff and no --corner given: missing " + ", ".join(missing))
-            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        else:
-            self.name = corner
-            self.folder = ROOT / "build" / "run" / corner
-            self.folder.mkdir(parents=True, exist_ok=True)
-            self.header = ROOT / "benches" / "corners" / f"{corner}.spice"
-            text = self.header.read_text()
-            self.vdd = float(re.search(r"vdd=([0-9.]+)", text).group(1))
-            self.netlist = self.folder / "cells.spice"
-            self.netlist.write_text("".join(block_file(cell).read_text() for cell in CELLS))
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise BenchError(f"missing {path}")
-        self.wfac = float(os.environ.get("WFAC", "1"))
-        self.pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-
-    def preamble(self, title):
-        return (f"* {title}\n.include {self.header}\n.param wfac={self.wfac:g}\n"
-                f".include {self.netlist}\n")
-
-
-def simulate(corner, name, deck):
-    """Run one ngspice deck in the corner's folder and return its log"""
-    deck_path = corner.folder / f"{name}.sp"
-    log_path = corner.folder / f"{name}.log"
-    deck_path.write_text(deck)
-    start = time.time()
-    result = subprocess.run(["ngspice", "-b", "-o", str(log_path), str(deck_path)],
-                            cwd=corner.folder, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    text = log_path.read_text(errors="replace") if log_path.exists() else ""
-    text += result.stdout
-    # ngspice can abort with exit code 0, so the log decides
-    bad = [line for line in text.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice failed ({result.returncode}): " + " | ".join(bad[:5]))
-    log(f"{name}: {time.time() - start:.0f} s")
-    return text
-
-
 # A 2 ps step keeps 250 points a cycle and moved edges by 0.5 ps against 1 ps, the same on every edge
 STEP = "tran 1p {stop:.4g} 0 2p"
-
-
-def control(lines):
-    # noopiter goes straight to gmin stepping, the only route to the whole core's operating point
-    return (".option noopiter\n.control\nset num_threads=1\nset wr_singlescale\n"
-            f"pre_osdi {OSDI}\n" + "\n".join(lines) + "\nquit\n.endc\n.end\n")
-
-
-def kit_cell(corner, cell):
-    """Copy a kit cell out of the kit netlist with OSDI device names"""
-    source = pathlib.Path(corner.pdk) / KIT_NETLIST
-    text = source.read_text()
-    blocks = [match.group(0) for match in
-              re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends[^\n]*", text) if cell in match.group(1)]
-    if not blocks:
-        raise BenchError(f"kit cell {cell} not found in {source}")
-    body = "\n".join(blocks)
-    body = re.sub(r"(?m)^M", "N", body)
-    body = re.sub(r" W=[0-9.eE+-]+", "", body)
-    path = corner.folder / f"{cell}.sp"
-    path.write_text(body + "\n")
-    return path
-
-
-def read_table(path, names):
-    time_axis, data = measure.read_wrdata(path, names, single_scale=True)
-    data["time"] = time_axis
-    return data
-
-
-# Every deck starts 75 ps after a rising edge of CLK_IN, where the receivers have settled and
-# CKI has not yet risen at any corner, so presets taken at whole periods match the start.
-CLOCK_PHASE = 75e-12
-
-
-def clock_source(node):
-    low = PERIOD / 2 - EDGE
-    fall = PERIOD / 2 - CLOCK_PHASE
-    return (f"vclk {node}_src 0 pulse({{vdd}} 0 {fall:.4g} {EDGE:.3g} {EDGE:.3g} {low:.4g} {PERIOD:.4g})\n"
-            f"rclk {node}_src {node} 50\n")
 
 
 def tree(stages, load, root, leaf, supply, prefix="tree"):
@@ -296,30 +178,6 @@ def static_controls(arm, band, trims, arm_time=ARM_TIME, clear_until=CLEAR_UNTIL
             lines.append(f"v{prefix}s {prefix}s 0 {pwl(sign, new_sign)}")
             lines += [f"v{prefix}{bit} {prefix}{bit} 0 {pwl(bits[bit], new_bits[bit])}" for bit in range(6)]
     return "\n".join(lines) + "\n"
-
-
-def read_ascii_raw(path, at_time):
-    """Node voltages of an ngspice ASCII raw file at the point nearest to at_time"""
-    lines = pathlib.Path(path).read_text().splitlines()
-    if not lines:
-        raise BenchError(f"{path}: empty")
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError) as error:
-        raise BenchError(f"{path}: not an ASCII raw file") from error
-    names = [lines[start + index].split()[1] for index in range(count)]
-    numbers = []
-    for line in lines[values_at:]:
-        fields = line.split()
-        if fields:
-            numbers.append(float(fields[-1]))
-    if len(numbers) % count:
-        raise BenchError(f"{path}: truncated values")
-    table = np.array(numbers).reshape(-1, count)
-    row = table[np.argmin(np.abs(table[:, 0] - at_time))]
-    return dict(zip(names, row))
 
 
 INTEGRATOR_PARTS = ("xbias vbn vbp vcm vwl vwh vdd 0 bias\n"

@@ -1,0 +1,210 @@
+"""ngspice deck helpers shared by the benches"""
+import os
+import pathlib
+import re
+import subprocess
+import time
+
+import numpy as np
+
+from model import measure
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CELLS = ["bias", "inbuf", "dcc", "integrator", "hold", "hold_trim", "freeze", "detector",
+         "pulsegen", "srflop", "correction", "phasecomp", "div4", "clkdet", "outbuf"]
+KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_R.sp"
+
+FREQUENCY = 2.0e9
+PERIOD = 1.0 / FREQUENCY
+EDGE = 25e-12
+# Every deck starts 75 ps after a rising edge of CLK_IN, where the receivers have settled and
+# CKI has not yet risen at any corner, so presets taken at whole periods match the start.
+CLOCK_PHASE = 75e-12
+
+FAILURE = re.compile(r"(?i)\berror\b|aborted|timestep too small|interrupted")
+
+
+class BenchError(RuntimeError):
+    """A simulation or measurement that did not give a figure"""
+
+
+def log(text):
+    print(f"[bench] {text}", flush=True)
+
+
+def pdk_root():
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def osdi_path():
+    path = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    return path
+
+
+def block_file(cell):
+    """Transistor block, or its behavioural stand-in where STAND_IN names it"""
+    if cell in os.environ.get("STAND_IN", "").split(","):
+        return ROOT / "benches" / "behavioural" / f"{cell}.sp"
+    return ROOT / "spice" / f"{cell}.sp"
+
+
+CORNER_HEADER = """* {name} corner
+.include {models}
+.temp {temp}
+.param vdd={vdd} rfac={rfac} cfac={cfac} wfac=1
+"""
+CORNERS = {
+    "tt": ("TT", 25, 0.70, 1.0, 1.0),
+    "ss": ("SS", 125, 0.665, 1.2, 1.2),
+    "ff": ("FF", 125, 0.735, 0.8, 0.8),
+    "ff_cold": ("FF", -40, 0.735, 0.8, 0.8),
+}
+
+
+class Corner:
+    """Header, netlist and folder of one corner, from signoff or from the project
+
+    Outside signoff a corner is a name of the locked limits (tt, ss, ff, ff_cold), or a crossing
+    written as process:temp:vdd:rfac (ss:-40:0.665:1.2).
+    """
+
+    def __init__(self, corner=None, folder=None):
+        if corner is None:
+            names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+            missing = [name for name in names if not os.environ.get(name)]
+            if missing:
+                raise BenchError("not run by signoff and no --corner given: missing " + ", ".join(missing))
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+            self.process = os.environ.get("SIGNOFF_PROCESS", "")
+        else:
+            self.name = corner.replace(":", "_")
+            self.folder = pathlib.Path(folder) if folder else ROOT / "build" / "run" / self.name
+            self.folder.mkdir(parents=True, exist_ok=True)
+            if corner in CORNERS:
+                models, temp, vdd, rfac, cfac = CORNERS[corner]
+                process = corner.split("_")[0]
+            else:
+                try:
+                    process, temp, vdd, rfac = corner.split(":")
+                    temp, vdd, rfac = float(temp), float(vdd), float(rfac)
+                    models, cfac = process.upper(), rfac
+                except ValueError as error:
+                    raise BenchError(f"corner {corner}: give a name or process:temp:vdd:rfac") from error
+            path = pdk_root() / "asap7" / "models" / "ngspice" / f"7nm_{models}.pm"
+            self.header = self.folder / "corner.spice"
+            self.header.write_text(CORNER_HEADER.format(name=self.name, models=path, temp=temp, vdd=vdd,
+                                                        rfac=rfac, cfac=cfac))
+            self.vdd = float(vdd)
+            self.temp = float(temp)
+            self.process = process
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text("".join(block_file(cell).read_text() for cell in CELLS))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+        self.wfac = float(os.environ.get("WFAC", "1"))
+        self.pdk = str(pdk_root())
+
+    def preamble(self, title):
+        return (f"* {title}\n.include {self.header}\n.param wfac={self.wfac:g}\n"
+                f".include {self.netlist}\n")
+
+
+def simulate(corner, name, deck):
+    """Run one ngspice deck in the corner's folder and return its log"""
+    deck_path = corner.folder / f"{name}.sp"
+    log_path = corner.folder / f"{name}.log"
+    deck_path.write_text(deck)
+    start = time.time()
+    result = subprocess.run(["ngspice", "-b", "-o", str(log_path), str(deck_path)],
+                            cwd=corner.folder, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = log_path.read_text(errors="replace") if log_path.exists() else ""
+    text += result.stdout
+    # ngspice can abort with exit code 0, so the log decides
+    bad = [line for line in text.splitlines() if FAILURE.search(line)]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed ({result.returncode}): " + " | ".join(bad[:5]))
+    log(f"{name}: {time.time() - start:.0f} s")
+    return text
+
+
+def control(lines, noopiter=True):
+    """Control block: one thread, one time scale, the kit's OSDI models"""
+    # noopiter goes straight to gmin stepping, the only route to the whole core's operating point
+    option = ".option noopiter\n" if noopiter else ""
+    return (option + ".control\nset num_threads=1\nset wr_singlescale\n"
+            f"pre_osdi {osdi_path()}\n" + "\n".join(lines) + "\nquit\n.endc\n.end\n")
+
+
+def kit_cell(corner, cell):
+    """Copy a kit cell out of the kit netlist with OSDI device names"""
+    source = pathlib.Path(corner.pdk) / KIT_NETLIST
+    text = source.read_text()
+    blocks = [match.group(0) for match in
+              re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends[^\n]*", text) if cell in match.group(1)]
+    if not blocks:
+        raise BenchError(f"kit cell {cell} not found in {source}")
+    body = "\n".join(blocks)
+    body = re.sub(r"(?m)^M", "N", body)
+    body = re.sub(r" W=[0-9.eE+-]+", "", body)
+    path = corner.folder / f"{cell}.sp"
+    path.write_text(body + "\n")
+    return path
+
+
+def read_table(path, names):
+    time_axis, data = measure.read_wrdata(path, names, single_scale=True)
+    data["time"] = time_axis
+    return data
+
+
+def clock_source(node, period=PERIOD, duty=0.5, phase=CLOCK_PHASE, edge=EDGE, name="vclk"):
+    """Clock from a 50 ohm source with finite edges, rising edges at phase + k * period"""
+    high = duty * period - edge
+    low = period - high - 2 * edge
+    if high <= 0 or low <= 0:
+        raise BenchError(f"clock of {period} s at {duty} duty leaves no flat top or bottom")
+    fall = period - phase - low - edge
+    while fall < 0:
+        fall += period
+    return (f"{name} {node}_src 0 pulse({{vdd}} 0 {fall:.6g} {edge:.3g} {edge:.3g} {low:.6g} {period:.6g})\n"
+            f"r{name} {node}_src {node} 50\n")
+
+
+def read_ascii_raw(path, at_time):
+    """Node voltages of an ngspice ASCII raw file at the point nearest to at_time"""
+    lines = pathlib.Path(path).read_text().splitlines()
+    if not lines:
+        raise BenchError(f"{path}: empty")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise BenchError(f"{path}: not an ASCII raw file") from error
+    names = [lines[start + index].split()[1] for index in range(count)]
+    numbers = []
+    for line in lines[values_at:]:
+        fields = line.split()
+        if fields:
+            numbers.append(float(fields[-1]))
+    if len(numbers) % count:
+        raise BenchError(f"{path}: truncated values")
+    table = np.array(numbers).reshape(-1, count)
+    row = table[np.argmin(np.abs(table[:, 0] - at_time))]
+    return dict(zip(names, row))
+
+
+def print_figure(name, value, digits=2):
+    """Print a figure as signoff reads it"""
+    if value is None or not np.isfinite(value):
+        raise BenchError(f"figure {name} has no value")
+    print(f"{name} = {value:.{digits}f}", flush=True)
