@@ -13,6 +13,9 @@ Nfall_source fall_mid nbias vss vss nmos_rvt l=40n nfin=1 $ 6 uA: slow enough fo
 Nrise_switch rise_mid in vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: small beside the starved device
 Nrise_source x ctrl rise_mid vdd pmos_lvt l=60n nfin=8 $ same as the amplifier load: ramps match near balance
 Cramp x vss {0.35f*cfac}
+* The bleed gives x a path while the clock stops low and the amplifier has turned the starved device off.
+* Without it the cold corner has no operating point. It takes 4 nA, under 0.1 % of the ramp current.
+Rbleed x vss {100meg*rfac}
 Cx x vss {0.15f*wfac}
 Cfall_mid fall_mid vss {0.15f*wfac}
 Crise_mid rise_mid vss {0.15f*wfac}
