@@ -27,6 +27,10 @@ Nbf mid mid cs vss nmos_slvt l=80n nfin=4 $ matches the input device, closes the
 Nbl dp dp vdd vdd pmos_slvt l=80n nfin=4 $ 4 fins at 80 nm: mirror headroom for mid up to vdd - 0.15 V
 Nbm mid dp vdd vdd pmos_slvt l=80n nfin=4 $ matches the diode
 Nbt cs vbn frzb vss nmos_rvt l=40n nfin=4 $ 4 fins of the vbn reference: 10 uA, off while frzb is high during tracking
+* The bleeds give the idle buffer's nodes a path while tracking. Without them the cold corner has no
+* operating point.
+Rbleed_tail cs vss {1g*rfac}
+Rbleed_mirror dp vdd {1g*rfac}
 * hold capacitor and trim DAC
 Ch out vss {16f*cfac} $ 16 fF: 21 fF total, kT/C 0.44 mV rms at tt, tracking delay 7 ps
 Cd0 p0 out {48a*cfac} $ 48 aF: 1.6 mV LSB on 21 fF at tt
