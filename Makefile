@@ -1,8 +1,9 @@
 # domsaw make targets
 PYTHON ?= python3
 CORNER ?= tt
+RECORDS ?= build/records
 
-.PHONY: test loop signoff sizing behavioural
+.PHONY: test loop signoff sizing behavioural long-tree crossings
 
 test:
 	$(PYTHON) -m pytest -q
@@ -19,3 +20,13 @@ sizing:
 
 behavioural:
 	$(PYTHON) benches/behavioural/run.py
+
+# loop at tt with a 1,000 ps tree, about 25 minutes on one thread
+long-tree:
+	mkdir -p $(RECORDS)
+	$(PYTHON) model/run.py loop --corner tt --tree-ps 1000 2>&1 | tee $(RECORDS)/long-tree.log
+
+# every block bench at the crossings of the specification's ranges, one process a bench
+crossings:
+	mkdir -p $(RECORDS)
+	$(PYTHON) benches/crossings.py 2>&1 | tee $(RECORDS)/crossings.log

@@ -3,6 +3,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 import time
 
 import numpy as np
@@ -85,7 +86,8 @@ class Corner:
             self.process = os.environ.get("SIGNOFF_PROCESS", "")
         else:
             self.name = corner.replace(":", "_")
-            self.folder = pathlib.Path(folder) if folder else ROOT / "build" / "run" / self.name
+            bench = pathlib.Path(sys.argv[0]).stem or "bench"
+            self.folder = pathlib.Path(folder) if folder else ROOT / "build" / "run" / bench / self.name
             self.folder.mkdir(parents=True, exist_ok=True)
             if corner in CORNERS:
                 models, temp, vdd, rfac, cfac = CORNERS[corner]

@@ -238,3 +238,42 @@ def worst_abs(values):
     array = _series(values, "values")
     index = int(np.argmax(np.abs(array)))
     return float(abs(array[index])), index
+
+
+def settled_skew(ref_edges, fb_edges, period, cycles=8):
+    """Return the worst skew of the last cycles and how far the mean moved over them.
+
+    The drift is the mean skew of the last `cycles` feedback edges minus the mean of the
+    `cycles` edges before them, so a record needs twice that many edges.
+    """
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a whole number above zero, got {cycles}")
+    cycles = int(cycles)
+    skew = skew_per_edge(ref_edges, fb_edges, period)
+    if skew.size < 2 * cycles:
+        raise ValueError(f"settled_skew needs {2 * cycles} feedback edges, got {skew.size}")
+
+    # Compare the last window with the one before
+    last = skew[-cycles:]
+    before = skew[-2 * cycles:-cycles]
+    worst = float(last[np.argmax(np.abs(last))])
+    drift = float(np.mean(last) - np.mean(before))
+    return worst, drift
+
+
+def cycle_means(t, v, period, t_start, cycles):
+    """Return the mean of v over each of `cycles` whole periods from t_start."""
+    time, samples = _waveform(t, v)
+    period = _positive(period, "period")
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a whole number above zero, got {cycles}")
+    _interval(time, t_start, float(t_start) + int(cycles) * period)
+
+    # Integrate each period by trapezoid on a fine grid
+    means = []
+    for index in range(int(cycles)):
+        start = float(t_start) + index * period
+        grid = np.linspace(start, start + period, 401)
+        values = np.interp(grid, time, samples)
+        means.append(float(np.sum(0.5 * (values[1:] + values[:-1])) / (grid.size - 1)))
+    return np.array(means)

@@ -28,7 +28,9 @@ CLEAR_UNTIL = 6.0e-9
 CALIBRATION_STOP = 9.0e-9
 CODE_STEP_TIME = 6.8e-9
 LOCK_STOP = 13.0e-9
-LOCKED_CYCLES = 16
+# The skew is the worst edge of the last 8 cycles, once the mean moved under 1 ps over them
+SKEW_CYCLES = 8
+SETTLED_DRIFT = 1e-12
 
 
 # A 2 ps step keeps 250 points a cycle and moved edges by 0.5 ps against 1 ps, the same on every edge
@@ -92,17 +94,18 @@ BYPASS_START = 1.2e-9
 BYPASS_STOP = 6 * PERIOD
 
 
-def bypass_run(corner, preset_lines, band):
-    """Bypass latency without and with the offset delay, and the integrator switching edges"""
+def bypass_run(corner, preset_lines, band, name="bypass", offset_switch=OFFSET_SWITCH, stop=BYPASS_STOP):
+    """Bypass latency without and with the offset delay, the integrator switching edges and a snapshot"""
     deck = corner.preamble("bypass path") + f".include {ROOT / 'spice' / 'domsaw_core.sp'}\n"
     deck += SUPPLY + clock_source("clk_in")
     deck += f"cclkout clkout 0 {ROOT_LOAD}\n"
     deck += core_instance() + "vfb fb 0 0\n"
-    deck += static_controls(arm=False, band=band, trims=(0, 0), offset=(OFFSET_SWITCH, 1)) + preset_lines
-    deck += control(["set filetype=ascii", f"tran 1p {BYPASS_STOP:.4g} {BYPASS_START:.4g} 2p",
-                     "wrdata bypass.txt v(clk_in) v(clkout) v(xcore.cki)", "write bypass.raw"])
-    simulate(corner, "bypass", deck)
-    data = read_table(corner.folder / "bypass.txt", ["v(clk_in)", "v(clkout)", "v(xcore.cki)"])
+    deck += static_controls(arm=False, band=band, trims=(0, 0), offset=(offset_switch, 1)) + preset_lines
+    vectors = ["v(clk_in)", "v(clkout)", "v(xcore.cki)"] + MIDLEVEL_NODES
+    deck += control(["set filetype=ascii", f"tran 1p {stop:.4g} {BYPASS_START:.4g} 2p",
+                     f"wrdata {name}.txt " + " ".join(vectors), f"write {name}.raw"])
+    simulate(corner, name, deck)
+    data = read_table(corner.folder / f"{name}.txt", vectors)
     ref = measure.edge_times(data["time"], data["v(clk_in)"], corner.vdd, +1)
     out = measure.edge_times(data["time"], data["v(clkout)"], corner.vdd, +1)
     cki = measure.edge_times(data["time"], data["v(xcore.cki)"], corner.vdd, +1)
@@ -114,11 +117,28 @@ def bypass_run(corner, preset_lines, band):
             raise BenchError(f"bypass: no edge between {start} and {stop}")
         return float(np.median((chosen - ref[0]) % PERIOD))
 
-    direct = latency(out, 1.3e-9, OFFSET_SWITCH)
-    delayed = latency(out, OFFSET_SWITCH + PERIOD, BYPASS_STOP)
-    lag = latency(cki, 1.3e-9, BYPASS_STOP)
-    snapshot = snapshot_presets(read_ascii_raw(corner.folder / "bypass.raw", BYPASS_STOP))
-    return direct, delayed, lag, snapshot
+    result = {"lag": latency(cki, 1.3e-9, stop), "midlevel_step": midlevel_step(data, stop)}
+    if offset_switch > 0:
+        result["direct"] = latency(out, 1.3e-9, offset_switch)
+        result["delayed"] = latency(out, offset_switch + PERIOD, stop)
+    result["snapshot"] = snapshot_presets(read_ascii_raw(corner.folder / f"{name}.raw", stop))
+    return result
+
+
+# The triangles' mid-levels, whose change per cycle tells whether a start is settled
+MIDLEVEL_NODES = ["v(xcore.c1)", "v(xcore.c2)", "v(xcore.c3)", "v(xcore.c4)"]
+SETTLED_STEP = 0.5e-3
+SETTLE_RUNS = 3
+SETTLE_STOP = 8 * PERIOD
+
+
+def midlevel_step(data, at_time):
+    """Largest change of a triangle's mid-level over the last whole cycle before at_time"""
+    steps = []
+    for node in MIDLEVEL_NODES:
+        means = measure.cycle_means(data["time"], data[node], PERIOD, at_time - 2 * PERIOD, 2)
+        steps.append(abs(means[1] - means[0]))
+    return max(steps)
 
 
 def escape_needed(skew, cki_lag):
@@ -311,29 +331,133 @@ def freeze_time(data, vdd):
     return float(frozen[0])
 
 
-def loop_bench(corner):
+def settle(corner, preset_lines, band):
+    """Bypass runs from the presets until the mid-levels move less than SETTLED_STEP a cycle"""
+    result = bypass_run(corner, preset_lines, band)
+    step = result["midlevel_step"]
+    log(f"bypass: mid-level step {step * 1e3:.3f} mV a cycle")
+    for attempt in range(1, SETTLE_RUNS + 1):
+        if step < SETTLED_STEP:
+            break
+        again = bypass_run(corner, result["snapshot"], band, name=f"settle{attempt}", offset_switch=0,
+                           stop=SETTLE_STOP)
+        step = again["midlevel_step"]
+        result["snapshot"] = again["snapshot"]
+        log(f"settle run {attempt}: mid-level step {step * 1e3:.3f} mV a cycle")
+    result["midlevel_step"] = step
+    return result
+
+
+def lock_figures(corner, data, window_start):
+    """Figures of a lock run, with locked = 0 where any of them shows no lock"""
+    found = edges(data, corner.vdd)
+    figures = {}
+    t_freeze = freeze_time(data, corner.vdd)
+    run_cycles = int((data["time"][-1] - t_freeze) / PERIOD)
+
+    # Mid-level change in the cycle before the freeze
+    step_at_freeze = midlevel_step(data, t_freeze)
+    figures["midlevel_step_mv"] = step_at_freeze * 1e3
+
+    # Skew of the last cycles once settled
+    worst, drift = [], []
+    for direction in ("rise", "fall"):
+        fb_edges = found[f"fb_{direction}"]
+        chosen = fb_edges[fb_edges >= window_start]
+        edge_worst, edge_drift = measure.settled_skew(found[f"ref_{direction}"], chosen, PERIOD, SKEW_CYCLES)
+        worst.append(edge_worst)
+        drift.append(edge_drift)
+    figures["skew_ps"] = measure.worst_abs(worst)[0] * 1e12
+    figures["skew_rise_ps"] = worst[0] * 1e12
+    figures["skew_fall_ps"] = worst[1] * 1e12
+    figures["skew_drift_ps"] = measure.worst_abs(drift)[0] * 1e12
+
+    # Alignment from the freezing edge; a run that never aligns prints the run length plus one
+    aligned = True
+    counts = []
+    for direction in ("rise", "fall"):
+        try:
+            counts.append(measure.align_cycles(found[f"ref_{direction}"], found[f"fb_{direction}"], PERIOD,
+                                               t_freeze, ALIGN_WINDOW))
+        except ValueError as error:
+            log(f"alignment of {direction} edges: {error}")
+            aligned = False
+            counts.append(run_cycles + 1)
+    figures["align_cycles"] = max(counts)
+
+    # Trips, duty, pulses and power over the last cycles
+    after_clear = data["time"] > CLEAR_UNTIL + 100e-12
+    tripped = bool(np.any(data["v(trip2)"][after_clear] > corner.vdd / 2))
+    stop = data["time"][-1]
+    figures["duty_error_pct"] = abs(100 * (
+        measure.duty(data["time"], data["v(fb)"], corner.vdd, window_start, stop)
+        - measure.duty(data["time"], data["v(clk_in)"], corner.vdd, window_start, stop)))
+    figures["min_pulse_pct"] = 100 * measure.min_pulse_fraction(data["time"], data["v(clkout)"], corner.vdd,
+                                                                PERIOD, 1e-9, stop)
+    figures["power_mw"] = measure.average_power(data["time"], data["i(vdd)"], corner.vdd, window_start, stop) * 1e3
+    figures["trip2_after_lock"] = int(tripped)
+    settled = abs(figures["skew_drift_ps"]) < SETTLED_DRIFT * 1e12
+    figures["locked"] = int(aligned and settled and not tripped and figures["skew_ps"] <= RELOCK_WINDOW * 1e12)
+    if not settled:
+        log(f"not settled: the mean skew moved {figures['skew_drift_ps']:.2f} ps over the last {SKEW_CYCLES} cycles")
+    return figures
+
+
+FIGURE_ORDER = ["locked", "align_cycles", "skew_ps", "skew_drift_ps", "skew_untrimmed_ps", "skew_rise_ps",
+                "skew_fall_ps", "power_mw", "duty_error_pct", "min_pulse_pct", "midlevel_step_mv",
+                "bypass_midlevel_step_mv", "band", "swing_mv", "initial_skew_ps", "offset_delay",
+                "trim_rise_code", "trim_fall_code", "trim_step_rise_ps", "trim_step_fall_ps", "trip2_after_lock"]
+
+
+def print_figures(figures):
+    for name in FIGURE_ORDER:
+        if name in figures:
+            value = figures[name]
+            text = f"{value}" if isinstance(value, int) else f"{value:.2f}"
+            print(f"{name} = {text}", flush=True)
+
+
+def loop_bench(corner, tree_delay=None):
     start = time.time()
     log(f"corner {corner.name}, vdd {corner.vdd}, wfac {corner.wfac:g}")
+    figures = {}
+    try:
+        acquire(corner, figures, tree_delay)
+    except (BenchError, ValueError):
+        figures["locked"] = 0
+        print_figures(figures)
+        raise
+    finally:
+        log(f"loop bench {time.time() - start:.0f} s")
+
+
+def acquire(corner, figures, tree_delay=None):
 
     # pick the band from the swing
     swing4, _, nodes = integrator_run(corner, 4)
     band, predicted = pick_band(swing4)
+    swing = swing4
     if band != 4:
-        swing, middle, nodes = integrator_run(corner, band)
-    else:
-        swing, middle = swing4, _
+        swing, _, nodes = integrator_run(corner, band)
     log(f"band 4 swing {swing4 * 1e3:.1f} mV; band {band} swing {swing * 1e3:.1f} mV")
+    figures.update(band=band, swing_mv=swing * 1e3)
 
-    # choose the tree tap for the initial skew
     # The whole core finds its operating point only with the sawtooth, bias, corrector and phase
     # comparator nodes pinned
     preset_lines = presets(nodes) + phasecomp_presets(corner)
     tree_cell = kit_cell(corner, TREE_CELL)
     light, heavy = tree_stage_delays(corner, tree_cell)
-    direct, delayed, cki_lag, snapshot = bypass_run(corner, preset_lines, band)
-    wanted = (INITIAL_SKEW - direct) % PERIOD
-    if wanted < 2 * light:
-        wanted += PERIOD
+
+    # settle in bypass and size the tree for the initial skew
+    bypass = settle(corner, preset_lines, band)
+    figures["bypass_midlevel_step_mv"] = bypass["midlevel_step"] * 1e3
+    direct, delayed, cki_lag = bypass["direct"], bypass["delayed"], bypass["lag"]
+    if tree_delay:
+        wanted = tree_delay
+    else:
+        wanted = (INITIAL_SKEW - direct) % PERIOD
+        if wanted < 2 * light:
+            wanted += PERIOD
     stages, load = tree_for(wanted, light, heavy)
     initial = (direct + wanted) % PERIOD
     log(f"bypass latency {direct * 1e12:.1f} ps, {delayed * 1e12:.1f} ps with the offset delay; "
@@ -345,7 +469,8 @@ def loop_bench(corner):
     if offset_on and escape_needed(initial + delayed - direct, cki_lag):
         raise BenchError("the offset delay does not move the feedback edges clear of the switching edges")
     log(f"initial skew {initial * 1e12:.1f} ps; offset delay {'in' if offset_on else 'out'}")
-    setup = {"band": band, "stages": stages, "load": load, "tree_cell": tree_cell, "presets": snapshot,
+    figures.update(initial_skew_ps=initial * 1e12, offset_delay=offset_on)
+    setup = {"band": band, "stages": stages, "load": load, "tree_cell": tree_cell, "presets": bypass["snapshot"],
              "offset": (0.0, offset_on)}
 
     # acquire untrimmed, then step both codes to find the trim step
@@ -361,56 +486,25 @@ def loop_bench(corner):
     untrimmed, _ = measure.worst_abs(before)
     log(f"untrimmed skew rise {before[0] * 1e12:.1f} ps, fall {before[1] * 1e12:.1f} ps; "
         f"step {steps[0] * 1e12:.2f}/{steps[1] * 1e12:.2f} ps; codes {codes}")
+    figures.update(skew_untrimmed_ps=untrimmed * 1e12, trim_rise_code=codes[0], trim_fall_code=codes[1],
+                   trim_step_rise_ps=abs(steps[0]) * 1e12, trim_step_fall_ps=abs(steps[1]) * 1e12)
 
     # acquire with the codes
     data = loop_run(corner, "lock", setup, LOCK_STOP, trims=codes)
-    found = edges(data, corner.vdd)
-    t_freeze = freeze_time(data, corner.vdd)
-    window_start = LOCK_STOP - LOCKED_CYCLES * PERIOD
-    if window_start < ALIGNED_FROM:
-        raise BenchError("the lock run is too short for the locked window")
-    rise, fall = mean_skew(found, window_start, LOCK_STOP)
-    skew, _ = measure.worst_abs([rise, fall])
-    align = max(measure.align_cycles(found[f"ref_{d}"], found[f"fb_{d}"], PERIOD, t_freeze, ALIGN_WINDOW)
-                for d in ("rise", "fall"))
-    last_skews = np.concatenate([measure.skew_per_edge(found[f"ref_{d}"],
-                                 found[f"fb_{d}"][found[f"fb_{d}"] >= window_start], PERIOD)
-                                 for d in ("rise", "fall")])
-    after_clear = data["time"] > CLEAR_UNTIL + 100e-12
-    tripped = bool(np.any(data["v(trip2)"][after_clear] > corner.vdd / 2))
-    locked = int(align <= LOCKED_CYCLES and np.all(np.abs(last_skews) <= RELOCK_WINDOW) and not tripped)
-    duty_error = 100 * (measure.duty(data["time"], data["v(fb)"], corner.vdd, window_start, LOCK_STOP)
-                        - measure.duty(data["time"], data["v(clk_in)"], corner.vdd, window_start, LOCK_STOP))
-    narrowest = 100 * measure.min_pulse_fraction(data["time"], data["v(clkout)"], corner.vdd, PERIOD,
-                                                 1e-9, LOCK_STOP)
-    power = measure.average_power(data["time"], data["i(vdd)"], corner.vdd, window_start, LOCK_STOP)
-
-    print(f"locked = {locked}")
-    print(f"align_cycles = {align}")
-    print(f"skew_ps = {abs(skew) * 1e12:.2f}")
-    print(f"skew_untrimmed_ps = {abs(untrimmed) * 1e12:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"duty_error_pct = {abs(duty_error):.2f}")
-    print(f"min_pulse_pct = {narrowest:.1f}")
-    print(f"band = {band}")
-    print(f"swing_mv = {swing * 1e3:.1f}")
-    print(f"initial_skew_ps = {initial * 1e12:.1f}")
-    print(f"offset_delay = {offset_on}")
-    print(f"trim_rise_code = {codes[0]}")
-    print(f"trim_fall_code = {codes[1]}")
-    print(f"trip2_after_lock = {int(tripped)}")
-    log(f"loop bench {time.time() - start:.0f} s")
+    figures.update(lock_figures(corner, data, LOCK_STOP - 2 * SKEW_CYCLES * PERIOD))
+    print_figures(figures)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="domsaw benches")
     parser.add_argument("bench", choices=["loop"])
     parser.add_argument("--corner", help="run outside signoff at this corner (tt, ss, ff, ff_cold)")
+    parser.add_argument("--tree-ps", type=float, help="tree delay in ps in place of the 150 ps initial skew")
     args = parser.parse_args(argv)
     try:
         corner = Corner(args.corner)
         if args.bench == "loop":
-            loop_bench(corner)
+            loop_bench(corner, args.tree_ps * 1e-12 if args.tree_ps else None)
     except (BenchError, ValueError, OSError) as error:
         print(f"[run] FAILED: {error}", file=sys.stderr, flush=True)
         return 1

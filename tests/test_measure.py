@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model import measure
 from model.measure import (align_cycles, average_power, crossings, duty, edge_times,
                            min_pulse_fraction, read_wrdata, skew_per_edge, worst_abs)
 
@@ -276,3 +277,61 @@ def test_too_few_edges():
         duty(t, flat, VDD, 0, t[-1])
     with pytest.raises(ValueError):
         min_pulse_fraction(t, flat, VDD, PERIOD, 0, t[-1])
+
+
+# settling rule
+def _record(skews, period=500e-12, start=1e-9):
+    reference = start + period * np.arange(len(skews) + 2)
+    feedback = reference[1:-1] + np.asarray(skews)
+    return reference, feedback
+
+
+def test_settled_record():
+    skews = [9e-12] * 8 + [3e-12, -2e-12, 1e-12, 0, 2e-12, -1e-12, 0, 1e-12]
+    worst, drift = measure.settled_skew(*_record(skews), 500e-12)
+    assert worst == pytest.approx(3e-12, abs=1e-16)
+    assert drift == pytest.approx(np.mean(skews[8:]) - 9e-12, abs=1e-16)
+
+
+def test_drifting_record():
+    # 0.2 ps a cycle moves the mean by 1.6 ps from one window of 8 cycles to the next
+    skews = [4e-12 + 0.2e-12 * k for k in range(16)]
+    worst, drift = measure.settled_skew(*_record(skews), 500e-12)
+    assert worst == pytest.approx(skews[-1], abs=1e-16)
+    assert drift == pytest.approx(1.6e-12, abs=1e-16)
+    assert abs(drift) > 1e-12
+
+
+def test_settled_skew_sign_and_worst_in_both_orders():
+    late_last = [0] * 8 + [-2e-12] * 7 + [5e-12]
+    early_last = [0] * 8 + [5e-12] * 7 + [-6e-12]
+    assert measure.settled_skew(*_record(late_last), 500e-12)[0] == pytest.approx(5e-12, abs=1e-16)
+    assert measure.settled_skew(*_record(early_last), 500e-12)[0] == pytest.approx(-6e-12, abs=1e-16)
+    falling = [2e-12 - 0.3e-12 * k for k in range(16)]
+    assert measure.settled_skew(*_record(falling), 500e-12)[1] == pytest.approx(-2.4e-12, abs=1e-16)
+
+
+def test_settled_skew_needs_two_windows():
+    with pytest.raises(ValueError):
+        measure.settled_skew(*_record([0] * 15), 500e-12)
+    with pytest.raises(ValueError):
+        measure.settled_skew(*_record([0] * 16), 500e-12, cycles=0)
+
+
+def test_cycle_means_of_a_triangle():
+    period = 500e-12
+    t = np.linspace(0, 4 * period, 4001)
+    phase = (t / period) % 1
+    triangle = 0.3 + 0.1 * np.where(phase < 0.5, 4 * phase - 1, 3 - 4 * phase)
+    ramp = triangle + 1e-3 * t / period
+    means = measure.cycle_means(t, ramp, period, 0, 3)
+    assert means == pytest.approx([0.3005, 0.3015, 0.3025], abs=2e-5)
+    assert np.diff(means) == pytest.approx([1e-3, 1e-3], abs=2e-6)
+
+
+def test_cycle_means_outside_the_run():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(ValueError):
+        measure.cycle_means(t, np.zeros_like(t), 500e-12, 0.2e-9, 2)
+    with pytest.raises(ValueError):
+        measure.cycle_means(t, np.zeros_like(t), 500e-12, 0, 0)
