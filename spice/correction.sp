@@ -1,5 +1,5 @@
 * output correction and clock mux
-.subckt correction ckp ckn cki fbp out pr pf active frz_f arm byp tripen trip2 clkmux d1 d2 d3 vdd vss
+.subckt correction ckp ckn cki h1 h4 vbn out pr pf active frz_f arm byp tripen trip2 clkmux d1 d2 d3 stop vdd vss
 
 * C2MOS flop on the rising edge of ck, cleared to q low while clr is high
 .subckt correction_dff d ck ckb clr clrb q qb vdd vss
@@ -29,13 +29,122 @@ Cwq q vss {0.15f*wfac}
 Cwqb qb vss {0.15f*wfac}
 .ends correction_dff
 
+* static latch, transparent while en is high, cleared to q low while clr is high
+.subckt correction_latch d en enb clr q vdd vss
+Npn d en l vss nmos_lvt l=20n nfin=2 $ 2 fins: pass gate beats the keeper
+Npp d enb l vdd pmos_lvt l=20n nfin=2 $ 2 fins: pass gate beats the keeper
+Nln lb l vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nlp lb l vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nkn l lb vss vss nmos_rvt l=60n nfin=1 $ weak keeper
+Nkp l lb vdd vdd pmos_rvt l=60n nfin=1 $ weak keeper
+Ncl l clr vss vss nmos_lvt l=20n nfin=2 $ 2 fins: clear wins over the keeper
+Nqn q lb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the mux gate and two NORs
+Nqp q lb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
+Cwl l vss {0.15f*wfac}
+Cwlb lb vss {0.15f*wfac}
+Cwq q vss {0.15f*wfac}
+.ends correction_latch
+
+* minimum gates for the static control logic
+.subckt correction_inv a y vdd vss
+Nn y a vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static control
+Np y a vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static control
+Cwy y vss {0.15f*wfac}
+.ends correction_inv
+
+.subckt correction_nand2 a b y vdd vss
+Nna y a x vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nnb x b vss vss nmos_rvt l=20n nfin=1 $ 1 fin
+Npa y a vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Npb y b vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Cwx x vss {0.15f*wfac}
+Cwy y vss {0.15f*wfac}
+.ends correction_nand2
+
+.subckt correction_nand3 a b c y vdd vss
+Nna y a x1 vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nnb x1 b x2 vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nnc x2 c vss vss nmos_rvt l=20n nfin=1 $ 1 fin
+Npa y a vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Npb y b vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Npc y c vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Cwx1 x1 vss {0.15f*wfac}
+Cwx2 x2 vss {0.15f*wfac}
+Cwy y vss {0.15f*wfac}
+.ends correction_nand3
+
+.subckt correction_nor2 a b y vdd vss
+Nna y a vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nnb y b vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Npa x a vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: series pull-up
+Npb y b x vdd pmos_lvt l=20n nfin=2 $ 2 fins: series pull-up
+Cwx x vss {0.15f*wfac}
+Cwy y vss {0.15f*wfac}
+.ends correction_nor2
+
+.subckt correction_nor3 a b c y vdd vss
+Nna y a vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nnb y b vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nnc y c vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Npa x1 a vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: series pull-up
+Npb x2 b x1 vdd pmos_lvt l=20n nfin=2 $ 2 fins: series pull-up
+Npc y c x2 vdd pmos_lvt l=20n nfin=2 $ 2 fins: series pull-up
+Cwx1 x1 vss {0.15f*wfac}
+Cwx2 x2 vss {0.15f*wfac}
+Cwy y vss {0.15f*wfac}
+.ends correction_nor3
+
+* replica sample and hold
+* A short track pulse after each clock edge samples the running triangle, and a replica detector
+* fires where the triangle comes back through the sample on the far side of the next peak. This is
+* the crossing of the loop itself with the clock edge in place of the FB edge, so the legs carry
+* both corrector delays, the integrator switching and hold tracking delays, and the comparator's
+* latency at the ramp's own slope, and all of them track over corners and bands. Tracking only for
+* the pulse keeps the charge kick on the running hold small, because the sample taken one period
+* earlier is already close to the level.
+.subckt correction_sample ck in held vdd vss
+* Two stages ahead of the pulse put the sampling instant near the freeze path's, FB edge to the
+* hold switch opening.
+Nb1n cb1 ck vss vss nmos_rvt l=20n nfin=1 $ 1 fin: light load on the clock
+Nb1p cb1 ck vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nb2n cb cb1 vss vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nb2p cb cb1 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nd1n ckd1 cb vss vss nmos_rvt l=20n nfin=1 $ track pulse width, with the next two stages
+Nd1p ckd1 cb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nd2n ckd2 ckd1 vss vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nd2p ckd2 ckd1 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nd3n ckd3 ckd2 vss vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nd3p ckd3 ckd2 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Ntna trn cb tx vss nmos_lvt l=20n nfin=2 $ NAND: low for the track pulse
+Ntnb tx ckd3 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: sharp end of the pulse sets the sampling instant
+Ntpa trn cb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
+Ntpb trn ckd3 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
+Nti trp trn vss vss nmos_lvt l=20n nfin=2 $ 2 fins: n gate of the switch
+Ntj trp trn vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
+Nswn in trp held vss nmos_lvt l=20n nfin=2 $ 2 fins: settles the sample within the pulse
+Nswp in trn held vdd pmos_lvt l=20n nfin=2 $ p half of equal size, so the two gate kicks cancel in part
+Chold held vss {2f*cfac} $ 2 fF: small kick on the running hold, pedestal under 2 mV
+* The bleed gives the held node a DC path for the operating point. It moves the sample by
+* about 20 uV over a period.
+Rbleed in held {1g*rfac}
+Cw0 cb1 vss {0.15f*wfac}
+Cwb cb vss {0.15f*wfac}
+Cw1 ckd1 vss {0.15f*wfac}
+Cw2 ckd2 vss {0.15f*wfac}
+Cw3 ckd3 vss {0.15f*wfac}
+Cw4 trn vss {0.15f*wfac}
+Cw5 tx vss {0.15f*wfac}
+Cw6 trp vss {0.15f*wfac}
+Cw7 held vss {0.15f*wfac}
+.ends correction_sample
+
 * replica legs
-* The crossing edges come from triangles clocked through the duty-cycle corrector, and the held
-* level was taken one corrector delay late, so the output path carries that delay twice. A second
-* corrector on CKI puts the same twice into the legs.
-Xreplica cki cki2 cki2b vdd vss dcc
-Xset cki2 rset vdd vss pulsegen
-Xclear cki2b rclr vdd vss pulsegen
+* leg0 rises one crossing latency after the mirror of CKP about the next C1 peak, and falls one
+* after the mirror of CKN about the next C4 peak, exactly as OUT does for an FB edge at CKP.
+Xsr ckp h1 hr vdd vss correction_sample
+Xsf ckn h4 hf vdd vss correction_sample
+Xrepr h1 hr vss vdd vss rset firedr vbn vdd vss detector
+Xrepf h4 hf vss vdd vss rclr firedf vbn vdd vss detector
 Xleg rset rclr leg0 leg1 vdd vss srflop
 
 * acquisition flags
@@ -44,15 +153,15 @@ Narmp armb arm vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static control
 Nd1p n1 arm vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: precharge while ARM is low
 Nd1s n1 pr n1a vss nmos_lvt l=20n nfin=2 $ 2 fins: discharges within the 40 ps pulse
 Nd1a n1a active vss vss nmos_lvt l=20n nfin=2 $ 2 fins: only inside the ACTIVE window
-Nd1n d1 n1 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static flag
-Nd1i d1 n1 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static flag
+Nd1n d1 n1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: d1 starts the handover
+Nd1i d1 n1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
 Nd1k n1 d1 vdd vdd pmos_rvt l=60n nfin=1 $ weak keeper high
 Nd1l n1 d1 vss vss nmos_rvt l=60n nfin=1 $ weak keeper low
 Nd2p n2 arm vdd vdd pmos_rvt l=20n nfin=1 $ as for d1
 Nd2s n2 pf n2a vss nmos_lvt l=20n nfin=2 $ as for d1
 Nd2a n2a active vss vss nmos_lvt l=20n nfin=2 $ as for d1
-Nd2n d2 n2 vss vss nmos_rvt l=20n nfin=1 $ as for d1
-Nd2i d2 n2 vdd vdd pmos_rvt l=20n nfin=1 $ as for d1
+Nd2n d2 n2 vss vss nmos_lvt l=20n nfin=2 $ as for d1
+Nd2i d2 n2 vdd vdd pmos_lvt l=20n nfin=2 $ as for d1
 Nd2k n2 d2 vdd vdd pmos_rvt l=60n nfin=1 $ as for d1
 Nd2l n2 d2 vss vss nmos_rvt l=60n nfin=1 $ as for d1
 
@@ -75,78 +184,78 @@ Na4n ad4 ad3 vss vss nmos_rvt l=20n nfin=1 $ delay stage
 Na4p ad4 ad3 vdd vdd pmos_rvt l=20n nfin=1 $ delay stage
 Xd3 cki ad4 ad3 armb arm d3b d3 vdd vss correction_dff
 
-* selection
-Ntpn1 g1 tripen g1a vss nmos_rvt l=20n nfin=1 $ NAND of tripen and trip2
-Ntpn2 g1a trip2 vss vss nmos_rvt l=20n nfin=1 $ 1 fin
-Ntpp1 g1 tripen vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Ntpp2 g1 trip2 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nbyn bypb byp vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static control
-Nbyp bypb byp vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static control
-Nfdn1 nd12 d1 nda vss nmos_rvt l=20n nfin=1 $ NAND of d1 and d2
-Nfdn2 nda d2 vss vss nmos_rvt l=20n nfin=1 $ 1 fin
-Nfdp1 nd12 d1 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nfdp2 nd12 d2 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nd12n d12 nd12 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: mux select
-Nd12p d12 nd12 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: mux select
-Nxn1 x nd12 xa vss nmos_rvt l=20n nfin=1 $ x = d1 and d2, or d3
-Nxn2 xa d3b vss vss nmos_rvt l=20n nfin=1 $ 1 fin
-Nxp1 x nd12 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nxp2 x d3b vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nsn1 nsel done sa1 vss nmos_rvt l=20n nfin=2 $ NAND4: leave the CLK_IN leg only once done and not forced
-Nsn2 sa1 bypb sa2 vss nmos_rvt l=20n nfin=2 $ 2 fins in the stack
-Nsn3 sa2 g1 sa3 vss nmos_rvt l=20n nfin=2 $ 2 fins in the stack
-Nsn4 sa3 x vss vss nmos_rvt l=20n nfin=2 $ 2 fins in the stack
-Nsp1 nsel done vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nsp2 nsel bypb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nsp3 nsel g1 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nsp4 nsel x vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nseln sel nsel vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static control
-Nselp sel nsel vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static control
+* stopped OUT
+* Two CKP edges with no OUT rising edge set STOP. OUT stuck high or stuck low both end its rising
+* edges, so one counter serves for a missed crossing of either detector.
+Xoutpulse out outp vdd vss pulsegen
+Xwd1 outp d1 wclrb vdd vss correction_nand2
+Xwd2 wclrb wclr vdd vss correction_inv
+Xw1 vdd ckp ckn wclr wclrb w1 w1b vdd vss correction_dff
+Xw2 w1 ckp ckn wclr wclrb w2 w2b vdd vss correction_dff
+Xst1 armb stopb stop vdd vss correction_nor2
+Xst2 w2 stop stopb vdd vss correction_nor2
 
-* second input, OUT or the inverse leg
-Ntoa out d12 ysel vss nmos_lvt l=20n nfin=2 $ passes OUT once both detectors fired
-Ntob out nd12 ysel vdd pmos_lvt l=20n nfin=2 $ 2 fins
-Ntia leg1 nd12 ysel vss nmos_lvt l=20n nfin=2 $ passes the inverse leg otherwise
-Ntib leg1 d12 ysel vdd pmos_lvt l=20n nfin=2 $ 2 fins
-Nybn yb ysel vss vss nmos_lvt l=20n nfin=2 $ 2 fins: restores the pass-gate edge
-Nybp yb ysel vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
-Nyn y yb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the enable flop and the output gate
-Nyp y yb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
+* targets
+* OUT is taken from D1 on. A detector still silent when ACTIVE closes, or a stopped OUT, sends the
+* mux back to a leg, the inverse one where D3 asks for it.
+Xtp tripen trip2 ntrip vdd vss correction_nand2
+Xby byp bypb vdd vss correction_inv
+Xmiss1 d1 d2 nboth vdd vss correction_nand2
+Xmiss2 done nboth nmiss vdd vss correction_nand2
+Xmiss3 nmiss miss vdd vss correction_inv
+Xgo d1 ntrip bypb ngo vdd vss correction_nand3
+Xok stopb nmiss nok vdd vss correction_nand2
+Xto ngo nok to vdd vss correction_nor2
+Xinv d3 ntrip bypb ninv vdd vss correction_nand3
+Xt1 nmiss ninv t1 vdd vss correction_nor2
+Xt0 to t1 t0 vdd vss correction_nor2
+Xt0b t0 t0b vdd vss correction_inv
+Xt1b t1 t1b vdd vss correction_inv
+Xtob to tob vdd vss correction_inv
 
 * glitch-free switch
-* Each enable changes only at its own input's falling edge and only after the other enable has
-* dropped, so the output never shows a pulse shorter than either input's. The CLK_IN enable is
-* stored inverted so that a low ARM leaves it on.
-Ne0n e0n sel vss vss nmos_rvt l=20n nfin=1 $ NOR of sel and the other enable
-Ne0m e0n eny vss vss nmos_rvt l=20n nfin=1 $ 1 fin
-Ne0p e0a sel vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Ne0q e0n eny e0a vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Ne0in e0d e0n vss vss nmos_rvt l=20n nfin=1 $ stores the inverse
-Ne0ip e0d e0n vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Xen0 e0d leg1 leg0 armb arm en0b en0 vdd vss correction_dff
-Neyn eyd nsel vss vss nmos_rvt l=20n nfin=1 $ NOR of the inverse select and the CLK_IN enable
-Neym eyd en0 vss vss nmos_rvt l=20n nfin=1 $ 1 fin
-Neyp eya nsel vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Neyq eyd en0 eya vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Xeny eyd yb y armb arm eny enyb vdd vss correction_dff
+* A leg enable drops as soon as its target is gone and its leg is low, and rises only on a falling
+* edge of its leg once the other two are off, so a return to a leg always leaves a whole low phase.
+* The OUT enable is a latch open while OUT is low. At the handover it opens on the first OUT low
+* phase after the leg enable has dropped: where the leg was still low at D1 its next pulse is
+* suppressed, otherwise the leg's pulse ends first and the merged low pulse is at least half a
+* period less the D1 delay. STOP or a low ARM clears it at once, because OUT has stopped.
+Xa0 t0b eo e1 a0 vdd vss correction_nor3
+Xc0 t0 leg0 c0 vdd vss correction_nor2
+Xc0b c0 c0b vdd vss correction_inv
+Xe0 a0 leg1 leg0 c0 c0b e0 e0b vdd vss correction_dff
+Xa1 t1b eo e0 a1 vdd vss correction_nor3
+Xc1 t1 leg1 c1 vdd vss correction_nor2
+Xc1b c1 c1b vdd vss correction_inv
+Xe1 a1 leg0 leg1 c1 c1b e1 e1b vdd vss correction_dff
+Xao tob e0 e1 ao vdd vss correction_nor3
+Xoutb out outn vdd vss correction_inv
+Xco stopb arm coa vdd vss correction_nand2
+Xeo ao outn out coa eo vdd vss correction_latch
 
 * output gate
-Ng0n1 g0 en0 g0a vss nmos_lvt l=20n nfin=2 $ NAND of en0 and leg0
-Ng0n2 g0a leg0 vss vss nmos_lvt l=20n nfin=2 $ 2 fins
-Ng0p1 g0 en0 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
+Ng0n1 g0 e0 g0a vss nmos_lvt l=20n nfin=2 $ NAND of e0 and leg0
+Ng0n2 g0a leg0 vss vss nmos_lvt l=20n nfin=2 $ 2 fins, input device beside the output as for OUT
+Ng0p1 g0 e0 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
 Ng0p2 g0 leg0 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
-Ngyn1 gy eny gya vss nmos_lvt l=20n nfin=2 $ NAND of eny and y
-Ngyn2 gya y vss vss nmos_lvt l=20n nfin=2 $ 2 fins
-Ngyp1 gy eny vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
-Ngyp2 gy y vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
-Nmxn1 clkmux g0 mxa vss nmos_lvt l=20n nfin=4 $ 4 fins: drives the offset delay and the buffer
-Nmxn2 mxa gy vss vss nmos_lvt l=20n nfin=4 $ 4 fins
+Ng1n1 g1 e1 g1a vss nmos_lvt l=20n nfin=2 $ NAND of e1 and leg1
+Ng1n2 g1a leg1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins
+Ng1p1 g1 e1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
+Ng1p2 g1 leg1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
+Ngon1 go eo goa vss nmos_lvt l=20n nfin=2 $ NAND of eo and OUT
+Ngon2 goa out vss vss nmos_lvt l=20n nfin=2 $ 2 fins
+Ngop1 go eo vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
+Ngop2 go out vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
+Nmxn1 clkmux g0 mxa vss nmos_lvt l=20n nfin=6 $ NAND3, 6 fins in the stack: drives the offset delay and the buffer
+Nmxn2 mxa g1 mxb vss nmos_lvt l=20n nfin=6 $ 6 fins
+Nmxn3 mxb go vss vss nmos_lvt l=20n nfin=6 $ 6 fins
 Nmxp1 clkmux g0 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins
-Nmxp2 clkmux gy vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins
+Nmxp2 clkmux g1 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins
+Nmxp3 clkmux go vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins
 
 * wire load
-Cw1 cki2 vss {0.15f*wfac}
-Cw2 cki2b vss {0.15f*wfac}
+Cw1 hr vss {0.15f*wfac}
+Cw2 hf vss {0.15f*wfac}
 Cw3 rset vss {0.15f*wfac}
 Cw4 rclr vss {0.15f*wfac}
 Cw5 leg0 vss {0.15f*wfac}
@@ -167,35 +276,26 @@ Cw19 ad3 vss {0.15f*wfac}
 Cw20 ad4 vss {0.15f*wfac}
 Cw21 d3 vss {0.15f*wfac}
 Cw22 d3b vss {0.15f*wfac}
-Cw23 g1 vss {0.15f*wfac}
-Cw24 g1a vss {0.15f*wfac}
-Cw25 bypb vss {0.15f*wfac}
-Cw26 nd12 vss {0.15f*wfac}
-Cw27 nda vss {0.15f*wfac}
-Cw28 d12 vss {0.15f*wfac}
-Cw29 x vss {0.15f*wfac}
-Cw30 xa vss {0.15f*wfac}
-Cw31 nsel vss {0.15f*wfac}
-Cw32 sa1 vss {0.15f*wfac}
-Cw33 sa2 vss {0.15f*wfac}
-Cw34 sa3 vss {0.15f*wfac}
-Cw35 sel vss {0.15f*wfac}
-Cw36 ysel vss {0.15f*wfac}
-Cw37 yb vss {0.15f*wfac}
-Cw38 y vss {0.15f*wfac}
-Cw39 e0n vss {0.15f*wfac}
-Cw40 e0a vss {0.15f*wfac}
-Cw41 e0d vss {0.15f*wfac}
-Cw42 en0 vss {0.15f*wfac}
-Cw43 en0b vss {0.15f*wfac}
-Cw44 eyd vss {0.15f*wfac}
-Cw45 eya vss {0.15f*wfac}
-Cw46 eny vss {0.15f*wfac}
-Cw47 enyb vss {0.15f*wfac}
-Cw48 g0 vss {0.15f*wfac}
-Cw49 g0a vss {0.15f*wfac}
-Cw50 gy vss {0.15f*wfac}
-Cw51 gya vss {0.15f*wfac}
-Cw52 clkmux vss {0.15f*wfac}
-Cw53 mxa vss {0.15f*wfac}
+Cw23 outp vss {0.15f*wfac}
+Cw24 w1 vss {0.15f*wfac}
+Cw25 w1b vss {0.15f*wfac}
+Cw26 w2 vss {0.15f*wfac}
+Cw27 w2b vss {0.15f*wfac}
+Cw28 stop vss {0.15f*wfac}
+Cw29 e0 vss {0.15f*wfac}
+Cw30 e0b vss {0.15f*wfac}
+Cw31 e1 vss {0.15f*wfac}
+Cw32 e1b vss {0.15f*wfac}
+Cw33 eo vss {0.15f*wfac}
+Cw34 g0 vss {0.15f*wfac}
+Cw35 g0a vss {0.15f*wfac}
+Cw36 g1 vss {0.15f*wfac}
+Cw37 g1a vss {0.15f*wfac}
+Cw38 go vss {0.15f*wfac}
+Cw39 goa vss {0.15f*wfac}
+Cw40 clkmux vss {0.15f*wfac}
+Cw41 mxa vss {0.15f*wfac}
+Cw42 mxb vss {0.15f*wfac}
+Cw43 firedr vss {0.15f*wfac}
+Cw44 firedf vss {0.15f*wfac}
 .ends correction
