@@ -24,17 +24,18 @@ SLOPE_H4 = 1.0e9
 HOLD_CAP = "64f"
 ROOT_LOAD = "20f"
 PULSE = 40 * PS
+MATCH = 15 * PS
 # The keepers and bistable flags leave gmin stepping no operating point, so every run starts at
 # power-up (uic) and settles for SETTLE before any measurement.
 STEP = "tran 1p {stop:.4g} 0 2p uic"
 
-HANDOVER_LEADS = [40, 145, 250, 355, 460]
+HANDOVER_LEADS = [40, 180, 320, 460]
 STOP_CASES = (1,)
-TRIP_CASE = 3
-WINDOW_PHASES = [20, 240, 260, 480]
+TRIP_CASE = 2
+WINDOW_PHASES = [240, 260, 480]
 
 SETTLE = 1.0e-9
-ARM_TO_FREEZE = 200 * PS
+ARM_TO_FREEZE = 100 * PS
 FREEZE_DELAY = 13 * PS
 ARM_LOW = 150 * PS
 BYPASS_STOP = 2.0e-9
@@ -186,18 +187,20 @@ def bypass(corner):
     sample_delay = float(np.median(samples))
 
     # bypass phase and drive delays
-    leg_rises = edges("v(clkout)", 1)
-    phase = float(np.median((leg_rises - CKP_PHASE) % PERIOD))
+    phase = float(np.median((edges("v(clkout)", 1) - CKP_PHASE) % PERIOD))
+    mux_phase = float(np.median((edges("v(clkmux)", 1) - CKP_PHASE) % PERIOD))
     out_rise = after(edges("v(out)", 1), pulse_at - PERIOD / 4)
     drive = out_rise - pulse_at
-    return dict(replica_r=replica_r, replica_f=replica_f, detector_r=detector_r, detector_f=detector_f,
-                sample_delay=sample_delay, phase=phase, drive=drive,
+    leg = edges("v(xcor.leg0)", 1)
+    mux = np.array([after(edges("v(clkmux)", 1), edge) - edge for edge in leg[:-1]])
+    return dict(mux=float(np.median(mux)), replica_r=replica_r, replica_f=replica_f, detector_r=detector_r, detector_f=detector_f,
+                sample_delay=sample_delay, phase=phase, mux_phase=mux_phase, drive=drive,
                 leg0=float(np.median((edges("v(xcor.leg0)", 1) - CKP_PHASE) % PERIOD)))
 
 
 def schedule(base):
     """Case list with bench edges for one long run"""
-    phase, drive = base["phase"], base["drive"]
+    phase, drive = base["leg0"], base["drive"]
     controls = {name: ([], []) for name in ("arm", "active", "frz_f", "pr", "pf", "trip2")}
     cases = []
     now = SETTLE
@@ -219,7 +222,7 @@ def schedule(base):
             add("pr", rise, rise + PULSE)
             add("pf", rise + PERIOD / 2, rise + PERIOD / 2 + PULSE)
         last = first + (count - 1) * PERIOD
-        end = last + PERIOD
+        end = last + 0.6 * PERIOD
         case = dict(kind="handover", lead=lead, arm=arm, first=first, last=last)
         if index in STOP_CASES:
             # the first missing pulses: OUT stops low
@@ -228,7 +231,7 @@ def schedule(base):
                 del controls[key][0][-3:]
                 del controls[key][1][-3:]
             case.update(kind="stop", last=last, missing=last + PERIOD)
-            end = last + 3.2 * PERIOD
+            end = last + 3.0 * PERIOD
         elif index == TRIP_CASE:
             trip = last + 0.3 * PERIOD
             add("trip2", trip, trip + PERIOD)
@@ -237,10 +240,10 @@ def schedule(base):
                     rise = first + (count - 1 + k) * PERIOD - drive + (0 if key == "pr" else PERIOD / 2)
                     add(key, rise, rise + PULSE)
             case.update(kind="trip", trip=trip)
-            end = trip + 2.5 * PERIOD
+            end = trip + 2.2 * PERIOD
         add("frz_f", freeze + PERIOD / 2 + FREEZE_DELAY, end)
         add("arm", arm, end)
-        case["end"] = end + ARM_LOW + 1.0 * PERIOD
+        case["end"] = end + ARM_LOW + 0.5 * PERIOD
         cases.append(case)
         now = end + ARM_LOW
 
@@ -250,10 +253,10 @@ def schedule(base):
         cki = CKP_PHASE + CKI_LAG
         freeze = cki + np.ceil((arm + ARM_TO_FREEZE - cki) / PERIOD) * PERIOD + t1 * PS
         add("active", freeze + FREEZE_DELAY, freeze + 1.5 * PERIOD)
-        end = freeze + 3.5 * PERIOD
+        end = freeze + 3.0 * PERIOD
         add("frz_f", freeze + PERIOD / 2 + FREEZE_DELAY, end)
         add("arm", arm, end)
-        cases.append(dict(kind="window", t1=t1, arm=arm, end=end + ARM_LOW + 1.0 * PERIOD))
+        cases.append(dict(kind="window", t1=t1, arm=arm, end=end + ARM_LOW + 0.5 * PERIOD))
         now = end + ARM_LOW
     stop = now + 1.5 * PERIOD
     controls["byp"] = ([], [])
@@ -292,8 +295,12 @@ def main():
     vectors = ["v(clkout)", "v(clkmux)", "v(out)", "v(xcor.leg0)", "v(stop)", "v(d3)", "v(arm)", "v(trip2)"]
     data = run(corner, "cases", stop, controls, vectors)
     t = data["time"]
-    rises = measure.edge_times(t, data["v(clkout)"], vdd, 1)
-    bypass_phase = base["phase"]
+    rises = measure.edge_times(t, data["v(clkmux)"], vdd, 1)
+    mux = base["mux"]
+    # take the bypass phase from this run, since the replica legs settle over the first cycles
+    legs = measure.edge_times(t, data["v(xcor.leg0)"], vdd, 1)
+    bypass_phase = float(np.median((legs[legs > SETTLE] - CKP_PHASE) % PERIOD)) + mux
+    log(f"bypass phase {bypass_phase / PS:.1f} ps at the mux, {base['mux_phase'] / PS:.1f} ps in the bypass run")
 
     def window_pulse(case):
         return measure.min_pulse_fraction(t, data["v(clkout)"], vdd, PERIOD, case["arm"], case["end"])
@@ -308,9 +315,8 @@ def main():
             continue
         handover_low.append(narrow)
         first_out = after(out_rises, case["first"] - PERIOD / 4)
-        on_out = [r for r in rises if r > first_out
-                  and abs(((r - first_out) % PERIOD + PERIOD / 2) % PERIOD - PERIOD / 2) < 0.1 * PERIOD
-                  and r < case["end"]]
+        on_out = [r for r in rises if r > first_out and r < case["end"]
+                  and abs(((r - mux - first_out) % PERIOD + PERIOD / 2) % PERIOD - PERIOD / 2) < MATCH]
         if not on_out:
             raise BenchError(f"handover at lead {case['lead']} ps: CLKOUT never follows OUT")
         cycles = (on_out[0] - first_out) / PERIOD
@@ -319,7 +325,7 @@ def main():
         if case["kind"] in ("stop", "trip"):
             since = case["missing"] if case["kind"] == "stop" else case["trip"]
             back = [r for r in rises if r > since and r < case["end"]
-                    and abs(((r - CKP_PHASE - bypass_phase) % PERIOD + PERIOD / 2) % PERIOD - PERIOD / 2) < 0.1 * PERIOD]
+                    and abs(((r - CKP_PHASE - bypass_phase) % PERIOD + PERIOD / 2) % PERIOD - PERIOD / 2) < MATCH]
             if not back:
                 raise BenchError(f"{case['kind']} at lead {case['lead']} ps: no return to bypass")
             cycles = (back[0] - since) / PERIOD

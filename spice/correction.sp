@@ -188,8 +188,9 @@ Xd3 cki ad4 ad3 armb arm d3b d3 vdd vss correction_dff
 * Two CKP edges with no OUT rising edge set STOP. OUT stuck high or stuck low both end its rising
 * edges, so one counter serves for a missed crossing of either detector.
 Xoutpulse out outp vdd vss pulsegen
-Xwd1 outp d1 wclrb vdd vss correction_nand2
-Xwd2 wclrb wclr vdd vss correction_inv
+Xwd0 outp outpn vdd vss correction_inv
+Xwd1 d1 outpn wclr vdd vss correction_nand2
+Xwd2 wclr wclrb vdd vss correction_inv
 Xw1 vdd ckp ckn wclr wclrb w1 w1b vdd vss correction_dff
 Xw2 w1 ckp ckn wclr wclrb w2 w2b vdd vss correction_dff
 Xst1 armb stopb stop vdd vss correction_nor2
