@@ -234,7 +234,8 @@ def schedule(base):
             end = last + 3.0 * PERIOD
         elif index == TRIP_CASE:
             trip = last + 0.3 * PERIOD
-            add("trip2", trip, trip + PERIOD)
+            # TRIP2 is sticky in the phase comparator until the flags are cleared
+            add("trip2", trip, trip + 2.5 * PERIOD)
             for key in ("pr", "pf"):
                 for k in range(1, 4):
                     rise = first + (count - 1 + k) * PERIOD - drive + (0 if key == "pr" else PERIOD / 2)
