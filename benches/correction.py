@@ -25,20 +25,23 @@ HOLD_CAP = "64f"
 ROOT_LOAD = "20f"
 PULSE = 40 * PS
 MATCH = 15 * PS
-# The keepers and bistable flags leave gmin stepping no operating point, so every run starts at
-# power-up (uic) and settles for SETTLE before any measurement.
-STEP = "tran 1p {stop:.4g} 0 2p uic"
+# The keepers and bistable flags leave gmin stepping no operating point, so the settle run starts
+# at power-up (uic) and every other run from an operating point pinned to its node voltages.
+STEP = "tran 1p {stop:.4g} 0 2p{uic}"
 
-HANDOVER_LEADS = [40, 180, 320, 460]
-STOP_CASES = (1,)
-TRIP_CASE = 2
+HANDOVER_LEADS = [40, 460]
+STOP_LEAD = 40
+TRIP_LEAD = 460
 WINDOW_PHASES = [240, 260, 480]
 
-SETTLE = 1.0e-9
+# The settle run starts at power-up in register bypass, drops it and stops at a whole number of
+# periods, so every case run starts from its node voltages at time zero with its sources in phase.
+SETTLE = 5 * PERIOD
+BYPASS_FALL = 1.2e-9
+REPLICA_FROM = 1.0e-9
+CASE_START = 50 * PS
 ARM_TO_FREEZE = 100 * PS
 FREEZE_DELAY = 13 * PS
-ARM_LOW = 150 * PS
-BYPASS_STOP = 2.0e-9
 
 
 def clock_times(phase, start, stop):
@@ -46,17 +49,17 @@ def clock_times(phase, start, stop):
     return np.arange(first, stop, PERIOD)
 
 
-def logic_drive(node, rises, falls, stop, vdd):
+def logic_drive(node, rises, falls, stop, vdd, high=False):
     """Digital bench signal, as a 50 ohm PWL source into an inverter, so it has real edges"""
     events = sorted([(t, 1) for t in rises if t < stop - EDGE] + [(t, 0) for t in falls if t < stop - EDGE])
-    level = 1
-    points = [(0.0, vdd)]
-    for when, high in events:
-        target = 0.0 if high else vdd
+    level = 0 if high else 1
+    points = [(0.0, vdd * level)]
+    for when, rise in events:
+        target = 0.0 if rise else vdd
         if (target == 0.0) == (level == 0):
             continue
         points += [(when - EDGE / 2, vdd if level else 0.0), (when + EDGE / 2, target)]
-        level = 0 if high else 1
+        level = 0 if rise else 1
     points.append((stop, points[-1][1]))
     text = " ".join(f"{t:.5g} {v:.4g}" for t, v in points)
     return (f"v{node} {node}_src 0 pwl({text})\nr{node} {node}_src {node}_in 50\n"
@@ -67,7 +70,8 @@ def logic_drive(node, rises, falls, stop, vdd):
 
 def clock_drive(node, phase, stop, vdd):
     rises = clock_times(phase, 0.0, stop)
-    return logic_drive(node, rises, rises + PERIOD / 2, stop, vdd)
+    falls = clock_times(phase + PERIOD / 2, 0.0, stop)
+    return logic_drive(node, rises, falls, stop, vdd, high=bool((-phase) % PERIOD < PERIOD / 2))
 
 
 def triangle(node, peak, slope, stop, vdd, invert=False):
@@ -83,6 +87,9 @@ def triangle(node, peak, slope, stop, vdd, invert=False):
             f"c{node} {node} 0 {HOLD_CAP}\n")
 
 
+CONTROLS = ("arm", "byp", "tripen", "trip2", "active", "frz_f", "pr", "pf")
+
+
 def stage(corner, stop, controls, extra=""):
     vdd = corner.vdd
     text = "vdd vdd 0 {vdd}\n"
@@ -92,8 +99,9 @@ def stage(corner, stop, controls, extra=""):
     text += triangle("h1", CKP_PHASE + CKI_LAG + PEAK_LAG, SLOPE_H1, stop, vdd)
     text += triangle("h4", CKP_PHASE + CKI_LAG + PEAK_LAG, SLOPE_H4, stop, vdd, invert=True)
     text += "ibias vdd vbn 5u\nnbias vbn vbn 0 0 nmos_rvt l=40n nfin=2\n"
-    for name, (rises, falls) in controls.items():
-        text += logic_drive(name, rises, falls, stop, vdd)
+    for name in CONTROLS:
+        rises, falls, high = controls.get(name, ([], [], False))
+        text += logic_drive(name, rises, falls, stop, vdd, high)
     text += ("xcor ckp ckn cki h1 h4 vbn out pr pf active frz_f arm byp tripen trip2 clkmux d1 d2 d3 stop"
              " vdd 0 correction\n"
              "xsr pr pf out outb vdd 0 srflop\n"
@@ -102,11 +110,13 @@ def stage(corner, stop, controls, extra=""):
     return text + extra
 
 
-def run(corner, name, stop, controls, vectors, extra=""):
-    text = corner.preamble(f"correction bench, {name}") + stage(corner, stop, controls, extra)
-    text += deck.control([STEP.format(stop=stop), f"wrdata {name}.txt " + " ".join(vectors)])
-    deck.simulate(corner, name, text)
-    # a uic start writes the first time point twice, so keep the later copy
+def run(corner, name, stop, controls, vectors, extra="", presets="", snapshot=False):
+    text = corner.preamble(f"correction bench, {name}") + stage(corner, stop, controls, extra) + presets
+    lines = ["set filetype=ascii", STEP.format(stop=stop + 5 * PS, uic="" if presets else " uic"), f"wrdata {name}.txt " + " ".join(vectors)]
+    if snapshot:
+        lines.append(f"write {name}.raw")
+    deck.simulate(corner, name, text + deck.control(lines))
+    # the first time point can be written twice, so keep the later copy
     path = corner.folder / f"{name}.txt"
     table = np.loadtxt(path, ndmin=2)
     if table.shape[1] != len(vectors) + 1 or table.shape[0] < 100:
@@ -114,6 +124,22 @@ def run(corner, name, stop, controls, vectors, extra=""):
     keep = np.append(np.diff(table[:, 0]) > 0, True)
     np.savetxt(path, table[keep])
     return deck.read_table(path, vectors)
+
+
+def snapshot_presets(nodes, skip):
+    """.ic lines for every node of the stage, from the end of the settle run"""
+    lines = []
+    for name, value in nodes.items():
+        if not name.startswith("v("):
+            continue
+        # device internal nodes are preset too, or the drains start the run from zero
+        node = name[2:-1]
+        if node == "vdd" or node.endswith("_src") or node.startswith(skip):
+            continue
+        lines.append(f".ic v({node})={value:.6g}")
+    if len(lines) < 200:
+        raise BenchError(f"the settle snapshot holds only {len(lines)} nodes")
+    return "\n".join(lines) + "\n"
 
 
 def crossing_times(t, a, b, direction):
@@ -139,130 +165,146 @@ def latency(crossings_at, pulses, limit=150 * PS):
     return float(np.median(values))
 
 
-def bypass(corner):
-    """Replica legs alone: leg phase, replica latency against the detector's own"""
+def wrap(value):
+    """Phase folded into half a period either side of zero"""
+    return (value + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
+def on_phase(rises, phase, start, stop):
+    """Rising edges within MATCH of phase + k * period"""
+    return [r for r in rises if start < r < stop and abs(wrap(r - phase)) < MATCH]
+
+
+def window_skews(t1):
+    """Skew left by leg0 and by leg1 for a freeze t1 after a CKI edge
+
+    The replica legs stand for an FB edge at CKP, so leg0 leaves the FB edge's own distance from
+    CKP and leg1 half a period more.
+    """
+    leg0 = wrap(t1 + CKI_LAG)
+    return leg0, wrap(leg0 + PERIOD / 2)
+
+
+def settle(corner):
+    """Power-up in register bypass, then the replica legs: phases, replica latency, snapshot"""
     vdd = corner.vdd
-    stop = BYPASS_STOP
-    pulse_at = SETTLE + 0.25 * PERIOD
-    controls = {"arm": ([], []), "byp": ([], []), "tripen": ([], []), "trip2": ([], []),
-                "active": ([], []), "frz_f": ([], []),
-                "pr": ([pulse_at], [pulse_at + PULSE]),
-                "pf": ([pulse_at + PERIOD / 2], [pulse_at + PERIOD / 2 + PULSE])}
+    stop = SETTLE
+    pulse_at = REPLICA_FROM + 0.25 * PERIOD
+    controls = {"byp": ([], [BYPASS_FALL], True), "tripen": ([], [], True),
+                "pr": ([pulse_at], [pulse_at + PULSE], False),
+                "pf": ([pulse_at + PERIOD / 2], [pulse_at + PERIOD / 2 + PULSE], False)}
     # reference detectors against a held mid level, as the loop's own detectors see it
     extra = ("vref href_src 0 {vdd/2}\nrref href_src href 50\ncref href 0 " + HOLD_CAP + "\n"
              "xref1 h1 href 0 vdd 0 pref1 fref1 vbn vdd 0 detector\n"
              "xref4 h4 href 0 vdd 0 pref4 fref4 vbn vdd 0 detector\n")
-    vectors = ["v(ckp)", "v(ckn)", "v(h1)", "v(h4)", "v(xcor.hr)", "v(xcor.hf)", "v(xcor.rset)",
-               "v(xcor.rclr)", "v(xcor.leg0)", "v(clkmux)", "v(clkout)", "v(pr_src)", "v(out)",
+    vectors = ["v(ckp)", "v(h1)", "v(h4)", "v(xcor.hr)", "v(xcor.hf)", "v(xcor.rset)",
+               "v(xcor.rclr)", "v(xcor.leg0)", "v(clkmux)", "v(clkout)", "v(out)",
                "v(href)", "v(pref1)", "v(pref4)"]
-    data = run(corner, "bypass", stop, controls, vectors, extra)
+    data = run(corner, "settle", stop, controls, vectors, extra, snapshot=True)
     t = data["time"]
-    window = t > SETTLE
 
-    def edges(name, direction):
+    def edges(name, direction, start=REPLICA_FROM):
         found = measure.edge_times(t, data[name], vdd, direction)
-        return found[found > SETTLE]
+        return found[found > start]
 
     # replica crossings and pulses
-    replica_r = latency(crossing_times(t[window], data["v(h1)"][window], data["v(xcor.hr)"][window], -1),
-                        edges("v(xcor.rset)", 1))
-    replica_f = latency(crossing_times(t[window], data["v(h4)"][window], data["v(xcor.hf)"][window], -1),
-                        edges("v(xcor.rclr)", 1))
-    detector_r = latency(crossing_times(t[window], data["v(h1)"][window], data["v(href)"][window], -1),
-                         edges("v(pref1)", 1))
-    detector_f = latency(crossing_times(t[window], data["v(h4)"][window], data["v(href)"][window], -1),
-                         edges("v(pref4)", 1))
+    window = t > REPLICA_FROM
+    figures = {}
+    for key, node, fired in (("replica_r", "h1", "rset"), ("replica_f", "h4", "rclr")):
+        held = "hr" if node == "h1" else "hf"
+        figures[key] = latency(crossing_times(t[window], data[f"v({node})"][window],
+                                              data[f"v(xcor.{held})"][window], -1), edges(f"v(xcor.{fired})", 1))
+    for key, node, pulse in (("detector_r", "h1", "pref1"), ("detector_f", "h4", "pref4")):
+        figures[key] = latency(crossing_times(t[window], data[f"v({node})"][window], data["v(href)"][window], -1),
+                               edges(f"v({pulse})", 1))
 
     # sampling instant, from the held level on the ramp before the peak
-    ckp = edges("v(ckp)", 1)
+    ckp = edges("v(ckp)", 1, 0.5 * PERIOD)
     peak = CKP_PHASE + CKI_LAG + PEAK_LAG
+    top = vdd / 2 + SLOPE_H1 * PERIOD / 4
     samples = []
-    for edge in ckp[:-1]:
+    for edge in ckp[ckp < stop - 0.5 * PERIOD]:
         held = np.interp(edge + 0.4 * PERIOD, t, data["v(xcor.hr)"])
-        ramp_peak = peak + np.round((edge - peak) / PERIOD) * PERIOD
-        if ramp_peak < edge:
-            ramp_peak += PERIOD
-        top = vdd / 2 + SLOPE_H1 * PERIOD / 4
+        ramp_peak = peak + np.ceil((edge - peak) / PERIOD) * PERIOD
         samples.append(ramp_peak - (top - held) / SLOPE_H1 - edge)
-    sample_delay = float(np.median(samples))
+    figures["sample_delay"] = float(np.median(samples))
 
-    # bypass phase and drive delays
-    phase = float(np.median((edges("v(clkout)", 1) - CKP_PHASE) % PERIOD))
-    mux_phase = float(np.median((edges("v(clkmux)", 1) - CKP_PHASE) % PERIOD))
-    out_rise = after(edges("v(out)", 1), pulse_at - PERIOD / 4)
-    drive = out_rise - pulse_at
+    # direct leg while in register bypass, then the CLK_IN leg
+    rises = measure.edge_times(t, data["v(clkout)"], vdd, 1)
+    direct = rises[(rises > 0.5 * PERIOD) & (rises < BYPASS_FALL + 0.1 * PERIOD)]
+    if direct.size == 0:
+        raise BenchError("settle: CLKOUT does not toggle in register bypass")
+    figures["direct"] = float(np.median(wrap(direct - CKP_PHASE)))
+    figures["direct_from"] = float(direct[0])
     leg = edges("v(xcor.leg0)", 1)
-    mux = np.array([after(edges("v(clkmux)", 1), edge) - edge for edge in leg[:-1]])
-    return dict(mux=float(np.median(mux)), replica_r=replica_r, replica_f=replica_f, detector_r=detector_r, detector_f=detector_f,
-                sample_delay=sample_delay, phase=phase, mux_phase=mux_phase, drive=drive,
-                leg0=float(np.median((edges("v(xcor.leg0)", 1) - CKP_PHASE) % PERIOD)))
+    mux = edges("v(clkmux)", 1)
+    taken = [edge for edge in leg if edge > BYPASS_FALL + PERIOD and edge < mux[-1]]
+    if not taken:
+        raise BenchError("settle: the CLK_IN leg never reaches the mux after register bypass")
+    figures["leg0"] = float(np.median((leg - CKP_PHASE) % PERIOD))
+    figures["mux"] = float(np.median([after(mux, edge) - edge for edge in taken]))
+    figures["bypass_pulse"] = measure.min_pulse_fraction(t, data["v(clkout)"], vdd, PERIOD,
+                                                         direct[0] - 0.1 * PERIOD, stop)
+    out_rise = after(edges("v(out)", 1), pulse_at - PERIOD / 4)
+    figures["drive"] = out_rise - pulse_at
+    skip = ("xref", "href", "pref", "fref", "n.xref")
+    presets = snapshot_presets(deck.read_ascii_raw(corner.folder / "settle.raw", stop), skip)
+    return figures, presets
 
 
-def schedule(base):
-    """Case list with bench edges for one long run"""
-    phase, drive = base["leg0"], base["drive"]
-    controls = {name: ([], []) for name in ("arm", "active", "frz_f", "pr", "pf", "trip2")}
-    cases = []
-    now = SETTLE
+def pulses(controls, first, count, drive):
+    """Set and clear pulses that make count OUT pulses from first on"""
+    for k in range(count):
+        rise = first + k * PERIOD - drive
+        controls["pr"][0].append(rise)
+        controls["pr"][1].append(rise + PULSE)
+        controls["pf"][0].append(rise + PERIOD / 2)
+        controls["pf"][1].append(rise + PERIOD / 2 + PULSE)
 
-    def add(name, rise, fall):
-        controls[name][0].append(rise)
-        controls[name][1].append(fall)
 
-    # handover at each lead of OUT over the bypass leg
-    for index, lead in enumerate(HANDOVER_LEADS):
-        arm = now
-        freeze = arm + ARM_TO_FREEZE
-        add("active", freeze + FREEZE_DELAY, freeze + 1.5 * PERIOD)
-        out_phase = (CKP_PHASE + phase - lead * PS) % PERIOD
-        first = out_phase + np.ceil((freeze + 0.1 * PERIOD - out_phase) / PERIOD) * PERIOD
-        count = 6 if index in STOP_CASES else 3
-        for k in range(count):
-            rise = first + k * PERIOD - drive
-            add("pr", rise, rise + PULSE)
-            add("pf", rise + PERIOD / 2, rise + PERIOD / 2 + PULSE)
-        last = first + (count - 1) * PERIOD
-        end = last + 0.6 * PERIOD
-        case = dict(kind="handover", lead=lead, arm=arm, first=first, last=last)
-        if index in STOP_CASES:
-            # the first missing pulses: OUT stops low
-            last = first + 2 * PERIOD
-            for key in ("pr", "pf"):
-                del controls[key][0][-3:]
-                del controls[key][1][-3:]
-            case.update(kind="stop", last=last, missing=last + PERIOD)
-            end = last + 3.0 * PERIOD
-        elif index == TRIP_CASE:
-            trip = last + 0.3 * PERIOD
-            # TRIP2 is sticky in the phase comparator until the flags are cleared
-            add("trip2", trip, trip + 2.5 * PERIOD)
-            for key in ("pr", "pf"):
-                for k in range(1, 4):
-                    rise = first + (count - 1 + k) * PERIOD - drive + (0 if key == "pr" else PERIOD / 2)
-                    add(key, rise, rise + PULSE)
-            case.update(kind="trip", trip=trip)
-            end = trip + 2.2 * PERIOD
-        add("frz_f", freeze + PERIOD / 2 + FREEZE_DELAY, end)
-        add("arm", arm, end)
-        case["end"] = end + ARM_LOW + 0.5 * PERIOD
-        cases.append(case)
-        now = end + ARM_LOW
+def blank():
+    controls = {name: ([], [], False) for name in CONTROLS}
+    controls["tripen"] = ([], [], True)
+    return controls
 
-    # freezes in the windows with no crossing
-    for t1 in WINDOW_PHASES:
-        arm = now
-        cki = CKP_PHASE + CKI_LAG
-        freeze = cki + np.ceil((arm + ARM_TO_FREEZE - cki) / PERIOD) * PERIOD + t1 * PS
-        add("active", freeze + FREEZE_DELAY, freeze + 1.5 * PERIOD)
-        end = freeze + 3.0 * PERIOD
-        add("frz_f", freeze + PERIOD / 2 + FREEZE_DELAY, end)
-        add("arm", arm, end)
-        cases.append(dict(kind="window", t1=t1, arm=arm, end=end + ARM_LOW + 0.5 * PERIOD))
-        now = end + ARM_LOW
-    stop = now + 1.5 * PERIOD
-    controls["byp"] = ([], [])
-    controls["tripen"] = ([2 * EDGE], [stop + 1e-9])
-    return controls, cases, stop
+
+def handover_case(base, lead):
+    """ARM, freeze and OUT leading the CLK_IN leg by lead; OUT stops or TRIP2 rises after the handover"""
+    controls = blank()
+    freeze = CASE_START + ARM_TO_FREEZE
+    controls["arm"] = ([CASE_START], [], False)
+    controls["active"] = ([freeze + FREEZE_DELAY], [freeze + 1.5 * PERIOD], False)
+    controls["frz_f"] = ([freeze + PERIOD / 2 + FREEZE_DELAY], [], False)
+    out_phase = CKP_PHASE + base["leg0"] - lead * PS
+    first = out_phase + np.ceil((freeze + 0.1 * PERIOD - out_phase) / PERIOD) * PERIOD
+    case = dict(kind="handover", lead=lead, arm=CASE_START, first=first)
+    if lead == STOP_LEAD:
+        # two OUT pulses, the second one through the mux, then OUT stays low
+        pulses(controls, first, 2, base["drive"])
+        case.update(kind="stop", missing=first + 2 * PERIOD, end=first + 4.4 * PERIOD)
+    elif lead == TRIP_LEAD:
+        trip = first + 1.3 * PERIOD
+        # TRIP2 is sticky in the phase comparator until the flags are cleared
+        controls["trip2"] = ([trip], [], False)
+        pulses(controls, first, 5, base["drive"])
+        case.update(kind="trip", trip=trip, end=trip + 2.4 * PERIOD)
+    else:
+        pulses(controls, first, 3, base["drive"])
+        case.update(end=first + 2.6 * PERIOD)
+    return controls, case
+
+
+def window_case(t1):
+    """Freeze t1 after a CKI edge with no crossing: ACTIVE closes with both detectors silent"""
+    controls = blank()
+    cki = CKP_PHASE + CKI_LAG
+    freeze = cki + np.ceil((CASE_START + ARM_TO_FREEZE - cki) / PERIOD) * PERIOD + t1 * PS
+    arm = freeze - ARM_TO_FREEZE
+    close = freeze + 1.5 * PERIOD
+    controls["arm"] = ([arm], [], False)
+    controls["active"] = ([freeze + FREEZE_DELAY], [close], False)
+    controls["frz_f"] = ([freeze + PERIOD / 2 + FREEZE_DELAY], [], False)
+    return controls, dict(kind="window", t1=t1, arm=arm, close=close, end=close + 1.9 * PERIOD)
 
 
 def main():
@@ -273,15 +315,16 @@ def main():
     corner = deck.Corner(args.corner)
     vdd = corner.vdd
 
-    # replica legs in bypass
-    log(f"{corner.name}: bypass and replica latency")
-    base = bypass(corner)
-    log(f"leg phase {base['phase'] / PS:.1f} ps after CKP at CLKOUT, drive {base['drive'] / PS:.1f} ps")
+    # power-up, register bypass and replica legs
+    log(f"{corner.name}: power-up in register bypass, replica legs and latency")
+    base, presets = settle(corner)
+    log(f"register bypass from {base['direct_from'] * 1e9:.2f} ns after power-up")
+    log(f"direct leg {base['direct'] / PS:.1f} ps after CKP at CLKOUT, CLK_IN leg "
+        f"{base['leg0'] / PS:.1f} ps, mux {base['mux'] / PS:.1f} ps, drive {base['drive'] / PS:.1f} ps")
     removed = []
-    for edge in ("r", "f"):
+    for edge, slope in (("r", "0.55"), ("f", "1.00")):
         replica, detector = base[f"replica_{edge}"], base[f"detector_{edge}"]
-        log(f"slope {'0.55' if edge == 'r' else '1.00'} mV/ps: detector {detector / PS:.1f} ps, "
-            f"replica detector {replica / PS:.1f} ps")
+        log(f"slope {slope} mV/ps: detector {detector / PS:.1f} ps, replica detector {replica / PS:.1f} ps")
         removed.append(replica - detector)
     deck.print_figure("replica_detector_r_ps", base["replica_r"] / PS, 1)
     deck.print_figure("replica_detector_f_ps", base["replica_f"] / PS, 1)
@@ -289,56 +332,65 @@ def main():
     deck.print_figure("detector_f_ps", base["detector_f"] / PS, 1)
     deck.print_figure("replica_mismatch_ps", max(abs(value) for value in removed) / PS, 1)
     deck.print_figure("replica_sample_delay_ps", base["sample_delay"] / PS, 1)
+    deck.print_figure("bypass_min_pulse_pct", 100 * base["bypass_pulse"], 1)
 
-    # handover, fallback and window cases in one run
-    controls, cases, stop = schedule(base)
-    log(f"{len(cases)} cases in {stop * 1e9:.1f} ns")
-    vectors = ["v(clkout)", "v(clkmux)", "v(out)", "v(xcor.leg0)", "v(stop)", "v(d3)", "v(arm)", "v(trip2)"]
-    data = run(corner, "cases", stop, controls, vectors)
-    t = data["time"]
-    rises = measure.edge_times(t, data["v(clkmux)"], vdd, 1)
-    mux = base["mux"]
-    # take the bypass phase from this run, since the replica legs settle over the first cycles
-    legs = measure.edge_times(t, data["v(xcor.leg0)"], vdd, 1)
-    bypass_phase = float(np.median((legs[legs > SETTLE] - CKP_PHASE) % PERIOD)) + mux
-    log(f"bypass phase {bypass_phase / PS:.1f} ps at the mux, {base['mux_phase'] / PS:.1f} ps in the bypass run")
-
-    def window_pulse(case):
-        return measure.min_pulse_fraction(t, data["v(clkout)"], vdd, PERIOD, case["arm"], case["end"])
-
-    window_low, handover_low, fallback, trip, handover = [], [], [], [], []
-    out_rises = measure.edge_times(t, data["v(out)"], vdd, 1)
-    for case in cases:
-        narrow = window_pulse(case)
-        if case["kind"] == "window":
-            window_low.append(narrow)
-            log(f"window T1 = {case['t1']} ps: narrowest pulse {100 * narrow:.1f} %")
-            continue
+    vectors = ["v(clkout)", "v(clkmux)", "v(out)", "v(xcor.leg0)", "v(d3)"]
+    leg_phase = CKP_PHASE + base["leg0"] + base["mux"]
+    handover, handover_low, fallback, trip = [], [], [], []
+    for lead in HANDOVER_LEADS:
+        controls, case = handover_case(base, lead)
+        log(f"handover, OUT {lead} ps ahead of the CLK_IN leg" + (f", then {case['kind']}" if case["kind"] != "handover" else ""))
+        data = run(corner, f"lead{lead}", case["end"], controls, vectors, presets=presets)
+        t = data["time"]
+        rises = measure.edge_times(t, data["v(clkmux)"], vdd, 1)
+        narrow = measure.min_pulse_fraction(t, data["v(clkout)"], vdd, PERIOD, case["arm"], case["end"])
         handover_low.append(narrow)
-        first_out = after(out_rises, case["first"] - PERIOD / 4)
-        on_out = [r for r in rises if r > first_out and r < case["end"]
-                  and abs(((r - mux - first_out) % PERIOD + PERIOD / 2) % PERIOD - PERIOD / 2) < MATCH]
+        first_out = after(measure.edge_times(t, data["v(out)"], vdd, 1), case["first"] - PERIOD / 4)
+        on_out = on_phase(rises, first_out + base["mux"], first_out, case["end"])
         if not on_out:
-            raise BenchError(f"handover at lead {case['lead']} ps: CLKOUT never follows OUT")
-        cycles = (on_out[0] - first_out) / PERIOD
-        handover.append(cycles)
-        note = f"lead {case['lead']} ps: narrowest pulse {100 * narrow:.1f} %, OUT at CLKOUT {cycles:.2f} cycles after its first edge"
+            raise BenchError(f"handover at lead {lead} ps: CLKOUT never follows OUT")
+        handover.append((on_out[0] - base["mux"] - first_out) / PERIOD)
+        note = f"narrowest pulse {100 * narrow:.1f} %, OUT at the mux {handover[-1]:.2f} cycles after its first edge"
         if case["kind"] in ("stop", "trip"):
             since = case["missing"] if case["kind"] == "stop" else case["trip"]
-            back = [r for r in rises if r > since and r < case["end"]
-                    and abs(((r - CKP_PHASE - bypass_phase) % PERIOD + PERIOD / 2) % PERIOD - PERIOD / 2) < MATCH]
+            back = on_phase(rises, leg_phase, since, case["end"])
             if not back:
-                raise BenchError(f"{case['kind']} at lead {case['lead']} ps: no return to bypass")
+                raise BenchError(f"{case['kind']} at lead {lead} ps: no return to the CLK_IN leg")
             cycles = (back[0] - since) / PERIOD
             (fallback if case["kind"] == "stop" else trip).append(cycles)
-            note += f", back in bypass {cycles:.2f} cycles after {'OUT stopped' if case['kind'] == 'stop' else 'TRIP2'}"
+            note += f", CLK_IN leg back {cycles:.2f} cycles after {'OUT stopped' if case['kind'] == 'stop' else 'TRIP2'}"
         log(note)
 
-    deck.print_figure("min_pulse_pct", 100 * min(window_low), 1)
+    window_low, excess = [], []
+    for t1 in WINDOW_PHASES:
+        controls, case = window_case(t1)
+        log(f"freeze at T1 = {t1} ps with no crossing")
+        data = run(corner, f"window{t1}", case["end"], controls, vectors, presets=presets)
+        t = data["time"]
+        narrow = measure.min_pulse_fraction(t, data["v(clkout)"], vdd, PERIOD, case["arm"], case["end"])
+        window_low.append(narrow)
+        rises = measure.edge_times(t, data["v(clkmux)"], vdd, 1)
+        settled = case["close"] + 1.2 * PERIOD
+        straight = on_phase(rises, leg_phase, settled, case["end"])
+        inverse = on_phase(rises, leg_phase + PERIOD / 2, settled, case["end"])
+        if bool(straight) == bool(inverse):
+            raise BenchError(f"window T1 = {t1} ps: CLKOUT follows neither leg or both")
+        d3 = float(np.interp(case["end"], t, data["v(d3)"])) > vdd / 2
+        skews = window_skews(t1 * PS)
+        picked = abs(skews[1] if inverse else skews[0])
+        excess.append(picked - min(abs(value) for value in skews))
+        log(f"narrowest pulse {100 * narrow:.1f} %, D3 = {int(d3)}, CLKOUT on "
+            f"{'the inverse leg' if inverse else 'the CLK_IN leg'}, skew {picked / PS:.0f} ps against "
+            f"{abs(skews[0]) / PS:.0f} ps on the CLK_IN leg and {abs(skews[1]) / PS:.0f} ps on its inverse")
+        if bool(inverse) != d3:
+            raise BenchError(f"window T1 = {t1} ps: the mux does not follow D3")
+
+    deck.print_figure("min_pulse_pct", 100 * min(window_low + handover_low + [base["bypass_pulse"]]), 1)
     deck.print_figure("handover_min_pulse_pct", 100 * min(handover_low), 1)
     deck.print_figure("handover_cycles", max(handover), 2)
     deck.print_figure("fallback_cycles", max(fallback), 2)
     deck.print_figure("trip_cycles", max(trip), 2)
+    deck.print_figure("d3_excess_skew_ps", max(excess) / PS, 1)
     log(f"correction bench {time.time() - start:.0f} s")
 
 

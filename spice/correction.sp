@@ -94,6 +94,21 @@ Cwx2 x2 vss {0.15f*wfac}
 Cwy y vss {0.15f*wfac}
 .ends correction_nor3
 
+.subckt correction_nor4 a b c d y vdd vss
+Nna y a vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nnb y b vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nnc y c vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nnd y d vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Npa x1 a vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: four in series still beat the latch keeper
+Npb x2 b x1 vdd pmos_lvt l=20n nfin=4 $ 4 fins: four in series still beat the latch keeper
+Npc x3 c x2 vdd pmos_lvt l=20n nfin=4 $ 4 fins: four in series still beat the latch keeper
+Npd y d x3 vdd pmos_lvt l=20n nfin=4 $ 4 fins: four in series still beat the latch keeper
+Cwx1 x1 vss {0.15f*wfac}
+Cwx2 x2 vss {0.15f*wfac}
+Cwx3 x3 vss {0.15f*wfac}
+Cwy y vss {0.15f*wfac}
+.ends correction_nor4
+
 * replica sample and hold
 * A short track pulse after each clock edge samples the running triangle, and a replica detector
 * fires where the triangle comes back through the sample on the far side of the next peak. This is
@@ -185,16 +200,32 @@ Na4p ad4 ad3 vdd vdd pmos_rvt l=20n nfin=1 $ delay stage
 Xd3 cki ad4 ad3 armb arm d3b d3 vdd vss correction_dff
 
 * stopped OUT
-* Two CKP edges with no OUT rising edge set STOP. OUT stuck high or stuck low both end its rising
-* edges, so one counter serves for a missed crossing of either detector.
+* Two CKP edges or two CKN edges with no OUT rising edge set STOP, so it comes between one and
+* one and a half periods after the last OUT edge. OUT stuck high or stuck low both end its rising
+* edges, so one watchdog serves for a missed crossing of either detector.
 Xoutpulse out outp vdd vss pulsegen
 Xwd0 outp outpn vdd vss correction_inv
 Xwd1 d1 outpn wclr vdd vss correction_nand2
 Xwd2 wclr wclrb vdd vss correction_inv
 Xw1 vdd ckp ckn wclr wclrb w1 w1b vdd vss correction_dff
 Xw2 w1 ckp ckn wclr wclrb w2 w2b vdd vss correction_dff
+Xv1 vdd ckn ckp wclr wclrb v1 v1b vdd vss correction_dff
+Xv2 v1 ckn ckp wclr wclrb v2 v2b vdd vss correction_dff
 Xst1 armb stopb stop vdd vss correction_nor2
-Xst2 w2 stop stopb vdd vss correction_nor2
+Xst2 w2 v2 stop stopb vdd vss correction_nor3
+
+* direct leg
+Ndlbn dlb ckp vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the enable flop and the next stage
+Ndlbp dlb ckp vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
+Ndln dl dlb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the output gate
+Ndlp dl dlb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
+
+* forced clear
+* Two CKP edges into a register bypass clear every other enable even where its leg has stopped
+* high, so bypass does not depend on the triangles. A running leg has dropped its enable well
+* before, on its own low phase.
+Xbf1 vdd ckp ckn bypb byp bf1 bf1b vdd vss correction_dff
+Xbf2 bf1 ckp ckn bypb byp bf bfb vdd vss correction_dff
 
 * targets
 * OUT is taken from D1 on. A detector still silent when ACTIVE closes, or a stopped OUT, sends the
@@ -209,35 +240,58 @@ Xok stopb nmiss nok vdd vss correction_nand2
 Xto ngo nok to vdd vss correction_nor2
 Xinv d3 ntrip bypb ninv vdd vss correction_nand3
 Xt1 nmiss ninv t1 vdd vss correction_nor2
-Xt0 to t1 t0 vdd vss correction_nor2
+Xt0 to t1 byp t0 vdd vss correction_nor3
 Xt0b t0 t0b vdd vss correction_inv
 Xt1b t1 t1b vdd vss correction_inv
 Xtob to tob vdd vss correction_inv
 
 * glitch-free switch
 * A leg enable drops as soon as its target is gone and its leg is low, and rises only on a falling
-* edge of its leg once the other two are off, so a return to a leg always leaves a whole low phase.
+* edge of its leg once the others are off, so a return to a leg always leaves a whole low phase.
 * The OUT enable is a latch open while OUT is low. At the handover it opens on the first OUT low
 * phase after the leg enable has dropped: where the leg was still low at D1 its next pulse is
 * suppressed, otherwise the leg's pulse ends first and the merged low pulse is at least half a
-* period less the D1 delay. STOP or a low ARM clears it at once, because OUT has stopped.
-Xa0 t0b eo e1 a0 vdd vss correction_nor3
-Xc0 t0 leg0 c0 vdd vss correction_nor2
+* period less the D1 delay. STOP, a low ARM or the forced clear drops it at once.
+Xa0 t0b eo e1 ed a0 vdd vss correction_nor4
+Xc0y t0 leg0 c0y vdd vss correction_nor2
+Xc0x c0y c0x vdd vss correction_inv
+Xc0 c0x bfb c0 vdd vss correction_nand2
 Xc0b c0 c0b vdd vss correction_inv
 Xe0 a0 leg1 leg0 c0 c0b e0 e0b vdd vss correction_dff
-Xa1 t1b eo e0 a1 vdd vss correction_nor3
-Xc1 t1 leg1 c1 vdd vss correction_nor2
+
+* A stop with OUT low leaves CLKOUT low for at least half a period already, so the CLK_IN leg is
+* taken on its next rising edge through a latch open while the leg is low, not a whole cycle later
+* on its falling edge.
+Xf0 stop outn a0 nfast vdd vss correction_nand3
+Xf1 nfast fast vdd vss correction_inv
+Xe0s fast leg1 leg0 c0 e0s vdd vss correction_latch
+Xe0o e0 e0s ne0 vdd vss correction_nor2
+Xe0x ne0 e0x vdd vss correction_inv
+
+Xa1 t1b eo e0x ed a1 vdd vss correction_nor4
+Xc1y t1 leg1 c1y vdd vss correction_nor2
+Xc1x c1y c1x vdd vss correction_inv
+Xc1 c1x bfb c1 vdd vss correction_nand2
 Xc1b c1 c1b vdd vss correction_inv
 Xe1 a1 leg0 leg1 c1 c1b e1 e1b vdd vss correction_dff
-Xao tob e0 e1 ao vdd vss correction_nor3
+
+* The direct enable follows the same rule on CKP, and its target is the register bypass itself.
+Xad1 e0x e1 eo noth vdd vss correction_nor3
+Xad2 noth nothb vdd vss correction_inv
+Xad3 nothb bypb ad vdd vss correction_nor2
+Xcd byp dl cd vdd vss correction_nor2
+Xcdb cd cdb vdd vss correction_inv
+Xed ad dlb dl cd cdb ed edb vdd vss correction_dff
+
+Xao tob e0x e1 ed ao vdd vss correction_nor4
 Xoutb out outn vdd vss correction_inv
-Xco stopb arm coa vdd vss correction_nand2
+Xco stopb arm bfb coa vdd vss correction_nand3
 Xeo ao outn out coa eo vdd vss correction_latch
 
 * output gate
-Ng0n1 g0 e0 g0a vss nmos_lvt l=20n nfin=2 $ NAND of e0 and leg0
+Ng0n1 g0 e0x g0a vss nmos_lvt l=20n nfin=2 $ NAND of the enable and leg0
 Ng0n2 g0a leg0 vss vss nmos_lvt l=20n nfin=2 $ 2 fins, input device beside the output as for OUT
-Ng0p1 g0 e0 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
+Ng0p1 g0 e0x vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
 Ng0p2 g0 leg0 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
 Ng1n1 g1 e1 g1a vss nmos_lvt l=20n nfin=2 $ NAND of e1 and leg1
 Ng1n2 g1a leg1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins
@@ -247,12 +301,18 @@ Ngon1 go eo goa vss nmos_lvt l=20n nfin=2 $ NAND of eo and OUT
 Ngon2 goa out vss vss nmos_lvt l=20n nfin=2 $ 2 fins
 Ngop1 go eo vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
 Ngop2 go out vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
-Nmxn1 clkmux g0 mxa vss nmos_lvt l=20n nfin=6 $ NAND3, 6 fins in the stack: drives the offset delay and the buffer
-Nmxn2 mxa g1 mxb vss nmos_lvt l=20n nfin=6 $ 6 fins
-Nmxn3 mxb go vss vss nmos_lvt l=20n nfin=6 $ 6 fins
+Ngdn1 gd ed gda vss nmos_lvt l=20n nfin=2 $ NAND of ed and the direct leg
+Ngdn2 gda dl vss vss nmos_lvt l=20n nfin=2 $ 2 fins
+Ngdp1 gd ed vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
+Ngdp2 gd dl vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
+Nmxn1 clkmux go mxa vss nmos_lvt l=20n nfin=8 $ NAND4, 8 fins in the stack: drives the offset delay and the buffer
+Nmxn2 mxa g0 mxb vss nmos_lvt l=20n nfin=8 $ 8 fins, OUT and leg0 nearest the output so their delays match
+Nmxn3 mxb g1 mxc vss nmos_lvt l=20n nfin=8 $ 8 fins
+Nmxn4 mxc gd vss vss nmos_lvt l=20n nfin=8 $ 8 fins
 Nmxp1 clkmux g0 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins
 Nmxp2 clkmux g1 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins
 Nmxp3 clkmux go vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins
+Nmxp4 clkmux gd vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins
 
 * wire load
 Cw1 hr vss {0.15f*wfac}
@@ -299,4 +359,21 @@ Cw41 mxa vss {0.15f*wfac}
 Cw42 mxb vss {0.15f*wfac}
 Cw43 firedr vss {0.15f*wfac}
 Cw44 firedf vss {0.15f*wfac}
+Cw45 v1 vss {0.15f*wfac}
+Cw46 v1b vss {0.15f*wfac}
+Cw47 v2 vss {0.15f*wfac}
+Cw48 v2b vss {0.15f*wfac}
+Cw49 dlb vss {0.15f*wfac}
+Cw50 dl vss {0.15f*wfac}
+Cw51 bf1 vss {0.15f*wfac}
+Cw52 bf1b vss {0.15f*wfac}
+Cw53 bf vss {0.15f*wfac}
+Cw54 bfb vss {0.15f*wfac}
+Cw55 e0s vss {0.15f*wfac}
+Cw56 e0x vss {0.15f*wfac}
+Cw57 ed vss {0.15f*wfac}
+Cw58 edb vss {0.15f*wfac}
+Cw59 gd vss {0.15f*wfac}
+Cw60 gda vss {0.15f*wfac}
+Cw61 mxc vss {0.15f*wfac}
 .ends correction

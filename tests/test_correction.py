@@ -83,3 +83,21 @@ def test_triangle_peaks_where_asked():
     inverted = correction.triangle("h4", peak, 1.0e9, 2e-9, VDD, invert=True)
     times, levels = pwl_points(inverted)
     assert np.interp(peak + correction.PERIOD, times, levels) == pytest.approx(VDD - top)
+
+
+def test_window_skews_known_answer():
+    # the CKI lag puts a freeze 480 ps after CKI 110 ps after CKP
+    straight, inverse = correction.window_skews(480 * PS)
+    assert straight == pytest.approx((480 + correction.CKI_LAG / PS - 500) * PS, abs=0.01 * PS)
+    assert inverse == pytest.approx(straight - 250 * PS, abs=0.01 * PS)
+    straight, inverse = correction.window_skews(240 * PS)
+    assert abs(inverse) < abs(straight)
+
+
+def test_on_phase_keeps_edges_near_the_phase_only():
+    period = correction.PERIOD
+    rises = np.array([100, 612, 1105, 1350, 1600]) * PS
+    found = correction.on_phase(rises, 100 * PS, 50 * PS, 2000 * PS)
+    assert found == pytest.approx(np.array([100, 612, 1105, 1600]) * PS)
+    assert correction.on_phase(rises, 100 * PS + period / 2, 0.0, 2000 * PS) == pytest.approx([1350 * PS])
+    assert correction.on_phase(np.array([]), 0.0, 0.0, 1e-9) == []
