@@ -134,6 +134,7 @@ SETTLE_STOP = 8 * PERIOD
 
 def midlevel_step(data, at_time):
     """Largest change of a triangle's mid-level over the last whole cycle before at_time"""
+    at_time = min(at_time, data["time"][-1])
     steps = []
     for node in MIDLEVEL_NODES:
         means = measure.cycle_means(data["time"], data[node], PERIOD, at_time - 2 * PERIOD, 2)
@@ -153,7 +154,7 @@ def escape_needed(skew, cki_lag):
 
 CORE_PINS = ("clk_in fb clkout ckl arm byp tripen offs b0 b1 b2 rstint clrflags "
              "trs tr0 tr1 tr2 tr3 tr4 tr5 tfs tf0 tf1 tf2 tf3 tf4 tf5 "
-             "early late sign_r sign_f trip2 fired_hi fired_lo lost d1 d2 d3 active")
+             "early late sign_r sign_f trip2 fired_hi fired_lo lost d1 d2 d3 active stop")
 
 
 def core_instance():
@@ -259,7 +260,7 @@ def phasecomp_presets(corner):
 
 def snapshot_presets(nodes):
     """.ic lines for every core node, from a bypass run stopped at a whole number of periods"""
-    outputs = CORE_PINS.split()[2:4] + CORE_PINS.split()[-12:]
+    outputs = CORE_PINS.split()[2:4] + CORE_PINS.split()[-13:]
     lines = []
     for name, value in nodes.items():
         node = name[2:-1] if name.startswith("v(") else name
@@ -282,16 +283,13 @@ def presets(nodes):
                 "c1", "c2", "c3", "c4", "h1", "h2", "h3", "h4", "vbn", "vbp", "vcm", "vwl", "vwh",
                 "cki", "ckib", "ckp", "ckn"):
             lines.append(f".ic v(xcore.{node})={value:.6g}")
-        # the replica corrector in the correction stage runs at the same operating point
-        if node.startswith("xdcc."):
-            lines.append(f".ic v(xcore.xcor.xreplica.{node[5:]})={value:.6g}")
     if not lines:
         raise BenchError("no integrator node to preset")
     return "\n".join(lines) + "\n"
 
 
 LOOP_VECTORS = ["v(clk_in)", "v(fb)", "v(clkout)", "i(vdd)", "v(trip2)", "v(active)", "v(d1)", "v(d2)",
-                "v(xcore.frz_r)", "v(xcore.frz_f)", "v(xcore.c1)", "v(xcore.c3)", "v(xcore.h1)",
+                "v(xcore.frz_r)", "v(xcore.frz_f)", "v(xcore.c1)", "v(xcore.c2)", "v(xcore.c3)", "v(xcore.c4)", "v(xcore.h1)",
                 "v(xcore.h3)", "v(xcore.out)", "v(fired_lo)", "v(fired_hi)"]
 
 

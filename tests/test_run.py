@@ -64,7 +64,7 @@ def test_presets_map_integrator_nodes_into_the_core():
                          "v(xfoo.bar)": 0.1, "i(vdd)": -1e-4})
     assert ".ic v(xcore.xinta.za)=0.3488" in lines
     assert ".ic v(xcore.c1)=0.44" in lines
-    assert ".ic v(xcore.xcor.xreplica.ctrl)=0.35" in lines
+    assert ".ic v(xcore.xdcc.ctrl)=0.35" in lines
     assert "xfoo" not in lines and "vdd" not in lines
 
 
