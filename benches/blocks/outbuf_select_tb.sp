@@ -1,4 +1,4 @@
-* outbuf select bench: pulse widths when offs changes at every phase
+* outbuf select bench: pulse widths when the first step changes at every phase
 .include ../corners/tt.spice
 .include ../../spice/inbuf.sp
 .include ../../spice/outbuf.sp
@@ -13,19 +13,20 @@ rsource source clk_in 50
 xinbuf clk_in ckp ckn vdd 0 inbuf
 cckn ckn 0 1.5f
 
-* offs toggles every two periods plus 20 ps, so each direction walks the whole period in 40 ps steps
-voffs offs 0 pulse(0 {vdd} 2n 10p 10p {step-10p} {2*step})
-xout ckp offs out vdd 0 outbuf
+* offs0 toggles every two periods plus 20 ps once the steps have started, so each direction walks
+* the whole period in 40 ps steps
+voffs offs 0 pulse(0 {vdd} 4n 10p 10p {step-10p} {2*step})
+xout ckp offs 0 0 0 out vdd 0 outbuf
 cout out 0 20f
 
 .control
 set num_threads=1
 pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
-tran 1p 27n
+tran 1p 29n 0 2p
 let half = supply_level/2
 
 * find the narrowest high and low pulses after the first toggle
-meas tran first when v(out)=$&half rise=1 from=1.9n
+meas tran first when v(out)=$&half rise=1 from=3.9n
 let minimum_high = 1
 let minimum_low = 1
 let maximum_low = 0

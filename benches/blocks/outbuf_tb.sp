@@ -1,4 +1,4 @@
-* outbuf bench: direct and offset delays, duty and edge into 20 fF
+* outbuf bench: direct and four-step delays, duty and edge into 20 fF
 .include ../corners/tt.spice
 .include ../../spice/inbuf.sp
 .include ../../spice/outbuf.sp
@@ -13,40 +13,41 @@ rsource source clk_in 50
 xinbuf clk_in ckp ckn vdd 0 inbuf
 cckn ckn 0 1.5f
 
-* direct and offset paths, each into 20 fF of tree root, the direct one on its own supply
+* no steps and all four steps, each into 20 fF of tree root, the first on its own supply
 voffset offs_high 0 pwl(0 0 50p {vdd})
 vdirectsupply vdirect 0 pwl(0 0 50p {vdd})
-xdirect ckp 0 direct vdirect 0 outbuf
-xoffset ckp offs_high offset vdd 0 outbuf
+xdirect ckp 0 0 0 0 direct vdirect 0 outbuf
+xoffset ckp offs_high offs_high offs_high offs_high offset vdd 0 outbuf
 cdirect direct 0 20f
 coffset offset 0 20f
 
 .control
 set num_threads=1
 pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
-tran 1p 3.2n
+tran 1p 4.2n 0 2p
 let half = supply_level/2
 let low_level = supply_level*0.1
 let high_level = supply_level*0.9
 
 * delays from ckp, and duty over one period
-meas tran direct_rise trig v(ckp) val=$&half rise=4 targ v(direct) val=$&half rise=4
-meas tran direct_fall trig v(ckp) val=$&half fall=4 targ v(direct) val=$&half fall=4
-meas tran offset_rise trig v(ckp) val=$&half rise=4 targ v(offset) val=$&half rise=4
-meas tran offset_fall trig v(ckp) val=$&half fall=4 targ v(offset) val=$&half fall=4
-meas tran in_high trig v(ckp) val=$&half rise=4 targ v(ckp) val=$&half fall=4
-meas tran in_period trig v(ckp) val=$&half rise=4 targ v(ckp) val=$&half rise=5
-meas tran direct_high trig v(direct) val=$&half rise=4 targ v(direct) val=$&half fall=4
-meas tran offset_high trig v(offset) val=$&half rise=4 targ v(offset) val=$&half fall=4
-meas tran out_edge_10 when v(direct)=$&low_level rise=4
-meas tran out_edge_90 when v(direct)=$&high_level rise=4
-let offset_delay = offset_rise-direct_rise
+* The steps start up one after the other and drop a few pulses, so edges are counted from 3 ns.
+meas tran direct_rise trig v(ckp) val=$&half rise=1 td=3n targ v(direct) val=$&half rise=1 td=3n
+meas tran direct_fall trig v(ckp) val=$&half fall=1 td=3n targ v(direct) val=$&half fall=1 td=3n
+meas tran offset_rise trig v(ckp) val=$&half rise=1 td=3n targ v(offset) val=$&half rise=1 td=3n
+meas tran offset_fall trig v(ckp) val=$&half fall=1 td=3n targ v(offset) val=$&half fall=1 td=3n
+meas tran in_high trig v(ckp) val=$&half rise=1 td=3n targ v(ckp) val=$&half fall=1 td=3n
+meas tran in_period trig v(ckp) val=$&half rise=1 td=3n targ v(ckp) val=$&half rise=2 td=3n
+meas tran direct_high trig v(direct) val=$&half rise=1 td=3n targ v(direct) val=$&half fall=1 td=3n
+meas tran offset_high trig v(offset) val=$&half rise=1 td=3n targ v(offset) val=$&half fall=1 td=3n
+meas tran out_edge_10 when v(direct)=$&low_level rise=1 td=3n
+meas tran out_edge_90 when v(direct)=$&high_level rise=1 td=3n
+let step_delay = (offset_rise-direct_rise)/4
 let duty_in = in_high/in_period
 let duty_direct = direct_high/in_period
 let duty_offset = offset_high/in_period
 let rise_time = out_edge_90-out_edge_10
-meas tran supply avg i(vdirectsupply) from=2.2n to=3.2n
+meas tran supply avg i(vdirectsupply) from=3.2n to=4.2n
 let power_uw = -supply*supply_level*1e6
-print offset_delay duty_in duty_direct duty_offset rise_time power_uw
+print step_delay duty_in duty_direct duty_offset rise_time power_uw
 .endc
 .end

@@ -1,0 +1,229 @@
+#!/usr/bin/env python3
+"""outbuf offset steps bench"""
+import argparse
+import pathlib
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import deck, measure  # noqa: E402
+
+STEPS = 4
+PHASES = 8
+ROOT_LOAD = "20f"
+# Every step stage may power up holding its direct path off, and clears it on its first input
+# pulse, so the output starts after about five periods
+START = 4.0e-9
+# Each change waits three periods, so a removed step has finished its suppressed pulse and one
+# settled edge of every setting is left to measure. The extra 3/8 period walks the change
+# through eight phases of the clock.
+CHANGE_INTERVAL = (3 + 3 / PHASES) * deck.PERIOD
+SETTLED_AFTER = 2 * deck.PERIOD
+
+# Escape check
+NEAR_WINDOW = 40e-12
+RESIDUAL = 15e-12
+FREQUENCIES = np.linspace(1.6e9, 2.4e9, 17)
+DUTIES = (0.45, 0.475, 0.5, 0.525, 0.55)
+RESOLUTION = 0.25e-12
+
+
+def schedule():
+    """Change times and the number of steps in use after each"""
+    counts = list(range(1, STEPS + 1)) + list(range(STEPS - 1, -1, -1))
+    times = [START + index * CHANGE_INTERVAL for index in range(len(counts))]
+    return times, counts
+
+
+def offset_sources(vdd_name="vdd"):
+    times, counts = schedule()
+    edge = 20e-12
+    lines = []
+    for pin in range(STEPS):
+        points = [(0.0, 0)]
+        level = 0
+        for when, count in zip(times, counts):
+            wanted = int(count > pin)
+            if wanted != level:
+                points += [(when, level), (when + edge, wanted)]
+                level = wanted
+        text = " ".join(f"{t:.6g} {{{vdd_name}*{value}}}" for t, value in points)
+        lines.append(f"voffs{pin} offs{pin} 0 pwl({text})")
+    return "\n".join(lines) + "\n"
+
+
+def build(corner):
+    times, _ = schedule()
+    stop = times[-1] + CHANGE_INTERVAL
+    text = corner.preamble("outbuf offset steps")
+    # Ramp the supplies from 0 V, since the operating point at full supply can converge falsely at ff_cold
+    text += "vdd vdd 0 pwl(0 0 50p {vdd})\nvob vob 0 pwl(0 0 50p {vdd})\n"
+    text += deck.clock_source("clk_in")
+    text += "xin clk_in ckp ckn vdd 0 inbuf\ncckn ckn 0 1.5f\n"
+    text += offset_sources()
+    text += "xob ckp offs0 offs1 offs2 offs3 clkout vob 0 outbuf\n"
+    text += f"cload clkout 0 {ROOT_LOAD}\n"
+    # The offs breakpoints repeat time points, so the data go out on an even 1 ps grid
+    text += deck.control([f"tran 1p {stop:.6g} 0 2p", "linearize v(ckp) v(clkout) i(vob)",
+                          "wrdata outbuf.txt v(ckp) v(clkout) i(vob)"], noopiter=False)
+    return text, stop
+
+
+def setting_delays(reference, output, period, times, counts, stop):
+    """Delay from the reference to the output at each step count, modulo the period
+
+    The last output edge before each change, and before the end, is taken, which leaves at least
+    SETTLED_AFTER for the previous change to complete.
+    """
+    reference = np.asarray(reference, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if reference.size < 2 or output.size < 2:
+        raise deck.BenchError("too few edges to measure the delays")
+    if len(times) != len(counts):
+        raise deck.BenchError("change times and step counts differ in length")
+    bounds = [times[0]] + list(times[1:]) + [stop]
+    found = {}
+    for index, count in enumerate([0] + list(counts)):
+        start = bounds[index - 1] if index else bounds[0] - 2 * period - SETTLED_AFTER
+        end = bounds[index]
+        edges = output[(output > start + SETTLED_AFTER) & (output < end)]
+        if edges.size == 0:
+            raise deck.BenchError(f"no settled output edge with {count} steps before {end:.4g} s")
+        earlier = reference[reference < edges[-1]]
+        if earlier.size == 0:
+            raise deck.BenchError(f"no reference edge ahead of the output edge at {edges[-1]:.4g} s")
+        found.setdefault(count, []).append(float((edges[-1] - earlier[-1]) % period))
+    missing = [count for count in range(max(counts) + 1) if count not in found]
+    if missing:
+        raise deck.BenchError(f"no delay measured with {missing} steps")
+    return np.array([np.mean(found[count]) for count in range(max(counts) + 1)])
+
+
+def step_sizes(delays, period):
+    """Each step as the change of delay from one count to the next, wrapped into half a period"""
+    delays = np.asarray(delays, dtype=float)
+    return (np.diff(delays) + period / 2) % period - period / 2
+
+
+def window_slack(position, half, early, late):
+    """Distance of each position outside the windows [k * half - early, k * half + late]
+
+    Negative inside a window, by the depth to its nearer boundary.
+    """
+    position = position % half
+    current = np.maximum(-early - position, position - late)
+    following = np.maximum(half - early - position, position - half - late)
+    return np.minimum(current, following)
+
+
+def free_margin(steps_rise, steps_fall, window=NEAR_WINDOW, residual=RESIDUAL,
+                frequencies=FREQUENCIES, duties=DUTIES, resolution=RESOLUTION):
+    """Worst slack of the best step count over every feedback phase, frequency and duty
+
+    A feedback edge must lie at least window from a CKI edge (every half period). The falling
+    edge's window is wider, on the side that the falling trim moves its crossing, by (1 - 2D)T
+    plus the untrimmed residual. Below 50 % duty the trim moves the crossing earlier, which
+    widens the window ahead of the CKI edge. At 50 % duty that side is unknown, so both are
+    checked. The result is negative where some feedback phase has no free step count.
+    """
+    rise = np.concatenate([[0.0], np.cumsum(np.asarray(steps_rise, dtype=float))])
+    fall = np.concatenate([[0.0], np.cumsum(np.asarray(steps_fall, dtype=float))])
+    if rise.size != fall.size or rise.size < 2 or not np.all(np.isfinite(np.r_[rise, fall])):
+        raise ValueError("give the same number of finite rising and falling steps")
+    worst = np.inf
+    for frequency in frequencies:
+        period = 1.0 / frequency
+        half = period / 2
+        phase = np.arange(0.0, half, resolution)[:, None]
+        rise_slack = window_slack(phase + rise[None, :], half, window, window)
+        for duty in duties:
+            shift = (1 - 2 * duty) * period
+            widening = abs(shift) + residual
+            if abs(shift) < 1e-15:
+                sides = (-1, 1)
+            else:
+                sides = (-1,) if shift > 0 else (1,)
+            falling = phase + duty * period + fall[None, :]
+            for side in sides:
+                early = window + (widening if side < 0 else 0.0)
+                late = window + (widening if side > 0 else 0.0)
+                fall_slack = window_slack(falling, half, early, late)
+                best = np.max(np.minimum(rise_slack, fall_slack), axis=1)
+                worst = min(worst, float(np.min(best)))
+    return worst
+
+
+def widest_window(steps_rise, steps_fall, low=NEAR_WINDOW, high=120e-12, resolution=0.25e-12):
+    """Widest NEAR window that still leaves a free step count, or the low end when none does"""
+    if free_margin(steps_rise, steps_fall, window=low) < 0:
+        return low
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if free_margin(steps_rise, steps_fall, window=middle) >= 0:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def run(corner):
+    start = time.time()
+    deck.log(f"outbuf bench at {corner.name}, vdd {corner.vdd}")
+    period = deck.PERIOD
+    times, counts = schedule()
+
+    # Simulate the sweep
+    text, stop = build(corner)
+    deck.log(f"{len(times)} changes of offs, one every {CHANGE_INTERVAL * 1e12:.0f} ps, to {stop * 1e9:.1f} ns")
+    deck.simulate(corner, "outbuf", text)
+    data = deck.read_table(corner.folder / "outbuf.txt", ["v(ckp)", "v(clkout)", "i(vob)"])
+    t = data["time"]
+
+    # Measure the step sizes
+    delays = {}
+    for name, direction in (("rise", 1), ("fall", -1)):
+        reference = measure.edge_times(t, data["v(ckp)"], corner.vdd, direction)
+        output = measure.edge_times(t, data["v(clkout)"], corner.vdd, direction)
+        delays[name] = setting_delays(reference, output, period, times, counts, stop)
+    steps = {name: step_sizes(values, period) for name, values in delays.items()}
+    for name in ("rise", "fall"):
+        deck.log(f"{name} delays " + " ".join(f"{d * 1e12:.1f}" for d in delays[name]) + " ps, steps "
+                 + " ".join(f"{s * 1e12:.1f}" for s in steps[name]) + " ps")
+
+    # Check the pulses through the sweep
+    narrowest = measure.min_pulse_fraction(t, data["v(clkout)"], corner.vdd, period, times[0] - period, stop)
+    power = measure.average_power(t, data["i(vob)"], corner.vdd, times[0] - 2 * period, times[0])
+
+    # Check the escape arithmetic
+    margin = free_margin(steps["rise"], steps["fall"])
+    widest = widest_window(steps["rise"], steps["fall"])
+    every = np.concatenate([steps["rise"], steps["fall"]])
+
+    deck.print_figure("min_pulse_pct", 100 * narrowest, 1)
+    deck.print_figure("offset_step_ps", float(np.max(every)) * 1e12, 1)
+    deck.print_figure("offset_step_min_ps", float(np.min(every)) * 1e12, 1)
+    print(f"free_position_ok = {int(margin >= 0)}", flush=True)
+    deck.print_figure("free_margin_ps", margin * 1e12, 1)
+    deck.print_figure("near_window_max_ps", widest * 1e12, 1)
+    deck.print_figure("latency_ps", float(delays["rise"][0]) * 1e12, 1)
+    deck.print_figure("power_uw", power * 1e6, 1)
+    deck.log(f"outbuf bench {time.time() - start:.0f} s")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="outbuf offset steps bench")
+    parser.add_argument("--corner", help="tt, ss, ff, ff_cold or process:temp:vdd:rfac, outside signoff")
+    args = parser.parse_args(argv)
+    try:
+        run(deck.Corner(args.corner))
+    except (deck.BenchError, ValueError, OSError) as error:
+        print(f"[outbuf] FAILED: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
