@@ -17,11 +17,7 @@ ROOT_LOAD = "20f"
 # Every step stage may power up holding its direct path off, and clears it on its first input
 # pulse, so the output starts after about five periods
 START = 4.0e-9
-# Each change waits three periods, so a removed step has finished its suppressed pulse and one
-# settled edge of every setting is left to measure. The extra 3/8 period walks the change
-# through eight phases of the clock.
-CHANGE_INTERVAL = (3 + 3 / PHASES) * deck.PERIOD
-SETTLED_AFTER = 2 * deck.PERIOD
+SETTLED_PERIODS = 2
 
 # Escape check
 NEAR_WINDOW = 40e-12
@@ -31,16 +27,23 @@ DUTIES = (0.45, 0.475, 0.5, 0.525, 0.55)
 RESOLUTION = 0.25e-12
 
 
-def schedule():
-    """Change times and the number of steps in use after each"""
-    counts = list(range(1, STEPS + 1)) + list(range(STEPS - 1, -1, -1))
-    times = [START + index * CHANGE_INTERVAL for index in range(len(counts))]
+def schedule(period=deck.PERIOD, phases=PHASES, rounds=1):
+    """Change times and the number of steps in use after each
+
+    Each change waits three periods, so a removed step has finished its suppressed pulse and one
+    settled edge of every setting is left to measure. The extra 3/phases of a period walks the
+    changes through that many phases of the clock.
+    """
+    if phases % 3 == 0 or phases < 2 * STEPS:
+        raise ValueError(f"{phases} phases: give at least {2 * STEPS}, not a multiple of 3")
+    interval = (3 + 3 / phases) * period
+    counts = (list(range(1, STEPS + 1)) + list(range(STEPS - 1, -1, -1))) * rounds
+    times = [START + index * interval for index in range(len(counts))]
     return times, counts
 
 
-def offset_sources(vdd_name="vdd"):
-    times, counts = schedule()
-    edge = 20e-12
+def offset_sources(times, counts, edge=20e-12):
+    """Thermometer code on offs0 to offs3 from the change times"""
     lines = []
     for pin in range(STEPS):
         points = [(0.0, 0)]
@@ -50,20 +53,19 @@ def offset_sources(vdd_name="vdd"):
             if wanted != level:
                 points += [(when, level), (when + edge, wanted)]
                 level = wanted
-        text = " ".join(f"{t:.6g} {{{vdd_name}*{value}}}" for t, value in points)
+        text = " ".join(f"{t:.6g} {{vdd*{value}}}" for t, value in points)
         lines.append(f"voffs{pin} offs{pin} 0 pwl({text})")
     return "\n".join(lines) + "\n"
 
 
-def build(corner):
-    times, _ = schedule()
-    stop = times[-1] + CHANGE_INTERVAL
+def build(corner, times, counts, period=deck.PERIOD, duty=0.5):
+    stop = times[-1] + (times[-1] - times[-2])
     text = corner.preamble("outbuf offset steps")
     # Ramp the supplies from 0 V, since the operating point at full supply can converge falsely at ff_cold
     text += "vdd vdd 0 pwl(0 0 50p {vdd})\nvob vob 0 pwl(0 0 50p {vdd})\n"
-    text += deck.clock_source("clk_in")
+    text += deck.clock_source("clk_in", period=period, duty=duty)
     text += "xin clk_in ckp ckn vdd 0 inbuf\ncckn ckn 0 1.5f\n"
-    text += offset_sources()
+    text += offset_sources(times, counts)
     text += "xob ckp offs0 offs1 offs2 offs3 clkout vob 0 outbuf\n"
     text += f"cload clkout 0 {ROOT_LOAD}\n"
     # The offs breakpoints repeat time points, so the data go out on an even 1 ps grid
@@ -76,7 +78,7 @@ def setting_delays(reference, output, period, times, counts, stop):
     """Delay from the reference to the output at each step count, modulo the period
 
     The last output edge before each change, and before the end, is taken, which leaves at least
-    SETTLED_AFTER for the previous change to complete.
+    two periods for the previous change to complete.
     """
     reference = np.asarray(reference, dtype=float)
     output = np.asarray(output, dtype=float)
@@ -84,12 +86,13 @@ def setting_delays(reference, output, period, times, counts, stop):
         raise deck.BenchError("too few edges to measure the delays")
     if len(times) != len(counts):
         raise deck.BenchError("change times and step counts differ in length")
-    bounds = [times[0]] + list(times[1:]) + [stop]
+    settled = SETTLED_PERIODS * period
+    bounds = list(times) + [stop]
     found = {}
     for index, count in enumerate([0] + list(counts)):
-        start = bounds[index - 1] if index else bounds[0] - 2 * period - SETTLED_AFTER
+        start = bounds[index - 1] if index else bounds[0] - 2 * period - settled
         end = bounds[index]
-        edges = output[(output > start + SETTLED_AFTER) & (output < end)]
+        edges = output[(output > start + settled) & (output < end)]
         if edges.size == 0:
             raise deck.BenchError(f"no settled output edge with {count} steps before {end:.4g} s")
         earlier = reference[reference < edges[-1]]
@@ -169,15 +172,14 @@ def widest_window(steps_rise, steps_fall, low=NEAR_WINDOW, high=120e-12, resolut
     return low
 
 
-def run(corner):
+def run(corner, period=deck.PERIOD, duty=0.5, phases=PHASES, rounds=1):
     start = time.time()
-    deck.log(f"outbuf bench at {corner.name}, vdd {corner.vdd}")
-    period = deck.PERIOD
-    times, counts = schedule()
+    deck.log(f"outbuf bench at {corner.name}, vdd {corner.vdd}, {1e-9 / period:.2f} GHz, {100 * duty:.0f} % duty")
+    times, counts = schedule(period, phases, rounds)
 
     # Simulate the sweep
-    text, stop = build(corner)
-    deck.log(f"{len(times)} changes of offs, one every {CHANGE_INTERVAL * 1e12:.0f} ps, to {stop * 1e9:.1f} ns")
+    text, stop = build(corner, times, counts, period, duty)
+    deck.log(f"{len(times)} changes of offs, one every {(times[1] - times[0]) * 1e12:.0f} ps, to {stop * 1e9:.1f} ns")
     deck.simulate(corner, "outbuf", text)
     data = deck.read_table(corner.folder / "outbuf.txt", ["v(ckp)", "v(clkout)", "i(vob)"])
     t = data["time"]

@@ -14,8 +14,8 @@ Nmkeep_n m mb vss vss nmos_rvt l=60n nfin=1 $ weak keeper: the master gate overr
 Nmkeep_p m mb vdd vdd pmos_rvt l=60n nfin=1 $ weak keeper: the master gate overrides it
 Nslave_n mb clk s vss nmos_lvt l=20n nfin=1 $ 1 fin: open while clk is high
 Nslave_p mb clkb s vdd pmos_lvt l=20n nfin=1 $ 1 fin: open while clk is high
-Nq_n q s vss vss nmos_lvt l=20n nfin=1 $ 1 fin: two gates of load
-Nq_p q s vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: two gates of load
+Nq_n q s vss vss nmos_lvt l=20n nfin=2 $ 2 fins: a sharp select edge into the mux and the second flop
+Nq_p q s vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: a sharp select edge into the mux and the second flop
 Nskeep_n s q vss vss nmos_rvt l=60n nfin=1 $ weak keeper: the slave gate overrides it
 Nskeep_p s q vdd vdd pmos_rvt l=60n nfin=1 $ weak keeper: the slave gate overrides it
 Cm m vss {0.15f*wfac}
@@ -29,7 +29,7 @@ Cq q vss {0.15f*wfac}
 * delay, because its spread over corners is smaller than that of a gate.
 Nline1_n line1 a vss vss nmos_lvt l=20n nfin=2 $ 2 fins: small beside the series resistor
 Nline1_p line1 a vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: small beside the series resistor
-Rline1 line1 stage1 {33.5k*rfac}
+Rline1 line1 stage1 {33.5k*rfac} $ three set a step of 41 ps at ff_cold to 64 ps at ss, inside 39 to 72 ps
 Nline2_n line2 stage1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: small beside the series resistor
 Nline2_p line2 stage1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: small beside the series resistor
 Rline2 line2 stage2 {33.5k*rfac}
@@ -48,21 +48,21 @@ Ce e vss {0.15f*wfac}
 
 * select window
 * The window opens when the delayed clock falls, so both mux inputs are low, and closes when the
-* direct clock rises. The select flops change only at its opening edge.
+* direct clock rises. The step select changes only at its opening edge.
 Nwindow_a_n window a vss vss nmos_lvt l=20n nfin=1 $ minimum: light load on the clock
 Nwindow_e_n window e vss vss nmos_lvt l=20n nfin=1 $ minimum
 Nwindow_a_p window_mid a vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: stacked pull-up as fast as the pull-down
 Nwindow_e_p window e window_mid vdd pmos_lvt l=20n nfin=2 $ 2 fins: stacked pull-up as fast as the pull-down
-Nwindowb_n windowb window vss vss nmos_lvt l=20n nfin=1 $ minimum: drives two flops
-Nwindowb_p windowb window vdd vdd pmos_lvt l=20n nfin=1 $ minimum: drives two flops
+Nwindowb_n windowb window vss vss nmos_lvt l=20n nfin=1 $ minimum: drives one flop
+Nwindowb_p windowb window vdd vdd pmos_lvt l=20n nfin=1 $ minimum: drives one flop
 Cwindow window vss {0.15f*wfac}
 Cwindow_mid window_mid vss {0.15f*wfac}
 Cwindowb windowb vss {0.15f*wfac}
 
 * select flops
 * The first flop takes offs as the window opens. The second holds the direct path off until the
-* direct clock next falls, so after a step is removed the next direct pulse is suppressed. It is
-* clocked a full step ahead of the window, so it needs no hold delay.
+* direct clock next falls, so after a step is removed the next direct pulse is suppressed. It samples
+* a full step before the window opens, so it needs no hold delay.
 Xtake offs window windowb taken vdd vss outbuf_flop
 Nab_n ab a vss vss nmos_lvt l=20n nfin=1 $ minimum: clock of the second flop
 Nab_p ab a vdd vdd pmos_lvt l=20n nfin=1 $ minimum: clock of the second flop

@@ -115,10 +115,18 @@ def test_widest_window_grows_with_slack():
 
 
 # offset pins
+def test_schedule_walks_distinct_phases():
+    times, counts = outbuf.schedule(PERIOD, 8)
+    phases = np.round((np.array(times) % PERIOD) / PERIOD * 8).astype(int) % 8
+    assert sorted(phases) == list(range(8))
+    with pytest.raises(ValueError):
+        outbuf.schedule(PERIOD, 9)
+
+
 def test_offset_sources_form_a_thermometer_code():
     times, counts = outbuf.schedule()
     assert counts == [1, 2, 3, 4, 3, 2, 1, 0]
-    text = outbuf.offset_sources()
+    text = outbuf.offset_sources(times, counts)
     for pin in range(4):
         line = next(line for line in text.splitlines() if line.startswith(f"voffs{pin} "))
         values = re.findall(r"(\S+) \{vdd\*(\d)\}", line)
