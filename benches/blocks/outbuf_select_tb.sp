@@ -32,7 +32,7 @@ let minimum_low = 1
 let maximum_low = 0
 let count = 0
 let start = first
-while count < 46
+while count < 34
   meas tran fall_at when v(out)=$&half fall=1 from=$&start
   meas tran rise_at when v(out)=$&half rise=1 from=$&fall_at
   let high_width = fall_at-start

@@ -30,15 +30,16 @@ let low_level = supply_level*0.1
 let high_level = supply_level*0.9
 
 * delays from ckp, and duty over one period
-* The steps start up one after the other and drop a few pulses, so edges are counted from 3 ns.
+* The steps start up one after the other and drop a few pulses, so edges are counted from 3 ns, and
+* the four-step edges from 3.3 ns, past those of the previous period at every corner.
 meas tran direct_rise trig v(ckp) val=$&half rise=1 td=3n targ v(direct) val=$&half rise=1 td=3n
 meas tran direct_fall trig v(ckp) val=$&half fall=1 td=3n targ v(direct) val=$&half fall=1 td=3n
-meas tran offset_rise trig v(ckp) val=$&half rise=1 td=3n targ v(offset) val=$&half rise=1 td=3n
-meas tran offset_fall trig v(ckp) val=$&half fall=1 td=3n targ v(offset) val=$&half fall=1 td=3n
+meas tran offset_rise trig v(ckp) val=$&half rise=1 td=3n targ v(offset) val=$&half rise=1 td=3.3n
+meas tran offset_fall trig v(ckp) val=$&half fall=1 td=3n targ v(offset) val=$&half fall=1 td=3.3n
 meas tran in_high trig v(ckp) val=$&half rise=1 td=3n targ v(ckp) val=$&half fall=1 td=3n
 meas tran in_period trig v(ckp) val=$&half rise=1 td=3n targ v(ckp) val=$&half rise=2 td=3n
 meas tran direct_high trig v(direct) val=$&half rise=1 td=3n targ v(direct) val=$&half fall=1 td=3n
-meas tran offset_high trig v(offset) val=$&half rise=1 td=3n targ v(offset) val=$&half fall=1 td=3n
+meas tran offset_high trig v(offset) val=$&half rise=1 td=3.3n targ v(offset) val=$&half fall=1 td=3.3n
 meas tran out_edge_10 when v(direct)=$&low_level rise=1 td=3n
 meas tran out_edge_90 when v(direct)=$&high_level rise=1 td=3n
 let step_delay = (offset_rise-direct_rise)/4
