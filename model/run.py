@@ -89,40 +89,37 @@ def tree_for(delay, light, heavy):
 # corrector nodes preset, so every core deck carries the presets
 SUPPLY = "vdd vdd 0 {vdd}\n"
 ESCAPE_WINDOW = 40e-12
-OFFSET_SWITCH = 1.9e-9
+OFFSET_STEPS = 4
+LATENCY_CYCLES = 3
 BYPASS_START = 1.2e-9
-BYPASS_STOP = 6 * PERIOD
+BYPASS_STOP = 8 * PERIOD
 
 
-def bypass_run(corner, preset_lines, band, name="bypass", offset_switch=OFFSET_SWITCH, stop=BYPASS_STOP):
-    """Bypass latency without and with the offset delay, the integrator switching edges and a snapshot"""
+def bypass_run(corner, preset_lines, band, steps, name="bypass", stop=BYPASS_STOP):
+    """Bypass latency at a number of offset steps, the integrator switching edges and a snapshot"""
     deck = corner.preamble("bypass path") + f".include {ROOT / 'spice' / 'domsaw_core.sp'}\n"
     deck += SUPPLY + clock_source("clk_in")
     deck += f"cclkout clkout 0 {ROOT_LOAD}\n"
     deck += core_instance() + "vfb fb 0 0\n"
-    deck += static_controls(arm=False, band=band, trims=(0, 0), offset=(offset_switch, 1)) + preset_lines
+    deck += static_controls(arm=False, band=band, trims=(0, 0), steps=steps) + preset_lines
     vectors = ["v(clk_in)", "v(clkout)", "v(xcore.cki)"] + MIDLEVEL_NODES
     deck += control(["set filetype=ascii", f"tran 1p {stop:.4g} {BYPASS_START:.4g} 2p",
                      f"wrdata {name}.txt " + " ".join(vectors), f"write {name}.raw"])
     simulate(corner, name, deck)
     data = read_table(corner.folder / f"{name}.txt", vectors)
     ref = measure.edge_times(data["time"], data["v(clk_in)"], corner.vdd, +1)
-    out = measure.edge_times(data["time"], data["v(clkout)"], corner.vdd, +1)
-    cki = measure.edge_times(data["time"], data["v(xcore.cki)"], corner.vdd, +1)
 
-    # delays are taken modulo the period, since an edge may follow a CLK_IN edge older than the data
-    def latency(edges, start, stop):
-        chosen = edges[(edges > start) & (edges < stop)]
-        if len(chosen) < 1 or len(ref) < 1:
-            raise BenchError(f"bypass: no edge between {start} and {stop}")
+    # delays are taken modulo the period over the last cycles, since CLKOUT can start late
+    def latency(vector):
+        edges = measure.edge_times(data["time"], data[vector], corner.vdd, +1)
+        chosen = edges[edges > stop - LATENCY_CYCLES * PERIOD]
+        if len(chosen) < 2 or len(ref) < 1:
+            raise BenchError(f"{name}: {vector} has no edges in its last {LATENCY_CYCLES} cycles")
         return float(np.median((chosen - ref[0]) % PERIOD))
 
-    result = {"lag": latency(cki, 1.3e-9, stop), "midlevel_step": midlevel_step(data, stop)}
-    if offset_switch > 0:
-        result["direct"] = latency(out, 1.3e-9, offset_switch)
-        result["delayed"] = latency(out, offset_switch + PERIOD, stop)
-    result["snapshot"] = snapshot_presets(read_ascii_raw(corner.folder / f"{name}.raw", stop))
-    return result
+    return {"latency": latency("v(clkout)"), "lag": latency("v(xcore.cki)"),
+            "midlevel_step": midlevel_step(data, stop),
+            "snapshot": snapshot_presets(read_ascii_raw(corner.folder / f"{name}.raw", stop))}
 
 
 # The triangles' mid-levels, whose change per cycle tells whether a start is settled
@@ -142,6 +139,14 @@ def midlevel_step(data, at_time):
     return max(steps)
 
 
+def steps_needed(skew, step, cki_lag):
+    """Fewest offset steps that move both feedback edges clear of the switching edges"""
+    for steps in range(OFFSET_STEPS + 1):
+        if not escape_needed(skew + steps * step, cki_lag):
+            return steps
+    raise BenchError(f"no offset step count clears a skew of {skew * 1e12:.1f} ps with {step * 1e12:.1f} ps steps")
+
+
 def escape_needed(skew, cki_lag):
     """Whether a feedback edge at this skew lies within the window of a switching edge"""
     for edge in (skew, skew + PERIOD / 2):
@@ -152,7 +157,7 @@ def escape_needed(skew, cki_lag):
     return False
 
 
-CORE_PINS = ("clk_in fb clkout ckl arm byp tripen offs b0 b1 b2 rstint clrflags "
+CORE_PINS = ("clk_in fb clkout ckl arm byp tripen offs0 offs1 offs2 offs3 b0 b1 b2 rstint clrflags "
              "trs tr0 tr1 tr2 tr3 tr4 tr5 tfs tf0 tf1 tf2 tf3 tf4 tf5 "
              "early late sign_r sign_f trip2 fired_hi fired_lo lost d1 d2 d3 active stop")
 
@@ -167,7 +172,7 @@ def code_bits(code):
 
 
 def static_controls(arm, band, trims, arm_time=ARM_TIME, clear_until=CLEAR_UNTIL, tripen=True,
-                    code_step=None, offset=(0.0, 0)):
+                    code_step=None, steps=0):
     """Bench sources on the pins that the logic will drive"""
     high = "{vdd}"
     lines = []
@@ -177,11 +182,7 @@ def static_controls(arm, band, trims, arm_time=ARM_TIME, clear_until=CLEAR_UNTIL
         lines.append("varm arm 0 0")
     lines.append(f"vclr clrflags 0 pwl(0 {high} {clear_until:.4g} {high} {clear_until + 20e-12:.4g} 0)")
     lines += ["vbyp byp 0 0", f"vtripen tripen 0 {high if tripen else 0}", "vrst rstint 0 0"]
-    switch_time, offset_on = offset
-    if offset_on and switch_time > 0:
-        lines.append(f"voffs offs 0 pwl(0 0 {switch_time:.4g} 0 {switch_time + 20e-12:.4g} {high})")
-    else:
-        lines.append(f"voffs offs 0 {high if offset_on else 0}")
+    lines += [f"voffs{step} offs{step} 0 {high if step < steps else 0}" for step in range(OFFSET_STEPS)]
     for bit in range(3):
         lines.append(f"vb{bit} b{bit} 0 {high if (band >> bit) & 1 else 0}")
     for prefix, code in zip(("tr", "tf"), trims):
@@ -298,7 +299,7 @@ def loop_run(corner, name, setup, stop, **controls):
     deck += f".include {ROOT / 'spice' / 'domsaw_core.sp'}\n.include {setup['tree_cell']}\n"
     deck += SUPPLY + "vddtree vddtree 0 {vdd}\n" + clock_source("clk_in")
     deck += core_instance() + tree(setup["stages"], setup["load"], "clkout", "fb", "vddtree")
-    deck += static_controls(arm=True, band=setup["band"], offset=setup["offset"], **controls) + setup["presets"]
+    deck += static_controls(arm=True, band=setup["band"], steps=setup["steps"], **controls) + setup["presets"]
     deck += control([STEP.format(stop=stop), f"wrdata {name}.txt " + " ".join(LOOP_VECTORS)])
     simulate(corner, name, deck)
     return read_table(corner.folder / f"{name}.txt", LOOP_VECTORS)
@@ -330,19 +331,16 @@ def freeze_time(data, vdd):
 
 
 def settle(corner, preset_lines, band):
-    """Bypass runs from the presets until the mid-levels move less than SETTLED_STEP a cycle"""
-    result = bypass_run(corner, preset_lines, band)
-    step = result["midlevel_step"]
-    log(f"bypass: mid-level step {step * 1e3:.3f} mV a cycle")
+    """Bypass runs until the mid-levels move less than SETTLED_STEP a cycle, the last with one offset step"""
+    result = bypass_run(corner, preset_lines, band, 0)
+    log(f"bypass: mid-level step {result['midlevel_step'] * 1e3:.3f} mV a cycle")
     for attempt in range(1, SETTLE_RUNS + 1):
-        if step < SETTLED_STEP:
+        again = bypass_run(corner, result["snapshot"], band, 1, name=f"settle{attempt}", stop=SETTLE_STOP)
+        log(f"settle run {attempt}: mid-level step {again['midlevel_step'] * 1e3:.3f} mV a cycle")
+        result.update(snapshot=again["snapshot"], midlevel_step=again["midlevel_step"],
+                      step=(again["latency"] - result["latency"]) % PERIOD)
+        if again["midlevel_step"] < SETTLED_STEP:
             break
-        again = bypass_run(corner, result["snapshot"], band, name=f"settle{attempt}", offset_switch=0,
-                           stop=SETTLE_STOP)
-        step = again["midlevel_step"]
-        result["snapshot"] = again["snapshot"]
-        log(f"settle run {attempt}: mid-level step {step * 1e3:.3f} mV a cycle")
-    result["midlevel_step"] = step
     return result
 
 
@@ -403,7 +401,7 @@ def lock_figures(corner, data, window_start):
 
 FIGURE_ORDER = ["locked", "align_cycles", "skew_ps", "skew_drift_ps", "skew_untrimmed_ps", "skew_rise_ps",
                 "skew_fall_ps", "power_mw", "duty_error_pct", "min_pulse_pct", "midlevel_step_mv",
-                "bypass_midlevel_step_mv", "band", "swing_mv", "initial_skew_ps", "offset_delay",
+                "bypass_midlevel_step_mv", "band", "swing_mv", "initial_skew_ps", "offset_steps", "offset_step_ps",
                 "trim_rise_code", "trim_fall_code", "trim_step_rise_ps", "trim_step_fall_ps", "trip2_after_lock"]
 
 
@@ -449,7 +447,7 @@ def acquire(corner, figures, tree_delay=None):
     # settle in bypass and size the tree for the initial skew
     bypass = settle(corner, preset_lines, band)
     figures["bypass_midlevel_step_mv"] = bypass["midlevel_step"] * 1e3
-    direct, delayed, cki_lag = bypass["direct"], bypass["delayed"], bypass["lag"]
+    direct, step, cki_lag = bypass["latency"], bypass["step"], bypass["lag"]
     if tree_delay:
         wanted = tree_delay
     else:
@@ -458,18 +456,16 @@ def acquire(corner, figures, tree_delay=None):
             wanted += PERIOD
     stages, load = tree_for(wanted, light, heavy)
     initial = (direct + wanted) % PERIOD
-    log(f"bypass latency {direct * 1e12:.1f} ps, {delayed * 1e12:.1f} ps with the offset delay; "
+    log(f"bypass latency {direct * 1e12:.1f} ps, offset step {step * 1e12:.1f} ps; "
         f"tree of {stages} stages at {load * 1e15:.2f} fF for {wanted * 1e12:.1f} ps; "
         f"CKI lags CLK_IN by {cki_lag * 1e12:.1f} ps")
 
     # escape check, as the logic will make it in bypass
-    offset_on = int(escape_needed(initial, cki_lag))
-    if offset_on and escape_needed(initial + delayed - direct, cki_lag):
-        raise BenchError("the offset delay does not move the feedback edges clear of the switching edges")
-    log(f"initial skew {initial * 1e12:.1f} ps; offset delay {'in' if offset_on else 'out'}")
-    figures.update(initial_skew_ps=initial * 1e12, offset_delay=offset_on)
+    steps = steps_needed(initial, step, cki_lag)
+    log(f"initial skew {initial * 1e12:.1f} ps; {steps} offset steps")
+    figures.update(initial_skew_ps=initial * 1e12, offset_steps=steps, offset_step_ps=step * 1e12)
     setup = {"band": band, "stages": stages, "load": load, "tree_cell": tree_cell, "presets": bypass["snapshot"],
-             "offset": (0.0, offset_on)}
+             "steps": steps}
 
     # acquire untrimmed, then step both codes to find the trim step
     data = loop_run(corner, "calibration", setup, CALIBRATION_STOP, trims=(0, 0), tripen=False,

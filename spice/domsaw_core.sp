@@ -1,6 +1,6 @@
 * domsaw analog core
 .subckt domsaw_core clk_in fb clkout ckl
-+ arm byp tripen offs b0 b1 b2 rstint clrflags
++ arm byp tripen offs0 offs1 offs2 offs3 b0 b1 b2 rstint clrflags
 + trs tr0 tr1 tr2 tr3 tr4 tr5 tfs tf0 tf1 tf2 tf3 tf4 tf5
 + early late sign_r sign_f trip2 fired_hi fired_lo lost d1 d2 d3 active stop
 + vdd vss
@@ -40,7 +40,7 @@ xmonlo h4 vwl vss vdd clrflags pulse_lo fired_lo vbn vdd vss detector
 * output generation
 xsr pr pf out outb vdd vss srflop
 xcor ckp ckn cki h1 h4 vbn out pr pf active frz_f arm byp tripen trip2 clkmux d1 d2 d3 stop vdd vss correction
-xob clkmux offs clkout vdd vss outbuf
+xob clkmux offs0 offs1 offs2 offs3 clkout vdd vss outbuf
 
 * loss of lock and logic clock
 xpc ckp ckn fbp fbn clrflags early late sign_r sign_f trip2 vdd vss phasecomp

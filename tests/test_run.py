@@ -126,3 +126,20 @@ def test_tree_for_rejects_bad_inputs():
         run.tree_for(5e-12, 8e-12, 20e-12)
     with pytest.raises(run.BenchError):
         run.tree_for(100e-12, 20e-12, 8e-12)
+
+
+# offset steps
+def test_steps_needed_counts_steps_out_of_the_window():
+    # the rising edge sits 3 ps after a switching edge; 45 ps steps clear it with one step
+    assert run.steps_needed(153e-12, 45e-12, 150e-12) == 1
+    # 20 ps steps need two to pass the 40 ps window
+    assert run.steps_needed(153e-12, 20e-12, 150e-12) == 2
+
+
+def test_steps_needed_zero_when_clear():
+    assert run.steps_needed(275e-12, 45e-12, 150e-12) == 0
+
+
+def test_steps_needed_fails_when_no_count_clears():
+    with pytest.raises(run.BenchError):
+        run.steps_needed(150e-12, 1e-12, 150e-12)
