@@ -104,7 +104,7 @@ def bypass_run(corner, preset_lines, band, steps, name="bypass", stop=BYPASS_STO
     deck += static_controls(arm=False, band=band, trims=(0, 0), steps=steps) + preset_lines
     vectors = ["v(clk_in)", "v(clkout)", "v(xcore.cki)"] + MIDLEVEL_NODES
     deck += control(["set filetype=ascii", f"tran 1p {stop:.4g} {BYPASS_START:.4g} 2p",
-                     f"wrdata {name}.txt " + " ".join(vectors), f"write {name}.raw"])
+                     f"wrdata {name}.txt " + " ".join(vectors), f"write {name}.raw"], shunt=True)
     simulate(corner, name, deck)
     data = read_table(corner.folder / f"{name}.txt", vectors)
     ref = measure.edge_times(data["time"], data["v(clk_in)"], corner.vdd, +1)
@@ -300,7 +300,7 @@ def loop_run(corner, name, setup, stop, **controls):
     deck += SUPPLY + "vddtree vddtree 0 {vdd}\n" + clock_source("clk_in")
     deck += core_instance() + tree(setup["stages"], setup["load"], "clkout", "fb", "vddtree")
     deck += static_controls(arm=True, band=setup["band"], steps=setup["steps"], **controls) + setup["presets"]
-    deck += control([STEP.format(stop=stop), f"wrdata {name}.txt " + " ".join(LOOP_VECTORS)])
+    deck += control([STEP.format(stop=stop), f"wrdata {name}.txt " + " ".join(LOOP_VECTORS)], shunt=True)
     simulate(corner, name, deck)
     return read_table(corner.folder / f"{name}.txt", LOOP_VECTORS)
 
