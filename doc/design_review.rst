@@ -187,3 +187,120 @@ Second reading
      - Hand over to OUT at the first detector pulses, keeping the fallback for a missed crossing,
        and sweep the tree delay up to 1,000 ps.
      - Still open and listed: the loop run covers a 150 ps tree only.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop on transistors (locked at tt and ff) was reviewed by reading its netlists, the loop bench
+and the lock waveforms of a clean-clone CI run at tt, ss and ff. The plan was then read once more by a
+reviewer who had only the specification and the plan, which added P1 to P6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - At ss the lock run started with C1's mid-level at 214 mV against a settled 336 mV, and the
+       servo rang for about 20 cycles, so the rising hold froze on a moving triangle and the skew
+       went from 6 to 52 to 29 ps.
+     - high
+     - The loop starts from a settled state of its own deck, and the servo settles to 1 mV within
+       8 periods with at most 10 % overshoot at every corner and band.
+     - Loop bench: bypass settle runs until the mid-levels move under 0.5 mV a cycle, printed as
+       ``bypass_midlevel_step_mv`` and, at the freeze, ``midlevel_step_mv``. Integrator bench:
+       ``overshoot_pct`` and ``settle_periods``.
+   * - L2
+     - The skew figure was taken while the loop still settled (at ff the rising skew climbed from
+       3.8 to 10.5 ps over the 16 cycles counted as locked).
+     - high
+     - The skew is the worst edge of the last 8 cycles once the mean moved under 1 ps over 8 cycles,
+       and an unsettled run prints ``locked = 0`` with its figures.
+     - Loop bench (``skew_drift_ps``); ``tests/test_measure.py`` on a drifting and a settled record.
+   * - L3
+     - When H3 froze, its 21 fF left C3, and C3's swing grew from 135 to 193 mV at ss. The node's
+       servo and the running node of the same integrator then re-settled.
+     - high
+     - Each integrating node sees the same load whether its hold tracks or holds.
+     - Hold bench, ``c4_shift_ps``.
+   * - L4
+     - The untrimmed residual was 20 to 72 ps against 15 ps, because the comparator's latency was
+       not in the replica legs.
+     - high
+     - The CLK_IN legs are made by replica detectors that compare the running triangles with a sample
+       taken at each clock edge, so they carry the switching, hold and comparator delays.
+     - Correction bench (``replica_mismatch_ps``); loop bench (``skew_untrimmed_ps``).
+   * - L5
+     - The trim step was 1.9 to 5.3 ps a code against 2 ps.
+     - medium
+     - The step is at most 2 ps at every corner and band.
+     - Hold bench (``trim_step_ps``); loop bench (``trim_step_rise_ps``, ``trim_step_fall_ps``).
+   * - L6
+     - The phase comparator's threshold was 20 kΩ × 1 fF plus gates, 26 to 62 ps over corners.
+     - high
+     - A resistor drives MOS gate capacitance in both the clock and data paths, so the gate delays
+       cancel and the passive spread is not multiplied by a capacitor's.
+     - Phasecomp bench (``trip_ps``, ``trip_min_ps`` at 1.6, 2.0 and 2.4 GHz).
+   * - L7
+     - ff_cold had no operating point.
+     - high
+     - The duty-cycle corrector's ramp node and the idle hold buffer's nodes had no DC path at
+       −40 °C; each has a bleed. The whole core's decks shunt every node with 10 GΩ for the
+       operating point.
+     - Start-up bench (supply ramp at every corner); loop at ff_cold.
+   * - L8
+     - The loop bench calibrates in Python.
+     - medium
+     - The logic owns band search, escape check and trim calibration, and acts in the loop through
+       d_cosim.
+     - Not built yet: the logic. The loop bench still computes band and codes and is listed under
+       ``logic`` in ``signoff/pending``.
+   * - L9
+     - The loop bench held no model and took the OSDI path as a constant.
+     - low
+     - Deck helpers in ``model/deck.py``, measurements in ``model/measure.py``, one script a block
+       bench under ``benches/``, the loop in ``model/run.py``. The OSDI path and the corner models
+       come from ``PDK_ROOT``.
+     - Read at the next review.
+   * - P1
+     - With a 1,000 ps tree the leaf aligned 4.36 cycles after the freeze at 2.4 GHz and 3.7 at
+       2.0 GHz when the handover waited for both detectors.
+     - high
+     - Alignment is counted from the freezing FB edge and the handover takes the first OUT edge
+       after D1.
+     - ``make long-tree`` (tt, 1,000 ps tree), recorded in the README. Not built yet: the model's
+       sweep over trees.
+   * - P2
+     - The handover could merge a low pulse of T/2 − t1.
+     - high
+     - Where the merged pulse would be under 40 % of the period, the first OUT pulse after the switch
+       is suppressed.
+     - Correction bench (``handover_min_pulse_pct``).
+   * - P3
+     - NEAR ignored the falling trim, and two 75 ps steps left no free position at 2.4 GHz.
+     - high
+     - The falling window is extended on the side that ``lead`` selects, and four fine steps serve.
+     - Phasecomp bench (``near_window_ps``, ``near_extended_ps``); outbuf bench
+       (``free_position_ok``).
+   * - P4
+     - No acquisition on the opposite ramp exists for some skews, so an uncorrected offset makes a
+       relock across T/2 land 20 ps off.
+     - high
+     - An auto-zero freezes both holds of a detector at one instant before ARM and steps the offset
+       code until FIRED flips.
+     - Hold bench. Not run yet: the relock across T/2 with a 3σ detector offset.
+   * - P5
+     - 63 latency codes of at most 2 ps reach 52 ps against 85 ps needed.
+     - medium
+     - Latency codes of 8 bits signed.
+     - Hold bench (``latency_range_ps``).
+   * - P6
+     - A duty step after start-up makes the loop relock forever.
+     - medium
+     - A relock that still shows SIGN beyond the window on the same edge reruns the latency
+       calibration.
+     - Not built yet: the logic bench case.
