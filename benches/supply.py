@@ -187,6 +187,7 @@ class Sawtooth:
 
         # settle at that band and take the held levels 150 ps into the ramps after each CKI edge
         data, values = self.settle("settle", self.band, SETTLE_CYCLES)
+        self.data = data
         stop = SETTLE_CYCLES * PERIOD
         last = data["time"] >= stop - PERIOD
         self.swing = float(np.ptp(data["v(c1)"][last]))
@@ -212,7 +213,7 @@ class Sawtooth:
         text += "".join(f"cin_{net} {net} 0 {DETECTOR_INPUT}\n" for net in ("h1", "h2", "h3", "h4"))
         text += self.receiver_presets + preset_lines(chosen)
         stop = cycles * PERIOD
-        vectors = ["v(cki)", "v(c1)", "v(c2)", "v(c3)"]
+        vectors = ["v(clk_in)", "v(cki)", "v(c1)", "v(c2)", "v(c3)", "v(c4)"]
         text += deck.control(["set filetype=ascii", transient(stop, 0, SETTLE_STEP),
                               f"wrdata {name}.txt " + " ".join(vectors), f"write {name}.raw"])
         deck.simulate(self.corner, f"supply_{name}", text)
@@ -288,6 +289,11 @@ def matched_deviation(clean, rippled, start, stop):
     return deviation
 
 
+def worst_edge(figures):
+    """Worse of the rising and falling OUT edges"""
+    return max(figures["out_rise"], figures["out_fall"])
+
+
 def jitter_pp(deviation):
     """Peak-to-peak over a whole ripple period from half of one, by odd symmetry
 
@@ -319,7 +325,7 @@ def main(argv=None):
         window = (RIPPLE_SETTLE, RIPPLE_SETTLE + WINDOW)
         figures = {label: jitter_pp(matched_deviation(clean[label], rippled[label], *window)) for label in STAGES}
 
-        deck.print_figure("jitter_pp_ps", max(figures["out_rise"], figures["out_fall"]) * 1e12)
+        deck.print_figure("jitter_pp_ps", worst_edge(figures) * 1e12)
         for label in STAGES:
             deck.print_figure(f"{label}_pp_ps", figures[label] * 1e12)
         print(f"band = {sawtooth.band}")
