@@ -76,7 +76,7 @@ def periodic_pwl(name, node, time_axis, values, start, period=PERIOD, tolerance=
     return f"{name} {node} 0 pwl({pairs} r=0)\n"
 
 
-def seed_netlist(corner, text, seed):
+def seed_netlist(text, seed):
     """Corner netlist with its own mismatch on the detectors, pulse generators and flop"""
     copies = "".join(mismatch.copy_cell(text, "detector", side, ["pulsegen"]) + mismatch.copy_cell(text, "pulsegen", side)
                      for side in ("r", "f"))
@@ -148,12 +148,12 @@ def main(argv=None):
         # one run without mismatch, then one a seed
         text = mismatch.read_netlist(corner.netlist)
         stop = (START_CYCLES + MEASURE_CYCLES) * PERIOD + PERIOD / 5
-        value, guesses = duty_run(corner, "duty_nominal", seed_netlist(corner, text, None), sources, stop)
+        value, guesses = duty_run(corner, "duty_nominal", seed_netlist(text, None), sources, stop)
         nominal = 100 * (value - input_duty)
         log(f"without mismatch: duty error {nominal:+.2f} points")
         errors = {}
         for seed in SEEDS:
-            value, _ = duty_run(corner, f"duty_seed{seed}", seed_netlist(corner, text, seed), sources, stop, guesses)
+            value, _ = duty_run(corner, f"duty_seed{seed}", seed_netlist(text, seed), sources, stop, guesses)
             errors[seed] = 100 * (value - input_duty)
             log(f"seed {seed}: duty error {errors[seed]:+.2f} points")
 
