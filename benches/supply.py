@@ -23,9 +23,9 @@ SWING_LOW, SWING_HIGH = 0.160, 0.250
 STEP = 2.5e-12
 RECEIVER_STOP = 16 * PERIOD
 PROBE_CYCLES = 3
-SETTLE_CYCLES = 12
-# Settling needs only 100 points a cycle.
-SETTLE_STEP = 5e-12
+# The servos ring for about 20 cycles at ss, and settling needs only 50 points a cycle.
+SETTLE_CYCLES = 24
+SETTLE_STEP = 10e-12
 # CKI rises a quarter period after the start of every cycle
 FREEZE_R = PERIOD / 4 + 150e-12
 RIPPLE_SETTLE = 2 * PERIOD
