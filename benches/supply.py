@@ -62,7 +62,7 @@ SAWTOOTH_NETS = ["c1", "c2", "c3", "c4", "h1", "h2", "h3", "h4"]
 OUTPUT_NETS = ["pr", "pf", "out", "outb", "fired_r", "fired_f", "ysel"]
 
 # C1 and C3 fall while CKI is high and C2 rises, and the freeze block latches CKI at the rising
-# freeze and its inverse at the falling one. Both holds below freeze while CKI is steady.
+# freeze and its inverse at the falling one. Both freezes come 150 ps after a CKI edge.
 SLOPES = (1, 1)
 
 
