@@ -78,8 +78,8 @@ def periodic_pwl(name, node, time_axis, values, start, period=PERIOD, tolerance=
 
 def seed_netlist(text, seed):
     """Corner netlist with its own mismatch on the detectors, pulse generators and flop"""
-    copies = "".join(mismatch.copy_cell(text, "detector", side, ["pulsegen"]) + mismatch.copy_cell(text, "pulsegen", side)
-                     for side in ("r", "f"))
+    copies = "".join(mismatch.copy_cell(text, "detector", side, ["pulsegen"])
+                     + mismatch.copy_cell(text, "pulsegen", side) for side in ("r", "f"))
     if seed is None:
         return text + copies
     varied, _ = mismatch.apply(text + copies, MISMATCH_CELLS, seed)
@@ -104,12 +104,13 @@ def duty_run(corner, name, netlist_text, sources, stop, guesses=None):
     if guesses is None:
         text += deck.control(["op", "print all"] + run)
     else:
-        text += "".join(f".nodeset v({node})={value:.6g}\n" for node, value in guesses.items()) + deck.control(run, noopiter=False)
+        text += "".join(f".nodeset v({node})={level:.6g}\n" for node, level in guesses.items())
+        text += deck.control(run, noopiter=False)
     log_text = deck.simulate(corner, name, text)
     data = deck.read_table(corner.folder / f"{name}.txt", ["v(out)"])
     value = measure.duty(data["time"], data["v(out)"], corner.vdd, START_CYCLES * PERIOD, data["time"][-1])
     if guesses is None:
-        guesses = {node: value for node, value in supply.node_values(log_text).items()
+        guesses = {node: level for node, level in supply.node_values(log_text).items()
                    if "#" not in node and not node.startswith(("i(", "@")) and node not in ("vdd", "time")}
         if len(guesses) < 50:
             raise BenchError("the run without mismatch gave no operating point")

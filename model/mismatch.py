@@ -169,7 +169,8 @@ def apply(text, cells, seed, one_fin=SIGMA_ONE_FIN):
                 offset = float(rng.standard_normal()) * sigma(nfin, one_fin)
                 offsets.append((stack[-1], name, nfin, offset))
                 code, comment = _split_comment(group[-1])
-                group = group[:-1] + [f"{code.rstrip()} delvtrand={offset:.6e}{' ' + comment.lstrip() if comment else ''}"]
+                line = f"{code.rstrip()} delvtrand={offset:.6e}"
+                group = group[:-1] + [f"{line} {comment.lstrip()}" if comment else line]
         out.extend(group)
     if stack:
         raise MismatchError(f"subcircuit {stack[-1]} has no .ends")
