@@ -24,11 +24,11 @@ STEP = 2.5e-12
 RECEIVER_STOP = 16 * PERIOD
 PROBE_CYCLES = 3
 # The servos ring for about 20 cycles at ss, and settling needs only 50 points a cycle.
-SETTLE_CYCLES = 24
+SETTLE_CYCLES = 20
 SETTLE_STEP = 10e-12
 # CKI rises a quarter period after the start of every cycle
 FREEZE_R = PERIOD / 4 + 150e-12
-RIPPLE_SETTLE = 2 * PERIOD
+RIPPLE_SETTLE = 1.5 * PERIOD
 WINDOW = RIPPLE_PERIOD / 2
 BIAS_PERIODS = 6
 
@@ -118,8 +118,8 @@ def receiver_run(corner):
     # 4 fF: the gates of the four steering pairs on each clock
     text += "ccki cki 0 4f\ncckib ckib 0 4f\n"
     start = RECEIVER_STOP - 2 * PERIOD
-    text += deck.control(["set filetype=ascii", transient(RECEIVER_STOP, start), "wrdata receiver.txt v(cki)",
-                          "write receiver.raw"])
+    text += deck.control(["set filetype=ascii", transient(RECEIVER_STOP, start, SETTLE_STEP / 2),
+                          "wrdata receiver.txt v(cki)", "write receiver.raw"])
     deck.simulate(corner, "supply_receiver", text)
     data = deck.read_table(corner.folder / "receiver.txt", ["v(cki)"])
     rising = measure.edge_times(data["time"], data["v(cki)"], corner.vdd, +1)
@@ -317,7 +317,7 @@ def main(argv=None):
         sawtooth = Sawtooth(corner)
 
         # clean and rippled runs from the same presets, over half a ripple period after settling
-        stop = RIPPLE_SETTLE + WINDOW + PERIOD / 5
+        stop = RIPPLE_SETTLE + WINDOW + PERIOD / 10
         clean = edge_sets(sawtooth.run("clean", stop), corner.vdd)
         offsets = bias_ripple_offsets(corner)
         log(f"vcm at the ripple's zero crossing {offsets['vcm'] * 1e3:+.2f} mV from its clean level")
