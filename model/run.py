@@ -244,19 +244,33 @@ def pick_band(swing_at_probe, probe=4, low=0.160, high=0.250):
 PHASECOMP_PINS = ("early", "late", "sign_r", "sign_f", "trip2")
 
 
-def phasecomp_presets(corner):
-    """.ic lines for the phase comparator, from its own operating point with CLK_IN high and FB low"""
-    deck = corner.preamble("phase comparator at rest") + "vdd vdd 0 {vdd}\n"
-    deck += "vckp ckp 0 {vdd}\nvckn ckn 0 0\nvfbp fbp 0 0\nvfbn fbn 0 {vdd}\nvclr clr 0 {vdd}\n"
-    deck += f"xpc ckp ckn fbp fbn clr {' '.join(PHASECOMP_PINS)} vdd 0 phasecomp\n"
-    text = simulate(corner, "phasecomp_rest", deck + control(["op", "print all"]))
+def rest_presets(corner, name, sources, instance, prefix, outputs=()):
+    """.ic lines for one block inside the core, from its own operating point at rest"""
+    deck = corner.preamble(f"{name} at rest") + "vdd vdd 0 {vdd}\n" + sources + instance
+    text = simulate(corner, f"{name}_rest", deck + control(["op", "print all"], shunt=True))
     values = dict(re.findall(r"(?m)^(\S+) = (\S+)$", text))
-    lines = [f".ic v(xcore.{name})={float(value):.6g}" for name, value in values.items()
-             if name.startswith("xpc.") and "#" not in name]
-    lines += [f".ic v({name})={float(values[name]):.6g}" for name in PHASECOMP_PINS if name in values]
+    lines = [f".ic v(xcore.{node})={float(value):.6g}" for node, value in values.items()
+             if node.startswith(prefix + ".") and "#" not in node]
+    lines += [f".ic v({node})={float(values[node]):.6g}" for node in outputs if node in values]
     if len(lines) < 10:
-        raise BenchError("the phase comparator's operating point gave no node voltages")
+        raise BenchError(f"the {name}'s operating point gave no node voltages")
     return "\n".join(lines) + "\n"
+
+
+def phasecomp_presets(corner):
+    """Phase comparator with CLK_IN high and FB low"""
+    sources = "vckp ckp 0 {vdd}\nvckn ckn 0 0\nvfbp fbp 0 0\nvfbn fbn 0 {vdd}\nvclr clr 0 {vdd}\n"
+    instance = f"xpc ckp ckn fbp fbn clr {' '.join(PHASECOMP_PINS)} vdd 0 phasecomp\n"
+    return rest_presets(corner, "phasecomp", sources, instance, "xpc", PHASECOMP_PINS)
+
+
+def outbuf_presets(corner, steps):
+    """Output buffer with its input high and the offset steps in"""
+    sources = "vin clkmux 0 {vdd}\n" + "".join(
+        f"voffs{step} offs{step} 0 {'{vdd}' if step < steps else 0}\n" for step in range(OFFSET_STEPS))
+    instance = ("xob clkmux " + " ".join(f"offs{step}" for step in range(OFFSET_STEPS)) +
+                " clkout vdd 0 outbuf\ncclkout clkout 0 " + ROOT_LOAD + "\n")
+    return rest_presets(corner, "outbuf", sources, instance, "xob", ("clkout",))
 
 
 def snapshot_presets(nodes):
@@ -440,7 +454,7 @@ def acquire(corner, figures, tree_delay=None):
 
     # The whole core finds its operating point only with the sawtooth, bias, corrector and phase
     # comparator nodes pinned
-    preset_lines = presets(nodes) + phasecomp_presets(corner)
+    preset_lines = presets(nodes) + phasecomp_presets(corner) + outbuf_presets(corner, 0)
     tree_cell = kit_cell(corner, TREE_CELL)
     light, heavy = tree_stage_delays(corner, tree_cell)
 
