@@ -1,5 +1,6 @@
-* delayed-edge window phase comparator
-.subckt phasecomp ckp ckn fbp fbn clr early late sign_r sign_f trip2 vdd vss
+* window phase comparator
+.subckt phasecomp ckp ckn fbp fbn cki ckib clr lead early late sign_r sign_f trip2 near vdd vss
++ rthr=80k rwin=28k rpulse=37k rext=69k
 
 * C2MOS flop on the rising edge of ck
 .subckt phasecomp_dff d ck ckb q qb vdd vss
@@ -41,33 +42,60 @@ Cwna na vss {0.15f*wfac}
 Cwq q vss {0.15f*wfac}
 .ends phasecomp_stick
 
-* window delays
-* The threshold is a fixed RC delay, so it does not scale with the input period.
-Ncd1n ck1 ckp vss vss nmos_rvt l=20n nfin=1 $ 1 fin: drives the delay resistor
-Ncd1p ck1 ckp vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: drives the delay resistor
-Rcd ck1 ck2 {20k*rfac} $ 20k: with Ccd, the 32 ps window at tt
-Ccd ck2 vss {1f*cfac} $ 1 fF: with Rcd
-Ncd2n ckd ck2 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: squares the RC edge, delayed clock
-Ncd2p ckd ck2 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: squares the RC edge, delayed clock
-Ncd3n ckdb ckd vss vss nmos_rvt l=20n nfin=1 $ 1 fin: its complement
-Ncd3p ckdb ckd vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: its complement
-Nfd1n fb1 fbp vss vss nmos_rvt l=20n nfin=1 $ as for the clock delay
-Nfd1p fb1 fbp vdd vdd pmos_rvt l=20n nfin=1 $ as for the clock delay
-Rfd fb1 fb2 {20k*rfac} $ as Rcd
-Cfd fb2 vss {1f*cfac} $ as Ccd
-Nfd2n fbd fb2 vss vss nmos_rvt l=20n nfin=1 $ as for the clock delay
-Nfd2p fbd fb2 vdd vdd pmos_rvt l=20n nfin=1 $ as for the clock delay
-Nfd3n fbdb fbd vss vss nmos_rvt l=20n nfin=1 $ as for the clock delay
-Nfd3p fbdb fbd vdd vdd pmos_rvt l=20n nfin=1 $ as for the clock delay
+* RC delay into gate capacitance
+* The load on the resistor is the gate of two 40 nm devices, not a capacitor, so the delay follows
+* rfac alone. The thinner inversion layer at the slow corner partly cancels the larger resistor.
+.subckt phasecomp_delay in out outb vdd vss r=1k
+Nan a in vss vss nmos_rvt l=20n nfin=1 $ 1 fin: the resistor sets the edge
+Nap a in vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: the resistor sets the edge
+Rd a b {r*rfac}
+Ncn vss b vss vss nmos_rvt l=40n nfin=2 $ 2 fins at 40 nm: about 0.3 fF of gate, flattest delay over corners
+Ncp vdd b vdd vdd pmos_rvt l=40n nfin=2 $ as Ncn, so rise and fall see the same load
+Nbn out b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: light load on the slow node
+Nbp out b vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: light load on the slow node
+Nob outb out vss vss nmos_rvt l=20n nfin=1 $ 1 fin: complement for the flop clocks
+Nop outb out vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: complement for the flop clocks
+Cwa a vss {0.15f*wfac}
+Cwb b vss {0.15f*wfac}
+Cwo out vss {0.15f*wfac}
+Cwob outb vss {0.15f*wfac}
+.ends phasecomp_delay
+
+* exclusive OR of two complementary pairs
+.subckt phasecomp_xor a ab b bb y vdd vss
+Nn1 yb a n1 vss nmos_rvt l=20n nfin=1 $ AOI22 of a.bb and ab.b, 1 fin
+Nn2 n1 bb vss vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nn3 yb ab n2 vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nn4 n2 b vss vss nmos_rvt l=20n nfin=1 $ 1 fin
+Np1 p1 a vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Np2 p1 bb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Np3 yb ab p1 vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Np4 yb b p1 vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nyn y yb vss vss nmos_rvt l=20n nfin=1 $ 1 fin: drives three flop inputs
+Nyp y yb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Cwyb yb vss {0.15f*wfac}
+Cwy y vss {0.15f*wfac}
+Cwn1 n1 vss {0.15f*wfac}
+Cwn2 n2 vss {0.15f*wfac}
+Cwp1 p1 vss {0.15f*wfac}
+.ends phasecomp_xor
+
+* threshold delays
+* Each flop sees its data through a cell of the same gates as its clock, with a near-zero resistor,
+* so the threshold is the RC part of the clock cell less the flop's setup time.
+Xckd ckp ckd ckdb vdd vss phasecomp_delay r={rthr}
+Xckm ckp ckm ckmb vdd vss phasecomp_delay r=1k
+Xfbd fbp fbd fbdb vdd vss phasecomp_delay r={rthr}
+Xfbm fbp fbm fbmb vdd vss phasecomp_delay r=1k
 
 * late: FB still low a window after CLK_IN rose, two cycles in a row
-Xlate1 fbp ckd ckdb l1 l1b vdd vss phasecomp_dff
+Xlate1 fbm ckd ckdb l1 l1b vdd vss phasecomp_dff
 * The second flop takes the first one's result half a period later, on the falling edge, so it
 * holds the previous cycle's result when the first one updates.
 Xlate2 l1 ckdb ckd l2 l2b vdd vss phasecomp_dff
 
 * early: CLK_IN still low a window after FB rose, two cycles in a row
-Xearly1 ckp fbd fbdb e1 e1b vdd vss phasecomp_dff
+Xearly1 ckm fbd fbdb e1 e1b vdd vss phasecomp_dff
 Xearly2 e1 fbdb fbd e2 e2b vdd vss phasecomp_dff
 
 * signs: FB still low when CLK_IN moves
@@ -90,28 +118,76 @@ Nt2p2 tb et2 tba vdd pmos_rvt l=20n nfin=1 $ 1 fin
 Nt2in t2 tb vss vss nmos_rvt l=20n nfin=1 $ 1 fin
 Nt2ip t2 tb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
 
+* CKI pulses
+* Every CKI edge opens a pulse of 2W for the rising FB edge and one of 2W + E for the falling one.
+* Each pulse's start and end and the FB edge that samples it pass the same number of cells less
+* one, so every window side is RC parts plus one cell's gate delay.
+Xks1 cki ks1 ks1b vdd vss phasecomp_delay r=1k
+Xks2 ks1 ks2 ks2b vdd vss phasecomp_delay r=1k
+Xks3 ks2 ks3 ks3b vdd vss phasecomp_delay r=1k
+Xkd1 cki kd1 kd1b vdd vss phasecomp_delay r={rpulse}
+Xkd2 kd1 kd2 kd2b vdd vss phasecomp_delay r={rpulse}
+Xkd3 kd2 kd3 kd3b vdd vss phasecomp_delay r={rpulse}
+Xke4 kd3 ke4 ke4b vdd vss phasecomp_delay r={rext}
+Xke5 ke4 ke5 ke5b vdd vss phasecomp_delay r={rext}
+Xpw ks1 ks1b kd3 kd3b pw vdd vss phasecomp_xor
+Xpe ks3 ks3b ke5 ke5b pe vdd vss phasecomp_xor
+* The complement input carries one cell's load, so the dcc output pair stays balanced.
+Xckib ckib kib kibb vdd vss phasecomp_delay r=1k
+
+* FB sampling edges
+Xfw1 fbp fw1 fw1b vdd vss phasecomp_delay r={rwin}
+Xfw2 fw1 fw2 fw2b vdd vss phasecomp_delay r={rwin}
+Xfw3 fw2 fw3 fw3b vdd vss phasecomp_delay r=1k
+Xfw4 fw3 fw4 fw4b vdd vss phasecomp_delay r=1k
+Xfe3 fw2 fe3 fe3b vdd vss phasecomp_delay r={rext}
+Xfe4 fe3 fe4 fe4b vdd vss phasecomp_delay r={rext}
+
+* near flops
+* nr samples the short pulse at the delayed rising FB edge, nf at the delayed falling edge, and
+* nfe a further E later, which moves the falling window by E towards FB edges ahead of CKI.
+Xnr pw fw2 fw2b nr nrb vdd vss phasecomp_dff
+Xnf pe fw4b fw4 nf nfb vdd vss phasecomp_dff
+Xnfe pe fe4b fe4 nfe nfeb vdd vss phasecomp_dff
+
+* near set: nr, or nf with lead low, or nfe with lead high
+Nldn leadb lead vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static control
+Nldp leadb lead vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static control
+Nfsn1 fsb nf fs1 vss nmos_rvt l=20n nfin=1 $ AOI22 of nf.leadb and nfe.lead, 1 fin
+Nfsn2 fs1 leadb vss vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nfsn3 fsb nfe fs2 vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nfsn4 fs2 lead vss vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nfsp1 fsp nf vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nfsp2 fsp leadb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nfsp3 fsb nfe fsp vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nfsp4 fsb lead fsp vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nnsn1 ns nrb nsa vss nmos_rvt l=20n nfin=1 $ NAND of nrb and fsb: high on either
+Nnsn2 nsa fsb vss vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nnsp1 ns nrb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nnsp2 ns fsb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+
 * sticky flags
 Nclrn clrb clr vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static control
 Nclrp clrb clr vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static control
 Xlate l1b clr clrb late vdd vss phasecomp_stick
 Xearly e1b clr clrb early vdd vss phasecomp_stick
 Xtrip t2 clr clrb trip2 vdd vss phasecomp_stick
+Xnear ns clr clrb near vdd vss phasecomp_stick
 
 * wire load
-Cw1 ck1 vss {0.15f*wfac}
-Cw2 ck2 vss {0.15f*wfac}
-Cw3 ckdb vss {0.15f*wfac}
-Cw4 ckd vss {0.15f*wfac}
-Cw5 fb1 vss {0.15f*wfac}
-Cw6 fb2 vss {0.15f*wfac}
-Cw7 fbdb vss {0.15f*wfac}
-Cw8 fbd vss {0.15f*wfac}
-Cw9 lt2 vss {0.15f*wfac}
-Cw10 lta vss {0.15f*wfac}
-Cw11 et2 vss {0.15f*wfac}
-Cw12 eta vss {0.15f*wfac}
-Cw13 tb vss {0.15f*wfac}
-Cw14 tba vss {0.15f*wfac}
-Cw15 t2 vss {0.15f*wfac}
-Cw16 clrb vss {0.15f*wfac}
+Cw1 lt2 vss {0.15f*wfac}
+Cw2 lta vss {0.15f*wfac}
+Cw3 et2 vss {0.15f*wfac}
+Cw4 eta vss {0.15f*wfac}
+Cw5 tb vss {0.15f*wfac}
+Cw6 tba vss {0.15f*wfac}
+Cw7 t2 vss {0.15f*wfac}
+Cw8 clrb vss {0.15f*wfac}
+Cw9 leadb vss {0.15f*wfac}
+Cw10 fsb vss {0.15f*wfac}
+Cw11 fs1 vss {0.15f*wfac}
+Cw12 fs2 vss {0.15f*wfac}
+Cw13 fsp vss {0.15f*wfac}
+Cw14 ns vss {0.15f*wfac}
+Cw15 nsa vss {0.15f*wfac}
 .ends phasecomp
