@@ -1,6 +1,6 @@
 * window phase comparator
 .subckt phasecomp ckp ckn fbp fbn cki ckib clr lead early late sign_r sign_f trip2 near vdd vss
-+ rthr=80k rwin=28k rpulse=37k rext=69k
++ rthr=80k rwin=37k rpulse=49k rext=80k
 
 * C2MOS flop on the rising edge of ck
 .subckt phasecomp_dff d ck ckb q qb vdd vss

@@ -1,0 +1,147 @@
+"""Phase comparator bench measurement tests"""
+
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("phasecomp_bench", ROOT / "benches" / "phasecomp.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+PS = 1e-12
+VDD = 0.7
+
+
+# Bisection
+
+def test_search_halves_towards_a_known_boundary():
+    search = bench.Search("late", 22.0, 42.0)
+    for _ in range(5):
+        value = search.next_value()
+        search.update(value, value < 31.3)
+    inside, outside = search.bounds()
+    assert inside < 31.3 <= outside
+    assert outside - inside == pytest.approx(20.0 / 32)
+
+
+def test_search_with_inside_above_outside():
+    # a window search has its inside end at the small magnitude, whichever number is larger
+    search = bench.Search("window", 60.0, 36.0)
+    for _ in range(4):
+        value = search.next_value()
+        search.update(value, value > 44.0)
+    inside, outside = search.bounds()
+    assert outside <= 44.0 < inside
+
+
+def test_search_fails_when_the_boundary_lies_beyond_the_interval():
+    search = bench.Search("late", 22.0, 42.0)
+    for _ in range(3):
+        search.update(search.next_value(), False)
+    with pytest.raises(bench.BenchError, match="no test fell inside"):
+        search.bounds()
+
+
+def test_search_ignores_a_value_outside_the_interval():
+    search = bench.Search("late", 22.0, 42.0)
+    search.update(50.0, True)
+    assert (search.inside, search.outside) == (22.0, 42.0)
+
+
+def test_search_rejects_an_empty_interval():
+    with pytest.raises(ValueError):
+        bench.Search("late", 30.0, 30.0)
+
+
+# Edges and levels
+
+def test_nearest_picks_the_closer_edge_in_both_orders():
+    assert bench.nearest([100 * PS, 400 * PS], 180 * PS, 150 * PS) == 100 * PS
+    assert bench.nearest([400 * PS, 100 * PS], 320 * PS, 150 * PS) == 400 * PS
+
+
+def test_nearest_fails_beyond_the_limit_or_without_edges():
+    with pytest.raises(bench.BenchError):
+        bench.nearest([100 * PS], 300 * PS, 50 * PS)
+    with pytest.raises(bench.BenchError):
+        bench.nearest([], 300 * PS, 50 * PS)
+
+
+def test_first_after():
+    assert bench.first_after([100 * PS, 300 * PS], 150 * PS) == 300 * PS
+    with pytest.raises(bench.BenchError):
+        bench.first_after([100 * PS], 150 * PS)
+
+
+def test_state_at_reads_high_and_low():
+    t = np.arange(0, 101) * PS
+    v = np.where(t < 50 * PS, 0.0, VDD)
+    assert bench.state_at(t, v, 80 * PS, VDD) is True
+    assert bench.state_at(t, v, 20 * PS, VDD) is False
+    with pytest.raises(bench.BenchError):
+        bench.state_at(t, v, 200 * PS, VDD)
+
+
+def test_state_at_rejects_garbled_samples():
+    t = np.arange(0, 11) * PS
+    with pytest.raises(ValueError):
+        bench.state_at(t, np.full(11, np.nan), 5 * PS, VDD)
+
+
+# Sources
+
+def test_pwl_places_edge_centres():
+    text = bench.pwl("vfb", "fb", [100 * PS], [400 * PS])
+    assert "pwl(0 0 8.75e-11 0 1.125e-10 {vdd} 3.875e-10 {vdd} 4.125e-10 0)" in text
+    assert "rvfb fb_src fb 50" in text
+
+
+def test_pwl_rejects_edges_that_do_not_alternate():
+    with pytest.raises(bench.BenchError):
+        bench.pwl("vfb", "fb", [100 * PS, 300 * PS], [500 * PS])
+    with pytest.raises(bench.BenchError):
+        bench.pwl("vfb", "fb", [100 * PS], [120 * PS])
+
+
+# Test evaluation
+
+def clock(rises, falls, stop):
+    t = np.arange(0, round(stop / PS) + 1) * PS
+    v = np.zeros_like(t)
+    for rise, fall in zip(rises, falls):
+        v[(t >= rise) & (t < fall)] = VDD
+    return t, v
+
+
+def test_evaluate_threshold_sign_and_magnitude():
+    t, clk = clock([100 * PS], [350 * PS], 1000 * PS)
+    _, fb = clock([130 * PS], [380 * PS], 1000 * PS)
+    data = {"time": t, "v(clk_in)": clk, "v(fb)": fb, "v(fbp)": fb, "v(cki)": clk,
+            "v(xpc.l1)": np.full_like(t, VDD), "v(xpc.e1)": np.zeros_like(t)}
+    found = bench.evaluate(data, VDD, [("late_2g0", "l1", 130 * PS, 100 * PS, 400 * PS),
+                                       ("early_2g0", "e1", 130 * PS, 100 * PS, 400 * PS)])
+    late, late_high = found["late_2g0"]
+    early, early_high = found["early_2g0"]
+    assert late == pytest.approx(30.0, abs=1.0) and late_high
+    assert early == pytest.approx(-30.0, abs=1.0) and not early_high
+
+
+def test_evaluate_window_uses_the_nearest_cki_edge():
+    t, cki = clock([200 * PS], [450 * PS], 1000 * PS)
+    _, fbp = clock([150 * PS], [500 * PS], 1000 * PS)
+    data = {"time": t, "v(clk_in)": cki, "v(fb)": fbp, "v(fbp)": fbp, "v(cki)": cki,
+            "v(xpc.nr)": np.full_like(t, VDD), "v(xpc.nf)": np.zeros_like(t)}
+    found = bench.evaluate(data, VDD, [("rise_early", "nr", 150 * PS, 200 * PS, 600 * PS),
+                                       ("fall_late", "nf", 500 * PS, 450 * PS, 800 * PS)])
+    assert found["rise_early"][0] == pytest.approx(50.0, abs=1.0) and found["rise_early"][1]
+    assert found["fall_late"][0] == pytest.approx(50.0, abs=1.0) and not found["fall_late"][1]
+
+
+def test_evaluate_fails_on_a_missing_probe():
+    t, clk = clock([100 * PS], [350 * PS], 1000 * PS)
+    data = {"time": t, "v(clk_in)": clk, "v(fb)": clk, "v(fbp)": clk, "v(cki)": clk}
+    with pytest.raises(KeyError):
+        bench.evaluate(data, VDD, [("late_2g0", "l1", 100 * PS, 100 * PS, 400 * PS)])
