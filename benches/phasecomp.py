@@ -16,22 +16,43 @@ PS = 1e-12
 PERIODS = {"2g0": 1 / 2.0e9, "1g6": 1 / 1.6e9, "2g4": 1 / 2.4e9}
 PERIOD = PERIODS["2g0"]
 PHASE = deck.CLOCK_PHASE
-SETTLE_CYCLES = 30
-RUNS = 3
+SETTLE_CYCLES = 20
+REST_TIME = 150e-12
 STEP = "tran 1p {stop:.4g} 0 2p"
 
-# Searched intervals in ps, as (inside, outside). A threshold search is inside when the skew does
-# not trip, a window search when NEAR is asserted.
-THRESHOLD_RANGE = (22.0, 42.0)
-WINDOW_RANGE = (36.0, 60.0)
-EXTENDED_RANGE = (90.0, 130.0)
+# Searched intervals in ps, as (inside, outside). A threshold test is inside when the skew does not
+# trip, a window test when NEAR's flop is set. The intervals are wide on purpose: the last run
+# tests the far end of any search that has seen only one side, and the bench fails if the
+# boundary still lies beyond it.
+THRESHOLD_RANGE = (15.0, 55.0)
+WINDOW_RANGE = (20.0, 70.0)
+EXTENDED_RANGE = (80.0, 140.0)
 
+# One cycle of a run: (period, rising FB test, falling FB test). A cycle with no falling test has
+# FB at 50 % duty. The order keeps every FB pulse wide enough to pass the comparator's RC cells
+# whole, as a real FB clock would. The spacer puts FB's rising edge beyond every window ahead of
+# the widest falling test.
+BANDS = [("1g6", "late_1g6", None),
+         ("1g6", "early_1g6", None),
+         ("2g4", "late_2g4", None),
+         ("2g4", "early_2g4", None)]
+NOMINAL = [("2g0", "late_2g0", "fall_early_lead"),
+           ("2g0", "early_2g0", None)]
+WINDOW_CYCLES = [("2g0", "rise_early", "fall_early"),
+                 ("2g0", "rise_late", "fall_late_lead"),
+                 ("2g0", "spacer", "fall_late")]
+SPACER = 95e-12
 THRESHOLDS = [f"{sign}_{band}" for band in PERIODS for sign in ("late", "early")]
-WINDOWS = {"rise_early": WINDOW_RANGE, "rise_late": WINDOW_RANGE,
-           "fall_early": WINDOW_RANGE, "fall_late": EXTENDED_RANGE,
-           "fall_early_lead": EXTENDED_RANGE, "fall_late_lead": WINDOW_RANGE}
-# Whole-period check: skews in units of the period that must trip
-CHECK_SKEWS = (-0.3, 0.3)
+# flop that holds each window test, and whether FB leads CKI
+WINDOWS = {"rise_early": ("nr", WINDOW_RANGE, True), "rise_late": ("nr", WINDOW_RANGE, False),
+           "fall_early": ("nf", WINDOW_RANGE, True), "fall_late": ("nf", EXTENDED_RANGE, False),
+           "fall_early_lead": ("nfe", EXTENDED_RANGE, True), "fall_late_lead": ("nfe", WINDOW_RANGE, False)}
+# Whole-period check in the last run: FB well ahead of CLK_IN. The window cycles trip LATE with
+# skews of 0.1 to 0.4 of the period.
+CHECK_SKEWS = {"check_early": -0.3}
+# Cycles of each run. The band-edge thresholds get two tests to keep the bench within its time.
+RUNS = [BANDS + NOMINAL + WINDOW_CYCLES, BANDS + NOMINAL + WINDOW_CYCLES,
+        NOMINAL + [("2g0", "check_early", None)] + WINDOW_CYCLES]
 
 FLAGS = ("early", "late", "sign_r", "sign_f", "trip2", "near")
 # comparator with one gate of load on each flag
@@ -39,7 +60,7 @@ COMPARATOR = "xpc ckp ckn fbp fbn cki ckib clr lead early late sign_r sign_f tri
     f"Nl{pin}n l{pin} {pin} 0 0 nmos_rvt l=20n nfin=1\nNl{pin}p l{pin} {pin} vdd vdd pmos_rvt l=20n nfin=1\n"
     f"Cl{pin} l{pin} 0 {{0.15f*wfac}}\n" for pin in FLAGS)
 PROBES = ["v(clk_in)", "v(fb)", "v(fbp)", "v(cki)", "v(xpc.l1)", "v(xpc.e1)", "v(xpc.nr)",
-          "v(xpc.nf)", "v(xpc.nfe)"]
+          "v(xpc.nf)", "v(xpc.nfe)", "v(early)", "v(late)", "v(trip2)", "v(near)"]
 
 
 class Search:
@@ -49,32 +70,45 @@ class Search:
         if not (np.isfinite(inside) and np.isfinite(outside)) or inside == outside:
             raise ValueError(f"{name}: bad interval {inside} to {outside}")
         self.name = name
-        self.inside = float(inside)
-        self.outside = float(outside)
+        self.ends = (float(inside), float(outside))
+        self.inside, self.outside = self.ends
+        self.direction = 1.0 if outside > inside else -1.0
         self.seen_inside = False
         self.seen_outside = False
 
-    def next_value(self):
+    def next_value(self, last=False):
+        """Midpoint, or in the last run the far end of a side not yet seen"""
+        if last and not self.seen_outside:
+            return self.ends[1]
+        if last and not self.seen_inside:
+            return self.ends[0]
         return (self.inside + self.outside) / 2
 
     def update(self, value, is_inside):
         """Narrow the interval with a measured magnitude and its result"""
         value = float(value)
-        low, high = sorted((self.inside, self.outside))
-        if not low <= value <= high:
-            log(f"{self.name}: tested {value:.1f} ps, outside {low:.1f} to {high:.1f} ps, not used")
-            return
+        if not np.isfinite(value):
+            raise BenchError(f"{self.name}: measured magnitude is not a number")
+        along = self.direction * value
         if is_inside:
-            self.inside, self.seen_inside = value, True
+            if along >= self.direction * self.outside and self.seen_outside:
+                raise BenchError(f"{self.name}: {value:.1f} ps is inside but {self.outside:.1f} ps was outside")
+            if along > self.direction * self.inside or not self.seen_inside:
+                self.inside = value
+            self.seen_inside = True
         else:
-            self.outside, self.seen_outside = value, True
+            if along <= self.direction * self.inside and self.seen_inside:
+                raise BenchError(f"{self.name}: {value:.1f} ps is outside but {self.inside:.1f} ps was inside")
+            if along < self.direction * self.outside or not self.seen_outside:
+                self.outside = value
+            self.seen_outside = True
 
     def bounds(self):
         """Interval left after the search; both ends must have been seen"""
         if not (self.seen_inside and self.seen_outside):
             side = "inside" if not self.seen_inside else "outside"
             raise BenchError(f"{self.name}: no test fell {side}, so the boundary lies beyond the searched "
-                             f"interval (last {self.inside:.1f} to {self.outside:.1f} ps)")
+                             f"interval {self.ends[0]:.1f} to {self.ends[1]:.1f} ps")
         return self.inside, self.outside
 
 
@@ -119,6 +153,13 @@ def pwl(name, node, rises, falls, edge=deck.EDGE):
     return f"{name} {node}_src 0 pwl({' '.join(points)})\nr{name} {node}_src {node} 50\n"
 
 
+def gate_loads(node, count):
+    """Inverter inputs standing in for the stages a node drives"""
+    return "".join(f"Nl{node}{index}n l{node}{index} {node} 0 0 nmos_rvt l=20n nfin=1\n"
+                   f"Nl{node}{index}p l{node}{index} {node} vdd vdd pmos_rvt l=20n nfin=1\n"
+                   f"Cl{node}{index} l{node}{index} 0 {{0.15f*wfac}}\n" for index in range(count))
+
+
 def settle(corner):
     """Settled dcc and receiver state at 2.0 GHz, and the delays from CLK_IN to CKP and CKI"""
     stop = SETTLE_CYCLES * PERIOD
@@ -126,11 +167,7 @@ def settle(corner):
     text += "vdd vdd 0 pwl(0 0 50p {vdd})\n" + deck.clock_source("clk_in")
     text += "xinc clk_in ckp ckn vdd 0 inbuf\nxdcc ckp cki ckib vdd 0 dcc\n"
     # Load the outputs with the comparator's input gates
-    for node, count in (("ckp", 4), ("ckn", 2), ("cki", 2), ("ckib", 1)):
-        for index in range(count):
-            text += (f"Nl{node}{index}n l{node}{index} {node} 0 0 nmos_rvt l=20n nfin=1\n"
-                     f"Nl{node}{index}p l{node}{index} {node} vdd vdd pmos_rvt l=20n nfin=1\n"
-                     f"Cl{node}{index} l{node}{index} 0 {{0.15f*wfac}}\n")
+    text += gate_loads("ckp", 4) + gate_loads("ckn", 2) + gate_loads("cki", 3) + gate_loads("ckib", 1)
     text += deck.control(["set filetype=ascii", STEP.format(stop=stop),
                           "wrdata settle.txt v(clk_in) v(ckp) v(cki)", "write settle.raw"], noopiter=False)
     deck.simulate(corner, "phasecomp_settle", text)
@@ -174,12 +211,14 @@ def settle(corner):
 
 def rest(corner, presets):
     """Comparator and FB receiver state with both clocks low, CKI low and the flags cleared"""
-    text = corner.preamble("phase comparator bench, state at rest") + "vdd vdd 0 {vdd}\n"
+    # Power up from zero rather than solve the operating point, which the keepers make slow
+    text = corner.preamble("phase comparator bench, state at rest") + "vdd vdd 0 pwl(0 0 20p {vdd})\n"
     text += "vclk clk_in 0 0\nvfb fb 0 0\nvcki cki 0 0\nvckib ckib 0 {vdd}\nvclr clr 0 {vdd}\nvlead lead 0 0\n"
-    text += "xinc clk_in ckp ckn vdd 0 inbuf\nxinf fb fbp fbn vdd 0 inbuf\n" + COMPARATOR + presets
-    text += deck.control(["set filetype=ascii", "op", "write rest.raw"])
+    text += "xinc clk_in ckp ckn vdd 0 inbuf\nxinf fb fbp fbn vdd 0 inbuf\n" + COMPARATOR
+    text += deck.control(["set filetype=ascii", f"tran 1p {REST_TIME:.4g} uic", "write rest.raw"],
+                         noopiter=False)
     deck.simulate(corner, "phasecomp_rest", text)
-    nodes = deck.read_ascii_raw(corner.folder / "rest.raw", 0.0)
+    nodes = deck.read_ascii_raw(corner.folder / "rest.raw", REST_TIME)
     lines = []
     for name, value in nodes.items():
         node = name[2:-1] if name.startswith("v(") else name
@@ -190,94 +229,106 @@ def rest(corner, presets):
     return "\n".join(lines) + "\n"
 
 
-def plan(searches, delays, corrections, checks):
+def plan(cycles, values, delays):
     """Edges of one run and the tests they carry
 
-    Each test is (name, kind, programmed edge time, nominal reference time, read time). The four
-    2.0 GHz cycles carry a threshold or a rising window test on the rising FB edge and a falling
-    window test on the falling edge. Two cycles at 1.6 and two at 2.4 GHz follow.
+    values maps each search to its signed target in seconds: the FB skew to CLK_IN for a
+    threshold, the FB offset to its CKI edge for a window. Each test is (name, flop, FB edge
+    direction, programmed FB time, nominal reference time, read time).
     """
     clk_rise, clk_fall, fb_rise, fb_fall, tests = [], [], [], [], []
     start = PHASE
-
-    def target(name):
-        return searches[name].next_value() * PS + corrections.get(name, 0.0)
-
-    rise_plan = ["late_2g0", "early_2g0", "rise_early", "rise_late"]
-    fall_plan = ["fall_early", "fall_late_lead", "fall_late", "fall_early_lead"]
-    for rise_test, fall_test in zip(rise_plan, fall_plan):
-        clk_rise.append(start)
-        clk_fall.append(start + PERIOD / 2)
-        if rise_test in searches and rise_test.startswith(("late", "early")):
-            sign = 1 if rise_test.startswith("late") else -1
-            fb_rise.append(start + sign * target(rise_test))
-            tests.append((rise_test, "l1" if sign > 0 else "e1", fb_rise[-1], start, start + 0.6 * PERIOD))
-        else:
-            cki = start + delays["cki_rise"]
-            sign = -1 if rise_test.endswith("early") else 1
-            fb_rise.append(cki + sign * target(rise_test) - delays["ckp_rise"])
-            tests.append((rise_test, "nr", fb_rise[-1], cki, fb_rise[-1] + 0.5 * PERIOD))
-        cki = start + delays["cki_fall"]
-        sign = -1 if "early" in fall_test else 1
-        fb_fall.append(cki + sign * target(fall_test) - delays["ckp_fall"])
-        flop = "nfe" if fall_test.endswith("lead") else "nf"
-        tests.append((fall_test, flop, fb_fall[-1], cki, fb_fall[-1] + 0.55 * PERIOD))
-        start += PERIOD
-
-    # Threshold at the band edges, then the whole-period checks at 2.0 GHz
-    cycles = [(f"{sign}_{band}", PERIODS[band]) for band in ("1g6", "2g4") for sign in ("late", "early")]
-    cycles += [(f"check{index}", PERIOD) for index in range(len(checks))]
-    for (name, period), index in zip(cycles, range(len(cycles))):
+    for band, rise_test, fall_test in cycles:
+        period = PERIODS[band]
         clk_rise.append(start)
         clk_fall.append(start + period / 2)
-        if name.startswith("check"):
-            skew = checks[int(name[5:])] * period
-            flop = "l1" if skew > 0 else "e1"
+        if rise_test in WINDOWS or rise_test == "spacer":
+            cki = start + delays["cki_rise"]
+            offset = SPACER if rise_test == "spacer" else values[rise_test]
+            fb_rise.append(cki + offset - delays["ckp_rise"])
+            if rise_test in WINDOWS:
+                tests.append((rise_test, "nr", 1, fb_rise[-1], cki, fb_rise[-1] + 0.5 * period))
+            tests.append((f"{rise_test}_skew", "l1", 1, fb_rise[-1], start, start + 0.6 * period))
+        elif rise_test in CHECK_SKEWS:
+            fb_rise.append(start + CHECK_SKEWS[rise_test] * period)
+            tests.append((rise_test, "e1", 1, fb_rise[-1], start, fb_rise[-1] + 0.6 * period))
         else:
-            sign = 1 if name.startswith("late") else -1
-            skew = sign * target(name)
-            flop = "l1" if sign > 0 else "e1"
-        fb_rise.append(start + skew)
-        fb_fall.append(start + skew + period / 2)
-        tests.append((name, flop, fb_rise[-1], start, start + 0.6 * period))
+            fb_rise.append(start + values[rise_test])
+            flop = "l1" if rise_test.startswith("late") else "e1"
+            tests.append((rise_test, flop, 1, fb_rise[-1], start, start + 0.6 * period))
+
+        # The dcc sets CKI's falling edge from CLK_IN's falling edge
+        cki = start + delays["cki_fall"] - PERIOD / 2 + period / 2
+        if fall_test is None:
+            fb_fall.append(fb_rise[-1] + period / 2)
+        else:
+            fb_fall.append(cki + values[fall_test] - delays["ckp_fall"])
+            tests.append((fall_test, WINDOWS[fall_test][0], -1, fb_fall[-1], cki, fb_fall[-1] + 0.55 * period))
         start += period
-    return clk_rise, clk_fall, fb_rise, fb_fall, tests, start
+    clk_rise.append(start)
+    clk_fall.append(start + PERIOD / 2)
+    stop = max(start + PERIOD / 2, max(test[5] for test in tests) + 20 * PS)
+    return clk_rise, clk_fall, fb_rise, fb_fall, tests, stop
 
 
-def run(corner, index, searches, delays, presets, corrections, checks):
-    clk_rise, clk_fall, fb_rise, fb_fall, tests, stop = plan(searches, delays, corrections, checks)
+def run(corner, index, cycles, values, delays, presets):
+    clk_rise, clk_fall, fb_rise, fb_fall, tests, stop = plan(cycles, values, delays)
     text = corner.preamble(f"phase comparator bench, run {index}")
     # The presets from the settling and rest runs let the operating point converge quickly
     text += "vdd vdd 0 {vdd}\n" + pwl("vclk", "clk_in", clk_rise, clk_fall) + pwl("vfb", "fb", fb_rise, fb_fall)
     text += "xinc clk_in ckp ckn vdd 0 inbuf\nxinf fb fbp fbn vdd 0 inbuf\nxdcc ckp cki ckib vdd 0 dcc\n"
-    text += "vclr clr 0 pwl(0 {vdd} 20p {vdd} 40p 0)\nvlead lead 0 0\n" + COMPARATOR + presets
+    text += "vclr clr 0 pwl(0 {vdd} 20p {vdd} 40p 0)\nrlead lead 0 1k\n" + COMPARATOR + presets
+    # Let a flop that resolves on a source breakpoint converge. The shunt draws under 0.1 nA.
+    text += ".option rshunt=1e10\n"
     text += deck.control([STEP.format(stop=stop), f"wrdata run{index}.txt " + " ".join(PROBES)])
     deck.simulate(corner, f"phasecomp_run{index}", text)
     data = deck.read_table(corner.folder / f"run{index}.txt", PROBES)
-    return evaluate(data, corner.vdd, tests)
+    return evaluate(data, corner.vdd, tests), data
 
 
 def evaluate(data, vdd, tests):
-    """Measured magnitude in ps and result of every test of a run"""
+    """Measured signed offset in ps and result of every test of a run
+
+    A threshold offset is the FB skew to the nearest CLK_IN rising edge, a window offset the FB
+    edge after the receiver less the CKI edge. The result is the flop's level at the read time.
+    """
     t = data["time"]
     found = {}
     edges = {(name, sign): measure.edge_times(t, data[f"v({name})"], vdd, sign)
              for name in ("clk_in", "fb", "fbp", "cki") for sign in (1, -1)}
-    for name, flop, programmed, reference, read in tests:
+    cki = np.sort(np.concatenate([edges["cki", 1], edges["cki", -1]]))
+    for name, flop, direction, programmed, reference, read in tests:
         high = state_at(t, data[f"v(xpc.{flop})"], read, vdd)
         if flop in ("l1", "e1"):
-            sign = 1 if flop == "l1" else -1
             ref = nearest(edges["clk_in", 1], reference, 20 * PS)
             fb = nearest(edges["fb", 1], programmed, 20 * PS)
-            # the first flop's output is low when the other clock had not yet risen
-            found[name] = (sign * (fb - ref) / PS, high)
         else:
-            fb_sign = 1 if flop == "nr" else -1
-            fb = nearest(edges["fbp", fb_sign], programmed, PERIOD / 4)
-            cki = np.concatenate([edges["cki", 1], edges["cki", -1]])
+            fb = nearest(edges["fbp", direction], programmed, PERIOD / 4)
             ref = nearest(cki, reference, PERIOD / 8)
-            found[name] = (abs(fb - ref) / PS, high)
+        found[name] = ((fb - ref) / PS, high)
     return found
+
+
+def magnitude(name, offset):
+    """Signed offset in the direction its search counts as positive"""
+    if name.startswith("early") or (name in WINDOWS and WINDOWS[name][2]):
+        return -offset
+    return offset
+
+
+def twice_in_a_row(found):
+    """Whether two cycles in a row tripped with the same sign, in the order of the run"""
+    signs = []
+    for name, (offset, high) in found.items():
+        if name.startswith(("late", "early", "check")) or name.endswith("_skew"):
+            signs.append(0 if high else (1 if offset > 0 else -1))
+    return any(a == b != 0 for a, b in zip(signs, signs[1:]))
+
+
+def sticky_flags(data, vdd):
+    """Levels of the sticky outputs at the end of a run"""
+    t = data["time"]
+    return {pin: state_at(t, data[f"v({pin})"], t[-1], vdd) for pin in ("early", "late", "trip2", "near")}
 
 
 def bench(corner):
@@ -286,23 +337,46 @@ def bench(corner):
     delays, presets = settle(corner)
     presets += rest(corner, presets)
     searches = {name: Search(name, *THRESHOLD_RANGE) for name in THRESHOLDS}
-    searches.update({name: Search(name, *interval) for name, interval in WINDOWS.items()})
-    corrections = {}
-    checks = ()
-    for index in range(RUNS):
-        checks = CHECK_SKEWS if index == RUNS - 1 else ()
-        programmed = {name: search.next_value() for name, search in searches.items()}
-        found = run(corner, index, searches, delays, presets, corrections, checks)
-        for name, (value, high) in found.items():
-            if name.startswith("check"):
+    searches.update({name: Search(name, *WINDOWS[name][1]) for name in WINDOWS})
+    corrections = {name: 0.0 for name in searches}
+    planned = {name: sum(cycle.count(name) for cycles in RUNS for cycle in cycles) for name in searches}
+    done = {name: 0 for name in searches}
+
+    for index, cycles in enumerate(RUNS):
+        names = [name for cycle in cycles for name in cycle[1:] if name in searches]
+        targets = {name: searches[name].next_value(done[name] == planned[name] - 1) for name in names}
+        signs = {name: magnitude(name, 1.0) for name in names}
+        values = {name: (signs[name] * targets[name] + corrections[name]) * PS for name in names}
+        found, data = run(corner, index, cycles, values, delays, presets)
+        for name, (offset, high) in found.items():
+            if name in CHECK_SKEWS:
                 if high:
-                    raise BenchError(f"skew of {value:.0f} ps did not trip")
+                    raise BenchError(f"a skew of {offset:.0f} ps did not trip")
                 continue
-            # a threshold test is inside when its flop saw the other clock high; a window test when set
-            searches[name].update(value, high)
-            corrections[name] = corrections.get(name, 0.0) + (programmed[name] - value) * PS
-        log(f"run {index + 1} of {RUNS}: " + ", ".join(
-            f"{name} {search.inside:.1f}..{search.outside:.1f}" for name, search in searches.items()))
+            if name.endswith("_skew"):
+                if offset > THRESHOLD_RANGE[1] and high:
+                    raise BenchError(f"a skew of {offset:.0f} ps did not trip")
+                continue
+            measured = magnitude(name, offset)
+            searches[name].update(measured, high)
+            done[name] += 1
+            # Steer the next run's edge by what this one missed
+            corrections[name] += signs[name] * (targets[name] - measured)
+        log("tests: " + ", ".join(f"{name} {offset:.1f} {'in' if high else 'out'}"
+                                  for name, (offset, high) in found.items()))
+        log(f"run {index + 1} of {len(RUNS)}: " + ", ".join(
+            f"{name} {searches[name].inside:.1f}..{searches[name].outside:.1f}" for name in names))
+
+    # Sticky outputs: each must be set if a test of the last run set it
+    flags = sticky_flags(data, corner.vdd)
+    tripped = {name for name, (_, high) in found.items() if not high}
+    expected = {"early": any(name.startswith(("early", "check")) for name in tripped),
+                "late": any(name.startswith("late") or name.endswith("_skew") for name in tripped),
+                "near": any(name in WINDOWS and WINDOWS[name][0] != "nfe" and name not in tripped for name in found),
+                "trip2": twice_in_a_row(found)}
+    missing = [pin for pin in flags if expected[pin] and not flags[pin]]
+    if missing:
+        raise BenchError("sticky outputs not set at the end of the last run: " + ", ".join(missing))
 
     # Threshold: every skew up to the inside end is clear, the outside end trips
     bounds = {name: searches[name].bounds() for name in searches}
@@ -310,15 +384,15 @@ def bench(corner):
         suffix = "" if band == "2g0" else f"_{band[0]}g{band[2]}"
         names = [f"late_{band}", f"early_{band}"]
         deck.print_figure(f"trip_ps{suffix}", max(bounds[name][1] for name in names), 1)
-        if band == "2g0":
-            deck.print_figure("trip_min_ps", min(bounds[name][0] for name in names), 1)
+        deck.print_figure(f"trip_min_ps{suffix}", min(bounds[name][0] for name in names), 1)
 
     # Windows: every offset up to the inside end asserts NEAR
     for name in WINDOWS:
         deck.print_figure(f"near_{name}_ps", bounds[name][0], 1)
-    deck.print_figure("near_window_ps", min(bounds[name][0] for name in
-                                            ("rise_early", "rise_late", "fall_early", "fall_late_lead")), 1)
-    deck.print_figure("near_extended_ps", min(bounds["fall_late"][0], bounds["fall_early_lead"][0]), 1)
+    deck.print_figure("near_window_ps", min(bounds[name][0] for name in WINDOWS
+                                            if WINDOWS[name][1] is WINDOW_RANGE), 1)
+    deck.print_figure("near_extended_ps", min(bounds[name][0] for name in WINDOWS
+                                              if WINDOWS[name][1] is EXTENDED_RANGE), 1)
     log(f"phasecomp bench {time.time() - start:.0f} s")
 
 

@@ -1,6 +1,5 @@
 * window phase comparator
 .subckt phasecomp ckp ckn fbp fbn cki ckib clr lead early late sign_r sign_f trip2 near vdd vss
-+ rthr=80k rwin=37k rpulse=49k rext=80k
 
 * C2MOS flop on the rising edge of ck
 .subckt phasecomp_dff d ck ckb q qb vdd vss
@@ -83,9 +82,9 @@ Cwp1 p1 vss {0.15f*wfac}
 * threshold delays
 * Each flop sees its data through a cell of the same gates as its clock, with a near-zero resistor,
 * so the threshold is the RC part of the clock cell less the flop's setup time.
-Xckd ckp ckd ckdb vdd vss phasecomp_delay r={rthr}
+Xckd ckp ckd ckdb vdd vss phasecomp_delay r=72k $ 72k: threshold about 32 ps at tt
 Xckm ckp ckm ckmb vdd vss phasecomp_delay r=1k
-Xfbd fbp fbd fbdb vdd vss phasecomp_delay r={rthr}
+Xfbd fbp fbd fbdb vdd vss phasecomp_delay r=72k $ as Xckd
 Xfbm fbp fbm fbmb vdd vss phasecomp_delay r=1k
 
 * late: FB still low a window after CLK_IN rose, two cycles in a row
@@ -125,23 +124,26 @@ Nt2ip t2 tb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
 Xks1 cki ks1 ks1b vdd vss phasecomp_delay r=1k
 Xks2 ks1 ks2 ks2b vdd vss phasecomp_delay r=1k
 Xks3 ks2 ks3 ks3b vdd vss phasecomp_delay r=1k
-Xkd1 cki kd1 kd1b vdd vss phasecomp_delay r={rpulse}
-Xkd2 kd1 kd2 kd2b vdd vss phasecomp_delay r={rpulse}
-Xkd3 kd2 kd3 kd3b vdd vss phasecomp_delay r={rpulse}
-Xke4 kd3 ke4 ke4b vdd vss phasecomp_delay r={rext}
-Xke5 ke4 ke5 ke5b vdd vss phasecomp_delay r={rext}
+Xkd1 cki kd1 kd1b vdd vss phasecomp_delay r=42k $ 42k: pulse end, late sides
+Xkd2 kd1 kd2 kd2b vdd vss phasecomp_delay r=42k $ 42k: pulse end, late sides
+Xkd3 kd2 kd3 kd3b vdd vss phasecomp_delay r=42k $ 42k: pulse end, late sides
+Xke4 kd3 ke4 ke4b vdd vss phasecomp_delay r=90k $ 90k: late extension E
+Xke5 ke4 ke5 ke5b vdd vss phasecomp_delay r=90k $ 90k: late extension E
 Xpw ks1 ks1b kd3 kd3b pw vdd vss phasecomp_xor
 Xpe ks3 ks3b ke5 ke5b pe vdd vss phasecomp_xor
 * The complement input carries one cell's load, so the dcc output pair stays balanced.
 Xckib ckib kib kibb vdd vss phasecomp_delay r=1k
 
 * FB sampling edges
-Xfw1 fbp fw1 fw1b vdd vss phasecomp_delay r={rwin}
-Xfw2 fw1 fw2 fw2b vdd vss phasecomp_delay r={rwin}
+* FB passes an exclusive OR wired as a buffer, so the gate delay that starts each CKI pulse also
+* delays the FB edges that sample it.
+Xfx fbp fbn vss vdd fx vdd vss phasecomp_xor
+Xfw1 fx fw1 fw1b vdd vss phasecomp_delay r=45k $ 45k: sampling delay, early sides
+Xfw2 fw1 fw2 fw2b vdd vss phasecomp_delay r=45k $ 45k: sampling delay, early sides
 Xfw3 fw2 fw3 fw3b vdd vss phasecomp_delay r=1k
 Xfw4 fw3 fw4 fw4b vdd vss phasecomp_delay r=1k
-Xfe3 fw2 fe3 fe3b vdd vss phasecomp_delay r={rext}
-Xfe4 fe3 fe4 fe4b vdd vss phasecomp_delay r={rext}
+Xfe3 fw2 fe3 fe3b vdd vss phasecomp_delay r=80k $ 80k: early extension E
+Xfe4 fe3 fe4 fe4b vdd vss phasecomp_delay r=80k $ 80k: early extension E
 
 * near flops
 * nr samples the short pulse at the delayed rising FB edge, nf at the delayed falling edge, and

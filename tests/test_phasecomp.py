@@ -45,10 +45,20 @@ def test_search_fails_when_the_boundary_lies_beyond_the_interval():
         search.bounds()
 
 
-def test_search_ignores_a_value_outside_the_interval():
+def test_search_rejects_a_result_against_an_earlier_one():
     search = bench.Search("late", 22.0, 42.0)
-    search.update(50.0, True)
-    assert (search.inside, search.outside) == (22.0, 42.0)
+    search.update(30.0, False)
+    with pytest.raises(bench.BenchError, match="was outside"):
+        search.update(35.0, True)
+
+
+def test_last_test_goes_to_the_unseen_end():
+    search = bench.Search("late", 22.0, 42.0)
+    search.update(32.0, True)
+    assert search.next_value(last=False) == pytest.approx(37.0)
+    assert search.next_value(last=True) == 42.0
+    search.update(42.0, False)
+    assert search.bounds() == (32.0, 42.0)
 
 
 def test_search_rejects_an_empty_interval():
@@ -121,12 +131,14 @@ def test_evaluate_threshold_sign_and_magnitude():
     _, fb = clock([130 * PS], [380 * PS], 1000 * PS)
     data = {"time": t, "v(clk_in)": clk, "v(fb)": fb, "v(fbp)": fb, "v(cki)": clk,
             "v(xpc.l1)": np.full_like(t, VDD), "v(xpc.e1)": np.zeros_like(t)}
-    found = bench.evaluate(data, VDD, [("late_2g0", "l1", 130 * PS, 100 * PS, 400 * PS),
-                                       ("early_2g0", "e1", 130 * PS, 100 * PS, 400 * PS)])
+    found = bench.evaluate(data, VDD, [("late_2g0", "l1", 1, 130 * PS, 100 * PS, 400 * PS),
+                                       ("early_2g0", "e1", 1, 130 * PS, 100 * PS, 400 * PS)])
     late, late_high = found["late_2g0"]
     early, early_high = found["early_2g0"]
     assert late == pytest.approx(30.0, abs=1.0) and late_high
-    assert early == pytest.approx(-30.0, abs=1.0) and not early_high
+    assert early == pytest.approx(30.0, abs=1.0) and not early_high
+    assert bench.magnitude("late_2g0", late) == pytest.approx(30.0, abs=1.0)
+    assert bench.magnitude("early_2g0", early) == pytest.approx(-30.0, abs=1.0)
 
 
 def test_evaluate_window_uses_the_nearest_cki_edge():
@@ -134,14 +146,39 @@ def test_evaluate_window_uses_the_nearest_cki_edge():
     _, fbp = clock([150 * PS], [500 * PS], 1000 * PS)
     data = {"time": t, "v(clk_in)": cki, "v(fb)": fbp, "v(fbp)": fbp, "v(cki)": cki,
             "v(xpc.nr)": np.full_like(t, VDD), "v(xpc.nf)": np.zeros_like(t)}
-    found = bench.evaluate(data, VDD, [("rise_early", "nr", 150 * PS, 200 * PS, 600 * PS),
-                                       ("fall_late", "nf", 500 * PS, 450 * PS, 800 * PS)])
-    assert found["rise_early"][0] == pytest.approx(50.0, abs=1.0) and found["rise_early"][1]
+    found = bench.evaluate(data, VDD, [("rise_early", "nr", 1, 150 * PS, 200 * PS, 600 * PS),
+                                       ("fall_late", "nf", -1, 500 * PS, 450 * PS, 800 * PS)])
+    assert found["rise_early"][0] == pytest.approx(-50.0, abs=1.0) and found["rise_early"][1]
     assert found["fall_late"][0] == pytest.approx(50.0, abs=1.0) and not found["fall_late"][1]
+    assert bench.magnitude("rise_early", found["rise_early"][0]) == pytest.approx(50.0, abs=1.0)
 
 
 def test_evaluate_fails_on_a_missing_probe():
     t, clk = clock([100 * PS], [350 * PS], 1000 * PS)
     data = {"time": t, "v(clk_in)": clk, "v(fb)": clk, "v(fbp)": clk, "v(cki)": clk}
     with pytest.raises(KeyError):
-        bench.evaluate(data, VDD, [("late_2g0", "l1", 100 * PS, 100 * PS, 400 * PS)])
+        bench.evaluate(data, VDD, [("late_2g0", "l1", 1, 100 * PS, 100 * PS, 400 * PS)])
+
+
+# Sticky outputs
+
+def test_two_trips_in_a_row_need_the_same_sign_in_adjacent_cycles():
+    apart = {"late_2g0": (40.0, False), "early_2g0": (-30.0, True), "rise_late_skew": (160.0, False)}
+    together = {"late_2g0": (40.0, False), "rise_late_skew": (160.0, False), "early_2g0": (-30.0, True)}
+    mixed = {"check_early": (-150.0, False), "late_2g0": (40.0, False)}
+    assert not bench.twice_in_a_row(apart)
+    assert bench.twice_in_a_row(together)
+    assert not bench.twice_in_a_row(mixed)
+
+
+# Run plan
+
+def test_plan_keeps_fb_pulses_apart():
+    values = {name: (bench.magnitude(name, 1.0) * 40.0) * PS for name in bench.WINDOWS}
+    values.update({name: (bench.magnitude(name, 1.0) * 30.0) * PS for name in bench.THRESHOLDS})
+    delays = {"ckp_rise": 13 * PS, "ckp_fall": 14 * PS, "cki_rise": 127 * PS, "cki_fall": 377 * PS}
+    for cycles in bench.RUNS:
+        clk_rise, clk_fall, fb_rise, fb_fall, tests, stop = bench.plan(cycles, values, delays)
+        assert len(fb_rise) == len(fb_fall) == len(cycles)
+        assert stop > max(test[5] for test in tests)
+        bench.pwl("vfb", "fb", fb_rise, fb_fall)
