@@ -17,6 +17,7 @@ PERIODS = {"2g0": 1 / 2.0e9, "1g6": 1 / 1.6e9, "2g4": 1 / 2.4e9}
 PERIOD = PERIODS["2g0"]
 PHASE = deck.CLOCK_PHASE
 SETTLE_CYCLES = 20
+TOLERANCE = 1.0
 REST_TIME = 150e-12
 STEP = "tran 1p {stop:.4g} 0 2p"
 
@@ -90,6 +91,11 @@ class Search:
         if not np.isfinite(value):
             raise BenchError(f"{self.name}: measured magnitude is not a number")
         along = self.direction * value
+        # Results that disagree within one time step are noise at the boundary: keep the interval
+        if is_inside and self.seen_outside and 0 <= along - self.direction * self.outside < TOLERANCE:
+            return
+        if not is_inside and self.seen_inside and 0 <= self.direction * self.inside - along < TOLERANCE:
+            return
         if is_inside:
             if along >= self.direction * self.outside and self.seen_outside:
                 raise BenchError(f"{self.name}: {value:.1f} ps is inside but {self.outside:.1f} ps was outside")

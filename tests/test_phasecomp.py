@@ -52,6 +52,13 @@ def test_search_rejects_a_result_against_an_earlier_one():
         search.update(35.0, True)
 
 
+def test_search_keeps_its_interval_on_disagreement_within_a_time_step():
+    search = bench.Search("late", 22.0, 42.0)
+    search.update(30.0, False)
+    search.update(30.5, True)
+    assert (search.inside, search.outside) == (22.0, 30.0)
+
+
 def test_last_test_goes_to_the_unseen_end():
     search = bench.Search("late", 22.0, 42.0)
     search.update(32.0, True)
