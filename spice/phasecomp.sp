@@ -13,8 +13,12 @@ Nsn2 q ck sb vss nmos_lvt l=20n nfin=1 $ 1 fin: open while ck is high
 Nsn1 sb m vss vss nmos_lvt l=20n nfin=1 $ 1 fin: slave pull-down
 Nqbn qb q vss vss nmos_lvt l=20n nfin=1 $ 1 fin: a few gates of load
 Nqbp qb q vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: a few gates of load
-Nkp q qb vdd vdd pmos_rvt l=60n nfin=1 $ weak keeper: q is never left floating
-Nkn q qb vss vss nmos_rvt l=60n nfin=1 $ weak keeper: q is never left floating
+* Clock the keeper off while the slave is transparent. A static keeper beat the stacked slave
+* pull-up at ff and -40 C, so q never rose.
+Nkp1 ka qb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: holds q only while the slave is opaque
+Nkp2 q ck ka vdd pmos_rvt l=20n nfin=1 $ 1 fin: off while ck is high
+Nkn2 q ckb kb vss nmos_rvt l=20n nfin=1 $ 1 fin: off while ck is high
+Nkn1 kb qb vss vss nmos_rvt l=20n nfin=1 $ 1 fin: holds q only while the slave is opaque
 * The bleed defines the master node for the operating point while ck is high; it droops m by under
 * 1 mV in half a period.
 Rbm m vss {1g*rfac}
@@ -25,6 +29,8 @@ Cwsa sa vss {0.15f*wfac}
 Cwsb sb vss {0.15f*wfac}
 Cwq q vss {0.15f*wfac}
 Cwqb qb vss {0.15f*wfac}
+Cwka ka vss {0.15f*wfac}
+Cwkb kb vss {0.15f*wfac}
 .ends phasecomp_dff
 
 * sticky flag, set while s is high, cleared while clr is high
