@@ -18,59 +18,75 @@ VDD = 0.7
 # Bisection
 
 def test_search_halves_towards_a_known_boundary():
-    search = bench.Search("late", 22.0, 42.0)
+    search = bench.Search("late", 22.0, 42.0, 5)
     for _ in range(5):
         value = search.next_value()
         search.update(value, value < 31.3)
-    inside, outside = search.bounds()
-    assert inside < 31.3 <= outside
-    assert outside - inside == pytest.approx(20.0 / 32)
+    assert search.near_end() < 31.3 <= search.far_end()
+    assert search.far_end() - search.near_end() == pytest.approx(20.0 / 32)
+    assert search.beyond() is None and not search.notes
 
 
 def test_search_with_inside_above_outside():
     # a window search has its inside end at the small magnitude, whichever number is larger
-    search = bench.Search("window", 60.0, 36.0)
+    search = bench.Search("window", 60.0, 36.0, 4)
     for _ in range(4):
         value = search.next_value()
         search.update(value, value > 44.0)
-    inside, outside = search.bounds()
-    assert outside <= 44.0 < inside
+    assert search.far_end() <= 44.0 < search.near_end()
 
 
-def test_search_fails_when_the_boundary_lies_beyond_the_interval():
-    search = bench.Search("late", 22.0, 42.0)
+def test_search_gives_the_bracket_end_when_the_boundary_lies_beyond():
+    search = bench.Search("late", 22.0, 42.0, 3)
     for _ in range(3):
         search.update(search.next_value(), False)
-    with pytest.raises(bench.BenchError, match="no test fell inside"):
-        search.bounds()
+    assert search.beyond() == "inside"
+    assert search.near_end() == 22.0
+    search = bench.Search("late", 22.0, 42.0, 3)
+    for _ in range(3):
+        search.update(search.next_value(), True)
+    assert search.beyond() == "outside"
+    assert search.far_end() == 42.0
+    assert search.near_end() == 42.0
 
 
-def test_search_rejects_a_result_against_an_earlier_one():
-    search = bench.Search("late", 22.0, 42.0)
+def test_search_notes_a_result_against_an_earlier_one_and_takes_the_worse():
+    search = bench.Search("late", 22.0, 42.0, 3)
     search.update(30.0, False)
-    with pytest.raises(bench.BenchError, match="was outside"):
-        search.update(35.0, True)
-
-
-def test_search_keeps_its_interval_on_disagreement_within_a_time_step():
-    search = bench.Search("late", 22.0, 42.0)
+    search.update(35.0, True)
+    assert len(search.notes) == 1
+    assert search.near_end() == 30.0
+    assert search.far_end() == 35.0
+    search = bench.Search("late", 22.0, 42.0, 3)
+    search.update(35.0, True)
     search.update(30.0, False)
-    search.update(30.5, True)
-    assert (search.inside, search.outside) == (22.0, 30.0)
+    assert len(search.notes) == 1
+    assert (search.near_end(), search.far_end()) == (30.0, 35.0)
 
 
 def test_last_test_goes_to_the_unseen_end():
-    search = bench.Search("late", 22.0, 42.0)
+    search = bench.Search("late", 22.0, 42.0, 3)
     search.update(32.0, True)
-    assert search.next_value(last=False) == pytest.approx(37.0)
-    assert search.next_value(last=True) == 42.0
+    assert search.next_value() == pytest.approx(37.0)
+    search.update(37.0, True)
+    assert search.next_value() == 42.0
     search.update(42.0, False)
-    assert search.bounds() == (32.0, 42.0)
+    assert (search.near_end(), search.far_end()) == (37.0, 42.0)
+    with pytest.raises(bench.BenchError):
+        search.next_value()
 
 
-def test_search_rejects_an_empty_interval():
+def test_search_rejects_an_empty_interval_or_count():
     with pytest.raises(ValueError):
-        bench.Search("late", 30.0, 30.0)
+        bench.Search("late", 30.0, 30.0, 3)
+    with pytest.raises(ValueError):
+        bench.Search("late", 20.0, 30.0, 0)
+
+
+def test_search_rejects_a_garbled_measurement():
+    search = bench.Search("late", 22.0, 42.0, 3)
+    with pytest.raises(bench.BenchError):
+        search.update(float("nan"), True)
 
 
 # Edges and levels
@@ -180,12 +196,28 @@ def test_two_trips_in_a_row_need_the_same_sign_in_adjacent_cycles():
 
 # Run plan
 
-def test_plan_keeps_fb_pulses_apart():
-    values = {name: (bench.magnitude(name, 1.0) * 40.0) * PS for name in bench.WINDOWS}
-    values.update({name: (bench.magnitude(name, 1.0) * 30.0) * PS for name in bench.THRESHOLDS})
-    delays = {"ckp_rise": 13 * PS, "ckp_fall": 14 * PS, "cki_rise": 127 * PS, "cki_fall": 377 * PS}
+@pytest.mark.parametrize("delays", [
+    {"ckp_rise": 13 * PS, "ckp_fall": 14 * PS, "cki_rise": 127 * PS, "cki_fall": 377 * PS},
+    {"ckp_rise": 11 * PS, "ckp_fall": 12 * PS, "cki_rise": 97 * PS, "cki_fall": 347 * PS},
+    {"ckp_rise": 16 * PS, "ckp_fall": 17 * PS, "cki_rise": 150 * PS, "cki_fall": 400 * PS}])
+@pytest.mark.parametrize("end", [0, 1])
+def test_plan_keeps_fb_pulses_wide_at_the_interval_ends(delays, end):
+    values = {name: bench.magnitude(name, 1.0) * bench.WINDOWS[name][1][end] * PS for name in bench.WINDOWS}
+    values.update({name: bench.magnitude(name, 1.0) * bench.THRESHOLD_RANGE[end] * PS for name in bench.THRESHOLDS})
     for cycles in bench.RUNS:
         clk_rise, clk_fall, fb_rise, fb_fall, tests, stop = bench.plan(cycles, values, delays)
         assert len(fb_rise) == len(fb_fall) == len(cycles)
         assert stop > max(test[5] for test in tests)
+        edges = sorted(fb_rise + fb_fall)
+        assert min(b - a for a, b in zip(edges, edges[1:])) > 80 * PS
         bench.pwl("vfb", "fb", fb_rise, fb_fall)
+
+
+def test_every_search_gets_its_count_of_tests():
+    counts = {}
+    for cycles in bench.RUNS:
+        for cycle in cycles:
+            for name in cycle[1:]:
+                counts[name] = counts.get(name, 0) + 1
+    assert all(counts[name] == 3 for name in bench.THRESHOLDS if not name.endswith("2g0"))
+    assert all(counts[name] == 4 for name in list(bench.WINDOWS) + ["late_2g0", "early_2g0"])
