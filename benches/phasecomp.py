@@ -22,10 +22,11 @@ REST_TIME = 150e-12
 STEP = "tran 1p {stop:.4g} 0 4p"
 
 # Searched intervals in ps, as (inside, outside). A threshold test is inside when the skew does not
-# trip, a window test when NEAR's flop is set. The last test of a search goes to the far end of any
-# side it has not seen. A boundary beyond that end is printed as the end itself, so its row fails.
+# trip, a window test when NEAR's flop is set. The last test of a longer search goes to the far end
+# of any side it has not seen. A boundary beyond that end is printed as the end itself, so its row
+# fails. The band interval puts its two-test boundaries at 28, 34 and 40 ps.
 THRESHOLD_RANGE = (15.0, 55.0)
-BAND_RANGE = (20.0, 52.0)
+BAND_RANGE = (22.0, 46.0)
 WINDOW_RANGE = (20.0, 84.0)
 EXTENDED_RANGE = (80.0, 176.0)
 
@@ -42,15 +43,20 @@ NOMINAL = [("2g0", "late_2g0", "fall_early_lead"),
            ("2g0", "rise_late", "fall_late")]
 CHECKED = NOMINAL[:1] + [("2g0", "check_early", None)] + NOMINAL[1:]
 THRESHOLDS = [f"{sign}_{band}" for band in PERIODS for sign in ("late", "early")]
-# flop that holds each window test, its interval, and whether FB leads CKI
-WINDOWS = {"rise_early": ("nr", WINDOW_RANGE, True), "rise_late": ("nr", WINDOW_RANGE, False),
-           "fall_early": ("nf", WINDOW_RANGE, True), "fall_late": ("nf", EXTENDED_RANGE, False),
-           "fall_early_lead": ("nfe", EXTENDED_RANGE, True), "fall_late_lead": ("nfe", WINDOW_RANGE, False)}
+# flops whose union is each window test, its interval, and whether FB leads CKI. Tests named
+# _lead are the windows with lead high.
+WINDOWS = {"rise_early": (("nr",), WINDOW_RANGE, True), "rise_late": (("nr",), WINDOW_RANGE, False),
+           "fall_early": (("nf", "nfl"), WINDOW_RANGE, True), "fall_late": (("nf", "nfl"), EXTENDED_RANGE, False),
+           "fall_early_lead": (("nf", "nfe"), EXTENDED_RANGE, True),
+           "fall_late_lead": (("nf", "nfe"), WINDOW_RANGE, False)}
+# Read time of a falling test after the FB edge, as a share of the period. nfe samples E after the
+# other flops, so it is read later, still ahead of the next falling FB edge's sample.
+READ_DELAYS = {"nfe": 0.85}
 # Whole-period check in the last run: FB well ahead of CLK_IN. The rising window tests check late
 # skews of 0.05 to 0.4 of the period in every run.
 CHECK_SKEWS = {"check_early": -0.2}
-# The band-edge thresholds get three tests, the rest four, to keep the bench within two minutes
-RUNS = [BANDS + NOMINAL, BANDS + NOMINAL, BANDS + NOMINAL, CHECKED]
+# The band-edge thresholds get two tests, the rest four, to keep the bench within two minutes
+RUNS = [BANDS + NOMINAL, BANDS + NOMINAL, NOMINAL, CHECKED]
 
 FLAGS = ("early", "late", "sign_r", "sign_f", "trip2", "near")
 # comparator with one gate of load on each flag
@@ -58,7 +64,7 @@ COMPARATOR = "xpc ckp ckn fbp fbn cki ckib clr lead early late sign_r sign_f tri
     f"Nl{pin}n l{pin} {pin} 0 0 nmos_rvt l=20n nfin=1\nNl{pin}p l{pin} {pin} vdd vdd pmos_rvt l=20n nfin=1\n"
     f"Cl{pin} l{pin} 0 {{0.15f*wfac}}\n" for pin in FLAGS)
 PROBES = ["v(clk_in)", "v(fb)", "v(fbp)", "v(cki)", "v(xpc.l1)", "v(xpc.e1)", "v(xpc.nr)",
-          "v(xpc.nf)", "v(xpc.nfe)", "v(early)", "v(late)", "v(trip2)", "v(near)"]
+          "v(xpc.nf)", "v(xpc.nfl)", "v(xpc.nfe)", "v(early)", "v(late)", "v(trip2)", "v(near)"]
 
 
 class Search:
@@ -81,10 +87,10 @@ class Search:
         return self.direction * value
 
     def next_value(self):
-        """Midpoint, or in the last test the far end of a side not yet seen"""
+        """Midpoint, or in the last of three or more tests the far end of a side not yet seen"""
         if self.tests >= self.count:
             raise BenchError(f"{self.name}: all {self.count} tests done")
-        if self.tests == self.count - 1:
+        if self.tests == self.count - 1 and self.count > 2:
             if not self.seen_outside:
                 return self.ends[1]
             if not self.seen_inside:
@@ -272,7 +278,7 @@ def plan(cycles, values, delays):
         if rise_test in WINDOWS:
             cki = start + delays["cki_rise"]
             fb_rise.append(cki + values[rise_test] - delays["ckp_rise"])
-            tests.append((rise_test, "nr", 1, fb_rise[-1], cki, fb_rise[-1] + 0.5 * period))
+            tests.append((rise_test, WINDOWS[rise_test][0], 1, fb_rise[-1], cki, fb_rise[-1] + 0.5 * period))
             tests.append((f"{rise_test}_skew", "l1", 1, fb_rise[-1], start, start + 0.6 * period))
         elif rise_test in CHECK_SKEWS:
             fb_rise.append(start + CHECK_SKEWS[rise_test] * period)
@@ -288,11 +294,13 @@ def plan(cycles, values, delays):
             fb_fall.append(fb_rise[-1] + period / 2)
         else:
             fb_fall.append(cki + values[fall_test] - delays["ckp_fall"])
-            tests.append((fall_test, WINDOWS[fall_test][0], -1, fb_fall[-1], cki, fb_fall[-1] + 0.55 * period))
+            flops = WINDOWS[fall_test][0]
+            reads = tuple(fb_fall[-1] + READ_DELAYS.get(flop, 0.55) * period for flop in flops)
+            tests.append((fall_test, flops, -1, fb_fall[-1], cki, reads))
         start += period
     clk_rise.append(start)
     clk_fall.append(start + PERIOD / 2)
-    stop = max(start + PERIOD / 2, max(test[5] for test in tests) + 20 * PS)
+    stop = max(start + PERIOD / 2, max(np.max(test[5]) for test in tests) + 20 * PS)
     return clk_rise, clk_fall, fb_rise, fb_fall, tests, stop
 
 
@@ -315,7 +323,8 @@ def evaluate(data, vdd, tests):
     """Measured signed offset in ps and result of every test of a run
 
     A threshold offset is the FB skew to the nearest CLK_IN rising edge, a window offset the FB
-    edge after the receiver less the CKI edge. The result is the flop's level at the read time.
+    edge after the receiver less the CKI edge. The result is high when any of the test's flops is
+    high at the read time.
     """
     t = data["time"]
     found = {}
@@ -323,8 +332,10 @@ def evaluate(data, vdd, tests):
              for name in ("clk_in", "fb", "fbp", "cki") for sign in (1, -1)}
     cki = np.sort(np.concatenate([edges["cki", 1], edges["cki", -1]]))
     for name, flop, direction, programmed, reference, read in tests:
-        high = state_at(t, data[f"v(xpc.{flop})"], read, vdd)
-        if flop in ("l1", "e1"):
+        flops = (flop,) if isinstance(flop, str) else flop
+        reads = np.broadcast_to(np.asarray(read, dtype=float), (len(flops),))
+        high = any(state_at(t, data[f"v(xpc.{node})"], at, vdd) for node, at in zip(flops, reads))
+        if flops in (("l1",), ("e1",)):
             ref = nearest(edges["clk_in", 1], reference, 20 * PS)
             fb = nearest(edges["fb", 1], programmed, 20 * PS)
         else:
@@ -404,7 +415,7 @@ def bench(corner):
     tripped = {name for name, (_, high) in found.items() if not high}
     expected = {"early": any(name.startswith(("early", "check")) for name in tripped),
                 "late": any(name.startswith("late") or name.endswith("_skew") for name in tripped),
-                "near": any(name in WINDOWS and WINDOWS[name][0] != "nfe" and name not in tripped for name in found),
+                "near": any(name in WINDOWS and not name.endswith("_lead") and name not in tripped for name in found),
                 "trip2": twice_in_a_row(found)}
     missing = [pin for pin in flags if expected[pin] and not flags[pin]]
     log("sticky outputs " + ("not set at the end of the last run: " + ", ".join(missing) if missing

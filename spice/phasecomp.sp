@@ -124,19 +124,24 @@ Nt2in t2 tb vss vss nmos_rvt l=20n nfin=1 $ 1 fin
 Nt2ip t2 tb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
 
 * CKI pulses
-* Every CKI edge opens a pulse of 2W for the rising FB edge and one of 2W + E for the falling one.
-* Each pulse's start and end and the FB edge that samples it pass the same number of cells less
-* one, so every window side is RC parts plus one cell's gate delay.
+* Every CKI edge opens a pulse of 2W for each FB edge and, right after the falling edge's pulse,
+* one of E for the late extension. A pulse of 2W + E would outlast half a period at 2.4 GHz and
+* the slow corner. Each pulse's start and end and the FB edge that samples it pass the same
+* number of cells less one, so every window side is RC parts plus one cell's gate delay.
 Xks1 cki ks1 ks1b vdd vss phasecomp_delay r=1k
 Xks2 ks1 ks2 ks2b vdd vss phasecomp_delay r=1k
 Xks3 ks2 ks3 ks3b vdd vss phasecomp_delay r=1k
 Xkd1 cki kd1 kd1b vdd vss phasecomp_delay r=42k $ 42k: pulse end, late sides
 Xkd2 kd1 kd2 kd2b vdd vss phasecomp_delay r=42k $ 42k: pulse end, late sides
 Xkd3 kd2 kd3 kd3b vdd vss phasecomp_delay r=42k $ 42k: pulse end, late sides
-Xke4 kd3 ke4 ke4b vdd vss phasecomp_delay r=90k $ 90k: late extension E
-Xke5 ke4 ke5 ke5b vdd vss phasecomp_delay r=90k $ 90k: late extension E
+Xkd4 kd3 kd4 kd4b vdd vss phasecomp_delay r=23k $ 23k: falling late side, as falling edges pass the RC cells faster
+Xkd5 kd4 kd5 kd5b vdd vss phasecomp_delay r=23k $ as Xkd4
+Xke6 kd5 ke6 ke6b vdd vss phasecomp_delay r=46k $ 46k: late extension E, about 68 ps at ff and -40 C
+Xke7 ke6 ke7 ke7b vdd vss phasecomp_delay r=46k $ as Xke6
 Xpw ks1 ks1b kd3 kd3b pw vdd vss phasecomp_xor
-Xpe ks3 ks3b ke5 ke5b pe vdd vss phasecomp_xor
+Xpf ks3 ks3b kd5 kd5b pf vdd vss phasecomp_xor
+* The extension starts one cell before the main pulse ends, so no gap opens between them.
+Xpl kd4 kd4b ke7 ke7b pl vdd vss phasecomp_xor
 * The complement input carries one cell's load, so the dcc output pair stays balanced.
 Xckib ckib kib kibb vdd vss phasecomp_delay r=1k
 
@@ -146,33 +151,37 @@ Xckib ckib kib kibb vdd vss phasecomp_delay r=1k
 Xfx fbp fbn vss vdd fx vdd vss phasecomp_xor
 Xfw1 fx fw1 fw1b vdd vss phasecomp_delay r=45k $ 45k: sampling delay, early sides
 Xfw2 fw1 fw2 fw2b vdd vss phasecomp_delay r=45k $ 45k: sampling delay, early sides
-Xfw3 fw2 fw3 fw3b vdd vss phasecomp_delay r=1k
+Xfw3 fw2 fw3 fw3b vdd vss phasecomp_delay r=22k $ 22k: falling early side, as Xkd4
 Xfw4 fw3 fw4 fw4b vdd vss phasecomp_delay r=1k
-Xfe3 fw2 fe3 fe3b vdd vss phasecomp_delay r=80k $ 80k: early extension E
-Xfe4 fe3 fe4 fe4b vdd vss phasecomp_delay r=80k $ 80k: early extension E
+Xfe3 fw2 fe3 fe3b vdd vss phasecomp_delay r=104k $ 104k: early extension E, as Xke6 less Xfw3
+Xfe4 fe3 fe4 fe4b vdd vss phasecomp_delay r=104k $ as Xfe3
 
 * near flops
-* nr samples the short pulse at the delayed rising FB edge, nf at the delayed falling edge, and
-* nfe a further E later, which moves the falling window by E towards FB edges ahead of CKI.
+* nr samples the rising pulse at the delayed rising FB edge, nf the falling pulse and nfl its
+* late extension at the delayed falling edge. nfe samples the falling pulse E later, which moves
+* its window by E towards FB edges ahead of CKI.
 Xnr pw fw2 fw2b nr nrb vdd vss phasecomp_dff
-Xnf pe fw4b fw4 nf nfb vdd vss phasecomp_dff
-Xnfe pe fe4b fe4 nfe nfeb vdd vss phasecomp_dff
+Xnf pf fw4b fw4 nf nfb vdd vss phasecomp_dff
+Xnfl pl fw4b fw4 nfl nflb vdd vss phasecomp_dff
+Xnfe pf fe4b fe4 nfe nfeb vdd vss phasecomp_dff
 
-* near set: nr, or nf with lead low, or nfe with lead high
+* near set: nr, nf, or nfl with lead low, or nfe with lead high
 Nldn leadb lead vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static control
 Nldp leadb lead vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static control
-Nfsn1 fsb nf fs1 vss nmos_rvt l=20n nfin=1 $ AOI22 of nf.leadb and nfe.lead, 1 fin
+Nfsn1 fsb nfl fs1 vss nmos_rvt l=20n nfin=1 $ AOI22 of nfl.leadb and nfe.lead, 1 fin
 Nfsn2 fs1 leadb vss vss nmos_rvt l=20n nfin=1 $ 1 fin
 Nfsn3 fsb nfe fs2 vss nmos_rvt l=20n nfin=1 $ 1 fin
 Nfsn4 fs2 lead vss vss nmos_rvt l=20n nfin=1 $ 1 fin
-Nfsp1 fsp nf vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nfsp1 fsp nfl vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
 Nfsp2 fsp leadb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
 Nfsp3 fsb nfe fsp vdd pmos_rvt l=20n nfin=1 $ 1 fin
 Nfsp4 fsb lead fsp vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nnsn1 ns nrb nsa vss nmos_rvt l=20n nfin=1 $ NAND of nrb and fsb: high on either
-Nnsn2 nsa fsb vss vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nnsn1 ns nrb nsa vss nmos_rvt l=20n nfin=1 $ NAND3 of nrb, nfb and fsb: high on any
+Nnsn2 nsa nfb nsc vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nnsn3 nsc fsb vss vss nmos_rvt l=20n nfin=1 $ 1 fin
 Nnsp1 ns nrb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nnsp2 ns fsb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nnsp2 ns nfb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nnsp3 ns fsb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
 
 * sticky flags
 Nclrn clrb clr vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static control
@@ -198,4 +207,5 @@ Cw12 fs2 vss {0.15f*wfac}
 Cw13 fsp vss {0.15f*wfac}
 Cw14 ns vss {0.15f*wfac}
 Cw15 nsa vss {0.15f*wfac}
+Cw16 nsc vss {0.15f*wfac}
 .ends phasecomp

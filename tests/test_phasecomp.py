@@ -76,6 +76,16 @@ def test_last_test_goes_to_the_unseen_end():
         search.next_value()
 
 
+def test_two_test_search_halves_without_the_far_end_check():
+    search = bench.Search("late", 22.0, 46.0, 2)
+    assert search.next_value() == 34.0
+    search.update(34.0, True)
+    assert search.next_value() == 40.0
+    search.update(40.0, True)
+    assert search.beyond() == "outside"
+    assert search.far_end() == 46.0
+
+
 def test_search_rejects_an_empty_interval_or_count():
     with pytest.raises(ValueError):
         bench.Search("late", 30.0, 30.0, 3)
@@ -176,6 +186,28 @@ def test_evaluate_window_uses_the_nearest_cki_edge():
     assert bench.magnitude("rise_early", found["rise_early"][0]) == pytest.approx(50.0, abs=1.0)
 
 
+def test_evaluate_window_takes_the_union_of_its_flops():
+    t, cki = clock([200 * PS], [450 * PS], 1000 * PS)
+    _, fbp = clock([100 * PS], [560 * PS], 1000 * PS)
+    data = {"time": t, "v(clk_in)": cki, "v(fb)": fbp, "v(fbp)": fbp, "v(cki)": cki,
+            "v(xpc.nf)": np.zeros_like(t), "v(xpc.nfl)": np.full_like(t, VDD), "v(xpc.nfe)": np.zeros_like(t)}
+    flops = bench.WINDOWS["fall_late"][0]
+    found = bench.evaluate(data, VDD, [("fall_late", flops, -1, 560 * PS, 450 * PS, (900 * PS, 900 * PS))])
+    assert found["fall_late"][0] == pytest.approx(110.0, abs=1.0) and found["fall_late"][1]
+    found = bench.evaluate(data, VDD, [("fall_late_lead", bench.WINDOWS["fall_late_lead"][0], -1,
+                                        560 * PS, 450 * PS, (900 * PS, 900 * PS))])
+    assert not found["fall_late_lead"][1]
+
+
+def test_plan_reads_the_late_sampling_flop_later():
+    values = {name: bench.magnitude(name, 1.0) * 50.0 * PS for name in list(bench.WINDOWS) + bench.THRESHOLDS}
+    delays = {"ckp_rise": 13 * PS, "ckp_fall": 14 * PS, "cki_rise": 127 * PS, "cki_fall": 377 * PS}
+    tests = bench.plan(bench.NOMINAL, values, delays)[4]
+    test = next(test for test in tests if test[0] == "fall_early_lead")
+    assert test[1] == ("nf", "nfe")
+    assert test[5][1] - test[5][0] == pytest.approx(0.3 * bench.PERIOD)
+
+
 def test_evaluate_fails_on_a_missing_probe():
     t, clk = clock([100 * PS], [350 * PS], 1000 * PS)
     data = {"time": t, "v(clk_in)": clk, "v(fb)": clk, "v(fbp)": clk, "v(cki)": clk}
@@ -207,7 +239,7 @@ def test_plan_keeps_fb_pulses_wide_at_the_interval_ends(delays, end):
     for cycles in bench.RUNS:
         clk_rise, clk_fall, fb_rise, fb_fall, tests, stop = bench.plan(cycles, values, delays)
         assert len(fb_rise) == len(fb_fall) == len(cycles)
-        assert stop > max(test[5] for test in tests)
+        assert stop > max(np.max(test[5]) for test in tests)
         edges = sorted(fb_rise + fb_fall)
         assert min(b - a for a, b in zip(edges, edges[1:])) > 80 * PS
         bench.pwl("vfb", "fb", fb_rise, fb_fall)
@@ -219,5 +251,5 @@ def test_every_search_gets_its_count_of_tests():
         for cycle in cycles:
             for name in cycle[1:]:
                 counts[name] = counts.get(name, 0) + 1
-    assert all(counts[name] == 3 for name in bench.THRESHOLDS if not name.endswith("2g0"))
+    assert all(counts[name] == 2 for name in bench.THRESHOLDS if not name.endswith("2g0"))
     assert all(counts[name] == 4 for name in list(bench.WINDOWS) + ["late_2g0", "early_2g0"])
