@@ -18,11 +18,11 @@ PERIOD = PERIODS["2g0"]
 PHASE = deck.CLOCK_PHASE
 SETTLE_CYCLES = 20
 REST_TIME = 150e-12
-# A 4 ps step moves the clock edges by under 0.5 ps against a 2 ps step and runs twice as fast
+# A 4 ps step moves the clock edges by under 0.5 ps against a 2 ps step and runs 1.7 times as fast
 STEP = "tran 1p {stop:.4g} 0 4p"
 
 # Searched intervals in ps, as (inside, outside). A threshold test is inside when the skew does not
-# trip, a window test when NEAR's flop is set. The last test of a longer search goes to the far end
+# trip, a window test when one of its NEAR flops is set. The last test of a longer search goes to the far end
 # of any side it has not seen. A boundary beyond that end is printed as the end itself, so its row
 # fails. The band interval puts its two-test boundaries at 28, 34 and 40 ps.
 THRESHOLD_RANGE = (15.0, 55.0)
