@@ -22,9 +22,9 @@ REST_TIME = 150e-12
 STEP = "tran 1p {stop:.4g} 0 4p"
 
 # Searched intervals in ps, as (inside, outside). A threshold test is inside when the skew does not
-# trip, a window test when one of its NEAR flops is set. The last test of a longer search goes to the far end
-# of any side it has not seen. A boundary beyond that end is printed as the end itself, so its row
-# fails. The band interval puts its two-test boundaries at 28, 34 and 40 ps.
+# trip, a window test when one of its NEAR flops is set. The last test of a longer search goes to
+# the far end of any side it has not seen. A boundary beyond that end is printed as the end itself,
+# so its row fails. The band interval puts its two-test boundaries at 28, 34 and 40 ps.
 THRESHOLD_RANGE = (15.0, 55.0)
 BAND_RANGE = (22.0, 46.0)
 WINDOW_RANGE = (20.0, 84.0)
