@@ -46,7 +46,8 @@ THRESHOLDS = [f"{sign}_{band}" for band in PERIODS for sign in ("late", "early")
 # flops whose union is each window test, its interval, and whether FB leads CKI. Tests named
 # _lead are the windows with lead high.
 WINDOWS = {"rise_early": (("nr",), WINDOW_RANGE, True), "rise_late": (("nr",), WINDOW_RANGE, False),
-           "fall_early": (("nf", "nfl"), WINDOW_RANGE, True), "fall_late": (("nf", "nfl"), EXTENDED_RANGE, False),
+           "fall_early": (("nf", "nfl"), WINDOW_RANGE, True),
+           "fall_late": (("nf", "nfl"), EXTENDED_RANGE, False),
            "fall_early_lead": (("nf", "nfe"), EXTENDED_RANGE, True),
            "fall_late_lead": (("nf", "nfe"), WINDOW_RANGE, False)}
 # Read time of a falling test after the FB edge, as a share of the period. nfe samples E after the
@@ -424,7 +425,8 @@ def bench(corner):
     for name, search in searches.items():
         side = search.beyond()
         if side:
-            log(f"{name}: no test fell {side}, so the boundary lies beyond {search.ends[0 if side == 'inside' else 1]:.1f} ps")
+            end = search.ends[0 if side == "inside" else 1]
+            log(f"{name}: no test fell {side}, so the boundary lies beyond {end:.1f} ps")
 
     # Threshold: the smallest skew seen to trip, raised by any larger skew that did not
     trip = {}

@@ -124,17 +124,18 @@ Nt2in t2 tb vss vss nmos_rvt l=20n nfin=1 $ 1 fin
 Nt2ip t2 tb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
 
 * CKI pulses
-* Every CKI edge opens a pulse of 2W for each FB edge direction and, for the falling one, a pulse
-* of E that overlaps its end (the late extension). One pulse of 2W + E would outlast half a period
-* at 2.4 GHz and the slow corner, and the windows of adjacent CKI edges would merge. Each pulse's start and end and the FB edge that samples it pass the same
-* number of cells less one, so every window side is RC parts plus one cell's gate delay.
+* Every CKI edge opens a pulse of 2W for each FB edge direction and, for the falling one, a pulse of
+* E that overlaps its end (the late extension). One pulse of 2W + E would outlast half a period at
+* 2.4 GHz and the slow corner, and the windows of adjacent CKI edges would merge. Each pulse's start
+* and end and the FB edge that samples it pass the same number of cells less one, so every window
+* side is RC parts plus one cell's gate delay.
 Xks1 cki ks1 ks1b vdd vss phasecomp_delay r=1k
 Xks2 ks1 ks2 ks2b vdd vss phasecomp_delay r=1k
 Xks3 ks2 ks3 ks3b vdd vss phasecomp_delay r=1k
 Xkd1 cki kd1 kd1b vdd vss phasecomp_delay r=42k $ 42k: pulse end, late sides
 Xkd2 kd1 kd2 kd2b vdd vss phasecomp_delay r=42k $ 42k: pulse end, late sides
 Xkd3 kd2 kd3 kd3b vdd vss phasecomp_delay r=42k $ 42k: pulse end, late sides
-Xkd4 kd3 kd4 kd4b vdd vss phasecomp_delay r=23k $ 23k: widens the falling late side, which the RC cells leave about a quarter narrower
+Xkd4 kd3 kd4 kd4b vdd vss phasecomp_delay r=23k $ 23k: the RC cells leave the falling late side a quarter narrower
 Xkd5 kd4 kd5 kd5b vdd vss phasecomp_delay r=23k $ as Xkd4
 Xke6 kd5 ke6 ke6b vdd vss phasecomp_delay r=46k $ 46k: late extension E, about 65 ps at ff and -40 C
 Xke7 ke6 ke7 ke7b vdd vss phasecomp_delay r=46k $ as Xke6

@@ -235,7 +235,8 @@ def test_two_trips_in_a_row_need_the_same_sign_in_adjacent_cycles():
 @pytest.mark.parametrize("end", [0, 1])
 def test_plan_keeps_fb_pulses_wide_at_the_interval_ends(delays, end):
     values = {name: bench.magnitude(name, 1.0) * bench.WINDOWS[name][1][end] * PS for name in bench.WINDOWS}
-    values.update({name: bench.magnitude(name, 1.0) * bench.THRESHOLD_RANGE[end] * PS for name in bench.THRESHOLDS})
+    values.update({name: bench.magnitude(name, 1.0) * bench.THRESHOLD_RANGE[end] * PS
+                   for name in bench.THRESHOLDS})
     for cycles in bench.RUNS:
         clk_rise, clk_fall, fb_rise, fb_fall, tests, stop = bench.plan(cycles, values, delays)
         assert len(fb_rise) == len(fb_fall) == len(cycles)
