@@ -1,0 +1,256 @@
+"""Phase comparator bench measurement tests"""
+
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("phasecomp_bench", ROOT / "benches" / "phasecomp.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+PS = 1e-12
+VDD = 0.7
+
+
+# Bisection
+
+def test_search_halves_towards_a_known_boundary():
+    search = bench.Search("late", 22.0, 42.0, 5)
+    for _ in range(5):
+        value = search.next_value()
+        search.update(value, value < 31.3)
+    assert search.near_end() < 31.3 <= search.far_end()
+    assert search.far_end() - search.near_end() == pytest.approx(20.0 / 32)
+    assert search.beyond() is None and not search.notes
+
+
+def test_search_with_inside_above_outside():
+    # a window search has its inside end at the small magnitude, whichever number is larger
+    search = bench.Search("window", 60.0, 36.0, 4)
+    for _ in range(4):
+        value = search.next_value()
+        search.update(value, value > 44.0)
+    assert search.far_end() <= 44.0 < search.near_end()
+
+
+def test_search_gives_the_bracket_end_when_the_boundary_lies_beyond():
+    search = bench.Search("late", 22.0, 42.0, 3)
+    for _ in range(3):
+        search.update(search.next_value(), False)
+    assert search.beyond() == "inside"
+    assert search.near_end() == 22.0
+    search = bench.Search("late", 22.0, 42.0, 3)
+    for _ in range(3):
+        search.update(search.next_value(), True)
+    assert search.beyond() == "outside"
+    assert search.far_end() == 42.0
+    assert search.near_end() == 42.0
+
+
+def test_search_notes_a_result_against_an_earlier_one_and_takes_the_worse():
+    search = bench.Search("late", 22.0, 42.0, 3)
+    search.update(30.0, False)
+    search.update(35.0, True)
+    assert len(search.notes) == 1
+    assert search.near_end() == 30.0
+    assert search.far_end() == 35.0
+    search = bench.Search("late", 22.0, 42.0, 3)
+    search.update(35.0, True)
+    search.update(30.0, False)
+    assert len(search.notes) == 1
+    assert (search.near_end(), search.far_end()) == (30.0, 35.0)
+
+
+def test_last_test_goes_to_the_unseen_end():
+    search = bench.Search("late", 22.0, 42.0, 3)
+    search.update(32.0, True)
+    assert search.next_value() == pytest.approx(37.0)
+    search.update(37.0, True)
+    assert search.next_value() == 42.0
+    search.update(42.0, False)
+    assert (search.near_end(), search.far_end()) == (37.0, 42.0)
+    with pytest.raises(bench.BenchError):
+        search.next_value()
+
+
+def test_two_test_search_halves_without_the_far_end_check():
+    search = bench.Search("late", 22.0, 46.0, 2)
+    assert search.next_value() == 34.0
+    search.update(34.0, True)
+    assert search.next_value() == 40.0
+    search.update(40.0, True)
+    assert search.beyond() == "outside"
+    assert search.far_end() == 46.0
+
+
+def test_search_rejects_an_empty_interval_or_count():
+    with pytest.raises(ValueError):
+        bench.Search("late", 30.0, 30.0, 3)
+    with pytest.raises(ValueError):
+        bench.Search("late", 20.0, 30.0, 0)
+
+
+def test_search_rejects_a_garbled_measurement():
+    search = bench.Search("late", 22.0, 42.0, 3)
+    with pytest.raises(bench.BenchError):
+        search.update(float("nan"), True)
+
+
+# Edges and levels
+
+def test_nearest_picks_the_closer_edge_in_both_orders():
+    assert bench.nearest([100 * PS, 400 * PS], 180 * PS, 150 * PS) == 100 * PS
+    assert bench.nearest([400 * PS, 100 * PS], 320 * PS, 150 * PS) == 400 * PS
+
+
+def test_nearest_fails_beyond_the_limit_or_without_edges():
+    with pytest.raises(bench.BenchError):
+        bench.nearest([100 * PS], 300 * PS, 50 * PS)
+    with pytest.raises(bench.BenchError):
+        bench.nearest([], 300 * PS, 50 * PS)
+
+
+def test_first_after():
+    assert bench.first_after([100 * PS, 300 * PS], 150 * PS) == 300 * PS
+    with pytest.raises(bench.BenchError):
+        bench.first_after([100 * PS], 150 * PS)
+
+
+def test_state_at_reads_high_and_low():
+    t = np.arange(0, 101) * PS
+    v = np.where(t < 50 * PS, 0.0, VDD)
+    assert bench.state_at(t, v, 80 * PS, VDD) is True
+    assert bench.state_at(t, v, 20 * PS, VDD) is False
+    with pytest.raises(bench.BenchError):
+        bench.state_at(t, v, 200 * PS, VDD)
+
+
+def test_state_at_rejects_garbled_samples():
+    t = np.arange(0, 11) * PS
+    with pytest.raises(ValueError):
+        bench.state_at(t, np.full(11, np.nan), 5 * PS, VDD)
+
+
+# Sources
+
+def test_pwl_places_edge_centres():
+    text = bench.pwl("vfb", "fb", [100 * PS], [400 * PS])
+    assert "pwl(0 0 8.75e-11 0 1.125e-10 {vdd} 3.875e-10 {vdd} 4.125e-10 0)" in text
+    assert "rvfb fb_src fb 50" in text
+
+
+def test_pwl_rejects_edges_that_do_not_alternate():
+    with pytest.raises(bench.BenchError):
+        bench.pwl("vfb", "fb", [100 * PS, 300 * PS], [500 * PS])
+    with pytest.raises(bench.BenchError):
+        bench.pwl("vfb", "fb", [100 * PS], [120 * PS])
+
+
+# Test evaluation
+
+def clock(rises, falls, stop):
+    t = np.arange(0, round(stop / PS) + 1) * PS
+    v = np.zeros_like(t)
+    for rise, fall in zip(rises, falls):
+        v[(t >= rise) & (t < fall)] = VDD
+    return t, v
+
+
+def test_evaluate_threshold_sign_and_magnitude():
+    t, clk = clock([100 * PS], [350 * PS], 1000 * PS)
+    _, fb = clock([130 * PS], [380 * PS], 1000 * PS)
+    data = {"time": t, "v(clk_in)": clk, "v(fb)": fb, "v(fbp)": fb, "v(cki)": clk,
+            "v(xpc.l1)": np.full_like(t, VDD), "v(xpc.e1)": np.zeros_like(t)}
+    found = bench.evaluate(data, VDD, [("late_2g0", "l1", 1, 130 * PS, 100 * PS, 400 * PS),
+                                       ("early_2g0", "e1", 1, 130 * PS, 100 * PS, 400 * PS)])
+    late, late_high = found["late_2g0"]
+    early, early_high = found["early_2g0"]
+    assert late == pytest.approx(30.0, abs=1.0) and late_high
+    assert early == pytest.approx(30.0, abs=1.0) and not early_high
+    assert bench.magnitude("late_2g0", late) == pytest.approx(30.0, abs=1.0)
+    assert bench.magnitude("early_2g0", early) == pytest.approx(-30.0, abs=1.0)
+
+
+def test_evaluate_window_uses_the_nearest_cki_edge():
+    t, cki = clock([200 * PS], [450 * PS], 1000 * PS)
+    _, fbp = clock([150 * PS], [500 * PS], 1000 * PS)
+    data = {"time": t, "v(clk_in)": cki, "v(fb)": fbp, "v(fbp)": fbp, "v(cki)": cki,
+            "v(xpc.nr)": np.full_like(t, VDD), "v(xpc.nf)": np.zeros_like(t)}
+    found = bench.evaluate(data, VDD, [("rise_early", "nr", 1, 150 * PS, 200 * PS, 600 * PS),
+                                       ("fall_late", "nf", -1, 500 * PS, 450 * PS, 800 * PS)])
+    assert found["rise_early"][0] == pytest.approx(-50.0, abs=1.0) and found["rise_early"][1]
+    assert found["fall_late"][0] == pytest.approx(50.0, abs=1.0) and not found["fall_late"][1]
+    assert bench.magnitude("rise_early", found["rise_early"][0]) == pytest.approx(50.0, abs=1.0)
+
+
+def test_evaluate_window_takes_the_union_of_its_flops():
+    t, cki = clock([200 * PS], [450 * PS], 1000 * PS)
+    _, fbp = clock([100 * PS], [560 * PS], 1000 * PS)
+    data = {"time": t, "v(clk_in)": cki, "v(fb)": fbp, "v(fbp)": fbp, "v(cki)": cki,
+            "v(xpc.nf)": np.zeros_like(t), "v(xpc.nfl)": np.full_like(t, VDD), "v(xpc.nfe)": np.zeros_like(t)}
+    flops = bench.WINDOWS["fall_late"][0]
+    found = bench.evaluate(data, VDD, [("fall_late", flops, -1, 560 * PS, 450 * PS, (900 * PS, 900 * PS))])
+    assert found["fall_late"][0] == pytest.approx(110.0, abs=1.0) and found["fall_late"][1]
+    found = bench.evaluate(data, VDD, [("fall_late_lead", bench.WINDOWS["fall_late_lead"][0], -1,
+                                        560 * PS, 450 * PS, (900 * PS, 900 * PS))])
+    assert not found["fall_late_lead"][1]
+
+
+def test_plan_reads_the_late_sampling_flop_later():
+    values = {name: bench.magnitude(name, 1.0) * 50.0 * PS for name in list(bench.WINDOWS) + bench.THRESHOLDS}
+    delays = {"ckp_rise": 13 * PS, "ckp_fall": 14 * PS, "cki_rise": 127 * PS, "cki_fall": 377 * PS}
+    tests = bench.plan(bench.NOMINAL, values, delays)[4]
+    test = next(test for test in tests if test[0] == "fall_early_lead")
+    assert test[1] == ("nf", "nfe")
+    assert test[5][1] - test[5][0] == pytest.approx(0.3 * bench.PERIOD)
+
+
+def test_evaluate_fails_on_a_missing_probe():
+    t, clk = clock([100 * PS], [350 * PS], 1000 * PS)
+    data = {"time": t, "v(clk_in)": clk, "v(fb)": clk, "v(fbp)": clk, "v(cki)": clk}
+    with pytest.raises(KeyError):
+        bench.evaluate(data, VDD, [("late_2g0", "l1", 1, 100 * PS, 100 * PS, 400 * PS)])
+
+
+# Sticky outputs
+
+def test_two_trips_in_a_row_need_the_same_sign_in_adjacent_cycles():
+    apart = {"late_2g0": (40.0, False), "early_2g0": (-30.0, True), "rise_late_skew": (160.0, False)}
+    together = {"late_2g0": (40.0, False), "rise_late_skew": (160.0, False), "early_2g0": (-30.0, True)}
+    mixed = {"check_early": (-150.0, False), "late_2g0": (40.0, False)}
+    assert not bench.twice_in_a_row(apart)
+    assert bench.twice_in_a_row(together)
+    assert not bench.twice_in_a_row(mixed)
+
+
+# Run plan
+
+@pytest.mark.parametrize("delays", [
+    {"ckp_rise": 13 * PS, "ckp_fall": 14 * PS, "cki_rise": 127 * PS, "cki_fall": 377 * PS},
+    {"ckp_rise": 11 * PS, "ckp_fall": 12 * PS, "cki_rise": 97 * PS, "cki_fall": 347 * PS},
+    {"ckp_rise": 16 * PS, "ckp_fall": 17 * PS, "cki_rise": 150 * PS, "cki_fall": 400 * PS}])
+@pytest.mark.parametrize("end", [0, 1])
+def test_plan_keeps_fb_pulses_wide_at_the_interval_ends(delays, end):
+    values = {name: bench.magnitude(name, 1.0) * bench.WINDOWS[name][1][end] * PS for name in bench.WINDOWS}
+    values.update({name: bench.magnitude(name, 1.0) * bench.THRESHOLD_RANGE[end] * PS
+                   for name in bench.THRESHOLDS})
+    for cycles in bench.RUNS:
+        clk_rise, clk_fall, fb_rise, fb_fall, tests, stop = bench.plan(cycles, values, delays)
+        assert len(fb_rise) == len(fb_fall) == len(cycles)
+        assert stop > max(np.max(test[5]) for test in tests)
+        edges = sorted(fb_rise + fb_fall)
+        assert min(b - a for a, b in zip(edges, edges[1:])) > 80 * PS
+        bench.pwl("vfb", "fb", fb_rise, fb_fall)
+
+
+def test_every_search_gets_its_count_of_tests():
+    counts = {}
+    for cycles in bench.RUNS:
+        for cycle in cycles:
+            for name in cycle[1:]:
+                counts[name] = counts.get(name, 0) + 1
+    assert all(counts[name] == 2 for name in bench.THRESHOLDS if not name.endswith("2g0"))
+    assert all(counts[name] == 4 for name in list(bench.WINDOWS) + ["late_2g0", "early_2g0"])
