@@ -1,5 +1,5 @@
 * freeze sequencer
-.subckt freeze arm fbp fbn cki frz_r frz_f slope_r slope_f active vdd vss
+.subckt freeze arm az fbp fbn cki frz_r frz_f slope_r slope_f active frz_h1 frz_h2 frz_h3 frz_h4 vdd vss
 
 * C2MOS flop on the rising edge of ck, cleared to q high while clrh is high (clrl its inverse)
 * The master is open while ck is low and the slave while ck is high. ckb is the complementary clock.
@@ -40,12 +40,19 @@ Cw3 q vss {0.15f*wfac}
 
 
 * clear driver
-Nan armb arm vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives four clear gates
-Nap armb arm vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins
+* The auto-zero arms the block like arm, so the same flops freeze and clear.
+Nan1 armb arm vss vss nmos_lvt l=20n nfin=2 $ NOR of arm and az, 2 fins
+Nan2 armb az vss vss nmos_lvt l=20n nfin=2 $ 2 fins
+Nap1 armx arm vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: two in series
+Nap2 armb az armx vdd pmos_lvt l=20n nfin=4 $ 4 fins
+Nain armi armb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the clear gates
+Naip armi armb vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins
+Nzn azb az vss vss nmos_lvt l=20n nfin=1 $ static control
+Nzp azb az vdd vdd pmos_lvt l=20n nfin=1 $ static control
 
 * arm synchroniser
 * A late arm leaves half a period for the slave to settle before the FB rising edge samples it.
-Xsync armb fbn fbp armb arm s1b vdd vss freeze_dff
+Xsync armb fbn fbp armb armi s1b vdd vss freeze_dff
 Nsbn s1 s1b vss vss nmos_lvt l=20n nfin=1 $ light load
 Nsbp s1 s1b vdd vdd pmos_lvt l=20n nfin=1 $ light load
 
@@ -53,10 +60,10 @@ Nsbp s1 s1b vdd vdd pmos_lvt l=20n nfin=1 $ light load
 * Each flop stores the inverted freeze state, so the freezing edge makes its slave fall through
 * the NMOS stack. Both flops, their output inverters and their loads are the same, so FB rising
 * to frz_r and FB falling to frz_f take the same time.
-Xfr s1b fbp fbn armb arm sr vdd vss freeze_dff
+Xfr s1b fbp fbn armb armi sr vdd vss freeze_dff
 Nrn frz_r sr vss vss nmos_slvt l=20n nfin=3 $ 3 fins
 Nrp frz_r sr vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: FB edge to frz_r in 13 ps with 2 fF of hold gates
-Xff sr fbn fbp armb arm sf vdd vss freeze_dff
+Xff sr fbn fbp armb armi sf vdd vss freeze_dff
 Nfn frz_f sf vss vss nmos_slvt l=20n nfin=3 $ matched to Nrn
 Nfp frz_f sf vdd vdd pmos_slvt l=20n nfin=4 $ matched to Nrp
 Cdfn frz_f vss {0.12f*cfac} $ gate load of two fins: frz_r also feeds two NANDs
@@ -65,13 +72,59 @@ Cdfp frz_f vdd {0.12f*cfac} $ gate load of two fins, as above
 * active window
 * The end flop samples frz_f on the next FB falling edge, so ends falls on the second FB falling
 * edge after frz_r. It reads high while frz_f is low, which keeps active open from frz_r on.
-Xend sf fbn fbp armb arm ends vdd vss freeze_dff
-Nacn1 actb frz_r acx vss nmos_lvt l=20n nfin=1 $ NAND of frz_r and ends, 1 fin
-Nacn2 acx ends vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+* The auto-zero keeps active low, so the correction stage never hands over to OUT.
+Xend sf fbn fbp armb armi ends vdd vss freeze_dff
+Nacn1 actb frz_r acx vss nmos_lvt l=20n nfin=1 $ NAND of frz_r, ends and azb, 1 fin
+Nacn2 acx ends acy vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nacn3 acy azb vss vss nmos_lvt l=20n nfin=1 $ 1 fin
 Nacp1 actb frz_r vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
 Nacp2 actb ends vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
-Nain active actb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the correction stage
-Naip active actb vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins
+Nacp3 actb azb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nain2 active actb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the correction stage
+Naip2 active actb vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins
+
+* hold swaps
+* Each hold control swaps its hold capacitor and load twin on every FB edge of its freeze
+* phase until the freeze, so the twin always holds the node's voltage at that phase and the
+* swap at the freeze moves no charge. From the freeze on it stays high. The flop that freezes
+* hold 3 runs freely, since its next state comes from s1.
+Nd3n1 d3 s1 vss vss nmos_lvt l=20n nfin=1 $ d3 = not (s1 or (azb and h3b))
+Nd3n2 d3 azb d3x vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nd3n3 d3x h3b vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nd3p1 d3y s1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nd3p2 d3 azb d3y vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nd3p3 d3 h3b d3y vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Xp3 d3 fbp fbn vss vdd h3b vdd vss freeze_dff
+Nh3n frz_h3 h3b vss vss nmos_slvt l=20n nfin=3 $ matched to Nrn
+Nh3p frz_h3 h3b vdd vdd pmos_slvt l=20n nfin=4 $ matched to Nrp
+
+* Holds 1 and 4 freeze only in the auto-zero, on the same FB rising edge as hold 3, through the
+* same flop and output stage, so the two holds of detector R sample at one instant.
+Nd1n1 d1 s1 d1x vss nmos_lvt l=20n nfin=1 $ d1 = not (s1 and az)
+Nd1n2 d1x az vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nd1p1 d1 s1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nd1p2 d1 az vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Xp1 d1 fbp fbn armb armi h1b vdd vss freeze_dff
+Nh1n frz_h1 h1b vss vss nmos_slvt l=20n nfin=3 $ matched to Nh3n
+Nh1p frz_h1 h1b vdd vdd pmos_slvt l=20n nfin=4 $ matched to Nh3p
+
+* The falling-edge hold follows frz_r half a period later, or the auto-zero edge. Holds 2 and 4
+* share the same NAND stage, so they also sample at one instant in the auto-zero.
+Nd2n1 d2 h2b d2x vss nmos_lvt l=20n nfin=1 $ d2 = not ((frz_r or h2b) and azb)
+Nd2n2 d2 frz_r d2x vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nd2n3 d2x azb vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nd2p1 d2y h2b vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nd2p2 d2 frz_r d2y vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nd2p3 d2 azb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Xp2 d2 fbn fbp vss vdd h2b vdd vss freeze_dff
+Nh2n1 frz_h2 h2b h2x vss nmos_slvt l=20n nfin=4 $ NAND of h2b and h1b, 4 fins in series
+Nh2n2 h2x h1b vss vss nmos_slvt l=20n nfin=4 $ 4 fins
+Nh2p1 frz_h2 h2b vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins
+Nh2p2 frz_h2 h1b vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins
+Nh4n1 frz_h4 vdd h4x vss nmos_slvt l=20n nfin=4 $ same NAND with one input high
+Nh4n2 h4x h1b vss vss nmos_slvt l=20n nfin=4 $ 4 fins
+Nh4p1 frz_h4 vdd vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins, off
+Nh4p2 frz_h4 h1b vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins
 
 * slope latches
 * Each latch is open for the half period before its freeze and closes one flop delay after the
@@ -96,6 +149,27 @@ Cdck fbp vss {0.12f*cfac} $ gate load of two fins: fbn clocks one more slave sta
 
 * wire load
 Cw1 armb vss {0.15f*wfac}
+Cw2 armi vss {0.15f*wfac}
+Cw4 armx vss {0.15f*wfac}
+Cw5 azb vss {0.15f*wfac}
+Cw21 acy vss {0.15f*wfac}
+Cw22 d3 vss {0.15f*wfac}
+Cw23 d3x vss {0.15f*wfac}
+Cw24 d3y vss {0.15f*wfac}
+Cw25 h3b vss {0.15f*wfac}
+Cw26 frz_h3 vss {0.15f*wfac}
+Cw27 d1 vss {0.15f*wfac}
+Cw28 d1x vss {0.15f*wfac}
+Cw29 h1b vss {0.15f*wfac}
+Cw30 frz_h1 vss {0.15f*wfac}
+Cw31 d2 vss {0.15f*wfac}
+Cw32 d2x vss {0.15f*wfac}
+Cw33 d2y vss {0.15f*wfac}
+Cw34 h2b vss {0.15f*wfac}
+Cw35 frz_h2 vss {0.15f*wfac}
+Cw36 h2x vss {0.15f*wfac}
+Cw37 h4x vss {0.15f*wfac}
+Cw38 frz_h4 vss {0.15f*wfac}
 Cw3 s1 vss {0.15f*wfac}
 Cw8 frz_r vss {0.15f*wfac}
 Cw11 frz_f vss {0.15f*wfac}

@@ -1,5 +1,5 @@
 * domsaw track and hold with trim DAC
-.subckt hold in out frz p0 p1 p2 p3 p4 p5 vbn vdd vss
+.subckt hold in out frz lu0 lu1 lu2 lu3 lu4 lu5 lu6 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ou0 ou1 ou2 ou3 ou4 ou5 od0 od1 od2 od3 od4 od5 vbn vdd vss params: CU=31a CH=9f CT=20.9f
 * freeze phases
 Nfin frzb frz vss vss nmos_lvt l=20n nfin=12 $ 12 fins: 4 ps edge into 80+24 switch fins and sinks the 10 uA buffer tail
 Nfip frzb frz vdd vdd pmos_lvt l=20n nfin=12 $ matches the pull-down edge
@@ -27,14 +27,52 @@ Nbf mid mid cs vss nmos_slvt l=80n nfin=4 $ matches the input device, closes the
 Nbl dp dp vdd vdd pmos_slvt l=80n nfin=4 $ 4 fins at 80 nm: mirror headroom for mid up to vdd - 0.15 V
 Nbm mid dp vdd vdd pmos_slvt l=80n nfin=4 $ matches the diode
 Nbt cs vbn frzb vss nmos_rvt l=40n nfin=4 $ 4 fins of the vbn reference: 10 uA, off while frzb is high during tracking
-* hold capacitor and trim DAC
-Ch out vss {16f*cfac} $ 16 fF: 21 fF total, kT/C 0.44 mV rms at tt, tracking delay 7 ps
-Cd0 p0 out {48a*cfac} $ 48 aF: 1.6 mV LSB on 21 fF at tt
-Cd1 p1 out {96a*cfac} $ 2 LSB
-Cd2 p2 out {192a*cfac} $ 4 LSB
-Cd3 p3 out {384a*cfac} $ 8 LSB
-Cd4 p4 out {768a*cfac} $ 16 LSB
-Cd5 p5 out {1536a*cfac} $ 32 LSB
+* hold capacitor
+Ch out vss {CH*cfac} $ CH: with the DAC and the device loads, about 24 fF on out
+
+* latency DAC, 7 bits each way
+* Cu sets the LSB near 1 mV, 2 ps at the slowest band slope. The up plates rise and the down
+* plates fall from their tracking levels, so each bit needs its own capacitor in each bank.
+Clu0 lu0 out {CU*cfac}
+Clu1 lu1 out {2*CU*cfac}
+Clu2 lu2 out {4*CU*cfac}
+Clu3 lu3 out {8*CU*cfac}
+Clu4 lu4 out {16*CU*cfac}
+Clu5 lu5 out {32*CU*cfac}
+Clu6 lu6 out {64*CU*cfac}
+Cld0 ld0 out {CU*cfac}
+Cld1 ld1 out {2*CU*cfac}
+Cld2 ld2 out {4*CU*cfac}
+Cld3 ld3 out {8*CU*cfac}
+Cld4 ld4 out {16*CU*cfac}
+Cld5 ld5 out {32*CU*cfac}
+Cld6 ld6 out {64*CU*cfac}
+
+* offset DAC, 6 bits each way
+Cou0 ou0 out {CU*cfac}
+Cou1 ou1 out {2*CU*cfac}
+Cou2 ou2 out {4*CU*cfac}
+Cou3 ou3 out {8*CU*cfac}
+Cou4 ou4 out {16*CU*cfac}
+Cou5 ou5 out {32*CU*cfac}
+Cod0 od0 out {CU*cfac}
+Cod1 od1 out {2*CU*cfac}
+Cod2 od2 out {4*CU*cfac}
+Cod3 od3 out {8*CU*cfac}
+Cod4 od4 out {16*CU*cfac}
+Cod5 od5 out {32*CU*cfac}
+
+* load twin
+* The twin switch closes exactly when the outer switch opens, on the same gate nodes, so the
+* integrating node always carries one of the two loads. Its capacitor is connected only while
+* out is isolated and holds the node's voltage at the phase of the last swap, which the freeze
+* block repeats every period until the freeze, so the swap moves no charge.
+Ntn in gop twin vss nmos_lvt l=20n nfin=80 $ same as the outer n switch, so both swaps inject alike
+Ntp in gon twin vdd pmos_lvt l=20n nfin=80 $ same as the outer p switch
+Ntsn twin vdd twout vss nmos_slvt l=20n nfin=24 $ on copy of the inner n switch
+Ntsp twin vss twout vdd pmos_slvt l=20n nfin=24 $ on copy of the inner p switch
+Ctw twout vss {CT*cfac} $ CT: the hold, DAC and detector capacitance on out
+
 * wire load
 Cwfrzb frzb vss {0.15f*wfac}
 Cwfrzd frzd vss {0.15f*wfac}
@@ -45,5 +83,7 @@ Cwgdp gdp vss {0.15f*wfac}
 Cwmid mid vss {0.15f*wfac}
 Cwout out vss {0.15f*wfac}
 Cwdp dp vss {0.15f*wfac}
+Cwtwin twin vss {0.15f*wfac}
+Cwtwout twout vss {0.15f*wfac}
 Cwcs cs vss {0.15f*wfac}
 .ends

@@ -1,66 +1,275 @@
 * trim DAC plate drivers
-.subckt hold_trim frz slope sgn d0 d1 d2 d3 d4 d5 p0 p1 p2 p3 p4 p5 vdd vss
-* slope xnor sgn
-Nsln slb slope vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static logic
-Nslp slb slope vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static logic
-Nxtn sgn slope ub vss nmos_rvt l=20n nfin=1 $ 1 fin: passes sgn when slope is high
-Nxtp sgn slb ub vdd pmos_rvt l=20n nfin=1 $ 1 fin: other half of the pass gate
-Nxip ub sgn slb vdd pmos_rvt l=20n nfin=1 $ 1 fin: inverts sgn from slb when slope is low
-Nxin ub sgn slope vss nmos_rvt l=20n nfin=1 $ 1 fin: inverts sgn from slope when slope is low
-* freeze delay
-* The plates move about 50 ps after the hold opens. SLOPE is latched by the same feedback edge as
-* the freeze, so q must wait until SLOPE has settled or the step is lost.
-Nfan fa frz vss vss nmos_rvt l=20n nfin=1 $ 1 fin: drives the delay resistor only
-Nfap fa frz vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: drives the delay resistor only
-Rfd fa fad {40k*rfac} $ 40k: with Cfd, 40 ps of delay
-Cfd fad vss {1f*cfac} $ 1 fF: with Rfd, 40 ps of delay
-Nfbn frzd fad vss vss nmos_rvt l=20n nfin=1 $ 1 fin: squares the slow RC edge
-Nfbp frzd fad vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: squares the slow RC edge
+.subckt hold_trim frz slope lsgn lc0 lc1 lc2 lc3 lc4 lc5 lc6 osgn oc0 oc1 oc2 oc3 oc4 oc5
++ lu0 lu1 lu2 lu3 lu4 lu5 lu6 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ou0 ou1 ou2 ou3 ou4 ou5 od0 od1 od2 od3 od4 od5 vdd vss
 
-* plate phase q
-Nfrn frzb frzd vss vss nmos_rvt l=20n nfin=1 $ 1 fin: drives two gates and one source
-Nfrp frzb frzd vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: drives two gates and one source
-Nqtn ub frzb qw vss nmos_rvt l=20n nfin=1 $ 1 fin: passes ub while tracking
-Nqtp ub frzd qw vdd pmos_rvt l=20n nfin=1 $ 1 fin: other half of the pass gate
-Nqip qw ub frzd vdd pmos_rvt l=20n nfin=1 $ 1 fin: inverts ub from frz while frozen
-Nqin qw ub frzb vss nmos_rvt l=20n nfin=1 $ 1 fin: inverts ub from frzb while frozen
-Nqbn qb qw vss vss nmos_lvt l=20n nfin=4 $ 4 fins: drives 10 pass p and 10 pull-down fins
-Nqbp qb qw vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: same load rising
-Nqn q qb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives 6 pass n gates
-Nqp q qb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: same load rising
-* plate drivers
-Nt0n d0 q p0 vss nmos_rvt l=20n nfin=1 $ 1 fin: 48 aF plate
-Nt0p d0 qb p0 vdd pmos_rvt l=20n nfin=1 $ 1 fin: 48 aF plate
-Nz0 p0 qb vss vss nmos_rvt l=20n nfin=1 $ 1 fin: holds the plate low when q is low
-Nt1n d1 q p1 vss nmos_rvt l=20n nfin=1 $ 1 fin: 96 aF plate
-Nt1p d1 qb p1 vdd pmos_rvt l=20n nfin=1 $ 1 fin: 96 aF plate
-Nz1 p1 qb vss vss nmos_rvt l=20n nfin=1 $ 1 fin: holds the plate low when q is low
-Nt2n d2 q p2 vss nmos_rvt l=20n nfin=1 $ 1 fin: 0.19 fF plate
-Nt2p d2 qb p2 vdd pmos_rvt l=20n nfin=1 $ 1 fin: 0.19 fF plate
-Nz2 p2 qb vss vss nmos_rvt l=20n nfin=1 $ 1 fin: holds the plate low when q is low
-Nt3n d3 q p3 vss nmos_rvt l=20n nfin=1 $ 1 fin: 0.38 fF plate
-Nt3p d3 qb p3 vdd pmos_rvt l=20n nfin=1 $ 1 fin: 0.38 fF plate
-Nz3 p3 qb vss vss nmos_rvt l=20n nfin=1 $ 1 fin: 0.38 fF plate low within 10 ps
-Nt4n d4 q p4 vss nmos_rvt l=20n nfin=2 $ 2 fins: 0.77 fF plate within 10 ps
-Nt4p d4 qb p4 vdd pmos_rvt l=20n nfin=2 $ 2 fins: 0.77 fF plate within 10 ps
-Nz4 p4 qb vss vss nmos_rvt l=20n nfin=2 $ 2 fins: holds the 0.77 fF plate within 2 mV against the ramp on out
-Nt5n d5 q p5 vss nmos_rvt l=20n nfin=3 $ 3 fins: 1.5 fF plate within 10 ps
-Nt5p d5 qb p5 vdd pmos_rvt l=20n nfin=3 $ 3 fins: 1.5 fF plate within 10 ps
-Nz5 p5 qb vss vss nmos_rvt l=20n nfin=4 $ 4 fins: holds the 1.5 fF plate within 2 mV against the 0.8 mV/ps ramp on out
+* slope drive
+Nsbn sb slope vss vss nmos_lvt l=20n nfin=1 $ static control
+Nsbp sb slope vdd vdd pmos_lvt l=20n nfin=1 $ static control
+Nsn s sb vss vss nmos_lvt l=20n nfin=1 $ powers one inverter
+Nsp s sb vdd vdd pmos_lvt l=20n nfin=1 $ powers one inverter
+
+* latency direction
+* up = lsgn xor s: a positive code moves the held level up after a falling ramp and down after
+* a rising one, so the output edge moves the same way in time. The gate is a pass gate for s low
+* and an inverter powered from s and sb for s high.
+Nxan lsgn sb up vss nmos_rvt l=20n nfin=1 $ passes lsgn when s is low
+Nxap lsgn s up vdd pmos_rvt l=20n nfin=1 $ other half of the pass gate
+Nxip up lsgn s vdd pmos_rvt l=20n nfin=1 $ inverts lsgn when s is high
+Nxin up lsgn sb vss nmos_rvt l=20n nfin=1 $ inverts lsgn when s is high
+Nupn dn up vss vss nmos_lvt l=20n nfin=1 $ static control
+Nupp dn up vdd vdd pmos_lvt l=20n nfin=1 $ static control
+Nosn oup osgn vss vss nmos_lvt l=20n nfin=1 $ a positive offset code moves the level up
+Nosp oup osgn vdd vdd pmos_lvt l=20n nfin=1 $ static control
+Nodn odn oup vss vss nmos_lvt l=20n nfin=1 $ static control
+Nodp odn oup vdd vdd pmos_lvt l=20n nfin=1 $ static control
+
+* plate phase
+* No delay is needed before the plates move, because the slope latch opens half a period before
+* the freeze and CKI is steady for 40 ps around the freezing edge, so the direction is valid first.
+Nfan fa frz vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on frz
+Nfap fa frz vdd vdd pmos_lvt l=20n nfin=2 $ matches the pull-down edge
+Nfbn qw fa vss vss nmos_lvt l=20n nfin=2 $ 2 fins: fanout of 3
+Nfbp qw fa vdd vdd pmos_lvt l=20n nfin=3 $ same load rising
+Nqbn qb qw vss vss nmos_lvt l=20n nfin=4 $ 4 fins: four NOR inputs
+Nqbp qb qw vdd vdd pmos_lvt l=20n nfin=6 $ same load rising
+
+* bank enables
+* Each enable is high only while frozen and only for its direction, so the freeze moves the
+* plates of the code bits in one bank, one way, and nothing else.
+Nelun1 elu qb vss vss nmos_lvt l=20n nfin=3 $ NOR of qb and dn: 7 NAND inputs
+Nelun2 elu dn vss vss nmos_lvt l=20n nfin=3
+Nelup1 elux qb vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins, two in series
+Nelup2 elu dn elux vdd pmos_lvt l=20n nfin=6
+Neldn1 eld qb vss vss nmos_lvt l=20n nfin=3 $ NOR of qb and up: 7 NAND inputs
+Neldn2 eld up vss vss nmos_lvt l=20n nfin=3
+Neldp1 eldx qb vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins, two in series
+Neldp2 eld up eldx vdd pmos_lvt l=20n nfin=6
+Neoun1 eou qb vss vss nmos_lvt l=20n nfin=3 $ NOR of qb and odn: 6 NAND inputs
+Neoun2 eou odn vss vss nmos_lvt l=20n nfin=3
+Neoup1 eoux qb vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins, two in series
+Neoup2 eou odn eoux vdd pmos_lvt l=20n nfin=6
+Neodn1 eod qb vss vss nmos_lvt l=20n nfin=3 $ NOR of qb and oup: 6 NAND inputs
+Neodn2 eod oup vss vss nmos_lvt l=20n nfin=3
+Neodp1 eodx qb vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins, two in series
+Neodp2 eod oup eodx vdd pmos_lvt l=20n nfin=6
+
+* up plates
+* Low while tracking. NAND of the enable and the bit, then an inverter onto the plate.
+Nlu0a mlu0 elu xlu0 vss nmos_lvt l=20n nfin=1 $ 1 fin: drives the plate inverter
+Nlu0b xlu0 lc0 vss vss nmos_lvt l=20n nfin=1
+Nlu0c mlu0 elu vdd vdd pmos_lvt l=20n nfin=1
+Nlu0d mlu0 lc0 vdd vdd pmos_lvt l=20n nfin=1
+Nlu0n lu0 mlu0 vss vss nmos_lvt l=20n nfin=1 $ 31 aF plate within 10 ps
+Nlu0p lu0 mlu0 vdd vdd pmos_lvt l=20n nfin=1
+Nlu1a mlu1 elu xlu1 vss nmos_lvt l=20n nfin=1
+Nlu1b xlu1 lc1 vss vss nmos_lvt l=20n nfin=1
+Nlu1c mlu1 elu vdd vdd pmos_lvt l=20n nfin=1
+Nlu1d mlu1 lc1 vdd vdd pmos_lvt l=20n nfin=1
+Nlu1n lu1 mlu1 vss vss nmos_lvt l=20n nfin=1 $ 62 aF plate within 10 ps
+Nlu1p lu1 mlu1 vdd vdd pmos_lvt l=20n nfin=1
+Nlu2a mlu2 elu xlu2 vss nmos_lvt l=20n nfin=1
+Nlu2b xlu2 lc2 vss vss nmos_lvt l=20n nfin=1
+Nlu2c mlu2 elu vdd vdd pmos_lvt l=20n nfin=1
+Nlu2d mlu2 lc2 vdd vdd pmos_lvt l=20n nfin=1
+Nlu2n lu2 mlu2 vss vss nmos_lvt l=20n nfin=1 $ 0.12 fF plate within 10 ps
+Nlu2p lu2 mlu2 vdd vdd pmos_lvt l=20n nfin=1
+Nlu3a mlu3 elu xlu3 vss nmos_lvt l=20n nfin=1
+Nlu3b xlu3 lc3 vss vss nmos_lvt l=20n nfin=1
+Nlu3c mlu3 elu vdd vdd pmos_lvt l=20n nfin=1
+Nlu3d mlu3 lc3 vdd vdd pmos_lvt l=20n nfin=1
+Nlu3n lu3 mlu3 vss vss nmos_lvt l=20n nfin=1 $ 0.25 fF plate within 10 ps
+Nlu3p lu3 mlu3 vdd vdd pmos_lvt l=20n nfin=1
+Nlu4a mlu4 elu xlu4 vss nmos_lvt l=20n nfin=1
+Nlu4b xlu4 lc4 vss vss nmos_lvt l=20n nfin=1
+Nlu4c mlu4 elu vdd vdd pmos_lvt l=20n nfin=1
+Nlu4d mlu4 lc4 vdd vdd pmos_lvt l=20n nfin=1
+Nlu4n lu4 mlu4 vss vss nmos_lvt l=20n nfin=1 $ 0.5 fF plate within 10 ps
+Nlu4p lu4 mlu4 vdd vdd pmos_lvt l=20n nfin=1
+Nlu5a mlu5 elu xlu5 vss nmos_lvt l=20n nfin=1
+Nlu5b xlu5 lc5 vss vss nmos_lvt l=20n nfin=1
+Nlu5c mlu5 elu vdd vdd pmos_lvt l=20n nfin=1
+Nlu5d mlu5 lc5 vdd vdd pmos_lvt l=20n nfin=1
+Nlu5n lu5 mlu5 vss vss nmos_lvt l=20n nfin=2 $ 1 fF plate within 10 ps
+Nlu5p lu5 mlu5 vdd vdd pmos_lvt l=20n nfin=2
+Nlu6a mlu6 elu xlu6 vss nmos_lvt l=20n nfin=1
+Nlu6b xlu6 lc6 vss vss nmos_lvt l=20n nfin=1
+Nlu6c mlu6 elu vdd vdd pmos_lvt l=20n nfin=1
+Nlu6d mlu6 lc6 vdd vdd pmos_lvt l=20n nfin=1
+Nlu6n lu6 mlu6 vss vss nmos_lvt l=20n nfin=4 $ 2 fF plate within 10 ps
+Nlu6p lu6 mlu6 vdd vdd pmos_lvt l=20n nfin=4
+Nou0a mou0 eou xou0 vss nmos_lvt l=20n nfin=1 $ 1 fin: drives the plate inverter
+Nou0b xou0 oc0 vss vss nmos_lvt l=20n nfin=1
+Nou0c mou0 eou vdd vdd pmos_lvt l=20n nfin=1
+Nou0d mou0 oc0 vdd vdd pmos_lvt l=20n nfin=1
+Nou0n ou0 mou0 vss vss nmos_lvt l=20n nfin=1 $ 31 aF plate within 10 ps
+Nou0p ou0 mou0 vdd vdd pmos_lvt l=20n nfin=1
+Nou1a mou1 eou xou1 vss nmos_lvt l=20n nfin=1
+Nou1b xou1 oc1 vss vss nmos_lvt l=20n nfin=1
+Nou1c mou1 eou vdd vdd pmos_lvt l=20n nfin=1
+Nou1d mou1 oc1 vdd vdd pmos_lvt l=20n nfin=1
+Nou1n ou1 mou1 vss vss nmos_lvt l=20n nfin=1 $ 62 aF plate within 10 ps
+Nou1p ou1 mou1 vdd vdd pmos_lvt l=20n nfin=1
+Nou2a mou2 eou xou2 vss nmos_lvt l=20n nfin=1
+Nou2b xou2 oc2 vss vss nmos_lvt l=20n nfin=1
+Nou2c mou2 eou vdd vdd pmos_lvt l=20n nfin=1
+Nou2d mou2 oc2 vdd vdd pmos_lvt l=20n nfin=1
+Nou2n ou2 mou2 vss vss nmos_lvt l=20n nfin=1 $ 0.12 fF plate within 10 ps
+Nou2p ou2 mou2 vdd vdd pmos_lvt l=20n nfin=1
+Nou3a mou3 eou xou3 vss nmos_lvt l=20n nfin=1
+Nou3b xou3 oc3 vss vss nmos_lvt l=20n nfin=1
+Nou3c mou3 eou vdd vdd pmos_lvt l=20n nfin=1
+Nou3d mou3 oc3 vdd vdd pmos_lvt l=20n nfin=1
+Nou3n ou3 mou3 vss vss nmos_lvt l=20n nfin=1 $ 0.25 fF plate within 10 ps
+Nou3p ou3 mou3 vdd vdd pmos_lvt l=20n nfin=1
+Nou4a mou4 eou xou4 vss nmos_lvt l=20n nfin=1
+Nou4b xou4 oc4 vss vss nmos_lvt l=20n nfin=1
+Nou4c mou4 eou vdd vdd pmos_lvt l=20n nfin=1
+Nou4d mou4 oc4 vdd vdd pmos_lvt l=20n nfin=1
+Nou4n ou4 mou4 vss vss nmos_lvt l=20n nfin=1 $ 0.5 fF plate within 10 ps
+Nou4p ou4 mou4 vdd vdd pmos_lvt l=20n nfin=1
+Nou5a mou5 eou xou5 vss nmos_lvt l=20n nfin=1
+Nou5b xou5 oc5 vss vss nmos_lvt l=20n nfin=1
+Nou5c mou5 eou vdd vdd pmos_lvt l=20n nfin=1
+Nou5d mou5 oc5 vdd vdd pmos_lvt l=20n nfin=1
+Nou5n ou5 mou5 vss vss nmos_lvt l=20n nfin=2 $ 1 fF plate within 10 ps
+Nou5p ou5 mou5 vdd vdd pmos_lvt l=20n nfin=2
+
+* down plates
+* High while tracking. NAND of the enable and the bit straight onto the plate.
+Nld0a ld0 eld xld0 vss nmos_lvt l=20n nfin=2 $ 31 aF plate within 10 ps, two in series
+Nld0b xld0 lc0 vss vss nmos_lvt l=20n nfin=2
+Nld0c ld0 eld vdd vdd pmos_lvt l=20n nfin=1
+Nld0d ld0 lc0 vdd vdd pmos_lvt l=20n nfin=1
+Nld1a ld1 eld xld1 vss nmos_lvt l=20n nfin=2 $ 62 aF plate within 10 ps, two in series
+Nld1b xld1 lc1 vss vss nmos_lvt l=20n nfin=2
+Nld1c ld1 eld vdd vdd pmos_lvt l=20n nfin=1
+Nld1d ld1 lc1 vdd vdd pmos_lvt l=20n nfin=1
+Nld2a ld2 eld xld2 vss nmos_lvt l=20n nfin=2 $ 0.12 fF plate within 10 ps, two in series
+Nld2b xld2 lc2 vss vss nmos_lvt l=20n nfin=2
+Nld2c ld2 eld vdd vdd pmos_lvt l=20n nfin=1
+Nld2d ld2 lc2 vdd vdd pmos_lvt l=20n nfin=1
+Nld3a ld3 eld xld3 vss nmos_lvt l=20n nfin=2 $ 0.25 fF plate within 10 ps, two in series
+Nld3b xld3 lc3 vss vss nmos_lvt l=20n nfin=2
+Nld3c ld3 eld vdd vdd pmos_lvt l=20n nfin=1
+Nld3d ld3 lc3 vdd vdd pmos_lvt l=20n nfin=1
+Nld4a ld4 eld xld4 vss nmos_lvt l=20n nfin=2 $ 0.5 fF plate within 10 ps, two in series
+Nld4b xld4 lc4 vss vss nmos_lvt l=20n nfin=2
+Nld4c ld4 eld vdd vdd pmos_lvt l=20n nfin=1
+Nld4d ld4 lc4 vdd vdd pmos_lvt l=20n nfin=1
+Nld5a ld5 eld xld5 vss nmos_lvt l=20n nfin=4 $ 1 fF plate within 10 ps, two in series
+Nld5b xld5 lc5 vss vss nmos_lvt l=20n nfin=4
+Nld5c ld5 eld vdd vdd pmos_lvt l=20n nfin=2
+Nld5d ld5 lc5 vdd vdd pmos_lvt l=20n nfin=2
+Nld6a ld6 eld xld6 vss nmos_lvt l=20n nfin=8 $ 2 fF plate within 10 ps, two in series
+Nld6b xld6 lc6 vss vss nmos_lvt l=20n nfin=8
+Nld6c ld6 eld vdd vdd pmos_lvt l=20n nfin=4
+Nld6d ld6 lc6 vdd vdd pmos_lvt l=20n nfin=4
+Nod0a od0 eod xod0 vss nmos_lvt l=20n nfin=2 $ 31 aF plate within 10 ps, two in series
+Nod0b xod0 oc0 vss vss nmos_lvt l=20n nfin=2
+Nod0c od0 eod vdd vdd pmos_lvt l=20n nfin=1
+Nod0d od0 oc0 vdd vdd pmos_lvt l=20n nfin=1
+Nod1a od1 eod xod1 vss nmos_lvt l=20n nfin=2 $ 62 aF plate within 10 ps, two in series
+Nod1b xod1 oc1 vss vss nmos_lvt l=20n nfin=2
+Nod1c od1 eod vdd vdd pmos_lvt l=20n nfin=1
+Nod1d od1 oc1 vdd vdd pmos_lvt l=20n nfin=1
+Nod2a od2 eod xod2 vss nmos_lvt l=20n nfin=2 $ 0.12 fF plate within 10 ps, two in series
+Nod2b xod2 oc2 vss vss nmos_lvt l=20n nfin=2
+Nod2c od2 eod vdd vdd pmos_lvt l=20n nfin=1
+Nod2d od2 oc2 vdd vdd pmos_lvt l=20n nfin=1
+Nod3a od3 eod xod3 vss nmos_lvt l=20n nfin=2 $ 0.25 fF plate within 10 ps, two in series
+Nod3b xod3 oc3 vss vss nmos_lvt l=20n nfin=2
+Nod3c od3 eod vdd vdd pmos_lvt l=20n nfin=1
+Nod3d od3 oc3 vdd vdd pmos_lvt l=20n nfin=1
+Nod4a od4 eod xod4 vss nmos_lvt l=20n nfin=2 $ 0.5 fF plate within 10 ps, two in series
+Nod4b xod4 oc4 vss vss nmos_lvt l=20n nfin=2
+Nod4c od4 eod vdd vdd pmos_lvt l=20n nfin=1
+Nod4d od4 oc4 vdd vdd pmos_lvt l=20n nfin=1
+Nod5a od5 eod xod5 vss nmos_lvt l=20n nfin=4 $ 1 fF plate within 10 ps, two in series
+Nod5b xod5 oc5 vss vss nmos_lvt l=20n nfin=4
+Nod5c od5 eod vdd vdd pmos_lvt l=20n nfin=2
+Nod5d od5 oc5 vdd vdd pmos_lvt l=20n nfin=2
+
 * wire load
-Cwslb slb vss {0.15f*wfac}
-Cwub ub vss {0.15f*wfac}
+Cwsb sb vss {0.15f*wfac}
+Cws s vss {0.15f*wfac}
+Cwup up vss {0.15f*wfac}
+Cwdn dn vss {0.15f*wfac}
+Cwoup oup vss {0.15f*wfac}
+Cwodn odn vss {0.15f*wfac}
 Cwfa fa vss {0.15f*wfac}
-Cwfad fad vss {0.15f*wfac}
-Cwfrzd frzd vss {0.15f*wfac}
-Cwfrzb frzb vss {0.15f*wfac}
 Cwqw qw vss {0.15f*wfac}
 Cwqb qb vss {0.15f*wfac}
-Cwq q vss {0.15f*wfac}
-Cwp0 p0 vss {0.15f*wfac}
-Cwp1 p1 vss {0.15f*wfac}
-Cwp2 p2 vss {0.15f*wfac}
-Cwp3 p3 vss {0.15f*wfac}
-Cwp4 p4 vss {0.15f*wfac}
-Cwp5 p5 vss {0.15f*wfac}
+Cwelux elux vss {0.15f*wfac}
+Cwelu elu vss {0.15f*wfac}
+Cweldx eldx vss {0.15f*wfac}
+Cweld eld vss {0.15f*wfac}
+Cweoux eoux vss {0.15f*wfac}
+Cweou eou vss {0.15f*wfac}
+Cweodx eodx vss {0.15f*wfac}
+Cweod eod vss {0.15f*wfac}
+Cwmlu0 mlu0 vss {0.15f*wfac}
+Cwmlu1 mlu1 vss {0.15f*wfac}
+Cwmlu2 mlu2 vss {0.15f*wfac}
+Cwmlu3 mlu3 vss {0.15f*wfac}
+Cwmlu4 mlu4 vss {0.15f*wfac}
+Cwmlu5 mlu5 vss {0.15f*wfac}
+Cwmlu6 mlu6 vss {0.15f*wfac}
+Cwxlu0 xlu0 vss {0.15f*wfac}
+Cwxlu1 xlu1 vss {0.15f*wfac}
+Cwxlu2 xlu2 vss {0.15f*wfac}
+Cwxlu3 xlu3 vss {0.15f*wfac}
+Cwxlu4 xlu4 vss {0.15f*wfac}
+Cwxlu5 xlu5 vss {0.15f*wfac}
+Cwxlu6 xlu6 vss {0.15f*wfac}
+Cwlu0 lu0 vss {0.15f*wfac}
+Cwlu1 lu1 vss {0.15f*wfac}
+Cwlu2 lu2 vss {0.15f*wfac}
+Cwlu3 lu3 vss {0.15f*wfac}
+Cwlu4 lu4 vss {0.15f*wfac}
+Cwlu5 lu5 vss {0.15f*wfac}
+Cwlu6 lu6 vss {0.15f*wfac}
+Cwmou0 mou0 vss {0.15f*wfac}
+Cwmou1 mou1 vss {0.15f*wfac}
+Cwmou2 mou2 vss {0.15f*wfac}
+Cwmou3 mou3 vss {0.15f*wfac}
+Cwmou4 mou4 vss {0.15f*wfac}
+Cwmou5 mou5 vss {0.15f*wfac}
+Cwxou0 xou0 vss {0.15f*wfac}
+Cwxou1 xou1 vss {0.15f*wfac}
+Cwxou2 xou2 vss {0.15f*wfac}
+Cwxou3 xou3 vss {0.15f*wfac}
+Cwxou4 xou4 vss {0.15f*wfac}
+Cwxou5 xou5 vss {0.15f*wfac}
+Cwou0 ou0 vss {0.15f*wfac}
+Cwou1 ou1 vss {0.15f*wfac}
+Cwou2 ou2 vss {0.15f*wfac}
+Cwou3 ou3 vss {0.15f*wfac}
+Cwou4 ou4 vss {0.15f*wfac}
+Cwou5 ou5 vss {0.15f*wfac}
+Cwxld0 xld0 vss {0.15f*wfac}
+Cwxld1 xld1 vss {0.15f*wfac}
+Cwxld2 xld2 vss {0.15f*wfac}
+Cwxld3 xld3 vss {0.15f*wfac}
+Cwxld4 xld4 vss {0.15f*wfac}
+Cwxld5 xld5 vss {0.15f*wfac}
+Cwxld6 xld6 vss {0.15f*wfac}
+Cwld0 ld0 vss {0.15f*wfac}
+Cwld1 ld1 vss {0.15f*wfac}
+Cwld2 ld2 vss {0.15f*wfac}
+Cwld3 ld3 vss {0.15f*wfac}
+Cwld4 ld4 vss {0.15f*wfac}
+Cwld5 ld5 vss {0.15f*wfac}
+Cwld6 ld6 vss {0.15f*wfac}
+Cwxod0 xod0 vss {0.15f*wfac}
+Cwxod1 xod1 vss {0.15f*wfac}
+Cwxod2 xod2 vss {0.15f*wfac}
+Cwxod3 xod3 vss {0.15f*wfac}
+Cwxod4 xod4 vss {0.15f*wfac}
+Cwxod5 xod5 vss {0.15f*wfac}
+Cwod0 od0 vss {0.15f*wfac}
+Cwod1 od1 vss {0.15f*wfac}
+Cwod2 od2 vss {0.15f*wfac}
+Cwod3 od3 vss {0.15f*wfac}
+Cwod4 od4 vss {0.15f*wfac}
+Cwod5 od5 vss {0.15f*wfac}
 .ends
