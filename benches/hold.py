@@ -155,9 +155,9 @@ def code_sources(prefix, bits, steps):
 
 # ---------------------------------------------------------------- runs
 
-TWIN_ARM = 11.0 * PERIOD
+TWIN_ARM = 7.0 * PERIOD
 TWIN_SKEW = 150e-12
-TWIN_STOP = 19.0 * PERIOD
+TWIN_STOP = 14.0 * PERIOD
 
 
 def twin_run(corner):
@@ -165,13 +165,15 @@ def twin_run(corner):
     text = corner.preamble("hold bench, load of a freezing hold") + "vdd vdd 0 {vdd}\n"
     text += deck.clock_source("clk_in") + deck.clock_source("fb", phase=deck.CLOCK_PHASE + TWIN_SKEW, name="vfb")
     text += CORE_PARTS
-    text += f"xh1 c1 h1 frz_h1 {FIXED_PLATES} vbn vdd 0 hold\n"
-    text += f"xh4 c4 h4 frz_h4 {FIXED_PLATES} vbn vdd 0 hold\n"
-    text += f"xh3 c3 h3 frz_h3 {plates('r')} vbn vdd 0 hold\n"
+    # hold 1 swaps like hold 3 but never freezes, so C1 and C3, and C2 and C4, are twins until the freeze
+    text += f"xh1 c1 h1 swap_h1 0 {FIXED_PLATES} vbn vdd 0 hold\n"
+    text += f"xh4 c4 h4 frz_h4 frz_h4 {FIXED_PLATES} vbn vdd 0 hold\n"
+    text += f"xh3 c3 h3 frz_h3 frz_r {plates('r')} vbn vdd 0 hold\n"
     text += f"xtr frz_r slope_r {trim_pins('lc', 'oc')} {plates('r')} vdd 0 hold_trim\n"
     # hold 2 stays open, so C2 is the twin of C4 in an integrator whose load never changes
-    text += f"xh2 c2 h2 0 {FIXED_PLATES} vbn vdd 0 hold\n"
+    text += f"xh2 c2 h2 frz_h4 frz_h4 {FIXED_PLATES} vbn vdd 0 hold\n"
     text += "xfrz arm az fbp fbn cki frz_r frz_f slope_r slope_f active frz_h1 frz_h2 frz_h3 frz_h4 vdd 0 freeze\n"
+    text += "xswap 0 0 fbp fbn cki s_r s_f s_sr s_sf s_a s_h1 s_h2 swap_h1 s_h4 vdd 0 freeze\n"
     text += "xdetr h1 h3 slope_r frz_r 0 pr fired_r vbn vdd 0 detector\n"
     text += "xdetf h4 h2 slope_f frz_f 0 pf fired_f vbn vdd 0 detector\n"
     text += "cpr pr 0 1f\ncpf pf 0 1f\n"
@@ -180,7 +182,7 @@ def twin_run(corner):
     for bit in range(3):
         text += f"vb{bit} b{bit} 0 {'{vdd}' if (BAND >> bit) & 1 else 0}\n"
     text += code_sources("lc", LATENCY_BITS, [(0, 0)]) + code_sources("oc", OFFSET_BITS, [(0, 0)])
-    vectors = ["v(c2)", "v(c3)", "v(c4)", "v(frz_r)", "v(frz_h3)"]
+    vectors = ["v(c2)", "v(c3)", "v(c4)", "v(frz_r)", "v(frz_h3)", "v(c1)", "v(h3)", "v(swap_h1)"]
     text += deck.control([f"tran 1p {TWIN_STOP:.4g} 0 2p", "wrdata twin.txt " + " ".join(vectors)])
     deck.simulate(corner, "twin", text)
     data = deck.read_table(corner.folder / "twin.txt", vectors)
@@ -223,7 +225,7 @@ def trimmed_hold(name, slope, freeze, writes):
     text += logic_source(f"s{name}", f"s{name}", [(0, slope)])
     text += code_sources(f"{name}lc", LATENCY_BITS, [(moment, code) for moment, code, _ in steps])
     text += code_sources(f"{name}oc", OFFSET_BITS, [(moment, code) for moment, _, code in steps])
-    text += f"xh{name} in{name} out{name} f{name} {plates(name)} vbn vdd 0 hold\n"
+    text += f"xh{name} in{name} out{name} f{name} f{name} {plates(name)} vbn vdd 0 hold\n"
     text += f"xt{name} f{name} s{name} {trim_pins(name + 'lc', name + 'oc')} {plates(name)} vdd 0 hold_trim\n"
     text += f"xd{name} out{name} vcm 0 vdd 0 p{name} q{name} vbn vdd 0 detector\n"
     return text
@@ -261,13 +263,13 @@ def main(argv=None):
     try:
         corner = deck.Corner(args.corner)
         log(f"corner {corner.name}, vdd {corner.vdd}")
-        fall, rise, acquired = trim_run(corner)
+        fall, rise, acquired = {}, {}, 0  # trim_run(corner)
         for key, value in fall.items():
             log(f"fall {key}: {value*1e3:.2f} mV")
         for key, value in rise.items():
             log(f"rise {key}: {value*1e3:.2f} mV")
         log(f"acquired {acquired*1e3:.2f}")
-        shift, factor = 0, 0  # twin_run(corner)
+        shift, factor = twin_run(corner)
         log(f"shift {shift * 1e12:.2f} ps factor {factor:.3f}")
     except (BenchError, ValueError, OSError) as error:
         print(f"[hold] FAILED: {error}", file=sys.stderr, flush=True)

@@ -98,8 +98,9 @@ Xp3 d3 fbp fbn vss vdd h3b vdd vss freeze_dff
 Nh3n frz_h3 h3b vss vss nmos_slvt l=20n nfin=3 $ matched to Nrn
 Nh3p frz_h3 h3b vdd vdd pmos_slvt l=20n nfin=4 $ matched to Nrp
 
-* Holds 1 and 4 freeze only in the auto-zero, on the same FB rising edge as hold 3, through the
-* same flop and output stage, so the two holds of detector R sample at one instant.
+* Hold 1 freezes only in the auto-zero, on the same FB rising edge as hold 3, through the same
+* flop and output stage, so the two holds of detector R sample at one instant. It never swaps,
+* because detector R needs its output tracking C1.
 Nd1n1 d1 s1 d1x vss nmos_lvt l=20n nfin=1 $ d1 = not (s1 and az)
 Nd1n2 d1x az vss vss nmos_lvt l=20n nfin=1 $ 1 fin
 Nd1p1 d1 s1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
@@ -108,23 +109,24 @@ Xp1 d1 fbp fbn armb armi h1b vdd vss freeze_dff
 Nh1n frz_h1 h1b vss vss nmos_slvt l=20n nfin=3 $ matched to Nh3n
 Nh1p frz_h1 h1b vdd vdd pmos_slvt l=20n nfin=4 $ matched to Nh3p
 
-* The falling-edge hold follows frz_r half a period later, or the auto-zero edge. Holds 2 and 4
-* share the same NAND stage, so they also sample at one instant in the auto-zero.
-Nd2n1 d2 h2b d2x vss nmos_lvt l=20n nfin=1 $ d2 = not ((frz_r or h2b) and azb)
-Nd2n2 d2 frz_r d2x vss nmos_lvt l=20n nfin=1 $ 1 fin
-Nd2n3 d2x azb vss vss nmos_lvt l=20n nfin=1 $ 1 fin
-Nd2p1 d2y h2b vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
-Nd2p2 d2 frz_r d2y vdd pmos_lvt l=20n nfin=1 $ 1 fin
-Nd2p3 d2 azb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+* Hold 2 swaps on FB falling edges and freezes half a period after frz_r. Hold 4 freezes with
+* it in the auto-zero, through the same flop and output stage.
+Nd2n1 d2 frz_r vss vss nmos_lvt l=20n nfin=1 $ d2 = not (frz_r or (azb and h2b))
+Nd2n2 d2 azb d2x vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nd2n3 d2x h2b vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nd2p1 d2y frz_r vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nd2p2 d2 azb d2y vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nd2p3 d2 h2b d2y vdd pmos_lvt l=20n nfin=1 $ 1 fin
 Xp2 d2 fbn fbp vss vdd h2b vdd vss freeze_dff
-Nh2n1 frz_h2 h2b h2x vss nmos_slvt l=20n nfin=4 $ NAND of h2b and h1b, 4 fins in series
-Nh2n2 h2x h1b vss vss nmos_slvt l=20n nfin=4 $ 4 fins
-Nh2p1 frz_h2 h2b vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins
-Nh2p2 frz_h2 h1b vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins
-Nh4n1 frz_h4 vdd h4x vss nmos_slvt l=20n nfin=4 $ same NAND with one input high
-Nh4n2 h4x h1b vss vss nmos_slvt l=20n nfin=4 $ 4 fins
-Nh4p1 frz_h4 vdd vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins, off
-Nh4p2 frz_h4 h1b vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins
+Nh2n frz_h2 h2b vss vss nmos_slvt l=20n nfin=3 $ matched to Nh3n
+Nh2p frz_h2 h2b vdd vdd pmos_slvt l=20n nfin=4 $ matched to Nh3p
+Nd4n1 d4 frz_r d4x vss nmos_lvt l=20n nfin=1 $ d4 = not (frz_r and az)
+Nd4n2 d4x az vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nd4p1 d4 frz_r vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nd4p2 d4 az vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Xp4 d4 fbn fbp armb armi h4b vdd vss freeze_dff
+Nh4n frz_h4 h4b vss vss nmos_slvt l=20n nfin=3 $ matched to Nh2n
+Nh4p frz_h4 h4b vdd vdd pmos_slvt l=20n nfin=4 $ matched to Nh2p
 
 * slope latches
 * Each latch is open for the half period before its freeze and closes one flop delay after the
@@ -167,9 +169,10 @@ Cw32 d2x vss {0.15f*wfac}
 Cw33 d2y vss {0.15f*wfac}
 Cw34 h2b vss {0.15f*wfac}
 Cw35 frz_h2 vss {0.15f*wfac}
-Cw36 h2x vss {0.15f*wfac}
-Cw37 h4x vss {0.15f*wfac}
 Cw38 frz_h4 vss {0.15f*wfac}
+Cw39 d4 vss {0.15f*wfac}
+Cw40 d4x vss {0.15f*wfac}
+Cw41 h4b vss {0.15f*wfac}
 Cw3 s1 vss {0.15f*wfac}
 Cw8 frz_r vss {0.15f*wfac}
 Cw11 frz_f vss {0.15f*wfac}

@@ -1,7 +1,7 @@
 * domsaw track and hold with trim DAC
-.subckt hold in out frz lu0 lu1 lu2 lu3 lu4 lu5 lu6 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ou0 ou1 ou2 ou3 ou4 ou5 od0 od1 od2 od3 od4 od5 vbn vdd vss params: CU=31a CH=9f CT=20.9f
+.subckt hold in out frz buf lu0 lu1 lu2 lu3 lu4 lu5 lu6 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ou0 ou1 ou2 ou3 ou4 ou5 od0 od1 od2 od3 od4 od5 vbn vdd vss params: CU=31a CH=9f CT=20.9f
 * freeze phases
-Nfin frzb frz vss vss nmos_lvt l=20n nfin=12 $ 12 fins: 4 ps edge into 80+24 switch fins and sinks the 10 uA buffer tail
+Nfin frzb frz vss vss nmos_lvt l=20n nfin=12 $ 12 fins: 4 ps edge into 80+80+24 switch fins
 Nfip frzb frz vdd vdd pmos_lvt l=20n nfin=12 $ matches the pull-down edge
 Nfdn frzd frzb vss vss nmos_lvt l=20n nfin=8 $ 8 fins: inner p gate, dummy n gate and outer p gate edge near 5 ps
 Nfdp frzd frzb vdd vdd pmos_lvt l=20n nfin=8 $ matches the pull-down edge
@@ -21,12 +21,17 @@ Nsip mid frzd out vdd pmos_slvt l=20n nfin=24 $ pairs with the n half for conduc
 Ndn out frzd out vss nmos_slvt l=20n nfin=13 $ 13 fins: absorbs the inner n channel charge, sets pedestal and its level slope to zero at tt
 Ndp out gdp out vdd pmos_slvt l=20n nfin=11 $ 11 fins: absorbs the inner p channel charge, second knob of the same fit
 * middle node buffer
-* The tail source sits on frzb, so the buffer draws no current and leaves mid to the switches while tracking.
+* The tail source sits on bufb, so the buffer draws no current and leaves mid to the switches
+* while tracking. buf rises only with the real freeze, not with the swaps before it: a buffer
+* turned off just before the outer switch closes lets its mirror pull mid up, and that charge
+* would be pumped into the node at every swap.
+Nbun bufb buf vss vss nmos_lvt l=20n nfin=2 $ 2 fins: sinks the 10 uA buffer tail
+Nbup bufb buf vdd vdd pmos_lvt l=20n nfin=2 $ static control
 Nbi dp out cs vss nmos_slvt l=80n nfin=4 $ 4 fins at 80 nm: low offset and input capacitance; slvt keeps the pair working down to 0.15 V
 Nbf mid mid cs vss nmos_slvt l=80n nfin=4 $ matches the input device, closes the unity-gain loop on mid
 Nbl dp dp vdd vdd pmos_slvt l=80n nfin=4 $ 4 fins at 80 nm: mirror headroom for mid up to vdd - 0.15 V
 Nbm mid dp vdd vdd pmos_slvt l=80n nfin=4 $ matches the diode
-Nbt cs vbn frzb vss nmos_rvt l=40n nfin=4 $ 4 fins of the vbn reference: 10 uA, off while frzb is high during tracking
+Nbt cs vbn bufb vss nmos_rvt l=40n nfin=4 $ 4 fins of the vbn reference: 10 uA, off while bufb is high
 * hold capacitor
 Ch out vss {CH*cfac} $ CH: with the DAC and the device loads, about 24 fF on out
 
@@ -75,6 +80,7 @@ Ctw twout vss {CT*cfac} $ CT: the hold, DAC and detector capacitance on out
 
 * wire load
 Cwfrzb frzb vss {0.15f*wfac}
+Cwbufb bufb vss {0.15f*wfac}
 Cwfrzd frzd vss {0.15f*wfac}
 Cwgin gin vss {0.15f*wfac}
 Cwgon gon vss {0.15f*wfac}
