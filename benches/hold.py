@@ -74,6 +74,33 @@ def crossing_shift(t, reference, test, t_event, cycles_before=3, cycles_after=6,
     return float(np.max(np.abs(delays[cycles_before:] - before))), delays
 
 
+def twin_shift(t, reference, test, t_event, period=PERIOD):
+    """Worst move, after t_event, of the delay from the reference's crossing to the test's
+
+    Both are triangles of one polarity crossing the reference's mid-level of the cycles before
+    t_event. A drift common to both twins cancels.
+    """
+    t = np.asarray(t, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    test = np.asarray(test, dtype=float)
+    before = (t < t_event) & (t >= t_event - 2 * period)
+    if np.count_nonzero(before) < 20:
+        raise ValueError("no cycles before the event")
+    level = (float(np.max(reference[before])) + float(np.min(reference[before]))) / 2
+    first = measure.crossings(t, reference, level, +1)
+    second = measure.crossings(t, test, level, +1)
+    if len(first) < 4 or len(first) != len(second):
+        raise ValueError(f"{len(first)} reference and {len(second)} test crossings")
+    delays = second - first
+    if np.any(np.abs(delays) > period / 4):
+        raise ValueError("the twins cross more than a quarter period apart")
+    early = first < t_event
+    late = first > t_event
+    if np.count_nonzero(early) < 2 or np.count_nonzero(late) < 2:
+        raise ValueError("need two crossings before and after the event")
+    return float(np.max(np.abs(delays[late] - np.mean(delays[early])))), delays
+
+
 def leak_rate(t, v, start, stop):
     """Slope of a held level in V/s from a straight-line fit"""
     t = np.asarray(t, dtype=float)
@@ -155,49 +182,84 @@ def code_sources(prefix, bits, steps):
 
 # ---------------------------------------------------------------- runs
 
-TWIN_ARM = 7.0 * PERIOD
-TWIN_SKEW = 150e-12
-TWIN_STOP = 14.0 * PERIOD
+SETTLE_CYCLES = 40
+ARM_AT = 1.2 * PERIOD
+LOAD_SKEW = 150e-12
+LOAD_STOP = 7.0 * PERIOD
 
 
-def twin_run(corner):
-    """C4's crossing against its twin C2 while hold 3 freezes, and the ramp shape"""
-    text = corner.preamble("hold bench, load of a freezing hold") + "vdd vdd 0 {vdd}\n"
-    text += deck.clock_source("clk_in") + deck.clock_source("fb", phase=deck.CLOCK_PHASE + TWIN_SKEW, name="vfb")
+def load_deck(corner, title, arm, loads):
+    """Bias, receivers, corrector, both integrators, the four holds and the freeze block
+
+    The trims only drive plates, which sit at their tracking levels here. The detectors load the
+    holds only in the measured run, to keep the settling run short. They load C1 and C3 alike and
+    C2 and C4 alike, so their start cancels in the twins.
+    """
+    text = corner.preamble(title) + "vdd vdd 0 {vdd}\n"
+    text += deck.clock_source("clk_in") + deck.clock_source("fb", phase=deck.CLOCK_PHASE + LOAD_SKEW, name="vfb")
     text += CORE_PARTS
-    # hold 1 swaps like hold 3 but never freezes, so C1 and C3, and C2 and C4, are twins until the freeze
+    # hold 1 swaps like hold 3 and never freezes, and hold 2 tracks like hold 4, so the two
+    # integrators are twins until hold 3 freezes
     text += f"xh1 c1 h1 swap_h1 0 {FIXED_PLATES} vbn vdd 0 hold\n"
     text += f"xh4 c4 h4 frz_h4 frz_h4 {FIXED_PLATES} vbn vdd 0 hold\n"
-    text += f"xh3 c3 h3 frz_h3 frz_r {plates('r')} vbn vdd 0 hold\n"
-    text += f"xtr frz_r slope_r {trim_pins('lc', 'oc')} {plates('r')} vdd 0 hold_trim\n"
-    # hold 2 stays open, so C2 is the twin of C4 in an integrator whose load never changes
+    text += f"xh3 c3 h3 frz_h3 frz_r {FIXED_PLATES} vbn vdd 0 hold\n"
     text += f"xh2 c2 h2 frz_h4 frz_h4 {FIXED_PLATES} vbn vdd 0 hold\n"
     text += "xfrz arm az fbp fbn cki frz_r frz_f slope_r slope_f active frz_h1 frz_h2 frz_h3 frz_h4 vdd 0 freeze\n"
     text += "xswap 0 0 fbp fbn cki s_r s_f s_sr s_sf s_a s_h1 s_h2 swap_h1 s_h4 vdd 0 freeze\n"
-    text += "xdetr h1 h3 slope_r frz_r 0 pr fired_r vbn vdd 0 detector\n"
-    text += "xdetf h4 h2 slope_f frz_f 0 pf fired_f vbn vdd 0 detector\n"
-    text += "cpr pr 0 1f\ncpf pf 0 1f\n"
-    text += logic_source("arm", "arm", [(0, 0), (TWIN_ARM, 1)]) + logic_source("az", "az", [(0, 0)])
-    text += f"vrst rstint 0 pwl(0 {{vdd}} {2 * PERIOD:.4g} {{vdd}} {2 * PERIOD + 10e-12:.4g} 0)\n"
+    if loads:
+        text += "xdetr h1 h3 slope_r frz_r 0 pr fired_r vbn vdd 0 detector\n"
+        text += "xdetf h4 h2 slope_f frz_f 0 pf fired_f vbn vdd 0 detector\n"
+    text += logic_source("arm", "arm", [(0, 0), (ARM_AT, 1)] if arm else [(0, 0)])
+    text += logic_source("az", "az", [(0, 0)])
     for bit in range(3):
         text += f"vb{bit} b{bit} 0 {'{vdd}' if (BAND >> bit) & 1 else 0}\n"
-    text += code_sources("lc", LATENCY_BITS, [(0, 0)]) + code_sources("oc", OFFSET_BITS, [(0, 0)])
-    vectors = ["v(c2)", "v(c3)", "v(c4)", "v(frz_r)", "v(frz_h3)", "v(c1)", "v(h3)", "v(swap_h1)"]
-    text += deck.control([f"tran 1p {TWIN_STOP:.4g} 0 2p", "wrdata twin.txt " + " ".join(vectors)])
-    deck.simulate(corner, "twin", text)
-    data = deck.read_table(corner.folder / "twin.txt", vectors)
+    return text
+
+
+def snapshot(nodes):
+    """.ic lines for every node of a run stopped at a whole number of periods"""
+    lines = []
+    for name, value in nodes.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if "#" in node or node in ("time", "vdd") or name.startswith("i("):
+            continue
+        lines.append(f".ic v({node})={value:.6g}")
+    if len(lines) < 100:
+        raise BenchError(f"the settled snapshot holds only {len(lines)} nodes")
+    return "\n".join(lines) + "\n"
+
+
+def load_run(corner):
+    """C4's crossing of its mid-level before and after hold 3 freezes, from a settled start"""
+    # settle with the holds swapping, on a coarser step
+    text = load_deck(corner, "hold bench, settling", arm=False, loads=False)
+    text += f"vrst rstint 0 pwl(0 {{vdd}} {2 * PERIOD:.4g} {{vdd}} {2 * PERIOD + 10e-12:.4g} 0)\n"
+    stop = SETTLE_CYCLES * PERIOD
+    text += deck.control(["set filetype=ascii", f"tran 1p {stop:.4g} {stop - PERIOD:.4g} 5p",
+                          "wrdata settle.txt v(c3) v(c4)", "write settle.raw"])
+    deck.simulate(corner, "settle", text)
+    data = deck.read_table(corner.folder / "settle.txt", ["v(c3)", "v(c4)"])
+    presets = snapshot(deck.read_ascii_raw(corner.folder / "settle.raw", stop))
+
+    # freeze hold 3 from the settled state
+    text = load_deck(corner, "hold bench, load of a freezing hold", arm=True, loads=True) + "vrst rstint 0 0\n" + presets
+    vectors = ["v(c1)", "v(c2)", "v(c3)", "v(c4)", "v(frz_r)", "v(frz_h3)"]
+    text += deck.control([f"tran 1p {LOAD_STOP:.4g} 0 2p", "wrdata load.txt " + " ".join(vectors)])
+    deck.simulate(corner, "load", text)
+    data = deck.read_table(corner.folder / "load.txt", vectors)
     t = data["time"]
     frozen = measure.crossings(t, data["v(frz_r)"], corner.vdd / 2, +1)
     if len(frozen) != 1:
-        raise BenchError(f"twin: frz_r rose {len(frozen)} times")
-    shift, delays = crossing_shift(t, data["v(c2)"], data["v(c4)"], frozen[0])
+        raise BenchError(f"load: frz_r rose {len(frozen)} times")
+    shift, delays = twin_shift(t, data["v(c2)"], data["v(c4)"], frozen[0])
     log("C4 after C2 per cycle (ps): " + " ".join(f"{d * 1e12:.2f}" for d in delays))
-    last = (TWIN_STOP - 4 * PERIOD, TWIN_STOP)
-    factor, swing = ramp_factor(t, data["v(c2)"], *last)
-    log(f"band {BAND}: C2 swing {swing * 1e3:.1f} mV, mid-level slope {factor:.3f} of a triangle's; "
-        f"C3 swing {np.ptp(data['v(c3)'][(t > frozen[0] - 2 * PERIOD) & (t < frozen[0])]) * 1e3:.1f} mV "
-        f"before the freeze, {np.ptp(data['v(c3)'][t > TWIN_STOP - 2 * PERIOD]) * 1e3:.1f} mV at the end")
-    return shift, factor
+    factor, swing = ramp_factor(t, data["v(c4)"], t[0], frozen[0])
+    log(f"band {BAND}: C4 swing {swing * 1e3:.1f} mV, mid-level slope {factor:.3f} of a triangle's")
+    for node in ("v(c1)", "v(c3)"):
+        before = np.ptp(data[node][(t > frozen[0] - PERIOD) & (t < frozen[0])])
+        after = np.ptp(data[node][t > LOAD_STOP - PERIOD])
+        log(f"{node[2:-1].upper()} swing {before * 1e3:.1f} mV before the freeze, {after * 1e3:.1f} mV at the end")
+    return shift, factor, swing
 
 
 TRIM_FREEZE_FALL = 1.5 * PERIOD + 200e-12
@@ -269,7 +331,7 @@ def main(argv=None):
         for key, value in rise.items():
             log(f"rise {key}: {value*1e3:.2f} mV")
         log(f"acquired {acquired*1e3:.2f}")
-        shift, factor = twin_run(corner)
+        shift, factor, swing = load_run(corner)
         log(f"shift {shift * 1e12:.2f} ps factor {factor:.3f}")
     except (BenchError, ValueError, OSError) as error:
         print(f"[hold] FAILED: {error}", file=sys.stderr, flush=True)
