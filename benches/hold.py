@@ -2,6 +2,7 @@
 """Hold bench"""
 import argparse
 import pathlib
+import re
 import sys
 import time
 
@@ -182,10 +183,10 @@ def code_sources(prefix, bits, steps):
 
 # ---------------------------------------------------------------- runs
 
-SETTLE_CYCLES = 40
+SETTLE_CYCLES = 36
 ARM_AT = 1.2 * PERIOD
 LOAD_SKEW = 150e-12
-LOAD_STOP = 7.0 * PERIOD
+LOAD_STOP = 6.0 * PERIOD
 
 
 def load_deck(corner, title, arm, loads):
@@ -229,22 +230,44 @@ def snapshot(nodes):
     return "\n".join(lines) + "\n"
 
 
+SETTLE_PARTS = """xbias vbn vbp vcm vwl vwh vdd 0 bias
+xinclk clk_in ckp ckn vdd 0 inbuf
+xdcc ckp cki ckib vdd 0 dcc
+xinta cki ckib b0 b1 b2 rstint vbn vbp vcm c1 c2 vdd 0 integrator
+xintb cki ckib b0 b1 b2 rstint vbn vbp vcm c3 c4 vdd 0 integrator
+"""
+# FB rising edge to the first swap: freeze flop, output stage and the hold's gate delay
+SWAP_DELAY = 25e-12
+
+
 def load_run(corner):
     """C4's crossing of its mid-level before and after hold 3 freezes, from a settled start"""
-    # settle with the holds swapping, on a coarser step
-    text = load_deck(corner, "hold bench, settling", arm=False, loads=False)
+    # settle with the holds tracking, on a coarser step
+    text = corner.preamble("hold bench, settling") + "vdd vdd 0 {vdd}\n" + deck.clock_source("clk_in")
+    text += SETTLE_PARTS + "".join(f"xh{k} c{k} h{k} 0 0 {FIXED_PLATES} vbn vdd 0 hold\n" for k in (1, 2, 3, 4))
+    for bit in range(3):
+        text += f"vb{bit} b{bit} 0 {'{vdd}' if (BAND >> bit) & 1 else 0}\n"
     text += f"vrst rstint 0 pwl(0 {{vdd}} {2 * PERIOD:.4g} {{vdd}} {2 * PERIOD + 10e-12:.4g} 0)\n"
     stop = SETTLE_CYCLES * PERIOD
     text += deck.control(["set filetype=ascii", f"tran 1p {stop:.4g} {stop - PERIOD:.4g} 5p",
-                          "wrdata settle.txt v(c3) v(c4)", "write settle.raw"])
+                          "wrdata settle.txt v(c3)", "write settle.raw"])
     deck.simulate(corner, "settle", text)
-    data = deck.read_table(corner.folder / "settle.txt", ["v(c3)", "v(c4)"])
+    data = deck.read_table(corner.folder / "settle.txt", ["v(c3)"])
     presets = snapshot(deck.read_ascii_raw(corner.folder / "settle.raw", stop))
 
-    # freeze hold 3 from the settled state
-    text = load_deck(corner, "hold bench, load of a freezing hold", arm=True, loads=True) + "vrst rstint 0 0\n" + presets
+    # The swapping holds start with the swap flops clear and their twins at C3's voltage of the
+    # first swap, which a settled triangle repeats every period.
+    first_swap = stop - PERIOD + deck.CLOCK_PHASE + LOAD_SKEW + SWAP_DELAY
+    level = float(np.interp(first_swap, data["time"], data["v(c3)"]))
+    for hold in ("xh1", "xh3"):
+        presets += f".ic v({hold}.twin)={level:.6g} v({hold}.twout)={level:.6g}\n"
+    presets += ".ic v(xfrz.h3b)={vdd} v(xswap.h3b)={vdd}\n"
+
+    # freeze hold 3
+    text = load_deck(corner, "hold bench, load of a freezing hold", arm=True, loads=True) + "vrst rstint 0 0\n"
+    text += presets
     vectors = ["v(c1)", "v(c2)", "v(c3)", "v(c4)", "v(frz_r)", "v(frz_h3)"]
-    text += deck.control([f"tran 1p {LOAD_STOP:.4g} 0 2p", "wrdata load.txt " + " ".join(vectors)])
+    text += deck.control([f"tran 1p {LOAD_STOP:.4g} 0 3p", "wrdata load.txt " + " ".join(vectors)])
     deck.simulate(corner, "load", text)
     data = deck.read_table(corner.folder / "load.txt", vectors)
     t = data["time"]
@@ -262,34 +285,45 @@ def load_run(corner):
     return shift, factor, swing
 
 
-TRIM_FREEZE_FALL = 1.5 * PERIOD + 200e-12
-TRIM_FREEZE_RISE = 1.5 * PERIOD - 50e-12
-ACQUIRED = 16
-# (time, latency code, offset code) written while frozen
-WRITES_FALL = [(0, 0, 0), (2.2, 16, 0), (2.7, -16, 0), (3.2, 127, 0), (3.7, -127, 0), (4.2, 0, 0)]
-WRITES_RISE = [(0, 0, 0), (2.2, 16, 0), (2.7, -16, 0), (3.2, 0, 16), (3.7, 0, -16), (4.2, 0, 63),
-               (4.7, 0, -63)]
-TRIM_STOP = 5.2 * PERIOD
+STATIC_FREEZE = 1.5 * PERIOD + 200e-12
+# (time in periods, latency code, offset code); the first entry is the code at the freeze
+WRITES = [(0, 16, 0), (2.2, 0, 0), (2.4, -16, 0), (2.6, 127, 0), (2.8, -127, 0), (3.0, 0, 16),
+          (3.2, 0, -16), (3.4, 0, 63), (3.6, 0, -63)]
+WRITES_RISE = [(0, 16, 0), (2.2, 0, 0), (2.4, 0, 16)]
+STATIC_STOP = 3.8 * PERIOD
+# Held level of each drift case against the triangle's mid-level, and its input after the freeze
+DRIFT_CASES = {"high": (0.1, None), "low": (-0.1, None), "high_rail": (0.1, 0), "low_rail": (-0.1, 1)}
+DRIFT_SWING = 0.25
+AZ_ON = 0.3 * PERIOD
+AZ_OFF = 3.2 * PERIOD
 
 
-def triangle(name, node, swing=0.2, centre=0.0):
+def triangle(name, node, swing=0.2):
     """Integrating node of 64 fF on a triangle from a 200 ohm source, 0.8 mV/ps for 200 mV"""
-    low = f"{{vdd/2+{centre - swing / 2:.4g}}}"
-    return (f"v{name} {node}_s 0 pulse({low} {{vdd/2+{centre + swing / 2:.4g}}} 100p 249.99p 249.99p 0.01p 500p)\n"
+    low, high = f"{{vdd/2-{swing / 2:.4g}}}", f"{{vdd/2+{swing / 2:.4g}}}"
+    return (f"v{name} {node}_s 0 pulse({low} {high} 100p 249.99p 249.99p 0.01p 500p)\n"
             f"r{name} {node}_s {node} 200\nc{name} {node} 0 {{64f*cfac}}\n")
 
 
-def trimmed_hold(name, slope, freeze, writes):
+def ramp_to_rail(name, node, centre, freeze, rail):
+    """Integrating node falling at 0.8 mV/ps through vdd/2 + centre at the freeze, then to a rail"""
+    start, stop = freeze - 150e-12, freeze + 50e-12
+    points = [(0, 0.0), (start - 300e-12, centre + 0.12), (start, centre + 0.12), (stop, centre - 0.04)]
+    wave = " ".join(f"{moment:.6g} {{vdd/2+{level:.4g}}}" for moment, level in points)
+    wave += f" {stop + 200e-12:.6g} {'{vdd}' if rail else 0}"
+    return f"v{name} {node}_s 0 pwl({wave})\nr{name} {node}_s {node} 200\nc{name} {node} 0 {{64f*cfac}}\n"
+
+
+def trimmed_hold(name, slope, writes):
     """A hold and its trim on a triangle, frozen once, with codes written at the given periods"""
     steps = [(moment * PERIOD, latency, offset) for moment, latency, offset in writes]
     text = triangle(f"t{name}", f"in{name}")
-    text += logic_source(f"f{name}", f"f{name}", [(0, 0), (freeze, 1)])
+    text += logic_source(f"f{name}", f"f{name}", [(0, 0), (STATIC_FREEZE, 1)])
     text += logic_source(f"s{name}", f"s{name}", [(0, slope)])
     text += code_sources(f"{name}lc", LATENCY_BITS, [(moment, code) for moment, code, _ in steps])
     text += code_sources(f"{name}oc", OFFSET_BITS, [(moment, code) for moment, _, code in steps])
     text += f"xh{name} in{name} out{name} f{name} f{name} {plates(name)} vbn vdd 0 hold\n"
     text += f"xt{name} f{name} s{name} {trim_pins(name + 'lc', name + 'oc')} {plates(name)} vdd 0 hold_trim\n"
-    text += f"xd{name} out{name} vcm 0 vdd 0 p{name} q{name} vbn vdd 0 detector\n"
     return text
 
 
@@ -299,22 +333,151 @@ def write_levels(t, v, writes, stop):
     return {(latency, offset): level_at(t, v, end) for (_, latency, offset), end in zip(writes, ends)}
 
 
-def trim_run(corner):
-    """Trim steps after the freeze and codes written while frozen"""
-    text = corner.preamble("hold bench, trim") + "vdd vdd 0 {vdd}\nvcm vcm 0 {vdd/2}\n"
-    text += "ibias vdd vbn 5u\nnref vbn vbn 0 0 nmos_rvt l=40n nfin=2\n"
-    text += trimmed_hold("a", 1, TRIM_FREEZE_FALL, WRITES_FALL)
-    text += trimmed_hold("b", 1, TRIM_FREEZE_FALL, [(0, ACQUIRED, 0)])
-    text += trimmed_hold("c", 0, TRIM_FREEZE_RISE, WRITES_RISE)
-    vectors = ["v(outa)", "v(outb)", "v(outc)"]
-    text += deck.control([f"tran 1p {TRIM_STOP:.4g} 0 2p", "wrdata trim.txt " + " ".join(vectors)])
-    deck.simulate(corner, "trim", text)
-    data = deck.read_table(corner.folder / "trim.txt", vectors)
+def freeze_phase(centre, swing=0.2):
+    """Time on the falling ramp of the bench triangle where it crosses vdd/2 + centre"""
+    fall_start = 100e-12 + 250e-12 + PERIOD
+    return fall_start + (swing / 2 - centre) / swing * 250e-12
+
+
+# The operating point of a deck with several holds and detectors needs more Newton iterations
+# than the default 100 before gmin stepping takes over.
+OP_OPTION = ".option itl1=1000\n"
+
+
+DRIFT_STOP = 10.0e-9
+# The held level settles for a few ns after the freeze, so the slope comes from the last 3 ns
+DRIFT_WINDOW = 3.0e-9
+
+
+def period_mean(t, v, start, period=PERIOD):
+    """Mean of v over one period from start, which cancels what the triangle couples in"""
+    t = np.asarray(t, dtype=float)
+    inside = (t >= start) & (t <= start + period)
+    if np.count_nonzero(inside) < 10:
+        raise ValueError(f"too few samples in the period from {start}")
+    return float(np.trapezoid(np.asarray(v, dtype=float)[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def drift_run(corner):
+    """Leakage slope of held levels with the input swinging and at each rail"""
+    text = corner.preamble("hold bench, drift") + "vdd vdd 0 {vdd}\nvcm vcm 0 {vdd/2}\n"
+    text += "xbias vbn vbp vcmx vwl vwh vdd 0 bias\n" + OP_OPTION
+    for name, (centre, rail) in DRIFT_CASES.items():
+        moment = freeze_phase(centre, DRIFT_SWING)
+        if rail is None:
+            text += triangle(f"d{name}", f"in_{name}", swing=DRIFT_SWING)
+        else:
+            text += ramp_to_rail(f"d{name}", f"in_{name}", centre, moment, rail)
+        text += logic_source(f"fz{name}", f"frz_{name}", [(0, 0), (moment, 1)])
+        text += f"xh{name} in_{name} out_{name} frz_{name} frz_{name} {FIXED_PLATES} vbn vdd 0 hold\n"
+        text += f"xd{name} out_{name} vcm 0 vdd 0 p_{name} q_{name} vbn vdd 0 detector\n"
+    vectors = [f"v(out_{name})" for name in DRIFT_CASES] + [f"v(frz_{name})" for name in DRIFT_CASES]
+    text += deck.control([f"tran 1p {DRIFT_STOP:.4g} 0 5p", "wrdata drift.txt " + " ".join(vectors)])
+    deck.simulate(corner, "drift", text)
+    data = deck.read_table(corner.folder / "drift.txt", vectors)
     t = data["time"]
-    fall = write_levels(t, data["v(outa)"], WRITES_FALL, TRIM_STOP)
-    rise = write_levels(t, data["v(outc)"], WRITES_RISE, TRIM_STOP)
-    acquired_level = level_at(t, data["v(outb)"], 2.2 * PERIOD)
-    return fall, rise, acquired_level
+    rates = {}
+    for name in DRIFT_CASES:
+        frozen = measure.crossings(t, data[f"v(frz_{name})"], corner.vdd / 2, +1)
+        if len(frozen) != 1:
+            raise BenchError(f"drift case {name} froze {len(frozen)} times")
+        last = DRIFT_STOP - PERIOD - 1e-12
+        first = last - DRIFT_WINDOW
+        rates[name] = (period_mean(t, data[f"v(out_{name})"], last)
+                       - period_mean(t, data[f"v(out_{name})"], first)) / (last - first)
+    return rates
+
+
+def static_run(corner):
+    """Trim steps and frozen writes, and the auto-zero of the freeze block"""
+    text = corner.preamble("hold bench, trim and auto-zero") + "vdd vdd 0 {vdd}\nvcm vcm 0 {vdd/2}\n"
+    text += "xbias vbn vbp vcmx vwl vwh vdd 0 bias\n" + OP_OPTION
+
+    # trims
+    text += trimmed_hold("a", 1, WRITES) + trimmed_hold("c", 0, WRITES_RISE)
+
+    # auto-zero: all four holds on one triangle
+    text += deck.clock_source("clk_in") + deck.clock_source("fb", phase=deck.CLOCK_PHASE + LOAD_SKEW, name="vfb")
+    text += "xinclk clk_in ckp ckn vdd 0 inbuf\nxinfb fb fbp fbn vdd 0 inbuf\n"
+    text += triangle("taz", "in_az")
+    text += logic_source("arm", "arm", [(0, 0)]) + logic_source("az", "az", [(0, 0), (AZ_ON, 1), (AZ_OFF, 0)])
+    text += "xfrz arm az fbp fbn ckp frz_r frz_f slope_r slope_f active frz_h1 frz_h2 frz_h3 frz_h4 vdd 0 freeze\n"
+    for k, frz, buf in ((1, "frz_h1", "frz_h1"), (2, "frz_h2", "frz_f"), (3, "frz_h3", "frz_r"), (4, "frz_h4", "frz_h4")):
+        text += f"xaz{k} in_az az{k} {frz} {buf} {FIXED_PLATES} vbn vdd 0 hold\n"
+
+    vectors = (["v(outa)", "v(outc)", "v(frz_h1)", "v(frz_h2)", "v(frz_h3)", "v(frz_h4)", "v(frz_r)", "v(frz_f)", "v(active)",
+                  "v(az1)", "v(az2)", "v(az3)", "v(az4)"])
+    text += deck.control([f"tran 1p {STATIC_STOP:.4g} 0 4p", "wrdata static.txt " + " ".join(vectors)])
+    deck.simulate(corner, "static", text)
+    data = deck.read_table(corner.folder / "static.txt", vectors)
+    t = data["time"]
+    result = {"fall": write_levels(t, data["v(outa)"], WRITES, STATIC_STOP),
+              "rise": write_levels(t, data["v(outc)"], WRITES_RISE, WRITES[3][0] * PERIOD)}
+
+    # auto-zero edges
+    edges = {}
+    for node in ("frz_h1", "frz_h2", "frz_h3", "frz_h4", "frz_r", "frz_f", "active"):
+        edges[node] = (measure.crossings(t, data[f"v({node})"], corner.vdd / 2, +1),
+                       measure.crossings(t, data[f"v({node})"], corner.vdd / 2, -1))
+    result["az"] = edges
+    result["az_levels"] = {k: level_at(t, data[f"v(az{k})"], AZ_OFF) for k in (1, 2, 3, 4)}
+    return result
+
+
+# Latency the trim must cover at 2.0 GHz: residual before trim and the falling edge's (1 - 2D)T
+# at 45 % duty, with the margin of the code ranges
+LATENCY_NEED = 1.5 * (40e-12 + 0.1 * PERIOD)
+
+
+def write_checks(fall, rise, lsb):
+    """Observed over expected level change of each write, in LSB"""
+    moves = [(fall, (16, 0), (0, 0), -16), (fall, (0, 0), (-16, 0), -16), (fall, (-16, 0), (127, 0), 143),
+             (fall, (127, 0), (-127, 0), -254), (fall, (-127, 0), (0, 16), 143), (fall, (0, 16), (0, -16), -32),
+             (rise, (16, 0), (0, 0), 16), (rise, (0, 0), (0, 16), 16)]
+    return [((levels[after] - levels[before]) / lsb) / expected for levels, before, after, expected in moves]
+
+
+def figures(corner, shift, factor, result, rates):
+    slow = factor * SLOW_SWING / (PERIOD / 2)
+    fast = factor * FAST_SWING / (PERIOD / 2)
+    fall, rise = result["fall"], result["rise"]
+    lsb_latency = (fall[(16, 0)] - fall[(-16, 0)]) / 32
+    lsb_offset = (fall[(0, 16)] - fall[(0, -16)]) / 32
+    if lsb_latency <= 0 or lsb_offset <= 0:
+        raise BenchError(f"trim steps have the wrong sign: {lsb_latency}, {lsb_offset}")
+    log(f"slopes at 2.0 GHz over the band search window: {slow * 1e-9:.3f} to {fast * 1e-9:.3f} mV/ps")
+    log(f"LSB latency {lsb_latency * 1e3:.3f} mV, offset {lsb_offset * 1e3:.3f} mV")
+    ratios = write_checks(fall, rise, lsb_latency)
+    log("writes, observed over expected: " + " ".join(f"{r:.3f}" for r in ratios))
+    latency_range = min(fall[(127, 0)] - fall[(0, 0)], fall[(0, 0)] - fall[(-127, 0)])
+    offset_range = min(fall[(0, 63)] - fall[(0, 0)], fall[(0, 0)] - fall[(0, -63)])
+    log(f"latency range {latency_range * 1e3:.1f} mV, {latency_range / fast * 1e12:.1f} ps at the steepest "
+        f"slope against {LATENCY_NEED * 1e12:.0f} ps needed")
+    drifts = {name: drift_ps(rate, slow) for name, rate in rates.items()}
+    log("drift over 1,000 cycles (ps): " + ", ".join(f"{name} {value * 1e12:.2f}" for name, value in drifts.items()))
+    az = result["az"]
+    rises = {node: edges[0] for node, edges in az.items()}
+    for node in ("frz_h1", "frz_h3", "frz_r", "frz_f"):
+        if len(rises[node]) == 0:
+            raise BenchError(f"auto-zero: {node} never rose")
+    if len(rises["active"]):
+        raise BenchError("auto-zero: active opened")
+    h1, h4 = rises["frz_h1"][0], az["frz_h4"][0][0]
+    h3 = rises["frz_h3"][rises["frz_h3"] > h1 - PERIOD / 4][0]
+    h2 = az["frz_h2"][0][az["frz_h2"][0] > h4 - PERIOD / 4][0]
+    if len(az["frz_h1"][1]) == 0 or len(az["frz_h4"][1]) == 0 or az["frz_h1"][1][-1] < AZ_OFF:
+        raise BenchError("auto-zero: the running holds did not track again")
+    skew = max(abs(h1 - h3), abs(h4 - h2))
+    levels = result["az_levels"]
+    log(f"auto-zero: held differences {abs(levels[1] - levels[3]) * 1e3:.2f} mV (R), "
+        f"{abs(levels[4] - levels[2]) * 1e3:.2f} mV (F)")
+    deck.print_figure("drift_ps", max(drifts.values()) * 1e12)
+    deck.print_figure("c4_shift_ps", shift * 1e12)
+    deck.print_figure("trim_step_ps", max(lsb_latency, lsb_offset) / slow * 1e12)
+    deck.print_figure("latency_range_ps", latency_range / fast * 1e12)
+    deck.print_figure("offset_range_mv", offset_range * 1e3)
+    print(f"frozen_write_ok = {int(all(0.8 <= ratio <= 1.2 for ratio in ratios))}", flush=True)
+    deck.print_figure("az_skew_ps", skew * 1e12)
 
 
 def main(argv=None):
@@ -325,14 +488,10 @@ def main(argv=None):
     try:
         corner = deck.Corner(args.corner)
         log(f"corner {corner.name}, vdd {corner.vdd}")
-        fall, rise, acquired = {}, {}, 0  # trim_run(corner)
-        for key, value in fall.items():
-            log(f"fall {key}: {value*1e3:.2f} mV")
-        for key, value in rise.items():
-            log(f"rise {key}: {value*1e3:.2f} mV")
-        log(f"acquired {acquired*1e3:.2f}")
-        shift, factor, swing = load_run(corner)
-        log(f"shift {shift * 1e12:.2f} ps factor {factor:.3f}")
+        rates = drift_run(corner)
+        result = static_run(corner)
+        shift, factor, _ = load_run(corner)
+        figures(corner, shift, factor, result, rates)
     except (BenchError, ValueError, OSError) as error:
         print(f"[hold] FAILED: {error}", file=sys.stderr, flush=True)
         return 1

@@ -1,5 +1,5 @@
 * domsaw track and hold with trim DAC
-.subckt hold in out frz buf lu0 lu1 lu2 lu3 lu4 lu5 lu6 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ou0 ou1 ou2 ou3 ou4 ou5 od0 od1 od2 od3 od4 od5 vbn vdd vss params: CU=31a CH=9f CT=20.9f
+.subckt hold in out frz buf lu0 lu1 lu2 lu3 lu4 lu5 lu6 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ou0 ou1 ou2 ou3 ou4 ou5 od0 od1 od2 od3 od4 od5 vbn vdd vss params: CU=34a CH=7.9f CT=20.9f
 * freeze phases
 Nfin frzb frz vss vss nmos_lvt l=20n nfin=12 $ 12 fins: 4 ps edge into 80+80+24 switch fins
 Nfip frzb frz vdd vdd pmos_lvt l=20n nfin=12 $ matches the pull-down edge
