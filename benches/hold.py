@@ -2,7 +2,6 @@
 """Hold bench"""
 import argparse
 import pathlib
-import re
 import sys
 import time
 
@@ -16,14 +15,12 @@ from model.deck import PERIOD, BenchError, log  # noqa: E402
 CYCLES = 1000
 LATENCY_BITS = 7
 OFFSET_BITS = 6
-SWING_LOW = 0.160
-SWING_HIGH = 0.250
-BAND = 4
-EDGE = "25p"
+PROBE_BAND = 4
+PROBE_STOP = 8 * PERIOD
 
 # Swing window of the band search at 2.0 GHz, so the slowest and fastest slopes of any band
-SLOW_SWING = SWING_LOW
-FAST_SWING = SWING_HIGH
+SLOW_SWING = 0.160
+FAST_SWING = 0.250
 
 
 # ---------------------------------------------------------------- measurements
@@ -50,31 +47,6 @@ def ramp_factor(t, v, start, stop, period=PERIOD):
     return float(np.mean(slopes)) / (swing / (period / 2)), swing
 
 
-def crossing_shift(t, reference, test, t_event, cycles_before=3, cycles_after=6, period=PERIOD):
-    """Worst change, after t_event, of the delay from the reference's mid-level crossing to the test's
-
-    Both waveforms are triangles of the same polarity. Each cycle uses the mid-level of the
-    reference in that cycle, so a slow drift common to both cancels.
-    """
-    t = np.asarray(t, dtype=float)
-    delays = []
-    starts = np.arange(t_event - cycles_before * period, t_event + cycles_after * period - 1e-15, period)
-    for start in starts:
-        inside = (t >= start) & (t < start + period)
-        if np.count_nonzero(inside) < 10:
-            raise ValueError(f"no samples in the cycle from {start}")
-        ref = np.asarray(reference, dtype=float)[inside]
-        level = (float(np.max(ref)) + float(np.min(ref))) / 2
-        a = measure.crossings(t[inside], ref, level, +1)
-        b = measure.crossings(t[inside], np.asarray(test, dtype=float)[inside], level, +1)
-        if len(a) != 1 or len(b) != 1:
-            raise ValueError(f"cycle from {start}: {len(a)} reference and {len(b)} test crossings")
-        delays.append(b[0] - a[0])
-    delays = np.array(delays)
-    before = float(np.mean(delays[:cycles_before]))
-    return float(np.max(np.abs(delays[cycles_before:] - before))), delays
-
-
 def twin_shift(t, reference, test, t_event, period=PERIOD):
     """Worst move, after t_event, of the delay from the reference's crossing to the test's
 
@@ -89,6 +61,8 @@ def twin_shift(t, reference, test, t_event, period=PERIOD):
         raise ValueError("no cycles before the event")
     level = (float(np.max(reference[before])) + float(np.min(reference[before]))) / 2
     first = measure.crossings(t, reference, level, +1)
+    if len(first) == 0:
+        raise ValueError("the reference never crosses its mid-level")
     second = measure.crossings(t, test, level, +1)
     if len(first) < 4 or len(first) != len(second):
         raise ValueError(f"{len(first)} reference and {len(second)} test crossings")
@@ -100,16 +74,6 @@ def twin_shift(t, reference, test, t_event, period=PERIOD):
     if np.count_nonzero(early) < 2 or np.count_nonzero(late) < 2:
         raise ValueError("need two crossings before and after the event")
     return float(np.max(np.abs(delays[late] - np.mean(delays[early])))), delays
-
-
-def leak_rate(t, v, start, stop):
-    """Slope of a held level in V/s from a straight-line fit"""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    inside = (t >= start) & (t <= stop)
-    if np.count_nonzero(inside) < 10:
-        raise ValueError(f"too few samples between {start} and {stop}")
-    return float(np.polyfit(t[inside], v[inside], 1)[0])
 
 
 def drift_ps(rate, slope, cycles=CYCLES, period=PERIOD):
@@ -183,13 +147,42 @@ def code_sources(prefix, bits, steps):
 
 # ---------------------------------------------------------------- runs
 
-SETTLE_CYCLES = 36
+SETTLE_CYCLES = 34
 ARM_AT = 1.2 * PERIOD
 LOAD_SKEW = 150e-12
 LOAD_STOP = 6.0 * PERIOD
 
 
-def load_deck(corner, title, arm, loads):
+def band_bits(band):
+    return "".join(f"vb{bit} b{bit} 0 {'{vdd}' if (band >> bit) & 1 else 0}\n" for bit in range(3))
+
+
+def pick_band(swing_at_probe, probe=PROBE_BAND):
+    """Highest band whose swing stays inside the band search window, with I = I0 * 1.25^k"""
+    for band in range(7, -1, -1):
+        if SLOW_SWING <= swing_at_probe * 1.25 ** (band - probe) <= FAST_SWING:
+            return band
+    raise BenchError(f"no band gives a swing of 160 to 250 mV ({swing_at_probe * 1e3:.0f} mV at band {probe})")
+
+
+def band_run(corner):
+    """Band the band search would pick at 2.0 GHz, from the swing of one integrator"""
+    text = corner.preamble("hold bench, band") + "vdd vdd 0 {vdd}\n" + deck.clock_source("clk_in")
+    text += SETTLE_PARTS.replace("xintb", "*xintb")
+    text += "".join(f"xh{k} c{k} h{k} 0 0 {FIXED_PLATES} vbn vdd 0 hold\n" for k in (1, 2))
+    text += band_bits(PROBE_BAND)
+    text += f"vrst rstint 0 pwl(0 {{vdd}} {2 * PERIOD:.4g} {{vdd}} {2 * PERIOD + 10e-12:.4g} 0)\n"
+    text += deck.control([f"tran 1p {PROBE_STOP:.4g} 0 5p", "wrdata band.txt v(c2)"])
+    deck.simulate(corner, "band", text)
+    data = deck.read_table(corner.folder / "band.txt", ["v(c2)"])
+    last = data["time"] > PROBE_STOP - 2 * PERIOD
+    swing = float(np.ptp(data["v(c2)"][last]))
+    band = pick_band(swing)
+    log(f"band {PROBE_BAND} swing {swing * 1e3:.1f} mV, band {band} picked")
+    return band
+
+
+def load_deck(corner, title, arm, loads, band):
     """Bias, receivers, corrector, both integrators, the four holds and the freeze block
 
     The trims only drive plates, which sit at their tracking levels here. The detectors load the
@@ -211,9 +204,7 @@ def load_deck(corner, title, arm, loads):
         text += "xdetr h1 h3 slope_r frz_r 0 pr fired_r vbn vdd 0 detector\n"
         text += "xdetf h4 h2 slope_f frz_f 0 pf fired_f vbn vdd 0 detector\n"
     text += logic_source("arm", "arm", [(0, 0), (ARM_AT, 1)] if arm else [(0, 0)])
-    text += logic_source("az", "az", [(0, 0)])
-    for bit in range(3):
-        text += f"vb{bit} b{bit} 0 {'{vdd}' if (BAND >> bit) & 1 else 0}\n"
+    text += logic_source("az", "az", [(0, 0)]) + band_bits(band)
     return text
 
 
@@ -240,13 +231,12 @@ xintb cki ckib b0 b1 b2 rstint vbn vbp vcm c3 c4 vdd 0 integrator
 SWAP_DELAY = 25e-12
 
 
-def load_run(corner):
+def load_run(corner, band):
     """C4's crossing of its mid-level before and after hold 3 freezes, from a settled start"""
     # settle with the holds tracking, on a coarser step
     text = corner.preamble("hold bench, settling") + "vdd vdd 0 {vdd}\n" + deck.clock_source("clk_in")
     text += SETTLE_PARTS + "".join(f"xh{k} c{k} h{k} 0 0 {FIXED_PLATES} vbn vdd 0 hold\n" for k in (1, 2, 3, 4))
-    for bit in range(3):
-        text += f"vb{bit} b{bit} 0 {'{vdd}' if (BAND >> bit) & 1 else 0}\n"
+    text += band_bits(band)
     text += f"vrst rstint 0 pwl(0 {{vdd}} {2 * PERIOD:.4g} {{vdd}} {2 * PERIOD + 10e-12:.4g} 0)\n"
     stop = SETTLE_CYCLES * PERIOD
     text += deck.control(["set filetype=ascii", f"tran 1p {stop:.4g} {stop - PERIOD:.4g} 5p",
@@ -264,7 +254,8 @@ def load_run(corner):
     presets += ".ic v(xfrz.h3b)={vdd} v(xswap.h3b)={vdd}\n"
 
     # freeze hold 3
-    text = load_deck(corner, "hold bench, load of a freezing hold", arm=True, loads=True) + "vrst rstint 0 0\n"
+    text = load_deck(corner, "hold bench, load of a freezing hold", arm=True, loads=True, band=band)
+    text += "vrst rstint 0 0\n"
     text += presets
     vectors = ["v(c1)", "v(c2)", "v(c3)", "v(c4)", "v(frz_r)", "v(frz_h3)"]
     text += deck.control([f"tran 1p {LOAD_STOP:.4g} 0 3p", "wrdata load.txt " + " ".join(vectors)])
@@ -277,7 +268,7 @@ def load_run(corner):
     shift, delays = twin_shift(t, data["v(c2)"], data["v(c4)"], frozen[0])
     log("C4 after C2 per cycle (ps): " + " ".join(f"{d * 1e12:.2f}" for d in delays))
     factor, swing = ramp_factor(t, data["v(c4)"], t[0], frozen[0])
-    log(f"band {BAND}: C4 swing {swing * 1e3:.1f} mV, mid-level slope {factor:.3f} of a triangle's")
+    log(f"band {band}: C4 swing {swing * 1e3:.1f} mV, mid-level slope {factor:.3f} of a triangle's")
     for node in ("v(c1)", "v(c3)"):
         before = np.ptp(data[node][(t > frozen[0] - PERIOD) & (t < frozen[0])])
         after = np.ptp(data[node][t > LOAD_STOP - PERIOD])
@@ -490,7 +481,7 @@ def main(argv=None):
         log(f"corner {corner.name}, vdd {corner.vdd}")
         rates = drift_run(corner)
         result = static_run(corner)
-        shift, factor, _ = load_run(corner)
+        shift, factor, _ = load_run(corner, band_run(corner))
         figures(corner, shift, factor, result, rates)
     except (BenchError, ValueError, OSError) as error:
         print(f"[hold] FAILED: {error}", file=sys.stderr, flush=True)

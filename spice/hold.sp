@@ -1,5 +1,5 @@
 * domsaw track and hold with trim DAC
-.subckt hold in out frz buf lu0 lu1 lu2 lu3 lu4 lu5 lu6 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ou0 ou1 ou2 ou3 ou4 ou5 od0 od1 od2 od3 od4 od5 vbn vdd vss params: CU=34a CH=7.9f CT=20.9f
+.subckt hold in out frz buf lu0 lu1 lu2 lu3 lu4 lu5 lu6 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ou0 ou1 ou2 ou3 ou4 ou5 od0 od1 od2 od3 od4 od5 vbn vdd vss
 * freeze phases
 Nfin frzb frz vss vss nmos_lvt l=20n nfin=12 $ 12 fins: 4 ps edge into 80+80+24 switch fins
 Nfip frzb frz vdd vdd pmos_lvt l=20n nfin=12 $ matches the pull-down edge
@@ -32,40 +32,41 @@ Nbf mid mid cs vss nmos_slvt l=80n nfin=4 $ matches the input device, closes the
 Nbl dp dp vdd vdd pmos_slvt l=80n nfin=4 $ 4 fins at 80 nm: mirror headroom for mid up to vdd - 0.15 V
 Nbm mid dp vdd vdd pmos_slvt l=80n nfin=4 $ matches the diode
 Nbt cs vbn bufb vss nmos_rvt l=40n nfin=4 $ 4 fins of the vbn reference: 10 uA, off while bufb is high
+
 * hold capacitor
-Ch out vss {CH*cfac} $ CH: with the DAC and the device loads, about 24 fF on out
+Ch out vss {7.9f*cfac} $ 7.9 fF: with the DAC and the device loads, about 24 fF on out
 
 * latency DAC, 7 bits each way
-* Cu sets the LSB near 1 mV, 2 ps at the slowest band slope. The up plates rise and the down
-* plates fall from their tracking levels, so each bit needs its own capacitor in each bank.
-Clu0 lu0 out {CU*cfac}
-Clu1 lu1 out {2*CU*cfac}
-Clu2 lu2 out {4*CU*cfac}
-Clu3 lu3 out {8*CU*cfac}
-Clu4 lu4 out {16*CU*cfac}
-Clu5 lu5 out {32*CU*cfac}
-Clu6 lu6 out {64*CU*cfac}
-Cld0 ld0 out {CU*cfac}
-Cld1 ld1 out {2*CU*cfac}
-Cld2 ld2 out {4*CU*cfac}
-Cld3 ld3 out {8*CU*cfac}
-Cld4 ld4 out {16*CU*cfac}
-Cld5 ld5 out {32*CU*cfac}
-Cld6 ld6 out {64*CU*cfac}
+* 34 aF sets the LSB near 1 mV, 1.7 ps at the slowest band slope. The up plates rise and the
+* down plates fall from their tracking levels, so each bit needs its own capacitor in each bank.
+Clu0 lu0 out {34a*cfac} $ 1 LSB
+Clu1 lu1 out {68a*cfac} $ 2 LSB
+Clu2 lu2 out {136a*cfac} $ 4 LSB
+Clu3 lu3 out {272a*cfac} $ 8 LSB
+Clu4 lu4 out {544a*cfac} $ 16 LSB
+Clu5 lu5 out {1.088f*cfac} $ 32 LSB
+Clu6 lu6 out {2.176f*cfac} $ 64 LSB
+Cld0 ld0 out {34a*cfac} $ 1 LSB
+Cld1 ld1 out {68a*cfac} $ 2 LSB
+Cld2 ld2 out {136a*cfac} $ 4 LSB
+Cld3 ld3 out {272a*cfac} $ 8 LSB
+Cld4 ld4 out {544a*cfac} $ 16 LSB
+Cld5 ld5 out {1.088f*cfac} $ 32 LSB
+Cld6 ld6 out {2.176f*cfac} $ 64 LSB
 
 * offset DAC, 6 bits each way
-Cou0 ou0 out {CU*cfac}
-Cou1 ou1 out {2*CU*cfac}
-Cou2 ou2 out {4*CU*cfac}
-Cou3 ou3 out {8*CU*cfac}
-Cou4 ou4 out {16*CU*cfac}
-Cou5 ou5 out {32*CU*cfac}
-Cod0 od0 out {CU*cfac}
-Cod1 od1 out {2*CU*cfac}
-Cod2 od2 out {4*CU*cfac}
-Cod3 od3 out {8*CU*cfac}
-Cod4 od4 out {16*CU*cfac}
-Cod5 od5 out {32*CU*cfac}
+Cou0 ou0 out {34a*cfac} $ 1 LSB
+Cou1 ou1 out {68a*cfac} $ 2 LSB
+Cou2 ou2 out {136a*cfac} $ 4 LSB
+Cou3 ou3 out {272a*cfac} $ 8 LSB
+Cou4 ou4 out {544a*cfac} $ 16 LSB
+Cou5 ou5 out {1.088f*cfac} $ 32 LSB
+Cod0 od0 out {34a*cfac} $ 1 LSB
+Cod1 od1 out {68a*cfac} $ 2 LSB
+Cod2 od2 out {136a*cfac} $ 4 LSB
+Cod3 od3 out {272a*cfac} $ 8 LSB
+Cod4 od4 out {544a*cfac} $ 16 LSB
+Cod5 od5 out {1.088f*cfac} $ 32 LSB
 
 * load twin
 * The twin switch closes exactly when the outer switch opens, on the same gate nodes, so the
@@ -76,7 +77,7 @@ Ntn in gop twin vss nmos_lvt l=20n nfin=80 $ same as the outer n switch, so both
 Ntp in gon twin vdd pmos_lvt l=20n nfin=80 $ same as the outer p switch
 Ntsn twin vdd twout vss nmos_slvt l=20n nfin=24 $ on copy of the inner n switch
 Ntsp twin vss twout vdd pmos_slvt l=20n nfin=24 $ on copy of the inner p switch
-Ctw twout vss {CT*cfac} $ CT: the hold, DAC and detector capacitance on out
+Ctw twout vss {20.9f*cfac} $ 20.9 fF: the hold, DAC and detector gate on out, matched within 0.1 fF at every corner
 
 * wire load
 Cwfrzb frzb vss {0.15f*wfac}
