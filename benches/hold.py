@@ -278,15 +278,17 @@ def load_run(corner, band):
 
 STATIC_FREEZE = 1.5 * PERIOD + 200e-12
 # (time in periods, latency code, offset code); the first entry is the code at the freeze
-WRITES = [(0, 16, 0), (2.2, 0, 0), (2.4, -16, 0), (2.6, 127, 0), (2.8, -127, 0), (3.0, 0, 16),
-          (3.2, 0, -16), (3.4, 0, 63), (3.6, 0, -63)]
-WRITES_RISE = [(0, 16, 0), (2.2, 0, 0), (2.4, 0, 16)]
-STATIC_STOP = 3.8 * PERIOD
+# A sign change with a large magnitude first moves the old bank, so large codes change sign
+# through zero here, as the calibration does one LSB at a time.
+WRITES = [(0, 16, 0), (2.2, 0, 0), (2.5, -16, 0), (2.8, -127, 0), (3.1, 0, 0), (3.4, 127, 0), (3.7, 0, 16),
+          (4.0, 0, -16), (4.3, 0, 63), (4.6, 0, -63)]
+WRITES_RISE = [(0, 16, 0), (2.2, 0, 0), (2.5, 0, 16)]
+STATIC_STOP = 4.9 * PERIOD
 # Held level of each drift case against the triangle's mid-level, and its input after the freeze
 DRIFT_CASES = {"high": (0.1, None), "low": (-0.1, None), "high_rail": (0.1, 0), "low_rail": (-0.1, 1)}
 DRIFT_SWING = 0.25
 AZ_ON = 0.3 * PERIOD
-AZ_OFF = 3.2 * PERIOD
+AZ_OFF = 4.0 * PERIOD
 
 
 def triangle(name, node, swing=0.2):
@@ -319,9 +321,9 @@ def trimmed_hold(name, slope, writes):
 
 
 def write_levels(t, v, writes, stop):
-    """Held level at the end of each code interval, keyed by (latency, offset)"""
+    """Held level at the end of each code interval, as ((latency, offset), level) in write order"""
     ends = [moment * PERIOD for moment, _, _ in writes[1:]] + [stop]
-    return {(latency, offset): level_at(t, v, end) for (_, latency, offset), end in zip(writes, ends)}
+    return [((latency, offset), level_at(t, v, end)) for (_, latency, offset), end in zip(writes, ends)]
 
 
 def freeze_phase(centre, swing=0.2):
@@ -420,28 +422,41 @@ def static_run(corner):
 LATENCY_NEED = 1.5 * (40e-12 + 0.1 * PERIOD)
 
 
-def write_checks(fall, rise, lsb):
-    """Observed over expected level change of each write, in LSB"""
-    moves = [(fall, (16, 0), (0, 0), -16), (fall, (0, 0), (-16, 0), -16), (fall, (-16, 0), (127, 0), 143),
-             (fall, (127, 0), (-127, 0), -254), (fall, (-127, 0), (0, 16), 143), (fall, (0, 16), (0, -16), -32),
-             (rise, (16, 0), (0, 0), 16), (rise, (0, 0), (0, 16), 16)]
-    return [((levels[after] - levels[before]) / lsb) / expected for levels, before, after, expected in moves]
+def write_checks(levels, slope, lsb):
+    """Observed over expected level change of each write, in LSB
+
+    A latency code moves the level up after a falling ramp (slope 1) and down after a rising one.
+    """
+    ratios = []
+    for (before, first), (after, second) in zip(levels[:-1], levels[1:]):
+        sign = 1 if slope else -1
+        expected = sign * (after[0] - before[0]) + (after[1] - before[1])
+        if expected == 0:
+            raise ValueError(f"write from {before} to {after} moves nothing")
+        ratios.append((second - first) / lsb / expected)
+    return ratios
+
+
+def first_level(levels, code):
+    return next(level for key, level in levels if key == code)
 
 
 def figures(corner, shift, factor, result, rates):
     slow = factor * SLOW_SWING / (PERIOD / 2)
     fast = factor * FAST_SWING / (PERIOD / 2)
     fall, rise = result["fall"], result["rise"]
-    lsb_latency = (fall[(16, 0)] - fall[(-16, 0)]) / 32
-    lsb_offset = (fall[(0, 16)] - fall[(0, -16)]) / 32
+    level = {code: first_level(fall, code) for code in ((16, 0), (-16, 0), (0, 0), (127, 0), (-127, 0),
+                                                         (0, 16), (0, -16), (0, 63), (0, -63))}
+    lsb_latency = (level[(16, 0)] - level[(-16, 0)]) / 32
+    lsb_offset = (level[(0, 16)] - level[(0, -16)]) / 32
     if lsb_latency <= 0 or lsb_offset <= 0:
         raise BenchError(f"trim steps have the wrong sign: {lsb_latency}, {lsb_offset}")
     log(f"slopes at 2.0 GHz over the band search window: {slow * 1e-9:.3f} to {fast * 1e-9:.3f} mV/ps")
     log(f"LSB latency {lsb_latency * 1e3:.3f} mV, offset {lsb_offset * 1e3:.3f} mV")
-    ratios = write_checks(fall, rise, lsb_latency)
+    ratios = write_checks(fall, 1, lsb_latency) + write_checks(rise, 0, lsb_latency)
     log("writes, observed over expected: " + " ".join(f"{r:.3f}" for r in ratios))
-    latency_range = min(fall[(127, 0)] - fall[(0, 0)], fall[(0, 0)] - fall[(-127, 0)])
-    offset_range = min(fall[(0, 63)] - fall[(0, 0)], fall[(0, 0)] - fall[(0, -63)])
+    latency_range = min(level[(127, 0)] - level[(0, 0)], level[(0, 0)] - level[(-127, 0)])
+    offset_range = min(level[(0, 63)] - level[(0, 0)], level[(0, 0)] - level[(0, -63)])
     log(f"latency range {latency_range * 1e3:.1f} mV, {latency_range / fast * 1e12:.1f} ps at the steepest "
         f"slope against {LATENCY_NEED * 1e12:.0f} ps needed")
     drifts = {name: drift_ps(rate, slow) for name, rate in rates.items()}

@@ -98,15 +98,18 @@ def test_code_bits_sign_and_magnitude():
 
 def test_write_checks_see_a_wrong_direction():
     lsb = 1e-3
-    fall = {code: 0.4 + (code[0] + code[1]) * lsb for code in
-            [(16, 0), (0, 0), (-16, 0), (127, 0), (-127, 0), (0, 16), (0, -16)]}
-    rise = {(16, 0): 0.3 - 16 * lsb, (0, 0): 0.3, (0, 16): 0.3 + 16 * lsb}
-    assert hold.write_checks(fall, rise, lsb) == pytest.approx([1.0] * 8)
+    codes = [(16, 0), (0, 0), (-16, 0), (-127, 0), (0, 16)]
+    fall = [(code, 0.4 + (code[0] + code[1]) * lsb) for code in codes]
+    rise = [(code, 0.3 + (code[1] - code[0]) * lsb) for code in codes]
+    assert hold.write_checks(fall, 1, lsb) == pytest.approx([1.0] * 4)
+    assert hold.write_checks(rise, 0, lsb) == pytest.approx([1.0] * 4)
     # a latency code that moves the level the same way on both ramps fails
-    rise[(16, 0)] = 0.3 + 16 * lsb
-    assert hold.write_checks(fall, rise, lsb)[6] == pytest.approx(-1.0)
-    with pytest.raises(KeyError):
-        hold.write_checks({}, rise, lsb)
+    assert hold.write_checks(fall, 0, lsb)[:3] == pytest.approx([-1.0] * 3)
+    # a step of twice the size is seen
+    doubled = [(code, 0.4 + 2 * (code[0] + code[1]) * lsb) for code in codes]
+    assert hold.write_checks(doubled, 1, lsb) == pytest.approx([2.0] * 4)
+    with pytest.raises(ValueError):
+        hold.write_checks([((0, 0), 0.4), ((0, 0), 0.4)], 1, lsb)
 
 
 def test_level_at_needs_samples():
