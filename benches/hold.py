@@ -16,7 +16,7 @@ CYCLES = 1000
 LATENCY_BITS = 7
 OFFSET_BITS = 6
 PROBE_BAND = 4
-PROBE_STOP = 8 * PERIOD
+PROBE_STOP = 28 * PERIOD
 
 # Swing window of the band search at 2.0 GHz, so the slowest and fastest slopes of any band
 SLOW_SWING = 0.160
@@ -334,12 +334,12 @@ def freeze_phase(centre, swing=0.2):
 
 # The operating point of a deck with several holds and detectors needs more Newton iterations
 # than the default 100 before gmin stepping takes over.
-OP_OPTION = ".option itl1=1000\n"
+OP_OPTION = ".option itl1=1000 klu\n"
 
 
-DRIFT_STOP = 10.0e-9
-# The held level settles for a few ns after the freeze, so the slope comes from the last 3 ns
-DRIFT_WINDOW = 3.0e-9
+DRIFT_STOP = 8.0e-9
+# The held level settles for a few ns after the freeze, so the slope comes from the last 2.5 ns
+DRIFT_WINDOW = 2.5e-9
 
 
 def period_mean(t, v, start, period=PERIOD):
@@ -365,7 +365,7 @@ def drift_run(corner):
         text += f"xh{name} in_{name} out_{name} frz_{name} frz_{name} {FIXED_PLATES} vbn vdd 0 hold\n"
         text += f"xd{name} out_{name} vcm 0 vdd 0 p_{name} q_{name} vbn vdd 0 detector\n"
     vectors = [f"v(out_{name})" for name in DRIFT_CASES] + [f"v(frz_{name})" for name in DRIFT_CASES]
-    text += deck.control([f"tran 1p {DRIFT_STOP:.4g} 0 5p", "wrdata drift.txt " + " ".join(vectors)])
+    text += deck.control([f"tran 1p {DRIFT_STOP:.4g} 0 3p", "wrdata drift.txt " + " ".join(vectors)])
     deck.simulate(corner, "drift", text)
     data = deck.read_table(corner.folder / "drift.txt", vectors)
     t = data["time"]
