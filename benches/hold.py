@@ -2,6 +2,7 @@
 """Hold bench"""
 import argparse
 import pathlib
+import re
 import sys
 import time
 
@@ -334,7 +335,20 @@ def freeze_phase(centre, swing=0.2):
 
 # The operating point of a deck with several holds and detectors needs more Newton iterations
 # than the default 100 before gmin stepping takes over.
-OP_OPTION = ".option itl1=1000 klu\n"
+OP_OPTION = ".option itl1=1000\n"
+
+
+def bias_presets(corner):
+    """.ic lines for the reference, from its own operating point"""
+    text = corner.preamble("hold bench, reference") + "vdd vdd 0 {vdd}\nxbias vbn vbp vcmx vwl vwh vdd 0 bias\n"
+    log_text = deck.simulate(corner, "reference", text + deck.control(["op", "print all"]))
+    values = dict(re.findall(r"(?m)^(\S+) = (\S+)$", log_text))
+    names = ("vbn", "vbp", "vcmx", "vwl", "vwh")
+    lines = [f".ic v({name})={float(value):.6g}" for name, value in values.items()
+             if "#" not in name and (name.startswith("xbias.") or name in names)]
+    if len(lines) < len(names):
+        raise BenchError("the reference's operating point gave no node voltages")
+    return "\n".join(lines) + "\n"
 
 
 DRIFT_STOP = 8.0e-9
@@ -384,7 +398,10 @@ def drift_run(corner):
 def static_run(corner):
     """Trim steps and frozen writes, and the auto-zero of the freeze block"""
     text = corner.preamble("hold bench, trim and auto-zero") + "vdd vdd 0 {vdd}\nvcm vcm 0 {vdd/2}\n"
-    text += "xbias vbn vbp vcmx vwl vwh vdd 0 bias\n" + OP_OPTION
+    # The operating point of six holds, two trims and the freeze block does not always converge
+    # (the shorted dummies leave internal nodes singular), so this run starts from zero with the
+    # reference preset, and every node settles before the first freeze.
+    text += "xbias vbn vbp vcmx vwl vwh vdd 0 bias\n" + bias_presets(corner)
 
     # trims
     text += trimmed_hold("a", 1, WRITES) + trimmed_hold("c", 0, WRITES_RISE)
@@ -400,7 +417,7 @@ def static_run(corner):
 
     vectors = (["v(outa)", "v(outc)", "v(frz_h1)", "v(frz_h2)", "v(frz_h3)", "v(frz_h4)", "v(frz_r)", "v(frz_f)", "v(active)",
                   "v(az1)", "v(az2)", "v(az3)", "v(az4)"])
-    text += deck.control([f"tran 1p {STATIC_STOP:.4g} 0 4p", "wrdata static.txt " + " ".join(vectors)])
+    text += deck.control([f"tran 1p {STATIC_STOP:.4g} 0 4p uic", "wrdata static.txt " + " ".join(vectors)])
     deck.simulate(corner, "static", text)
     data = deck.read_table(corner.folder / "static.txt", vectors)
     t = data["time"]
