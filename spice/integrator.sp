@@ -1,11 +1,12 @@
 * integrator with banded current and mid-level servos
 .subckt integrator cki ckib b0 b1 b2 rst vbn vbp vcm ca cb vdd vss
+.param RZ=46k CS=70f CP=2.7f RG=10k CG=12f RT=2k
 
 * band stage 0, x1 or x1.25
-Nn1a d1 vbn vss vss nmos_rvt l=40n nfin=4 $ 10 uA from the 5 uA reference
+* The band mirrors run during reset too, so none of their nodes is left to leakage.
+Nn1a g2 vbn vss vss nmos_rvt l=40n nfin=4 $ 10 uA from the 5 uA reference
 Nn1b e1 vbn vss vss nmos_rvt l=40n nfin=1 $ one fin more for the 1.25 step
-Nsb0 e1 b0 d1 vss nmos_lvt l=20n nfin=6 $ a few mV drop at 2.5 uA
-Nrs1 g2 rst d1 vdd pmos_slvt l=20n nfin=4 $ passes 12.5 uA with 0.3 V of gate drive
+Nsb0 e1 b0 g2 vss nmos_lvt l=20n nfin=6 $ a few mV drop at 2.5 uA
 
 * band stage 1, x1 or x1.5625
 Np2d g2 g2 vdd vdd pmos_rvt l=40n nfin=8 $ 1.25 to 1.6 uA a fin
@@ -39,7 +40,8 @@ Np4x gn gp vdd vdd pmos_rvt l=40n nfin=40 $ 1:1 feed of the sink mirror
 * sink mirror
 Nn5c gn vcn hn vss nmos_lvt l=40n nfin=40 $ replica of Nncas
 Nn5d hn gn vss vss nmos_rvt l=40n nfin=40 $ same density as Nnsnk
-Nnsnk hsn gn vss vss nmos_rvt l=40n nfin=236 $ sinks about 1.35x the source, the trims add the difference
+Nnsnk hsn gn vss vss nmos_rvt l=40n nfin=196 $ equal to the source, the fixed sink below adds the trims' share
+Nnfix hsn vbn vss vss nmos_rvt l=40n nfin=10 $ 25 uA, the mean of both trims, under the same cascode
 Nncas nn vcn hsn vss nmos_lvt l=40n nfin=236 $ flat to 1 % down to vcm-130 mV at tt
 * The common drain of each side rides on the ramp it serves, so 1.5 fF evens pp and nn and
 * keeps the falling slope equal to the rising one.
@@ -52,44 +54,69 @@ Nsna ca cki nn vss nmos_slvt l=20n nfin=48 $ 20 mV drop at 110 uA at vcm, less l
 Nsnb cb ckib nn vss nmos_slvt l=20n nfin=48 $ same as Nsna
 
 * reset
-Nrsa ca rst vcm vss nmos_rvt l=20n nfin=2 $ 1 to 4 ns to vcm, low leakage when off
-Nrsb cb rst vcm vss nmos_rvt l=20n nfin=2 $ same as Nrsa
-Nrt ts rst vdd vdd pmos_lvt l=20n nfin=16 $ both trims, up to 35 uA, with about 10 mV drop
+* The steered currents keep running, so the switches hold both nodes near vcm against them.
+Nrin rstb rst vss vss nmos_rvt l=20n nfin=1 $ inverter for the p switches
+Nrip rstb rst vdd vdd pmos_rvt l=20n nfin=1 $ inverter for the p switches
+Nrna ca rst vcm vss nmos_lvt l=20n nfin=6 $ about 1 kohm with its p half
+Nrpa ca rstb vcm vdd pmos_lvt l=20n nfin=6 $ p half of the switch
+Nrnb cb rst vcm vss nmos_lvt l=20n nfin=6 $ same as Nrna
+Nrpb cb rstb vcm vdd pmos_lvt l=20n nfin=6 $ same as Nrpa
 
 * servo of ca
-* The transconductor sees the whole triangle and the ripple is filtered after it, because a
-* resistive low-pass on ca would load the ramps and add its noise inside the servo band.
+* The sense pair sees the whole triangle. Its ripple is filtered after the PI network, because a
+* resistive low-pass on ca would load the ramps.
 Noa1 ma ca ua vss nmos_slvt l=40n nfin=4 $ 1.2 uA a fin
 Noa2 sa vcm va vss nmos_slvt l=40n nfin=4 $ pair of Noa1
-Rua ua ta {10k*rfac}
-Rva va ta {10k*rfac}
-Noa5 ta vbn vss vss nmos_rvt l=40n nfin=4 $ 10 uA tail, so the triangle's common mode does not rectify
-Noa3 ma ma vdd vdd pmos_rvt l=40n nfin=4 $ same gate drive as the trim, so sa sits where the offset is smallest
+* The degeneration sits between two tails, so it drops no DC voltage and the pair stays linear
+* over a 320 mV triangle.
+Rsa ua va {40k*rfac}
+Noa5 ua vbn vss vss nmos_rvt l=40n nfin=2 $ 5 uA tail
+Noa6 va vbn vss vss nmos_rvt l=40n nfin=2 $ pair of Noa5
+Noa3 ma ma vdd vdd pmos_rvt l=40n nfin=4 $ mirror load
 Noa4 sa ma vdd vdd pmos_rvt l=40n nfin=4 $ pair of Noa3
-Rza sa za {30k*rfac}
-Csa za vdd {60f*cfac}
-Cpa sa vdd {12f*cfac}
-Rga sa ga {40k*rfac}
-Cga ga vdd {6f*cfac}
-Nta ca ga ts vdd pmos_rvt l=40n nfin=12 $ 15 % of the band current with its gate at 0.33 to 0.46 V
-* The servo capacitor is held at vcm during reset, so the servo starts near its working point.
-Nza za rst vcm vss nmos_lvt l=20n nfin=2 $ settles 60 fF in a few ns
+Rza sa za {RZ*rfac}
+Csa za vdd {CS*cfac}
+Cpa sa vdd {CP*cfac}
+Rga sa ga {RG*rfac}
+Cga ga vdd {CG*cfac}
+* The integrating capacitor is held at vcm during reset, so the servo starts at its balance.
+Nza za rst vcm vss nmos_lvt l=20n nfin=4 $ settles the capacitor well inside the reset
+
+* trim of ca
+Nqat qa vbp vdd vdd pmos_rvt l=40n nfin=10 $ 25 uA tail, twice the mean trim
+Nqa1 ca ga wa vdd pmos_slvt l=40n nfin=8 $ to ca, less current as ga rises
+Nqa2 ja vcm ya vdd pmos_slvt l=40n nfin=8 $ reference side, dumped to vss
+Rwa qa wa {RT*rfac}
+Rya qa ya {RT*rfac}
+Nqad ja ja vss vss nmos_rvt l=40n nfin=2 $ dump
 
 * servo of cb
-Nob1 mb cb ub vss nmos_slvt l=40n nfin=4 $ as Noa1
-Nob2 sb vcm vb vss nmos_slvt l=40n nfin=4 $ as Noa2
-Rub ub tb {10k*rfac}
-Rvb vb tb {10k*rfac}
-Nob5 tb vbn vss vss nmos_rvt l=40n nfin=4 $ as Noa5
-Nob3 mb mb vdd vdd pmos_rvt l=40n nfin=4 $ as Noa3
-Nob4 sb mb vdd vdd pmos_rvt l=40n nfin=4 $ as Noa4
-Rzb sb zb {30k*rfac}
-Csb zb vdd {60f*cfac}
-Cpb sb vdd {12f*cfac}
-Rgb sb gb {40k*rfac}
-Cgb gb vdd {6f*cfac}
-Ntb cb gb ts vdd pmos_rvt l=40n nfin=12 $ as Nta
-Nzb zb rst vcm vss nmos_lvt l=20n nfin=2 $ as Nza
+* The sense pair sees the whole triangle. Its ripple is filtered after the PI network, because a
+* resistive low-pass on cb would load the ramps.
+Nob1 mb cb ub vss nmos_slvt l=40n nfin=4 $ 1.2 uA a fin
+Nob2 sb vcm vb vss nmos_slvt l=40n nfin=4 $ pair of Nob1
+* The degeneration sits between two tails, so it drops no DC voltage and the pair stays linear
+* over a 320 mV triangle.
+Rsb ub vb {40k*rfac}
+Nob5 ub vbn vss vss nmos_rvt l=40n nfin=2 $ 5 uA tail
+Nob6 vb vbn vss vss nmos_rvt l=40n nfin=2 $ pair of Nob5
+Nob3 mb mb vdd vdd pmos_rvt l=40n nfin=4 $ mirror load
+Nob4 sb mb vdd vdd pmos_rvt l=40n nfin=4 $ pair of Nob3
+Rzb sb zb {RZ*rfac}
+Csb zb vdd {CS*cfac}
+Cpb sb vdd {CP*cfac}
+Rgb sb gb {RG*rfac}
+Cgb gb vdd {CG*cfac}
+* The integrating capacitor is held at vcm during reset, so the servo starts at its balance.
+Nzb zb rst vcm vss nmos_lvt l=20n nfin=4 $ settles the capacitor well inside the reset
+
+* trim of cb
+Nqbt qb vbp vdd vdd pmos_rvt l=40n nfin=10 $ 25 uA tail, twice the mean trim
+Nqb1 cb gb wb vdd pmos_slvt l=40n nfin=8 $ to cb, less current as gb rises
+Nqb2 jb vcm yb vdd pmos_slvt l=40n nfin=8 $ reference side, dumped to vss
+Rwb qb wb {RT*rfac}
+Ryb qb yb {RT*rfac}
+Nqbd jb jb vss vss nmos_rvt l=40n nfin=2 $ dump
 
 * integrating capacitors
 Cca ca vss {64f*cfac}
@@ -98,35 +125,40 @@ Ccb cb vss {64f*cfac}
 * wire load
 Cw01 ca vss {0.15f*wfac}
 Cw02 cb vss {0.15f*wfac}
-Cw03 d1 vss {0.15f*wfac}
+Cw03 g2 vss {0.15f*wfac}
 Cw04 e1 vss {0.15f*wfac}
-Cw05 g2 vss {0.15f*wfac}
-Cw06 e2 vss {0.15f*wfac}
-Cw07 g3 vss {0.15f*wfac}
-Cw08 e3 vss {0.15f*wfac}
-Cw09 gp vss {0.15f*wfac}
-Cw10 hp vss {0.15f*wfac}
-Cw11 gn vss {0.15f*wfac}
-Cw12 hn vss {0.15f*wfac}
-Cw13 vcn vss {0.15f*wfac}
-Cw14 vcp vss {0.15f*wfac}
-Cw15 hs vss {0.15f*wfac}
-Cw16 pp vss {0.15f*wfac}
-Cw17 hsn vss {0.15f*wfac}
-Cw18 nn vss {0.15f*wfac}
-Cw19 ts vss {0.15f*wfac}
-Cw20 ma vss {0.15f*wfac}
-Cw21 sa vss {0.15f*wfac}
-Cw22 ua vss {0.15f*wfac}
-Cw23 va vss {0.15f*wfac}
-Cw24 ta vss {0.15f*wfac}
-Cw25 za vss {0.15f*wfac}
-Cw26 ga vss {0.15f*wfac}
-Cw27 mb vss {0.15f*wfac}
-Cw28 sb vss {0.15f*wfac}
-Cw29 ub vss {0.15f*wfac}
-Cw30 vb vss {0.15f*wfac}
-Cw31 tb vss {0.15f*wfac}
-Cw32 zb vss {0.15f*wfac}
-Cw33 gb vss {0.15f*wfac}
+Cw05 e2 vss {0.15f*wfac}
+Cw06 g3 vss {0.15f*wfac}
+Cw07 e3 vss {0.15f*wfac}
+Cw08 gp vss {0.15f*wfac}
+Cw09 hp vss {0.15f*wfac}
+Cw10 gn vss {0.15f*wfac}
+Cw11 hn vss {0.15f*wfac}
+Cw12 vcn vss {0.15f*wfac}
+Cw13 vcp vss {0.15f*wfac}
+Cw14 hs vss {0.15f*wfac}
+Cw15 pp vss {0.15f*wfac}
+Cw16 hsn vss {0.15f*wfac}
+Cw17 nn vss {0.15f*wfac}
+Cw18 rstb vss {0.15f*wfac}
+Cw19 ma vss {0.15f*wfac}
+Cw20 sa vss {0.15f*wfac}
+Cw21 ua vss {0.15f*wfac}
+Cw22 va vss {0.15f*wfac}
+Cw24 za vss {0.15f*wfac}
+Cw25 ga vss {0.15f*wfac}
+Cw26 qa vss {0.15f*wfac}
+Cw27 wa vss {0.15f*wfac}
+Cw28 ya vss {0.15f*wfac}
+Cw29 ja vss {0.15f*wfac}
+Cw30 mb vss {0.15f*wfac}
+Cw31 sb vss {0.15f*wfac}
+Cw32 ub vss {0.15f*wfac}
+Cw33 vb vss {0.15f*wfac}
+Cw35 zb vss {0.15f*wfac}
+Cw36 gb vss {0.15f*wfac}
+Cw37 qb vss {0.15f*wfac}
+Cw38 wb vss {0.15f*wfac}
+Cw39 yb vss {0.15f*wfac}
+Cw40 jb vss {0.15f*wfac}
 .ends
