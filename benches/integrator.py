@@ -100,10 +100,11 @@ def linearity(slopes):
 
 
 def band_range(frequency, swing, middle, low_level, high_level):
-    """Input frequencies over which a triangle of this swing and mid-level stays in the window
+    """Input frequencies over which a triangle of this swing about a mid-level stays in the window
 
     The swing scales as 1/f at a fixed current. The band is usable while the peak stays under the
-    high level and the trough reaches the low level.
+    high level and the trough reaches the low level. The mid-level passed is vcm, the servo's target,
+    because a band measured outside its range clips and its own mid-level means nothing there.
     """
     if swing <= 0 or not low_level < middle < high_level:
         raise BenchError(f"band window undefined: swing {swing}, levels {low_level} {middle} {high_level}")
@@ -297,7 +298,7 @@ def band_sweep(corner):
 
 def working_band(results, frequency=1 / PERIOD):
     """Band that the band search picks at the bench frequency"""
-    ranges = [band_range(1 / PERIOD, r["swing"], r["middle"], r["vwl"], r["vwh"]) for r in results]
+    ranges = [band_range(1 / PERIOD, r["swing"], r["vcm"], r["vwl"], r["vwh"]) for r in results]
     covering = [band for band, (low, high) in enumerate(ranges) if low <= frequency <= high]
     if not covering:
         raise BenchError("no band is usable at the bench frequency")
@@ -319,7 +320,7 @@ def duty_run(corner, band, duty):
 def bench(corner):
     start = time.time()
     results = band_sweep(corner)
-    ranges = [band_range(1 / PERIOD, r["swing"], r["middle"], r["vwl"], r["vwh"]) for r in results]
+    ranges = [band_range(1 / PERIOD, r["swing"], r["vcm"], r["vwl"], r["vwh"]) for r in results]
     for band, (low, high) in enumerate(ranges):
         log(f"band {band} usable from {low / 1e9:.2f} to {high / 1e9:.2f} GHz")
     low, high = coverage(ranges)
