@@ -1,6 +1,6 @@
 * integrator with banded current and mid-level servos
 .subckt integrator cki ckib b0 b1 b2 rst vbn vbp vcm ca cb vdd vss
-.param RZ=46k CS=70f CP=2.7f RG=10k CG=12f RT=2k
+.param RZ=52k CS=1.2p CP=2.7f RG=10k CG=8f RT=2k RC=10k RCZ=20k CCZ=500f
 
 * band stage 0, x1 or x1.25
 * The band mirrors run during reset too, so none of their nodes is left to leakage.
@@ -41,11 +41,29 @@ Np4x gn gp vdd vdd pmos_rvt l=40n nfin=40 $ 1:1 feed of the sink mirror
 Nn5c gn vcn hn vss nmos_lvt l=40n nfin=40 $ replica of Nncas
 Nn5d hn gn vss vss nmos_rvt l=40n nfin=40 $ same density as Nnsnk
 Nnsnk hsn gn vss vss nmos_rvt l=40n nfin=196 $ equal to the source, the fixed sink below adds the trims' share
-Nnfix hsn vbn vss vss nmos_rvt l=40n nfin=10 $ 25 uA, the mean of both trims, under the same cascode
+Nnfix hsn fc vss vss nmos_rvt l=40n nfin=10 $ about 25 uA, the mean of both trims; its gate is the common-mode servo's output
 Nncas nn vcn hsn vss nmos_lvt l=40n nfin=236 $ flat to 1 % down to vcm-130 mV at tt
 * The common drain of each side rides on the ramp it serves, so 1.5 fF evens pp and nn and
 * keeps the falling slope equal to the rising one.
 Cbal nn vss {1.5f*cfac}
+
+* common-mode servo
+* The sum of the two antiphase triangles carries almost no ripple, so this loop can be fast. It
+* sets the fixed sink and takes the offsets common to both nodes (source and sink mirror ratio,
+* trim mean) off the slower servos of each node.
+* The resistors average the two nodes linearly. A pair with one device on each node would rectify
+* the triangles and leave the common mode 17 mV low at tt.
+Rav1 ca av {500k*rfac}
+Rav2 cb av {500k*rfac}
+Nc1 mc av uc vss nmos_slvt l=40n nfin=8 $ 1.2 uA a fin
+Nc3 fc vcm vc vss nmos_slvt l=40n nfin=8 $ reference half
+Rc uc vc {RC*rfac}
+Nc5 uc vbn vss vss nmos_rvt l=40n nfin=4 $ 10 uA tail
+Nc6 vc vbn vss vss nmos_rvt l=40n nfin=4 $ pair of Nc5
+Nc7 mc mc vdd vdd pmos_rvt l=40n nfin=8 $ mirror load
+Nc8 fc mc vdd vdd pmos_rvt l=40n nfin=8 $ pair of Nc7
+Rcz fc kc {RCZ*rfac}
+Ccz kc vss {CCZ*cfac}
 
 * steering
 Nspa ca cki pp vdd pmos_slvt l=20n nfin=72 $ 11 mV drop at 80 uA near the top of the swing
@@ -54,13 +72,12 @@ Nsna ca cki nn vss nmos_slvt l=20n nfin=48 $ 20 mV drop at 110 uA at vcm, less l
 Nsnb cb ckib nn vss nmos_slvt l=20n nfin=48 $ same as Nsna
 
 * reset
-* The steered currents keep running, so the switches hold both nodes near vcm against them.
-Nrin rstb rst vss vss nmos_rvt l=20n nfin=1 $ inverter for the p switches
-Nrip rstb rst vdd vdd pmos_rvt l=20n nfin=1 $ inverter for the p switches
-Nrna ca rst vcm vss nmos_lvt l=20n nfin=6 $ about 1 kohm with its p half
-Nrpa ca rstb vcm vdd pmos_lvt l=20n nfin=6 $ p half of the switch
-Nrnb cb rst vcm vss nmos_lvt l=20n nfin=6 $ same as Nrna
-Nrpb cb rstb vcm vdd pmos_lvt l=20n nfin=6 $ same as Nrpa
+* The switch ties the two nodes together, so the steered currents pass from one to the other and
+* the common-mode servo sets both at vcm. No mean current reaches vcm during reset.
+Nrin rstb rst vss vss nmos_rvt l=20n nfin=1 $ inverter for the p half
+Nrip rstb rst vdd vdd pmos_rvt l=20n nfin=1 $ inverter for the p half
+Nrn ca rst cb vss nmos_lvt l=20n nfin=12 $ passes 120 uA with about 30 mV across
+Nrp ca rstb cb vdd pmos_lvt l=20n nfin=12 $ p half of the switch
 
 * servo of ca
 * The sense pair sees the whole triangle. Its ripple is filtered after the PI network, because a
@@ -76,11 +93,10 @@ Noa3 ma ma vdd vdd pmos_rvt l=40n nfin=4 $ mirror load
 Noa4 sa ma vdd vdd pmos_rvt l=40n nfin=4 $ pair of Noa3
 Rza sa za {RZ*rfac}
 Csa za vdd {CS*cfac}
+Nza za rst vcm vss nmos_lvt l=20n nfin=4 $ holds the integral at the trim's balance during reset
 Cpa sa vdd {CP*cfac}
 Rga sa ga {RG*rfac}
 Cga ga vdd {CG*cfac}
-* The integrating capacitor is held at vcm during reset, so the servo starts at its balance.
-Nza za rst vcm vss nmos_lvt l=20n nfin=4 $ settles the capacitor well inside the reset
 
 * trim of ca
 Nqat qa vbp vdd vdd pmos_rvt l=40n nfin=10 $ 25 uA tail, twice the mean trim
@@ -104,11 +120,10 @@ Nob3 mb mb vdd vdd pmos_rvt l=40n nfin=4 $ mirror load
 Nob4 sb mb vdd vdd pmos_rvt l=40n nfin=4 $ pair of Nob3
 Rzb sb zb {RZ*rfac}
 Csb zb vdd {CS*cfac}
+Nzb zb rst vcm vss nmos_lvt l=20n nfin=4 $ holds the integral at the trim's balance during reset
 Cpb sb vdd {CP*cfac}
 Rgb sb gb {RG*rfac}
 Cgb gb vdd {CG*cfac}
-* The integrating capacitor is held at vcm during reset, so the servo starts at its balance.
-Nzb zb rst vcm vss nmos_lvt l=20n nfin=4 $ settles the capacitor well inside the reset
 
 * trim of cb
 Nqbt qb vbp vdd vdd pmos_rvt l=40n nfin=10 $ 25 uA tail, twice the mean trim
@@ -123,6 +138,12 @@ Cca ca vss {64f*cfac}
 Ccb cb vss {64f*cfac}
 
 * wire load
+Cwc1 mc vss {0.15f*wfac}
+Cwc2 fc vss {0.15f*wfac}
+Cwc3 uc vss {0.15f*wfac}
+Cwc4 vc vss {0.15f*wfac}
+Cwc5 kc vss {0.15f*wfac}
+Cwc6 av vss {0.15f*wfac}
 Cw01 ca vss {0.15f*wfac}
 Cw02 cb vss {0.15f*wfac}
 Cw03 g2 vss {0.15f*wfac}
