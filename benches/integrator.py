@@ -14,10 +14,12 @@ from model.deck import PERIOD, BenchError, log  # noqa: E402
 
 BANDS = 8
 STEP_BANDS = (0, 4, 7)
-SETTLE_PERIODS = 4
+SETTLE_PERIODS = 8
 STEP_OBSERVE = 9
 PLAIN_PERIODS = 3
 RELEASE_PERIODS = 2
+# the two nodes leave the reset tied together, so the first band waits out a larger offset
+FIRST_SETTLE_PERIODS = 10
 SPEC_LOW, SPEC_HIGH = 1.6e9, 2.4e9
 DUTY_RUN_PERIODS = 8
 DCC_PERIODS = 28
@@ -166,7 +168,7 @@ def band_source(bit, schedule):
 
 def schedule():
     """Band segments, step times and measurement windows of the band sweep, in periods"""
-    at = RELEASE_PERIODS + SETTLE_PERIODS
+    at = RELEASE_PERIODS + FIRST_SETTLE_PERIODS - SETTLE_PERIODS
     segments = []
     for band in range(BANDS):
         if band in STEP_BANDS:
@@ -246,7 +248,7 @@ def rising_edges(data, vdd):
     return edges
 
 
-def window_figures(data, edges, first, last, vdd, frequency):
+def window_figures(data, edges, first, last, vdd):
     """Swing, mid-level, slope and linearity of C1 over whole CKI periods"""
     starts = edges[(edges >= first - PERIOD / 4) & (edges <= last + PERIOD / 4)]
     if len(starts) < 2:
@@ -278,7 +280,7 @@ def band_sweep(corner):
             first, last = (segment["stop"] - 2) * PERIOD, segment["stop"] * PERIOD
         else:
             first, last = (segment["step"] - 2) * PERIOD, segment["step"] * PERIOD
-        figures = window_figures(data, edges, first, last, corner.vdd, 1 / PERIOD)
+        figures = window_figures(data, edges, first, last, corner.vdd)
         figures["band"] = segment["band"]
         if segment["step"] is not None:
             kick = kick_time(segment["step"], phase)
@@ -311,7 +313,7 @@ def duty_run(corner, band, duty):
     name = f"duty{int(round(duty * 100))}"
     data = run(corner, name, integrator_deck(corner, f"{name} at band {band}", duty, presets, [(0.0, band)], stop))
     edges = rising_edges(data, corner.vdd)
-    figures = window_figures(data, edges, stop - 2 * PERIOD, stop, corner.vdd, 1 / PERIOD)
+    figures = window_figures(data, edges, stop - 2 * PERIOD, stop, corner.vdd)
     log(f"{duty * 100:.0f} % input duty at band {band}: mid {1e3 * (figures['middle'] - figures['vcm']):+.2f} mV, "
         f"linearity {figures['linearity']:.2f} %, swing {figures['swing'] * 1e3:.1f} mV")
     return figures
