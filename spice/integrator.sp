@@ -1,6 +1,5 @@
 * integrator with banded current and mid-level servos
 .subckt integrator cki ckib b0 b1 b2 rst vbn vbp vcm ca cb vdd vss
-.param RZ=52k CS=1.2p CP=2.7f RG=10k CG=8f RT=2k RC=10k RCZ=20k CCZ=500f
 
 * band stage 0, x1 or x1.25
 * The band mirrors run during reset too, so none of their nodes is left to leakage.
@@ -57,13 +56,13 @@ Rav1 ca av {500k*rfac}
 Rav2 cb av {500k*rfac}
 Nc1 mc av uc vss nmos_slvt l=40n nfin=8 $ 1.2 uA a fin
 Nc3 fc vcm vc vss nmos_slvt l=40n nfin=8 $ reference half
-Rc uc vc {RC*rfac}
+Rc uc vc {10k*rfac} $ degeneration, linear over 100 mV of common mode
 Nc5 uc vbn vss vss nmos_rvt l=40n nfin=4 $ 10 uA tail
 Nc6 vc vbn vss vss nmos_rvt l=40n nfin=4 $ pair of Nc5
 Nc7 mc mc vdd vdd pmos_rvt l=40n nfin=8 $ mirror load
 Nc8 fc mc vdd vdd pmos_rvt l=40n nfin=8 $ pair of Nc7
-Rcz fc kc {RCZ*rfac}
-Ccz kc vss {CCZ*cfac}
+Rcz fc kc {20k*rfac} $ proportional gain: 1/e in about 0.2 ns
+Ccz kc vss {500f*cfac} $ integral of 10 ns, little overshoot
 
 * steering
 Nspa ca cki pp vdd pmos_slvt l=20n nfin=72 $ 11 mV drop at 80 uA near the top of the swing
@@ -91,46 +90,42 @@ Noa5 ua vbn vss vss nmos_rvt l=40n nfin=2 $ 5 uA tail
 Noa6 va vbn vss vss nmos_rvt l=40n nfin=2 $ pair of Noa5
 Noa3 ma ma vdd vdd pmos_rvt l=40n nfin=4 $ mirror load
 Noa4 sa ma vdd vdd pmos_rvt l=40n nfin=4 $ pair of Noa3
-Rza sa za {RZ*rfac}
-Csa za vdd {CS*cfac}
+Rza sa za {52k*rfac} $ proportional gain: 1/e in 1.2 ns at tt
+Csa za vdd {1.2p*cfac} $ integral slow enough to keep the step overshoot near 10 %
 Nza za rst vcm vss nmos_lvt l=20n nfin=4 $ holds the integral at the trim's balance during reset
-Cpa sa vdd {CP*cfac}
-Rga sa ga {RG*rfac}
-Cga ga vdd {CG*cfac}
+Cpa sa vdd {2.7f*cfac} $ first ripple pole near 1.1 GHz
+Rga sa ga {10k*rfac} $ second ripple pole near 2 GHz
+Cga ga vdd {8f*cfac} $ with Rga
 
 * trim of ca
 Nqat qa vbp vdd vdd pmos_rvt l=40n nfin=10 $ 25 uA tail, twice the mean trim
 Nqa1 ca ga wa vdd pmos_slvt l=40n nfin=8 $ to ca, less current as ga rises
 Nqa2 ja vcm ya vdd pmos_slvt l=40n nfin=8 $ reference side, dumped to vss
-Rwa qa wa {RT*rfac}
-Rya qa ya {RT*rfac}
+Rwa qa wa {2k*rfac} $ degeneration, 53 uS at tt
+Rya qa ya {2k*rfac} $ pair of Rwa
 Nqad ja ja vss vss nmos_rvt l=40n nfin=2 $ dump
 
-* servo of cb
-* The sense pair sees the whole triangle. Its ripple is filtered after the PI network, because a
-* resistive low-pass on cb would load the ramps.
+* servo of cb, as that of ca
 Nob1 mb cb ub vss nmos_slvt l=40n nfin=4 $ 1.2 uA a fin
 Nob2 sb vcm vb vss nmos_slvt l=40n nfin=4 $ pair of Nob1
-* The degeneration sits between two tails, so it drops no DC voltage and the pair stays linear
-* over a 320 mV triangle.
 Rsb ub vb {40k*rfac}
 Nob5 ub vbn vss vss nmos_rvt l=40n nfin=2 $ 5 uA tail
 Nob6 vb vbn vss vss nmos_rvt l=40n nfin=2 $ pair of Nob5
 Nob3 mb mb vdd vdd pmos_rvt l=40n nfin=4 $ mirror load
 Nob4 sb mb vdd vdd pmos_rvt l=40n nfin=4 $ pair of Nob3
-Rzb sb zb {RZ*rfac}
-Csb zb vdd {CS*cfac}
+Rzb sb zb {52k*rfac} $ proportional gain: 1/e in 1.2 ns at tt
+Csb zb vdd {1.2p*cfac} $ integral slow enough to keep the step overshoot near 10 %
 Nzb zb rst vcm vss nmos_lvt l=20n nfin=4 $ holds the integral at the trim's balance during reset
-Cpb sb vdd {CP*cfac}
-Rgb sb gb {RG*rfac}
-Cgb gb vdd {CG*cfac}
+Cpb sb vdd {2.7f*cfac} $ first ripple pole near 1.1 GHz
+Rgb sb gb {10k*rfac} $ second ripple pole near 2 GHz
+Cgb gb vdd {8f*cfac} $ with Rgb
 
 * trim of cb
 Nqbt qb vbp vdd vdd pmos_rvt l=40n nfin=10 $ 25 uA tail, twice the mean trim
 Nqb1 cb gb wb vdd pmos_slvt l=40n nfin=8 $ to cb, less current as gb rises
 Nqb2 jb vcm yb vdd pmos_slvt l=40n nfin=8 $ reference side, dumped to vss
-Rwb qb wb {RT*rfac}
-Ryb qb yb {RT*rfac}
+Rwb qb wb {2k*rfac} $ degeneration, 53 uS at tt
+Ryb qb yb {2k*rfac} $ pair of Rwb
 Nqbd jb jb vss vss nmos_rvt l=40n nfin=2 $ dump
 
 * integrating capacitors
