@@ -16,7 +16,7 @@ from model.deck import PERIOD, BenchError, log  # noqa: E402
 
 RAMP = 20e-9
 RELEASE = 24e-9
-STOP = 36e-9
+STOP = 44e-9
 SETTLED = 5e-3
 VECTORS = ["v(c1)", "v(c2)", "v(vcm)", "v(vbn)", "v(cki)", "v(vdd)"]
 

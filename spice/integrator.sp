@@ -24,10 +24,10 @@ Nsb2 e3 b2 gp vss nmos_lvt l=20n nfin=6 $ a few mV drop at 12 uA
 * swing at every clock edge and would kick a shared mirror gate.
 Rcn vdd vcn {70k*rfac}
 Ncd vcn vcn vss vss nmos_rvt l=40n nfin=5 $ 1 uA a fin leaves about 0.1 V across Nnsnk at mid band
-Cvcn vcn vss {1p*cfac}
+Cvcn vcn vss {200f*cfac} $ settles in 20 ns at ss, so the cascodes are up well inside the reset
 Rcp vcp vss {66k*rfac}
 Npcd vcp vcp vdd vdd pmos_rvt l=40n nfin=5 $ 1 uA a fin leaves about 0.1 V across Npsrc at mid band
-Cvcp vcp vdd {1p*cfac}
+Cvcp vcp vdd {200f*cfac} $ same as Cvcn
 
 * source mirror
 Np4d hp gp vdd vdd pmos_rvt l=40n nfin=40 $ same density as Npsrc
@@ -62,7 +62,7 @@ Nc6 vc vbn vss vss nmos_rvt l=40n nfin=4 $ pair of Nc5
 Nc7 mc mc vdd vdd pmos_rvt l=40n nfin=8 $ mirror load
 Nc8 fc mc vdd vdd pmos_rvt l=40n nfin=8 $ pair of Nc7
 Rcz fc kc {20k*rfac} $ proportional gain: 1/e in about 0.2 ns
-Ccz kc vss {500f*cfac} $ integral of 10 ns, little overshoot
+Ccz kc vss {200f*cfac} $ integral of 4 ns, charged from 0 V within the reset
 
 * steering
 Nspa ca cki pp vdd pmos_slvt l=20n nfin=72 $ 11 mV drop at 80 uA near the top of the swing
