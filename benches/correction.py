@@ -36,9 +36,9 @@ WINDOW_PHASES = [240, 260, 480]
 
 # The settle run starts at power-up in register bypass, drops it and stops at a whole number of
 # periods, so every case run starts from its node voltages at time zero with its sources in phase.
-SETTLE = 5 * PERIOD
-BYPASS_FALL = 1.2e-9
-REPLICA_FROM = 1.0e-9
+SETTLE = 9 * PERIOD
+BYPASS_FALL = 3.2e-9
+REPLICA_FROM = 3.0e-9
 CASE_START = 50 * PS
 ARM_TO_FREEZE = 100 * PS
 FREEZE_DELAY = 13 * PS
@@ -105,7 +105,7 @@ def stage(corner, stop, controls, extra=""):
     text += ("xcor ckp ckn cki h1 h4 vbn out pr pf active frz_f arm byp tripen trip2 clkmux d1 d2 d3 stop"
              " vdd 0 correction\n"
              "xsr pr pf out outb vdd 0 srflop\n"
-             "xob clkmux 0 clkout vdd 0 outbuf\n"
+             "xob clkmux 0 0 0 0 clkout vdd 0 outbuf\n"
              f"cload clkout 0 {ROOT_LOAD}\n")
     return text + extra
 

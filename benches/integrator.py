@@ -31,8 +31,8 @@ PARTS = ("xbias vbn vbp vcm vwl vwh vdd 0 bias\n"
          "cckn ckn 0 1.5f\n"
          "xdcc ckp cki ckib vdd 0 dcc\n"
          "xint cki ckib b0 b1 b2 rst vbn vbp vcm c1 c2 vddi 0 integrator\n"
-         "xh1 c1 h1 0 0 0 0 0 0 0 vbn vdd 0 hold\n"
-         "xh2 c2 h2 0 0 0 0 0 0 0 vbn vdd 0 hold\n")
+         "xh1 c1 h1 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vbn vdd 0 hold\n"
+         "xh2 c2 h2 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vbn vdd 0 hold\n")
 # the second integrator's switch gates
 OTHER_LOAD = "ccki cki 0 2f\ncckib ckib 0 2f\n"
 VECTORS = ["v(c1)", "v(c2)", "v(vcm)", "v(vwl)", "v(vwh)", "v(cki)", "i(vddi)"]

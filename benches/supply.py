@@ -38,10 +38,10 @@ xdcc ckp cki ckib vdd 0 dcc
 BIAS_PART = "xbias vbn vbp vcm vwl vwh vdd 0 bias\n"
 SAWTOOTH_PARTS = """xinta cki ckib b0 b1 b2 rstint vbn vbp vcm c1 c2 vdd 0 integrator
 xintb cki ckib b0 b1 b2 rstint vbn vbp vcm c3 c4 vdd 0 integrator
-xh1 c1 h1 0 0 0 0 0 0 0 vbn vdd 0 hold
-xh4 c4 h4 0 0 0 0 0 0 0 vbn vdd 0 hold
-xh3 c3 h3 frz_r 0 0 0 0 0 0 vbn vdd 0 hold
-xh2 c2 h2 frz_f 0 0 0 0 0 0 vbn vdd 0 hold
+xh1 c1 h1 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vbn vdd 0 hold
+xh4 c4 h4 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vbn vdd 0 hold
+xh3 c3 h3 frz_r frz_r 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vbn vdd 0 hold
+xh2 c2 h2 frz_f frz_f 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vbn vdd 0 hold
 """
 OUTPUT_PARTS = """xdetr h1 h3 slope_r en_r clr pr fired_r vbn vdd 0 detector
 xdetf h4 h2 slope_f en_f clr pf fired_f vbn vdd 0 detector

@@ -4,6 +4,35 @@ Design failures
 Each entry is a failure met while the first loop was built, with its cause and the fix. Figures name
 the run that showed them. Schematic means a block bench in ngspice on the transistor netlist.
 
+Corners
+-------
+
+No operating point at ff_cold
+   The integrator deck found no operating point at −40 °C ("timestep too small", trouble at node
+   ``clk_in``). Probing each block alone showed the duty-cycle corrector failing with its input low: the
+   amplifier turns the starved ramp device off, so the ramp node had no DC path, and at −40 °C leakage
+   no longer defined it. The tracking holds' idle buffer nodes (tail and mirror) floated in the same
+   way. Fix: a 100 MΩ bleed on the ramp node (4 nA, under 0.1 % of the ramp current) and 1 GΩ bleeds on
+   the idle buffer's nodes. A first try with a weak keeper on the ramp node moved the corrector's
+   output duty to 44 %, because the keeper's current exceeded what the servo could absorb.
+
+Whole-core operating point with the new blocks
+   With the replica legs and the four offset steps in the core, gmin stepping found no operating
+   point for the bypass deck (trouble at ``clkout``), even with every sawtooth and phase comparator
+   node preset. Starting with ``uic`` parked every triangle at ground, also with the integrator reset
+   held for the first nanosecond. Fix: the whole-core decks shunt every node with 10 GΩ, and the output
+   buffer's nodes are preset from its own operating point at rest. The start-up bench shows the
+   circuit starting from a supply ramp without the shunt.
+
+Skew taken while still settling
+   With the skew read as the worst edge of the last 8 cycles and the settling rule of 1 ps over
+   8 cycles, the first loop's ff run (9.4 ps reported) moved by 1.57 ps over its last 8 cycles, so it
+   did not count as locked. At ss the bypass run ended with the mid-levels moving 10.8 mV a cycle, and
+   three settle runs of 8 cycles brought it to 0.27 mV (0.82, 1.33, 0.27 mV: the servo rang). The
+   trimmed acquisition then settled at 21 ps (rise) and 17 ps (fall), because the trim step had been
+   measured in the calibration run while the held level's integrator was still re-settling after the
+   freeze (C1's mid-level moved 5 mV over 8 cycles after H3 froze).
+
 Loop and benches
 ----------------
 

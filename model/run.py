@@ -22,19 +22,19 @@ RELOCK_WINDOW = 40e-12
 ALIGN_WINDOW = 15e-12
 ROOT_LOAD = "15f"
 TRIM_STEP = 8
-ARM_TIME = 2.0e-9
-ALIGNED_FROM = 5.0e-9
-CLEAR_UNTIL = 6.0e-9
-CALIBRATION_STOP = 9.0e-9
-CODE_STEP_TIME = 6.8e-9
-LOCK_STOP = 13.0e-9
+ARM_TIME = 1.0e-9
+ALIGNED_FROM = 4.0e-9
+CLEAR_UNTIL = 5.0e-9
+CALIBRATION_STOP = 8.0e-9
+CODE_STEP_TIME = 5.8e-9
+LOCK_STOP = 12.0e-9
 # The skew is the worst edge of the last 8 cycles, once the mean moved under 1 ps over them
 SKEW_CYCLES = 8
 SETTLED_DRIFT = 1e-12
 
 
-# A 2 ps step keeps 250 points a cycle and moved edges by 0.5 ps against 1 ps, the same on every edge
-STEP = "tran 1p {stop:.4g} 0 2p"
+# A 2.5 ps step keeps 200 points a cycle; 2 ps moved edges by 0.5 ps against 1 ps, the same on every edge
+STEP = "tran 1p {stop:.4g} 0 2.5p"
 
 
 def tree(stages, load, root, leaf, supply, prefix="tree"):
@@ -92,18 +92,18 @@ ESCAPE_WINDOW = 40e-12
 OFFSET_STEPS = 4
 LATENCY_CYCLES = 3
 BYPASS_START = 1.2e-9
-BYPASS_STOP = 8 * PERIOD
+BYPASS_STOP = 6 * PERIOD
 
 
 def bypass_run(corner, preset_lines, band, steps, name="bypass", stop=BYPASS_STOP):
     """Bypass latency at a number of offset steps, the integrator switching edges and a snapshot"""
-    deck = corner.preamble("bypass path") + f".include {ROOT / 'spice' / 'domsaw_core.sp'}\n"
+    deck = corner.preamble("bypass path") + f".include {core_file(corner)}\n"
     deck += SUPPLY + clock_source("clk_in")
     deck += f"cclkout clkout 0 {ROOT_LOAD}\n"
     deck += core_instance() + "vfb fb 0 0\n"
     deck += static_controls(arm=False, band=band, trims=(0, 0), steps=steps) + preset_lines
     vectors = ["v(clk_in)", "v(clkout)", "v(xcore.cki)"] + MIDLEVEL_NODES
-    deck += control(["set filetype=ascii", f"tran 1p {stop:.4g} {BYPASS_START:.4g} 2p",
+    deck += control(["set filetype=ascii", f"tran 1p {stop:.4g} {BYPASS_START:.4g} 2.5p",
                      f"wrdata {name}.txt " + " ".join(vectors), f"write {name}.raw"], shunt=True)
     simulate(corner, name, deck)
     data = read_table(corner.folder / f"{name}.txt", vectors)
@@ -157,18 +157,34 @@ def escape_needed(skew, cki_lag):
     return False
 
 
-CORE_PINS = ("clk_in fb clkout ckl arm byp tripen offs0 offs1 offs2 offs3 b0 b1 b2 rstint clrflags "
-             "trs tr0 tr1 tr2 tr3 tr4 tr5 tfs tf0 tf1 tf2 tf3 tf4 tf5 "
-             "early late sign_r sign_f trip2 fired_hi fired_lo lost d1 d2 d3 active stop")
+CORE_PINS = ("clk_in fb clkout ckl arm az byp tripen lead offs0 offs1 offs2 offs3 b0 b1 b2 rstint clrflags "
+             "trs tr0 tr1 tr2 tr3 tr4 tr5 tr6 tfs tf0 tf1 tf2 tf3 tf4 tf5 tf6 "
+             "ors or0 or1 or2 or3 or4 or5 ofs of0 of1 of2 of3 of4 of5 "
+             "early late sign_r sign_f trip2 near fired_hi fired_lo lost d1 d2 d3 active stop")
+CORE_OUTPUTS = ("clkout", "ckl", "early", "late", "sign_r", "sign_f", "trip2", "near", "fired_hi", "fired_lo",
+                "lost", "d1", "d2", "d3", "active", "stop")
+
+
+def core_file(corner):
+    """The analog top, copied once into the run folder so that every deck of a run sees one netlist"""
+    copy = corner.folder / "domsaw_core.sp"
+    if not copy.exists():
+        copy.write_text((ROOT / "spice" / "domsaw_core.sp").read_text())
+    return copy
 
 
 def core_instance():
     return f"xcore {CORE_PINS} vdd 0 domsaw_core\n"
 
 
-def code_bits(code):
-    magnitude = min(abs(int(code)), 63)
-    return (1 if code < 0 else 0), [(magnitude >> bit) & 1 for bit in range(6)]
+LATENCY_BITS = 7
+OFFSET_BITS = 6
+
+
+def code_bits(code, bits=LATENCY_BITS):
+    """Sign and magnitude bits of a signed code, clipped to its range"""
+    magnitude = min(abs(int(code)), 2 ** bits - 1)
+    return (1 if code < 0 else 0), [(magnitude >> bit) & 1 for bit in range(bits)]
 
 
 def static_controls(arm, band, trims, arm_time=ARM_TIME, clear_until=CLEAR_UNTIL, tripen=True,
@@ -181,7 +197,11 @@ def static_controls(arm, band, trims, arm_time=ARM_TIME, clear_until=CLEAR_UNTIL
     else:
         lines.append("varm arm 0 0")
     lines.append(f"vclr clrflags 0 pwl(0 {high} {clear_until:.4g} {high} {clear_until + 20e-12:.4g} 0)")
-    lines += ["vbyp byp 0 0", f"vtripen tripen 0 {high if tripen else 0}", "vrst rstint 0 0"]
+    lines += ["vbyp byp 0 0", f"vtripen tripen 0 {high if tripen else 0}", "vrst rstint 0 0", "vlead lead 0 0",
+              "vaz az 0 0"]
+    for prefix in ("or", "of"):
+        lines.append(f"v{prefix}s {prefix}s 0 0")
+        lines += [f"v{prefix}{bit} {prefix}{bit} 0 0" for bit in range(OFFSET_BITS)]
     lines += [f"voffs{step} offs{step} 0 {high if step < steps else 0}" for step in range(OFFSET_STEPS)]
     for bit in range(3):
         lines.append(f"vb{bit} b{bit} 0 {high if (band >> bit) & 1 else 0}")
@@ -189,7 +209,7 @@ def static_controls(arm, band, trims, arm_time=ARM_TIME, clear_until=CLEAR_UNTIL
         sign, bits = code_bits(code)
         if code_step is None:
             lines.append(f"v{prefix}s {prefix}s 0 {high if sign else 0}")
-            lines += [f"v{prefix}{bit} {prefix}{bit} 0 {high if bits[bit] else 0}" for bit in range(6)]
+            lines += [f"v{prefix}{bit} {prefix}{bit} 0 {high if bits[bit] else 0}" for bit in range(LATENCY_BITS)]
         else:
             step_time, step_code = code_step
             new_sign, new_bits = code_bits(step_code)
@@ -198,20 +218,21 @@ def static_controls(arm, band, trims, arm_time=ARM_TIME, clear_until=CLEAR_UNTIL
                 b = "{vdd}" if after else "0"
                 return f"pwl(0 {a} {step_time:.4g} {a} {step_time + 20e-12:.4g} {b})"
             lines.append(f"v{prefix}s {prefix}s 0 {pwl(sign, new_sign)}")
-            lines += [f"v{prefix}{bit} {prefix}{bit} 0 {pwl(bits[bit], new_bits[bit])}" for bit in range(6)]
+            lines += [f"v{prefix}{bit} {prefix}{bit} 0 {pwl(bits[bit], new_bits[bit])}"
+                      for bit in range(LATENCY_BITS)]
     return "\n".join(lines) + "\n"
 
 
+# A tracking hold's plates sit at their tracking levels: up plates low, down plates high
+RUNNING_PLATES = " ".join(["0"] * 7 + ["vdd"] * 7 + ["0"] * 6 + ["vdd"] * 6)
 INTEGRATOR_PARTS = ("xbias vbn vbp vcm vwl vwh vdd 0 bias\n"
                     "xinclk clk_in ckp ckn vdd 0 inbuf\n"
                     "xdcc ckp cki ckib vdd 0 dcc\n"
                     "xinta cki ckib b0 b1 b2 rstint vbn vbp vcm c1 c2 vdd 0 integrator\n"
                     "xintb cki ckib b0 b1 b2 rstint vbn vbp vcm c3 c4 vdd 0 integrator\n"
-                    "xh1 c1 h1 0 0 0 0 0 0 0 vbn vdd 0 hold\n"
-                    "xh2 c2 h2 0 0 0 0 0 0 0 vbn vdd 0 hold\n"
-                    "xh3 c3 h3 0 0 0 0 0 0 0 vbn vdd 0 hold\n"
-                    "xh4 c4 h4 0 0 0 0 0 0 0 vbn vdd 0 hold\n")
-PRESET_STOP = 24 * PERIOD
+                    + "".join(f"xh{k} c{k} h{k} 0 0 {RUNNING_PLATES} vbn vdd 0 hold\n" for k in range(1, 5)))
+# The servo needs about 40 periods from its operating point
+PRESET_STOP = 48 * PERIOD
 
 
 def integrator_run(corner, band):
@@ -232,16 +253,20 @@ def integrator_run(corner, band):
     return swing, middle, nodes
 
 
+# Measured ratio of adjacent bands' currents (the plan's 1.25 less the mirrors' output conductance)
+BAND_RATIO = 1.2
+
+
 def pick_band(swing_at_probe, probe=4, low=0.160, high=0.250):
-    """Highest band whose swing stays inside the window, with I = I0 * 1.25^k"""
+    """Highest band whose swing stays inside the window, with I = I0 * BAND_RATIO^k"""
     for band in range(7, -1, -1):
-        swing = swing_at_probe * 1.25 ** (band - probe)
+        swing = swing_at_probe * BAND_RATIO ** (band - probe)
         if low <= swing <= high:
             return band, swing
     raise BenchError(f"no band gives a swing of 160 to 250 mV (band {probe}: {swing_at_probe * 1e3:.0f} mV)")
 
 
-PHASECOMP_PINS = ("early", "late", "sign_r", "sign_f", "trip2")
+PHASECOMP_PINS = ("early", "late", "sign_r", "sign_f", "trip2", "near")
 
 
 def rest_presets(corner, name, sources, instance, prefix, outputs=()):
@@ -259,8 +284,10 @@ def rest_presets(corner, name, sources, instance, prefix, outputs=()):
 
 def phasecomp_presets(corner):
     """Phase comparator with CLK_IN high and FB low"""
-    sources = "vckp ckp 0 {vdd}\nvckn ckn 0 0\nvfbp fbp 0 0\nvfbn fbn 0 {vdd}\nvclr clr 0 {vdd}\n"
-    instance = f"xpc ckp ckn fbp fbn clr {' '.join(PHASECOMP_PINS)} vdd 0 phasecomp\n"
+    sources = ("vckp ckp 0 {vdd}\nvckn ckn 0 0\nvfbp fbp 0 0\nvfbn fbn 0 {vdd}\nvclr clr 0 {vdd}\n"
+               "vcki cki 0 0\nvckib ckib 0 {vdd}\nvlead lead 0 0\n")
+    instance = ("xpc ckp ckn fbp fbn cki ckib clr lead early late sign_r sign_f trip2 near vdd 0 "
+                "phasecomp\n")
     return rest_presets(corner, "phasecomp", sources, instance, "xpc", PHASECOMP_PINS)
 
 
@@ -275,7 +302,7 @@ def outbuf_presets(corner, steps):
 
 def snapshot_presets(nodes):
     """.ic lines for every core node, from a bypass run stopped at a whole number of periods"""
-    outputs = CORE_PINS.split()[2:4] + CORE_PINS.split()[-13:]
+    outputs = CORE_OUTPUTS
     lines = []
     for name, value in nodes.items():
         node = name[2:-1] if name.startswith("v(") else name
@@ -310,7 +337,7 @@ LOOP_VECTORS = ["v(clk_in)", "v(fb)", "v(clkout)", "i(vdd)", "v(trip2)", "v(acti
 
 def loop_run(corner, name, setup, stop, **controls):
     deck = corner.preamble(f"domsaw loop, {name}")
-    deck += f".include {ROOT / 'spice' / 'domsaw_core.sp'}\n.include {setup['tree_cell']}\n"
+    deck += f".include {core_file(corner)}\n.include {setup['tree_cell']}\n"
     deck += SUPPLY + "vddtree vddtree 0 {vdd}\n" + clock_source("clk_in")
     deck += core_instance() + tree(setup["stages"], setup["load"], "clkout", "fb", "vddtree")
     deck += static_controls(arm=True, band=setup["band"], steps=setup["steps"], **controls) + setup["presets"]
@@ -431,6 +458,7 @@ def loop_bench(corner, tree_delay=None):
     start = time.time()
     log(f"corner {corner.name}, vdd {corner.vdd}, wfac {corner.wfac:g}")
     figures = {}
+    (corner.folder / "domsaw_core.sp").unlink(missing_ok=True)
     try:
         acquire(corner, figures, tree_delay)
     except (BenchError, ValueError):
@@ -490,7 +518,7 @@ def acquire(corner, figures, tree_delay=None):
     steps = [(b - a) / TRIM_STEP for a, b in zip(before, after)]
     if min(abs(step) for step in steps) < 0.2e-12:
         raise BenchError(f"trim step too small to use: {steps}")
-    codes = tuple(int(np.clip(round(-skew / step), -63, 63)) for skew, step in zip(before, steps))
+    codes = tuple(int(np.clip(round(-skew / step), -127, 127)) for skew, step in zip(before, steps))
     untrimmed, _ = measure.worst_abs(before)
     log(f"untrimmed skew rise {before[0] * 1e12:.1f} ps, fall {before[1] * 1e12:.1f} ps; "
         f"step {steps[0] * 1e12:.2f}/{steps[1] * 1e12:.2f} ps; codes {codes}")

@@ -17,8 +17,8 @@ Nqbn qb s vss vss nmos_lvt l=20n nfin=1 $ 1 fin: a few gates of load
 Nqbp qb s vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: a few gates of load
 Nqn q qb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: a few gates of load
 Nqp q qb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: a few gates of load
-Nkp s qb vdd vdd pmos_rvt l=60n nfin=1 $ weak keeper: the slave node holds for the whole lock
-Nkn s qb vss vss nmos_rvt l=60n nfin=1 $ weak keeper: the slave node holds for the whole lock
+Nkp s qb vdd vdd pmos_sram l=60n nfin=1 $ weak sram keeper: an rvt one beat the slave stack at -40 C
+Nkn s qb vss vss nmos_sram l=60n nfin=1 $ weak sram keeper, as Nkp
 Cwm m vss {0.15f*wfac}
 Cwma ma vss {0.15f*wfac}
 Cwmb mb vss {0.15f*wfac}
@@ -35,8 +35,8 @@ Npn d en l vss nmos_lvt l=20n nfin=2 $ 2 fins: pass gate beats the keeper
 Npp d enb l vdd pmos_lvt l=20n nfin=2 $ 2 fins: pass gate beats the keeper
 Nln lb l vss vss nmos_lvt l=20n nfin=1 $ 1 fin
 Nlp lb l vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
-Nkn l lb vss vss nmos_rvt l=60n nfin=1 $ weak keeper
-Nkp l lb vdd vdd pmos_rvt l=60n nfin=1 $ weak keeper
+Nkn l lb vss vss nmos_sram l=60n nfin=1 $ weak keeper
+Nkp l lb vdd vdd pmos_sram l=60n nfin=1 $ weak keeper
 Ncl l clr vss vss nmos_lvt l=20n nfin=2 $ 2 fins: clear wins over the keeper
 Nqn q lb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the mux gate and two NORs
 Nqp q lb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
@@ -170,14 +170,14 @@ Nd1s n1 pr n1a vss nmos_lvt l=20n nfin=2 $ 2 fins: discharges within the 40 ps p
 Nd1a n1a active vss vss nmos_lvt l=20n nfin=2 $ 2 fins: only inside the ACTIVE window
 Nd1n d1 n1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: d1 starts the handover
 Nd1i d1 n1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
-Nd1k n1 d1 vdd vdd pmos_rvt l=60n nfin=1 $ weak keeper high
+Nd1k n1 d1 vdd vdd pmos_sram l=60n nfin=1 $ weak keeper high
 Nd1l n1 d1 vss vss nmos_rvt l=60n nfin=1 $ weak keeper low
 Nd2p n2 arm vdd vdd pmos_rvt l=20n nfin=1 $ as for d1
 Nd2s n2 pf n2a vss nmos_lvt l=20n nfin=2 $ as for d1
 Nd2a n2a active vss vss nmos_lvt l=20n nfin=2 $ as for d1
 Nd2n d2 n2 vss vss nmos_lvt l=20n nfin=2 $ as for d1
 Nd2i d2 n2 vdd vdd pmos_lvt l=20n nfin=2 $ as for d1
-Nd2k n2 d2 vdd vdd pmos_rvt l=60n nfin=1 $ as for d1
+Nd2k n2 d2 vdd vdd pmos_sram l=60n nfin=1 $ as for d1
 Nd2l n2 d2 vss vss nmos_rvt l=60n nfin=1 $ as for d1
 
 * window closed

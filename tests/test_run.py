@@ -15,7 +15,7 @@ def test_pick_band_known_answers(swing, band):
 
 
 def test_pick_band_prefers_the_larger_current():
-    # 210 mV at band 4 fits bands 3 (168 mV) and 4, so the higher band wins
+    # 210 mV at band 4 fits bands 3 (175 mV) and 4, so the higher band wins
     assert run.pick_band(0.210)[0] == 4
 
 
@@ -51,11 +51,16 @@ def test_escape_wraps_the_period():
 
 
 # trim codes
-@pytest.mark.parametrize("code, sign, bits", [(0, 0, [0] * 6), (5, 0, [1, 0, 1, 0, 0, 0]),
-                                              (-6, 1, [0, 1, 1, 0, 0, 0]), (63, 0, [1] * 6),
-                                              (-100, 1, [1] * 6)])
+@pytest.mark.parametrize("code, sign, bits", [(0, 0, [0] * 7), (5, 0, [1, 0, 1, 0, 0, 0, 0]),
+                                              (-6, 1, [0, 1, 1, 0, 0, 0, 0]), (100, 0, [0, 0, 1, 0, 0, 1, 1]),
+                                              (127, 0, [1] * 7), (-300, 1, [1] * 7)])
 def test_code_bits(code, sign, bits):
     assert run.code_bits(code) == (sign, bits)
+
+
+def test_code_bits_of_the_offset_code():
+    assert run.code_bits(-40, run.OFFSET_BITS) == (1, [0, 0, 0, 1, 0, 1])
+    assert run.code_bits(70, run.OFFSET_BITS) == (0, [1] * 6)
 
 
 # presets
