@@ -242,8 +242,8 @@ def integrator_run(corner, band):
     deck += f"vrst rstint 0 pwl(0 {{vdd}} {2 * PERIOD:.4g} {{vdd}} {2 * PERIOD + 10e-12:.4g} 0)\n"
     for bit in range(3):
         deck += f"vb{bit} b{bit} 0 {'{vdd}' if (band >> bit) & 1 else 0}\n"
-    deck += control(["set filetype=ascii", f"tran 1p {PRESET_STOP:.4g} {PRESET_STOP - 4 * PERIOD:.4g} 2p",
-                     "wrdata integrator.txt v(c1) v(c2) v(vcm)", f"write integrator{band}.raw"])
+    deck += control(["set filetype=ascii", f"tran 1p {PRESET_STOP:.4g} {PRESET_STOP - 4 * PERIOD:.4g} 1.9p",
+                     "wrdata integrator.txt v(c1) v(c2) v(vcm)", f"write integrator{band}.raw"], shunt=True)
     simulate(corner, f"integrator{band}", deck)
     data = read_table(corner.folder / "integrator.txt", ["v(c1)", "v(c2)", "v(vcm)"])
     last = data["time"] > PRESET_STOP - 4 * PERIOD
