@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Block benches at the crossings"""
+import os
 import pathlib
 import re
 import subprocess
@@ -17,7 +18,7 @@ CROSSINGS = {
     "slow_low_rc": "ss:125:0.665:0.8",
 }
 BENCHES = ["integrator", "startup", "hold", "phasecomp", "correction", "outbuf", "supply", "duty"]
-WORKERS = 8
+WORKERS = int(os.environ.get("WORKERS", "8"))
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 
 
