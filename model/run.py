@@ -269,16 +269,26 @@ def pick_band(swing_at_probe, probe=4, low=0.160, high=0.250):
 PHASECOMP_PINS = ("early", "late", "sign_r", "sign_f", "trip2", "near")
 
 
+REST_STOP = 300e-12
+
+
 def rest_presets(corner, name, sources, instance, prefix, outputs=()):
-    """.ic lines for one block inside the core, from its own operating point at rest"""
+    """.ic lines for one block inside the core, from its own rest state
+
+    The rest state is the end of a short power-up run with the inputs static, because some blocks
+    have no operating point of their own at the cold corner.
+    """
     deck = corner.preamble(f"{name} at rest") + "vdd vdd 0 {vdd}\n" + sources + instance
-    text = simulate(corner, f"{name}_rest", deck + control(["op", "print all"], shunt=True))
-    values = dict(re.findall(r"(?m)^(\S+) = (\S+)$", text))
-    lines = [f".ic v(xcore.{node})={float(value):.6g}" for node, value in values.items()
+    deck += control(["set filetype=ascii", f"tran 1p {REST_STOP:.4g} 0 2p uic", f"write {name}_rest.raw"],
+                    noopiter=False)
+    simulate(corner, f"{name}_rest", deck)
+    values = read_ascii_raw(corner.folder / f"{name}_rest.raw", REST_STOP)
+    nodes = {key[2:-1] if key.startswith("v(") else key: value for key, value in values.items()}
+    lines = [f".ic v(xcore.{node})={value:.6g}" for node, value in nodes.items()
              if node.startswith(prefix + ".") and "#" not in node]
-    lines += [f".ic v({node})={float(values[node]):.6g}" for node in outputs if node in values]
+    lines += [f".ic v({node})={nodes[node]:.6g}" for node in outputs if node in nodes]
     if len(lines) < 10:
-        raise BenchError(f"the {name}'s operating point gave no node voltages")
+        raise BenchError(f"the {name}'s rest run gave no node voltages")
     return "\n".join(lines) + "\n"
 
 

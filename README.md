@@ -13,78 +13,67 @@ so the output edge lands at T2 = T − T1 (or 2T − T1) and the leaf edge at T.
 and relock is event-driven.
 
 ```
-CLK_IN -[inbuf]-+-CKP/CKN--------------------------------------------+--> [correction: D1 D2 D3,   ]
-                +-[dcc]-CKI-> [integrator A] -[hold x2]- C1,C2 -+     |    [replica legs, 2:1+glitch-]-[outbuf]-> CLKOUT
-                |             [integrator B] -[hold x2]- C3,C4 -+     |    [free mux                 ]
-                |                   ^ band, bias                v     |          ^ OUT
+CLK_IN -[inbuf]-+-CKP/CKN-----------------------------------------------+--> [correction: direct leg, replica  ]
+                +-[dcc]-CKI-> [integrator A] -[hold x2]- C1,C2 -+        |    [legs, D1 D2 D3, glitch-free mux,  ]-[outbuf, 4 steps]-> CLKOUT
+                |             [integrator B] -[hold x2]- C3,C4 -+        |    [handover, stop and trip fallback  ]
+                |                   ^ band, bias                v        |          ^ OUT
                 |                [bias]              [detector R, F] -PR/PF-> [srflop]
                 |                                    [swing monitors HI, LO] -> FIRED flags
-FB -----[inbuf]-+--FBP/FBN--> [freeze] -FRZ_R, FRZ_F, SLOPE_R, SLOPE_F, ACTIVE-> holds, detectors, correction
-                |         --> [phasecomp] -EARLY, LATE, SIGN_R, SIGN_F, TRIP2
+FB -----[inbuf]-+--FBP/FBN--> [freeze] -FRZ_R, FRZ_F, SLOPE, ACTIVE, AZ freezes-> holds, detectors, correction
+                |         --> [phasecomp] -EARLY, LATE, SIGN_R, SIGN_F, TRIP2, NEAR
                 +-> [div4] -CKL 500 MHz-> logic (not built yet)
                 +-> [clkdet] -CLK_LOST
 ```
 
-## Results
+Each integrating node carries the same load whether its hold tracks or holds, because every hold has
+a load twin that takes over the node at the freeze. Each held node has two signed trim codes: a
+latency code of 7 bits and sign, whose polarity follows SLOPE, and an offset code of 6 bits and sign,
+whose polarity does not. A code written while frozen moves the held level at once in either direction.
+With AZ high, the two holds of each detector freeze on one FB edge, so the offset codes can be stepped
+until FIRED flips. The CLK_IN legs of the mux are made by replica detectors that compare the running
+triangles with a sample taken at each clock edge, so they carry the switching, hold and comparator
+delays of the real crossing, and the untrimmed residual stays small. BYP selects a direct leg from CKP
+that needs no triangle. The offset delay ahead of the root driver is four steps of 41 to 64 ps, added
+one at a time while both of its clocks are low.
 
-Every figure below comes from ngspice on the transistor netlists of `spice/` (schematic, no layout;
-every net carries 0.15 fF of wire load). The loop figures come from the `loop` bench, `model/run.py loop`,
-run by `signoff run signoff/domsaw.toml` in CI at each corner. The bench drives the pins that the logic
-will own (ARM, band, trims, offset delay, flag clear) from bench sources, because the logic is not built
-yet.
-
-The figures come from clean-clone runs of `.ci/run` on commits 9830437 and d25082c, which gave the
-same figures at tt and ff, at 2.0 GHz,
-150 ps initial skew (the escape check switched in the offset delay at both corners), all blocks as
-transistors. The loop was run at all four corners. At ff_cold the integrator run found no operating
-point. At ss the first run stopped while sizing the clock tree. Commit d25082c fixed that, and in
-its run ss acquired but drifted from 7 to 52 ps and back to 30 ps while the integrator servos
-settled, so the bench stopped there without figures.
-
-| Row (limit) | tt | ff | Status |
-|---|---|---|---|
-| lock_typical, locked (1) | 1 | 1 | met |
-| skew_after_trim (≤ 15 ps) | 5.79 ps | 9.37 ps | pending: no figure at ss, ff_cold |
-| skew_before_trim (reported) | 62.3 ps | 40.1 ps | reported |
-| alignment (≤ 4 cycles) | 5 | 5 | pending: missed |
-| power (≤ 2 mW, tt) | 0.686 mW | 1.144 mW | met |
-| leaf_duty (≤ 3 %) | 0.47 % | 0.48 % | pending: no figure at ss, ff_cold |
-| no_runt_loop (≥ 40 %) | 48.5 % | 48.6 % | pending: no figure at ss, ff_cold |
-
-At tt the bench picked band 3 (197 mV swing) and trim codes −18 (rise) and −21 (fall), at about
-3 ps a code. Each corner's loop bench took about 14 minutes on one thread (809 s at tt and 861 s
-at ff in the run of d25082c), against the plan's 12 minutes. Every other row of the specification
-stands in `signoff/pending`.
-`doc/lock_transient.png` shows the tt run: the held level H3 freezes at 2.7 ns, and FB lies on CLK_IN
-from 5 ns on.
-
-What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
+RESULTS_PLACEHOLDER
 
 ## Set-up
 
 You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with NumPy and pytest, and
 `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off.
+Matplotlib is needed only to redraw the plots.
 
 Run the main job, the closed loop on transistors at the typical corner:
 
     make loop
 
-Run the tests of the measurement code and the loop bench's decisions:
+Run the tests of the measurement code and the benches' decisions:
 
     make test
 
-`make signoff` runs the whole sign-off at every corner (about 30 minutes on 8 cores), and `bash .ci/run`
-is what CI runs. `make sizing` regenerates the gm/ID and delay tables in `sizing/tables/`, and
-`make behavioural` runs the loop on the behavioural stand-ins of `benches/behavioural/`.
+`make signoff` runs the whole sign-off at every corner, and `bash .ci/run` is what CI runs. Each block
+bench also runs alone, for example `python3 benches/hold.py --corner ss`, or at a crossing given as
+process, temperature, supply and passive factor (`--corner ss:-40:0.665:1.2`).
+
+| Target | What it runs |
+|---|---|
+| `make long-tree` | The loop at tt with a 1,000 ps tree, recorded in `build/records/` |
+| `make crossings` | Every block bench at slow and cold, fast and hot at 0.665 V, and passives against transistors |
+| `make sizing` | The gm/ID and delay tables in `sizing/tables/` |
+| `make behavioural` | The first loop's behavioural stand-ins (they keep the first core's pins) |
+
+`doc/tuning_curves.png` is generated by `benches/plot_tuning.py` and `doc/lock_transient.png` by
+`benches/plot_lock.py`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One block a file, and `domsaw_core.sp`, the analog top |
-| `model/` | `run.py`, the loop bench, and `measure.py`, its waveform measurements |
-| `benches/` | Block benches (`blocks/`), the behavioural loop (`behavioural/`), corner headers |
+| `model/` | `run.py`, the loop bench; `deck.py`, the deck helpers; `measure.py`, the waveform measurements; `mismatch.py`, the threshold mismatch transform |
+| `benches/` | One script a block bench, the crossings script, development decks (`blocks/`), the behavioural loop (`behavioural/`) |
 | `sizing/` | gm/ID and delay table sweeps, and their tables |
-| `tests/` | pytest for the measurement code and the bench's decisions |
+| `tests/` | pytest for the measurement code and the benches' decisions, `faults/` for the planted faults |
 | `signoff/` | `domsaw.toml`, the locked limits copy, `pending` |
 | `doc/` | `design_review.rst`, `failures.rst`, plots |
