@@ -173,7 +173,7 @@ def band_run(corner):
     text += "".join(f"xh{k} c{k} h{k} 0 0 {FIXED_PLATES} vbn vdd 0 hold\n" for k in (1, 2))
     text += band_bits(PROBE_BAND)
     text += f"vrst rstint 0 pwl(0 {{vdd}} {2 * PERIOD:.4g} {{vdd}} {2 * PERIOD + 10e-12:.4g} 0)\n"
-    text += deck.control([f"tran 1p {PROBE_STOP:.4g} 0 5p", "wrdata band.txt v(c2)"])
+    text += deck.control([f"tran 1p {PROBE_STOP:.4g} 0 5p", "wrdata band.txt v(c2)"], shunt=True)
     deck.simulate(corner, "band", text)
     data = deck.read_table(corner.folder / "band.txt", ["v(c2)"])
     last = data["time"] > PROBE_STOP - 2 * PERIOD
@@ -241,7 +241,7 @@ def load_run(corner, band):
     text += f"vrst rstint 0 pwl(0 {{vdd}} {2 * PERIOD:.4g} {{vdd}} {2 * PERIOD + 10e-12:.4g} 0)\n"
     stop = SETTLE_CYCLES * PERIOD
     text += deck.control(["set filetype=ascii", f"tran 1p {stop:.4g} {stop - PERIOD:.4g} 5p",
-                          "wrdata settle.txt v(c3)", "write settle.raw"])
+                          "wrdata settle.txt v(c3)", "write settle.raw"], shunt=True)
     deck.simulate(corner, "settle", text)
     data = deck.read_table(corner.folder / "settle.txt", ["v(c3)"])
     presets = snapshot(deck.read_ascii_raw(corner.folder / "settle.raw", stop))
@@ -259,7 +259,7 @@ def load_run(corner, band):
     text += "vrst rstint 0 0\n"
     text += presets
     vectors = ["v(c1)", "v(c2)", "v(c3)", "v(c4)", "v(frz_r)", "v(frz_h3)"]
-    text += deck.control([f"tran 1p {LOAD_STOP:.4g} 0 3p", "wrdata load.txt " + " ".join(vectors)])
+    text += deck.control([f"tran 1p {LOAD_STOP:.4g} 0 3p", "wrdata load.txt " + " ".join(vectors)], shunt=True)
     deck.simulate(corner, "load", text)
     data = deck.read_table(corner.folder / "load.txt", vectors)
     t = data["time"]
@@ -368,7 +368,7 @@ def period_mean(t, v, start, period=PERIOD):
 def drift_run(corner):
     """Leakage slope of held levels with the input swinging and at each rail"""
     text = corner.preamble("hold bench, drift") + "vdd vdd 0 {vdd}\nvcm vcm 0 {vdd/2}\n"
-    text += "xbias vbn vbp vcmx vwl vwh vdd 0 bias\n" + OP_OPTION
+    text += "xbias vbn vbp vcmx vwl vwh vdd 0 bias\n" + OP_OPTION + bias_presets(corner)
     for name, (centre, rail) in DRIFT_CASES.items():
         moment = freeze_phase(centre, DRIFT_SWING)
         if rail is None:

@@ -33,6 +33,68 @@ Skew taken while still settling
    measured in the calibration run while the held level's integrator was still re-settling after the
    freeze (C1's mid-level moved 5 mV over 8 cycles after H3 froze).
 
+Flops at ff_cold
+   In the C2MOS flops of the phase comparator and the correction stage, the rvt keeper of 60 nm
+   overpowered the stacked lvt slave at −40 °C, so q never rose above 0.28 V (phase comparator) and the
+   mux never passed a clock (correction bench: CLKOUT stuck low in register bypass). Fix: the phase
+   comparator's keeper is a clocked inverter, off while the slave is transparent. The correction
+   stage's keepers are sram devices of 60 nm.
+
+Hold capacitor leaving its node
+   When H3 froze, its capacitor left C3 and C3's swing grew 49 %. Fix: each hold has a load twin (a
+   copy of its outer and inner switches and a 20.9 fF capacitor) that connects exactly when the outer
+   switch opens. The frozen holds swap hold and twin on every FB edge of their phase until the freeze,
+   so the twin holds the node's voltage and the freeze moves no charge. The middle-node buffer has
+   its own enable, driven only by the real freeze, because a buffer turned off before each swap
+   pumped charge into the node.
+
+Trim DAC glitch at every freeze
+   A mid-scale DAC switched every plate at each freeze, and the plates' timing mismatch dipped the held
+   level by 110 mV. Fix: separate rising and falling banks, of which only the code's bits move, one
+   way. A code written while frozen now moves the level in either direction.
+
+Phase comparator threshold on R × C
+   The threshold was 20 kΩ × 1 fF plus gates, 26 to 62 ps over corners. Fix: a resistor drives MOS gate
+   capacitance in the clock path, and each flop's data passes an identical cell with 1 kΩ, so the gate
+   delays cancel and the passive spread is not multiplied by a capacitor's (1.1 to 1.2 times over
+   corners). The NEAR window first sat 10 ps late, because the pulse start carried an exclusive-OR
+   delay that the FB sampling path did not, and at 2.4 GHz one falling pulse of 2W + E outlasted half a
+   period. Fix: FB passes a matching exclusive-OR, and the extension is a separate pulse.
+
+Replica legs
+   The first legs (a second duty-cycle corrector, a pulse generator and a flop) lacked the switching,
+   hold and comparator delays, which explains most of the 55 to 72 ps untrimmed residual. Fix: each leg
+   samples a running triangle at a clock edge and a replica detector fires where the triangle comes
+   back through the sample. The sampled node needs a 1 GΩ bleed for an operating point. The legs need
+   running triangles, so BYP selects a direct leg from CKP that does not.
+
+Outbuf steps
+   The mux's 2-fin NMOS stacks fell more slowly than the PMOS rose, 11 ps of rise-fall skew over four
+   steps (3-fin stacks: 1.2 ps). A 1-fin select flop took 59 to 76 ps to switch the mux at ss (2-fin:
+   31 to 44 ps). Each step's flops can power up with the direct path off, so CLKOUT starts up to
+   5 periods after the clock arrives. The step spreads with the resistor, 41 to 64 ps over corners.
+
+Integrator servo and start-up
+   Reset cut the band current at the first mirror, so the later mirror nodes sat at leakage levels and
+   the cold deck with reset high had no operating point. Fix: the mirrors always run, and reset ties
+   the two nodes together while a common-mode servo holds them at vcm. One sense device on each node
+   rectified the triangles and left the common mode 17 mV low; two 500 kΩ resistors now average the
+   nodes before a single device. After a supply ramp the cascode biases and the common-mode integral
+   lagged and both nodes ran to the top rail; 200 fF on each fixed that but raised the step overshoot
+   to 12 to 20 %.
+
+Supply jitter
+   The supply bench gives 12.5 ps at ss and 12.3 ps at ff against 10 ps, with the first holds. The
+   detectors and flop add under 1 ps. The integrator's mid-level follows the 50 MHz ripple by about
+   ±5 mV, because the source and sink currents move differently with the supply, and inbuf and dcc move
+   the CKI edges by 8 ps peak-to-peak at ss. Not fixed. The split trim banks hold their falling plates
+   at vdd while frozen, which couples more ripple into the held level.
+
+Duty under mismatch
+   The duty bench gives 4.96 points at ss against 3 (20 seeds, worst seed 9). The detector input pair
+   gives 2.93 points and the first-stage load mirror 1.08. Not fixed: the offset auto-zero would cancel
+   these static offsets, but the bench does not run it yet.
+
 Loop and benches
 ----------------
 

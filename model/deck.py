@@ -138,12 +138,12 @@ def simulate(corner, name, deck):
     return text
 
 
-def control(lines, noopiter=True, shunt=False):
+def control(lines, noopiter=True, shunt=False, options=()):
     """Control block: one thread, one time scale, the kit's OSDI models"""
     # noopiter goes straight to gmin stepping, the only route to the whole core's operating point.
     # The whole core's bistable flags and sampled nodes also need a 10 Gohm shunt on every node
     # before gmin stepping converges. The start-up bench shows the circuit starting without it.
-    options = (["noopiter"] if noopiter else []) + (["rshunt=1e10"] if shunt else [])
+    options = (["noopiter"] if noopiter else []) + (["rshunt=1e10"] if shunt else []) + list(options)
     option = f".option {' '.join(options)}\n" if options else ""
     return (option + ".control\nset num_threads=1\nset wr_singlescale\n"
             f"pre_osdi {osdi_path()}\n" + "\n".join(lines) + "\nquit\n.endc\n.end\n")
