@@ -323,6 +323,24 @@ def snapshot_presets(nodes):
     return "\n".join(lines) + "\n"
 
 
+def core_rest_presets(corner, band, preset_lines):
+    """.ic lines for every core node, from a short power-up run of the whole core at rest
+
+    The clock is held high, as at the start of every core deck, and the integrators are held in reset.
+    The block presets override the rest state where they name the same node.
+    """
+    deck = corner.preamble("core at rest") + f".include {core_file(corner)}\n" + SUPPLY
+    deck += "vclk clk_in 0 {vdd}\n" + f"cclkout clkout 0 {ROOT_LOAD}\n" + core_instance() + "vfb fb 0 0\n"
+    deck += static_controls(arm=False, band=band, trims=(0, 0)).replace("vrst rstint 0 0", "vrst rstint 0 {vdd}")
+    deck += control(["set filetype=ascii", f"tran 1p {REST_STOP:.4g} 0 2p uic", "write core_rest.raw"],
+                    noopiter=False)
+    simulate(corner, "core_rest", deck)
+    rest = snapshot_presets(read_ascii_raw(corner.folder / "core_rest.raw", REST_STOP))
+    named = {line.split("=")[0] for line in preset_lines.splitlines()}
+    kept = [line for line in rest.splitlines() if line.split("=")[0] not in named]
+    return "\n".join(kept) + "\n" + preset_lines
+
+
 def presets(nodes):
     """.ic lines for the sawtooth, servo and clock nodes of the loop"""
     lines = []
@@ -492,7 +510,8 @@ def acquire(corner, figures, tree_delay=None):
 
     # The whole core finds its operating point only with the sawtooth, bias, corrector and phase
     # comparator nodes pinned
-    preset_lines = presets(nodes) + phasecomp_presets(corner) + outbuf_presets(corner, 0)
+    preset_lines = core_rest_presets(corner, band, presets(nodes) + phasecomp_presets(corner)
+                                     + outbuf_presets(corner, 0))
     tree_cell = kit_cell(corner, TREE_CELL)
     light, heavy = tree_stage_delays(corner, tree_cell)
 
