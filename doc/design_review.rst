@@ -213,7 +213,9 @@ reviewer who had only the specification and the plan, which added P1 to P6.
        8 periods with at most 10 % overshoot at every corner and band.
      - Loop bench: bypass settle runs until the mid-levels move under 0.5 mV a cycle, printed as
        ``bypass_midlevel_step_mv`` and, at the freeze, ``midlevel_step_mv``. Integrator bench:
-       ``overshoot_pct`` and ``settle_periods``.
+       ``overshoot_pct`` and ``settle_periods``. The servo is not met: a rebuilt servo came to 12 to
+       20 % and 8 to 9 periods but made the whole core's triangles collapse, so the product keeps the
+       first servo, and ``servo_step`` stays in ``signoff/pending``.
    * - L2
      - The skew figure was taken while the loop still settled (at ff the rising skew climbed from
        3.8 to 10.5 ps over the 16 cycles counted as locked).

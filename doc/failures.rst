@@ -74,9 +74,10 @@ Outbuf steps
    31 to 44 ps). Each step's flops can power up with the direct path off, so CLKOUT starts up to
    5 periods after the clock arrives. The step spreads with the resistor, 41 to 64 ps over corners.
 
-Integrator servo and start-up
+Integrator servo and start-up (rebuilt integrator, not in the product)
    Reset cut the band current at the first mirror, so the later mirror nodes sat at leakage levels and
-   the cold deck with reset high had no operating point. Fix: the mirrors always run, and reset ties
+   the cold deck with reset high had no operating point. Fix in the rebuilt integrator: the mirrors
+   always run, and reset ties
    the two nodes together while a common-mode servo holds them at vcm. One sense device on each node
    rectified the triangles and left the common mode 17 mV low; two 500 kΩ resistors now average the
    nodes before a single device. After a supply ramp the cascode biases and the common-mode integral
@@ -94,6 +95,23 @@ Duty under mismatch
    The duty bench gives 4.96 points at ss against 3 (20 seeds, worst seed 9). The detector input pair
    gives 2.93 points and the first-stage load mirror 1.08. Not fixed: the offset auto-zero would cancel
    these static offsets, but the bench does not run it yet.
+
+Loop with the replica legs
+   With the replica legs, the four offset steps and the first holds and integrators, the loop bench
+   locked at tt (development run of ``model/run.py loop --corner tt``, transistors): untrimmed skew
+   13.2 ps (rise) and 14.3 ps (fall), codes −3 and −4, skew after trim 7.67 ps with 0.42 ps of drift
+   over the last 8 cycles, alignment in 4 cycles, 0.47 % leaf duty error, 48.9 % narrowest pulse and
+   0.90 mW. It took 1,712 s on one thread against 20 minutes.
+
+Triangles collapse in the whole core with the rebuilt integrator
+   With the load-twin holds, the split trims and the rebuilt integrator servo (a common-mode servo on
+   the averaged nodes, per-node integrals and band mirrors that always run), the whole-core bypass deck
+   converged only after source stepping, and every triangle then fell to ground within about 1 ns,
+   while the same integrators ran normally in the integrator deck. Starting the core from power-up
+   (``uic``) also parked the triangles and stopped CKI. The same core with the first integrator ran
+   normally (triangles 0.21 to 0.46 V, CLKOUT toggling from 2.5 ns), so the product keeps the first
+   integrator, and the rebuilt servo (overshoot 12 to 20 %, settling 8 to 9 periods, band rows met)
+   is not in the product. Cause not found.
 
 Loop and benches
 ----------------

@@ -92,7 +92,7 @@ ESCAPE_WINDOW = 40e-12
 OFFSET_STEPS = 4
 LATENCY_CYCLES = 3
 BYPASS_START = 1.2e-9
-BYPASS_STOP = 6 * PERIOD
+BYPASS_STOP = 10 * PERIOD
 
 
 def bypass_run(corner, preset_lines, band, steps, name="bypass", stop=BYPASS_STOP):
@@ -231,8 +231,7 @@ INTEGRATOR_PARTS = ("xbias vbn vbp vcm vwl vwh vdd 0 bias\n"
                     "xinta cki ckib b0 b1 b2 rstint vbn vbp vcm c1 c2 vdd 0 integrator\n"
                     "xintb cki ckib b0 b1 b2 rstint vbn vbp vcm c3 c4 vdd 0 integrator\n"
                     + "".join(f"xh{k} c{k} h{k} 0 0 {RUNNING_PLATES} vbn vdd 0 hold\n" for k in range(1, 5)))
-# The servo needs about 40 periods from its operating point
-PRESET_STOP = 48 * PERIOD
+PRESET_STOP = 24 * PERIOD
 
 
 def integrator_run(corner, band):
@@ -310,6 +309,23 @@ def outbuf_presets(corner, steps):
     return rest_presets(corner, "outbuf", sources, instance, "xob", ("clkout",))
 
 
+def freeze_presets(corner):
+    """Freeze block with ARM low, FB low and CKI high"""
+    sources = "varm arm 0 0\nvaz az 0 0\nvfbp fbp 0 0\nvfbn fbn 0 {vdd}\nvcki cki 0 {vdd}\n"
+    instance = "xfrz arm az fbp fbn cki frz_r frz_f slope_r slope_f active frz_h1 frz_h2 frz_h3 frz_h4 vdd 0 freeze\n"
+    return rest_presets(corner, "freeze", sources, instance, "xfrz", ("active",))
+
+
+def correction_presets(corner):
+    """Correction stage with ARM low, CLK_IN high and the running triangles at mid-level"""
+    sources = ("xbias vbn vbp vcm vwl vwh vdd 0 bias\nvckp ckp 0 {vdd}\nvckn ckn 0 0\nvcki cki 0 0\n"
+               "vh1 h1 0 {vdd/2}\nvh4 h4 0 {vdd/2}\nvout out 0 0\nvpr pr 0 0\nvpf pf 0 0\nvact active 0 0\n"
+               "vfrzf frz_f 0 0\nvarm arm 0 0\nvbyp byp 0 0\nvtripen tripen 0 {vdd}\nvtrip trip2 0 0\n")
+    instance = ("xcor ckp ckn cki h1 h4 vbn out pr pf active frz_f arm byp tripen trip2 clkmux d1 d2 d3 stop "
+                "vdd 0 correction\n")
+    return rest_presets(corner, "correction", sources, instance, "xcor", ("d1", "d2", "d3", "stop"))
+
+
 def snapshot_presets(nodes):
     """.ic lines for every core node, from a bypass run stopped at a whole number of periods"""
     outputs = CORE_OUTPUTS
@@ -321,24 +337,6 @@ def snapshot_presets(nodes):
     if len(lines) < 100:
         raise BenchError(f"the bypass snapshot holds only {len(lines)} core nodes")
     return "\n".join(lines) + "\n"
-
-
-def core_rest_presets(corner, band, preset_lines):
-    """.ic lines for every core node, from a short power-up run of the whole core at rest
-
-    The clock is held high, as at the start of every core deck, and the integrators are held in reset.
-    The block presets override the rest state where they name the same node.
-    """
-    deck = corner.preamble("core at rest") + f".include {core_file(corner)}\n" + SUPPLY
-    deck += "vclk clk_in 0 {vdd}\n" + f"cclkout clkout 0 {ROOT_LOAD}\n" + core_instance() + "vfb fb 0 0\n"
-    deck += static_controls(arm=False, band=band, trims=(0, 0)).replace("vrst rstint 0 0", "vrst rstint 0 {vdd}")
-    deck += control(["set filetype=ascii", f"tran 1p {REST_STOP:.4g} 0 2p uic", "write core_rest.raw"],
-                    noopiter=False)
-    simulate(corner, "core_rest", deck)
-    rest = snapshot_presets(read_ascii_raw(corner.folder / "core_rest.raw", REST_STOP))
-    named = {line.split("=")[0] for line in preset_lines.splitlines()}
-    kept = [line for line in rest.splitlines() if line.split("=")[0] not in named]
-    return "\n".join(kept) + "\n" + preset_lines
 
 
 def presets(nodes):
@@ -510,8 +508,8 @@ def acquire(corner, figures, tree_delay=None):
 
     # The whole core finds its operating point only with the sawtooth, bias, corrector and phase
     # comparator nodes pinned
-    preset_lines = core_rest_presets(corner, band, presets(nodes) + phasecomp_presets(corner)
-                                     + outbuf_presets(corner, 0))
+    preset_lines = (presets(nodes) + phasecomp_presets(corner) + outbuf_presets(corner, 0)
+                    + freeze_presets(corner) + correction_presets(corner))
     tree_cell = kit_cell(corner, TREE_CELL)
     light, heavy = tree_stage_delays(corner, tree_cell)
 

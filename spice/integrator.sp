@@ -2,10 +2,10 @@
 .subckt integrator cki ckib b0 b1 b2 rst vbn vbp vcm ca cb vdd vss
 
 * band stage 0, x1 or x1.25
-* The band mirrors run during reset too, so none of their nodes is left to leakage.
-Nn1a g2 vbn vss vss nmos_rvt l=40n nfin=4 $ 10 uA from the 5 uA reference
+Nn1a d1 vbn vss vss nmos_rvt l=40n nfin=4 $ 10 uA from the 5 uA reference
 Nn1b e1 vbn vss vss nmos_rvt l=40n nfin=1 $ one fin more for the 1.25 step
-Nsb0 e1 b0 g2 vss nmos_lvt l=20n nfin=6 $ a few mV drop at 2.5 uA
+Nsb0 e1 b0 d1 vss nmos_lvt l=20n nfin=6 $ a few mV drop at 2.5 uA
+Nrs1 g2 rst d1 vdd pmos_slvt l=20n nfin=4 $ passes 12.5 uA with 0.3 V of gate drive
 
 * band stage 1, x1 or x1.5625
 Np2d g2 g2 vdd vdd pmos_rvt l=40n nfin=8 $ 1.25 to 1.6 uA a fin
@@ -24,10 +24,10 @@ Nsb2 e3 b2 gp vss nmos_lvt l=20n nfin=6 $ a few mV drop at 12 uA
 * swing at every clock edge and would kick a shared mirror gate.
 Rcn vdd vcn {70k*rfac}
 Ncd vcn vcn vss vss nmos_rvt l=40n nfin=5 $ 1 uA a fin leaves about 0.1 V across Nnsnk at mid band
-Cvcn vcn vss {200f*cfac} $ settles in 20 ns at ss, so the cascodes are up well inside the reset
+Cvcn vcn vss {1p*cfac}
 Rcp vcp vss {66k*rfac}
 Npcd vcp vcp vdd vdd pmos_rvt l=40n nfin=5 $ 1 uA a fin leaves about 0.1 V across Npsrc at mid band
-Cvcp vcp vdd {200f*cfac} $ same as Cvcn
+Cvcp vcp vdd {1p*cfac}
 
 * source mirror
 Np4d hp gp vdd vdd pmos_rvt l=40n nfin=40 $ same density as Npsrc
@@ -39,30 +39,11 @@ Np4x gn gp vdd vdd pmos_rvt l=40n nfin=40 $ 1:1 feed of the sink mirror
 * sink mirror
 Nn5c gn vcn hn vss nmos_lvt l=40n nfin=40 $ replica of Nncas
 Nn5d hn gn vss vss nmos_rvt l=40n nfin=40 $ same density as Nnsnk
-Nnsnk hsn gn vss vss nmos_rvt l=40n nfin=196 $ equal to the source, the fixed sink below adds the trims' share
-Nnfix hsn fc vss vss nmos_rvt l=40n nfin=10 $ about 25 uA, the mean of both trims; its gate is the common-mode servo's output
+Nnsnk hsn gn vss vss nmos_rvt l=40n nfin=236 $ sinks about 1.35x the source, the trims add the difference
 Nncas nn vcn hsn vss nmos_lvt l=40n nfin=236 $ flat to 1 % down to vcm-130 mV at tt
 * The common drain of each side rides on the ramp it serves, so 1.5 fF evens pp and nn and
 * keeps the falling slope equal to the rising one.
 Cbal nn vss {1.5f*cfac}
-
-* common-mode servo
-* The sum of the two antiphase triangles carries almost no ripple, so this loop can be fast. It
-* sets the fixed sink and takes the offsets common to both nodes (source and sink mirror ratio,
-* trim mean) off the slower servos of each node.
-* The resistors average the two nodes linearly. A pair with one device on each node would rectify
-* the triangles and leave the common mode 17 mV low at tt.
-Rav1 ca av {500k*rfac}
-Rav2 cb av {500k*rfac}
-Nc1 mc av uc vss nmos_slvt l=40n nfin=8 $ 1.2 uA a fin
-Nc3 fc vcm vc vss nmos_slvt l=40n nfin=8 $ reference half
-Rc uc vc {10k*rfac} $ degeneration, linear over 100 mV of common mode
-Nc5 uc vbn vss vss nmos_rvt l=40n nfin=4 $ 10 uA tail
-Nc6 vc vbn vss vss nmos_rvt l=40n nfin=4 $ pair of Nc5
-Nc7 mc mc vdd vdd pmos_rvt l=40n nfin=8 $ mirror load
-Nc8 fc mc vdd vdd pmos_rvt l=40n nfin=8 $ pair of Nc7
-Rcz fc kc {20k*rfac} $ proportional gain: 1/e in about 0.2 ns
-Ccz kc vss {200f*cfac} $ integral of 4 ns, charged from 0 V within the reset
 
 * steering
 Nspa ca cki pp vdd pmos_slvt l=20n nfin=72 $ 11 mV drop at 80 uA near the top of the swing
@@ -71,110 +52,81 @@ Nsna ca cki nn vss nmos_slvt l=20n nfin=48 $ 20 mV drop at 110 uA at vcm, less l
 Nsnb cb ckib nn vss nmos_slvt l=20n nfin=48 $ same as Nsna
 
 * reset
-* The switch ties the two nodes together, so the steered currents pass from one to the other and
-* the common-mode servo sets both at vcm. No mean current reaches vcm during reset.
-Nrin rstb rst vss vss nmos_rvt l=20n nfin=1 $ inverter for the p half
-Nrip rstb rst vdd vdd pmos_rvt l=20n nfin=1 $ inverter for the p half
-Nrn ca rst cb vss nmos_lvt l=20n nfin=12 $ passes 120 uA with about 30 mV across
-Nrp ca rstb cb vdd pmos_lvt l=20n nfin=12 $ p half of the switch
+Nrsa ca rst vcm vss nmos_rvt l=20n nfin=2 $ 1 to 4 ns to vcm, low leakage when off
+Nrsb cb rst vcm vss nmos_rvt l=20n nfin=2 $ same as Nrsa
+Nrt ts rst vdd vdd pmos_lvt l=20n nfin=16 $ both trims, up to 35 uA, with about 10 mV drop
 
 * servo of ca
-* The sense pair sees the whole triangle. Its ripple is filtered after the PI network, because a
-* resistive low-pass on ca would load the ramps.
+* The transconductor sees the whole triangle and the ripple is filtered after it, because a
+* resistive low-pass on ca would load the ramps and add its noise inside the servo band.
 Noa1 ma ca ua vss nmos_slvt l=40n nfin=4 $ 1.2 uA a fin
 Noa2 sa vcm va vss nmos_slvt l=40n nfin=4 $ pair of Noa1
-* The degeneration sits between two tails, so it drops no DC voltage and the pair stays linear
-* over a 320 mV triangle.
-Rsa ua va {40k*rfac}
-Noa5 ua vbn vss vss nmos_rvt l=40n nfin=2 $ 5 uA tail
-Noa6 va vbn vss vss nmos_rvt l=40n nfin=2 $ pair of Noa5
-Noa3 ma ma vdd vdd pmos_rvt l=40n nfin=4 $ mirror load
+Rua ua ta {10k*rfac}
+Rva va ta {10k*rfac}
+Noa5 ta vbn vss vss nmos_rvt l=40n nfin=4 $ 10 uA tail, so the triangle's common mode does not rectify
+Noa3 ma ma vdd vdd pmos_rvt l=40n nfin=4 $ same gate drive as the trim, so sa sits where the offset is smallest
 Noa4 sa ma vdd vdd pmos_rvt l=40n nfin=4 $ pair of Noa3
-Rza sa za {52k*rfac} $ proportional gain: 1/e in 1.2 ns at tt
-Csa za vdd {1.2p*cfac} $ integral slow enough to keep the step overshoot near 10 %
-Nza za rst vcm vss nmos_lvt l=20n nfin=4 $ holds the integral at the trim's balance during reset
-Cpa sa vdd {2.7f*cfac} $ first ripple pole near 1.1 GHz
-Rga sa ga {10k*rfac} $ second ripple pole near 2 GHz
-Cga ga vdd {8f*cfac} $ with Rga
+Rza sa za {30k*rfac}
+Csa za vdd {60f*cfac}
+Cpa sa vdd {12f*cfac}
+Rga sa ga {40k*rfac}
+Cga ga vdd {6f*cfac}
+Nta ca ga ts vdd pmos_rvt l=40n nfin=12 $ 15 % of the band current with its gate at 0.33 to 0.46 V
+* The servo capacitor is held at vcm during reset, so the servo starts near its working point.
+Nza za rst vcm vss nmos_lvt l=20n nfin=2 $ settles 60 fF in a few ns
 
-* trim of ca
-Nqat qa vbp vdd vdd pmos_rvt l=40n nfin=10 $ 25 uA tail, twice the mean trim
-Nqa1 ca ga wa vdd pmos_slvt l=40n nfin=8 $ to ca, less current as ga rises
-Nqa2 ja vcm ya vdd pmos_slvt l=40n nfin=8 $ reference side, dumped to vss
-Rwa qa wa {2k*rfac} $ degeneration, 53 uS at tt
-Rya qa ya {2k*rfac} $ pair of Rwa
-Nqad ja ja vss vss nmos_rvt l=40n nfin=2 $ dump
-
-* servo of cb, as that of ca
-Nob1 mb cb ub vss nmos_slvt l=40n nfin=4 $ 1.2 uA a fin
-Nob2 sb vcm vb vss nmos_slvt l=40n nfin=4 $ pair of Nob1
-Rsb ub vb {40k*rfac}
-Nob5 ub vbn vss vss nmos_rvt l=40n nfin=2 $ 5 uA tail
-Nob6 vb vbn vss vss nmos_rvt l=40n nfin=2 $ pair of Nob5
-Nob3 mb mb vdd vdd pmos_rvt l=40n nfin=4 $ mirror load
-Nob4 sb mb vdd vdd pmos_rvt l=40n nfin=4 $ pair of Nob3
-Rzb sb zb {52k*rfac} $ proportional gain: 1/e in 1.2 ns at tt
-Csb zb vdd {1.2p*cfac} $ integral slow enough to keep the step overshoot near 10 %
-Nzb zb rst vcm vss nmos_lvt l=20n nfin=4 $ holds the integral at the trim's balance during reset
-Cpb sb vdd {2.7f*cfac} $ first ripple pole near 1.1 GHz
-Rgb sb gb {10k*rfac} $ second ripple pole near 2 GHz
-Cgb gb vdd {8f*cfac} $ with Rgb
-
-* trim of cb
-Nqbt qb vbp vdd vdd pmos_rvt l=40n nfin=10 $ 25 uA tail, twice the mean trim
-Nqb1 cb gb wb vdd pmos_slvt l=40n nfin=8 $ to cb, less current as gb rises
-Nqb2 jb vcm yb vdd pmos_slvt l=40n nfin=8 $ reference side, dumped to vss
-Rwb qb wb {2k*rfac} $ degeneration, 53 uS at tt
-Ryb qb yb {2k*rfac} $ pair of Rwb
-Nqbd jb jb vss vss nmos_rvt l=40n nfin=2 $ dump
+* servo of cb
+Nob1 mb cb ub vss nmos_slvt l=40n nfin=4 $ as Noa1
+Nob2 sb vcm vb vss nmos_slvt l=40n nfin=4 $ as Noa2
+Rub ub tb {10k*rfac}
+Rvb vb tb {10k*rfac}
+Nob5 tb vbn vss vss nmos_rvt l=40n nfin=4 $ as Noa5
+Nob3 mb mb vdd vdd pmos_rvt l=40n nfin=4 $ as Noa3
+Nob4 sb mb vdd vdd pmos_rvt l=40n nfin=4 $ as Noa4
+Rzb sb zb {30k*rfac}
+Csb zb vdd {60f*cfac}
+Cpb sb vdd {12f*cfac}
+Rgb sb gb {40k*rfac}
+Cgb gb vdd {6f*cfac}
+Ntb cb gb ts vdd pmos_rvt l=40n nfin=12 $ as Nta
+Nzb zb rst vcm vss nmos_lvt l=20n nfin=2 $ as Nza
 
 * integrating capacitors
 Cca ca vss {64f*cfac}
 Ccb cb vss {64f*cfac}
 
 * wire load
-Cwc1 mc vss {0.15f*wfac}
-Cwc2 fc vss {0.15f*wfac}
-Cwc3 uc vss {0.15f*wfac}
-Cwc4 vc vss {0.15f*wfac}
-Cwc5 kc vss {0.15f*wfac}
-Cwc6 av vss {0.15f*wfac}
 Cw01 ca vss {0.15f*wfac}
 Cw02 cb vss {0.15f*wfac}
-Cw03 g2 vss {0.15f*wfac}
+Cw03 d1 vss {0.15f*wfac}
 Cw04 e1 vss {0.15f*wfac}
-Cw05 e2 vss {0.15f*wfac}
-Cw06 g3 vss {0.15f*wfac}
-Cw07 e3 vss {0.15f*wfac}
-Cw08 gp vss {0.15f*wfac}
-Cw09 hp vss {0.15f*wfac}
-Cw10 gn vss {0.15f*wfac}
-Cw11 hn vss {0.15f*wfac}
-Cw12 vcn vss {0.15f*wfac}
-Cw13 vcp vss {0.15f*wfac}
-Cw14 hs vss {0.15f*wfac}
-Cw15 pp vss {0.15f*wfac}
-Cw16 hsn vss {0.15f*wfac}
-Cw17 nn vss {0.15f*wfac}
-Cw18 rstb vss {0.15f*wfac}
-Cw19 ma vss {0.15f*wfac}
-Cw20 sa vss {0.15f*wfac}
-Cw21 ua vss {0.15f*wfac}
-Cw22 va vss {0.15f*wfac}
-Cw24 za vss {0.15f*wfac}
-Cw25 ga vss {0.15f*wfac}
-Cw26 qa vss {0.15f*wfac}
-Cw27 wa vss {0.15f*wfac}
-Cw28 ya vss {0.15f*wfac}
-Cw29 ja vss {0.15f*wfac}
-Cw30 mb vss {0.15f*wfac}
-Cw31 sb vss {0.15f*wfac}
-Cw32 ub vss {0.15f*wfac}
-Cw33 vb vss {0.15f*wfac}
-Cw35 zb vss {0.15f*wfac}
-Cw36 gb vss {0.15f*wfac}
-Cw37 qb vss {0.15f*wfac}
-Cw38 wb vss {0.15f*wfac}
-Cw39 yb vss {0.15f*wfac}
-Cw40 jb vss {0.15f*wfac}
+Cw05 g2 vss {0.15f*wfac}
+Cw06 e2 vss {0.15f*wfac}
+Cw07 g3 vss {0.15f*wfac}
+Cw08 e3 vss {0.15f*wfac}
+Cw09 gp vss {0.15f*wfac}
+Cw10 hp vss {0.15f*wfac}
+Cw11 gn vss {0.15f*wfac}
+Cw12 hn vss {0.15f*wfac}
+Cw13 vcn vss {0.15f*wfac}
+Cw14 vcp vss {0.15f*wfac}
+Cw15 hs vss {0.15f*wfac}
+Cw16 pp vss {0.15f*wfac}
+Cw17 hsn vss {0.15f*wfac}
+Cw18 nn vss {0.15f*wfac}
+Cw19 ts vss {0.15f*wfac}
+Cw20 ma vss {0.15f*wfac}
+Cw21 sa vss {0.15f*wfac}
+Cw22 ua vss {0.15f*wfac}
+Cw23 va vss {0.15f*wfac}
+Cw24 ta vss {0.15f*wfac}
+Cw25 za vss {0.15f*wfac}
+Cw26 ga vss {0.15f*wfac}
+Cw27 mb vss {0.15f*wfac}
+Cw28 sb vss {0.15f*wfac}
+Cw29 ub vss {0.15f*wfac}
+Cw30 vb vss {0.15f*wfac}
+Cw31 tb vss {0.15f*wfac}
+Cw32 zb vss {0.15f*wfac}
+Cw33 gb vss {0.15f*wfac}
 .ends
