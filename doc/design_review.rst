@@ -61,10 +61,10 @@ First review
      - high
      - Replica latency legs in the CLK_IN paths of the mux, an escape check in bypass with a
        40 ps window, and an offset delay of about T/4 ahead of outbuf.
-     - Replica legs (through a second duty-cycle corrector, see ``doc/failures.rst``) and the offset
-       delay are built; the loop bench makes the escape check and switched the offset in at tt and ff.
-       Not built yet: the escape check in the logic with a NEAR signal (S5), correction bench at
-       T1 = 480 ps and T/2 ± 10 ps, ``make sweep-skew``.
+     - Replica legs made by replica detectors, four offset steps and NEAR are built; the loop bench
+       makes the escape check from its own bypass measurement. Correction bench at T1 = 480 ps and
+       T/2 ± 10 ps with both slopes (``no_runt_correction``). Not built yet: the escape check in the
+       logic and ``make sweep-skew``.
    * - R6
      - ACTIVE opened on the 500 MHz grid lets a stray pulse set D1 before the freeze, and CLKOUT
        stops.
@@ -78,8 +78,8 @@ First review
      - high
      - dcc gives the integrators a 50 % clock. Each node has a servo with integral action and a
        range of at least 10 % of the band current. TRIM_F covers (1 − 2D)T.
-     - Not built yet: integrator bench at 45, 50 and 55 % duty, model ``duty_follows``, a loop at
-       45 % duty as a make target.
+     - Integrator bench at 45, 50 and 55 % duty (``mid_error_mv``, ``linearity_pct``). Not built yet:
+       model ``duty_follows`` and a loop at 45 % duty as a make target.
    * - R8
      - Integrator current noise wanders over the restoring time, not half a period, and the detector
        noise integrated only to 1 GHz reads √10 low. The jitter sum was 3.2 ps against 2.5 ps.
@@ -94,7 +94,7 @@ First review
      - high
      - Track-and-hold with a T-switch whose middle node a unity-gain buffer holds at the held level
        after the freeze, high-threshold devices at twice the minimum length, 0.4 nA on 64 fF.
-     - Built in ``spice/hold.sp``. Not built yet: the hold bench at ff, 125 °C (``hold_drift``).
+     - Built in ``spice/hold.sp``. Hold bench at every corner (``hold_drift``, 6.28 ps at ff).
    * - R10
      - CI time did not close: 255 to 274 CPU-minutes against 240, and a loop bench near 25 minutes a
        corner.
@@ -118,8 +118,8 @@ First review
      - The band plan missed 1.6 GHz at ff, where I/C reaches 2.1 to 2.3 × of tt.
      - medium
      - Eight bands spaced 1.25 × over a nominal 0.6 to 4.3 GHz.
-     - Built in ``spice/integrator.sp``. Not built yet: the integrator bench (``band_low``,
-       ``band_high``, ``band_overlap``).
+     - Built in ``spice/integrator.sp``. Integrator bench (``band_low``, ``band_high``,
+       ``band_overlap``) and ``doc/tuning_curves.png``.
    * - R14
      - A stopped forwarded clock stops the logic with LOCK high and hangs the register port.
      - medium
@@ -129,7 +129,7 @@ First review
      - A threshold delay biased from the band current scales with the period.
      - medium
      - The phase comparator's threshold is a fixed delay, 25 to 40 ps at every corner.
-     - Not built yet: the phasecomp bench (``relock_trigger``).
+     - Phasecomp bench at 1.6, 2.0 and 2.4 GHz (``relock_trigger``).
 
 Second reading
 --------------
@@ -150,7 +150,9 @@ Second reading
      - high
      - Split each trim into a voltage-offset code that ignores SLOPE and a latency code that follows
        it, and calibrate both before the first LOCK.
-     - Still open and listed in ``signoff/pending``: a relock across T/2 with detector mismatch.
+     - The split codes are built in ``spice/hold_trim.sp`` (hold bench: ``trim_step_ps``,
+       ``frozen_write_ok``). Not run yet: a relock across T/2 with detector mismatch, listed as
+       ``relock_half_period``.
    * - S2
      - A trim search step of 32 codes moves the edge by 64 ps, TRIP2 forces bypass within two cycles
        and the search reads the bypass skew.
@@ -163,30 +165,33 @@ Second reading
        edge and the other to 23 ps from the next one.
      - high
      - Two switchable steps of about 75 ps, with the escape check repeated after each.
-     - Still open and listed: outbuf has one step, and the sweeps at 1.6 and 2.4 GHz are not built.
+     - Four steps of 41 to 64 ps over corners (outbuf bench: ``offset_step_ps``,
+       ``free_position_ok``). The steps exceed about 45 ps at tt and ss, listed as ``offset_step_size``.
    * - S4
      - Changing the offset select at an arbitrary phase puts a runt on the running leaf clock.
      - medium
      - Change the select only while both clocks are low, and stretch the low time when delay is
        removed.
-     - outbuf changes its select only while both of its mux inputs are low (outbuf select bench,
-       2.0 GHz, every 40 ps of phase: narrowest high pulse 242 to 249 ps at tt, ss and ff_cold).
-       Removing the delay still leaves one low pulse of T/2 minus the offset, 104 to 149 ps, so the
-       case stays open and listed.
+     - Each step changes its select only while both of its clocks are low and suppresses the next
+       direct pulse when it is removed (outbuf bench, 8 phases, adding and removing up to four steps:
+       narrowest pulse 48.7 to 49.4 % of the period at every corner).
    * - S5
      - Nothing tells the logic that an FB edge lies near an integrator switching edge, so the
        escape check has no input.
      - high
      - A NEAR output comparing each FB edge with both CKI edges, with its own window of at least
        40 ps.
-     - Still open and listed: NEAR is not built.
+     - NEAR is built in ``spice/phasecomp.sp`` (phasecomp bench: ``near_window_ps``). The loop
+       bench still makes the escape check from its own measurement, listed as ``near_in_loop``.
    * - S6
      - With a 1,000 ps tree at 2.4 GHz the first aligned edge reaches the leaf 3.9 cycles after the
        first freeze, before the mux, offset and glitch-free switching are counted.
      - high
      - Hand over to OUT at the first detector pulses, keeping the fallback for a missed crossing,
        and sweep the tree delay up to 1,000 ps.
-     - Still open and listed: the loop run covers a 150 ps tree only.
+     - The handover takes the first OUT edge after D1 (correction bench: ``handover_cycles``,
+       ``handover_min_pulse_pct``). ``make long-tree`` runs the loop with a 1,000 ps tree; its count is
+       in the README.
 
 Review of the first transistor loop
 -----------------------------------

@@ -113,6 +113,13 @@ Triangles collapse in the whole core with the rebuilt integrator
    integrator, and the rebuilt servo (overshoot 12 to 20 %, settling 8 to 9 periods, band rows met)
    is not in the product. Cause not found.
 
+Offset step measured across unsettled runs at ss
+   The loop bench takes the offset step as the CLKOUT latency of the first settle run (one step in)
+   less that of the first bypass run (no step). At ss the first bypass run ended with the mid-levels
+   still moving 28 mV a cycle, so its latency was taken while the replica legs still moved, the step
+   came out as 9.8 ps, and no count of steps cleared the 150 ps skew, so the run stopped before the
+   acquisition. Not fixed: both latencies should come from one settled run that adds the step halfway.
+
 Loop and benches
 ----------------
 

@@ -95,12 +95,18 @@ BYPASS_START = 1.2e-9
 BYPASS_STOP = 10 * PERIOD
 
 
-def bypass_run(corner, preset_lines, band, steps, name="bypass", stop=BYPASS_STOP):
-    """Bypass latency at a number of offset steps, the integrator switching edges and a snapshot"""
+def bypass_run(corner, preset_lines, band, steps, name="bypass", stop=BYPASS_STOP, tree_setup=None):
+    """Bypass latency at a number of offset steps, the integrator switching edges and a snapshot
+
+    With a tree the feedback toggles as in the loop, so the frozen holds' load swaps run too.
+    """
     deck = corner.preamble("bypass path") + f".include {core_file(corner)}\n"
     deck += SUPPLY + clock_source("clk_in")
-    deck += f"cclkout clkout 0 {ROOT_LOAD}\n"
-    deck += core_instance() + "vfb fb 0 0\n"
+    if tree_setup:
+        deck += f".include {tree_setup['tree_cell']}\nvddtree vddtree 0 {{vdd}}\n" + core_instance()
+        deck += tree(tree_setup["stages"], tree_setup["load"], "clkout", "fb", "vddtree")
+    else:
+        deck += f"cclkout clkout 0 {ROOT_LOAD}\n" + core_instance() + "vfb fb 0 0\n"
     deck += static_controls(arm=False, band=band, trims=(0, 0), steps=steps) + preset_lines
     vectors = ["v(clk_in)", "v(clkout)", "v(xcore.cki)"] + MIDLEVEL_NODES
     deck += control(["set filetype=ascii", f"tran 1p {stop:.4g} {BYPASS_START:.4g} 2.5p",
@@ -397,12 +403,18 @@ def freeze_time(data, vdd):
     return float(frozen[0])
 
 
-def settle(corner, preset_lines, band):
-    """Bypass runs until the mid-levels move less than SETTLED_STEP a cycle, the last with one offset step"""
+def settle(corner, preset_lines, band, size_tree):
+    """Bypass runs until the mid-levels move less than SETTLED_STEP a cycle, the last with one offset step
+
+    The first run, with the feedback held low, gives the bypass latency that sizes the tree. The settle
+    runs drive the feedback through that tree, so the loop starts from a state of its own deck.
+    """
     result = bypass_run(corner, preset_lines, band, 0)
     log(f"bypass: mid-level step {result['midlevel_step'] * 1e3:.3f} mV a cycle")
+    result["tree"] = size_tree(result["latency"])
     for attempt in range(1, SETTLE_RUNS + 1):
-        again = bypass_run(corner, result["snapshot"], band, 1, name=f"settle{attempt}", stop=SETTLE_STOP)
+        again = bypass_run(corner, result["snapshot"], band, 1, name=f"settle{attempt}", stop=SETTLE_STOP,
+                           tree_setup=result["tree"])
         log(f"settle run {attempt}: mid-level step {again['midlevel_step'] * 1e3:.3f} mV a cycle")
         result.update(snapshot=again["snapshot"], midlevel_step=again["midlevel_step"],
                       step=(again["latency"] - result["latency"]) % PERIOD)
@@ -514,16 +526,20 @@ def acquire(corner, figures, tree_delay=None):
     light, heavy = tree_stage_delays(corner, tree_cell)
 
     # settle in bypass and size the tree for the initial skew
-    bypass = settle(corner, preset_lines, band)
+    def size_tree(direct):
+        if tree_delay:
+            wanted = tree_delay
+        else:
+            wanted = (INITIAL_SKEW - direct) % PERIOD
+            if wanted < 2 * light:
+                wanted += PERIOD
+        stages, load = tree_for(wanted, light, heavy)
+        return {"stages": stages, "load": load, "tree_cell": tree_cell, "delay": wanted}
+
+    bypass = settle(corner, preset_lines, band, size_tree)
     figures["bypass_midlevel_step_mv"] = bypass["midlevel_step"] * 1e3
     direct, step, cki_lag = bypass["latency"], bypass["step"], bypass["lag"]
-    if tree_delay:
-        wanted = tree_delay
-    else:
-        wanted = (INITIAL_SKEW - direct) % PERIOD
-        if wanted < 2 * light:
-            wanted += PERIOD
-    stages, load = tree_for(wanted, light, heavy)
+    stages, load, wanted = bypass["tree"]["stages"], bypass["tree"]["load"], bypass["tree"]["delay"]
     initial = (direct + wanted) % PERIOD
     log(f"bypass latency {direct * 1e12:.1f} ps, offset step {step * 1e12:.1f} ps; "
         f"tree of {stages} stages at {load * 1e15:.2f} fF for {wanted * 1e12:.1f} ps; "
@@ -554,7 +570,7 @@ def acquire(corner, figures, tree_delay=None):
 
     # acquire with the codes
     data = loop_run(corner, "lock", setup, LOCK_STOP, trims=codes)
-    figures.update(lock_figures(corner, data, LOCK_STOP - 2 * SKEW_CYCLES * PERIOD))
+    figures.update(lock_figures(corner, data, LOCK_STOP - (2 * SKEW_CYCLES + 1) * PERIOD))
     print_figures(figures)
 
 

@@ -36,7 +36,88 @@ delays of the real crossing, and the untrimmed residual stays small. BYP selects
 that needs no triangle. The offset delay ahead of the root driver is four steps of 41 to 64 ps, added
 one at a time while both of its clocks are low.
 
-RESULTS_PLACEHOLDER
+## Results
+
+Every figure below comes from ngspice on the transistor netlists of `spice/` (schematic, no layout;
+every net carries 0.15 fF of wire load). The table holds the figures of the clean-clone run of
+`.ci/run` on commit 71465bc (`signoff run signoff/domsaw.toml`, last line SIGNOFF FAIL, on `lock_typical` alone). The loop rows
+come from the `loop` bench (`model/run.py loop`) at each corner, which drives the pins that the logic
+will own (ARM, band, offset steps, trims, flag clear) from bench sources, because the logic is not
+built yet. It takes the band from the integrator's swing, settles the core in bypass, sizes the tree
+for 150 ps of initial skew, adds offset steps where an FB edge lies within 40 ps of a CKI edge,
+acquires untrimmed, steps both latency codes by 8 to find the trim step and then acquires with the
+codes. The block rows come from the block benches of `benches/`.
+
+| Row (limit) | tt | ss | ff | ff_cold |
+|---|---|---|---|---|
+| lock, locked (1) | 0 | no figure | 1 | 0 |
+| skew_after_trim (≤ 15 ps) | 14.41 ps | no figure | 12.58 ps | 34.92 ps |
+| skew drift over the last 8 cycles (< 1 ps to count as locked) | 2.28 ps | no figure | 0.97 ps | 0.48 ps |
+| skew_before_trim (reported) | 31.66 ps | no figure | 34.83 ps | 80.70 ps |
+| alignment (≤ 4 cycles) | 13 | no figure | 6 | never (21) |
+| power (≤ 2 mW, tt) | 0.94 mW | | | |
+| leaf_duty (≤ 3 %) | 2.93 % | no figure | 2.82 % | 7.03 % |
+| no_runt_loop (≥ 40 %) | 45.4 % | no figure | 44.9 % | 41.0 % |
+| mid-level change in the cycle before the freeze | 34.7 mV | no figure | 19.0 mV | 60.4 mV |
+| band_low (≤ 1.6 GHz) | 0.727 GHz | 0.656 GHz | 1.171 GHz | no figure |
+| band_high (≥ 2.4 GHz) | 3.872 GHz | 3.675 GHz | 7.447 GHz | no figure |
+| band_overlap (≥ 10 %) | 43.8 % | 51.6 % | 44.7 % | no figure |
+| supply_jitter (≤ 10 ps p-p) | 6.12 ps | 11.38 ps | 9.61 ps | no figure |
+| hold_drift (≤ 10 ps) | 3.69 ps | 5.87 ps | 6.28 ps | 4.49 ps |
+| duty_mismatch (≤ 3 %, ss) | | 3.03 % | | |
+| duty_mismatch_seeds (≥ 20, ss) | | 20 | | |
+| relock_trigger (≤ 40 ps) | 37.5 ps | 37.5 ps | 32.5 ps | 35.0 ps |
+| no_runt_correction (≥ 40 %) | 42.7 % | 42.9 % | 42.3 % | 42.9 % |
+
+The loop locked only at ff. At tt the skew was inside 15 ps, but it still moved 2.28 ps over the
+last 8 cycles, so the settling rule did not count the run as locked, and `lock_typical`, met by the
+first loop, was missed. Each corner's mid-level moved 19 to 60 mV in the cycle before the freeze, far
+from the 0.5 mV of a settled start, although the bypass runs had settled to 0.15 to 0.34 mV a cycle.
+The bypass runs held FB low, so the frozen holds' load swaps, which run on every FB edge until the
+freeze, started only in the loop run. The commit after this run drives FB through the tree in the
+settle runs, so that the loop starts from a settled state of its own deck; that change has not been
+run through CI. At ss the bench stopped before the acquisition, because the offset step came out as
+9.8 ps (`doc/failures.rst`). At ff_cold the falling edge's untrimmed skew was 80.7 ps and the falling
+trim step 1.01 ps, so the code of −80 left 34.9 ps. Each loop bench took 2,332 to 2,778 s on one
+thread in that run, against the plan's 20 minutes, and the whole of `.ci/run` took 2,878 s.
+
+A development run of the loop at tt, with the replica legs and the four offset steps but the first
+holds, locked with 7.67 ps of skew after trim (13.2 and 14.3 ps before trim), aligned in 4 cycles and
+drew 0.90 mW (`doc/failures.rst`, "Loop with the replica legs"). Every row that is not met is listed
+with its reason in `signoff/pending`, which CI prints.
+
+### Long tree
+
+`make long-tree` ran once on commit 71465bc (tt, 1,000 ps tree, initial skew 386.5 ps, one
+offset step). It gave no alignment count: the rising trim step came out as −0.52 ps, so the rising code
+went to 50, the loop did not lock, and the bench stopped with 15 feedback edges in its 16-cycle window.
+The commit after that run widens the window by one period. The count is a miss until it is run again.
+
+### Crossings
+
+Each block bench ran once outside CI (`make crossings`) at four crossings of the specification's
+ranges: slow and cold (ss, −40 °C, 0.665 V, passives +20 %), fast and hot at low supply (ff, 125 °C,
+0.665 V, passives −20 %), fast devices with passives +20 % (ff, 125 °C, 0.735 V) and slow devices with
+passives −20 % (ss, 125 °C, 0.665 V). The run was made on commit c6f08fb, where the integrator was a
+rebuilt one that the product no longer uses (`doc/failures.rst`), so the integrator, start-up, hold,
+supply and duty figures come from that integrator. The hold bench's drift run had not yet got its
+reference presets, which is why it found no operating point at slow and cold.
+
+| Bench | Slow and cold | Fast and hot, 0.665 V | ff, passives +20 % | ss, passives −20 % |
+|---|---|---|---|---|
+| integrator | no band covers 2.0 GHz | 1.30 to 6.79 GHz, 61.8 % | 0.65 to 3.51 GHz, 53.2 % | 1.14 to 6.02 GHz, 59.5 % |
+| hold, drift | no operating point | 10.21 ps (miss) | 5.34 ps | 6.57 ps |
+| phasecomp, trip | corrector not settled | 32.5 ps | 47.5 ps (miss) | 27.5 ps |
+| correction, narrowest pulse | no edge after 3 ns | 42.3 % | 42.7 % | 42.6 % |
+| outbuf, narrowest pulse | 48.7 % | 49.4 % | 49.2 % | 49.0 % |
+| supply, jitter | no operating point | 9.21 ps | 16.03 ps (miss) | 8.85 ps |
+| duty, error | no operating point | 4.21 % (miss) | 3.98 % (miss) | 4.67 % (miss) |
+| start-up, mid-level error | 34.8 mV | 0.5 mV | 15.1 mV | 0.02 mV |
+
+At slow and cold the reference node (vbn) gives no operating point to the benches that preset it
+from an operating point, and the integrator's highest band no longer reaches 160 mV of swing at
+2.0 GHz. These cases are listed under `crossings` in `signoff/pending`.
+
 
 ## Set-up
 
