@@ -113,6 +113,13 @@ Triangles collapse in the whole core with the rebuilt integrator
    integrator, and the rebuilt servo (overshoot 12 to 20 %, settling 8 to 9 periods, band rows met)
    is not in the product. Cause not found.
 
+Load swaps disturb the settle runs
+   With the feedback driven through the tree in the settle runs, the frozen holds swap hold and load
+   twin on every FB edge, and the first settle run (4 ns) ended with the mid-levels moving 10.3 mV a
+   cycle at tt and 7.1 mV at ff_cold, against 3.0 and 2.1 mV at the end of the bypass run with FB low
+   (development run of ``model/run.py loop`` on the last commit, stopped before the acquisition). The
+   twins start from a stale level and each swap moves charge until they follow their node. Not fixed.
+
 Offset step measured across unsettled runs at ss
    The loop bench takes the offset step as the CLKOUT latency of the first settle run (one step in)
    less that of the first bypass run (no step). At ss the first bypass run ended with the mid-levels
