@@ -9,7 +9,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 loop:
-	signoff sim signoff/domsaw.toml loop --corner $(CORNER)
+	$(PYTHON) model/run.py loop --corner $(CORNER)
 
 signoff:
 	signoff run signoff/domsaw.toml
@@ -21,7 +21,7 @@ sizing:
 behavioural:
 	$(PYTHON) benches/behavioural/run.py
 
-# loop at tt with a 1,000 ps tree, about an hour on one thread
+# loop at tt with a 1,000 ps tree, about half an hour on one thread
 long-tree:
 	mkdir -p $(RECORDS)
 	$(PYTHON) model/run.py loop --corner tt --tree-ps 1000 2>&1 | tee $(RECORDS)/long-tree.log

@@ -15,14 +15,14 @@ from model import run  # noqa: E402
 
 
 def main():
-    parser = argparse.ArgumentParser(description="plot the lock run of model/run.py")
-    parser.add_argument("folder", help="run folder holding lock.txt, e.g. build/run/tt")
+    parser = argparse.ArgumentParser(description="plot the loop run of model/run.py")
+    parser.add_argument("folder", help="run folder holding loop.txt, e.g. build/run/run/tt")
     parser.add_argument("--output", default=str(ROOT / "doc" / "lock_transient.png"))
     parser.add_argument("--title", default="Lock transient")
     args = parser.parse_args()
 
     # read the run
-    data = run.read_table(pathlib.Path(args.folder) / "lock.txt", run.LOOP_VECTORS)
+    data = run.read_table(pathlib.Path(args.folder) / "loop.txt", run.RUN_VECTORS)
     time_ns = data["time"] * 1e9
     print(f"[plot] {len(time_ns)} points from {args.folder}", flush=True)
 

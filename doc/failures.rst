@@ -118,14 +118,48 @@ Load swaps disturb the settle runs
    twin on every FB edge, and the first settle run (4 ns) ended with the mid-levels moving 10.3 mV a
    cycle at tt and 7.1 mV at ff_cold, against 3.0 and 2.1 mV at the end of the bypass run with FB low
    (development run of ``model/run.py loop`` on the last commit, stopped before the acquisition). The
-   twins start from a stale level and each swap moves charge until they follow their node. Not fixed.
+   twins start from a stale level and each swap moves charge until they follow their node. Not fixed;
+   the one-run loop bench drives FB through the tree from the step measurement on, so the swaps run
+   for the whole bypass phase before the freeze.
 
 Offset step measured across unsettled runs at ss
    The loop bench takes the offset step as the CLKOUT latency of the first settle run (one step in)
    less that of the first bypass run (no step). At ss the first bypass run ended with the mid-levels
    still moving 28 mV a cycle, so its latency was taken while the replica legs still moved, the step
    came out as 9.8 ps, and no count of steps cleared the 150 ps skew, so the run stopped before the
-   acquisition. Not fixed: both latencies should come from one settled run that adds the step halfway.
+   acquisition. Fixed with the next entry: both latencies now come from one run, a few cycles apart.
+
+Each loop deck paid for its own operating point
+   The loop bench ran six whole-core decks a corner (bypass, three settle runs, calibration, lock), each
+   with its own operating point by gmin stepping from the presets, and each re-simulating the
+   acquisition. A 1 ns run of the bypass deck took 548 s, 498 s of it in the operating point
+   (``rusage``: 968 iterations with the default sparse solver), and the bench took 2,332 to 2,778 s a
+   corner. Fix: every deck uses the KLU solver (that operating point in 148 s, where the default solver
+   took over 1,300 s with four decks running at once; the 1 ns transient the same within 1 µV), and
+   the loop bench is one ngspice run in pipe mode that stops where the
+   logic would act, takes new source values (``alter``) and goes on, so the core finds one operating
+   point and the trimmed acquisition starts from the state the calibration left. The offset step is
+   the change of CLKOUT's latency three cycles after the first step goes in, in the same run.
+
+CLKOUT starts about 3 ns after the core's start
+   From the preset operating point the mux passes no CLK_IN edge for the first 2.7 to 3.5 ns in bypass
+   (the replica legs wait for their samples), so a latency read at 3 ns found no CLKOUT edge. Fix: the
+   bench reads the direct latency once CLKOUT has risen four times a period apart, a cycle at a time.
+
+Trim step differs by the code's sign
+   At ss the calibration stepped both latency codes by +8 and read 1.69 and 1.58 ps a code, while the
+   codes of −21 and −20 that it then wrote moved the skew by 2.05 and 2.18 ps a code, through the other
+   plate bank, and left −7.9 and −12.1 ps (development run of ``model/run.py loop --corner ss``,
+   transistors). Fix: the calibration steps each code by 8 towards the side that its correction takes.
+
+Servo zero moved down (second attempt at the servo step)
+   The first integrator's servo rings with a period of about 9 cycles at tt (mid-levels 366, 339,
+   356, 346, 350 mV after the tree is connected in the loop run), which is why the loop's mid-levels
+   still move 1.5 to 2.8 mV a cycle after 12 cycles in bypass. Scaling the servo's zero resistor and
+   capacitor to 15 kΩ and 240 fF, 10 kΩ and 360 fF, or 20 kΩ and 180 fF with the gate filter's
+   resistor halved (integrator bench at tt, one run each) left the mid-levels 14 to 48 mV from vcm at
+   band 4 within the bench's window and read overshoots of 134 to 545 % at band 4 against 31 % for the
+   first servo. Not kept; the servo step stays open.
 
 Loop and benches
 ----------------

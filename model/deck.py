@@ -138,14 +138,24 @@ def simulate(corner, name, deck):
     return text
 
 
-def control(lines, noopiter=True, shunt=False, options=()):
+def control(lines, noopiter=True, shunt=False, options=(), klu=True):
     """Control block: one thread, one time scale, the kit's OSDI models"""
+    return option_line(noopiter, shunt, options, klu) + control_block(lines)
+
+
+def option_line(noopiter=True, shunt=False, options=(), klu=True):
     # noopiter goes straight to gmin stepping, the only route to the whole core's operating point.
     # The whole core's bistable flags and sampled nodes also need a 10 Gohm shunt on every node
     # before gmin stepping converges. The start-up bench shows the circuit starting without it.
-    options = (["noopiter"] if noopiter else []) + (["rshunt=1e10"] if shunt else []) + list(options)
-    option = f".option {' '.join(options)}\n" if options else ""
-    return (option + ".control\nset num_threads=1\nset wr_singlescale\n"
+    # KLU finds the whole core's operating point about three times sooner than the default solver
+    # and gives the same transient; it breaks .noise, so a noise deck passes klu=False.
+    options = ((["noopiter"] if noopiter else []) + (["rshunt=1e10"] if shunt else []) + (["klu"] if klu else [])
+               + list(options))
+    return f".option {' '.join(options)}\n" if options else ""
+
+
+def control_block(lines):
+    return (".control\nset num_threads=1\nset wr_singlescale\n"
             f"pre_osdi {osdi_path()}\n" + "\n".join(lines) + "\nquit\n.endc\n.end\n")
 
 
@@ -182,6 +192,99 @@ def clock_source(node, period=PERIOD, duty=0.5, phase=CLOCK_PHASE, edge=EDGE, na
         fall += period
     return (f"{name} {node}_src 0 pulse({{vdd}} 0 {fall:.6g} {edge:.3g} {edge:.3g} {low:.6g} {period:.6g})\n"
             f"r{name} {node}_src {node} 50\n")
+
+
+class Session:
+    """One ngspice run that stops, takes new source values and goes on, as the logic would drive it
+
+    The deck has no control block. ngspice runs in pipe mode; each command ends with an echo of a
+    marker, so every answer is read whole before the next command goes out.
+    """
+
+    MARKER = "@@domsaw-done"
+    STEP_FAILURE = re.compile(r"(?i)\berror\b|aborted|timestep too small|no such command|unknown model")
+
+    def __init__(self, corner, name, deck, vectors, stop, max_step=2.5e-12):
+        self.corner, self.name, self.vectors, self.stop = corner, name, list(vectors), stop
+        self.max_step = max_step
+        self.time = 0.0
+        self.started = False
+        deck_path = corner.folder / f"{name}.sp"
+        deck_path.write_text(deck)
+        self.log_file = open(corner.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", "-n"], cwd=corner.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command("set num_threads=1")
+        self.command("set wr_singlescale")
+        self.command(f"osdi {osdi_path()}")
+        self.command(f"source {deck_path.name}")
+        self.command("save " + " ".join(self.vectors))
+
+    def command(self, text):
+        if self.process.poll() is not None:
+            raise BenchError(f"{self.name}: ngspice ended ({self.process.returncode}) before '{text}'")
+        self.process.stdin.write(f"{text}\necho {self.MARKER}\n")
+        self.process.stdin.flush()
+        answer = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log_file.write("".join(answer))
+                self.log_file.flush()
+                raise BenchError(f"{self.name}: ngspice ended during '{text}'")
+            if line.strip() == self.MARKER:
+                break
+            answer.append(line)
+        text_out = "".join(answer)
+        self.log_file.write(text_out)
+        self.log_file.flush()
+        bad = [line for line in answer if self.STEP_FAILURE.search(line) and "echo" not in line]
+        if bad:
+            raise BenchError(f"{self.name}: ngspice failed at '{text}': " + " | ".join(bad[:5]))
+        return text_out
+
+    def run_until(self, until):
+        """Simulate on to the first time point past until"""
+        if until > self.stop:
+            raise BenchError(f"{self.name}: {until} s lies past the run's end at {self.stop} s")
+        start = time.time()
+        self.command("delete all")
+        self.command(f"stop when time > {until:.6g}")
+        if self.started:
+            self.command("resume")
+        else:
+            self.command(f"tran 1p {self.stop:.6g} 0 {self.max_step:.3g}")
+            self.started = True
+        self.time = self.last_time()
+        if self.time < until:
+            raise BenchError(f"{self.name}: the run stopped at {self.time} s before {until} s")
+        log(f"{self.name}: to {until * 1e9:.2f} ns in {time.time() - start:.0f} s")
+
+    def last_time(self):
+        answer = self.command("print time[length(time)-1]")
+        match = re.search(r"=\s*([-+0-9.eE]+)", answer)
+        if not match:
+            raise BenchError(f"{self.name}: no time in '{answer.strip()}'")
+        return float(match.group(1))
+
+    def alter(self, device, value):
+        self.command(f"alter {device} {value:.6g}")
+
+    def data(self):
+        """Every saved vector so far"""
+        path = self.corner.folder / f"{self.name}.txt"
+        self.command(f"wrdata {path.name} " + " ".join(self.vectors))
+        return read_table(path, self.vectors)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            self.process.wait()
+        self.log_file.close()
 
 
 def read_ascii_raw(path, at_time):

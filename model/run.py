@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import measure  # noqa: E402
-from model.deck import (PERIOD, BenchError, Corner, log, simulate, control,  # noqa: E402
+from model.deck import (PERIOD, BenchError, Corner, Session, log, simulate, control, option_line,  # noqa: E402
                         kit_cell, read_table, clock_source, read_ascii_raw)
 
 TREE_CELL = "INVx2_ASAP7_75t_R"
@@ -22,19 +22,50 @@ RELOCK_WINDOW = 40e-12
 ALIGN_WINDOW = 15e-12
 ROOT_LOAD = "15f"
 TRIM_STEP = 8
-ARM_TIME = 1.0e-9
-ALIGNED_FROM = 4.0e-9
-CLEAR_UNTIL = 5.0e-9
-CALIBRATION_STOP = 8.0e-9
-CODE_STEP_TIME = 5.8e-9
-LOCK_STOP = 12.0e-9
+# The sequence of the loop run, in one ngspice run that stops where the logic would act.
+# Bypass with the feedback held low, for the direct latency that sizes the tree. CLKOUT starts
+# about 3 ns after the deck's start, so the run goes on a cycle at a time until it has toggled
+# through LATENCY_CYCLES cycles, for at most START_CYCLES more cycles.
+FIRST_LOOK = 6 * PERIOD
+START_CYCLES = 10
+# Bypass with the feedback through the tree and one offset step, for the step's size
+STEP_LOOK = 3 * PERIOD
+# Bypass in steps of one cycle until the mid-levels move less than SETTLED_STEP, at most this many
+SETTLE_CYCLES = 8
+# After the offset steps are set
+STEPS_SETTLE = 2 * PERIOD
+# Relative to ARM: flags cleared until the tree has flushed, the untrimmed skew, the code step
+CLEAR_AFTER_ARM = 4.0e-9
+BEFORE_STEP_FROM = 3.0e-9
+CODE_STEP_AFTER_ARM = 4.8e-9
+AFTER_STEP_FROM = 5.8e-9
+CALIBRATION_END = 7.0e-9
+# Disarmed with the codes written, then armed again for the trimmed acquisition
+RETRACK = 4 * PERIOD
+LOCK_AFTER_ARM = 12.0e-9
 # The skew is the worst edge of the last 8 cycles, once the mean moved under 1 ps over them
 SKEW_CYCLES = 8
 SETTLED_DRIFT = 1e-12
-
-
 # A 2.5 ps step keeps 200 points a cycle; 2 ps moved edges by 0.5 ps against 1 ps, the same on every edge
-STEP = "tran 1p {stop:.4g} 0 2.5p"
+MAX_STEP = 2.5e-12
+
+
+def tap_tree(stages, load, root, leaf, supply, prefix="tree"):
+    """Inverter tree with a tap after every second stage, each tap tied to the leaf through 1 Tohm
+
+    The run ties the leaf to ground through 10 ohm until it has sized the tree, then moves the 10 ohm
+    to the chosen tap.
+    """
+    lines = [f"c{prefix}root {root} 0 {ROOT_LOAD}"]
+    previous = root
+    for stage in range(stages):
+        node = f"{prefix}{stage + 1}"
+        lines.append(f"x{prefix}{stage} 0 {supply} {previous} {node} {TREE_CELL}")
+        lines.append(f"c{prefix}{stage} {node} 0 {load * 1e15:.4g}f")
+        previous = node
+    lines += [f"rtap{stage} {prefix}{stage} {leaf} 1e12" for stage in range(2, stages + 1, 2)]
+    lines.append(f"rtapgnd {leaf} 0 10")
+    return "\n".join(lines) + "\n"
 
 
 def tree(stages, load, root, leaf, supply, prefix="tree"):
@@ -86,63 +117,11 @@ def tree_for(delay, light, heavy):
 
 
 # The operating point of the whole core converges only with the sawtooth, servo, bias and
-# corrector nodes preset, so every core deck carries the presets
+# corrector nodes preset, so the loop deck carries the presets
 SUPPLY = "vdd vdd 0 {vdd}\n"
 ESCAPE_WINDOW = 40e-12
 OFFSET_STEPS = 4
 LATENCY_CYCLES = 3
-BYPASS_START = 1.2e-9
-BYPASS_STOP = 10 * PERIOD
-
-
-def bypass_run(corner, preset_lines, band, steps, name="bypass", stop=BYPASS_STOP, tree_setup=None):
-    """Bypass latency at a number of offset steps, the integrator switching edges and a snapshot
-
-    With a tree the feedback toggles as in the loop, so the frozen holds' load swaps run too.
-    """
-    deck = corner.preamble("bypass path") + f".include {core_file(corner)}\n"
-    deck += SUPPLY + clock_source("clk_in")
-    if tree_setup:
-        deck += f".include {tree_setup['tree_cell']}\nvddtree vddtree 0 {{vdd}}\n" + core_instance()
-        deck += tree(tree_setup["stages"], tree_setup["load"], "clkout", "fb", "vddtree")
-    else:
-        deck += f"cclkout clkout 0 {ROOT_LOAD}\n" + core_instance() + "vfb fb 0 0\n"
-    deck += static_controls(arm=False, band=band, trims=(0, 0), steps=steps) + preset_lines
-    vectors = ["v(clk_in)", "v(clkout)", "v(xcore.cki)"] + MIDLEVEL_NODES
-    deck += control(["set filetype=ascii", f"tran 1p {stop:.4g} {BYPASS_START:.4g} 2.5p",
-                     f"wrdata {name}.txt " + " ".join(vectors), f"write {name}.raw"], shunt=True)
-    simulate(corner, name, deck)
-    data = read_table(corner.folder / f"{name}.txt", vectors)
-    ref = measure.edge_times(data["time"], data["v(clk_in)"], corner.vdd, +1)
-
-    # delays are taken modulo the period over the last cycles, since CLKOUT can start late
-    def latency(vector):
-        edges = measure.edge_times(data["time"], data[vector], corner.vdd, +1)
-        chosen = edges[edges > stop - LATENCY_CYCLES * PERIOD]
-        if len(chosen) < 2 or len(ref) < 1:
-            raise BenchError(f"{name}: {vector} has no edges in its last {LATENCY_CYCLES} cycles")
-        return float(np.median((chosen - ref[0]) % PERIOD))
-
-    return {"latency": latency("v(clkout)"), "lag": latency("v(xcore.cki)"),
-            "midlevel_step": midlevel_step(data, stop),
-            "snapshot": snapshot_presets(read_ascii_raw(corner.folder / f"{name}.raw", stop))}
-
-
-# The triangles' mid-levels, whose change per cycle tells whether a start is settled
-MIDLEVEL_NODES = ["v(xcore.c1)", "v(xcore.c2)", "v(xcore.c3)", "v(xcore.c4)"]
-SETTLED_STEP = 0.5e-3
-SETTLE_RUNS = 3
-SETTLE_STOP = 8 * PERIOD
-
-
-def midlevel_step(data, at_time):
-    """Largest change of a triangle's mid-level over the last whole cycle before at_time"""
-    at_time = min(at_time, data["time"][-1])
-    steps = []
-    for node in MIDLEVEL_NODES:
-        means = measure.cycle_means(data["time"], data[node], PERIOD, at_time - 2 * PERIOD, 2)
-        steps.append(abs(means[1] - means[0]))
-    return max(steps)
 
 
 def steps_needed(skew, step, cki_lag):
@@ -161,6 +140,31 @@ def escape_needed(skew, cki_lag):
             if abs(distance) < ESCAPE_WINDOW:
                 return True
     return False
+
+
+# The triangles' mid-levels, whose change per cycle tells whether a start is settled
+MIDLEVEL_NODES = ["v(xcore.c1)", "v(xcore.c2)", "v(xcore.c3)", "v(xcore.c4)"]
+SETTLED_STEP = 0.5e-3
+
+
+def midlevel_step(data, at_time):
+    """Largest change of a triangle's mid-level over the last whole cycle before at_time"""
+    at_time = min(at_time, data["time"][-1])
+    steps = []
+    for node in MIDLEVEL_NODES:
+        means = measure.cycle_means(data["time"], data[node], PERIOD, at_time - 2 * PERIOD, 2)
+        steps.append(abs(means[1] - means[0]))
+    return max(steps)
+
+
+def latency(data, vector, vdd, stop, cycles=LATENCY_CYCLES):
+    """Delay of a rising edge after CLK_IN's, modulo the period, median of the last cycles before stop"""
+    ref = measure.edge_times(data["time"], data["v(clk_in)"], vdd, +1)
+    edges = measure.edge_times(data["time"], data[vector], vdd, +1)
+    chosen = edges[(edges > stop - cycles * PERIOD) & (edges <= stop)]
+    if len(chosen) < 2 or len(ref) < 1:
+        raise BenchError(f"{vector} has no edges in the {cycles} cycles before {stop * 1e9:.2f} ns")
+    return float(np.median((chosen - ref[0]) % PERIOD))
 
 
 CORE_PINS = ("clk_in fb clkout ckl arm az byp tripen lead offs0 offs1 offs2 offs3 b0 b1 b2 rstint clrflags "
@@ -193,40 +197,44 @@ def code_bits(code, bits=LATENCY_BITS):
     return (1 if code < 0 else 0), [(magnitude >> bit) & 1 for bit in range(bits)]
 
 
-def static_controls(arm, band, trims, arm_time=ARM_TIME, clear_until=CLEAR_UNTIL, tripen=True,
-                    code_step=None, steps=0):
-    """Bench sources on the pins that the logic will drive"""
-    high = "{vdd}"
+# Control pins as the logic will drive them, each through 2 kohm into 2 fF so that a new value
+# arrives as an edge of about 10 ps
+CONTROL_PINS = (["arm", "az", "byp", "tripen", "lead", "rstint", "clrflags", "b0", "b1", "b2"]
+                + [f"offs{step}" for step in range(OFFSET_STEPS)]
+                + ["trs"] + [f"tr{bit}" for bit in range(LATENCY_BITS)]
+                + ["tfs"] + [f"tf{bit}" for bit in range(LATENCY_BITS)]
+                + ["ors"] + [f"or{bit}" for bit in range(OFFSET_BITS)]
+                + ["ofs"] + [f"of{bit}" for bit in range(OFFSET_BITS)])
+
+
+def control_sources(levels, vdd):
+    """Sources on the control pins at the levels given (1 or 0), every other pin low"""
+    unknown = set(levels) - set(CONTROL_PINS)
+    if unknown:
+        raise BenchError(f"no control pin {sorted(unknown)}")
     lines = []
-    if arm:
-        lines.append(f"varm arm 0 pwl(0 0 {arm_time:.4g} 0 {arm_time + 20e-12:.4g} {high})")
-    else:
-        lines.append("varm arm 0 0")
-    lines.append(f"vclr clrflags 0 pwl(0 {high} {clear_until:.4g} {high} {clear_until + 20e-12:.4g} 0)")
-    lines += ["vbyp byp 0 0", f"vtripen tripen 0 {high if tripen else 0}", "vrst rstint 0 0", "vlead lead 0 0",
-              "vaz az 0 0"]
-    for prefix in ("or", "of"):
-        lines.append(f"v{prefix}s {prefix}s 0 0")
-        lines += [f"v{prefix}{bit} {prefix}{bit} 0 0" for bit in range(OFFSET_BITS)]
-    lines += [f"voffs{step} offs{step} 0 {high if step < steps else 0}" for step in range(OFFSET_STEPS)]
-    for bit in range(3):
-        lines.append(f"vb{bit} b{bit} 0 {high if (band >> bit) & 1 else 0}")
-    for prefix, code in zip(("tr", "tf"), trims):
-        sign, bits = code_bits(code)
-        if code_step is None:
-            lines.append(f"v{prefix}s {prefix}s 0 {high if sign else 0}")
-            lines += [f"v{prefix}{bit} {prefix}{bit} 0 {high if bits[bit] else 0}" for bit in range(LATENCY_BITS)]
-        else:
-            step_time, step_code = code_step
-            new_sign, new_bits = code_bits(step_code)
-            def pwl(before, after):
-                a = "{vdd}" if before else "0"
-                b = "{vdd}" if after else "0"
-                return f"pwl(0 {a} {step_time:.4g} {a} {step_time + 20e-12:.4g} {b})"
-            lines.append(f"v{prefix}s {prefix}s 0 {pwl(sign, new_sign)}")
-            lines += [f"v{prefix}{bit} {prefix}{bit} 0 {pwl(bits[bit], new_bits[bit])}"
-                      for bit in range(LATENCY_BITS)]
+    for pin in CONTROL_PINS:
+        lines += [f"vc_{pin} {pin}_drv 0 {vdd * levels.get(pin, 0):.6g}", f"rc_{pin} {pin}_drv {pin} 2k",
+                  f"cc_{pin} {pin} 0 2f"]
     return "\n".join(lines) + "\n"
+
+
+def band_levels(band):
+    return {f"b{bit}": (band >> bit) & 1 for bit in range(3)}
+
+
+def step_levels(steps):
+    return {f"offs{step}": int(step < steps) for step in range(OFFSET_STEPS)}
+
+
+def code_levels(codes):
+    """Latency code pins of both edges"""
+    levels = {}
+    for prefix, code in zip(("tr", "tf"), codes):
+        sign, bits = code_bits(code)
+        levels[f"{prefix}s"] = sign
+        levels.update({f"{prefix}{bit}": bits[bit] for bit in range(LATENCY_BITS)})
+    return levels
 
 
 # A tracking hold's plates sit at their tracking levels: up plates low, down plates high
@@ -332,19 +340,6 @@ def correction_presets(corner):
     return rest_presets(corner, "correction", sources, instance, "xcor", ("d1", "d2", "d3", "stop"))
 
 
-def snapshot_presets(nodes):
-    """.ic lines for every core node, from a bypass run stopped at a whole number of periods"""
-    outputs = CORE_OUTPUTS
-    lines = []
-    for name, value in nodes.items():
-        node = name[2:-1] if name.startswith("v(") else name
-        if "#" not in node and (node.startswith("xcore.") or node in outputs):
-            lines.append(f".ic v({node})={value:.6g}")
-    if len(lines) < 100:
-        raise BenchError(f"the bypass snapshot holds only {len(lines)} core nodes")
-    return "\n".join(lines) + "\n"
-
-
 def presets(nodes):
     """.ic lines for the sawtooth, servo and clock nodes of the loop"""
     lines = []
@@ -367,15 +362,7 @@ LOOP_VECTORS = ["v(clk_in)", "v(fb)", "v(clkout)", "i(vdd)", "v(trip2)", "v(acti
                 "v(xcore.h3)", "v(xcore.out)", "v(fired_lo)", "v(fired_hi)"]
 
 
-def loop_run(corner, name, setup, stop, **controls):
-    deck = corner.preamble(f"domsaw loop, {name}")
-    deck += f".include {core_file(corner)}\n.include {setup['tree_cell']}\n"
-    deck += SUPPLY + "vddtree vddtree 0 {vdd}\n" + clock_source("clk_in")
-    deck += core_instance() + tree(setup["stages"], setup["load"], "clkout", "fb", "vddtree")
-    deck += static_controls(arm=True, band=setup["band"], steps=setup["steps"], **controls) + setup["presets"]
-    deck += control([STEP.format(stop=stop), f"wrdata {name}.txt " + " ".join(LOOP_VECTORS)], shunt=True)
-    simulate(corner, name, deck)
-    return read_table(corner.folder / f"{name}.txt", LOOP_VECTORS)
+RUN_VECTORS = LOOP_VECTORS + ["v(xcore.cki)"]
 
 
 def edges(data, vdd):
@@ -396,38 +383,24 @@ def mean_skew(found, start, stop):
     return result
 
 
-def freeze_time(data, vdd):
+def freeze_time(data, vdd, arm):
     frozen = measure.crossings(data["time"], data["v(xcore.frz_r)"], vdd / 2, +1)
+    frozen = frozen[frozen > arm]
     if len(frozen) == 0:
-        raise BenchError("the rising hold never froze")
+        raise BenchError(f"the rising hold never froze after ARM at {arm * 1e9:.2f} ns")
     return float(frozen[0])
 
 
-def settle(corner, preset_lines, band, size_tree):
-    """Bypass runs until the mid-levels move less than SETTLED_STEP a cycle, the last with one offset step
+def lock_figures(corner, data, arm, runt_from):
+    """Figures of the trimmed acquisition armed at arm, with locked = 0 where any of them shows no lock
 
-    The first run, with the feedback held low, gives the bypass latency that sizes the tree. The settle
-    runs drive the feedback through that tree, so the loop starts from a state of its own deck.
+    The skew window is the last 2 * SKEW_CYCLES + 1 cycles; the narrowest CLKOUT pulse is taken from
+    runt_from on, so that it covers both acquisitions, the code steps and the disarm between them.
     """
-    result = bypass_run(corner, preset_lines, band, 0)
-    log(f"bypass: mid-level step {result['midlevel_step'] * 1e3:.3f} mV a cycle")
-    result["tree"] = size_tree(result["latency"])
-    for attempt in range(1, SETTLE_RUNS + 1):
-        again = bypass_run(corner, result["snapshot"], band, 1, name=f"settle{attempt}", stop=SETTLE_STOP,
-                           tree_setup=result["tree"])
-        log(f"settle run {attempt}: mid-level step {again['midlevel_step'] * 1e3:.3f} mV a cycle")
-        result.update(snapshot=again["snapshot"], midlevel_step=again["midlevel_step"],
-                      step=(again["latency"] - result["latency"]) % PERIOD)
-        if again["midlevel_step"] < SETTLED_STEP:
-            break
-    return result
-
-
-def lock_figures(corner, data, window_start):
-    """Figures of a lock run, with locked = 0 where any of them shows no lock"""
+    window_start = data["time"][-1] - (2 * SKEW_CYCLES + 1) * PERIOD
     found = edges(data, corner.vdd)
     figures = {}
-    t_freeze = freeze_time(data, corner.vdd)
+    t_freeze = freeze_time(data, corner.vdd, arm)
     run_cycles = int((data["time"][-1] - t_freeze) / PERIOD)
 
     # Mid-level change in the cycle before the freeze
@@ -461,14 +434,14 @@ def lock_figures(corner, data, window_start):
     figures["align_cycles"] = max(counts)
 
     # Trips, duty, pulses and power over the last cycles
-    after_clear = data["time"] > CLEAR_UNTIL + 100e-12
+    after_clear = data["time"] > arm + CLEAR_AFTER_ARM + 100e-12
     tripped = bool(np.any(data["v(trip2)"][after_clear] > corner.vdd / 2))
     stop = data["time"][-1]
     figures["duty_error_pct"] = abs(100 * (
         measure.duty(data["time"], data["v(fb)"], corner.vdd, window_start, stop)
         - measure.duty(data["time"], data["v(clk_in)"], corner.vdd, window_start, stop)))
     figures["min_pulse_pct"] = 100 * measure.min_pulse_fraction(data["time"], data["v(clkout)"], corner.vdd,
-                                                                PERIOD, 1e-9, stop)
+                                                                PERIOD, runt_from, stop)
     figures["power_mw"] = measure.average_power(data["time"], data["i(vdd)"], corner.vdd, window_start, stop) * 1e3
     figures["trip2_after_lock"] = int(tripped)
     settled = abs(figures["skew_drift_ps"]) < SETTLED_DRIFT * 1e12
@@ -507,6 +480,49 @@ def loop_bench(corner, tree_delay=None):
         log(f"loop bench {time.time() - start:.0f} s")
 
 
+def loop_deck(corner, band, tree_cell, stages, load, preset_lines):
+    """The core, its tree and the control sources, ready for the run to drive"""
+    deck = corner.preamble("domsaw loop") + f".include {core_file(corner)}\n.include {tree_cell}\n"
+    deck += SUPPLY + "vddtree vddtree 0 {vdd}\n" + clock_source("clk_in")
+    deck += core_instance() + tap_tree(stages, load, "clkout", "fb", "vddtree")
+    deck += control_sources({"tripen": 1, "clrflags": 1, **band_levels(band)}, corner.vdd)
+    return deck + preset_lines + option_line(shunt=True) + ".end\n"
+
+
+class Pins:
+    """The control pins' present levels, changed through the run's sources"""
+
+    def __init__(self, session, vdd, levels):
+        self.session, self.vdd, self.levels = session, vdd, dict(levels)
+
+    def set(self, **changes):
+        for pin, level in changes.items():
+            if pin not in CONTROL_PINS:
+                raise BenchError(f"no control pin {pin}")
+            if self.levels.get(pin, 0) != level:
+                self.session.alter(f"vc_{pin}", self.vdd * level)
+                self.levels[pin] = level
+
+    def write(self, levels):
+        self.set(**levels)
+
+
+def clkout_running(data, vdd, now):
+    """Time of the first of LATENCY_CYCLES + 1 CLKOUT rising edges a period apart that end the record"""
+    rising = measure.edge_times(data["time"], data["v(clkout)"], vdd, +1)
+    if len(rising) < LATENCY_CYCLES + 1 or now - rising[-1] > PERIOD:
+        return None
+    last = rising[-(LATENCY_CYCLES + 1):]
+    if np.max(np.abs(np.diff(last) - PERIOD)) > PERIOD / 10:
+        return None
+    return float(last[0])
+
+
+def whole_periods(at_time):
+    """The next whole period, where the deck's clock has the phase of its start"""
+    return math.ceil(at_time / PERIOD - 1e-6) * PERIOD
+
+
 def acquire(corner, figures, tree_delay=None):
 
     # pick the band from the swing
@@ -524,53 +540,113 @@ def acquire(corner, figures, tree_delay=None):
                     + freeze_presets(corner) + correction_presets(corner))
     tree_cell = kit_cell(corner, TREE_CELL)
     light, heavy = tree_stage_delays(corner, tree_cell)
+    longest = tree_delay if tree_delay else PERIOD + 2 * light
+    most_stages, _ = tree_for(longest, light, heavy)
 
-    # settle in bypass and size the tree for the initial skew
-    def size_tree(direct):
-        if tree_delay:
-            wanted = tree_delay
-        else:
-            wanted = (INITIAL_SKEW - direct) % PERIOD
-            if wanted < 2 * light:
-                wanted += PERIOD
-        stages, load = tree_for(wanted, light, heavy)
-        return {"stages": stages, "load": load, "tree_cell": tree_cell, "delay": wanted}
+    stop = (FIRST_LOOK + START_CYCLES * PERIOD + STEP_LOOK + SETTLE_CYCLES * PERIOD + STEPS_SETTLE + 2 * PERIOD + CALIBRATION_END
+            + RETRACK + 2 * PERIOD + LOCK_AFTER_ARM)
+    deck = loop_deck(corner, band, tree_cell, most_stages, HEAVY_LOAD, preset_lines)
+    run = Session(corner, "loop", deck, RUN_VECTORS, stop, MAX_STEP)
+    try:
+        sequence(corner, figures, run, tree_delay, light, heavy, most_stages)
+    finally:
+        run.close()
 
-    bypass = settle(corner, preset_lines, band, size_tree)
-    figures["bypass_midlevel_step_mv"] = bypass["midlevel_step"] * 1e3
-    direct, step, cki_lag = bypass["latency"], bypass["step"], bypass["lag"]
-    stages, load, wanted = bypass["tree"]["stages"], bypass["tree"]["load"], bypass["tree"]["delay"]
-    initial = (direct + wanted) % PERIOD
-    log(f"bypass latency {direct * 1e12:.1f} ps, offset step {step * 1e12:.1f} ps; "
-        f"tree of {stages} stages at {load * 1e15:.2f} fF for {wanted * 1e12:.1f} ps; "
-        f"CKI lags CLK_IN by {cki_lag * 1e12:.1f} ps")
+
+def sequence(corner, figures, run, tree_delay, light, heavy, most_stages):
+    """Bypass, escape check, untrimmed acquisition and calibration, then the trimmed acquisition"""
+    vdd = corner.vdd
+    pins = Pins(run, vdd, {"tripen": 1, "clrflags": 1})
+
+    # direct latency in bypass with the feedback held low, which sizes the tree
+    run.run_until(FIRST_LOOK)
+    data = run.data()
+    for _ in range(START_CYCLES):
+        if clkout_running(data, vdd, run.time):
+            break
+        run.run_until(run.time + PERIOD)
+        data = run.data()
+    running = clkout_running(data, vdd, run.time)
+    if running is None:
+        raise BenchError(f"CLKOUT does not toggle every cycle in bypass by {run.time * 1e9:.2f} ns")
+    log(f"CLKOUT toggling every cycle from {running * 1e9:.2f} ns")
+    direct = latency(data, "v(clkout)", vdd, run.time)
+    cki_lag = latency(data, "v(xcore.cki)", vdd, run.time)
+    if tree_delay:
+        wanted = tree_delay
+    else:
+        wanted = (INITIAL_SKEW - direct) % PERIOD
+        if wanted < 2 * light:
+            wanted += PERIOD
+    stages, load = tree_for(wanted, light, heavy)
+    if stages > most_stages:
+        raise BenchError(f"a tree of {stages} stages is longer than the deck's {most_stages}")
+    for stage in range(stages):
+        run.alter(f"ctree{stage}", load)
+    run.alter("rtapgnd", 1e12)
+    run.alter(f"rtap{stages}", 10)
+    log(f"bypass latency {direct * 1e12:.1f} ps; tree of {stages} stages at {load * 1e15:.2f} fF for "
+        f"{wanted * 1e12:.1f} ps; CKI lags CLK_IN by {cki_lag * 1e12:.1f} ps")
+
+    # one offset step, with the feedback toggling through the tree as in the loop
+    pins.set(offs0=1)
+    run.run_until(run.time + STEP_LOOK)
+    data = run.data()
+    step = (latency(data, "v(clkout)", vdd, run.time) - direct) % PERIOD
+    initial = (latency(data, "v(fb)", vdd, run.time) - step) % PERIOD
+
+    # settle in bypass, a cycle at a time
+    for _ in range(SETTLE_CYCLES):
+        settled_step = midlevel_step(data, run.time)
+        if settled_step < SETTLED_STEP:
+            break
+        run.run_until(run.time + PERIOD)
+        data = run.data()
+    settled_step = midlevel_step(data, run.time)
+    log(f"bypass: mid-level step {settled_step * 1e3:.3f} mV a cycle at {run.time * 1e9:.2f} ns")
 
     # escape check, as the logic will make it in bypass
     steps = steps_needed(initial, step, cki_lag)
-    log(f"initial skew {initial * 1e12:.1f} ps; {steps} offset steps")
-    figures.update(initial_skew_ps=initial * 1e12, offset_steps=steps, offset_step_ps=step * 1e12)
-    setup = {"band": band, "stages": stages, "load": load, "tree_cell": tree_cell, "presets": bypass["snapshot"],
-             "steps": steps}
+    log(f"offset step {step * 1e12:.1f} ps; initial skew {initial * 1e12:.1f} ps; {steps} offset steps")
+    figures.update(bypass_midlevel_step_mv=settled_step * 1e3, initial_skew_ps=initial * 1e12,
+                   offset_steps=steps, offset_step_ps=step * 1e12)
+    pins.write(step_levels(steps))
+    run.run_until(run.time + STEPS_SETTLE)
 
-    # acquire untrimmed, then step both codes to find the trim step
-    data = loop_run(corner, "calibration", setup, CALIBRATION_STOP, trims=(0, 0), tripen=False,
-                    code_step=(CODE_STEP_TIME, TRIM_STEP))
-    found = edges(data, corner.vdd)
-    before = mean_skew(found, ALIGNED_FROM, CODE_STEP_TIME)
-    after = mean_skew(found, CODE_STEP_TIME + 2 * PERIOD, CALIBRATION_STOP)
-    steps = [(b - a) / TRIM_STEP for a, b in zip(before, after)]
-    if min(abs(step) for step in steps) < 0.2e-12:
-        raise BenchError(f"trim step too small to use: {steps}")
-    codes = tuple(int(np.clip(round(-skew / step), -127, 127)) for skew, step in zip(before, steps))
+    # untrimmed acquisition with TRIP2 masked, then both codes stepped to find the trim step
+    arm = whole_periods(run.time)
+    run.run_until(arm)
+    pins.set(arm=1, tripen=0)
+    run.run_until(arm + CLEAR_AFTER_ARM)
+    pins.set(clrflags=0)
+    run.run_until(arm + CODE_STEP_AFTER_ARM)
+    before = mean_skew(edges(run.data(), vdd), arm + BEFORE_STEP_FROM, arm + CODE_STEP_AFTER_ARM)
+    # the up and down plates differ, so the step is measured on the side that the code will take
+    probe = tuple(-TRIM_STEP if skew > 0 else TRIM_STEP for skew in before)
+    pins.write(code_levels(probe))
+    run.run_until(arm + CALIBRATION_END)
+    after = mean_skew(edges(run.data(), vdd), arm + AFTER_STEP_FROM, arm + CALIBRATION_END)
+    trim_steps = [(b - a) / code for a, b, code in zip(before, after, probe)]
+    if min(abs(trim) for trim in trim_steps) < 0.2e-12:
+        raise BenchError(f"trim step too small to use: {trim_steps}")
+    codes = tuple(int(np.clip(round(-skew / trim), -127, 127)) for skew, trim in zip(before, trim_steps))
     untrimmed, _ = measure.worst_abs(before)
     log(f"untrimmed skew rise {before[0] * 1e12:.1f} ps, fall {before[1] * 1e12:.1f} ps; "
-        f"step {steps[0] * 1e12:.2f}/{steps[1] * 1e12:.2f} ps; codes {codes}")
+        f"step {trim_steps[0] * 1e12:.2f}/{trim_steps[1] * 1e12:.2f} ps; codes {codes}")
     figures.update(skew_untrimmed_ps=untrimmed * 1e12, trim_rise_code=codes[0], trim_fall_code=codes[1],
-                   trim_step_rise_ps=abs(steps[0]) * 1e12, trim_step_fall_ps=abs(steps[1]) * 1e12)
+                   trim_step_rise_ps=abs(trim_steps[0]) * 1e12, trim_step_fall_ps=abs(trim_steps[1]) * 1e12)
 
-    # acquire with the codes
-    data = loop_run(corner, "lock", setup, LOCK_STOP, trims=codes)
-    figures.update(lock_figures(corner, data, LOCK_STOP - (2 * SKEW_CYCLES + 1) * PERIOD))
+    # disarm, write the codes, let the holds track again, and arm once more
+    pins.set(arm=0, clrflags=1, tripen=1)
+    pins.write(code_levels(codes))
+    relock = whole_periods(run.time + RETRACK)
+    run.run_until(relock)
+    pins.set(arm=1)
+    run.run_until(relock + CLEAR_AFTER_ARM)
+    pins.set(clrflags=0)
+    run.run_until(relock + LOCK_AFTER_ARM)
+    data = run.data()
+    figures.update(lock_figures(corner, data, relock, arm - PERIOD))
     print_figures(figures)
 
 

@@ -148,3 +148,76 @@ def test_steps_needed_zero_when_clear():
 def test_steps_needed_fails_when_no_count_clears():
     with pytest.raises(run.BenchError):
         run.steps_needed(150e-12, 1e-12, 150e-12)
+
+
+# measurements of the loop run
+def square(time_axis, delay, vdd=0.7):
+    """A 50 % square wave of PERIOD with 10 ps edges, rising at delay + k * PERIOD"""
+    import numpy as np
+    phase = (time_axis - delay) % PERIOD
+    edge = 10e-12
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - PERIOD / 2) / edge, 0, 1)
+    return vdd * (rising - falling)
+
+
+def record(delay_out, stop=5e-9, silent_until=0.0):
+    import numpy as np
+    time_axis = np.arange(0, stop, 1e-12)
+    out = square(time_axis, delay_out)
+    out[time_axis < silent_until] = 0.0
+    return {"time": time_axis, "v(clk_in)": square(time_axis, 75e-12), "v(clkout)": out}
+
+
+def test_latency_known_answer():
+    data = record(75e-12 + 120e-12)
+    assert run.latency(data, "v(clkout)", 0.7, 5e-9) == pytest.approx(120e-12, abs=0.2e-12)
+
+
+def test_latency_wraps_the_period():
+    data = record(75e-12 + PERIOD + 30e-12)
+    assert run.latency(data, "v(clkout)", 0.7, 5e-9) == pytest.approx(30e-12, abs=0.2e-12)
+
+
+def test_latency_fails_without_edges():
+    data = record(100e-12, silent_until=5e-9)
+    with pytest.raises(run.BenchError):
+        run.latency(data, "v(clkout)", 0.7, 5e-9)
+
+
+def test_clkout_running_known_answer():
+    data = record(75e-12 + 200e-12, silent_until=2.2e-9)
+    first = run.clkout_running(data, 0.7, 5e-9)
+    # rising edges cross half the supply at 280 ps + k * 500 ps; the last four before 5 ns start at 3.28 ns
+    assert first == pytest.approx(3.280e-9, abs=0.2e-12)
+
+
+def test_clkout_running_none_when_silent_or_stopped():
+    assert run.clkout_running(record(275e-12, silent_until=4.6e-9), 0.7, 5e-9) is None
+    data = record(275e-12)
+    data["v(clkout)"][data["time"] > 3.9e-9] = 0.0
+    assert run.clkout_running(data, 0.7, 5e-9) is None
+
+
+def test_control_sources_reject_an_unknown_pin():
+    with pytest.raises(run.BenchError):
+        run.control_sources({"nopin": 1}, 0.7)
+
+
+def test_control_sources_levels():
+    text = run.control_sources({"arm": 1, "b1": 1}, 0.7)
+    assert "vc_arm arm_drv 0 0.7\n" in text
+    assert "vc_b1 b1_drv 0 0.7\n" in text
+    assert "vc_b0 b0_drv 0 0\n" in text
+
+
+def test_code_levels_of_both_edges():
+    levels = run.code_levels((-9, 5))
+    assert levels["trs"] == 1 and levels["tfs"] == 0
+    assert [levels[f"tr{bit}"] for bit in range(3)] == [1, 0, 0] and levels["tr3"] == 1
+    assert [levels[f"tf{bit}"] for bit in range(3)] == [1, 0, 1]
+
+
+def test_whole_periods():
+    assert run.whole_periods(3.0e-9) == pytest.approx(3.0e-9)
+    assert run.whole_periods(3.01e-9) == pytest.approx(3.5e-9)
