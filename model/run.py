@@ -29,19 +29,22 @@ TRIM_STEP = 8
 FIRST_LOOK = 6 * PERIOD
 START_CYCLES = 10
 # Bypass with the feedback through the tree and one offset step, for the step's size
-STEP_LOOK = 3 * PERIOD
+STEP_LOOK = 4 * PERIOD
 # Bypass in steps of one cycle until the mid-levels move less than SETTLED_STEP, at most this many
 SETTLE_CYCLES = 8
 # After the offset steps are set
 STEPS_SETTLE = 2 * PERIOD
 # Relative to ARM: flags cleared until the tree has flushed, the untrimmed skew, the code step
 CLEAR_AFTER_ARM = 4.0e-9
-BEFORE_STEP_FROM = 3.0e-9
-CODE_STEP_AFTER_ARM = 4.8e-9
-AFTER_STEP_FROM = 5.8e-9
-CALIBRATION_END = 7.0e-9
-# Disarmed with the codes written, then armed again for the trimmed acquisition
-RETRACK = 4 * PERIOD
+BEFORE_STEP_FROM = 2.5e-9
+CODE_STEP_AFTER_ARM = 4.0e-9
+AFTER_STEP_FROM = 5.0e-9
+CALIBRATION_END = 6.0e-9
+# The relock with the codes in hand, as the plan's relock: register bypass, disarm with the codes
+# written, 20 cycles for the holds to settle onto their nodes, the CLK_IN legs back, then ARM
+BYPASS_BEFORE_DISARM = 2 * PERIOD
+RETRACK = 20 * PERIOD
+LEGS_BACK = 4 * PERIOD
 LOCK_AFTER_ARM = 12.0e-9
 # The skew is the worst edge of the last 8 cycles, once the mean moved under 1 ps over them
 SKEW_CYCLES = 8
@@ -543,8 +546,8 @@ def acquire(corner, figures, tree_delay=None):
     longest = tree_delay if tree_delay else PERIOD + 2 * light
     most_stages, _ = tree_for(longest, light, heavy)
 
-    stop = (FIRST_LOOK + START_CYCLES * PERIOD + STEP_LOOK + SETTLE_CYCLES * PERIOD + STEPS_SETTLE + 2 * PERIOD + CALIBRATION_END
-            + RETRACK + 2 * PERIOD + LOCK_AFTER_ARM)
+    stop = (FIRST_LOOK + START_CYCLES * PERIOD + STEP_LOOK + SETTLE_CYCLES * PERIOD + STEPS_SETTLE + 2 * PERIOD
+            + CALIBRATION_END + BYPASS_BEFORE_DISARM + RETRACK + LEGS_BACK + 2 * PERIOD + LOCK_AFTER_ARM)
     deck = loop_deck(corner, band, tree_cell, most_stages, HEAVY_LOAD, preset_lines)
     run = Session(corner, "loop", deck, RUN_VECTORS, stop, MAX_STEP)
     try:
@@ -636,10 +639,14 @@ def sequence(corner, figures, run, tree_delay, light, heavy, most_stages):
     figures.update(skew_untrimmed_ps=untrimmed * 1e12, trim_rise_code=codes[0], trim_fall_code=codes[1],
                    trim_step_rise_ps=abs(trim_steps[0]) * 1e12, trim_step_fall_ps=abs(trim_steps[1]) * 1e12)
 
-    # disarm, write the codes, let the holds track again, and arm once more
+    # relock with the codes: register bypass, disarm, the holds track again, the CLK_IN legs, ARM
+    pins.set(byp=1)
+    run.run_until(run.time + BYPASS_BEFORE_DISARM)
     pins.set(arm=0, clrflags=1, tripen=1)
     pins.write(code_levels(codes))
-    relock = whole_periods(run.time + RETRACK)
+    run.run_until(run.time + RETRACK)
+    pins.set(byp=0)
+    relock = whole_periods(run.time + LEGS_BACK)
     run.run_until(relock)
     pins.set(arm=1)
     run.run_until(relock + CLEAR_AFTER_ARM)
