@@ -216,8 +216,10 @@ reviewer who had only the specification and the plan, which added P1 to P6.
      - high
      - The loop starts from a settled state of its own deck, and the servo settles to 1 mV within
        8 periods with at most 10 % overshoot at every corner and band.
-     - Loop bench: bypass settle runs until the mid-levels move under 0.5 mV a cycle, printed as
-       ``bypass_midlevel_step_mv`` and, at the freeze, ``midlevel_step_mv``. Integrator bench:
+     - Loop bench: one run from a single operating point, whose bypass phase goes on a cycle at a
+       time (at most 8) until the mid-levels move under 0.5 mV a cycle, printed as
+       ``bypass_midlevel_step_mv`` and, at the freeze, ``midlevel_step_mv``; the trimmed acquisition
+       starts from the state that the untrimmed one left. Integrator bench:
        ``overshoot_pct`` and ``settle_periods``. The servo is not met: a rebuilt servo came to 12 to
        20 % and 8 to 9 periods but made the whole core's triangles collapse, so the product keeps the
        first servo, and ``servo_step`` stays in ``signoff/pending``.
@@ -264,8 +266,9 @@ reviewer who had only the specification and the plan, which added P1 to P6.
      - medium
      - The logic owns band search, escape check and trim calibration, and acts in the loop through
        d_cosim.
-     - Not built yet: the logic. The loop bench still computes band and codes and is listed under
-       ``logic`` in ``signoff/pending``.
+     - Not built yet: the logic. The loop bench computes band and codes itself, but already acts
+       as the logic will: one ngspice run that stops at each decision and goes on with new pin
+       values. It is listed under ``logic`` in ``signoff/pending``.
    * - L9
      - The loop bench held no model and took the OSDI path as a constant.
      - low

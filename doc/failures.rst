@@ -146,11 +146,24 @@ CLKOUT starts about 3 ns after the core's start
    (the replica legs wait for their samples), so a latency read at 3 ns found no CLKOUT edge. Fix: the
    bench reads the direct latency once CLKOUT has risen four times a period apart, a cycle at a time.
 
-Trim step differs by the code's sign
+Trim step read while the mid-levels ring
    At ss the calibration stepped both latency codes by +8 and read 1.69 and 1.58 ps a code, while the
-   codes of −21 and −20 that it then wrote moved the skew by 2.05 and 2.18 ps a code, through the other
-   plate bank, and left −7.9 and −12.1 ps (development run of ``model/run.py loop --corner ss``,
-   transistors). Fix: the calibration steps each code by 8 towards the side that its correction takes.
+   codes of −21 and −20 that it then wrote moved the skew by 2.05 and 2.18 ps a code and left −7.9 and
+   −12.1 ps. Two later runs that stepped the codes by −8 read 1.53 and 1.51, then 2.43 and 1.92 ps a
+   code (development runs of ``model/run.py loop --corner ss``, transistors). The reading moves by
+   up to 60 % from run to run because the mid-levels still ring while its two short windows are
+   read, so the sign of the step is not the cause. The bench now steps each code towards its
+   correction, so the step is read on the plates that the code will use. Not fixed: the ringing
+   (``servo_step``); the trimmed skew came to 6.65 ps at ss in the last run.
+
+Runt when ARM fell on the locked loop
+   The first one-run bench disarmed straight after the calibration to acquire again with the codes.
+   At ff and ss the mux left OUT as ARM fell and CLKOUT carried a 39 ps high pulse (7.8 % of the
+   period), and at ss the second acquisition, armed 4 cycles after the disarm, never handed over
+   (development runs of ``model/run.py loop``, transistors). Fix: the bench relocks as the plan
+   does: register bypass first (the correction bench shows that switch runt-free), then the
+   disarm with the codes written, 20 cycles for the holds to settle onto their nodes, the CLK_IN
+   legs back for 4 cycles, and ARM.
 
 Servo zero moved down (second attempt at the servo step)
    The first integrator's servo rings with a period of about 9 cycles at tt (mid-levels 366, 339,

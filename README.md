@@ -39,26 +39,38 @@ one at a time while both of its clocks are low.
 ## Results
 
 Every figure below comes from ngspice on the transistor netlists of `spice/` (schematic, no layout;
-every net carries 0.15 fF of wire load). The table holds the figures of the clean-clone run of
-`.ci/run` on commit 71465bc (`signoff run signoff/domsaw.toml`, last line SIGNOFF FAIL, on `lock_typical` alone). The loop rows
-come from the `loop` bench (`model/run.py loop`) at each corner, which drives the pins that the logic
-will own (ARM, band, offset steps, trims, flag clear) from bench sources, because the logic is not
-built yet. It takes the band from the integrator's swing, settles the core in bypass, sizes the tree
-for 150 ps of initial skew, adds offset steps where an FB edge lies within 40 ps of a CKI edge,
-acquires untrimmed, steps both latency codes by 8 to find the trim step and then acquires with the
-codes. The block rows come from the block benches of `benches/`.
+every net carries 0.15 fF of wire load). The loop rows come from the `loop` bench (`model/run.py loop`)
+at each corner, in development runs of commit 9210fe1 (`make loop CORNER=...`, the four corners at once,
+one thread each; their logs are not committed). The bench drives the pins that the logic will own (ARM, BYP, band, offset
+steps, latency codes, flag clear, TRIP2 enable) from bench sources, because the logic is not built
+yet, and it runs the whole core as one ngspice run that stops wherever the logic would act and goes on
+with the new pin values. It takes the band from the integrator's swing and the tree's stage delays
+from short runs. In the one run it then reads the direct latency in bypass with FB held low, sizes
+and connects the tree for 150 ps of initial skew, adds one offset step to read its size, waits up to
+8 cycles for the mid-levels to settle, sets the offset steps that keep both FB edges 40 ps clear of
+the CKI edges, and arms an untrimmed acquisition with TRIP2 masked. It steps both latency codes by 8
+towards their correction to read the trim step, then relocks with the codes as the plan's relock
+does (register bypass, disarm, 20 cycles of re-tracking, ARM) and reads the skew over the last 17
+cycles. The block rows come from the block benches of `benches/` in the clean-clone run of `.ci/run` on commit
+71465bc. The solver changed after that run (KLU, `doc/failures.rst`); the phasecomp, correction,
+outbuf and supply benches at tt gave the same figures with it, and the hold bench's drift 3.57 ps.
 
 | Row (limit) | tt | ss | ff | ff_cold |
 |---|---|---|---|---|
-| lock, locked (1) | 0 | no figure | 1 | 0 |
-| skew_after_trim (≤ 15 ps) | 14.41 ps | no figure | 12.58 ps | 34.92 ps |
-| skew drift over the last 8 cycles (< 1 ps to count as locked) | 2.28 ps | no figure | 0.97 ps | 0.48 ps |
-| skew_before_trim (reported) | 31.66 ps | no figure | 34.83 ps | 80.70 ps |
-| alignment (≤ 4 cycles) | 13 | no figure | 6 | never (21) |
-| power (≤ 2 mW, tt) | 0.94 mW | | | |
-| leaf_duty (≤ 3 %) | 2.93 % | no figure | 2.82 % | 7.03 % |
-| no_runt_loop (≥ 40 %) | 45.4 % | no figure | 44.9 % | 41.0 % |
-| mid-level change in the cycle before the freeze | 34.7 mV | no figure | 19.0 mV | 60.4 mV |
+| lock, locked (1) | 1 | 1 | 1 | 1 |
+| skew_after_trim (≤ 15 ps) | 10.13 ps | 6.65 ps | 1.70 ps | 0.27 ps |
+| skew drift over the last 8 cycles (< 1 ps to count as locked) | 0.67 ps | 0.56 ps | 0.07 ps | 0.35 ps |
+| skew_before_trim (reported; the plan's bound 15 ps) | 21.38 ps | 37.51 ps | 18.99 ps | 17.79 ps |
+| trim step, rise and fall (the plan's bound 2 ps a code) | 2.40, 2.21 ps | 2.43, 1.92 ps | 1.63, 1.58 ps | 1.51, 1.49 ps |
+| latency codes, rise and fall | −9, −10 | −15, −15 | −11, −12 | −11, −12 |
+| alignment (≤ 4 cycles) | 4 | 3 | 4 | 4 |
+| power (≤ 2 mW, tt) | 0.94 mW | 0.86 mW | 1.52 mW | 1.08 mW |
+| leaf_duty (≤ 3 %) | 0.72 % | 0.24 % | 0.30 % | 0.03 % |
+| no_runt_loop (≥ 40 %) | 44.97 % | 47.74 % | 47.72 % | 47.68 % |
+| band, offset steps (size) | 3, 1 (57.9 ps) | 4, 2 (51.2 ps) | 1, 1 (43.5 ps) | 4, 1 (40.0 ps) |
+| mid-level change a cycle after 8 bypass cycles | 2.30 mV | 5.06 mV | 3.13 mV | 4.38 mV |
+| mid-level change in the cycle before the trimmed freeze | 6.36 mV | 9.39 mV | 3.97 mV | 3.41 mV |
+| loop bench time (four corners at once) | 2,022 s | 1,881 s | 2,028 s | 2,167 s |
 | band_low (≤ 1.6 GHz) | 0.727 GHz | 0.656 GHz | 1.171 GHz | no figure |
 | band_high (≥ 2.4 GHz) | 3.872 GHz | 3.675 GHz | 7.447 GHz | no figure |
 | band_overlap (≥ 10 %) | 43.8 % | 51.6 % | 44.7 % | no figure |
@@ -69,29 +81,25 @@ codes. The block rows come from the block benches of `benches/`.
 | relock_trigger (≤ 40 ps) | 37.5 ps | 37.5 ps | 32.5 ps | 35.0 ps |
 | no_runt_correction (≥ 40 %) | 42.7 % | 42.9 % | 42.3 % | 42.9 % |
 
-The loop locked only at ff. At tt the skew was inside 15 ps, but it still moved 2.28 ps over the
-last 8 cycles, so the settling rule did not count the run as locked, and `lock_typical`, met by the
-first loop, was missed. Each corner's mid-level moved 19 to 60 mV in the cycle before the freeze, far
-from the 0.5 mV of a settled start, although the bypass runs had settled to 0.15 to 0.34 mV a cycle.
-The bypass runs held FB low, so the frozen holds' load swaps, which run on every FB edge until the
-freeze, started only in the loop run. The commit after this run drives FB through the tree in the
-settle runs, so that the loop starts from a settled state of its own deck; that change has not been
-run through CI. At ss the bench stopped before the acquisition, because the offset step came out as
-9.8 ps (`doc/failures.rst`). At ff_cold the falling edge's untrimmed skew was 80.7 ps and the falling
-trim step 1.01 ps, so the code of −80 left 34.9 ps. Each loop bench took 2,332 to 2,778 s on one
-thread in that run, against the plan's 20 minutes, and the whole of `.ci/run` took 2,878 s.
-
-A development run of the loop at tt, with the replica legs and the four offset steps but the first
-holds, locked with 7.67 ps of skew after trim (13.2 and 14.3 ps before trim), aligned in 4 cycles and
-drew 0.90 mW (`doc/failures.rst`, "Loop with the replica legs"). Every row that is not met is listed
+The loop locks and settles at every corner: the skew after trim is 0.27 to 10.13 ps, it moves less
+than 1 ps over the last 8 cycles, and the trimmed acquisition aligns within 4 cycles of the freezing
+FB edge. Not met yet: the untrimmed skew (17.8 to 37.5 ps against the plan's 15 ps), the trim step at
+tt and ss (2.2 to 2.4 ps against 2 ps), and a settled start, because the first integrator's servo
+still rings and the mid-levels move 2 to 10 mV a cycle at the freeze against 0.5 mV. Each loop bench
+takes 31 to 36 minutes on one thread against 20. At ff_cold the integrator and supply benches find no
+operating point for some of their decks, so the band rows and supply jitter have no figure there,
+while the loop, which starts from presets of short power-up runs, locks. The duty bench's seeds draw
+their offsets in the order of the netlist's devices, so `benches/duty.py --corner ss` (cells in the
+project's order) reads 5.05 % where `signoff run` reads 3.03 %. Every row that is not met is listed
 with its reason in `signoff/pending`, which CI prints.
 
 ### Long tree
 
 `make long-tree` ran once on commit 71465bc (tt, 1,000 ps tree, initial skew 386.5 ps, one
-offset step). It gave no alignment count: the rising trim step came out as −0.52 ps, so the rising code
-went to 50, the loop did not lock, and the bench stopped with 15 feedback edges in its 16-cycle window.
-The commit after that run widens the window by one period. The count is a miss until it is run again.
+offset step), with the loop bench of that commit. It gave no alignment count: the rising trim step came
+out as −0.52 ps, so the rising code went to 50, the loop did not lock, and the bench stopped with 15
+feedback edges in its 16-cycle window. It has not been run with the one-run loop bench; the count is a
+miss until it is.
 
 ### Crossings
 
