@@ -232,7 +232,10 @@ def integrator_deck(corner, title, duty, presets, bands, stop, kicks=()):
     text += f"vkick kick 0 pwl({' '.join(points)})\nckick kick c1 {KICK_CAP}\n"
     # A 2 ps limit put a time point one rounding step from a clock breakpoint at 15.675 ns and
     # stopped ngspice with "timestep too small", so the limit is 1.9 ps.
-    text += deck.control([f"tran 1p {stop:.5g} 0 1.9p", f"wrdata {title.split()[0]}.txt " + " ".join(VECTORS)])
+    # The 10 Gohm shunt of the whole-core decks gives the operating point at ff_cold, where the band
+    # mirrors in reset are set by leakage alone
+    text += deck.control([f"tran 1p {stop:.5g} 0 1.9p", f"wrdata {title.split()[0]}.txt " + " ".join(VECTORS)],
+                         shunt=True)
     return text
 
 

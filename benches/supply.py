@@ -145,7 +145,8 @@ def servo_presets(corner, band):
     text += "vcki cki 0 {vdd/2}\nvckib ckib 0 {vdd/2}\n"
     text += BIAS_PART + SAWTOOTH_PARTS + wire_loads(BIAS_NETS + SAWTOOTH_NETS) + band_pins(band)
     text += "vrst rstint 0 0\nvfrz_r frz_r 0 0\nvfrz_f frz_f 0 0\n"
-    values = node_values(deck.simulate(corner, "supply_servo", text + deck.control(["op", "print all"])))
+    # the 10 Gohm shunt of the whole-core decks gives this operating point at ff_cold
+    values = node_values(deck.simulate(corner, "supply_servo", text + deck.control(["op", "print all"], shunt=True)))
     if len([name for name in values if name.startswith("xinta.")]) < 20:
         raise BenchError("the servo operating point gave no integrator nodes")
     return values
