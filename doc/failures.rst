@@ -156,6 +156,14 @@ Trim step read while the mid-levels ring
    correction, so the step is read on the plates that the code will use. Not fixed: the ringing
    (``servo_step``); the trimmed skew came to 6.65 ps at ss in the last run.
 
+Integrator and supply benches without an operating point at ff_cold
+   The integrator bench's sweep deck (trouble at ``clk_in``) and the supply bench's servo deck
+   (trouble at ``vrst``) found no operating point at ff_cold, with either solver, so the band rows and
+   the supply jitter had no figure there. Fix: both decks carry the 10 GΩ shunt of the whole-core
+   decks; ff_cold then gave 0.817 to 4.611 GHz with 46.5 % overlap and 5.75 ps of supply jitter, and
+   ss gave the figures it gave before. The start-up bench still owes the supply-ramp run that shows
+   the circuit starting without the shunt (``startup`` in ``signoff/pending``).
+
 Runt when ARM fell on the locked loop
    The first one-run bench disarmed straight after the calibration to acquire again with the codes.
    At ff and ss the mux left OUT as ARM fell and CLKOUT carried a 39 ps high pulse (7.8 % of the

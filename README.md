@@ -54,6 +54,9 @@ does (register bypass, disarm, 20 cycles of re-tracking, ARM) and reads the skew
 cycles. The block rows come from the block benches of `benches/` in the clean-clone run of `.ci/run` on commit
 71465bc. The solver changed after that run (KLU, `doc/failures.rst`); the phasecomp, correction,
 outbuf and supply benches at tt gave the same figures with it, and the hold bench's drift 3.57 ps.
+The integrator and supply figures at ff_cold come from development runs of commit c7bd387
+(`benches/integrator.py --corner ff_cold`, `benches/supply.py --corner ff_cold`), which shunts their
+decks with 10 GΩ as the loop decks are; at ss the same change gave the same figures (overlap 51.7 %).
 
 | Row (limit) | tt | ss | ff | ff_cold |
 |---|---|---|---|---|
@@ -71,10 +74,10 @@ outbuf and supply benches at tt gave the same figures with it, and the hold benc
 | mid-level change a cycle after 8 bypass cycles | 2.30 mV | 5.06 mV | 3.13 mV | 4.38 mV |
 | mid-level change in the cycle before the trimmed freeze | 6.36 mV | 9.39 mV | 3.97 mV | 3.41 mV |
 | loop bench time (four corners at once) | 2,022 s | 1,881 s | 2,028 s | 2,167 s |
-| band_low (≤ 1.6 GHz) | 0.727 GHz | 0.656 GHz | 1.171 GHz | no figure |
-| band_high (≥ 2.4 GHz) | 3.872 GHz | 3.675 GHz | 7.447 GHz | no figure |
-| band_overlap (≥ 10 %) | 43.8 % | 51.6 % | 44.7 % | no figure |
-| supply_jitter (≤ 10 ps p-p) | 6.12 ps | 11.38 ps | 9.61 ps | no figure |
+| band_low (≤ 1.6 GHz) | 0.727 GHz | 0.656 GHz | 1.171 GHz | 0.817 GHz |
+| band_high (≥ 2.4 GHz) | 3.872 GHz | 3.675 GHz | 7.447 GHz | 4.611 GHz |
+| band_overlap (≥ 10 %) | 43.8 % | 51.6 % | 44.7 % | 46.5 % |
+| supply_jitter (≤ 10 ps p-p) | 6.12 ps | 11.38 ps | 9.61 ps | 5.75 ps |
 | hold_drift (≤ 10 ps) | 3.69 ps | 5.87 ps | 6.28 ps | 4.49 ps |
 | duty_mismatch (≤ 3 %, ss) | | 3.03 % | | |
 | duty_mismatch_seeds (≥ 20, ss) | | 20 | | |
@@ -86,9 +89,7 @@ than 1 ps over the last 8 cycles, and the trimmed acquisition aligns within 4 cy
 FB edge. Not met yet: the untrimmed skew (17.8 to 37.5 ps against the plan's 15 ps), the trim step at
 tt and ss (2.2 to 2.4 ps against 2 ps), and a settled start, because the first integrator's servo
 still rings and the mid-levels move 2 to 10 mV a cycle at the freeze against 0.5 mV. Each loop bench
-takes 31 to 36 minutes on one thread against 20. At ff_cold the integrator and supply benches find no
-operating point for some of their decks, so the band rows and supply jitter have no figure there,
-while the loop, which starts from presets of short power-up runs, locks. The duty bench's seeds draw
+takes 31 to 36 minutes on one thread against 20. The duty bench's seeds draw
 their offsets in the order of the netlist's devices, so `benches/duty.py --corner ss` (cells in the
 project's order) reads 5.05 % where `signoff run` reads 3.03 %. Every row that is not met is listed
 with its reason in `signoff/pending`, which CI prints.
