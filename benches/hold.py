@@ -259,7 +259,9 @@ def load_run(corner, band):
     text += "vrst rstint 0 0\n"
     text += presets
     vectors = ["v(c1)", "v(c2)", "v(c3)", "v(c4)", "v(frz_r)", "v(frz_h3)"]
-    text += deck.control([f"tran 1p {LOAD_STOP:.4g} 0 3p", "wrdata load.txt " + " ".join(vectors)], shunt=True)
+    # KLU found no operating point for this deck at ff (trouble at fb); the default solver does
+    text += deck.control([f"tran 1p {LOAD_STOP:.4g} 0 3p", "wrdata load.txt " + " ".join(vectors)], shunt=True,
+                         klu=False)
     deck.simulate(corner, "load", text)
     data = deck.read_table(corner.folder / "load.txt", vectors)
     t = data["time"]
