@@ -164,6 +164,12 @@ Integrator and supply benches without an operating point at ff_cold
    ss gave the figures it gave before. The start-up bench still owes the supply-ramp run that shows
    the circuit starting without the shunt (``startup`` in ``signoff/pending``).
 
+Hold bench without an operating point at ff with KLU
+   In the clean-clone run of ``.ci/run`` on commit 67e8df4 the hold bench's freezing-hold deck found no
+   operating point at ff (trouble at ``fb``) with the KLU solver, so ``hold_drift`` had no figure
+   there. Fix: that deck keeps the default solver; with signoff's header and netlist of that run the
+   bench then read 6.28 ps at ff, the figure of the run before the solver changed.
+
 Runt when ARM fell on the locked loop
    The first one-run bench disarmed straight after the calibration to acquire again with the codes.
    At ff and ss the mux left OUT as ARM fell and CLKOUT carried a 39 ps high pulse (7.8 % of the

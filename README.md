@@ -40,9 +40,9 @@ one at a time while both of its clocks are low.
 
 Every figure below comes from ngspice on the transistor netlists of `spice/` (schematic, no layout;
 every net carries 0.15 fF of wire load). The loop rows come from the `loop` bench (`model/run.py loop`)
-at each corner, in development runs of commit 9210fe1 (`make loop CORNER=...`, the four corners at once,
-one thread each; their logs are not committed). The bench drives the pins that the logic will own (ARM, BYP, band, offset
-steps, latency codes, flag clear, TRIP2 enable) from bench sources, because the logic is not built
+at each corner, in the clean-clone run of `.ci/run` on commit 67e8df4 (the same figures as
+development runs of the loop code of commit 9210fe1). The bench drives the pins that the logic will
+own (ARM, BYP, band, offset steps, latency codes, flag clear, TRIP2 enable) from bench sources, because the logic is not built
 yet, and it runs the whole core as one ngspice run that stops wherever the logic would act and goes on
 with the new pin values. It takes the band from the integrator's swing and the tree's stage delays
 from short runs. In the one run it then reads the direct latency in bypass with FB held low, sizes
@@ -51,12 +51,11 @@ and connects the tree for 150 ps of initial skew, adds one offset step to read i
 the CKI edges, and arms an untrimmed acquisition with TRIP2 masked. It steps both latency codes by 8
 towards their correction to read the trim step, then relocks with the codes as the plan's relock
 does (register bypass, disarm, 20 cycles of re-tracking, ARM) and reads the skew over the last 17
-cycles. The block rows come from the block benches of `benches/` in the clean-clone run of `.ci/run` on commit
-71465bc. The solver changed after that run (KLU, `doc/failures.rst`); the phasecomp, correction,
-outbuf and supply benches at tt gave the same figures with it, and the hold bench's drift 3.57 ps.
-The integrator and supply figures at ff_cold come from development runs of commit c7bd387
-(`benches/integrator.py --corner ff_cold`, `benches/supply.py --corner ff_cold`), which shunts their
-decks with 10 GΩ as the loop decks are; at ss the same change gave the same figures (overlap 51.7 %).
+cycles. The block rows come from the block benches of `benches/` in the same run, except `hold_drift` at ff:
+there the hold bench found no operating point for its freezing-hold deck with the KLU solver, so that
+run ended SIGNOFF FAIL on that row alone, after 2,890 s. Commit c5d81ce gives that deck the default
+solver back; the hold bench then read 6.28 ps at ff with the header and netlist that signoff wrote
+for that run, and at the other corners (`--corner` runs) the figures of that run.
 
 | Row (limit) | tt | ss | ff | ff_cold |
 |---|---|---|---|---|
@@ -73,12 +72,12 @@ decks with 10 GΩ as the loop decks are; at ss the same change gave the same fig
 | band, offset steps (size) | 3, 1 (57.9 ps) | 4, 2 (51.2 ps) | 1, 1 (43.5 ps) | 4, 1 (40.0 ps) |
 | mid-level change a cycle after 8 bypass cycles | 2.30 mV | 5.06 mV | 3.13 mV | 4.38 mV |
 | mid-level change in the cycle before the trimmed freeze | 6.36 mV | 9.39 mV | 3.97 mV | 3.41 mV |
-| loop bench time (four corners at once) | 2,022 s | 1,881 s | 2,028 s | 2,167 s |
-| band_low (≤ 1.6 GHz) | 0.727 GHz | 0.656 GHz | 1.171 GHz | 0.817 GHz |
-| band_high (≥ 2.4 GHz) | 3.872 GHz | 3.675 GHz | 7.447 GHz | 4.611 GHz |
-| band_overlap (≥ 10 %) | 43.8 % | 51.6 % | 44.7 % | 46.5 % |
+| loop bench time (in CI, with every bench at once on 8 cores) | 2,509 s | 2,395 s | 2,518 s | 2,751 s |
+| band_low (≤ 1.6 GHz) | 0.730 GHz | 0.656 GHz | 1.172 GHz | 0.817 GHz |
+| band_high (≥ 2.4 GHz) | 3.873 GHz | 3.675 GHz | 7.447 GHz | 4.611 GHz |
+| band_overlap (≥ 10 %) | 42.3 % | 51.7 % | 44.7 % | 46.5 % |
 | supply_jitter (≤ 10 ps p-p) | 6.12 ps | 11.38 ps | 9.61 ps | 5.75 ps |
-| hold_drift (≤ 10 ps) | 3.69 ps | 5.87 ps | 6.28 ps | 4.49 ps |
+| hold_drift (≤ 10 ps) | 3.57 ps | 5.86 ps | 6.28 ps | 4.49 ps |
 | duty_mismatch (≤ 3 %, ss) | | 3.03 % | | |
 | duty_mismatch_seeds (≥ 20, ss) | | 20 | | |
 | relock_trigger (≤ 40 ps) | 37.5 ps | 37.5 ps | 32.5 ps | 35.0 ps |
@@ -89,18 +88,22 @@ than 1 ps over the last 8 cycles, and the trimmed acquisition aligns within 4 cy
 FB edge. Not met yet: the untrimmed skew (17.8 to 37.5 ps against the plan's 15 ps), the trim step at
 tt and ss (2.2 to 2.4 ps against 2 ps), and a settled start, because the first integrator's servo
 still rings and the mid-levels move 2 to 10 mV a cycle at the freeze against 0.5 mV. Each loop bench
-takes 31 to 36 minutes on one thread against 20. The duty bench's seeds draw
+takes 40 to 46 minutes on one thread in CI against 20, and `.ci/run` took 2,890 s against 30
+minutes. The duty bench's seeds draw
 their offsets in the order of the netlist's devices, so `benches/duty.py --corner ss` (cells in the
 project's order) reads 5.05 % where `signoff run` reads 3.03 %. Every row that is not met is listed
 with its reason in `signoff/pending`, which CI prints.
 
 ### Long tree
 
-`make long-tree` ran once on commit 71465bc (tt, 1,000 ps tree, initial skew 386.5 ps, one
-offset step), with the loop bench of that commit. It gave no alignment count: the rising trim step came
-out as −0.52 ps, so the rising code went to 50, the loop did not lock, and the bench stopped with 15
-feedback edges in its 16-cycle window. It has not been run with the one-run loop bench; the count is a
-miss until it is.
+`make long-tree` ran on the loop bench of commit 9210fe1 (tt, 1,000 ps tree of 46 stages, initial
+skew 392.7 ps, one offset step of 60.2 ps; 2,784 s on one thread beside other runs). The untrimmed
+acquisition settled at 21.7 ps (rise) and 15.0 ps (fall); the calibration read 2.50 and 0.71 ps a
+code and wrote −9 and −21. The trimmed relock then settled at −27.9 and −36.0 ps, so no FB edge came
+within 15 ps: no alignment count (a miss), locked = 0, drift 0.05 ps, no trip, narrowest pulse
+45.7 %. The falling step of 0.71 ps a code is a third of what the 250 ps trees read, and the relock
+landed about 50 ps from where the calibration predicted; the cause is not found. An earlier run on
+commit 71465bc, with the bench of that commit, gave no alignment count either.
 
 ### Crossings
 
