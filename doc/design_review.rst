@@ -260,7 +260,8 @@ reviewer who had only the specification and the plan, which added P1 to P6.
      - The duty-cycle corrector's ramp node and the idle hold buffer's nodes had no DC path at
        −40 °C; each has a bleed. The whole core's decks shunt every node with 10 GΩ for the
        operating point.
-     - Start-up bench (supply ramp at every corner); loop at ff_cold.
+     - Start-up bench (supply ramp at every corner); loop at ff_cold; integrator and supply benches
+       at ff_cold, whose decks carry the same shunt.
    * - L8
      - The loop bench calibrates in Python.
      - medium
