@@ -55,7 +55,9 @@ cycles. The block rows come from the block benches of `benches/` in the same run
 there the hold bench found no operating point for its freezing-hold deck with the KLU solver, so that
 run ended SIGNOFF FAIL on that row alone, after 2,890 s. Commit c5d81ce gives that deck the default
 solver back; the hold bench then read 6.28 ps at ff with the header and netlist that signoff wrote
-for that run, and at the other corners (`--corner` runs) the figures of that run.
+for that run, and at the other corners (`--corner` runs) the figures of that run. The clean-clone run
+of `.ci/run` on commit f28c1b2, with that fix, ended SIGNOFF OPEN after 2,481 s with every figure of
+the table below; its loop benches took 2,162 to 2,385 s.
 
 | Row (limit) | tt | ss | ff | ff_cold |
 |---|---|---|---|---|
