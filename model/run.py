@@ -53,24 +53,6 @@ SETTLED_DRIFT = 1e-12
 MAX_STEP = 2.5e-12
 
 
-def tap_tree(stages, load, root, leaf, supply, prefix="tree"):
-    """Inverter tree with a tap after every second stage, each tap tied to the leaf through 1 Tohm
-
-    The run ties the leaf to ground through 10 ohm until it has sized the tree, then moves the 10 ohm
-    to the chosen tap.
-    """
-    lines = [f"c{prefix}root {root} 0 {ROOT_LOAD}"]
-    previous = root
-    for stage in range(stages):
-        node = f"{prefix}{stage + 1}"
-        lines.append(f"x{prefix}{stage} 0 {supply} {previous} {node} {TREE_CELL}")
-        lines.append(f"c{prefix}{stage} {node} 0 {load * 1e15:.4g}f")
-        previous = node
-    lines += [f"rtap{stage} {prefix}{stage} {leaf} 1e12" for stage in range(2, stages + 1, 2)]
-    lines.append(f"rtapgnd {leaf} 0 10")
-    return "\n".join(lines) + "\n"
-
-
 def tree(stages, load, root, leaf, supply, prefix="tree"):
     lines = [f"c{prefix}root {root} 0 {ROOT_LOAD}"]
     previous = root
@@ -80,6 +62,17 @@ def tree(stages, load, root, leaf, supply, prefix="tree"):
         lines.append(f"c{prefix}{stage} {node} 0 {load * 1e15:.4g}f")
         previous = node
     return "\n".join(lines) + "\n"
+
+
+def tap_tree(stages, load, root, leaf, supply, prefix="tree"):
+    """Tree with a tap after every second stage, each tap tied to the leaf through 1 Tohm
+
+    The run ties the leaf to ground through 10 ohm until it has sized the tree, then moves the 10 ohm
+    to the chosen tap.
+    """
+    taps = [f"rtap{stage} {prefix}{stage} {leaf} 1e12" for stage in range(2, stages + 1, 2)]
+    chain = tree(stages, load, root, f"{prefix}{stages}", supply, prefix)
+    return chain + "\n".join(taps + [f"rtapgnd {leaf} 0 10"]) + "\n"
 
 
 LIGHT_LOAD = 1e-15
@@ -174,8 +167,6 @@ CORE_PINS = ("clk_in fb clkout ckl arm az byp tripen lead offs0 offs1 offs2 offs
              "trs tr0 tr1 tr2 tr3 tr4 tr5 tr6 tfs tf0 tf1 tf2 tf3 tf4 tf5 tf6 "
              "ors or0 or1 or2 or3 or4 or5 ofs of0 of1 of2 of3 of4 of5 "
              "early late sign_r sign_f trip2 near fired_hi fired_lo lost d1 d2 d3 active stop")
-CORE_OUTPUTS = ("clkout", "ckl", "early", "late", "sign_r", "sign_f", "trip2", "near", "fired_hi", "fired_lo",
-                "lost", "d1", "d2", "d3", "active", "stop")
 
 
 def core_file(corner):
@@ -506,9 +497,6 @@ class Pins:
                 self.session.alter(f"vc_{pin}", self.vdd * level)
                 self.levels[pin] = level
 
-    def write(self, levels):
-        self.set(**levels)
-
 
 def clkout_running(data, vdd, now):
     """Time of the first of LATENCY_CYCLES + 1 CLKOUT rising edges a period apart that end the record"""
@@ -613,7 +601,7 @@ def sequence(corner, figures, run, tree_delay, light, heavy, most_stages):
     log(f"offset step {step * 1e12:.1f} ps; initial skew {initial * 1e12:.1f} ps; {steps} offset steps")
     figures.update(bypass_midlevel_step_mv=settled_step * 1e3, initial_skew_ps=initial * 1e12,
                    offset_steps=steps, offset_step_ps=step * 1e12)
-    pins.write(step_levels(steps))
+    pins.set(**step_levels(steps))
     run.run_until(run.time + STEPS_SETTLE)
 
     # untrimmed acquisition with TRIP2 masked, then both codes stepped to find the trim step
@@ -626,7 +614,7 @@ def sequence(corner, figures, run, tree_delay, light, heavy, most_stages):
     before = mean_skew(edges(run.data(), vdd), arm + BEFORE_STEP_FROM, arm + CODE_STEP_AFTER_ARM)
     # the up and down plates differ, so the step is measured on the side that the code will take
     probe = tuple(-TRIM_STEP if skew > 0 else TRIM_STEP for skew in before)
-    pins.write(code_levels(probe))
+    pins.set(**code_levels(probe))
     run.run_until(arm + CALIBRATION_END)
     after = mean_skew(edges(run.data(), vdd), arm + AFTER_STEP_FROM, arm + CALIBRATION_END)
     trim_steps = [(b - a) / code for a, b, code in zip(before, after, probe)]
@@ -643,7 +631,7 @@ def sequence(corner, figures, run, tree_delay, light, heavy, most_stages):
     pins.set(byp=1)
     run.run_until(run.time + BYPASS_BEFORE_DISARM)
     pins.set(arm=0, clrflags=1, tripen=1)
-    pins.write(code_levels(codes))
+    pins.set(**code_levels(codes))
     run.run_until(run.time + RETRACK)
     pins.set(byp=0)
     relock = whole_periods(run.time + LEGS_BACK)
