@@ -156,6 +156,19 @@ Trim step read while the mid-levels ring
    correction, so the step is read on the plates that the code will use. Not fixed: the ringing
    (``servo_step``); the trimmed skew came to 6.65 ps at ss in the last run.
 
+Offset step read too soon after the tree was connected
+   With the step read over 3 cycles after the tree went in (in place of 4), the loop bench read the
+   initial skew at ss as 143.2 ps and the step as 57.8 ps, chose no offset step where the 4-cycle
+   reading chose two, and the trimmed acquisition at ss never handed over (skew 98 ps, TRIP2)
+   (development run of ``model/run.py loop --corner ss``). The tree's connection disturbs the
+   mid-levels for a few cycles. Fix: the step is read over 4 cycles again.
+
+Long tree: the trimmed relock lands 50 ps off
+   ``make long-tree`` (tt, 1,000 ps tree, loop code of commit 9210fe1) read the falling trim step as
+   0.71 ps a code against about 2 ps on the 250 ps trees, wrote −21, and the trimmed relock settled at
+   −27.9 ps (rise) and −36.0 ps (fall), so the loop never aligned. Cause not found; not fixed
+   (``long_tree`` in ``signoff/pending``).
+
 Integrator and supply benches without an operating point at ff_cold
    The integrator bench's sweep deck (trouble at ``clk_in``) and the supply bench's servo deck
    (trouble at ``vrst``) found no operating point at ff_cold, with either solver, so the band rows and
