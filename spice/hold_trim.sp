@@ -37,157 +37,157 @@ Nqbp qb qw vdd vdd pmos_lvt l=20n nfin=6 $ same load rising
 * Each enable is high only while frozen and only for its direction, so the freeze moves the
 * plates of the code bits in one bank, one way, and nothing else.
 Nelun1 elu qb vss vss nmos_lvt l=20n nfin=3 $ NOR of qb and dn: 7 NAND inputs
-Nelun2 elu dn vss vss nmos_lvt l=20n nfin=3
+Nelun2 elu dn vss vss nmos_lvt l=20n nfin=3 $ as Nelun1
 Nelup1 elux qb vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins, two in series
-Nelup2 elu dn elux vdd pmos_lvt l=20n nfin=6
+Nelup2 elu dn elux vdd pmos_lvt l=20n nfin=6 $ as Nelup1
 Neldn1 eld qb vss vss nmos_lvt l=20n nfin=3 $ NOR of qb and up: 7 NAND inputs
-Neldn2 eld up vss vss nmos_lvt l=20n nfin=3
+Neldn2 eld up vss vss nmos_lvt l=20n nfin=3 $ as Neldn1
 Neldp1 eldx qb vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins, two in series
-Neldp2 eld up eldx vdd pmos_lvt l=20n nfin=6
+Neldp2 eld up eldx vdd pmos_lvt l=20n nfin=6 $ as Neldp1
 Neoun1 eou qb vss vss nmos_lvt l=20n nfin=3 $ NOR of qb and odn: 6 NAND inputs
-Neoun2 eou odn vss vss nmos_lvt l=20n nfin=3
+Neoun2 eou odn vss vss nmos_lvt l=20n nfin=3 $ as Neoun1
 Neoup1 eoux qb vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins, two in series
-Neoup2 eou odn eoux vdd pmos_lvt l=20n nfin=6
+Neoup2 eou odn eoux vdd pmos_lvt l=20n nfin=6 $ as Neoup1
 Neodn1 eod qb vss vss nmos_lvt l=20n nfin=3 $ NOR of qb and oup: 6 NAND inputs
-Neodn2 eod oup vss vss nmos_lvt l=20n nfin=3
+Neodn2 eod oup vss vss nmos_lvt l=20n nfin=3 $ as Neodn1
 Neodp1 eodx qb vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins, two in series
-Neodp2 eod oup eodx vdd pmos_lvt l=20n nfin=6
+Neodp2 eod oup eodx vdd pmos_lvt l=20n nfin=6 $ as Neodp1
 
 * up plates
 * Low while tracking. NAND of the enable and the bit, then an inverter onto the plate.
 Nlu0a mlu0 elu xlu0 vss nmos_lvt l=20n nfin=1 $ 1 fin: drives the plate inverter
-Nlu0b xlu0 lc0 vss vss nmos_lvt l=20n nfin=1
-Nlu0c mlu0 elu vdd vdd pmos_lvt l=20n nfin=1
-Nlu0d mlu0 lc0 vdd vdd pmos_lvt l=20n nfin=1
+Nlu0b xlu0 lc0 vss vss nmos_lvt l=20n nfin=1 $ in series with Nlu0a, same size
+Nlu0c mlu0 elu vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
+Nlu0d mlu0 lc0 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
 Nlu0n lu0 mlu0 vss vss nmos_lvt l=20n nfin=1 $ 31 aF plate within 10 ps
-Nlu0p lu0 mlu0 vdd vdd pmos_lvt l=20n nfin=1
-Nlu1a mlu1 elu xlu1 vss nmos_lvt l=20n nfin=1
-Nlu1b xlu1 lc1 vss vss nmos_lvt l=20n nfin=1
-Nlu1c mlu1 elu vdd vdd pmos_lvt l=20n nfin=1
-Nlu1d mlu1 lc1 vdd vdd pmos_lvt l=20n nfin=1
+Nlu0p lu0 mlu0 vdd vdd pmos_lvt l=20n nfin=1 $ pull-up of the plate inverter, as Nlu0n
+Nlu1a mlu1 elu xlu1 vss nmos_lvt l=20n nfin=1 $ as Nlu0a
+Nlu1b xlu1 lc1 vss vss nmos_lvt l=20n nfin=1 $ in series with Nlu1a, same size
+Nlu1c mlu1 elu vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
+Nlu1d mlu1 lc1 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
 Nlu1n lu1 mlu1 vss vss nmos_lvt l=20n nfin=1 $ 62 aF plate within 10 ps
-Nlu1p lu1 mlu1 vdd vdd pmos_lvt l=20n nfin=1
-Nlu2a mlu2 elu xlu2 vss nmos_lvt l=20n nfin=1
-Nlu2b xlu2 lc2 vss vss nmos_lvt l=20n nfin=1
-Nlu2c mlu2 elu vdd vdd pmos_lvt l=20n nfin=1
-Nlu2d mlu2 lc2 vdd vdd pmos_lvt l=20n nfin=1
+Nlu1p lu1 mlu1 vdd vdd pmos_lvt l=20n nfin=1 $ pull-up of the plate inverter, as Nlu1n
+Nlu2a mlu2 elu xlu2 vss nmos_lvt l=20n nfin=1 $ as Nlu0a
+Nlu2b xlu2 lc2 vss vss nmos_lvt l=20n nfin=1 $ in series with Nlu2a, same size
+Nlu2c mlu2 elu vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
+Nlu2d mlu2 lc2 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
 Nlu2n lu2 mlu2 vss vss nmos_lvt l=20n nfin=1 $ 0.12 fF plate within 10 ps
-Nlu2p lu2 mlu2 vdd vdd pmos_lvt l=20n nfin=1
-Nlu3a mlu3 elu xlu3 vss nmos_lvt l=20n nfin=1
-Nlu3b xlu3 lc3 vss vss nmos_lvt l=20n nfin=1
-Nlu3c mlu3 elu vdd vdd pmos_lvt l=20n nfin=1
-Nlu3d mlu3 lc3 vdd vdd pmos_lvt l=20n nfin=1
+Nlu2p lu2 mlu2 vdd vdd pmos_lvt l=20n nfin=1 $ pull-up of the plate inverter, as Nlu2n
+Nlu3a mlu3 elu xlu3 vss nmos_lvt l=20n nfin=1 $ as Nlu0a
+Nlu3b xlu3 lc3 vss vss nmos_lvt l=20n nfin=1 $ in series with Nlu3a, same size
+Nlu3c mlu3 elu vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
+Nlu3d mlu3 lc3 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
 Nlu3n lu3 mlu3 vss vss nmos_lvt l=20n nfin=1 $ 0.25 fF plate within 10 ps
-Nlu3p lu3 mlu3 vdd vdd pmos_lvt l=20n nfin=1
-Nlu4a mlu4 elu xlu4 vss nmos_lvt l=20n nfin=1
-Nlu4b xlu4 lc4 vss vss nmos_lvt l=20n nfin=1
-Nlu4c mlu4 elu vdd vdd pmos_lvt l=20n nfin=1
-Nlu4d mlu4 lc4 vdd vdd pmos_lvt l=20n nfin=1
+Nlu3p lu3 mlu3 vdd vdd pmos_lvt l=20n nfin=1 $ pull-up of the plate inverter, as Nlu3n
+Nlu4a mlu4 elu xlu4 vss nmos_lvt l=20n nfin=1 $ as Nlu0a
+Nlu4b xlu4 lc4 vss vss nmos_lvt l=20n nfin=1 $ in series with Nlu4a, same size
+Nlu4c mlu4 elu vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
+Nlu4d mlu4 lc4 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
 Nlu4n lu4 mlu4 vss vss nmos_lvt l=20n nfin=1 $ 0.5 fF plate within 10 ps
-Nlu4p lu4 mlu4 vdd vdd pmos_lvt l=20n nfin=1
-Nlu5a mlu5 elu xlu5 vss nmos_lvt l=20n nfin=1
-Nlu5b xlu5 lc5 vss vss nmos_lvt l=20n nfin=1
-Nlu5c mlu5 elu vdd vdd pmos_lvt l=20n nfin=1
-Nlu5d mlu5 lc5 vdd vdd pmos_lvt l=20n nfin=1
+Nlu4p lu4 mlu4 vdd vdd pmos_lvt l=20n nfin=1 $ pull-up of the plate inverter, as Nlu4n
+Nlu5a mlu5 elu xlu5 vss nmos_lvt l=20n nfin=1 $ as Nlu0a
+Nlu5b xlu5 lc5 vss vss nmos_lvt l=20n nfin=1 $ in series with Nlu5a, same size
+Nlu5c mlu5 elu vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
+Nlu5d mlu5 lc5 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
 Nlu5n lu5 mlu5 vss vss nmos_lvt l=20n nfin=2 $ 1 fF plate within 10 ps
-Nlu5p lu5 mlu5 vdd vdd pmos_lvt l=20n nfin=2
-Nlu6a mlu6 elu xlu6 vss nmos_lvt l=20n nfin=1
-Nlu6b xlu6 lc6 vss vss nmos_lvt l=20n nfin=1
-Nlu6c mlu6 elu vdd vdd pmos_lvt l=20n nfin=1
-Nlu6d mlu6 lc6 vdd vdd pmos_lvt l=20n nfin=1
+Nlu5p lu5 mlu5 vdd vdd pmos_lvt l=20n nfin=2 $ pull-up of the plate inverter, as Nlu5n
+Nlu6a mlu6 elu xlu6 vss nmos_lvt l=20n nfin=1 $ as Nlu0a
+Nlu6b xlu6 lc6 vss vss nmos_lvt l=20n nfin=1 $ in series with Nlu6a, same size
+Nlu6c mlu6 elu vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
+Nlu6d mlu6 lc6 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
 Nlu6n lu6 mlu6 vss vss nmos_lvt l=20n nfin=4 $ 2 fF plate within 10 ps
-Nlu6p lu6 mlu6 vdd vdd pmos_lvt l=20n nfin=4
+Nlu6p lu6 mlu6 vdd vdd pmos_lvt l=20n nfin=4 $ pull-up of the plate inverter, as Nlu6n
 Nou0a mou0 eou xou0 vss nmos_lvt l=20n nfin=1 $ 1 fin: drives the plate inverter
-Nou0b xou0 oc0 vss vss nmos_lvt l=20n nfin=1
-Nou0c mou0 eou vdd vdd pmos_lvt l=20n nfin=1
-Nou0d mou0 oc0 vdd vdd pmos_lvt l=20n nfin=1
+Nou0b xou0 oc0 vss vss nmos_lvt l=20n nfin=1 $ in series with Nou0a, same size
+Nou0c mou0 eou vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
+Nou0d mou0 oc0 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
 Nou0n ou0 mou0 vss vss nmos_lvt l=20n nfin=1 $ 31 aF plate within 10 ps
-Nou0p ou0 mou0 vdd vdd pmos_lvt l=20n nfin=1
-Nou1a mou1 eou xou1 vss nmos_lvt l=20n nfin=1
-Nou1b xou1 oc1 vss vss nmos_lvt l=20n nfin=1
-Nou1c mou1 eou vdd vdd pmos_lvt l=20n nfin=1
-Nou1d mou1 oc1 vdd vdd pmos_lvt l=20n nfin=1
+Nou0p ou0 mou0 vdd vdd pmos_lvt l=20n nfin=1 $ pull-up of the plate inverter, as Nou0n
+Nou1a mou1 eou xou1 vss nmos_lvt l=20n nfin=1 $ as Nou0a
+Nou1b xou1 oc1 vss vss nmos_lvt l=20n nfin=1 $ in series with Nou1a, same size
+Nou1c mou1 eou vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
+Nou1d mou1 oc1 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
 Nou1n ou1 mou1 vss vss nmos_lvt l=20n nfin=1 $ 62 aF plate within 10 ps
-Nou1p ou1 mou1 vdd vdd pmos_lvt l=20n nfin=1
-Nou2a mou2 eou xou2 vss nmos_lvt l=20n nfin=1
-Nou2b xou2 oc2 vss vss nmos_lvt l=20n nfin=1
-Nou2c mou2 eou vdd vdd pmos_lvt l=20n nfin=1
-Nou2d mou2 oc2 vdd vdd pmos_lvt l=20n nfin=1
+Nou1p ou1 mou1 vdd vdd pmos_lvt l=20n nfin=1 $ pull-up of the plate inverter, as Nou1n
+Nou2a mou2 eou xou2 vss nmos_lvt l=20n nfin=1 $ as Nou0a
+Nou2b xou2 oc2 vss vss nmos_lvt l=20n nfin=1 $ in series with Nou2a, same size
+Nou2c mou2 eou vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
+Nou2d mou2 oc2 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
 Nou2n ou2 mou2 vss vss nmos_lvt l=20n nfin=1 $ 0.12 fF plate within 10 ps
-Nou2p ou2 mou2 vdd vdd pmos_lvt l=20n nfin=1
-Nou3a mou3 eou xou3 vss nmos_lvt l=20n nfin=1
-Nou3b xou3 oc3 vss vss nmos_lvt l=20n nfin=1
-Nou3c mou3 eou vdd vdd pmos_lvt l=20n nfin=1
-Nou3d mou3 oc3 vdd vdd pmos_lvt l=20n nfin=1
+Nou2p ou2 mou2 vdd vdd pmos_lvt l=20n nfin=1 $ pull-up of the plate inverter, as Nou2n
+Nou3a mou3 eou xou3 vss nmos_lvt l=20n nfin=1 $ as Nou0a
+Nou3b xou3 oc3 vss vss nmos_lvt l=20n nfin=1 $ in series with Nou3a, same size
+Nou3c mou3 eou vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
+Nou3d mou3 oc3 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
 Nou3n ou3 mou3 vss vss nmos_lvt l=20n nfin=1 $ 0.25 fF plate within 10 ps
-Nou3p ou3 mou3 vdd vdd pmos_lvt l=20n nfin=1
-Nou4a mou4 eou xou4 vss nmos_lvt l=20n nfin=1
-Nou4b xou4 oc4 vss vss nmos_lvt l=20n nfin=1
-Nou4c mou4 eou vdd vdd pmos_lvt l=20n nfin=1
-Nou4d mou4 oc4 vdd vdd pmos_lvt l=20n nfin=1
+Nou3p ou3 mou3 vdd vdd pmos_lvt l=20n nfin=1 $ pull-up of the plate inverter, as Nou3n
+Nou4a mou4 eou xou4 vss nmos_lvt l=20n nfin=1 $ as Nou0a
+Nou4b xou4 oc4 vss vss nmos_lvt l=20n nfin=1 $ in series with Nou4a, same size
+Nou4c mou4 eou vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
+Nou4d mou4 oc4 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
 Nou4n ou4 mou4 vss vss nmos_lvt l=20n nfin=1 $ 0.5 fF plate within 10 ps
-Nou4p ou4 mou4 vdd vdd pmos_lvt l=20n nfin=1
-Nou5a mou5 eou xou5 vss nmos_lvt l=20n nfin=1
-Nou5b xou5 oc5 vss vss nmos_lvt l=20n nfin=1
-Nou5c mou5 eou vdd vdd pmos_lvt l=20n nfin=1
-Nou5d mou5 oc5 vdd vdd pmos_lvt l=20n nfin=1
+Nou4p ou4 mou4 vdd vdd pmos_lvt l=20n nfin=1 $ pull-up of the plate inverter, as Nou4n
+Nou5a mou5 eou xou5 vss nmos_lvt l=20n nfin=1 $ as Nou0a
+Nou5b xou5 oc5 vss vss nmos_lvt l=20n nfin=1 $ in series with Nou5a, same size
+Nou5c mou5 eou vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
+Nou5d mou5 oc5 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, 1 fin: drives only the plate inverter
 Nou5n ou5 mou5 vss vss nmos_lvt l=20n nfin=2 $ 1 fF plate within 10 ps
-Nou5p ou5 mou5 vdd vdd pmos_lvt l=20n nfin=2
+Nou5p ou5 mou5 vdd vdd pmos_lvt l=20n nfin=2 $ pull-up of the plate inverter, as Nou5n
 
 * down plates
 * High while tracking. NAND of the enable and the bit straight onto the plate.
 Nld0a ld0 eld xld0 vss nmos_lvt l=20n nfin=2 $ 31 aF plate within 10 ps, two in series
-Nld0b xld0 lc0 vss vss nmos_lvt l=20n nfin=2
-Nld0c ld0 eld vdd vdd pmos_lvt l=20n nfin=1
-Nld0d ld0 lc0 vdd vdd pmos_lvt l=20n nfin=1
+Nld0b xld0 lc0 vss vss nmos_lvt l=20n nfin=2 $ in series with Nld0a, same size
+Nld0c ld0 eld vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
+Nld0d ld0 lc0 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
 Nld1a ld1 eld xld1 vss nmos_lvt l=20n nfin=2 $ 62 aF plate within 10 ps, two in series
-Nld1b xld1 lc1 vss vss nmos_lvt l=20n nfin=2
-Nld1c ld1 eld vdd vdd pmos_lvt l=20n nfin=1
-Nld1d ld1 lc1 vdd vdd pmos_lvt l=20n nfin=1
+Nld1b xld1 lc1 vss vss nmos_lvt l=20n nfin=2 $ in series with Nld1a, same size
+Nld1c ld1 eld vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
+Nld1d ld1 lc1 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
 Nld2a ld2 eld xld2 vss nmos_lvt l=20n nfin=2 $ 0.12 fF plate within 10 ps, two in series
-Nld2b xld2 lc2 vss vss nmos_lvt l=20n nfin=2
-Nld2c ld2 eld vdd vdd pmos_lvt l=20n nfin=1
-Nld2d ld2 lc2 vdd vdd pmos_lvt l=20n nfin=1
+Nld2b xld2 lc2 vss vss nmos_lvt l=20n nfin=2 $ in series with Nld2a, same size
+Nld2c ld2 eld vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
+Nld2d ld2 lc2 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
 Nld3a ld3 eld xld3 vss nmos_lvt l=20n nfin=2 $ 0.25 fF plate within 10 ps, two in series
-Nld3b xld3 lc3 vss vss nmos_lvt l=20n nfin=2
-Nld3c ld3 eld vdd vdd pmos_lvt l=20n nfin=1
-Nld3d ld3 lc3 vdd vdd pmos_lvt l=20n nfin=1
+Nld3b xld3 lc3 vss vss nmos_lvt l=20n nfin=2 $ in series with Nld3a, same size
+Nld3c ld3 eld vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
+Nld3d ld3 lc3 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
 Nld4a ld4 eld xld4 vss nmos_lvt l=20n nfin=2 $ 0.5 fF plate within 10 ps, two in series
-Nld4b xld4 lc4 vss vss nmos_lvt l=20n nfin=2
-Nld4c ld4 eld vdd vdd pmos_lvt l=20n nfin=1
-Nld4d ld4 lc4 vdd vdd pmos_lvt l=20n nfin=1
+Nld4b xld4 lc4 vss vss nmos_lvt l=20n nfin=2 $ in series with Nld4a, same size
+Nld4c ld4 eld vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
+Nld4d ld4 lc4 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
 Nld5a ld5 eld xld5 vss nmos_lvt l=20n nfin=4 $ 1 fF plate within 10 ps, two in series
-Nld5b xld5 lc5 vss vss nmos_lvt l=20n nfin=4
-Nld5c ld5 eld vdd vdd pmos_lvt l=20n nfin=2
-Nld5d ld5 lc5 vdd vdd pmos_lvt l=20n nfin=2
+Nld5b xld5 lc5 vss vss nmos_lvt l=20n nfin=4 $ in series with Nld5a, same size
+Nld5c ld5 eld vdd vdd pmos_lvt l=20n nfin=2 $ NAND pull-up onto the plate, half the series pair's fins
+Nld5d ld5 lc5 vdd vdd pmos_lvt l=20n nfin=2 $ NAND pull-up onto the plate, half the series pair's fins
 Nld6a ld6 eld xld6 vss nmos_lvt l=20n nfin=8 $ 2 fF plate within 10 ps, two in series
-Nld6b xld6 lc6 vss vss nmos_lvt l=20n nfin=8
-Nld6c ld6 eld vdd vdd pmos_lvt l=20n nfin=4
-Nld6d ld6 lc6 vdd vdd pmos_lvt l=20n nfin=4
+Nld6b xld6 lc6 vss vss nmos_lvt l=20n nfin=8 $ in series with Nld6a, same size
+Nld6c ld6 eld vdd vdd pmos_lvt l=20n nfin=4 $ NAND pull-up onto the plate, half the series pair's fins
+Nld6d ld6 lc6 vdd vdd pmos_lvt l=20n nfin=4 $ NAND pull-up onto the plate, half the series pair's fins
 Nod0a od0 eod xod0 vss nmos_lvt l=20n nfin=2 $ 31 aF plate within 10 ps, two in series
-Nod0b xod0 oc0 vss vss nmos_lvt l=20n nfin=2
-Nod0c od0 eod vdd vdd pmos_lvt l=20n nfin=1
-Nod0d od0 oc0 vdd vdd pmos_lvt l=20n nfin=1
+Nod0b xod0 oc0 vss vss nmos_lvt l=20n nfin=2 $ in series with Nod0a, same size
+Nod0c od0 eod vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
+Nod0d od0 oc0 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
 Nod1a od1 eod xod1 vss nmos_lvt l=20n nfin=2 $ 62 aF plate within 10 ps, two in series
-Nod1b xod1 oc1 vss vss nmos_lvt l=20n nfin=2
-Nod1c od1 eod vdd vdd pmos_lvt l=20n nfin=1
-Nod1d od1 oc1 vdd vdd pmos_lvt l=20n nfin=1
+Nod1b xod1 oc1 vss vss nmos_lvt l=20n nfin=2 $ in series with Nod1a, same size
+Nod1c od1 eod vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
+Nod1d od1 oc1 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
 Nod2a od2 eod xod2 vss nmos_lvt l=20n nfin=2 $ 0.12 fF plate within 10 ps, two in series
-Nod2b xod2 oc2 vss vss nmos_lvt l=20n nfin=2
-Nod2c od2 eod vdd vdd pmos_lvt l=20n nfin=1
-Nod2d od2 oc2 vdd vdd pmos_lvt l=20n nfin=1
+Nod2b xod2 oc2 vss vss nmos_lvt l=20n nfin=2 $ in series with Nod2a, same size
+Nod2c od2 eod vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
+Nod2d od2 oc2 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
 Nod3a od3 eod xod3 vss nmos_lvt l=20n nfin=2 $ 0.25 fF plate within 10 ps, two in series
-Nod3b xod3 oc3 vss vss nmos_lvt l=20n nfin=2
-Nod3c od3 eod vdd vdd pmos_lvt l=20n nfin=1
-Nod3d od3 oc3 vdd vdd pmos_lvt l=20n nfin=1
+Nod3b xod3 oc3 vss vss nmos_lvt l=20n nfin=2 $ in series with Nod3a, same size
+Nod3c od3 eod vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
+Nod3d od3 oc3 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
 Nod4a od4 eod xod4 vss nmos_lvt l=20n nfin=2 $ 0.5 fF plate within 10 ps, two in series
-Nod4b xod4 oc4 vss vss nmos_lvt l=20n nfin=2
-Nod4c od4 eod vdd vdd pmos_lvt l=20n nfin=1
-Nod4d od4 oc4 vdd vdd pmos_lvt l=20n nfin=1
+Nod4b xod4 oc4 vss vss nmos_lvt l=20n nfin=2 $ in series with Nod4a, same size
+Nod4c od4 eod vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
+Nod4d od4 oc4 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up onto the plate, half the series pair's fins
 Nod5a od5 eod xod5 vss nmos_lvt l=20n nfin=4 $ 1 fF plate within 10 ps, two in series
-Nod5b xod5 oc5 vss vss nmos_lvt l=20n nfin=4
-Nod5c od5 eod vdd vdd pmos_lvt l=20n nfin=2
-Nod5d od5 oc5 vdd vdd pmos_lvt l=20n nfin=2
+Nod5b xod5 oc5 vss vss nmos_lvt l=20n nfin=4 $ in series with Nod5a, same size
+Nod5c od5 eod vdd vdd pmos_lvt l=20n nfin=2 $ NAND pull-up onto the plate, half the series pair's fins
+Nod5d od5 oc5 vdd vdd pmos_lvt l=20n nfin=2 $ NAND pull-up onto the plate, half the series pair's fins
 
 * wire load
 Cwsb sb vss {0.15f*wfac}
