@@ -27,7 +27,9 @@ PULSE = 40 * PS
 MATCH = 15 * PS
 # The keepers and bistable flags leave gmin stepping no operating point, so the settle run starts
 # at power-up (uic) and every other run from an operating point pinned to its node voltages.
-STEP = "tran 1p {stop:.4g} 0 2p{uic}"
+# Steps of up to 3 ps moved no figure by more than 0.3 ps or 0.1 points against 2 ps at tt, ss and
+# ff_cold, with 70 % of the points. At 4 ps the settle run lost convergence at ff_cold.
+STEP = "tran 1p {stop:.4g} 0 3p{uic}"
 
 HANDOVER_LEADS = [40, 460]
 STOP_LEAD = 40

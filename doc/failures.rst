@@ -231,6 +231,23 @@ Loop bench over its CPU budget
    locked cycles). The whole loop bench then took 871 s at tt and 876 s at ff in CI, still over the
    plan's 12 minutes; no separate 20-cycle pilot was run.
 
+Block benches over two minutes a corner
+   With 2 ps steps the correction bench took 287 to 343 s a corner beside another bench, against the
+   two minutes of the specification. Its steps are held short by the clock breakpoints near every edge
+   and by convergence: at tt the lead40 run took 1,552 points at 2 ps, 1,107 at 3 ps, 906 at 4 ps and
+   786 at 5 ps. At 4 ps the settle run stopped at ff_cold ("timestep too small", trouble at
+   ``ckp_in``), and 4 ps in the case runs moved the narrowest pulse at ff_cold from 42.9 to 42.6 %.
+   Fix: every run of the bench limits the step to 3 ps, 70 % of the points at tt; against 2 ps at tt,
+   ss and ff_cold no figure moved by more than 0.3 ps or 0.1 points. The bench still takes 207 to
+   239 s a corner beside another bench. The hold and supply benches keep their steps, since longer
+   ones lost convergence or moved figures. The hold bench's drift run stopped at ff_cold at 4, 5 and
+   6 ps, at ff at 6 ps and at tt at 10 ps, and its static run at tt at 6 and 8 ps (trouble at
+   ``vbn``); 10 ps in its settle run moved the load run's slope by 1.9 %; 10 ps in its band run read a
+   2.3 % smaller swing at tt, where the band boundary is 2.4 % away; 4 ps in its load run moved
+   ``c4_shift_ps`` at ss from 1.01 to 1.00 ps. 5 ps in the supply bench's clean and rippled runs moved
+   the jitter at tt from 6.12 to 5.40 ps; a cubic interpolation of the edges read 6.13 and 5.29 ps, so
+   the runs differ, not the reading. Not fixed for those two benches.
+
 Freeze at a triangle peak
    The first loop pilot (tt, transistors with behavioural correction and phase comparator) froze the
    rising hold 10 ps before the C1 peak and never saw a crossing, so the mux selected an OUT that did

@@ -101,3 +101,77 @@ def test_on_phase_keeps_edges_near_the_phase_only():
     assert found == pytest.approx(np.array([100, 612, 1105, 1600]) * PS)
     assert correction.on_phase(rises, 100 * PS + period / 2, 0.0, 2000 * PS) == pytest.approx([1350 * PS])
     assert correction.on_phase(np.array([]), 0.0, 0.0, 1e-9) == []
+
+
+class FakeCorner:
+    """Folder and supply of a corner, without the kit"""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.vdd = VDD
+
+    def preamble(self, title):
+        return f"* {title}\n"
+
+
+def fake_simulate(rows, columns):
+    """ngspice stand-in that keeps each deck and writes a table of the given shape"""
+    decks = {}
+
+    def simulate(corner, name, text):
+        decks[name] = text
+        times = np.arange(rows) * PS
+        table = np.column_stack([times] + [np.full(rows, 0.1 * k) for k in range(1, columns)])
+        np.savetxt(corner.folder / f"{name}.txt", table)
+        return ""
+    return decks, simulate
+
+
+def tran_line(text):
+    return next(line for line in text.splitlines() if line.startswith("tran "))
+
+
+def test_settle_starts_at_power_up_and_cases_from_presets(tmp_path, monkeypatch):
+    vectors = ["v(out)", "v(clkmux)"]
+    decks, simulate = fake_simulate(200, 1 + len(vectors))
+    monkeypatch.setattr(correction.deck, "simulate", simulate)
+    monkeypatch.setattr(correction.deck, "osdi_path", lambda: "bsimcmg.osdi")
+    corner = FakeCorner(tmp_path)
+    data = correction.run(corner, "settle", 2e-9, correction.blank(), vectors)
+    assert data["v(clkmux)"] == pytest.approx(np.full(200, 0.2))
+    correction.run(corner, "window240", 2e-9, correction.blank(), vectors, presets=".ic v(out)=0\n")
+    # both on 3 ps steps, 5 ps past the stop
+    assert tran_line(decks["settle"]).split() == ["tran", "1p", "2.005e-09", "0", "3p", "uic"]
+    assert tran_line(decks["window240"]).split() == ["tran", "1p", "2.005e-09", "0", "3p"]
+    assert ".ic v(out)=0" in decks["window240"] and ".ic" not in decks["settle"]
+
+
+def test_run_fails_on_a_table_of_the_wrong_shape(tmp_path, monkeypatch):
+    vectors = ["v(out)", "v(clkmux)"]
+    corner = FakeCorner(tmp_path)
+    monkeypatch.setattr(correction.deck, "osdi_path", lambda: "bsimcmg.osdi")
+    # one vector short
+    monkeypatch.setattr(correction.deck, "simulate", fake_simulate(200, len(vectors))[1])
+    with pytest.raises(BenchError):
+        correction.run(corner, "lead40", 2e-9, correction.blank(), vectors, presets=".ic v(out)=0\n")
+    # a run that stopped after a few points
+    monkeypatch.setattr(correction.deck, "simulate", fake_simulate(20, 1 + len(vectors))[1])
+    with pytest.raises(BenchError):
+        correction.run(corner, "lead40", 2e-9, correction.blank(), vectors, presets=".ic v(out)=0\n")
+
+
+def test_run_keeps_the_later_copy_of_a_repeated_time(tmp_path, monkeypatch):
+    vectors = ["v(out)"]
+    corner = FakeCorner(tmp_path)
+
+    def simulate(corner, name, text):
+        times = np.arange(200) * PS
+        table = np.column_stack([times, np.full(200, 0.5)])
+        first = np.array([[0.0, 0.1]])
+        np.savetxt(corner.folder / f"{name}.txt", np.vstack([first, table]))
+        return ""
+    monkeypatch.setattr(correction.deck, "simulate", simulate)
+    monkeypatch.setattr(correction.deck, "osdi_path", lambda: "bsimcmg.osdi")
+    data = correction.run(corner, "lead460", 2e-9, correction.blank(), vectors, presets=".ic v(out)=0\n")
+    assert data["time"].size == 200
+    assert data["v(out)"][0] == pytest.approx(0.5)
