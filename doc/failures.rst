@@ -231,6 +231,28 @@ Loop bench over its CPU budget
    locked cycles). The whole loop bench then took 871 s at tt and 876 s at ff in CI, still over the
    plan's 12 minutes; no separate 20-cycle pilot was run.
 
+Loop bench with longer time steps
+   The loop run's points follow its 2.5 ps step limit (about 425 points a nanosecond). With 5 ps the
+   run took 45 to 55 % of the time and agreed with the CI run of f28c1b2 at tt, ss and ff (skew after
+   trim 9.37, 6.92 and 1.87 ps against 10.13, 6.65 and 1.70 ps, the same band, offset steps and codes,
+   trim steps within 0.16 ps; 1,291 to 1,403 s beside other runs). At ff_cold the run stopped with
+   "timestep too small" in its first nanoseconds (trouble at ``vbn``, ``clk_in`` or the reference's
+   ``kick``) at 4, 4.7, 5 and 10 ps, with Gear integration, with ``itl4=40``, with ``trtol=1`` and with
+   10 fF on CLK_IN. Source breakpoints every 2.5 ps over the first 1 ns and 4 ns moved the stop to
+   1.22 and 4.16 ns. The preset nodes start away from their operating point (the output buffer's step
+   latches and the holds' gate nodes swing rail to rail in the first 100 ps), but the same presets as
+   ``.nodeset`` left no operating point. Not fixed; every corner keeps 2.5 ps
+   (``bench_time`` in ``signoff/pending``).
+
+Crossings of the current product
+   At slow and cold (ss, −40 °C, 0.665 V, passives +20 %) the duty-cycle corrector left CKI at 40 %
+   duty at the end of the phase comparator's settling run, and the correction bench saw no edge after
+   3 ns, so both stopped; the integrator's highest band no longer covered 2.0 GHz. At the other
+   crossings the supply jitter (10.1 to 12.1 ps), the hold drift (10.25 ps, fast and hot at 0.665 V),
+   the trip threshold (47.5 ps, ff with +20 % passives) and the duty error over 20 seeds (3.98 to
+   8.58 %) passed their rows' limits (run of ``benches/crossings.py`` on commit 385bc4d). Not fixed;
+   listed under ``crossings``.
+
 Block benches over two minutes a corner
    With 2 ps steps the correction bench took 287 to 343 s a corner beside another bench, against the
    two minutes of the specification. Its steps are held short by the clock breakpoints near every edge

@@ -109,29 +109,30 @@ commit 71465bc, with the bench of that commit, gave no alignment count either.
 
 ### Crossings
 
-Each block bench ran once outside CI (`make crossings`) at four crossings of the specification's
-ranges: slow and cold (ss, −40 °C, 0.665 V, passives +20 %), fast and hot at low supply (ff, 125 °C,
-0.665 V, passives −20 %), fast devices with passives +20 % (ff, 125 °C, 0.735 V) and slow devices with
-passives −20 % (ss, 125 °C, 0.665 V). The run was made on commit c6f08fb, where the integrator was a
-rebuilt one that the product no longer uses (`doc/failures.rst`), so the integrator, start-up, hold,
-supply and duty figures come from that integrator. The hold bench's drift run had not yet got its
-reference presets, which is why it found no operating point at slow and cold.
+Each block bench ran once outside CI (`benches/crossings.py`, the script behind `make crossings`, two
+benches at a time) on commit 385bc4d at four crossings of the specification's ranges: slow and cold
+(ss, −40 °C, 0.665 V, passives +20 %), fast and hot at low supply (ff, 125 °C, 0.665 V, passives
+−20 %), fast devices with passives +20 % (ff, 125 °C, 0.735 V) and slow devices with passives −20 %
+(ss, 125 °C, 0.665 V). A miss is marked against the limit of the row at the corners of the
+specification.
 
 | Bench | Slow and cold | Fast and hot, 0.665 V | ff, passives +20 % | ss, passives −20 % |
 |---|---|---|---|---|
-| integrator | no band covers 2.0 GHz | 1.30 to 6.79 GHz, 61.8 % | 0.65 to 3.51 GHz, 53.2 % | 1.14 to 6.02 GHz, 59.5 % |
-| hold, drift | no operating point | 10.21 ps (miss) | 5.34 ps | 6.57 ps |
-| phasecomp, trip | corrector not settled | 32.5 ps | 47.5 ps (miss) | 27.5 ps |
+| integrator, coverage | no band covers 2.0 GHz | 1.206 to 7.111 GHz, 46.0 % | 0.766 to 3.784 GHz, 39.1 % | 1.068 to 5.681 GHz, 37.8 % |
+| start-up, mid-level 20 ns after reset | 376 mV off (miss) | 6.1 mV off (miss) | 131 mV off (miss) | 6.2 mV off (miss) |
+| hold, drift | 2.45 ps | 10.25 ps (miss) | 5.35 ps | 6.70 ps |
+| hold, C4 shift at the freeze | 1.91 ps (miss) | 0.88 ps | 0.80 ps | 1.15 ps (miss) |
+| phasecomp, trip | CKI duty 0.402 not settled | 32.5 ps | 47.5 ps (miss) | 27.5 ps |
 | correction, narrowest pulse | no edge after 3 ns | 42.3 % | 42.7 % | 42.6 % |
+| correction, fallback after OUT stops | no edge after 3 ns | 1.12 cycles | 1.11 cycles | 1.14 cycles |
 | outbuf, narrowest pulse | 48.7 % | 49.4 % | 49.2 % | 49.0 % |
-| supply, jitter | no operating point | 9.21 ps | 16.03 ps (miss) | 8.85 ps |
-| duty, error | no operating point | 4.21 % (miss) | 3.98 % (miss) | 4.67 % (miss) |
-| start-up, mid-level error | 34.8 mV | 0.5 mV | 15.1 mV | 0.02 mV |
+| supply, jitter | 18.33 ps (miss) | 10.14 ps (miss) | 8.55 ps | 12.06 ps (miss) |
+| duty, error over 20 seeds | 8.58 % (miss) | 4.70 % (miss) | 3.98 % (miss) | 4.22 % (miss) |
 
-At slow and cold the reference node (vbn) gives no operating point to the benches that preset it
-from an operating point, and the integrator's highest band no longer reaches 160 mV of swing at
-2.0 GHz. These cases are listed under `crossings` in `signoff/pending`.
-
+At slow and cold the input receiver and duty-cycle corrector do not settle (CKI duty 0.40), so the
+phase comparator and correction benches stop, and the integrator's highest band no longer covers
+2.0 GHz. The start-up bench reports startup_ok = 0 at every crossing, as it does at the corners
+(`startup` in `signoff/pending`). These cases are listed under `crossings` in `signoff/pending`.
 
 ## Set-up
 
