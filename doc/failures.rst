@@ -247,11 +247,22 @@ Loop bench with longer time steps
 Crossings of the current product
    At slow and cold (ss, −40 °C, 0.665 V, passives +20 %) the duty-cycle corrector left CKI at 40 %
    duty at the end of the phase comparator's settling run, and the correction bench saw no edge after
-   3 ns, so both stopped; the integrator's highest band no longer covered 2.0 GHz. At the other
-   crossings the supply jitter (10.1 to 12.1 ps), the hold drift (10.25 ps, fast and hot at 0.665 V),
-   the trip threshold (47.5 ps, ff with +20 % passives) and the duty error over 20 seeds (3.98 to
-   8.58 %) passed their rows' limits (run of ``benches/crossings.py`` on commit 385bc4d). Not fixed;
-   listed under ``crossings``.
+   3 ns, so both stopped; the integrator's highest band no longer covered 2.0 GHz. The supply jitter
+   at three crossings (10.1 to 18.3 ps), the hold drift at fast and hot with 0.665 V (10.25 ps), the
+   trip threshold at ff with +20 % passives (47.5 ps) and the duty error over 20 seeds at every
+   crossing (3.98 to 8.58 %) exceeded their rows' limits (run of ``benches/crossings.py`` on commit
+   385bc4d). Not fixed; listed under ``crossings``.
+
+Escape check on NEAR in the loop
+   With the loop bench reading NEAR in bypass as the logic will (flags released for 2 cycles, with no
+   offset step and then one step at a time), NEAR set about 60 ps after every release, before the next
+   FB edge, with 0 to 4 steps at tt and at ss (development runs of ``model/run.py loop`` with the
+   header and netlist of the clean-clone run of f28c1b2). At tt the FB edges lay 7 to 13, 52 to 63,
+   104 to 110, 156 to 163 and 206 to 212 ps after the CKI edges of their own direction with 0 to 4
+   steps. The phase comparator bench's windows at tt (rising −60 to +72 ps, falling −55 to +134 ps
+   with lead low) explain NEAR at 0, 1 and 2 steps but not at 3 and 4. The bypass measurement, with
+   a 40 ps window, asks for 1 step at tt and 2 at ss. Cause not found; the loop bench keeps its own
+   escape check (``near_in_loop``).
 
 Block benches over two minutes a corner
    With 2 ps steps the correction bench took 287 to 343 s a corner beside another bench, against the
