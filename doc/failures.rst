@@ -201,6 +201,54 @@ Servo zero moved down (second attempt at the servo step)
    band 4 within the bench's window and read overshoots of 134 to 545 % at band 4 against 31 % for the
    first servo. Not kept; the servo step stays open.
 
+Servo with a low zero and a softer pair (third attempt at the servo step)
+   A linearised loop (pair and trim transconductance from DC sweeps at tt, 100 fF on the node, read
+   from the kick's size) put the first servo's crossover near 1.7e9 rad/s with 20° of phase margin and
+   predicted a kick undershoot of 52 to 68 %. The integrator bench agreed once its kick was read from
+   two runs kicked opposite ways, whose half difference cancels the settling after the reset that they
+   share: 57 % and 9 periods at tt. The single-run readings of 22 to 1,099 % and the mid-level of −55
+   mV at 45 and 55 % duty were taken 6 to 10 periods after the reset, while the servo still rang from
+   the start: the band mirrors start when the reset falls, the source before the sink, and both nodes
+   rise about 90 mV within two periods. The runs at 45 and 55 % agreed within 0.4 mV, so the duty is
+   not the cause; the static error (the pair's output conductance with sa below ma) is a few
+   millivolts.
+
+   The third servo had a 5 µA pair with 30 kΩ of degeneration (21 µS), 250 fF in the zero, 4 fF on sa
+   and a 20 kΩ, 3 fF gate filter: crossover about 1.25e9 rad/s, the zero at a tenth of it, 66° of margin.
+   The integrator bench (one run a corner, kick at the band in use at 2 GHz) read 8.5 % and 3 periods
+   at tt, 6.4 % and 4 at ss, 11.9 % and 11 at ff and 8.6 % and 2 at ff_cold against 10 % and 8; the
+   first servo read 57 % and 9 at tt, 34 % and 9 at ss and 43 % and 6 at ff (its ff_cold sweep lost a
+   ramp). At ff the two runs already differed by 1.2 mV before the kick, as much as the undershoot
+   being read, so that figure is uncertain; it stands as unmet. The price is the slow closed-loop pole
+   near the zero (about 14 periods): 12 periods after the reset the mid-level is still 21 to 88 mV from
+   vcm (worst at ss), against 13 mV for the first servo at tt, and the sweep's mid-levels drift by up
+   to 125 mV as the bands step. A higher crossover (first pair, 20 kΩ and 150 fF, 3 fF, 10 kΩ and 2 fF)
+   read 11.5 % and 6 periods with 13.6 mV at tt but 11.6 % ramp linearity against 5.6 %, and was not
+   kept. With the crossover held near 2e9 rad/s by the clock ripple, a zero at a tenth of it cannot
+   also give a slowest time constant of 4 periods; both need a crossover near 5e9 rad/s.
+
+   In the whole core at tt (the loop deck run through its bypass phase and 20 cycles past the tree's
+   connection) the ringing is gone: C2, knocked from 342 to 288 mV as the tree goes in, is back at 343
+   mV the next cycle, where the first servo swung 292, 376, 344 and 352 mV. But C1 and C3 start 77 and
+   113 mV below vcm from the presets, which a 24-period integrator run leaves unsettled, and climb with
+   the slow pole: C1 is at 336 mV and still rising 1.2 mV a cycle 17 cycles after the tree went in,
+   where the first servo was within 2 mV of vcm. The loop bench picks band 6 with this servo and band 3
+   with the first, whose preset run read C1's swing while C1 drifted 50 mV a period. It locked at tt
+   (``model/run.py loop --corner tt``, 2,001 s) with 7.52 ps after trim (0.31 ps of drift), 21.24 ps
+   before, trim steps of 1.45 and 1.07 ps a code, alignment in 4 cycles, 1.02 mW and 1.88 % leaf duty
+   error, against 10.13 ps, 21.38 ps, 2.40 and 2.21 ps, 4 cycles, 0.94 mW and 0.72 % in the clean-clone
+   run of f28c1b2. The mid-levels moved 3.66 mV a cycle after 8 bypass cycles and 7.19 mV in the cycle
+   before the trimmed freeze (2.30 and 6.36 mV then), so the settled start is no nearer. The start-up
+   bench at tt still leaves C1 off after 20 ns (228.6 mV, 199.9 mV with the first servo).
+
+   With this servo the supply bench read 8.86, 16.97, 13.92 and 6.63 ps at tt, ss, ff and ff_cold
+   (``--corner`` runs) against 6.12, 11.38, 9.61 and 5.75 ps with the first servo in the clean-clone
+   run of f28c1b2, so ``supply_jitter`` would fail at ff as well as at ss. By a hand estimate the lower
+   zero leaves a loop gain of about 4 at 50 MHz against about 10, so the mid-level follows the ripple
+   about twice as far. The hold bench read C4 shifts of 0.09 to 0.51 ps (1.01 ps at ss before). Not
+   kept: the product keeps the first servo and the bench's single-run step test, because with the
+   first servo the two-run bench's shorter sweep lost a ramp at ff_cold and gave no band figures there.
+
 Loop and benches
 ----------------
 
