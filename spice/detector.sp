@@ -3,8 +3,8 @@
 
 * input pair
 Ntail tail vbn vss vss nmos_rvt l=40n nfin=32 $ 32 fins: 80 uA, most of the 90 uW budget
-Npp dp inp tail vss nmos_slvt l=20n nfin=12 $ 12 fins: 3 uA a fin keeps the tail node above 50 mV at the lowest level
-Npn dn inn tail vss nmos_slvt l=20n nfin=12 $ matched to Npp
+Npp dp inp tail vss nmos_slvt l=20n nfin=16 $ 16 fins: offset for the duty error under mismatch; 2.5 uA a fin keeps the tail above 50 mV
+Npn dn inn tail vss nmos_slvt l=20n nfin=16 $ matched to Npp
 
 * edge select
 * Swapping the pair drains between the diode and the output makes the output fall on the selected
@@ -17,8 +17,8 @@ Nsn selb sel vss vss nmos_lvt l=20n nfin=2 $ static control, 2 fins
 Nsp selb sel vdd vdd pmos_lvt l=20n nfin=2 $ static control, 2 fins
 
 * first stage load
-Nmd dio dio vdd vdd pmos_slvt l=20n nfin=12 $ 12 fins: low density holds dio near 0.44 V for headroom
-Nmo o1 dio vdd vdd pmos_slvt l=20n nfin=12 $ matched to Nmd
+Nmd dio dio vdd vdd pmos_slvt l=20n nfin=16 $ 16 fins: the pair's offset share; low density holds dio near 0.42 to 0.44 V for headroom
+Nmo o1 dio vdd vdd pmos_slvt l=20n nfin=16 $ matched to Nmd
 R1 o1 dio {20k*rfac} $ gain 4 and 8 ps lag, no current at balance
 
 * enable hold
