@@ -102,7 +102,7 @@ First review
      - The loop runs from preset band, trim and sawtooth voltages with no trim search on
        transistors. CI prints each bench's time. A 20-cycle pilot is timed first.
      - Loop bench times in the CI log (871 s at tt, over the 12 minutes of the plan); the timing of
-       the first runs is recorded in ``doc/failures.rst``.
+       the first runs is recorded in Design failures.
    * - R11
      - LOCK waited for the trim, 72 input cycles against 32.
      - high
@@ -182,7 +182,8 @@ Second reading
      - A NEAR output comparing each FB edge with both CKI edges, with its own window of at least
        40 ps.
      - NEAR is built in ``spice/phasecomp.sp`` (phasecomp bench: ``near_window_ps``). The loop
-       bench still makes the escape check from its own measurement, listed as ``near_in_loop``.
+       bench still makes the escape check from its own measurement, listed as ``near_in_loop``: read
+       in the loop's bypass, NEAR set with every offset step count at tt and ss.
    * - S6
      - With a 1,000 ps tree at 2.4 GHz the first aligned edge reaches the leaf 3.9 cycles after the
        first freeze, before the mux, offset and glitch-free switching are counted.
@@ -220,9 +221,11 @@ reviewer who had only the specification and the plan, which added P1 to P6.
        time (at most 8) until the mid-levels move under 0.5 mV a cycle, printed as
        ``bypass_midlevel_step_mv`` and, at the freeze, ``midlevel_step_mv``; the trimmed acquisition
        starts from the state that the untrimmed one left. Integrator bench:
-       ``overshoot_pct`` and ``settle_periods``. The servo is not met: a rebuilt servo came to 12 to
-       20 % and 8 to 9 periods but made the whole core's triangles collapse, so the product keeps the
-       first servo, and ``servo_step`` stays in ``signoff/pending``.
+       ``overshoot_pct`` and ``settle_periods``. The servo is not met after three recorded attempts
+       (Design failures): a rebuilt servo made the whole core's triangles collapse, a lower zero
+       left the mid-levels off, and a softer pair with the zero at a tenth of crossover met the kick
+       at three corners but raised the supply jitter past 10 ps at ff. The product keeps the first
+       servo, and ``servo_step`` stays in ``signoff/pending``.
    * - L2
      - The skew figure was taken while the loop still settled (at ff the rising skew climbed from
        3.8 to 10.5 ps over the 16 cycles counted as locked).

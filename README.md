@@ -39,62 +39,65 @@ one at a time while both of its clocks are low.
 ## Results
 
 Every figure below comes from ngspice on the transistor netlists of `spice/` (schematic, no layout;
-every net carries 0.15 fF of wire load). The loop rows come from the `loop` bench (`model/run.py loop`)
-at each corner, in the clean-clone run of `.ci/run` on commit 67e8df4 (the same figures as
-development runs of the loop code of commit 9210fe1). The bench drives the pins that the logic will
-own (ARM, BYP, band, offset steps, latency codes, flag clear, TRIP2 enable) from bench sources, because the logic is not built
-yet, and it runs the whole core as one ngspice run that stops wherever the logic would act and goes on
-with the new pin values. It takes the band from the integrator's swing and the tree's stage delays
-from short runs. In the one run it then reads the direct latency in bypass with FB held low, sizes
-and connects the tree for 150 ps of initial skew, adds one offset step to read its size, waits up to
-8 cycles for the mid-levels to settle, sets the offset steps that keep both FB edges 40 ps clear of
-the CKI edges, and arms an untrimmed acquisition with TRIP2 masked. It steps both latency codes by 8
-towards their correction to read the trim step, then relocks with the codes as the plan's relock
-does (register bypass, disarm, 20 cycles of re-tracking, ARM) and reads the skew over the last 17
-cycles. The block rows come from the block benches of `benches/` in the same run, except `hold_drift` at ff:
-there the hold bench found no operating point for its freezing-hold deck with the KLU solver, so that
-run ended SIGNOFF FAIL on that row alone, after 2,890 s. Commit c5d81ce gives that deck the default
-solver back; the hold bench then read 6.28 ps at ff with the header and netlist that signoff wrote
-for that run, and at the other corners (`--corner` runs) the figures of that run. The clean-clone run
-of `.ci/run` on commit f28c1b2, with that fix, ended SIGNOFF OPEN after 2,481 s with every figure of
-the table below; its loop benches took 2,162 to 2,385 s.
+every net carries 0.15 fF of wire load), in the clean-clone run of `.ci/run` on commit 5e60bf6, which
+ended SIGNOFF OPEN after 2,444 s. The loop rows come from the `loop` bench (`model/run.py loop`) at each
+corner. The bench drives the pins that the logic will own (ARM, BYP, band, offset steps, latency codes,
+flag clear, TRIP2 enable) from bench sources, because the logic is not built yet, and it runs the whole
+core as one ngspice run that stops wherever the logic would act and goes on with the new pin values. It
+takes the band from the integrator's swing and the tree's stage delays from short runs. In the one run
+it then reads the direct latency in bypass with FB held low, sizes and connects the tree for 150 ps of
+initial skew, adds one offset step to read its size, waits up to 8 cycles for the mid-levels to settle,
+sets the offset steps that keep both FB edges 40 ps clear of the CKI edges, and arms an untrimmed
+acquisition with TRIP2 masked. It steps both latency codes by 8 towards their correction to read the
+trim step, then relocks with the codes as the plan's relock does (register bypass, disarm, 20 cycles
+of re-tracking, ARM) and reads the skew over the last 17 cycles. The block rows come from the block
+benches of `benches/` in the same run.
 
 | Row (limit) | tt | ss | ff | ff_cold |
 |---|---|---|---|---|
 | lock, locked (1) | 1 | 1 | 1 | 1 |
-| skew_after_trim (≤ 15 ps) | 10.13 ps | 6.65 ps | 1.70 ps | 0.27 ps |
-| skew drift over the last 8 cycles (< 1 ps to count as locked) | 0.67 ps | 0.56 ps | 0.07 ps | 0.35 ps |
-| skew_before_trim (reported; the plan's bound 15 ps) | 21.38 ps | 37.51 ps | 18.99 ps | 17.79 ps |
-| trim step, rise and fall (the plan's bound 2 ps a code) | 2.40, 2.21 ps | 2.43, 1.92 ps | 1.63, 1.58 ps | 1.51, 1.49 ps |
-| latency codes, rise and fall | −9, −10 | −15, −15 | −11, −12 | −11, −12 |
+| skew_after_trim (≤ 15 ps) | 10.06 ps | 5.39 ps | 1.45 ps | 1.03 ps |
+| skew drift over the last 8 cycles (< 1 ps to count as locked) | 0.73 ps | 0.60 ps | 0.08 ps | 0.21 ps |
+| skew_before_trim (reported; the plan's bound 15 ps) | 21.98 ps | 38.26 ps | 19.45 ps | 18.25 ps |
+| trim step in the loop, rise and fall (the plan's bound 2 ps a code) | 2.41, 2.21 ps | 2.43, 1.90 ps | 1.63, 1.58 ps | 1.51, 1.51 ps |
+| trim step at the slowest slope, hold bench | 1.78 ps | 1.66 ps | 1.82 ps | 1.83 ps |
+| latency codes, rise and fall | −9, −10 | −16, −16 | −11, −12 | −12, −12 |
 | alignment (≤ 4 cycles) | 4 | 3 | 4 | 4 |
-| power (≤ 2 mW, tt) | 0.94 mW | 0.86 mW | 1.52 mW | 1.08 mW |
-| leaf_duty (≤ 3 %) | 0.72 % | 0.24 % | 0.30 % | 0.03 % |
-| no_runt_loop (≥ 40 %) | 44.97 % | 47.74 % | 47.72 % | 47.68 % |
-| band, offset steps (size) | 3, 1 (57.9 ps) | 4, 2 (51.2 ps) | 1, 1 (43.5 ps) | 4, 1 (40.0 ps) |
-| mid-level change a cycle after 8 bypass cycles | 2.30 mV | 5.06 mV | 3.13 mV | 4.38 mV |
-| mid-level change in the cycle before the trimmed freeze | 6.36 mV | 9.39 mV | 3.97 mV | 3.41 mV |
-| loop bench time (in CI, with every bench at once on 8 cores) | 2,509 s | 2,395 s | 2,518 s | 2,751 s |
+| power (≤ 2 mW, tt) | 0.95 mW | 0.88 mW | 1.54 mW | 1.09 mW |
+| leaf_duty (≤ 3 %) | 0.62 % | 0.18 % | 0.32 % | 0.33 % |
+| no_runt_loop (≥ 40 %) | 45.00 % | 47.70 % | 47.75 % | 47.66 % |
+| band, offset steps (size) | 3, 1 (59.0 ps) | 4, 2 (51.7 ps) | 1, 1 (43.1 ps) | 4, 1 (38.8 ps) |
+| mid-level change a cycle after 8 bypass cycles (the plan's bound 0.5 mV) | 2.25 mV | 4.76 mV | 3.20 mV | 4.47 mV |
+| mid-level change in the cycle before the trimmed freeze | 6.26 mV | 9.41 mV | 3.95 mV | 3.42 mV |
+| loop bench time (20 minutes) | 2,177 s | 2,051 s | 2,263 s | 2,344 s |
 | band_low (≤ 1.6 GHz) | 0.730 GHz | 0.656 GHz | 1.172 GHz | 0.817 GHz |
 | band_high (≥ 2.4 GHz) | 3.873 GHz | 3.675 GHz | 7.447 GHz | 4.611 GHz |
 | band_overlap (≥ 10 %) | 42.3 % | 51.7 % | 44.7 % | 46.5 % |
-| supply_jitter (≤ 10 ps p-p) | 6.12 ps | 11.38 ps | 9.61 ps | 5.75 ps |
-| hold_drift (≤ 10 ps) | 3.57 ps | 5.86 ps | 6.28 ps | 4.49 ps |
-| duty_mismatch (≤ 3 %, ss) | | 3.03 % | | |
+| supply_jitter (≤ 10 ps p-p) | 6.19 ps | 11.48 ps (miss) | 9.63 ps | 5.79 ps |
+| hold_drift (≤ 10 ps) | 4.10 ps | 6.27 ps | 6.76 ps | 4.94 ps |
+| C4 shift when H3 freezes (the plan's bound 1 ps) | 0.18 ps | 0.99 ps | 0.76 ps | 0.21 ps |
+| duty_mismatch (≤ 3 %, ss) | | 2.78 % | | |
 | duty_mismatch_seeds (≥ 20, ss) | | 20 | | |
 | relock_trigger (≤ 40 ps) | 37.5 ps | 37.5 ps | 32.5 ps | 35.0 ps |
-| no_runt_correction (≥ 40 %) | 42.7 % | 42.9 % | 42.3 % | 42.9 % |
+| no_runt_correction (≥ 40 %) | 42.8 % | 42.9 % | 42.3 % | 42.9 % |
+| fallback after OUT stops (the plan's bound 2 cycles) | 1.12 | 1.13 | 1.12 | 1.11 |
+| block bench times: integrator, supply, hold, phasecomp, correction (2 minutes each) | 91, 132, 131, 101, 256 s | 107, 128, 140, 106, 244 s | 118, 130, 132, 111, 241 s | 100, 136, 138, 118, 239 s |
 
-The loop locks and settles at every corner: the skew after trim is 0.27 to 10.13 ps, it moves less
+The loop locks and settles at every corner: the skew after trim is 1.03 to 10.06 ps, it moves less
 than 1 ps over the last 8 cycles, and the trimmed acquisition aligns within 4 cycles of the freezing
-FB edge. Not met yet: the untrimmed skew (17.8 to 37.5 ps against the plan's 15 ps), the trim step at
-tt and ss (2.2 to 2.4 ps against 2 ps), and a settled start, because the first integrator's servo
-still rings and the mid-levels move 2 to 10 mV a cycle at the freeze against 0.5 mV. Each loop bench
-takes 40 to 46 minutes on one thread in CI against 20, and `.ci/run` took 2,890 s against 30
-minutes. The duty bench's seeds draw
-their offsets in the order of the netlist's devices, so `benches/duty.py --corner ss` (cells in the
-project's order) reads 5.05 % where `signoff run` reads 3.03 %. Every row that is not met is listed
-with its reason in `signoff/pending`, which CI prints.
+FB edge. The duty error under mismatch is met since the detector's input pair and load grew from 12
+to 16 fins. Not met yet: the supply jitter at ss (11.48 ps), the untrimmed skew (18.3 to 38.3 ps
+against the plan's 15 ps), the loop's reading of the trim step at tt and ss (2.2 to 2.4 ps against
+2 ps, where the hold bench reads 1.66 to 1.83 ps at the slowest slope), and a settled start, because
+the first integrator's servo still rings and the mid-levels move 2 to 10 mV a cycle against 0.5 mV.
+Three attempts at the servo are recorded in Design failures; the third removed the ringing but
+raised the supply jitter past 10 ps at ff, so it was not kept. Each loop bench takes 34 to 39
+minutes on one thread in CI against 20, and `.ci/run` took 2,444 s against 30 minutes; longer time
+steps halve the loop's time at tt, ss and ff but stop the run at ff_cold. The correction, hold and
+supply benches take 128 to 256 s against 2 minutes. The duty bench's seeds draw their offsets in the order of the netlist's devices, so
+`benches/duty.py --corner ss` (cells in the project's order) reads 4.51 % where `signoff run` reads
+2.78 %: with a spread of 1.24 to 1.38 points over 20 seeds, the row is met with little margin. Every
+row that is not met is listed with its reason in `signoff/pending`, which CI prints.
 
 ### Long tree
 
@@ -160,7 +163,8 @@ process, temperature, supply and passive factor (`--corner ss:-40:0.665:1.2`).
 | `make behavioural` | The first loop's behavioural stand-ins (they keep the first core's pins) |
 
 `doc/tuning_curves.png` is generated by `benches/plot_tuning.py` and `doc/lock_transient.png` by
-`benches/plot_lock.py`.
+`benches/plot_lock.py`, the latter from the tt loop run of the clean-clone run of `.ci/run` on commit
+5e60bf6.
 
 ## Layout of the repository
 
