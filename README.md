@@ -40,7 +40,9 @@ one at a time while both of its clocks are low.
 
 Every figure below comes from ngspice on the transistor netlists of `spice/` (schematic, no layout;
 every net carries 0.15 fF of wire load), in the clean-clone run of `.ci/run` on commit 5e60bf6, which
-ended SIGNOFF OPEN after 2,444 s. The loop rows come from the `loop` bench (`model/run.py loop`) at each
+ended SIGNOFF OPEN after 2,444 s. A second clean-clone run on commit ecb46f5, which changes only
+documents and the text of pending rows, gave the same figures in 1,833 s on a machine with nothing
+else running; its bench times are in the table, with those of the first run in parentheses. The loop rows come from the `loop` bench (`model/run.py loop`) at each
 corner. The bench drives the pins that the logic will own (ARM, BYP, band, offset steps, latency codes,
 flag clear, TRIP2 enable) from bench sources, because the logic is not built yet, and it runs the whole
 core as one ngspice run that stops wherever the logic would act and goes on with the new pin values. It
@@ -69,7 +71,7 @@ benches of `benches/` in the same run.
 | band, offset steps (size) | 3, 1 (59.0 ps) | 4, 2 (51.7 ps) | 1, 1 (43.1 ps) | 4, 1 (38.8 ps) |
 | mid-level change a cycle after 8 bypass cycles (the plan's bound 0.5 mV) | 2.25 mV | 4.76 mV | 3.20 mV | 4.47 mV |
 | mid-level change in the cycle before the trimmed freeze | 6.26 mV | 9.41 mV | 3.95 mV | 3.42 mV |
-| loop bench time (20 minutes) | 2,177 s | 2,051 s | 2,263 s | 2,344 s |
+| loop bench time (20 minutes) | 1,652 s (2,177 s) | 1,586 s (2,051 s) | 1,690 s (2,263 s) | 1,749 s (2,344 s) |
 | band_low (≤ 1.6 GHz) | 0.730 GHz | 0.656 GHz | 1.172 GHz | 0.817 GHz |
 | band_high (≥ 2.4 GHz) | 3.873 GHz | 3.675 GHz | 7.447 GHz | 4.611 GHz |
 | band_overlap (≥ 10 %) | 42.3 % | 51.7 % | 44.7 % | 46.5 % |
@@ -81,7 +83,7 @@ benches of `benches/` in the same run.
 | relock_trigger (≤ 40 ps) | 37.5 ps | 37.5 ps | 32.5 ps | 35.0 ps |
 | no_runt_correction (≥ 40 %) | 42.8 % | 42.9 % | 42.3 % | 42.9 % |
 | fallback after OUT stops (the plan's bound 2 cycles) | 1.12 | 1.13 | 1.12 | 1.11 |
-| block bench times: integrator, supply, hold, phasecomp, correction (2 minutes each) | 91, 132, 131, 101, 256 s | 107, 128, 140, 106, 244 s | 118, 130, 132, 111, 241 s | 100, 136, 138, 118, 239 s |
+| block bench times: integrator, supply, hold, phasecomp, correction (2 minutes each) | 91, 80, 82, 64, 179 s | 78, 68, 86, 61, 177 s | 82, 78, 82, 70, 165 s | 82, 76, 94, 83, 168 s |
 
 The loop locks and settles at every corner: the skew after trim is 1.03 to 10.06 ps, it moves less
 than 1 ps over the last 8 cycles, and the trimmed acquisition aligns within 4 cycles of the freezing
@@ -91,10 +93,11 @@ against the plan's 15 ps), the loop's reading of the trim step at tt and ss (2.2
 2 ps, where the hold bench reads 1.66 to 1.83 ps at the slowest slope), and a settled start, because
 the first integrator's servo still rings and the mid-levels move 2 to 10 mV a cycle against 0.5 mV.
 Three attempts at the servo are recorded in Design failures; the third removed the ringing but
-raised the supply jitter past 10 ps at ff, so it was not kept. Each loop bench takes 34 to 39
-minutes on one thread in CI against 20, and `.ci/run` took 2,444 s against 30 minutes; longer time
-steps halve the loop's time at tt, ss and ff but stop the run at ff_cold. The correction, hold and
-supply benches take 128 to 256 s against 2 minutes. The duty bench's seeds draw their offsets in the order of the netlist's devices, so
+raised the supply jitter past 10 ps at ff, so it was not kept. Each loop bench takes 26 to 29
+minutes on one thread in CI against 20, and `.ci/run` took 1,833 s against 30 minutes (34 to 39
+minutes and 2,444 s in the first run); longer time steps halve the loop's time at tt, ss and ff but
+stop the run at ff_cold. The correction bench takes 165 to 179 s against 2 minutes; the other block
+benches took 61 to 94 s in the second run and up to 140 s in the first. The duty bench's seeds draw their offsets in the order of the netlist's devices, so
 `benches/duty.py --corner ss` (cells in the project's order) reads 4.51 % where `signoff run` reads
 2.78 %: with a spread of 1.24 to 1.38 points over 20 seeds, the row is met with little margin. Every
 row that is not met is listed with its reason in `signoff/pending`, which CI prints.
