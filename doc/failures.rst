@@ -417,8 +417,8 @@ Trim step lost at the freeze
 
 Trim written while frozen
    With plate = d AND q, a code written while frozen moves the level only upward: for a downward step
-   every plate already sits low. Not fixed in this cut (plate = d ? q : NOT up needs about 16 more
-   devices); listed in ``signoff/pending``. The loop bench steps codes only upward while frozen.
+   every plate already sits low. Fixed later by the separate rising and falling banks (Trim DAC glitch
+   at every freeze); the hold bench's ``frozen_write_ok`` checks writes in both directions.
 
 Pulse generator width over corners
    A gate chain varied about 2 times over corners. Fix: an slvt PMOS charging a long PMOS gate

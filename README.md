@@ -40,10 +40,10 @@ one at a time while both of its clocks are low.
 
 Every figure below comes from ngspice on the transistor netlists of `spice/` (schematic, no layout;
 every net carries 0.15 fF of wire load), in the clean-clone run of `.ci/run` on commit 5e60bf6, which
-ended SIGNOFF OPEN after 2,444 s. A second clean-clone run on commit ecb46f5, which changes only
-documents and the text of pending rows, gave the same figures in 1,833 s on a machine with nothing
-else running; its bench times are in the table, with those of the first run in parentheses. The loop rows come from the `loop` bench (`model/run.py loop`) at each
-corner. The bench drives the pins that the logic will own (ARM, BYP, band, offset steps, latency codes,
+ended SIGNOFF OPEN after 2,444 s. Clean-clone runs on commits ecb46f5 and f86a5bc, which change only
+documents and the text of pending rows, gave the same figures in 1,833 and 1,716 s on a machine with
+nothing else running; the bench times of the run on ecb46f5 are in the table, with those of the first
+run in parentheses. The loop rows come from the `loop` bench (`model/run.py loop`) at each corner. The bench drives the pins that the logic will own (ARM, BYP, band, offset steps, latency codes,
 flag clear, TRIP2 enable) from bench sources, because the logic is not built yet, and it runs the whole
 core as one ngspice run that stops wherever the logic would act and goes on with the new pin values. It
 takes the band from the integrator's swing and the tree's stage delays from short runs. In the one run
@@ -93,11 +93,12 @@ against the plan's 15 ps), the loop's reading of the trim step at tt and ss (2.2
 2 ps, where the hold bench reads 1.66 to 1.83 ps at the slowest slope), and a settled start, because
 the first integrator's servo still rings and the mid-levels move 2 to 10 mV a cycle against 0.5 mV.
 Three attempts at the servo are recorded in Design failures; the third removed the ringing but
-raised the supply jitter past 10 ps at ff, so it was not kept. Each loop bench takes 26 to 29
-minutes on one thread in CI against 20, and `.ci/run` took 1,833 s against 30 minutes (34 to 39
-minutes and 2,444 s in the first run); longer time steps halve the loop's time at tt, ss and ff but
-stop the run at ff_cold. The correction bench takes 165 to 179 s against 2 minutes; the other block
-benches took 61 to 94 s in the second run and up to 140 s in the first. The duty bench's seeds draw their offsets in the order of the netlist's devices, so
+raised the supply jitter past 10 ps at ff, so it was not kept. Each loop bench takes 24 to 29
+minutes on one thread in CI against 20, and `.ci/run` took 1,716 and 1,833 s against 30 minutes on
+a quiet machine (34 to 39 minutes and 2,444 s in the first run); longer time steps halve the loop's
+time at tt, ss and ff but stop the run at ff_cold. The correction bench takes 165 to 181 s against
+2 minutes; the other block benches took 61 to 110 s in the quiet runs and up to 140 s in the first.
+The duty bench's seeds draw their offsets in the order of the netlist's devices, so
 `benches/duty.py --corner ss` (cells in the project's order) reads 4.51 % where `signoff run` reads
 2.78 %: with a spread of 1.24 to 1.38 points over 20 seeds, the row is met with little margin. Every
 row that is not met is listed with its reason in `signoff/pending`, which CI prints.
