@@ -192,9 +192,11 @@ def settle(corner):
     vdd = corner.vdd
     stop = SETTLE
     pulse_at = REPLICA_FROM + 0.25 * PERIOD
+    # clear the flop first, because it can power up set (ss_cold)
+    clear_at = pulse_at - PERIOD / 2
     controls = {"byp": ([], [BYPASS_FALL], True), "tripen": ([], [], True),
                 "pr": ([pulse_at], [pulse_at + PULSE], False),
-                "pf": ([pulse_at + PERIOD / 2], [pulse_at + PERIOD / 2 + PULSE], False)}
+                "pf": ([clear_at, pulse_at + PERIOD / 2], [clear_at + PULSE, pulse_at + PERIOD / 2 + PULSE], False)}
     # reference detectors against a held mid level, as the loop's own detectors see it
     extra = ("vref href_src 0 {vdd/2}\nrref href_src href 50\ncref href 0 " + HOLD_CAP + "\n"
              "xref1 h1 href 0 vdd 0 pref1 fref1 vbn vdd 0 detector\n"

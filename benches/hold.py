@@ -158,14 +158,6 @@ def band_bits(band):
     return "".join(f"vb{bit} b{bit} 0 {'{vdd}' if (band >> bit) & 1 else 0}\n" for bit in range(3))
 
 
-def pick_band(swing_at_probe, probe=PROBE_BAND):
-    """Highest band whose swing stays inside the band search window, with I = I0 * 1.25^k"""
-    for band in range(7, -1, -1):
-        if SLOW_SWING <= swing_at_probe * 1.25 ** (band - probe) <= FAST_SWING:
-            return band
-    raise BenchError(f"no band gives a swing of 160 to 250 mV ({swing_at_probe * 1e3:.0f} mV at band {probe})")
-
-
 def band_run(corner):
     """Band the band search would pick at 2.0 GHz, from the swing of one integrator"""
     text = corner.preamble("hold bench, band") + "vdd vdd 0 {vdd}\n" + deck.clock_source("clk_in")
@@ -178,7 +170,7 @@ def band_run(corner):
     data = deck.read_table(corner.folder / "band.txt", ["v(c2)"])
     last = data["time"] > PROBE_STOP - 2 * PERIOD
     swing = float(np.ptp(data["v(c2)"][last]))
-    band = pick_band(swing)
+    band, _ = deck.pick_band(swing, PROBE_BAND, SLOW_SWING, FAST_SWING)
     log(f"band {PROBE_BAND} swing {swing * 1e3:.1f} mV, band {band} picked")
     return band
 

@@ -16,7 +16,8 @@ PS = 1e-12
 PERIODS = {"2g0": 1 / 2.0e9, "1g6": 1 / 1.6e9, "2g4": 1 / 2.4e9}
 PERIOD = PERIODS["2g0"]
 PHASE = deck.CLOCK_PHASE
-SETTLE_CYCLES = 20
+# From the supply ramp the corrector's CKI starts toggling 7.3 ns late at ss_cold and settles by 10.3 ns
+SETTLE_CYCLES = 32
 REST_TIME = 150e-12
 # A 4 ps step moves the clock edges by under 0.5 ps against a 2 ps step and runs 1.7 times as fast
 STEP = "tran 1p {stop:.4g} 0 4p"

@@ -17,7 +17,6 @@ RIPPLE_AMPLITUDE = 10e-3
 RIPPLE_FREQUENCY = 50e6
 RIPPLE_PERIOD = 1 / RIPPLE_FREQUENCY
 PROBE_BAND = 4
-SWING_LOW, SWING_HIGH = 0.160, 0.250
 
 # 2.5 ps is 200 points a cycle, the least that jitter needs
 STEP = 2.5e-12
@@ -183,7 +182,7 @@ class Sawtooth:
         # probe the swing without the detectors and choose the band as the logic does
         data, _ = self.settle("probe", PROBE_BAND, PROBE_CYCLES)
         swing = float(np.ptp(data["v(c1)"][data["time"] >= (PROBE_CYCLES - 1) * PERIOD]))
-        self.band = pick_band(swing)
+        self.band, _ = deck.pick_band(swing, PROBE_BAND)
         log(f"band {PROBE_BAND} swing {swing * 1e3:.1f} mV, band {self.band} chosen")
 
         # settle at that band and take the held levels 150 ps into the ramps after each CKI edge
@@ -242,14 +241,6 @@ class Sawtooth:
         text += deck.control([transient(stop), f"wrdata {name}.txt " + " ".join(VECTORS)])
         deck.simulate(self.corner, f"supply_{name}", text)
         return deck.read_table(self.corner.folder / f"{name}.txt", VECTORS)
-
-
-def pick_band(swing_at_probe):
-    """Highest band whose swing stays inside the detectors' window, with I = I0 * 1.25^k"""
-    for band in range(7, -1, -1):
-        if SWING_LOW <= swing_at_probe * 1.25 ** (band - PROBE_BAND) <= SWING_HIGH:
-            return band
-    raise BenchError(f"no band gives a swing of 160 to 250 mV (band {PROBE_BAND}: {swing_at_probe * 1e3:.0f} mV)")
 
 
 VECTORS = ["v(cki)", "v(c1)", "v(out)", "v(pr)", "v(pf)", "v(h1)", "v(h2)", "v(h3)", "v(h4)"]

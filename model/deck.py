@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 
 import numpy as np
 
@@ -27,6 +28,29 @@ FAILURE = re.compile(r"(?i)\berror\b|aborted|timestep too small|interrupted")
 
 class BenchError(RuntimeError):
     """A simulation or measurement that did not give a figure"""
+
+
+# Current ratio of each band bit, from the fin counts of the integrator's band stages
+BAND_STEPS = (9 / 7, 12 / 7, 26 / 9)
+PROBE_BAND = 4
+SWING_LOW, SWING_HIGH = 0.160, 0.250
+
+
+def band_gain(band):
+    """Band current relative to band 0"""
+    if not 0 <= band <= 7:
+        raise BenchError(f"no band {band}")
+    return float(np.prod([step for bit, step in enumerate(BAND_STEPS) if (band >> bit) & 1]))
+
+
+def pick_band(swing_at_probe, probe=PROBE_BAND, low=SWING_LOW, high=SWING_HIGH):
+    """Highest band whose predicted swing at 2.0 GHz stays inside the window, and that swing"""
+    for band in range(7, -1, -1):
+        swing = swing_at_probe * band_gain(band) / band_gain(probe)
+        if low <= swing <= high:
+            return band, swing
+    raise BenchError(f"no band gives a swing of {low * 1e3:.0f} to {high * 1e3:.0f} mV "
+                     f"(band {probe}: {swing_at_probe * 1e3:.0f} mV)")
 
 
 def log(text):
@@ -56,18 +80,32 @@ CORNER_HEADER = """* {name} corner
 .temp {temp}
 .param vdd={vdd} rfac={rfac} cfac={cfac} wfac=1
 """
-CORNERS = {
-    "tt": ("TT", 25, 0.70, 1.0, 1.0),
-    "ss": ("SS", 125, 0.665, 1.2, 1.2),
-    "ff": ("FF", 125, 0.735, 0.8, 0.8),
-    "ff_cold": ("FF", -40, 0.735, 0.8, 0.8),
-}
+LIMITS = ROOT / "signoff" / "domsaw.limits.toml"
+
+
+def corners():
+    """Corners of the locked limits, by name: process, temperature, supply and passive factors"""
+    try:
+        table = tomllib.loads(LIMITS.read_text())
+        return {entry["name"]: (entry["process"], float(entry["temp"]), float(entry["vdd"]),
+                                float(entry["params"]["rfac"]), float(entry["params"]["cfac"]))
+                for entry in table["corner"]}
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{LIMITS}: no corners ({error})") from error
+
+
+def corner_header(name, process, temp, vdd, rfac, cfac):
+    """Corner header with the kit's models under PDK_ROOT"""
+    models = pdk_root() / "asap7" / "models" / "ngspice" / f"7nm_{process.upper()}.pm"
+    if not models.is_file():
+        raise BenchError(f"missing {models}")
+    return CORNER_HEADER.format(name=name, models=models, temp=temp, vdd=vdd, rfac=rfac, cfac=cfac)
 
 
 class Corner:
     """Header, netlist and folder of one corner, from signoff or from the project
 
-    Outside signoff a corner is a name of the locked limits (tt, ss, ff, ff_cold), or a crossing
+    Outside signoff a corner is a name of the locked limits (tt, ss, ss_cold, ff, ff_cold), or a crossing
     written as process:temp:vdd:rfac (ss:-40:0.665:1.2).
     """
 
@@ -89,20 +127,18 @@ class Corner:
             bench = pathlib.Path(sys.argv[0]).stem or "bench"
             self.folder = pathlib.Path(folder) if folder else ROOT / "build" / "run" / bench / self.name
             self.folder.mkdir(parents=True, exist_ok=True)
-            if corner in CORNERS:
-                models, temp, vdd, rfac, cfac = CORNERS[corner]
-                process = corner.split("_")[0]
+            known = corners()
+            if corner in known:
+                process, temp, vdd, rfac, cfac = known[corner]
             else:
                 try:
                     process, temp, vdd, rfac = corner.split(":")
                     temp, vdd, rfac = float(temp), float(vdd), float(rfac)
-                    models, cfac = process.upper(), rfac
+                    cfac = rfac
                 except ValueError as error:
                     raise BenchError(f"corner {corner}: give a name or process:temp:vdd:rfac") from error
-            path = pdk_root() / "asap7" / "models" / "ngspice" / f"7nm_{models}.pm"
             self.header = self.folder / "corner.spice"
-            self.header.write_text(CORNER_HEADER.format(name=self.name, models=path, temp=temp, vdd=vdd,
-                                                        rfac=rfac, cfac=cfac))
+            self.header.write_text(corner_header(self.name, process, temp, vdd, rfac, cfac))
             self.vdd = float(vdd)
             self.temp = float(temp)
             self.process = process

@@ -11,7 +11,8 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import measure  # noqa: E402
+from model import deck, measure  # noqa: E402
+from benches import integrator as integrator_bench, supply  # noqa: E402
 from model.deck import (PERIOD, BenchError, Corner, Session, log, simulate, control, option_line,  # noqa: E402
                         kit_cell, read_table, clock_source, read_ascii_raw)
 
@@ -243,34 +244,28 @@ PRESET_STOP = 24 * PERIOD
 
 
 def integrator_run(corner, band):
-    """Swing of C1 and the settled node voltages at one band"""
-    deck = corner.preamble(f"integrator band {band}") + "vdd vdd 0 {vdd}\n" + clock_source("clk_in")
-    deck += INTEGRATOR_PARTS
-    deck += f"vrst rstint 0 pwl(0 {{vdd}} {2 * PERIOD:.4g} {{vdd}} {2 * PERIOD + 10e-12:.4g} 0)\n"
+    """Swing of C1 and the settled node voltages at one band
+
+    The run starts from the corrector's settled state and the servos' operating point, because
+    from a reset the servos take 35 to 50 cycles to recover at tt and ss_cold.
+    """
+    receiver, _ = integrator_bench.dcc_presets(corner, 0.5)
+    servo = supply.servo_presets(corner, band)
+    chosen = {key: value for key, value in servo.items()
+              if key.startswith(("xinta.", "xintb.", "xbias.", "xh")) or key in supply.BIAS_NETS + supply.SAWTOOTH_NETS}
+    deck_text = corner.preamble(f"integrator band {band}") + "vdd vdd 0 {vdd}\n" + clock_source("clk_in")
+    deck_text += INTEGRATOR_PARTS + "vrst rstint 0 0\n" + receiver + supply.preset_lines(chosen)
     for bit in range(3):
-        deck += f"vb{bit} b{bit} 0 {'{vdd}' if (band >> bit) & 1 else 0}\n"
-    deck += control(["set filetype=ascii", f"tran 1p {PRESET_STOP:.4g} {PRESET_STOP - 4 * PERIOD:.4g} 1.9p",
-                     "wrdata integrator.txt v(c1) v(c2) v(vcm)", f"write integrator{band}.raw"], shunt=True)
-    simulate(corner, f"integrator{band}", deck)
+        deck_text += f"vb{bit} b{bit} 0 {'{vdd}' if (band >> bit) & 1 else 0}\n"
+    deck_text += control(["set filetype=ascii", f"tran 1p {PRESET_STOP:.4g} {PRESET_STOP - 4 * PERIOD:.4g} 1.9p",
+                          "wrdata integrator.txt v(c1) v(c2) v(vcm)", f"write integrator{band}.raw"], shunt=True)
+    simulate(corner, f"integrator{band}", deck_text)
     data = read_table(corner.folder / "integrator.txt", ["v(c1)", "v(c2)", "v(vcm)"])
     last = data["time"] > PRESET_STOP - 4 * PERIOD
     swing = float(np.ptp(data["v(c1)"][last]))
     middle = float(np.mean(data["v(c1)"][last]) - np.mean(data["v(vcm)"][last]))
     nodes = read_ascii_raw(corner.folder / f"integrator{band}.raw", PRESET_STOP)
     return swing, middle, nodes
-
-
-# Measured ratio of adjacent bands' currents (the plan's 1.25 less the mirrors' output conductance)
-BAND_RATIO = 1.2
-
-
-def pick_band(swing_at_probe, probe=4, low=0.160, high=0.250):
-    """Highest band whose swing stays inside the window, with I = I0 * BAND_RATIO^k"""
-    for band in range(7, -1, -1):
-        swing = swing_at_probe * BAND_RATIO ** (band - probe)
-        if low <= swing <= high:
-            return band, swing
-    raise BenchError(f"no band gives a swing of 160 to 250 mV (band {probe}: {swing_at_probe * 1e3:.0f} mV)")
 
 
 PHASECOMP_PINS = ("early", "late", "sign_r", "sign_f", "trip2", "near")
@@ -518,7 +513,7 @@ def acquire(corner, figures, tree_delay=None):
 
     # pick the band from the swing
     swing4, _, nodes = integrator_run(corner, 4)
-    band, predicted = pick_band(swing4)
+    band, predicted = deck.pick_band(swing4)
     swing = swing4
     if band != 4:
         swing, _, nodes = integrator_run(corner, band)

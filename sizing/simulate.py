@@ -11,13 +11,13 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import measure  # noqa: E402
+from model import deck, measure  # noqa: E402
 
 SIZING = Path(__file__).resolve().parent
 ROOT = SIZING.parent
 TABLES = SIZING / "tables"
-CORNERS = ("tt", "ss", "ff", "ff_cold")
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+CORNERS = tuple(deck.corners())
+OSDI = deck.osdi_path()
 PARALLEL_RUNS = 2
 
 # ngspice can abort an analysis and still exit with code 0, so its log is searched too
@@ -29,21 +29,19 @@ class SimulationError(RuntimeError):
     pass
 
 
-# read one corner header
+# write one corner header from the locked limits
 def read_corner(name):
-    header = ROOT / "benches" / "corners" / f"{name}.spice"
-    text = header.read_text()
-    model = re.search(r"^\.include\s+(\S+)", text, re.MULTILINE)
-    temperature = re.search(r"^\.temp\s+(\S+)", text, re.MULTILINE)
-    vdd = re.search(r"\bvdd\s*=\s*([0-9.eE+-]+)", text)
-    if not (model and temperature and vdd):
-        raise SimulationError(f"{header}: missing .include, .temp or vdd")
+    process, temperature, vdd, rfac, cfac = deck.corners()[name]
+    folder = ROOT / "build" / "sizing"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / f"{name}.spice"
+    header.write_text(deck.corner_header(name, process, temperature, vdd, rfac, cfac))
     return {
         "name": name,
         "header": header,
-        "model": Path(model.group(1)).stem.split("_")[-1],
-        "temperature": float(temperature.group(1)),
-        "vdd": float(vdd.group(1)),
+        "model": process.upper(),
+        "temperature": temperature,
+        "vdd": vdd,
     }
 
 

@@ -1,23 +1,25 @@
 * integrator with banded current and mid-level servos
 .subckt integrator cki ckib b0 b1 b2 rst vbn vbp vcm ca cb vdd vss
 
-* band stage 0, x1 or x1.25
-Nn1a d1 vbn vss vss nmos_rvt l=40n nfin=4 $ 10 uA from the 5 uA reference
-Nn1b e1 vbn vss vss nmos_rvt l=40n nfin=1 $ one fin more for the 1.25 step
-Nsb0 e1 b0 d1 vss nmos_lvt l=20n nfin=6 $ a few mV drop at 2.5 uA
-Nrs1 g2 rst d1 vdd pmos_slvt l=20n nfin=4 $ passes 12.5 uA with 0.3 V of gate drive
+* band stage 0, x1 or x1.29
+Nn1a d1 vbn vss vss nmos_rvt l=40n nfin=7 $ 17.5 uA from the 5 uA reference
+Nn1b e1 vbn vss vss nmos_rvt l=40n nfin=2 $ two fins more for the 1.29 step
+Nsb0 e1 b0 d1 vss nmos_lvt l=20n nfin=6 $ a few mV drop at 5 uA
+Nrs1 g2 rst d1 vdd pmos_slvt l=20n nfin=7 $ passes 22.5 uA with 0.3 V of gate drive
 
-* band stage 1, x1 or x1.5625
-Np2d g2 g2 vdd vdd pmos_rvt l=40n nfin=8 $ 1.25 to 1.6 uA a fin
-Np2a g3 g2 vdd vdd pmos_rvt l=40n nfin=7 $ 7:8 copy
-Np2b e2 g2 vdd vdd pmos_rvt l=40n nfin=4 $ 11:7 with Np2a
+* band stage 1, x1 or x1.71
+Np2d g2 g2 vdd vdd pmos_rvt l=40n nfin=14 $ 1.25 to 1.6 uA a fin
+Np2a g3 g2 vdd vdd pmos_rvt l=40n nfin=7 $ 1:2 copy
+Np2b e2 g2 vdd vdd pmos_rvt l=40n nfin=5 $ 12:7 with Np2a
 Nsb1 e2 b1 g3 vss nmos_lvt l=20n nfin=6 $ a few mV drop at 6 uA
 
-* band stage 2, x1 or x2.44
-Nn3d g3 g3 vss vss nmos_rvt l=40n nfin=18 $ 0.5 to 1 uA a fin
+* band stage 2, x1 or x2.89
+* Each band step is about 1.3, so that band 7 still covers 2.4 GHz at ss and -40 C, where the
+* reference gives half the ss current, while band 0 reaches 1.6 GHz at ff.
+Nn3d g3 g3 vss vss nmos_rvt l=40n nfin=18 $ 0.5 to 1.3 uA a fin
 Nn3a gp g3 vss vss nmos_rvt l=40n nfin=9 $ 1:2 copy
-Nn3b e3 g3 vss vss nmos_rvt l=40n nfin=13 $ 22:9 with Nn3a
-Nsb2 e3 b2 gp vss nmos_lvt l=20n nfin=6 $ a few mV drop at 12 uA
+Nn3b e3 g3 vss vss nmos_rvt l=40n nfin=17 $ 26:9 with Nn3a
+Nsb2 e3 b2 gp vss nmos_lvt l=20n nfin=8 $ a few mV drop at 19 uA
 
 * cascode bias
 * The cascode gates have their own decoupled bias, because the common drains jump by the full

@@ -88,9 +88,9 @@ Cwp1 p1 vss {0.15f*wfac}
 * threshold delays
 * Each flop sees its data through a cell of the same gates as its clock, with a near-zero resistor,
 * so the threshold is the RC part of the clock cell less the flop's setup time.
-Xckd ckp ckd ckdb vdd vss phasecomp_delay r=72k $ 72k: threshold about 32 ps at tt
+Xckd ckp ckd ckdb vdd vss phasecomp_delay r=64k $ 64k: threshold 26 to 40 ps over the corners
 Xckm ckp ckm ckmb vdd vss phasecomp_delay r=1k
-Xfbd fbp fbd fbdb vdd vss phasecomp_delay r=72k $ as Xckd
+Xfbd fbp fbd fbdb vdd vss phasecomp_delay r=64k $ as Xckd
 Xfbm fbp fbm fbmb vdd vss phasecomp_delay r=1k
 
 * late: FB still low a window after CLK_IN rose, two cycles in a row

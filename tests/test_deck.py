@@ -52,3 +52,49 @@ def test_session_refuses_a_time_past_its_end(tmp_path):
 def test_session_fails_on_a_broken_deck(tmp_path):
     with pytest.raises(deck.BenchError):
         session(tmp_path, text="* broken\nvs s 0 0\nxq s nosubckt\n.end\n")
+
+
+# band choice
+def test_band_gain_known_answers():
+    assert deck.band_gain(0) == 1.0
+    assert deck.band_gain(1) == pytest.approx(9 / 7)
+    assert deck.band_gain(7) == pytest.approx(9 / 7 * 12 / 7 * 26 / 9)
+    with pytest.raises(deck.BenchError):
+        deck.band_gain(8)
+
+
+@pytest.mark.parametrize("swing, band", [(0.200, 4), (0.100, 7), (0.120, 6), (0.400, 2), (0.150, 5)])
+def test_pick_band_known_answers(swing, band):
+    chosen, predicted = deck.pick_band(swing)
+    assert chosen == band
+    assert 0.160 <= predicted <= 0.250
+
+
+def test_pick_band_prefers_the_larger_current():
+    # 190 mV at band 4 fits bands 4 and 5 (244 mV), so the higher band wins
+    assert deck.pick_band(0.190)[0] == 5
+
+
+def test_pick_band_fails_without_a_band():
+    with pytest.raises(deck.BenchError):
+        deck.pick_band(0.010)
+    with pytest.raises(deck.BenchError):
+        deck.pick_band(20.0)
+
+
+# corners
+def test_corners_come_from_the_locked_limits():
+    corners = deck.corners()
+    assert corners["ss_cold"] == ("ss", -40.0, 0.665, 1.2, 1.2)
+    assert corners["ff"] == ("ff", 125.0, 0.735, 0.8, 0.8)
+
+
+def test_corner_header_names_the_kit_models(tmp_path):
+    corner = deck.Corner("ss_cold", folder=tmp_path)
+    text = corner.header.read_text()
+    assert "7nm_SS.pm" in text and ".temp -40" in text and "vdd=0.665" in text
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(deck.BenchError):
+        deck.Corner("nokit", folder=tmp_path)

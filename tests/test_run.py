@@ -6,26 +6,6 @@ from model import run
 PERIOD = run.PERIOD
 
 
-# band search
-@pytest.mark.parametrize("swing, band", [(0.2245, 4), (0.150, 6), (0.400, 1), (0.120, 7)])
-def test_pick_band_known_answers(swing, band):
-    chosen, predicted = run.pick_band(swing)
-    assert chosen == band
-    assert 0.160 <= predicted <= 0.250
-
-
-def test_pick_band_prefers_the_larger_current():
-    # 210 mV at band 4 fits bands 3 (175 mV) and 4, so the higher band wins
-    assert run.pick_band(0.210)[0] == 4
-
-
-def test_pick_band_fails_without_a_band():
-    with pytest.raises(run.BenchError):
-        run.pick_band(0.010)
-    with pytest.raises(run.BenchError):
-        run.pick_band(20.0)
-
-
 # escape check
 def test_escape_needed_near_a_switching_edge():
     assert run.escape_needed(150e-12, 153e-12)

@@ -87,13 +87,3 @@ def test_crossing_of_running_and_held_levels():
     assert found["cki_fall"][0] == pytest.approx(PERIOD / 2, abs=1.5 * PS)
 
 
-# band choice
-@pytest.mark.parametrize("swing, band", [(0.164, 5), (0.1456, 6), (0.2245, 4), (0.400, 1)])
-def test_pick_band(swing, band):
-    assert supply.pick_band(swing) == band
-
-
-def test_pick_band_fails_out_of_range():
-    with pytest.raises(BenchError):
-        supply.pick_band(0.010)
-
