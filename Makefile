@@ -3,13 +3,22 @@ PYTHON ?= python3
 CORNER ?= tt
 RECORDS ?= build/records
 
-.PHONY: test loop signoff sizing behavioural long-tree crossings
+.PHONY: test loop signoff sizing behavioural long-tree crossings block
+
+# install the Python packages that the benches and tests import
+PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check
 
 test:
+	$(PIP) numpy pytest
 	$(PYTHON) -m pytest -q
 
 loop:
+	$(PIP) numpy
 	$(PYTHON) model/run.py loop --corner $(CORNER)
+
+# one development deck of benches/blocks, for example make block DECK=dcc_tb CORNER=ss_cold
+block:
+	$(PYTHON) benches/blocks/run.py $(DECK) --corner $(CORNER)
 
 signoff:
 	signoff run signoff/domsaw.toml

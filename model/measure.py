@@ -241,10 +241,12 @@ def worst_abs(values):
 
 
 def settled_skew(ref_edges, fb_edges, period, cycles=8):
-    """Return the worst skew of the last cycles and how far the mean moved over them.
+    """Return the worst skew of the last cycles, how far the mean moved and the span of those cycles.
 
     The drift is the mean skew of the last `cycles` feedback edges minus the mean of the
-    `cycles` edges before them, so a record needs twice that many edges.
+    `cycles` edges before them, so a record needs twice that many edges. The span is the
+    largest less the smallest skew of the last `cycles` edges, which a ringing skew makes wide
+    even where the two means agree.
     """
     if int(cycles) != cycles or cycles < 1:
         raise ValueError(f"cycles must be a whole number above zero, got {cycles}")
@@ -258,7 +260,8 @@ def settled_skew(ref_edges, fb_edges, period, cycles=8):
     before = skew[-2 * cycles:-cycles]
     worst = float(last[np.argmax(np.abs(last))])
     drift = float(np.mean(last) - np.mean(before))
-    return worst, drift
+    span = float(np.ptp(last))
+    return worst, drift, span
 
 
 def cycle_means(t, v, period, t_start, cycles):

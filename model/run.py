@@ -47,9 +47,11 @@ BYPASS_BEFORE_DISARM = 2 * PERIOD
 RETRACK = 20 * PERIOD
 LEGS_BACK = 4 * PERIOD
 LOCK_AFTER_ARM = 12.0e-9
-# The skew is the worst edge of the last 8 cycles, once the mean moved under 1 ps over them
+# The skew is the worst edge of the last 8 cycles, once the mean moved under 1 ps over them and
+# they span under 2 ps
 SKEW_CYCLES = 8
 SETTLED_DRIFT = 1e-12
+SETTLED_SPAN = 2e-12
 # A 2.5 ps step keeps 200 points a cycle; 2 ps moved edges by 0.5 ps against 1 ps, the same on every edge
 MAX_STEP = 2.5e-12
 
@@ -83,14 +85,14 @@ PROBE_STAGES = 10
 
 def tree_stage_delays(corner, cell_path):
     """Delay of one tree stage at a light and a heavy load, at this corner"""
-    deck = corner.preamble("tree stages") + f".include {cell_path}\n"
-    deck += "vdd vdd 0 {vdd}\n" + clock_source("root_in")
-    deck += "xdrv 0 vdd root_in root_b INVx2_ASAP7_75t_R\nxdrv2 0 vdd root_b root INVx2_ASAP7_75t_R\n"
+    text = corner.preamble("tree stages") + f".include {cell_path}\n"
+    text += "vdd vdd 0 {vdd}\n" + clock_source("root_in")
+    text += "xdrv 0 vdd root_in root_b INVx2_ASAP7_75t_R\nxdrv2 0 vdd root_b root INVx2_ASAP7_75t_R\n"
     for name, load in (("light", LIGHT_LOAD), ("heavy", HEAVY_LOAD)):
-        deck += tree(PROBE_STAGES, load, "root", f"{name}{PROBE_STAGES}", "vdd", prefix=name)
+        text += tree(PROBE_STAGES, load, "root", f"{name}{PROBE_STAGES}", "vdd", prefix=name)
     vectors = [f"v({name}{stage})" for name in ("light", "heavy") for stage in (2, PROBE_STAGES)]
-    deck += control(["tran 1p 2n", "wrdata tree.txt " + " ".join(vectors)])
-    simulate(corner, "tree", deck)
+    text += control(["tran 1p 2n", "wrdata tree.txt " + " ".join(vectors)])
+    simulate(corner, "tree", text)
     data = read_table(corner.folder / "tree.txt", vectors)
     delays = []
     for name in ("light", "heavy"):
@@ -280,10 +282,10 @@ def rest_presets(corner, name, sources, instance, prefix, outputs=()):
     The rest state is the end of a short power-up run with the inputs static, because some blocks
     have no operating point of their own at the cold corner.
     """
-    deck = corner.preamble(f"{name} at rest") + "vdd vdd 0 {vdd}\n" + sources + instance
-    deck += control(["set filetype=ascii", f"tran 1p {REST_STOP:.4g} 0 2p uic", f"write {name}_rest.raw"],
+    text = corner.preamble(f"{name} at rest") + "vdd vdd 0 {vdd}\n" + sources + instance
+    text += control(["set filetype=ascii", f"tran 1p {REST_STOP:.4g} 0 2p uic", f"write {name}_rest.raw"],
                     noopiter=False)
-    simulate(corner, f"{name}_rest", deck)
+    simulate(corner, f"{name}_rest", text)
     values = read_ascii_raw(corner.folder / f"{name}_rest.raw", REST_STOP)
     nodes = {key[2:-1] if key.startswith("v(") else key: value for key, value in values.items()}
     lines = [f".ic v(xcore.{node})={value:.6g}" for node, value in nodes.items()
@@ -397,17 +399,20 @@ def lock_figures(corner, data, arm, runt_from):
     figures["midlevel_step_mv"] = step_at_freeze * 1e3
 
     # Skew of the last cycles once settled
-    worst, drift = [], []
+    worst, drift, span = [], [], []
     for direction in ("rise", "fall"):
         fb_edges = found[f"fb_{direction}"]
         chosen = fb_edges[fb_edges >= window_start]
-        edge_worst, edge_drift = measure.settled_skew(found[f"ref_{direction}"], chosen, PERIOD, SKEW_CYCLES)
+        edge_worst, edge_drift, edge_span = measure.settled_skew(found[f"ref_{direction}"], chosen, PERIOD,
+                                                                 SKEW_CYCLES)
         worst.append(edge_worst)
         drift.append(edge_drift)
+        span.append(edge_span)
     figures["skew_ps"] = measure.worst_abs(worst)[0] * 1e12
     figures["skew_rise_ps"] = worst[0] * 1e12
     figures["skew_fall_ps"] = worst[1] * 1e12
     figures["skew_drift_ps"] = measure.worst_abs(drift)[0] * 1e12
+    figures["skew_span_ps"] = max(span) * 1e12
 
     # Alignment from the freezing edge; a run that never aligns prints the run length plus one
     aligned = True
@@ -433,14 +438,22 @@ def lock_figures(corner, data, arm, runt_from):
                                                                 PERIOD, runt_from, stop)
     figures["power_mw"] = measure.average_power(data["time"], data["i(vdd)"], corner.vdd, window_start, stop) * 1e3
     figures["trip2_after_lock"] = int(tripped)
-    settled = abs(figures["skew_drift_ps"]) < SETTLED_DRIFT * 1e12
+    settled = is_settled(figures["skew_drift_ps"] * 1e-12, figures["skew_span_ps"] * 1e-12)
     figures["locked"] = int(aligned and settled and not tripped and figures["skew_ps"] <= RELOCK_WINDOW * 1e12)
     if not settled:
-        log(f"not settled: the mean skew moved {figures['skew_drift_ps']:.2f} ps over the last {SKEW_CYCLES} cycles")
+        log(f"not settled: over the last {SKEW_CYCLES} cycles the mean skew moved {figures['skew_drift_ps']:.2f} ps "
+            f"and the skew spans {figures['skew_span_ps']:.2f} ps")
     return figures
 
 
-FIGURE_ORDER = ["locked", "align_cycles", "skew_ps", "skew_drift_ps", "skew_untrimmed_ps", "skew_rise_ps",
+def is_settled(drift, span):
+    """Whether a skew record counts as settled: its mean still and its last cycles narrow"""
+    if not (np.isfinite(drift) and np.isfinite(span)) or span < 0:
+        raise BenchError(f"no settling figures: drift {drift}, span {span}")
+    return abs(drift) < SETTLED_DRIFT and span < SETTLED_SPAN
+
+
+FIGURE_ORDER = ["locked", "align_cycles", "skew_ps", "skew_drift_ps", "skew_span_ps", "skew_untrimmed_ps", "skew_rise_ps",
                 "skew_fall_ps", "power_mw", "duty_error_pct", "min_pulse_pct", "midlevel_step_mv",
                 "bypass_midlevel_step_mv", "band", "swing_mv", "initial_skew_ps", "offset_steps", "offset_step_ps",
                 "trim_rise_code", "trim_fall_code", "trim_step_rise_ps", "trim_step_fall_ps", "trip2_after_lock"]
@@ -471,11 +484,11 @@ def loop_bench(corner, tree_delay=None):
 
 def loop_deck(corner, band, tree_cell, stages, load, preset_lines):
     """The core, its tree and the control sources, ready for the run to drive"""
-    deck = corner.preamble("domsaw loop") + f".include {core_file(corner)}\n.include {tree_cell}\n"
-    deck += SUPPLY + "vddtree vddtree 0 {vdd}\n" + clock_source("clk_in")
-    deck += core_instance() + tap_tree(stages, load, "clkout", "fb", "vddtree")
-    deck += control_sources({"tripen": 1, "clrflags": 1, **band_levels(band)}, corner.vdd)
-    return deck + preset_lines + option_line(shunt=True) + ".end\n"
+    text = corner.preamble("domsaw loop") + f".include {core_file(corner)}\n.include {tree_cell}\n"
+    text += SUPPLY + "vddtree vddtree 0 {vdd}\n" + clock_source("clk_in")
+    text += core_instance() + tap_tree(stages, load, "clkout", "fb", "vddtree")
+    text += control_sources({"tripen": 1, "clrflags": 1, **band_levels(band)}, corner.vdd)
+    return text + preset_lines + option_line(shunt=True) + ".end\n"
 
 
 class Pins:
@@ -531,8 +544,8 @@ def acquire(corner, figures, tree_delay=None):
 
     stop = (FIRST_LOOK + START_CYCLES * PERIOD + STEP_LOOK + SETTLE_CYCLES * PERIOD + STEPS_SETTLE + 2 * PERIOD
             + CALIBRATION_END + BYPASS_BEFORE_DISARM + RETRACK + LEGS_BACK + 2 * PERIOD + LOCK_AFTER_ARM)
-    deck = loop_deck(corner, band, tree_cell, most_stages, HEAVY_LOAD, preset_lines)
-    run = Session(corner, "loop", deck, RUN_VECTORS, stop, MAX_STEP)
+    text = loop_deck(corner, band, tree_cell, most_stages, HEAVY_LOAD, preset_lines)
+    run = Session(corner, "loop", text, RUN_VECTORS, stop, MAX_STEP)
     try:
         sequence(corner, figures, run, tree_delay, light, heavy, most_stages)
     finally:

@@ -288,18 +288,28 @@ def _record(skews, period=500e-12, start=1e-9):
 
 def test_settled_record():
     skews = [9e-12] * 8 + [3e-12, -2e-12, 1e-12, 0, 2e-12, -1e-12, 0, 1e-12]
-    worst, drift = measure.settled_skew(*_record(skews), 500e-12)
+    worst, drift, span = measure.settled_skew(*_record(skews), 500e-12)
     assert worst == pytest.approx(3e-12, abs=1e-16)
     assert drift == pytest.approx(np.mean(skews[8:]) - 9e-12, abs=1e-16)
+    assert span == pytest.approx(5e-12, abs=1e-16)
 
 
 def test_drifting_record():
     # 0.2 ps a cycle moves the mean by 1.6 ps from one window of 8 cycles to the next
     skews = [4e-12 + 0.2e-12 * k for k in range(16)]
-    worst, drift = measure.settled_skew(*_record(skews), 500e-12)
+    worst, drift, span = measure.settled_skew(*_record(skews), 500e-12)
     assert worst == pytest.approx(skews[-1], abs=1e-16)
     assert drift == pytest.approx(1.6e-12, abs=1e-16)
     assert abs(drift) > 1e-12
+    assert span == pytest.approx(1.4e-12, abs=1e-16)
+
+
+def test_ringing_record():
+    # a ring of 6.4 ps over 8 cycles: the two windows' means agree, the span does not
+    skews = [6.4e-12 * np.sin(2 * np.pi * k / 8) for k in range(16)]
+    worst, drift, span = measure.settled_skew(*_record(skews), 500e-12)
+    assert abs(drift) < 1e-12
+    assert span > 12e-12
 
 
 def test_settled_skew_sign_and_worst_in_both_orders():

@@ -201,3 +201,20 @@ def test_code_levels_of_both_edges():
 def test_whole_periods():
     assert run.whole_periods(3.0e-9) == pytest.approx(3.0e-9)
     assert run.whole_periods(3.01e-9) == pytest.approx(3.5e-9)
+
+
+# settling rule
+def test_settled_needs_a_still_mean_and_a_narrow_span():
+    assert run.is_settled(0.3e-12, 1.5e-12)
+    assert run.is_settled(-0.3e-12, 1.5e-12)
+    assert not run.is_settled(1.2e-12, 1.5e-12)
+    assert not run.is_settled(-1.2e-12, 1.5e-12)
+    # the ringing record of the design review: 0.60 ps between the windows, 12.8 ps of span
+    assert not run.is_settled(0.60e-12, 12.8e-12)
+
+
+def test_settled_fails_without_figures():
+    with pytest.raises(run.BenchError):
+        run.is_settled(float("nan"), 1e-12)
+    with pytest.raises(run.BenchError):
+        run.is_settled(0.1e-12, -1e-12)

@@ -1,5 +1,5 @@
 * domsaw loop on behavioural blocks
-.include ../corners/tt.spice
+.include corner.spice
 .include ../../spice/domsaw_core.sp
 .include bias.sp
 .include inbuf.sp

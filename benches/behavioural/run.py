@@ -11,6 +11,9 @@ import time
 import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[1]))
+from model import deck  # noqa: E402
+
 DECK = HERE / "loop.sp"
 PERIOD = 500e-12
 SETTLED = 15e-12
@@ -21,14 +24,14 @@ SKEWS_PS = [150, 60, 350, 450, 5, 250, 490]
 
 
 def supply(deck_text):
-    """Read vdd from the corner header that the deck includes."""
-    header = re.search(r"^\.include\s+(\S*corners\S+)", deck_text, re.M)
-    text = (DECK.parent / header.group(1)).resolve().read_text()
-    return float(re.search(r"\bvdd\s*=\s*([0-9.eE+-]+)", text).group(1))
+    """Supply of the typical corner, whose header the deck includes as corner.spice."""
+    if not re.search(r"^\.include\s+corner\.spice$", deck_text, re.M):
+        raise ValueError("the deck does not include corner.spice")
+    return deck.corners()["tt"][2]
 
 
 SPICE = HERE.parent.parent / "spice"
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+OSDI = deck.osdi_path()
 TRANSISTOR = []
 
 
@@ -48,7 +51,10 @@ def swap_blocks(text):
 def write_case(scratch, name, params, stop):
     """Copy the deck with absolute includes, the case's parameters and its own output."""
     text = swap_blocks(DECK.read_text())
-    text = re.sub(r"^\.include\s+(\S+)",
+    header = scratch / "corner.spice"
+    header.write_text(deck.corner_header("tt", *deck.corners()["tt"]))
+    text = re.sub(r"^\.include\s+corner\.spice$", ".include " + str(header), text, flags=re.M)
+    text = re.sub(r"^\.include\s+(?!/)(\S+)",
                   lambda m: ".include " + str((DECK.parent / m.group(1)).resolve()),
                   text, flags=re.M)
     for key, value in params.items():

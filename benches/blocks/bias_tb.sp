@@ -1,5 +1,5 @@
 * bias block bench: reference currents, levels, supply sensitivity and start-up
-.include ../corners/tt.spice
+.include corner.spice
 .include ../../spice/bias.sp
 
 * supplies: the bias block on Vdd, the probe source on Vdp
@@ -22,7 +22,7 @@ Clp vbp vdp 2f
 
 .control
 set num_threads=1
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi bsimcmg.osdi
 op
 let vsup = v(vdd)
 let isink = -i(Vpn)

@@ -1,5 +1,5 @@
 * clkdet bench: no trip while running, trip when stopped high or low, clear on restart
-.include ../corners/tt.spice
+.include corner.spice
 .include ../../spice/inbuf.sp
 .include ../../spice/clkdet.sp
 .param freq=1.6g
@@ -28,7 +28,7 @@ chigh_lost high_lost 0 2f
 
 .control
 set num_threads=1
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi bsimcmg.osdi
 tran 1p 12n
 let half = supply_level/2
 

@@ -1,5 +1,5 @@
 * dcc bench: cki duty and settling, ckib skew, power
-.include ../corners/tt.spice
+.include corner.spice
 .include ../../spice/inbuf.sp
 .include ../../spice/dcc.sp
 .param freq=2.0g duty=0.5
@@ -21,7 +21,7 @@ cckib ckib 0 4f
 
 .control
 set num_threads=1
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi bsimcmg.osdi
 tran 1p 25n
 let half = supply_level/2
 

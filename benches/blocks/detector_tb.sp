@@ -1,5 +1,5 @@
 * detector latency, width and enable bench
-.include ../corners/tt.spice
+.include corner.spice
 .include ../../spice/pulsegen.sp
 .include ../../spice/detector.sp
 
@@ -116,7 +116,7 @@ Bdh dh 0 V=v(inp)-v(innh)
 
 .control
 set num_threads=1
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi bsimcmg.osdi
 tran 1p 1900p
 .endc
 .end

@@ -1,5 +1,5 @@
 * div4 bench: ratio, duty and power
-.include ../corners/tt.spice
+.include corner.spice
 .include ../../spice/inbuf.sp
 .include ../../spice/div4.sp
 .param freq=2.0g
@@ -20,7 +20,7 @@ cload ckl 0 1f
 
 .control
 set num_threads=1
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi bsimcmg.osdi
 tran 1p 12n
 let half = supply_level/2
 

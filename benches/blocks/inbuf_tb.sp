@@ -1,5 +1,5 @@
 * inbuf bench: delays, p and n crossing, input capacitance
-.include ../corners/tt.spice
+.include corner.spice
 .include ../../spice/inbuf.sp
 .param freq=2.0g edge=25p load=3f
 .csparam supply_level={vdd}
@@ -15,7 +15,7 @@ cckn ckn 0 {load}
 
 .control
 set num_threads=1
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi bsimcmg.osdi
 tran 1p 2n
 let half = supply_level/2
 

@@ -1,5 +1,5 @@
 * integrator bench: swing, slope, ramp linearity, mid-level, settling and supply current
-.include ../corners/tt.spice
+.include corner.spice
 .include ../../spice/bias.sp
 .include ../../spice/integrator.sp
 
@@ -42,7 +42,7 @@ Vps ps 0 {tstop}
 
 .control
 set num_threads=1
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi bsimcmg.osdi
 op
 let tend = v(ps)
 tran 1p $&tend

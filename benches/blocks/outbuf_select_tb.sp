@@ -1,5 +1,5 @@
 * outbuf select bench: pulse widths when the first step changes at every phase
-.include ../corners/tt.spice
+.include corner.spice
 .include ../../spice/inbuf.sp
 .include ../../spice/outbuf.sp
 .param freq=2.0g step=1.02n
@@ -21,7 +21,7 @@ cout out 0 20f
 
 .control
 set num_threads=1
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi bsimcmg.osdi
 tran 1p 29n 0 2p
 let half = supply_level/2
 

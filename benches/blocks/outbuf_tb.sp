@@ -1,5 +1,5 @@
 * outbuf bench: direct and four-step delays, duty and edge into 20 fF
-.include ../corners/tt.spice
+.include corner.spice
 .include ../../spice/inbuf.sp
 .include ../../spice/outbuf.sp
 .param freq=2.0g duty=0.5
@@ -23,7 +23,7 @@ coffset offset 0 20f
 
 .control
 set num_threads=1
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi bsimcmg.osdi
 tran 1p 4.2n 0 2p
 let half = supply_level/2
 let low_level = supply_level*0.1
