@@ -57,6 +57,17 @@ def simplify(times, values, tolerance):
     return np.flatnonzero(keep)
 
 
+def closed_cycle(time_axis, values, start, times, period=PERIOD):
+    """Recorded levels at times into the cycle from start, with the cycle's drift taken out so that it closes"""
+    time_axis = np.asarray(time_axis, dtype=float)
+    values = np.asarray(values, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if time_axis.size < 2 or time_axis[0] > start or time_axis[-1] < start + period:
+        raise BenchError(f"the record does not hold the cycle from {start:.4g} s")
+    ends = np.interp([start, start + period], time_axis, values)
+    return np.interp(times + start, time_axis, values) - (ends[1] - ends[0]) * times / period
+
+
 def periodic_pwl(name, node, time_axis, values, start, period=PERIOD, tolerance=0.3e-3):
     """PWL source repeating one recorded cycle, with the cycle's drift taken out so that it closes
 
@@ -69,11 +80,23 @@ def periodic_pwl(name, node, time_axis, values, start, period=PERIOD, tolerance=
     if np.count_nonzero(inside) < 50:
         raise BenchError(f"{node}: only {np.count_nonzero(inside)} points in the recorded cycle")
     times = np.concatenate([[0.0], time_axis[inside] - start, [period]])
-    points = np.interp(times + start, time_axis, values)
-    points -= (points[-1] - points[0]) * times / period
+    points = closed_cycle(time_axis, values, start, times, period)
     chosen = simplify(times, points, tolerance)
     pairs = " ".join(f"{times[k]:.6g} {points[k]:.6g}" for k in chosen)
     return f"{name} {node} 0 pwl({pairs} r=0)\n"
+
+
+def held_levels(data, start, period=PERIOD):
+    """Levels that the holds of C3 and C2 freeze at, from the same closed cycle as the replayed triangles
+
+    Sampled from the raw record instead, they differ from the replay by the drift between the two
+    sampling times, which at ss_cold (11 mV a cycle over the last settling cycle) moved the duty by
+    1.8 points with no mismatch.
+    """
+    levels = {}
+    for held, node, at in (("h3", "v(c3)", supply.FREEZE_R), ("h2", "v(c2)", supply.FREEZE_R + period / 2)):
+        levels[held] = float(closed_cycle(data["time"], data[node], start, [at % period], period)[0])
+    return levels
 
 
 def seed_netlist(text, seed):
@@ -126,6 +149,23 @@ def worst_error(errors):
     return value, seeds[index]
 
 
+def design_target(errors):
+    """Mean, spread and design target of the signed per-seed errors
+
+    The spread is the sample standard deviation, since the seeds are a sample of the population.
+    The errors stay signed, because the offset without mismatch moves every seed the same way, and
+    the target is the mean's magnitude plus three spreads, so it holds on either side.
+    """
+    values = np.asarray(list(errors.values()) if isinstance(errors, dict) else errors, dtype=float)
+    if values.size < 2:
+        raise BenchError(f"a spread needs at least two seeds, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise BenchError("a seed gave no duty error")
+    mean = float(np.mean(values))
+    spread = float(np.std(values, ddof=1))
+    return mean, spread, abs(mean) + 3 * spread
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="duty cycle under mismatch bench")
     parser.add_argument("--corner", help="run outside signoff at this corner (tt, ss, ff, ff_cold, or a crossing)")
@@ -143,8 +183,10 @@ def main(argv=None):
                                   data["time"][-1])
         sources = periodic_pwl("vc1", "c1", data["time"], data["v(c1)"], begin)
         sources += periodic_pwl("vc4", "c4", data["time"], data["v(c4)"], begin)
-        sources += f"vl3 l3 0 {sawtooth.presets['h3']:.6g}\nvl2 l2 0 {sawtooth.presets['h2']:.6g}\n"
-        log(f"input duty {input_duty * 100:.2f} %")
+        held = held_levels(data, begin)
+        sources += f"vl3 l3 0 {held['h3']:.6g}\nvl2 l2 0 {held['h2']:.6g}\n"
+        log(f"input duty {input_duty * 100:.2f} %, held levels {held['h3'] * 1e3:.1f} mV (rising) and "
+            f"{held['h2'] * 1e3:.1f} mV (falling) in the replayed cycle")
 
         # one run without mismatch, then one a seed
         text = mismatch.read_netlist(corner.netlist)
@@ -158,12 +200,17 @@ def main(argv=None):
             errors[seed] = 100 * (value - input_duty)
             log(f"seed {seed}: duty error {errors[seed]:+.2f} points")
 
+        # worst seed, and the design target from the spread
         worst, seed = worst_error(errors)
+        mean, spread, target = design_target(errors)
+        log(f"mean {mean:+.2f} points, spread {spread:.2f} points, mean plus three spreads {target:.2f} points")
         deck.print_figure("error_pct", worst)
         print(f"seeds = {len(errors)}")
-        deck.print_figure("nominal_error_pct", abs(nominal))
-        deck.print_figure("sigma_pct", float(np.std(list(errors.values()))))
         print(f"worst_seed = {seed}")
+        deck.print_figure("target_pct", target)
+        deck.print_figure("mean_pct", mean)
+        deck.print_figure("sigma_pct", spread)
+        deck.print_figure("nominal_error_pct", abs(nominal))
     except (BenchError, ValueError, OSError) as error:
         print(f"[duty] FAILED: {error}", file=sys.stderr, flush=True)
         return 1

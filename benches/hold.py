@@ -345,9 +345,14 @@ def bias_presets(corner):
     return "\n".join(lines) + "\n"
 
 
-DRIFT_STOP = 8.0e-9
-# The held level settles for a few ns after the freeze, so the slope comes from the last 2.5 ns
+# The freezes kick the shared vbn by a few mV, and the reference takes several ns (a time
+# constant near 1.5 ns) to recover. The detector pair couples that recovery into the held level,
+# and a slope taken while it lasts is a settling step extrapolated over 1,000 cycles, not a
+# drift. The slope therefore comes from the last 2.5 ns of a 20 ns run, and the run fails if vbn
+# still moves over that window.
+DRIFT_STOP = 20.0e-9
 DRIFT_WINDOW = 2.5e-9
+SETTLED_VBN = 20e-6
 
 
 def period_mean(t, v, start, period=PERIOD):
@@ -357,6 +362,14 @@ def period_mean(t, v, start, period=PERIOD):
     if np.count_nonzero(inside) < 10:
         raise ValueError(f"too few samples in the period from {start}")
     return float(np.trapezoid(np.asarray(v, dtype=float)[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def settled(t, v, first, last, tolerance):
+    """Change of the period mean of v from first to last, which must stay within tolerance"""
+    change = period_mean(t, v, last) - period_mean(t, v, first)
+    if not np.isfinite(change) or abs(change) > tolerance:
+        raise BenchError(f"still settling: {change * 1e6:+.1f} uV over the window against {tolerance * 1e6:.0f} uV")
+    return change
 
 
 def drift_run(corner):
@@ -372,18 +385,23 @@ def drift_run(corner):
         text += logic_source(f"fz{name}", f"frz_{name}", [(0, 0), (moment, 1)])
         text += f"xh{name} in_{name} out_{name} frz_{name} frz_{name} {FIXED_PLATES} vbn vdd 0 hold\n"
         text += f"xd{name} out_{name} vcm 0 vdd 0 p_{name} q_{name} vbn vdd 0 detector\n"
-    vectors = [f"v(out_{name})" for name in DRIFT_CASES] + [f"v(frz_{name})" for name in DRIFT_CASES]
+    vectors = ([f"v(out_{name})" for name in DRIFT_CASES] + [f"v(frz_{name})" for name in DRIFT_CASES]
+               + ["v(vbn)"])
     text += deck.control([f"tran 1p {DRIFT_STOP:.4g} 0 3p", "wrdata drift.txt " + " ".join(vectors)])
     deck.simulate(corner, "drift", text)
     data = deck.read_table(corner.folder / "drift.txt", vectors)
     t = data["time"]
+
+    # reference recovered from the freezes
+    last = DRIFT_STOP - PERIOD - 1e-12
+    first = last - DRIFT_WINDOW
+    change = settled(t, data["v(vbn)"], first, last, SETTLED_VBN)
+    log(f"drift window: vbn moves {change * 1e6:+.2f} uV")
     rates = {}
     for name in DRIFT_CASES:
         frozen = measure.crossings(t, data[f"v(frz_{name})"], corner.vdd / 2, +1)
         if len(frozen) != 1:
             raise BenchError(f"drift case {name} froze {len(frozen)} times")
-        last = DRIFT_STOP - PERIOD - 1e-12
-        first = last - DRIFT_WINDOW
         rates[name] = (period_mean(t, data[f"v(out_{name})"], last)
                        - period_mean(t, data[f"v(out_{name})"], first)) / (last - first)
     return rates

@@ -1,4 +1,5 @@
 """Threshold mismatch on BSIM-CMG instances"""
+import hashlib
 import math
 import pathlib
 import re
@@ -139,16 +140,29 @@ def copy_cell(text, cell, suffix, children=()):
     return "\n".join(line for group in body for line in group) + "\n"
 
 
+def unit_draw(seed, path):
+    """Standard normal draw of one device, from the seed and the device's path alone
+
+    The path is lower case, since SPICE names are, so that neither the place of the device in the
+    deck nor the case of its name changes the draw.
+    """
+    digest = hashlib.sha256(f"{int(seed)}/{path.lower()}".encode()).digest()
+    key = [int.from_bytes(digest[index:index + 4], "little") for index in range(0, 16, 4)]
+    return float(np.random.default_rng(key).standard_normal())
+
+
 def apply(text, cells, seed, one_fin=SIGMA_ONE_FIN):
     """Netlist with a seeded threshold offset on every device of the named subcircuits
 
-    Returns the new text and the offsets in order, as (cell, device, nfin, volts).
+    Each offset is drawn from the seed and the device's path (cell.device), so it does not follow
+    the order of the deck. Returns the new text and the offsets in deck order, as (cell, device,
+    nfin, volts).
     """
-    rng = np.random.default_rng(seed)
     wanted = {cell.lower() for cell in cells}
     found = set()
     stack = []
     offsets = []
+    paths = set()
     out = []
     for group in _statements(text):
         line = group[0]
@@ -166,7 +180,12 @@ def apply(text, cells, seed, one_fin=SIGMA_ONE_FIN):
                 raise MismatchError(f"MOS device that is not a BSIM-CMG instance: {line.strip()}")
             if first == "n":
                 name, nfin = _device(group)
-                offset = float(rng.standard_normal()) * sigma(nfin, one_fin)
+                path = f"{stack[-1]}.{name.lower()}"
+                # two devices of one name would draw the same offset
+                if path in paths:
+                    raise MismatchError(f"device {name} appears twice in {stack[-1]}")
+                paths.add(path)
+                offset = unit_draw(seed, path) * sigma(nfin, one_fin)
                 offsets.append((stack[-1], name, nfin, offset))
                 code, comment = _split_comment(group[-1])
                 line = f"{code.rstrip()} delvtrand={offset:.6e}"

@@ -48,6 +48,33 @@ def test_pwl_fails_without_a_whole_cycle():
         duty.periodic_pwl("vc1", "c1", t, v, 2.9 * PERIOD)
 
 
+def test_closed_cycle_takes_out_the_drift():
+    t, v = triangle(drift=4e-3)
+    levels = duty.closed_cycle(t, v, PERIOD, [0.0, PERIOD / 4, PERIOD / 2, PERIOD])
+    # the recorded level less the drift accrued since the start of the cycle
+    assert levels == pytest.approx([0.454, 0.354, 0.254, 0.454], abs=1e-6)
+    with pytest.raises(BenchError):
+        duty.closed_cycle(t, v, 2.5 * PERIOD, [0.0])
+
+
+def test_held_levels_come_from_the_closed_cycle():
+    t, rising = triangle(drift=-10e-3)
+    _, falling = triangle()
+    data = {"time": t, "v(c3)": rising, "v(c2)": 0.6 - falling}
+    levels = duty.held_levels(data, PERIOD)
+    at_r = duty.supply.FREEZE_R % PERIOD
+    at_f = (duty.supply.FREEZE_R + PERIOD / 2) % PERIOD
+    expected_r = np.interp(PERIOD + at_r, t, rising) + 10e-3 * at_r / PERIOD
+    expected_f = 0.6 - np.interp(PERIOD + at_f, t, falling)
+    assert levels["h3"] == pytest.approx(expected_r, abs=1e-6)
+    assert levels["h2"] == pytest.approx(expected_f, abs=1e-6)
+    # 275 ps into the cycle for the rising hold and 25 ps for the falling one
+    assert levels["h3"] == pytest.approx(0.27 - 10e-3 * 1.55 + 10e-3 * 0.55, abs=1e-6)
+    assert levels["h2"] == pytest.approx(0.6 - 0.43, abs=1e-6)
+    with pytest.raises(KeyError):
+        duty.held_levels({"time": t, "v(c3)": rising}, PERIOD)
+
+
 def test_simplify_keeps_a_kink():
     times = np.linspace(0, 1, 101)
     values = np.where(times < 0.3, times, 0.6 - times)
@@ -65,6 +92,26 @@ def test_worst_error_in_both_orders():
 def test_worst_error_fails_without_seeds():
     with pytest.raises(BenchError):
         duty.worst_error({})
+
+
+# design target
+def test_design_target_known_answer():
+    mean, spread, target = duty.design_target({1: 1.0, 2: 2.0, 3: 3.0, 4: 4.0})
+    assert mean == pytest.approx(2.5)
+    assert spread == pytest.approx(1.2909944, rel=1e-6)
+    assert target == pytest.approx(2.5 + 3 * 1.2909944, rel=1e-6)
+
+
+def test_design_target_holds_on_either_side():
+    assert duty.design_target([-1.0, -2.0, -3.0, -4.0]) == pytest.approx((-2.5, 1.2909944, 6.3729833), rel=1e-6)
+    assert duty.design_target([0.5, -0.5])[2] == pytest.approx(3 * 0.7071068, rel=1e-6)
+
+
+def test_design_target_fails_without_a_spread():
+    with pytest.raises(BenchError):
+        duty.design_target({1: 1.0})
+    with pytest.raises(BenchError):
+        duty.design_target([1.0, float("nan")])
 
 
 # mismatch on the netlist of the bench
@@ -88,3 +135,20 @@ def test_seed_netlist_repeats_per_seed():
     assert duty.seed_netlist(cells(), 4) == duty.seed_netlist(cells(), 4)
     assert duty.seed_netlist(cells(), 4) != duty.seed_netlist(cells(), 5)
     assert "delvtrand" not in duty.seed_netlist(cells(), None)
+
+
+def test_seed_netlist_draws_the_same_in_another_cell_order():
+    def offsets(text):
+        found = {}
+        cell = None
+        for line in text.splitlines():
+            if line.lower().startswith(".subckt"):
+                cell = line.split()[1]
+            match = re.match(r"(N\S+) .* delvtrand=(\S+)", line)
+            if match:
+                found[(cell, match.group(1))] = float(match.group(2))
+        return found
+    first = offsets(duty.seed_netlist(cells(), 4))
+    reordered = "".join((deck.ROOT / "spice" / f"{cell}.sp").read_text() for cell in ("srflop", "pulsegen", "detector"))
+    assert len(first) > 40
+    assert offsets(duty.seed_netlist(reordered, 4)) == first

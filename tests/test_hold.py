@@ -64,6 +64,24 @@ def test_drift_known_answer_and_sign():
             hold.drift_ps(*bad)
 
 
+def test_settled_reference_passes_and_a_recovering_one_fails():
+    t = grid(12 * PERIOD)
+    first, last = 4 * PERIOD, 10 * PERIOD
+    # 1 uV of ripple and 4 uV of net change pass a 20 uV tolerance
+    flat = 0.39 + 1e-6 * np.sin(2 * np.pi * t / PERIOD) + 4e-6 * t / t[-1]
+    assert hold.settled(t, flat, first, last, 20e-6) == pytest.approx(4e-6 * 6 / 12, rel=0.05)
+    # recovering by 1 mV with a 1.5 ns time constant moves about 0.2 mV over the window
+    recovering = 0.39 - 1e-3 * np.exp(-t / 1.5e-9)
+    with pytest.raises(hold.BenchError):
+        hold.settled(t, recovering, first, last, 10e-6)
+    with pytest.raises(hold.BenchError):
+        hold.settled(t, 0.78 - recovering, first, last, 10e-6)
+    broken = flat.copy()
+    broken[t > 9 * PERIOD] = np.nan
+    with pytest.raises(hold.BenchError):
+        hold.settled(t, broken, first, last, 20e-6)
+
+
 def test_period_mean_cancels_the_coupled_triangle():
     t = grid()
     held = 0.45 + 0.3e-3 * (triangle(t) - 0.35) / 0.1 + 2e3 * t

@@ -39,22 +39,63 @@ def test_sigma_scales_with_the_square_root_of_the_fins():
         mismatch.sigma(0)
 
 
-def test_offsets_follow_the_seeded_generator():
+def test_offsets_follow_the_seed_and_the_path():
     text, offsets = mismatch.apply(CELLS, ["pair"], seed=7)
-    draws = np.random.default_rng(7).standard_normal(2)
     assert [entry[1] for entry in offsets] == ["Nn1", "Np1"]
-    assert offsets[0][3] == pytest.approx(draws[0] * 5e-3, rel=1e-6)
-    assert offsets[1][3] == pytest.approx(draws[1] * 10e-3, rel=1e-6)
+    assert offsets[0][3] == pytest.approx(mismatch.unit_draw(7, "pair.nn1") * 5e-3, rel=1e-9)
+    assert offsets[1][3] == pytest.approx(mismatch.unit_draw(7, "pair.np1") * 10e-3, rel=1e-9)
     assert offsets_of(text) == pytest.approx([entry[3] for entry in offsets], rel=1e-5)
 
 
-def test_spread_over_many_devices():
+def test_unit_draw_is_fixed_by_seed_and_path():
+    assert mismatch.unit_draw(3, "pair.nn1") == mismatch.unit_draw(3, "PAIR.Nn1")
+    assert mismatch.unit_draw(3, "pair.nn1") != mismatch.unit_draw(4, "pair.nn1")
+    assert mismatch.unit_draw(3, "pair.nn1") != mismatch.unit_draw(3, "pair.np1")
+    assert mismatch.unit_draw(3, "pair.nn1") != mismatch.unit_draw(3, "leaf.nn1")
+
+
+@pytest.mark.parametrize("nfin, expected", [(1, 10e-3), (4, 5e-3), (16, 2.5e-3)])
+def test_spread_over_many_devices(nfin, expected):
     lines = [".subckt wide a b vss"]
-    lines += [f"N{k} a b vss vss nmos_lvt l=20n nfin=4" for k in range(4000)]
+    lines += [f"N{k} a b vss vss nmos_lvt l=20n nfin={nfin}" for k in range(4000)]
     lines.append(".ends")
-    text, offsets = mismatch.apply("\n".join(lines), ["wide"], seed=1)
-    spread = np.std([entry[3] for entry in offsets])
-    assert spread == pytest.approx(5e-3, rel=0.05)
+    _, offsets = mismatch.apply("\n".join(lines), ["wide"], seed=1)
+    values = np.array([entry[3] for entry in offsets])
+    assert np.std(values) == pytest.approx(expected, rel=0.05)
+    assert abs(np.mean(values)) < 4 * expected / np.sqrt(values.size)
+
+
+def by_path(offsets):
+    return {(entry[0], entry[1]): entry[3] for entry in offsets}
+
+
+REORDERED = """* the same cells, devices and cells in another order
+.subckt other a vdd vss
+No1 a a vss vss nmos_lvt l=20n nfin=2
+.ends
+.subckt leaf a b vdd vss
+Nl1 a b vss vss nmos_lvt l=20n nfin=9
+.ends
+.subckt pair a b vdd vss
+Xinner a b vdd vss leaf
+Np1 a b vdd vdd pmos_slvt l=20n nfin=1
+R1 a b {1k*rfac}
+Nn1 a b vss vss nmos_slvt l=20n nfin=4 $ 4 fins
+.ends
+"""
+
+
+def test_draw_does_not_follow_the_order_of_devices_or_cells():
+    _, offsets = mismatch.apply(CELLS, ["pair", "leaf", "other"], seed=11)
+    _, moved = mismatch.apply(REORDERED, ["other", "pair", "leaf"], seed=11)
+    assert [entry[1] for entry in moved] == ["No1", "Nl1", "Np1", "Nn1"]
+    assert by_path(moved) == by_path(offsets)
+
+
+def test_other_seed_moves_every_device():
+    _, first = mismatch.apply(CELLS, ["pair", "leaf", "other"], seed=3)
+    _, second = mismatch.apply(CELLS, ["pair", "leaf", "other"], seed=4)
+    assert all(a[3] != b[3] for a, b in zip(first, second))
 
 
 def test_same_seed_same_netlist():
@@ -114,6 +155,12 @@ def test_continuation_lines_are_read():
 def test_garbled_device_fails(line):
     with pytest.raises(MismatchError):
         mismatch.apply(f".subckt bad a b vss\n{line}\n.ends\n", ["bad"], seed=1)
+
+
+def test_device_named_twice_fails():
+    with pytest.raises(MismatchError):
+        mismatch.apply(".subckt twice a vss\nN1 a a vss vss nmos_lvt l=20n nfin=1\n"
+                       "n1 a a vss vss nmos_lvt l=20n nfin=2\n.ends\n", ["twice"], seed=1)
 
 
 def test_missing_cell_or_end_fails():
