@@ -10,12 +10,13 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
-# Slow and cold, fast and hot at low supply, and the passives against the transistors
+# Fast and hot at low supply, and the passives against the transistors, hot and cold. Slow and
+# cold is the corner ss_cold itself.
 CROSSINGS = {
-    "slow_cold": "ss:-40:0.665:1.2",
     "fast_hot_low": "ff:125:0.665:0.8",
     "fast_high_rc": "ff:125:0.735:1.2",
     "slow_low_rc": "ss:125:0.665:0.8",
+    "slow_cold_low_rc": "ss:-40:0.665:0.8",
 }
 BENCHES = ["integrator", "startup", "hold", "phasecomp", "correction", "outbuf", "supply", "duty"]
 WORKERS = int(os.environ.get("WORKERS", "8"))

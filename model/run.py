@@ -123,10 +123,14 @@ OFFSET_STEPS = 4
 LATENCY_CYCLES = 3
 
 
-def steps_needed(skew, step, cki_lag):
-    """Fewest offset steps that move both feedback edges clear of the switching edges"""
+def steps_needed(skew, step, cki_lag, freeze_lag=0.0):
+    """Fewest offset steps that move both holds' openings clear of the switching edges
+
+    A hold opens freeze_lag after its feedback edge reaches the pin, so the opening, not the edge,
+    must keep the window's distance from the triangle's turn at the CKI edge.
+    """
     for steps in range(OFFSET_STEPS + 1):
-        if not escape_needed(skew + steps * step, cki_lag):
+        if not escape_needed(skew + steps * step + freeze_lag, cki_lag):
             return steps
     raise BenchError(f"no offset step count clears a skew of {skew * 1e12:.1f} ps with {step * 1e12:.1f} ps steps")
 
@@ -154,6 +158,39 @@ def midlevel_step(data, at_time):
         means = measure.cycle_means(data["time"], data[node], PERIOD, at_time - 2 * PERIOD, 2)
         steps.append(abs(means[1] - means[0]))
     return max(steps)
+
+
+FREEZE_ARM = 1.2e-9
+FREEZE_STOP = 2.5e-9
+
+
+def freeze_lag(corner):
+    """Delay from a feedback edge at the pin to the freeze it causes, rising and falling
+
+    The freeze block runs from power-up with ARM rising after 1.2 ns, fed by the receiver from a
+    50 ohm clock, and loaded by the holds, trims and detectors that it drives in the core.
+    """
+    text = corner.preamble("freeze latency") + SUPPLY
+    text += clock_source("fb") + clock_source("cki", phase=deck.CLOCK_PHASE + PERIOD / 4, name="vcki")
+    text += f"varm arm_src 0 pwl(0 0 {FREEZE_ARM:.4g} 0 {FREEZE_ARM + 20e-12:.4g} {{vdd}})\nrarm arm_src arm 2k\n"
+    text += "xinfb fb fbp fbn vdd 0 inbuf\nvaz az 0 0\n"
+    text += "xfrz arm az fbp fbn cki frz_r frz_f slope_r slope_f active frz_h1 frz_h2 frz_h3 frz_h4 vdd 0 freeze\n"
+    text += "".join(f"c{node} {node} 0 4f\n" for node in ("frz_r", "frz_f", "frz_h1", "frz_h2", "frz_h3", "frz_h4"))
+    text += control([f"tran 1p {FREEZE_STOP:.4g} 0 2p uic", "wrdata freeze.txt v(fb) v(frz_r) v(frz_f)"],
+                    noopiter=False)
+    simulate(corner, "freeze_lag", text)
+    data = read_table(corner.folder / "freeze.txt", ["v(fb)", "v(frz_r)", "v(frz_f)"])
+    lags = []
+    for vector, sign in (("v(frz_r)", +1), ("v(frz_f)", -1)):
+        frozen = measure.crossings(data["time"], data[vector], corner.vdd / 2, +1)
+        frozen = frozen[frozen > FREEZE_ARM]
+        edges_before = measure.edge_times(data["time"], data["v(fb)"], corner.vdd, sign)
+        if len(frozen) == 0 or not np.any(edges_before < frozen[0]):
+            raise BenchError(f"{vector} never freezes after ARM in the latency run")
+        lags.append(float(frozen[0] - edges_before[edges_before < frozen[0]][-1]))
+    if not all(0 < lag < PERIOD / 4 for lag in lags):
+        raise BenchError(f"freeze latency out of range: {lags}")
+    return max(lags)
 
 
 def latency(data, vector, vdd, stop, cycles=LATENCY_CYCLES):
@@ -456,6 +493,7 @@ def is_settled(drift, span):
 FIGURE_ORDER = ["locked", "align_cycles", "skew_ps", "skew_drift_ps", "skew_span_ps", "skew_untrimmed_ps", "skew_rise_ps",
                 "skew_fall_ps", "power_mw", "duty_error_pct", "min_pulse_pct", "midlevel_step_mv",
                 "bypass_midlevel_step_mv", "band", "swing_mv", "initial_skew_ps", "offset_steps", "offset_step_ps",
+                "freeze_lag_ps",
                 "trim_rise_code", "trim_fall_code", "trim_step_rise_ps", "trim_step_fall_ps", "trip2_after_lock"]
 
 
@@ -539,6 +577,8 @@ def acquire(corner, figures, tree_delay=None):
                     + freeze_presets(corner) + correction_presets(corner))
     tree_cell = kit_cell(corner, TREE_CELL)
     light, heavy = tree_stage_delays(corner, tree_cell)
+    lag = freeze_lag(corner)
+    log(f"a hold freezes {lag * 1e12:.1f} ps after its feedback edge")
     longest = tree_delay if tree_delay else PERIOD + 2 * light
     most_stages, _ = tree_for(longest, light, heavy)
 
@@ -547,12 +587,12 @@ def acquire(corner, figures, tree_delay=None):
     text = loop_deck(corner, band, tree_cell, most_stages, HEAVY_LOAD, preset_lines)
     run = Session(corner, "loop", text, RUN_VECTORS, stop, MAX_STEP)
     try:
-        sequence(corner, figures, run, tree_delay, light, heavy, most_stages)
+        sequence(corner, figures, run, tree_delay, light, heavy, most_stages, lag)
     finally:
         run.close()
 
 
-def sequence(corner, figures, run, tree_delay, light, heavy, most_stages):
+def sequence(corner, figures, run, tree_delay, light, heavy, most_stages, lag):
     """Bypass, escape check, untrimmed acquisition and calibration, then the trimmed acquisition"""
     vdd = corner.vdd
     pins = Pins(run, vdd, {"tripen": 1, "clrflags": 1})
@@ -605,10 +645,10 @@ def sequence(corner, figures, run, tree_delay, light, heavy, most_stages):
     log(f"bypass: mid-level step {settled_step * 1e3:.3f} mV a cycle at {run.time * 1e9:.2f} ns")
 
     # escape check, as the logic will make it in bypass
-    steps = steps_needed(initial, step, cki_lag)
+    steps = steps_needed(initial, step, cki_lag, lag)
     log(f"offset step {step * 1e12:.1f} ps; initial skew {initial * 1e12:.1f} ps; {steps} offset steps")
     figures.update(bypass_midlevel_step_mv=settled_step * 1e3, initial_skew_ps=initial * 1e12,
-                   offset_steps=steps, offset_step_ps=step * 1e12)
+                   offset_steps=steps, offset_step_ps=step * 1e12, freeze_lag_ps=lag * 1e12)
     pins.set(**step_levels(steps))
     run.run_until(run.time + STEPS_SETTLE)
 

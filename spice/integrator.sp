@@ -68,14 +68,16 @@ Rva va ta {10k*rfac}
 Noa5 ta vbn vss vss nmos_rvt l=40n nfin=4 $ 10 uA tail, so the triangle's common mode does not rectify
 Noa3 ma ma vdd vdd pmos_rvt l=40n nfin=4 $ same gate drive as the trim, so sa sits where the offset is smallest
 Noa4 sa ma vdd vdd pmos_rvt l=40n nfin=4 $ pair of Noa3
-Rza sa za {30k*rfac}
-Csa za vdd {60f*cfac}
+* The zero sits near 2.8e8 rad/s, a third of the crossover, for about 50 degrees of margin. With
+* 30 kohm and 60 fF the servo rang for 8 cycles after every freeze at ss and -40 C.
+Rza sa za {15k*rfac}
+Csa za vdd {240f*cfac}
 Cpa sa vdd {12f*cfac}
 Rga sa ga {40k*rfac}
 Cga ga vdd {6f*cfac}
 Nta ca ga ts vdd pmos_rvt l=40n nfin=12 $ 15 % of the band current with its gate at 0.33 to 0.46 V
 * The servo capacitor is held at vcm during reset, so the servo starts near its working point.
-Nza za rst vcm vss nmos_lvt l=20n nfin=2 $ settles 60 fF in a few ns
+Nza za rst vcm vss nmos_lvt l=20n nfin=2 $ settles 240 fF well within the capacitor reset
 
 * servo of cb
 Nob1 mb cb ub vss nmos_slvt l=40n nfin=4 $ as Noa1
@@ -85,8 +87,8 @@ Rvb vb tb {10k*rfac}
 Nob5 tb vbn vss vss nmos_rvt l=40n nfin=4 $ as Noa5
 Nob3 mb mb vdd vdd pmos_rvt l=40n nfin=4 $ as Noa3
 Nob4 sb mb vdd vdd pmos_rvt l=40n nfin=4 $ as Noa4
-Rzb sb zb {30k*rfac}
-Csb zb vdd {60f*cfac}
+Rzb sb zb {15k*rfac}
+Csb zb vdd {240f*cfac}
 Cpb sb vdd {12f*cfac}
 Rgb sb gb {40k*rfac}
 Cgb gb vdd {6f*cfac}

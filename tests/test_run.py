@@ -218,3 +218,12 @@ def test_settled_fails_without_figures():
         run.is_settled(float("nan"), 1e-12)
     with pytest.raises(run.BenchError):
         run.is_settled(0.1e-12, -1e-12)
+
+
+def test_steps_needed_counts_the_freeze_lag():
+    # FB 43 ps ahead of a CKI edge looks clear, but its hold opens 43 ps later, at the triangle's turn
+    assert run.steps_needed(149.5e-12, 62e-12, 192.7e-12) == 0
+    assert run.steps_needed(149.5e-12, 62e-12, 192.7e-12, 42.7e-12) == 1
+    # the lag moves the opening later, so an edge just after a CKI edge gets clear of it
+    assert run.escape_needed(210e-12, 192.7e-12)
+    assert not run.escape_needed(210e-12 + 42.7e-12, 192.7e-12)
