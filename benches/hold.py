@@ -12,12 +12,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import deck, measure  # noqa: E402
 from model.deck import PERIOD, BenchError, log  # noqa: E402
+from benches import supply  # noqa: E402
 
 CYCLES = 1000
 LATENCY_BITS = 7
 OFFSET_BITS = 6
 PROBE_BAND = 4
-PROBE_STOP = 28 * PERIOD
 
 # Swing window of the band search at 2.0 GHz, so the slowest and fastest slopes of any band
 SLOW_SWING = 0.160
@@ -159,18 +159,8 @@ def band_bits(band):
 
 
 def band_run(corner):
-    """Band the band search would pick at 2.0 GHz, from the swing of one integrator"""
-    text = corner.preamble("hold bench, band") + "vdd vdd 0 {vdd}\n" + deck.clock_source("clk_in")
-    text += SETTLE_PARTS.replace("xintb", "*xintb")
-    text += "".join(f"xh{k} c{k} h{k} 0 0 {FIXED_PLATES} vbn vdd 0 hold\n" for k in (1, 2))
-    text += band_bits(PROBE_BAND)
-    text += f"vrst rstint 0 pwl(0 {{vdd}} {2 * PERIOD:.4g} {{vdd}} {2 * PERIOD + 10e-12:.4g} 0)\n"
-    text += deck.control([f"tran 1p {PROBE_STOP:.4g} 0 5p", "wrdata band.txt v(c2)"], shunt=True)
-    deck.simulate(corner, "band", text)
-    data = deck.read_table(corner.folder / "band.txt", ["v(c2)"])
-    last = data["time"] > PROBE_STOP - 2 * PERIOD
-    swing = float(np.ptp(data["v(c2)"][last]))
-    band, _ = deck.pick_band(swing, PROBE_BAND, SLOW_SWING, FAST_SWING)
+    """Band the band search would pick at 2.0 GHz, from the supply bench's settled probe"""
+    band, swing = supply.Sawtooth(corner, probe_only=True).probe()
     log(f"band {PROBE_BAND} swing {swing * 1e3:.1f} mV, band {band} picked")
     return band
 

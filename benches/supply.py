@@ -21,7 +21,9 @@ PROBE_BAND = 4
 # 2.5 ps is 200 points a cycle, the least that jitter needs
 STEP = 2.5e-12
 RECEIVER_STOP = 16 * PERIOD
-PROBE_CYCLES = 3
+# From the servos' operating point the mid-levels move by up to 15 mV for about 8 cycles, so the
+# band probe reads its swing after 12
+PROBE_CYCLES = 12
 # The servos ring for about 20 cycles at ss, and settling needs only 50 points a cycle.
 SETTLE_CYCLES = 20
 SETTLE_STEP = 10e-12
@@ -174,15 +176,15 @@ def bias_ripple_offsets(corner):
 class Sawtooth:
     """Bench decks at one corner, started near the working point with both held levels frozen"""
 
-    def __init__(self, corner):
+    def __init__(self, corner, probe_only=False):
         self.corner = corner
         self.phase, receiver = receiver_run(corner)
         self.receiver_presets = preset_lines(receiver)
+        if probe_only:
+            return
 
         # probe the swing without the detectors and choose the band as the logic does
-        data, _ = self.settle("probe", PROBE_BAND, PROBE_CYCLES)
-        swing = float(np.ptp(data["v(c1)"][data["time"] >= (PROBE_CYCLES - 1) * PERIOD]))
-        self.band, _ = deck.pick_band(swing, PROBE_BAND)
+        self.band, swing = self.probe()
         log(f"band {PROBE_BAND} swing {swing * 1e3:.1f} mV, band {self.band} chosen")
 
         # settle at that band and take the held levels 150 ps into the ramps after each CKI edge
@@ -201,6 +203,13 @@ class Sawtooth:
         self.presets = {key: value for key, value in values.items()
                         if not key.startswith(("v(xh3.", "v(xh2.", "v(h3)", "v(h2)", "v(cin"))}
         self.presets.update({"h3": held["c3"], "h2": held["c2"]})
+
+    def probe(self):
+        """Band that the band search picks, from the swing at the probe band, and that swing"""
+        data, _ = self.settle("probe", PROBE_BAND, PROBE_CYCLES)
+        swing = float(np.ptp(data["v(c1)"][data["time"] >= (PROBE_CYCLES - 1) * PERIOD]))
+        band, _ = deck.pick_band(swing, PROBE_BAND)
+        return band, swing
 
     def settle(self, name, band, cycles):
         """Sawtooth alone with tracking holds, from the servo operating point"""

@@ -562,12 +562,9 @@ def whole_periods(at_time):
 
 def acquire(corner, figures, tree_delay=None):
 
-    # pick the band from the swing
-    swing4, _, nodes = integrator_run(corner, 4)
-    band, predicted = deck.pick_band(swing4)
-    swing = swing4
-    if band != 4:
-        swing, _, nodes = integrator_run(corner, band)
+    # pick the band from the swing, as every block bench does
+    band, swing4 = supply.Sawtooth(corner, probe_only=True).probe()
+    swing, _, nodes = integrator_run(corner, band)
     log(f"band 4 swing {swing4 * 1e3:.1f} mV; band {band} swing {swing * 1e3:.1f} mV")
     figures.update(band=band, swing_mv=swing * 1e3)
 
