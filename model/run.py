@@ -47,6 +47,8 @@ BYPASS_BEFORE_DISARM = 2 * PERIOD
 RETRACK = 20 * PERIOD
 LEGS_BACK = 4 * PERIOD
 LOCK_AFTER_ARM = 12.0e-9
+# The run then goes on, two cycles at a time, until the skew counts as settled, for at most this many
+MORE_CYCLES = 16
 # The skew is the worst edge of the last 8 cycles, once the mean moved under 1 ps over them and
 # they span under 2 ps
 SKEW_CYCLES = 8
@@ -493,7 +495,7 @@ def is_settled(drift, span):
 FIGURE_ORDER = ["locked", "align_cycles", "skew_ps", "skew_drift_ps", "skew_span_ps", "skew_untrimmed_ps", "skew_rise_ps",
                 "skew_fall_ps", "power_mw", "duty_error_pct", "min_pulse_pct", "midlevel_step_mv",
                 "bypass_midlevel_step_mv", "band", "swing_mv", "initial_skew_ps", "offset_steps", "offset_step_ps",
-                "freeze_lag_ps",
+                "freeze_lag_ps", "settle_cycles",
                 "trim_rise_code", "trim_fall_code", "trim_step_rise_ps", "trim_step_fall_ps", "trip2_after_lock"]
 
 
@@ -580,7 +582,8 @@ def acquire(corner, figures, tree_delay=None):
     most_stages, _ = tree_for(longest, light, heavy)
 
     stop = (FIRST_LOOK + START_CYCLES * PERIOD + STEP_LOOK + SETTLE_CYCLES * PERIOD + STEPS_SETTLE + 2 * PERIOD
-            + CALIBRATION_END + BYPASS_BEFORE_DISARM + RETRACK + LEGS_BACK + 2 * PERIOD + LOCK_AFTER_ARM)
+            + CALIBRATION_END + BYPASS_BEFORE_DISARM + RETRACK + LEGS_BACK + 2 * PERIOD + LOCK_AFTER_ARM
+            + MORE_CYCLES * PERIOD)
     text = loop_deck(corner, band, tree_cell, most_stages, HEAVY_LOAD, preset_lines)
     run = Session(corner, "loop", text, RUN_VECTORS, stop, MAX_STEP)
     try:
@@ -685,8 +688,13 @@ def sequence(corner, figures, run, tree_delay, light, heavy, most_stages, lag):
     run.run_until(relock + CLEAR_AFTER_ARM)
     pins.set(clrflags=0)
     run.run_until(relock + LOCK_AFTER_ARM)
-    data = run.data()
-    figures.update(lock_figures(corner, data, relock, arm - PERIOD))
+    found = lock_figures(corner, run.data(), relock, arm - PERIOD)
+    more = 0
+    while not is_settled(found["skew_drift_ps"] * 1e-12, found["skew_span_ps"] * 1e-12) and more < MORE_CYCLES:
+        more += 2
+        run.run_until(relock + LOCK_AFTER_ARM + more * PERIOD)
+        found = lock_figures(corner, run.data(), relock, arm - PERIOD)
+    figures.update(found, settle_cycles=more)
     print_figures(figures)
 
 
