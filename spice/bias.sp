@@ -20,11 +20,14 @@ Rc vcm vwl {9.143k*rfac}
 Rd vwl vss {30.857k*rfac}
 
 * decoupling
-* The 1 pF on vcm cuts 50 MHz supply ripple on the triangles' mid-level about 6x. It makes
-* vcm settle in 100 to 200 ns after power-up, about the length of the capacitor reset.
+* A frozen hold's level follows vdd by about 31 %, through the down plates of its trim DACs, so
+* 31 % of the 1 pF on vcm goes to vdd. Above a few MHz vcm and with it the triangles' mid-level
+* then move with the held levels, and the crossings stay put. The capacitor makes vcm settle in
+* 100 to 200 ns after power-up, about the length of the capacitor reset.
 Cbn vbn vss {50f*cfac}
 Cbp vbp vdd {50f*cfac}
-Ccm vcm vss {1p*cfac}
+Ccm vcm vss {0.69p*cfac}
+Ccm_supply vcm vdd {0.31p*cfac}
 Cwh vwh vss {250f*cfac}
 Cwl vwl vss {250f*cfac}
 

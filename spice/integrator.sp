@@ -5,12 +5,15 @@
 Nn1a d1 vbn vss vss nmos_rvt l=40n nfin=7 $ 17.5 uA from the 5 uA reference
 Nn1b e1 vbn vss vss nmos_rvt l=40n nfin=2 $ two fins more for the 1.29 step
 Nsb0 e1 b0 d1 vss nmos_lvt l=20n nfin=6 $ a few mV drop at 5 uA
-Nrs1 g2 rst d1 vdd pmos_slvt l=20n nfin=7 $ passes 22.5 uA with 0.3 V of gate drive
+* The cascode holds d1 near 0.16 V while g2 follows vdd. Without it the first mirror's current
+* followed supply ripple through its drain, and the servos let the mid-levels move with it.
+Ncas1 d1c vcn d1 vss nmos_slvt l=20n nfin=24 $ low threshold and wide, so d1 stays near 0.16 V for the mirror ratio
+Nrs1 g2 rst d1c vdd pmos_slvt l=20n nfin=7 $ passes 22.5 uA with 0.3 V of gate drive
 
 * band stage 1, x1 or x1.71
-Np2d g2 g2 vdd vdd pmos_rvt l=40n nfin=14 $ 1.25 to 1.6 uA a fin
-Np2a g3 g2 vdd vdd pmos_rvt l=40n nfin=7 $ 1:2 copy
-Np2b e2 g2 vdd vdd pmos_rvt l=40n nfin=5 $ 12:7 with Np2a
+Np2d g2 g2 vdd vdd pmos_lvt l=40n nfin=27 $ 0.65 to 0.85 uA a fin, low threshold for the cascode's headroom
+Np2a g3 g2 vdd vdd pmos_lvt l=40n nfin=14 $ 14:27 makes up the 4 % that the cascode's lower d1 costs
+Np2b e2 g2 vdd vdd pmos_lvt l=40n nfin=10 $ 12:7 with Np2a
 Nsb1 e2 b1 g3 vss nmos_lvt l=20n nfin=6 $ a few mV drop at 6 uA
 
 * band stage 2, x1 or x2.89
@@ -96,8 +99,12 @@ Ntb cb gb ts vdd pmos_rvt l=40n nfin=12 $ as Nta
 Nzb zb rst vcm vss nmos_lvt l=20n nfin=2 $ as Nza
 
 * integrating capacitors
-Cca ca vss {64f*cfac}
-Ccb cb vss {64f*cfac}
+* A third of each capacitor goes to vdd, so that the triangles take the same share of supply
+* ripple as the frozen holds they are compared with.
+Cca ca vss {44f*cfac}
+Cca_supply ca vdd {20f*cfac}
+Ccb cb vss {44f*cfac}
+Ccb_supply cb vdd {20f*cfac}
 
 * wire load
 Cw01 ca vss {0.15f*wfac}
@@ -133,4 +140,5 @@ Cw30 vb vss {0.15f*wfac}
 Cw31 tb vss {0.15f*wfac}
 Cw32 zb vss {0.15f*wfac}
 Cw33 gb vss {0.15f*wfac}
+Cw34 d1c vss {0.15f*wfac}
 .ends
