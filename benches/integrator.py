@@ -11,6 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import deck, measure  # noqa: E402
 from model.deck import PERIOD, BenchError, log  # noqa: E402
+from benches import supply  # noqa: E402
 
 BANDS = 8
 STEP_BANDS = (0, 4, 7)
@@ -18,7 +19,7 @@ SETTLE_PERIODS = 8
 STEP_OBSERVE = 9
 PLAIN_PERIODS = 3
 RELEASE_PERIODS = 2
-# the two nodes leave the reset tied together, so the first band waits out a larger offset
+# the first band leaves the servos' operating point, whose clocks sit at mid-supply
 FIRST_SETTLE_PERIODS = 10
 SPEC_LOW, SPEC_HIGH = 1.6e9, 2.4e9
 DUTY_RUN_PERIODS = 8
@@ -216,11 +217,28 @@ def dcc_presets(corner, duty):
     return "\n".join(lines) + "\n", phase
 
 
+def servo_start(corner, band):
+    """.ic lines that start the integrator at its servos' operating point at one band
+
+    From a reset the servos take 35 to 50 cycles to recover, which the step and duty runs would
+    read as their own overshoot and mid-level error. The start-up bench covers the reset.
+    """
+    values = supply.servo_presets(corner, band)
+    chosen = {}
+    for key, value in values.items():
+        if key.startswith("xinta."):
+            chosen["xint." + key[len("xinta."):]] = value
+        elif key.startswith(("xbias.", "xh1.", "xh2.")) or key in ("c1", "c2", "h1", "h2", *supply.BIAS_NETS):
+            chosen[key] = value
+    if len(chosen) < 20:
+        raise BenchError("the servo operating point gave no integrator nodes")
+    return supply.preset_lines(chosen)
+
+
 def integrator_deck(corner, title, duty, presets, bands, stop, kicks=()):
     text = corner.preamble(title) + "vdd vdd 0 {vdd}\nvddi vddi 0 {vdd}\n"
     text += deck.clock_source("clk_in", duty=duty) + PARTS + OTHER_LOAD + presets
-    release = RELEASE_PERIODS * PERIOD
-    text += f"vrst rst 0 pwl(0 {{vdd}} {release:.5g} {{vdd}} {release + 20e-12:.5g} 0)\n"
+    text += "vrst rst 0 0\n"
     for bit in range(3):
         text += band_source(bit, bands)
     points = ["0 0"]
@@ -272,6 +290,7 @@ def window_figures(data, edges, first, last, vdd):
 def band_sweep(corner):
     segments = schedule()
     presets, phase = dcc_presets(corner, 0.5)
+    presets += servo_start(corner, segments[0]["band"])
     bands = [(0.0, segments[0]["band"])] + [(s["start"] * PERIOD, s["band"]) for s in segments[1:]]
     kicks = [kick_time(s["step"], phase) for s in segments if s["step"] is not None]
     stop = segments[-1]["stop"] * PERIOD
@@ -312,6 +331,7 @@ def working_band(results, frequency=1 / PERIOD):
 
 def duty_run(corner, band, duty):
     presets, _ = dcc_presets(corner, duty)
+    presets += servo_start(corner, band)
     stop = (RELEASE_PERIODS + DUTY_RUN_PERIODS) * PERIOD
     name = f"duty{int(round(duty * 100))}"
     data = run(corner, name, integrator_deck(corner, f"{name} at band {band}", duty, presets, [(0.0, band)], stop))
@@ -332,9 +352,10 @@ def bench(corner):
     overlap = smallest_overlap(ranges)
     slope = slowest_slope(ranges, [r["slope"] for r in results])
     band = working_band(results)
-    duties = [duty_run(corner, band, duty) for duty in (0.45, 0.55)]
-    at_half = [r for r in results if r["band"] == band][0]
-    duties.append(at_half)
+    # mid-level and linearity from settled runs at the working band, since the sweep's short
+    # segments still carry each band change
+    duties = [duty_run(corner, band, duty) for duty in (0.45, 0.50, 0.55)]
+    at_half = duties[1]
     mid_error = max(abs(d["middle"] - d["vcm"]) for d in duties)
     ramp = max(d["linearity"] for d in duties)
     stepped = [r for r in results if "step" in r]

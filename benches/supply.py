@@ -247,7 +247,9 @@ class Sawtooth:
         text += wire_loads(RECEIVER_NETS + BIAS_NETS + SAWTOOTH_NETS + OUTPUT_NETS)
         text += band_pins(self.band) + "vrst rstint 0 0\n" + freeze_pins(True)
         text += self.receiver_presets + preset_lines(values)
-        text += deck.control([transient(stop), f"wrdata {name}.txt " + " ".join(VECTORS)])
+        # The detectors' bistable flags leave ff_cold no operating point without the 10 Gohm shunt of the
+        # whole-core decks, which draws 70 pA from a held node, 0.04 mV over the run.
+        text += deck.control([transient(stop), f"wrdata {name}.txt " + " ".join(VECTORS)], shunt=True)
         deck.simulate(self.corner, f"supply_{name}", text)
         return deck.read_table(self.corner.folder / f"{name}.txt", VECTORS)
 
