@@ -14,10 +14,13 @@ from model.deck import PERIOD, BenchError, log  # noqa: E402
 from benches import supply  # noqa: E402
 
 BANDS = 8
-STEP_BANDS = (0, 4, 7)
-SETTLE_PERIODS = 8
+PLAIN_PERIODS = 5
+# The step run kicks C1 once its start from the servos' operating point has died down, watches the
+# response and takes the settled level from the last periods.
+KICK_PERIOD = 14
 STEP_OBSERVE = 9
-PLAIN_PERIODS = 3
+SETTLED_PERIODS = 4
+STEP_STOP = KICK_PERIOD + 1 + STEP_OBSERVE + 2 * SETTLED_PERIODS
 RELEASE_PERIODS = 2
 # the first band leaves the servos' operating point, whose clocks sit at mid-supply
 FIRST_SETTLE_PERIODS = 10
@@ -168,17 +171,12 @@ def band_source(bit, schedule):
 
 
 def schedule():
-    """Band segments, step times and measurement windows of the band sweep, in periods"""
-    at = RELEASE_PERIODS + FIRST_SETTLE_PERIODS - SETTLE_PERIODS
+    """Band segments and measurement windows of the band sweep, in periods"""
+    at = RELEASE_PERIODS + FIRST_SETTLE_PERIODS - PLAIN_PERIODS
     segments = []
     for band in range(BANDS):
-        if band in STEP_BANDS:
-            length = SETTLE_PERIODS + 1 + STEP_OBSERVE
-            step = at + SETTLE_PERIODS
-        else:
-            length, step = PLAIN_PERIODS, None
-        segments.append({"band": band, "start": at, "stop": at + length, "step": step})
-        at += length
+        segments.append({"band": band, "start": at, "stop": at + PLAIN_PERIODS})
+        at += PLAIN_PERIODS
     return segments
 
 
@@ -289,35 +287,41 @@ def window_figures(data, edges, first, last, vdd):
 
 def band_sweep(corner):
     segments = schedule()
-    presets, phase = dcc_presets(corner, 0.5)
+    presets, _ = dcc_presets(corner, 0.5)
     presets += servo_start(corner, segments[0]["band"])
     bands = [(0.0, segments[0]["band"])] + [(s["start"] * PERIOD, s["band"]) for s in segments[1:]]
-    kicks = [kick_time(s["step"], phase) for s in segments if s["step"] is not None]
     stop = segments[-1]["stop"] * PERIOD
-    data = run(corner, "sweep", integrator_deck(corner, "sweep of the bands", 0.5, presets, bands, stop, kicks))
+    data = run(corner, "sweep", integrator_deck(corner, "sweep of the bands", 0.5, presets, bands, stop))
     edges = rising_edges(data, corner.vdd)
     results = []
     for segment in segments:
-        if segment["step"] is None:
-            first, last = (segment["stop"] - 2) * PERIOD, segment["stop"] * PERIOD
-        else:
-            first, last = (segment["step"] - 2) * PERIOD, segment["step"] * PERIOD
+        first, last = (segment["stop"] - 2) * PERIOD, segment["stop"] * PERIOD
         figures = window_figures(data, edges, first, last, corner.vdd)
         figures["band"] = segment["band"]
-        if segment["step"] is not None:
-            kick = kick_time(segment["step"], phase)
-            size = jump(data["time"], data["v(c1)"], kick, deck.EDGE)
-            after = edges[(edges > kick) & (edges <= segment["stop"] * PERIOD + PERIOD / 4)]
-            errors = period_means(data["time"], data["v(c1)"], after) - figures["middle"]
-            figures["overshoot"], figures["settle"] = step_response(errors, size)
-            figures["step"] = size
-            figures["errors"] = errors
         results.append(figures)
         log(f"band {segment['band']}: swing {figures['swing'] * 1e3:.1f} mV, mid {1e3 * (figures['middle'] - figures['vcm']):+.2f} mV, "
-            f"slope {figures['slope'] * 1e-9:.3f} mV/ps, linearity {figures['linearity']:.2f} %"
-            + (f", step {figures['step'] * 1e3:+.1f} mV, overshoot {figures['overshoot']:.1f} %, settles in {figures['settle']} periods"
-               if "step" in figures else ""))
+            f"slope {figures['slope'] * 1e-9:.3f} mV/ps, linearity {figures['linearity']:.2f} %")
     return results
+
+
+def step_run(corner, band):
+    """Overshoot and settling of the servo after a kick of C1 at one band"""
+    presets, phase = dcc_presets(corner, 0.5)
+    presets += servo_start(corner, band)
+    kick = kick_time(KICK_PERIOD, phase)
+    stop = STEP_STOP * PERIOD
+    data = run(corner, "step", integrator_deck(corner, f"step at band {band}", 0.5, presets, [(0.0, band)], stop,
+                                                 [kick]))
+    edges = rising_edges(data, corner.vdd)
+    size = jump(data["time"], data["v(c1)"], kick, deck.EDGE)
+    after = edges[edges > kick]
+    means = period_means(data["time"], data["v(c1)"], after)
+    if len(means) < STEP_OBSERVE + SETTLED_PERIODS:
+        raise BenchError(f"only {len(means)} whole periods after the kick")
+    settled = float(np.mean(means[-SETTLED_PERIODS:]))
+    overshoot, settle = step_response(means[:-SETTLED_PERIODS] - settled, size)
+    log(f"step at band {band}: {size * 1e3:+.1f} mV, overshoot {overshoot:.1f} %, settles in {settle} periods")
+    return overshoot, settle
 
 
 def working_band(results, frequency=1 / PERIOD):
@@ -358,9 +362,7 @@ def bench(corner):
     at_half = duties[1]
     mid_error = max(abs(d["middle"] - d["vcm"]) for d in duties)
     ramp = max(d["linearity"] for d in duties)
-    stepped = [r for r in results if "step" in r]
-    overshoot = max(r["overshoot"] for r in stepped)
-    settle = max(r["settle"] for r in stepped)
+    overshoot, settle = step_run(corner, band)
 
     deck.print_figure("cover_low_ghz", low / 1e9, 3)
     deck.print_figure("cover_high_ghz", high / 1e9, 3)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Tuning curves of the integrator bands"""
-# Generates doc/tuning_curves.png from the integrator bench's band sweep at the four corners.
+# Generates doc/tuning_curves.png from the integrator bench's band sweep at every corner of the locked limits.
 import pathlib
 import sys
 
@@ -15,7 +15,7 @@ import integrator  # noqa: E402
 from model import deck  # noqa: E402
 from model.deck import PERIOD  # noqa: E402
 
-CORNERS = ("tt", "ss", "ff", "ff_cold")
+CORNERS = tuple(deck.corners())
 OUTPUT = ROOT / "doc" / "tuning_curves.png"
 
 

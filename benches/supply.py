@@ -24,6 +24,8 @@ RECEIVER_STOP = 16 * PERIOD
 # From the servos' operating point the mid-levels move by up to 15 mV for about 8 cycles, so the
 # band probe reads its swing after 12
 PROBE_CYCLES = 12
+# 10 ps steps cut each peak of the triangle by up to 5 ps of its slope, 8 % of the swing
+PROBE_STEP = 2e-12
 # The servos ring for about 20 cycles at ss, and settling needs only 50 points a cycle.
 SETTLE_CYCLES = 20
 SETTLE_STEP = 10e-12
@@ -206,12 +208,12 @@ class Sawtooth:
 
     def probe(self):
         """Band that the band search picks, from the swing at the probe band, and that swing"""
-        data, _ = self.settle("probe", PROBE_BAND, PROBE_CYCLES)
+        data, _ = self.settle("probe", PROBE_BAND, PROBE_CYCLES, PROBE_STEP)
         swing = float(np.ptp(data["v(c1)"][data["time"] >= (PROBE_CYCLES - 1) * PERIOD]))
         band, _ = deck.pick_band(swing, PROBE_BAND)
         return band, swing
 
-    def settle(self, name, band, cycles):
+    def settle(self, name, band, cycles, step=SETTLE_STEP):
         """Sawtooth alone with tracking holds, from the servo operating point"""
         servo = servo_presets(self.corner, band)
         chosen = {key: value for key, value in servo.items()
@@ -223,7 +225,7 @@ class Sawtooth:
         text += self.receiver_presets + preset_lines(chosen)
         stop = cycles * PERIOD
         vectors = ["v(clk_in)", "v(cki)", "v(c1)", "v(c2)", "v(c3)", "v(c4)"]
-        text += deck.control(["set filetype=ascii", transient(stop, 0, SETTLE_STEP),
+        text += deck.control(["set filetype=ascii", transient(stop, 0, step),
                               f"wrdata {name}.txt " + " ".join(vectors), f"write {name}.raw"])
         deck.simulate(self.corner, f"supply_{name}", text)
         data = deck.read_table(self.corner.folder / f"{name}.txt", vectors)
