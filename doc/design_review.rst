@@ -318,3 +318,96 @@ reviewer who had only the specification and the plan, which added P1 to P6.
      - A relock that still shows SIGN beyond the window on the same edge reruns the latency
        calibration.
      - Not built yet: the logic bench case.
+
+Review of the corners
+---------------------
+
+The loop on transistors at tt, ss, ff and ff_cold was reviewed by reading the changed netlists, the loop
+bench and the waveforms of a clean-clone CI run, and the revised plan was read once more by a reviewer
+who had only the specification and the plan (K8 to K12). A held-out loop run of the review gave K13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - At ss, −40 °C and 0.665 V with passives +20 % CKI settled at 40 % duty, no band covered
+       2.0 GHz, the supply jitter was 18.3 ps and the duty error under mismatch 8.6 %.
+     - high
+     - Corner ss_cold in the locked limits. Band steps of about 1.3 (band 7 covers 2.4 GHz at
+       ss_cold), the phase comparator's threshold resistor at 64 kΩ, the frozen holds' share of
+       supply ripple matched on the integrating and vcm capacitors, a 48-fin detector pair.
+     - Every row at ss_cold in ``signoff run``.
+   * - K2
+     - FIRED_R and FIRED_F stay inside the core, so the auto-zero has no readout.
+     - high
+     - FIRED_R and FIRED_F become core outputs.
+     - Not built yet: the logic's auto-zero in a transistor run (``logic`` in ``signoff/pending``).
+   * - K3
+     - A code computed from one step and one skew is not a calibration.
+     - high
+     - The logic's walk on SIGN, one LSB at a time, is the calibration.
+     - Not built yet: the loop with the logic acting (``logic``).
+   * - K4
+     - A skew ringing with the servo passed the settling rule (−6.4, +6.4, +1.7 ps).
+     - medium
+     - Settled also needs the last 8 cycles to span less than 2 ps. The loop run goes on, two cycles
+       at a time, until its skew has settled, for at most 16 more cycles.
+     - ``tests/test_measure.py`` and ``tests/test_run.py`` on a ringing record; loop bench
+       (``skew_span_ps``, ``settle_cycles``).
+   * - K5
+     - The duty row under mismatch was met by the draw: the same seeds read 2.78 and 4.51 %.
+     - high
+     - Each offset is drawn from the seed and the device's path.
+     - ``tests/test_mismatch.py`` reorders devices and cells; duty bench at ss and ss_cold.
+   * - K6
+     - NEAR's windows cover most of the period and NEAR sets after each release of the clear.
+     - high
+     - Windows of 40 to 60 ps on each side, fresh samples only.
+     - Not built yet (``near_in_loop``).
+   * - K7
+     - Dead corner files named a machine path.
+     - low
+     - Removed. Every header, the sizing tables' included, is written from the locked limits with the
+       models under ``PDK_ROOT``, and the development decks take theirs from ``benches/blocks/run.py``.
+     - ``tests/test_deck.py``, ``tests/test_blocks.py``.
+   * - K8
+     - The logic's walk in the loop has no time budget.
+     - high
+     - Steps after three agreeing samples, a run that counts as settled only with the refinement
+       finished, a timed pilot.
+     - Not built yet (``logic``).
+   * - K9
+     - At ss_cold no band search could succeed and the supply split was not redone.
+     - high
+     - Bands re-spaced as in K1. CKI is within 0.2 % of 50 % at ss_cold once settled. The supply
+       jitter was split again by rippling one block's supply at a time (Design failures, Supply
+       jitter at ss and ss_cold).
+     - Integrator bench (``cover_low_ghz``, ``cover_high_ghz``, ``overlap_pct``, ``mid_error_mv`` at
+       45, 50 and 55 % duty) and supply bench at ss_cold.
+   * - K10
+     - The trough case after a trim is missed at 1.6 GHz and 45 % duty.
+     - high
+     - FIRED cleared after each step; NEAR watches PR and PF in lock.
+     - Not built yet (``logic``, ``near_in_loop``).
+   * - K11
+     - The fine offset steps have no lower bound.
+     - medium
+     - Steps of 38 to 60 ps, the count in BAND[5:3], wrap by removal.
+     - Outbuf bench; not built yet: the logic's escape check (``offset_step_size``).
+   * - K12
+     - A worst-of-20 duty figure still rests on the draw.
+     - medium
+     - The design target is the mean plus three standard deviations of the 20 per-seed errors, at
+       most 3 % at ss and ss_cold, printed beside the row.
+     - Duty bench (``target_pct``); unmet at ss (``duty_target``).
+   * - K13
+     - Nothing corrects a slow drift in lock.
+     - high
+     - Background tracking of the latency codes in lock.
+     - Not built yet (``logic``).

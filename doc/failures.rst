@@ -1,11 +1,112 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first loop was built, with its cause and the fix. Figures name
+Each entry is a failure met while the loop was built, with its cause and the fix. Figures name
 the run that showed them. Schematic means a block bench in ngspice on the transistor netlist.
 
 Corners
 -------
+
+No band covered 2.0 GHz at ss_cold
+   At ss, −40 °C and 0.665 V with passives +20 % the integrator's highest band reached only 1.98 GHz
+   (integrator bench, transistors). The self-biased reference runs in weak inversion, so its current is
+   nearly proportional to absolute temperature and falls to 0.54 of its ss value at −40 °C, on top of
+   the passives' 1.44. Fix: band steps of about 1.3 (9:7, 12:7 and 26:9 in the three band stages) in
+   place of 1.25, so band 7 carries 1.34 times its former current. The bands now cover 0.33 to
+   2.89 GHz at ss_cold and 1.10 to 8.13 GHz at ff, with at least 27 % overlap.
+
+CKI not settled in the phase comparator bench at ss_cold
+   The bench's 20-cycle settling run from a supply ramp ended with CKI at 40 % duty. From the ramp the
+   corrector's control node slews from vdd on its 150 fF, so CKI starts toggling only 7.3 ns after the
+   ramp at ss_cold (3.7 ns at tt) and is within 0.1 % of 50 % by 10.3 ns (``make block DECK=dcc_tb``).
+   Fix: the settling run lasts 32 cycles. The capacitor reset of the product is far longer.
+
+Output flop powered up set at ss_cold
+   The correction bench found no OUT edge after its set pulse, because at ss_cold srflop powered up
+   with OUT high. Fix: the bench clears the flop before it sets it.
+
+Phase comparator threshold at ss_cold
+   With 72 kΩ the threshold read 42.5 ps at ss_cold and 46 ps at 1.6 and 2.4 GHz. Fix: 64 kΩ, which
+   reads 40.0 ps at ss_cold and 27.5 ps at ff (phasecomp bench).
+
+Servos slow to recover from the reset
+   Started from a reset, the integrators' mid-levels swing by 250 mV and take 35 cycles at tt and 50 at
+   ss_cold to settle (development run of the loop bench's integrator deck for 80 periods), because the
+   band mirrors start when the reset falls and the servo, at 15 % of the band current, slews. The loop
+   bench took its presets and the band from a 24-period run of that kind, so it read swings of 158
+   to 337 mV where the settled swings are 104 to 191 mV, and it picked the wrong band. Fix: the loop,
+   supply, duty, hold and integrator benches start the integrators from the servos' operating point
+   (clocks at mid-supply) and the corrector's settled state, and pick the band from one probe of 12
+   cycles with 2 ps steps. Not fixed in the circuit (``startup`` in ``signoff/pending``).
+
+Freeze at the triangle's turn at ss
+   At ss the escape check found the feedback edges 43 ps from the CKI edges and added no offset step,
+   but the hold froze 37 ps after the feedback edge, 6 ps before the triangle's turn, so detector R
+   fired once and OUT stopped (development run of ``model/run.py loop --corner ss``). Fix: the loop
+   bench measures the hold's freeze latency in a short run of the receiver and the freeze block
+   (26 to 43 ps over the corners) and adds it to the feedback edge before the escape check.
+
+Servo ringing after every freeze (fourth attempt at the servo step)
+   At ss_cold the mid-levels rang for about 8 cycles after each freeze (±5 mV, a damping ratio near
+   0.13), so the calibration read 2.70 and 2.06 ps a code where the codes moved the skew by 1.39 and
+   0.74 ps, and the trimmed relock settled at 19.2 ps (loop bench on commit 0edddc1). The servo's zero
+   was at 5.6e8 rad/s against a crossover near 1.7e9 rad/s, with the ripple filters' poles at 3.3e9
+   and 4.2e9 rad/s, about 20° of margin. Fix: 15 kΩ and 240 fF in the zero, which halves the
+   crossover and puts the zero at 2.8e8 rad/s, about 50° of margin by hand. A 9 mV kick of C1 now
+   overshoots by 16 % at tt and 27 % at ss_cold and settles in 6 and 7 periods (integrator bench's
+   step run), where the first servo undershot by 87 % and rang. 12 kΩ and 300 fF, or 20 kΩ and 150 fF,
+   read 25 % and 54 % at ss_cold (development runs of the same deck). The price is a slow closed-loop
+   pole near the zero, so at ss the trimmed relock still drifted 2.5 ps over its last 8 cycles after
+   12 ns. Fix: the loop run goes on until its skew has settled, for at most 16 more cycles.
+
+Duty under mismatch at ss and ss_cold
+   Drawn by the device's path, the same 20 seeds read 3.30 % at ss and 4.50 % at ss_cold on the
+   previous detector (design target, the mean plus three standard deviations, 5.38 and 6.99 %). Runs
+   with the offsets on one group of devices at a time showed the input pair and its mirror load
+   (four fifths of the pair's own offset) as the main terms; the pulse generator and flop add under
+   0.05 points. Three attempts: resistive loads and a 64-fin pair read 2.51 % (target 3.80 %) at
+   ss_cold; a 128-fin pair with a larger second stage met the target (2.62 % at ss, 2.57 % at ss_cold)
+   but broke the correction stage, whose replica detectors hold their sample on 2 fF, which the larger
+   gate kicked (the stop case never returned to the CLK_IN leg, the replica mismatch grew to 7.3 ps);
+   a 48-fin pair with 5.3 kΩ loads reads 2.05 % at ss and 1.75 % at ss_cold with targets of 3.14 and
+   2.82 %. The resistive loads first collapsed the gain at ss, because the 6-fin select switches
+   dropped 0.1 V and pushed the pair into triode; 12-fin switches fixed that. Not fixed: the target
+   at ss (``duty_target``).
+
+Held levels sampled off the replayed cycle
+   The duty bench replays one recorded cycle of the triangles with its drift taken out, but took the
+   held levels from the raw record, so at ss_cold, where the mid-level still moved 11 mV a cycle, the
+   two differed by the drift and the duty error without mismatch read 1.94 points. Fix: the held
+   levels come from the same closed cycle (0.07 points).
+
+Hold drift read from the reference's recovery
+   With the 64-fin pair the hold bench's 8 ns drift run read 11.6 ps at ss. The freezes kick vbn by a
+   few millivolts and the reference recovers with a time constant near 1.5 ns, which the pair couples
+   into the held level, and the bench multiplied that settling slope by 1,000 cycles. Fix: the slope
+   comes from the last 2.5 ns of a 20 ns run, and the run fails if vbn still moves by more than 20 µV
+   over that window.
+
+Supply jitter at ss and ss_cold
+   The supply bench read 13.56 ps at ss. Rippling one block's supply at a time showed that the frozen
+   holds' trim DACs, whose down plates sit at vdd, put about 31 % of the ripple on the held level
+   (7.8 ps at ss, 9.4 ps at ss_cold), while the triangles and vcm followed ground. The first band
+   mirror's drain followed vdd, so the band current and the mid-level moved with the ripple, and the
+   corrector's ramp current follows vdd through its bias resistor. Fix: 20 fF of each 64 fF integrating
+   capacitor and 0.31 pF of the 1 pF on vcm go to vdd, so that the triangles and the held levels
+   move together, and a 24-fin cascode holds the first mirror's drain near 0.16 V (the band-stage-1
+   mirror became lvt for its headroom). The bench then reads 5.28, 6.84, 6.25, 8.29 and 2.92 ps at
+   tt, ss, ss_cold, ff and ff_cold (with the servo of the fourth attempt). Tried and not kept: a
+   beta multiplier of the corrector's own (the term fell only from 6.9 to 5.3 ps at ss, the earlier
+   CKI edges had hidden part of the plate term, and the whole core then had no operating point at
+   tt); an 8-fin cascode (the band currents fell 5 to 15 %); a 32-fin cascode (one deck found no
+   operating point); a gate filter in the corrector (no CKI edge 14.4 ns after the ramp at ss_cold);
+   a cascode on the sink mirror's feed (the sink to source ratio fell from 1.35 to 1.20); an RC filter
+   on the restoring inverter (7.73 to 7.62 ps only).
+
+Supply bench without an operating point at ff_cold
+   With the 48-fin detector the supply bench's clean run found no operating point at ff_cold (trouble
+   at ``fired_f``, the detector's bistable flag). Fix: the run carries the 10 GΩ shunt of the
+   whole-core decks; at tt the figure did not move (5.28 ps).
 
 No operating point at ff_cold
    The integrator deck found no operating point at −40 °C ("timestep too small", trouble at node
