@@ -315,11 +315,12 @@ PHASECOMP_PINS = ("early", "late", "sign_r", "sign_f", "trip2", "near")
 REST_STOP = 300e-12
 
 
-def rest_presets(corner, name, sources, instance, prefix, outputs=()):
+def rest_presets(corner, name, sources, instance, prefix, outputs=(), inner=()):
     """.ic lines for one block inside the core, from its own rest state
 
     The rest state is the end of a short power-up run with the inputs static, because some blocks
-    have no operating point of their own at the cold corner.
+    have no operating point of their own at the cold corner. outputs are core pins, inner the
+    block's outputs that stay inside the core.
     """
     text = corner.preamble(f"{name} at rest") + "vdd vdd 0 {vdd}\n" + sources + instance
     text += control(["set filetype=ascii", f"tran 1p {REST_STOP:.4g} 0 2p uic", f"write {name}_rest.raw"],
@@ -330,6 +331,7 @@ def rest_presets(corner, name, sources, instance, prefix, outputs=()):
     lines = [f".ic v(xcore.{node})={value:.6g}" for node, value in nodes.items()
              if node.startswith(prefix + ".") and "#" not in node]
     lines += [f".ic v({node})={nodes[node]:.6g}" for node in outputs if node in nodes]
+    lines += [f".ic v(xcore.{node})={nodes[node]:.6g}" for node in inner if node in nodes]
     if len(lines) < 10:
         raise BenchError(f"the {name}'s rest run gave no node voltages")
     return "\n".join(lines) + "\n"
@@ -357,7 +359,9 @@ def freeze_presets(corner):
     """Freeze block with ARM low, FB low and CKI high"""
     sources = "varm arm 0 0\nvaz az 0 0\nvfbp fbp 0 0\nvfbn fbn 0 {vdd}\nvcki cki 0 {vdd}\n"
     instance = "xfrz arm az fbp fbn cki frz_r frz_f slope_r slope_f active frz_h1 frz_h2 frz_h3 frz_h4 vdd 0 freeze\n"
-    return rest_presets(corner, "freeze", sources, instance, "xfrz", ("active",))
+    # the whole core found no operating point at ff (trouble at frz_r) with the outputs left free
+    inner = ("frz_r", "frz_f", "slope_r", "slope_f", "frz_h1", "frz_h2", "frz_h3", "frz_h4")
+    return rest_presets(corner, "freeze", sources, instance, "xfrz", ("active",), inner)
 
 
 def correction_presets(corner):
@@ -368,6 +372,31 @@ def correction_presets(corner):
     instance = ("xcor ckp ckn cki h1 h4 vbn out pr pf active frz_f arm byp tripen trip2 clkmux d1 d2 d3 stop "
                 "vdd 0 correction\n")
     return rest_presets(corner, "correction", sources, instance, "xcor", ("d1", "d2", "d3", "stop"))
+
+
+def detector_presets(corner, nodes):
+    """.ic lines for the four detectors, from rest runs with their inputs at the preset levels
+
+    The run starts with the flags cleared and the holds tracking, so each detector's inputs sit at
+    the levels of the integrator run. With the 48-fin detector the whole core found no operating
+    point at ff (trouble at the bistable fired_r) with the detectors left to gmin stepping.
+    """
+    def level(node):
+        value = nodes.get(f"v({node})", nodes.get(node))
+        if value is None:
+            raise BenchError(f"the integrator run gave no {node}")
+        return f"{value:.6g}"
+
+    cases = {"xdetr": ("h1", "h3", "0", "0", "xcore.fired_r"), "xdetf": ("h4", "h2", "0", "0", "xcore.fired_f"),
+             "xmonhi": ("h1", "vwh", "{vdd}", "{vdd}", "fired_hi"), "xmonlo": ("h4", "vwl", "0", "{vdd}", "fired_lo")}
+    lines = ""
+    for instance, (plus, minus, sel, enable, fired) in cases.items():
+        sources = (f"xbias vbn vbp vcm vwl vwh vdd 0 bias\nvplus plus 0 {level(plus)}\n"
+                   f"vminus minus 0 {level(minus)}\n"
+                   f"vsel sel 0 {sel}\nven en 0 {enable}\nvclr clr 0 {{vdd}}\n")
+        text = f"{instance} plus minus sel en clr pulse fired vbn vdd 0 detector\n"
+        lines += rest_presets(corner, instance, sources, text, instance) + f".ic v({fired})=0\n"
+    return lines
 
 
 def presets(nodes):
@@ -573,7 +602,7 @@ def acquire(corner, figures, tree_delay=None):
     # The whole core finds its operating point only with the sawtooth, bias, corrector and phase
     # comparator nodes pinned
     preset_lines = (presets(nodes) + phasecomp_presets(corner) + outbuf_presets(corner, 0)
-                    + freeze_presets(corner) + correction_presets(corner))
+                    + freeze_presets(corner) + correction_presets(corner) + detector_presets(corner, nodes))
     tree_cell = kit_cell(corner, TREE_CELL)
     light, heavy = tree_stage_delays(corner, tree_cell)
     lag = freeze_lag(corner)
