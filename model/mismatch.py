@@ -155,25 +155,32 @@ def apply(text, cells, seed, one_fin=SIGMA_ONE_FIN):
     """Netlist with a seeded threshold offset on every device of the named subcircuits
 
     Each offset is drawn from the seed and the device's path (cell.device), so it does not follow
-    the order of the deck. Returns the new text and the offsets in deck order, as (cell, device,
-    nfin, volts).
+    the order of the deck. A cell written out more than once (a netlister repeats a cell that
+    another uses) must hold the same devices each time, and every copy gets the same offsets.
+    Returns the new text and the offsets in deck order, as (cell, device, nfin, volts), from the
+    first copy of each cell.
     """
     wanted = {cell.lower() for cell in cells}
-    found = set()
+    found = {}
     stack = []
     offsets = []
-    paths = set()
+    devices = []
     out = []
     for group in _statements(text):
         line = group[0]
         match = SUBCKT.match(line)
         if match:
             stack.append(match.group(1).lower())
-            found.add(stack[-1])
+            devices.append([])
         elif ENDS.match(line):
             if not stack:
                 raise MismatchError(".ends without .subckt")
-            stack.pop()
+            cell, listed = stack.pop(), devices.pop()
+            if cell in wanted:
+                if cell not in found:
+                    found[cell] = listed
+                elif found[cell] != listed:
+                    raise MismatchError(f"subcircuit {cell} is written twice with other devices")
         elif stack and stack[-1] in wanted:
             first = line.lstrip()[:1].lower()
             if first == "m":
@@ -182,18 +189,19 @@ def apply(text, cells, seed, one_fin=SIGMA_ONE_FIN):
                 name, nfin = _device(group)
                 path = f"{stack[-1]}.{name.lower()}"
                 # two devices of one name would draw the same offset
-                if path in paths:
+                if any(path == f"{stack[-1]}.{seen.lower()}" for seen, _ in devices[-1]):
                     raise MismatchError(f"device {name} appears twice in {stack[-1]}")
-                paths.add(path)
+                devices[-1].append((name, nfin))
                 offset = unit_draw(seed, path) * sigma(nfin, one_fin)
-                offsets.append((stack[-1], name, nfin, offset))
+                if stack[-1] not in found:
+                    offsets.append((stack[-1], name, nfin, offset))
                 code, comment = _split_comment(group[-1])
                 line = f"{code.rstrip()} delvtrand={offset:.6e}"
                 group = group[:-1] + [f"{line} {comment.lstrip()}" if comment else line]
         out.extend(group)
     if stack:
         raise MismatchError(f"subcircuit {stack[-1]} has no .ends")
-    missing = wanted - found
+    missing = wanted - set(found)
     if missing:
         raise MismatchError("subcircuits not found: " + ", ".join(sorted(missing)))
     return "\n".join(out) + "\n", offsets

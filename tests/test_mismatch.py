@@ -163,6 +163,24 @@ def test_device_named_twice_fails():
                        "n1 a a vss vss nmos_lvt l=20n nfin=2\n.ends\n", ["twice"], seed=1)
 
 
+def test_cell_written_twice_gets_one_draw():
+    # sign-off's netlist repeats a cell that another cell uses (srflop inside correction)
+    cell = ".subckt flop a vss\nNan a a vss vss nmos_lvt l=20n nfin=1\nNbn a a vss vss nmos_lvt l=20n nfin=4\n.ends\n"
+    text, offsets = mismatch.apply(cell + ".subckt user a vss\nX1 a vss flop\n.ends\n" + cell, ["flop"], seed=7)
+    assert [(name, nfin) for _, name, nfin, _ in offsets] == [("Nan", 1), ("Nbn", 4)]
+    lines = [line for line in text.splitlines() if "delvtrand" in line]
+    assert len(lines) == 4 and lines[:2] == lines[2:]
+    assert lines[0] != lines[1]
+
+
+def test_cell_written_twice_with_other_devices_fails():
+    first = ".subckt flop a vss\nNan a a vss vss nmos_lvt l=20n nfin=1\n.ends\n"
+    with pytest.raises(MismatchError):
+        mismatch.apply(first + first.replace("nfin=1", "nfin=2"), ["flop"], seed=7)
+    with pytest.raises(MismatchError):
+        mismatch.apply(first + first.replace("Nan", "Nbn"), ["flop"], seed=7)
+
+
 def test_missing_cell_or_end_fails():
     with pytest.raises(MismatchError):
         mismatch.apply(CELLS, ["pair", "absent"], seed=1)
