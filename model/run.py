@@ -208,7 +208,7 @@ def latency(data, vector, vdd, stop, cycles=LATENCY_CYCLES):
 CORE_PINS = ("clk_in fb clkout ckl arm az byp tripen lead offs0 offs1 offs2 offs3 b0 b1 b2 rstint clrflags "
              "trs tr0 tr1 tr2 tr3 tr4 tr5 tr6 tfs tf0 tf1 tf2 tf3 tf4 tf5 tf6 "
              "ors or0 or1 or2 or3 or4 or5 ofs of0 of1 of2 of3 of4 of5 "
-             "early late sign_r sign_f trip2 near fired_hi fired_lo lost d1 d2 d3 active stop")
+             "early late sign_r sign_f trip2 near fired_r fired_f fired_hi fired_lo lost d1 d2 d3 active stop")
 
 
 def core_file(corner):
@@ -387,7 +387,7 @@ def detector_presets(corner, nodes):
             raise BenchError(f"the integrator run gave no {node}")
         return f"{value:.6g}"
 
-    cases = {"xdetr": ("h1", "h3", "0", "0", "xcore.fired_r"), "xdetf": ("h4", "h2", "0", "0", "xcore.fired_f"),
+    cases = {"xdetr": ("h1", "h3", "0", "0", "fired_r"), "xdetf": ("h4", "h2", "0", "0", "fired_f"),
              "xmonhi": ("h1", "vwh", "{vdd}", "{vdd}", "fired_hi"), "xmonlo": ("h4", "vwl", "0", "{vdd}", "fired_lo")}
     lines = ""
     for instance, (plus, minus, sel, enable, fired) in cases.items():

@@ -3,7 +3,7 @@
 + arm az byp tripen lead offs0 offs1 offs2 offs3 b0 b1 b2 rstint clrflags
 + trs tr0 tr1 tr2 tr3 tr4 tr5 tr6 tfs tf0 tf1 tf2 tf3 tf4 tf5 tf6
 + ors or0 or1 or2 or3 or4 or5 ofs of0 of1 of2 of3 of4 of5
-+ early late sign_r sign_f trip2 near fired_hi fired_lo lost d1 d2 d3 active stop
++ early late sign_r sign_f trip2 near fired_r fired_f fired_hi fired_lo lost d1 d2 d3 active stop
 + vdd vss
 
 * reference
