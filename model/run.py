@@ -31,10 +31,10 @@ FIRST_LOOK = 6 * PERIOD
 START_CYCLES = 10
 # Bypass with the feedback through the tree and one offset step, for the step's size
 STEP_LOOK = 4 * PERIOD
-# Bypass in steps of one cycle until the mid-levels move less than SETTLED_STEP, at most this many
-SETTLE_CYCLES = 8
-# After the offset steps are set
-STEPS_SETTLE = 2 * PERIOD
+# Escape check: at each step count the flags stay cleared until the feedback edges of the new
+# position are through the tree, then NEAR samples them for ESCAPE_LOOK
+ESCAPE_FLUSH = 2 * PERIOD
+ESCAPE_LOOK = 3 * PERIOD
 # Relative to ARM: flags cleared until the tree has flushed, the untrimmed skew, the code step
 CLEAR_AFTER_ARM = 4.0e-9
 BEFORE_STEP_FROM = 2.5e-9
@@ -147,9 +147,47 @@ def escape_needed(skew, cki_lag):
     return False
 
 
+def escape_order(start=0):
+    """Step counts that the escape check reads NEAR at, from the count in use
+
+    Steps go in one at a time up to four; past four the check wraps to none, taking them out one at
+    a time, and reads again below the count it started from.
+    """
+    if not 0 <= start <= OFFSET_STEPS:
+        raise BenchError(f"no step count {start}")
+    return list(range(start, OFFSET_STEPS + 1)) + list(range(start - 1, -1, -1))
+
+
+def flag_set(data, vector, vdd, at_time):
+    """Level of a sticky flag at a time, as the logic samples it"""
+    index = int(np.searchsorted(data["time"], at_time))
+    if index >= len(data["time"]):
+        raise BenchError(f"{vector} has no sample at {at_time * 1e9:.3f} ns")
+    return bool(data[vector][index] > vdd / 2)
+
+
+def escape_check(run, pins, vdd, flush):
+    """Offset steps added one at a time until NEAR stays low in bypass, as the logic's escape check
+
+    Returns the step count and the counts that NEAR blocked.
+    """
+    blocked = []
+    for steps in escape_order(0):
+        pins.set(clrflags=1, **step_levels(steps))
+        run.run_until(run.time + flush)
+        pins.set(clrflags=0)
+        run.run_until(run.time + ESCAPE_LOOK)
+        near = flag_set(run.data(), "v(near)", vdd, run.time)
+        log(f"escape check: {steps} offset steps, NEAR {int(near)}")
+        if not near:
+            pins.set(clrflags=1)
+            return steps, blocked
+        blocked.append(steps)
+    raise BenchError(f"NEAR set at every step count {blocked}")
+
+
 # The triangles' mid-levels, whose change per cycle tells whether a start is settled
 MIDLEVEL_NODES = ["v(xcore.c1)", "v(xcore.c2)", "v(xcore.c3)", "v(xcore.c4)"]
-SETTLED_STEP = 0.5e-3
 
 
 def midlevel_step(data, at_time):
@@ -205,7 +243,7 @@ def latency(data, vector, vdd, stop, cycles=LATENCY_CYCLES):
     return float(np.median((chosen - ref[0]) % PERIOD))
 
 
-CORE_PINS = ("clk_in fb clkout ckl arm az byp tripen lead offs0 offs1 offs2 offs3 b0 b1 b2 rstint clrflags "
+CORE_PINS = ("clk_in fb clkout ckl arm az byp tripen offs0 offs1 offs2 offs3 b0 b1 b2 rstint clrflags "
              "trs tr0 tr1 tr2 tr3 tr4 tr5 tr6 tfs tf0 tf1 tf2 tf3 tf4 tf5 tf6 "
              "ors or0 or1 or2 or3 or4 or5 ofs of0 of1 of2 of3 of4 of5 "
              "early late sign_r sign_f trip2 near fired_r fired_f fired_hi fired_lo lost d1 d2 d3 active stop")
@@ -235,7 +273,7 @@ def code_bits(code, bits=LATENCY_BITS):
 
 # Control pins as the logic will drive them, each through 2 kohm into 2 fF so that a new value
 # arrives as an edge of about 10 ps
-CONTROL_PINS = (["arm", "az", "byp", "tripen", "lead", "rstint", "clrflags", "b0", "b1", "b2"]
+CONTROL_PINS = (["arm", "az", "byp", "tripen", "rstint", "clrflags", "b0", "b1", "b2"]
                 + [f"offs{step}" for step in range(OFFSET_STEPS)]
                 + ["trs"] + [f"tr{bit}" for bit in range(LATENCY_BITS)]
                 + ["tfs"] + [f"tf{bit}" for bit in range(LATENCY_BITS)]
@@ -340,18 +378,18 @@ def rest_presets(corner, name, sources, instance, prefix, outputs=(), inner=()):
 def phasecomp_presets(corner):
     """Phase comparator with CLK_IN high and FB low"""
     sources = ("vckp ckp 0 {vdd}\nvckn ckn 0 0\nvfbp fbp 0 0\nvfbn fbn 0 {vdd}\nvclr clr 0 {vdd}\n"
-               "vcki cki 0 0\nvckib ckib 0 {vdd}\nvlead lead 0 0\n")
-    instance = ("xpc ckp ckn fbp fbn cki ckib clr lead early late sign_r sign_f trip2 near vdd 0 "
+               "vcki cki 0 0\nvckib ckib 0 {vdd}\nvpr pr 0 0\nvpf pf 0 0\nvbyp byp 0 0\n")
+    instance = ("xpc ckp ckn fbp fbn cki ckib pr pf byp clr early late sign_r sign_f trip2 near vdd 0 "
                 "phasecomp\n")
     return rest_presets(corner, "phasecomp", sources, instance, "xpc", PHASECOMP_PINS)
 
 
 def outbuf_presets(corner, steps):
     """Output buffer with its input high and the offset steps in"""
-    sources = "vin clkmux 0 {vdd}\n" + "".join(
+    sources = "xbias vbn vbp vcm vwl vwh vdd 0 bias\nvin clkmux 0 {vdd}\n" + "".join(
         f"voffs{step} offs{step} 0 {'{vdd}' if step < steps else 0}\n" for step in range(OFFSET_STEPS))
     instance = ("xob clkmux " + " ".join(f"offs{step}" for step in range(OFFSET_STEPS)) +
-                " clkout vdd 0 outbuf\ncclkout clkout 0 " + ROOT_LOAD + "\n")
+                " clkout vbn vbp vdd 0 outbuf\ncclkout clkout 0 " + ROOT_LOAD + "\n")
     return rest_presets(corner, "outbuf", sources, instance, "xob", ("clkout",))
 
 
@@ -418,7 +456,7 @@ def presets(nodes):
 
 LOOP_VECTORS = ["v(clk_in)", "v(fb)", "v(clkout)", "i(vdd)", "v(trip2)", "v(active)", "v(d1)", "v(d2)",
                 "v(xcore.frz_r)", "v(xcore.frz_f)", "v(xcore.c1)", "v(xcore.c2)", "v(xcore.c3)", "v(xcore.c4)", "v(xcore.h1)",
-                "v(xcore.h3)", "v(xcore.out)", "v(fired_lo)", "v(fired_hi)"]
+                "v(xcore.h3)", "v(xcore.out)", "v(fired_lo)", "v(fired_hi)", "v(near)"]
 
 
 RUN_VECTORS = LOOP_VECTORS + ["v(xcore.cki)"]
@@ -524,7 +562,7 @@ def is_settled(drift, span):
 FIGURE_ORDER = ["locked", "align_cycles", "skew_ps", "skew_drift_ps", "skew_span_ps", "skew_untrimmed_ps", "skew_rise_ps",
                 "skew_fall_ps", "power_mw", "duty_error_pct", "min_pulse_pct", "midlevel_step_mv",
                 "bypass_midlevel_step_mv", "band", "swing_mv", "initial_skew_ps", "offset_steps", "offset_step_ps",
-                "freeze_lag_ps", "settle_cycles",
+                "freeze_lag_ps", "near_blocked", "settle_cycles",
                 "trim_rise_code", "trim_fall_code", "trim_step_rise_ps", "trim_step_fall_ps", "trip2_after_lock"]
 
 
@@ -610,7 +648,8 @@ def acquire(corner, figures, tree_delay=None):
     longest = tree_delay if tree_delay else PERIOD + 2 * light
     most_stages, _ = tree_for(longest, light, heavy)
 
-    stop = (FIRST_LOOK + START_CYCLES * PERIOD + STEP_LOOK + SETTLE_CYCLES * PERIOD + STEPS_SETTLE + 2 * PERIOD
+    escape = (OFFSET_STEPS + 1) * (ESCAPE_FLUSH + longest + ESCAPE_LOOK) + LEGS_BACK
+    stop = (FIRST_LOOK + START_CYCLES * PERIOD + STEP_LOOK + escape + 2 * PERIOD
             + CALIBRATION_END + BYPASS_BEFORE_DISARM + RETRACK + LEGS_BACK + 2 * PERIOD + LOCK_AFTER_ARM
             + MORE_CYCLES * PERIOD)
     text = loop_deck(corner, band, tree_cell, most_stages, HEAVY_LOAD, preset_lines)
@@ -656,30 +695,27 @@ def sequence(corner, figures, run, tree_delay, light, heavy, most_stages, lag):
     log(f"bypass latency {direct * 1e12:.1f} ps; tree of {stages} stages at {load * 1e15:.2f} fF for "
         f"{wanted * 1e12:.1f} ps; CKI lags CLK_IN by {cki_lag * 1e12:.1f} ps")
 
-    # one offset step, with the feedback toggling through the tree as in the loop
-    pins.set(offs0=1)
+    # one offset step, with the feedback toggling through the tree as in the loop and the mux held
+    # in bypass by the logic, so NEAR samples the feedback edges
+    pins.set(byp=1, offs0=1)
     run.run_until(run.time + STEP_LOOK)
     data = run.data()
     step = (latency(data, "v(clkout)", vdd, run.time) - direct) % PERIOD
     initial = (latency(data, "v(fb)", vdd, run.time) - step) % PERIOD
 
-    # settle in bypass, a cycle at a time
-    for _ in range(SETTLE_CYCLES):
-        settled_step = midlevel_step(data, run.time)
-        if settled_step < SETTLED_STEP:
-            break
-        run.run_until(run.time + PERIOD)
-        data = run.data()
-    settled_step = midlevel_step(data, run.time)
+    # escape check on NEAR, as the logic will make it, beside the plan's arithmetic; the
+    # triangles settle in bypass meanwhile
+    log(f"offset step {step * 1e12:.1f} ps; initial skew {initial * 1e12:.1f} ps; the arithmetic with a "
+        f"{ESCAPE_WINDOW * 1e12:.0f} ps window asks for {steps_needed(initial, step, cki_lag, lag)} offset steps")
+    steps, blocked = escape_check(run, pins, vdd, ESCAPE_FLUSH + wanted)
+    settled_step = midlevel_step(run.data(), run.time)
     log(f"bypass: mid-level step {settled_step * 1e3:.3f} mV a cycle at {run.time * 1e9:.2f} ns")
-
-    # escape check, as the logic will make it in bypass
-    steps = steps_needed(initial, step, cki_lag, lag)
-    log(f"offset step {step * 1e12:.1f} ps; initial skew {initial * 1e12:.1f} ps; {steps} offset steps")
     figures.update(bypass_midlevel_step_mv=settled_step * 1e3, initial_skew_ps=initial * 1e12,
-                   offset_steps=steps, offset_step_ps=step * 1e12, freeze_lag_ps=lag * 1e12)
-    pins.set(**step_levels(steps))
-    run.run_until(run.time + STEPS_SETTLE)
+                   offset_steps=steps, offset_step_ps=step * 1e12, freeze_lag_ps=lag * 1e12,
+                   near_blocked=len(blocked))
+    pins.set(byp=0)
+    run.run_until(run.time + LEGS_BACK)
+    log(f"feedback {latency(run.data(), 'v(fb)', vdd, run.time) * 1e12:.1f} ps after CLK_IN with the legs back")
 
     # untrimmed acquisition with TRIP2 masked, then both codes stepped to find the trim step
     arm = whole_periods(run.time)

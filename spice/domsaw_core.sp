@@ -1,6 +1,6 @@
 * domsaw analog core
 .subckt domsaw_core clk_in fb clkout ckl
-+ arm az byp tripen lead offs0 offs1 offs2 offs3 b0 b1 b2 rstint clrflags
++ arm az byp tripen offs0 offs1 offs2 offs3 b0 b1 b2 rstint clrflags
 + trs tr0 tr1 tr2 tr3 tr4 tr5 tr6 tfs tf0 tf1 tf2 tf3 tf4 tf5 tf6
 + ors or0 or1 or2 or3 or4 or5 ofs of0 of1 of2 of3 of4 of5
 + early late sign_r sign_f trip2 near fired_r fired_f fired_hi fired_lo lost d1 d2 d3 active stop
@@ -44,10 +44,10 @@ xmonlo h4 vwl vss vdd clrflags pulse_lo fired_lo vbn vdd vss detector
 * output generation
 xsr pr pf out outb vdd vss srflop
 xcor ckp ckn cki h1 h4 vbn out pr pf active frz_f arm byp tripen trip2 clkmux d1 d2 d3 stop vdd vss correction
-xob clkmux offs0 offs1 offs2 offs3 clkout vdd vss outbuf
+xob clkmux offs0 offs1 offs2 offs3 clkout vbn vbp vdd vss outbuf
 
 * loss of lock and logic clock
-xpc ckp ckn fbp fbn cki ckib clrflags lead early late sign_r sign_f trip2 near vdd vss phasecomp
+xpc ckp ckn fbp fbn cki ckib pr pf byp clrflags early late sign_r sign_f trip2 near vdd vss phasecomp
 xdiv ckp ckl vdd vss div4
 xcd ckp lost vdd vss clkdet
 * wire load

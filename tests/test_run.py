@@ -1,7 +1,9 @@
 # Loop bench decisions
+import numpy as np
 import pytest
 
 from model import run
+from model.deck import BenchError
 
 PERIOD = run.PERIOD
 
@@ -227,3 +229,25 @@ def test_steps_needed_counts_the_freeze_lag():
     # the lag moves the opening later, so an edge just after a CKI edge gets clear of it
     assert run.escape_needed(210e-12, 192.7e-12)
     assert not run.escape_needed(210e-12 + 42.7e-12, 192.7e-12)
+
+
+# escape check on NEAR
+def test_escape_order_adds_steps_then_wraps():
+    assert run.escape_order(0) == [0, 1, 2, 3, 4]
+    assert run.escape_order(2) == [2, 3, 4, 1, 0]
+    assert run.escape_order(4) == [4, 3, 2, 1, 0]
+
+
+def test_escape_order_refuses_a_count_out_of_range():
+    with pytest.raises(BenchError):
+        run.escape_order(5)
+    with pytest.raises(BenchError):
+        run.escape_order(-1)
+
+
+def test_flag_set_reads_the_level_at_the_time():
+    data = {"time": np.array([0.0, 1e-9, 2e-9, 3e-9]), "v(near)": np.array([0.0, 0.1, 0.6, 0.7])}
+    assert not run.flag_set(data, "v(near)", 0.7, 1e-9)
+    assert run.flag_set(data, "v(near)", 0.7, 2e-9)
+    with pytest.raises(BenchError):
+        run.flag_set(data, "v(near)", 0.7, 5e-9)
