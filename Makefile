@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RECORDS ?= build/records
 
-.PHONY: test loop signoff sizing behavioural long-tree crossings block
+.PHONY: test loop signoff sizing behavioural long-tree crossings block extra-benches
 
 # install the Python packages that the benches and tests import
 PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check
@@ -22,6 +22,22 @@ block:
 
 signoff:
 	signoff run signoff/domsaw.toml
+
+# benches that no specification row reads: the offset steps at every corner and the auto-zero
+# with a 3-sigma detector offset at tt, one process each
+CORNERS = tt ss ss_cold ff ff_cold
+EXTRA = $(addprefix outbuf-,$(CORNERS)) autozero-tt
+
+extra-benches:
+	$(PIP) numpy
+	mkdir -p $(RECORDS)
+	$(MAKE) -k $(EXTRA)
+
+outbuf-%:
+	$(PYTHON) benches/outbuf.py --corner $* > $(RECORDS)/outbuf-$*.log 2>&1 || { tail -n 5 $(RECORDS)/outbuf-$*.log; exit 1; }
+
+autozero-%:
+	$(PYTHON) benches/autozero.py --corner $* > $(RECORDS)/autozero-$*.log 2>&1 || { tail -n 5 $(RECORDS)/autozero-$*.log; exit 1; }
 
 sizing:
 	$(PYTHON) sizing/gmid.py
