@@ -22,51 +22,75 @@ REST_TIME = 150e-12
 # A 4 ps step moves the clock edges by under 0.5 ps against a 2 ps step and runs 1.7 times as fast
 STEP = "tran 1p {stop:.4g} 0 4p"
 
+# Crossing to PR or PF rising edge, the detectors' latency of 31 to 35 ps in the correction bench
+DETECTOR_LATENCY = 33e-12
+
 # Searched intervals in ps, as (inside, outside). A threshold test is inside when the skew does not
-# trip, a window test when one of its NEAR flops is set. The last test of a longer search goes to
-# the far end of any side it has not seen. A boundary beyond that end is printed as the end itself,
-# so its row fails. The band interval puts its two-test boundaries at 28, 34 and 40 ps.
+# trip, a window test when its two samples differ. The last test of a search of three or more goes
+# to the far end of any side it has not seen. A boundary beyond that end is printed as the end
+# itself, so its row fails.
 THRESHOLD_RANGE = (15.0, 55.0)
 BAND_RANGE = (22.0, 46.0)
 WINDOW_RANGE = (20.0, 84.0)
-EXTENDED_RANGE = (80.0, 176.0)
+BAND_WINDOW_RANGE = (30.0, 70.0)
 
-# One cycle of a run: (period, rising FB test, falling FB test). A cycle with no falling test has
-# FB at 50 % duty. The order keeps every FB pulse wide enough to pass the comparator's RC cells
-# whole, as a real FB clock would, and puts the widest late falling test last.
-BANDS = [("1g6", "late_1g6", None),
-         ("1g6", "early_1g6", None),
-         ("2g4", "late_2g4", None),
-         ("2g4", "early_2g4", None)]
-NOMINAL = [("2g0", "late_2g0", "fall_early_lead"),
-           ("2g0", "early_2g0", "fall_early"),
-           ("2g0", "rise_early", "fall_late_lead"),
-           ("2g0", "rise_late", "fall_late")]
-CHECKED = NOMINAL[:1] + [("2g0", "check_early", None)] + NOMINAL[1:]
+# One cycle of a run: (period, rising FB test, falling FB test, crossing test). A cycle with no
+# falling test has FB at 50 % duty. A crossing test puts a PR pulse near the cycle's rising CKI
+# edge or a PF pulse near its falling one, one pulse a cycle, in an order that reads each before
+# the next toggles the crossing flops. The order keeps every FB pulse wide enough to pass the
+# comparator's RC cells whole, as a real FB clock would: at 2.4 GHz only the end of a run may
+# follow a rising late window test, whose FB edge falls too close to the next cycle's rising edge.
+BANDS = [("1g6", "rise_late_1g6", None, None), ("1g6", "late_1g6", "fall_early_1g6", None),
+         ("1g6", "rise_early_1g6", None, None), ("1g6", "early_1g6", "fall_late_1g6", None),
+         ("2g4", "late_2g4", "fall_early_2g4", None), ("2g4", "rise_early_2g4", None, None),
+         ("2g4", "early_2g4", "fall_late_2g4", None), ("2g4", "rise_late_2g4", None, None)]
+NOMINAL = [("2g0", "late_2g0", "fall_early", "pr_late"),
+           ("2g0", "early_2g0", "fall_late", "pr_early"),
+           ("2g0", "rise_early", None, "pf_early"),
+           ("2g0", "rise_late", None, "pf_late")]
+# The check cycle needs an early falling FB edge before it, so the last run moves fall_early on
+CHECKED = [("2g0", "late_2g0", None, "pr_late"), ("2g0", "check_early", None, None),
+           ("2g0", "early_2g0", "fall_late", "pr_early"), ("2g0", "rise_early", "fall_early", "pf_early"),
+           ("2g0", "rise_late", None, "pf_late")]
 THRESHOLDS = [f"{sign}_{band}" for band in PERIODS for sign in ("late", "early")]
-# flops whose union is each window test, its interval, and whether FB leads CKI. Tests named
-# _lead are the windows with lead high.
-WINDOWS = {"rise_early": (("nr",), WINDOW_RANGE, True), "rise_late": (("nr",), WINDOW_RANGE, False),
-           "fall_early": (("nf", "nfl"), WINDOW_RANGE, True),
-           "fall_late": (("nf", "nfl"), EXTENDED_RANGE, False),
-           "fall_early_lead": (("nf", "nfe"), EXTENDED_RANGE, True),
-           "fall_late_lead": (("nf", "nfe"), WINDOW_RANGE, False)}
-# Read time of a falling test after the FB edge, as a share of the period. nfe samples E after the
-# other flops, so it is read later, still ahead of the next falling FB edge's sample.
-READ_DELAYS = {"nfe": 0.85}
+# Window tests: hit node, interval, whether the edge leads CKI, and the edge that samples
+WINDOWS = {}
+for suffix, interval in (("", WINDOW_RANGE), ("_1g6", BAND_WINDOW_RANGE), ("_2g4", BAND_WINDOW_RANGE)):
+    for edge, node in (("rise", "whr"), ("fall", "whf")):
+        for side, leads in (("early", True), ("late", False)):
+            WINDOWS[f"{edge}_{side}{suffix}"] = (node, interval, leads, edge)
+for side, leads in (("early", True), ("late", False)):
+    WINDOWS[f"pr_{side}"] = ("toggle", WINDOW_RANGE, leads, "pr")
+    WINDOWS[f"pf_{side}"] = ("toggle", WINDOW_RANGE, leads, "pf")
+FB_WINDOWS = [name for name in WINDOWS if WINDOWS[name][3] in ("rise", "fall")]
+# Read times of the window tests after their edge, as a share of the period. The samples pass
+# five cells, a flop and an exclusive OR, up to 0.7 of a period at 2.4 GHz and -40 C, and the next
+# sample of the same flops comes at least 0.9 of a period after the edge. A crossing test picks its
+# flop pair from the toggle's level just after its pulse.
+WINDOW_READ = 0.85
+TOGGLE_READ = 0.15
 # Whole-period check in the last run: FB well ahead of CLK_IN. The rising window tests check late
 # skews of 0.05 to 0.4 of the period in every run.
 CHECK_SKEWS = {"check_early": -0.2}
-# The band-edge thresholds get two tests, the rest four, to keep the bench within two minutes
-RUNS = [BANDS + NOMINAL, BANDS + NOMINAL, NOMINAL, CHECKED]
+# The band-edge thresholds and windows get three tests, the rest four, to keep the bench near two
+# minutes
+RUNS = [NOMINAL + BANDS, NOMINAL + BANDS, NOMINAL + BANDS, CHECKED]
+# Walks of a PR pulse toward a CKI edge, 2 ps a cycle, from a little outside the searched side
+WALK_STEP = 2.0
+WALK_START = 4.0
+WALK_CYCLES = 4
 
 FLAGS = ("early", "late", "sign_r", "sign_f", "trip2", "near")
-# comparator with one gate of load on each flag
-COMPARATOR = "xpc ckp ckn fbp fbn cki ckib clr lead early late sign_r sign_f trip2 near vdd 0 phasecomp\n" + "".join(
-    f"Nl{pin}n l{pin} {pin} 0 0 nmos_rvt l=20n nfin=1\nNl{pin}p l{pin} {pin} vdd vdd pmos_rvt l=20n nfin=1\n"
-    f"Cl{pin} l{pin} 0 {{0.15f*wfac}}\n" for pin in FLAGS)
-PROBES = ["v(clk_in)", "v(fb)", "v(fbp)", "v(cki)", "v(xpc.l1)", "v(xpc.e1)", "v(xpc.nr)",
-          "v(xpc.nf)", "v(xpc.nfl)", "v(xpc.nfe)", "v(early)", "v(late)", "v(trip2)", "v(near)"]
+# Load every flag with one gate, and PR and PF with the set-clear flop and the correction stage
+LOADED = FLAGS + ("pr", "pf", "pr", "pf")
+COMPARATOR = ("xpc ckp ckn fbp fbn cki ckib pr pf byp clr early late sign_r sign_f trip2 near vdd 0 phasecomp\n"
+              "xpgr pr_in pr vdd 0 pulsegen\nxpgf pf_in pf vdd 0 pulsegen\n") + "".join(
+    f"Nl{pin}{index}n l{pin}{index} {pin} 0 0 nmos_rvt l=20n nfin=1\n"
+    f"Nl{pin}{index}p l{pin}{index} {pin} vdd vdd pmos_rvt l=20n nfin=1\n"
+    f"Cl{pin}{index} l{pin}{index} 0 {{0.15f*wfac}}\n" for index, pin in enumerate(LOADED))
+PROBES = ["v(clk_in)", "v(fb)", "v(fbp)", "v(cki)", "v(pr)", "v(pf)", "v(xpc.l1)", "v(xpc.e1)", "v(xpc.whr)",
+          "v(xpc.whf)", "v(xpc.whp)", "v(xpc.whq)", "v(xpc.pt)", "v(early)", "v(late)", "v(trip2)", "v(near)",
+          "v(clr)"]
 
 
 class Search:
@@ -196,17 +220,24 @@ def gate_loads(node, count):
 
 
 def settle(corner):
-    """Settled dcc and receiver state at 2.0 GHz, and the delays from CLK_IN to CKP and CKI"""
+    """Settled dcc and receiver state at 2.0 GHz, and the delays from CLK_IN to CKP and CKI
+
+    The same run times a pulse generator from its input edge to its pulse, for placing PR and PF.
+    """
     stop = SETTLE_CYCLES * PERIOD
+    pulse_at = stop - 2 * PERIOD
     text = corner.preamble("phase comparator bench, dcc settling")
     text += "vdd vdd 0 pwl(0 0 50p {vdd})\n" + deck.clock_source("clk_in")
     text += "xinc clk_in ckp ckn vdd 0 inbuf\nxdcc ckp cki ckib vdd 0 dcc\n"
     # Load the outputs with the comparator's input gates
-    text += gate_loads("ckp", 4) + gate_loads("ckn", 2) + gate_loads("cki", 3) + gate_loads("ckib", 1)
+    text += gate_loads("ckp", 4) + gate_loads("ckn", 2) + gate_loads("cki", 2) + gate_loads("ckib", 2)
+    text += pwl("vpgs", "pgs_in", [pulse_at], [pulse_at + PERIOD / 2]) + "xpgs pgs_in pgs vdd 0 pulsegen\n"
+    text += gate_loads("pgs", 3)
+    names = ["v(clk_in)", "v(ckp)", "v(cki)", "v(pgs_in)", "v(pgs)"]
     text += deck.control(["set filetype=ascii", STEP.format(stop=stop),
-                          "wrdata settle.txt v(clk_in) v(ckp) v(cki)", "write settle.raw"], noopiter=False)
+                          "wrdata settle.txt " + " ".join(names), "write settle.raw"], noopiter=False)
     deck.simulate(corner, "phasecomp_settle", text)
-    data = deck.read_table(corner.folder / "settle.txt", ["v(clk_in)", "v(ckp)", "v(cki)"])
+    data = deck.read_table(corner.folder / "settle.txt", names)
     t, vdd = data["time"], corner.vdd
 
     # Take delays over the last four cycles
@@ -225,6 +256,10 @@ def settle(corner):
 
     delays = {"ckp_rise": delay("ckp", 1, reference), "ckp_fall": delay("ckp", -1, edges["clk_in", -1]),
               "cki_rise": delay("cki", 1, reference), "cki_fall": delay("cki", -1, reference)}
+    source = nearest(measure.edge_times(t, data["v(pgs_in)"], vdd, 1), pulse_at, 20 * PS)
+    delays["pulse"] = first_after(measure.edge_times(t, data["v(pgs)"], vdd, 1), source) - source
+    if not 0 < delays["pulse"] < 50 * PS:
+        raise BenchError(f"settling run: pulse generator delay {delays['pulse'] / PS:.1f} ps")
     duty = measure.duty(t, data["v(cki)"], vdd, start, t[-1])
     if not 0.45 < duty < 0.55:
         raise BenchError(f"settling run: CKI duty {duty:.3f} has not settled")
@@ -248,7 +283,8 @@ def rest(corner, presets):
     """Comparator and FB receiver state with both clocks low, CKI low and the flags cleared"""
     # Power up from zero rather than solve the operating point, which the keepers make slow
     text = corner.preamble("phase comparator bench, state at rest") + "vdd vdd 0 pwl(0 0 20p {vdd})\n"
-    text += "vclk clk_in 0 0\nvfb fb 0 0\nvcki cki 0 0\nvckib ckib 0 {vdd}\nvclr clr 0 {vdd}\nvlead lead 0 0\n"
+    text += "vclk clk_in 0 0\nvfb fb 0 0\nvcki cki 0 0\nvckib ckib 0 {vdd}\nvclr clr 0 {vdd}\nvbyp byp 0 {vdd}\n"
+    text += "vpr pr_in 0 0\nvpf pf_in 0 0\n"
     text += "xinc clk_in ckp ckn vdd 0 inbuf\nxinf fb fbp fbn vdd 0 inbuf\n" + COMPARATOR
     text += deck.control(["set filetype=ascii", f"tran 1p {REST_TIME:.4g} uic", "write rest.raw"],
                          noopiter=False)
@@ -257,7 +293,7 @@ def rest(corner, presets):
     lines = []
     for name, value in nodes.items():
         node = name[2:-1] if name.startswith("v(") else name
-        if node.startswith(("xpc.", "xinf.")) or node in ("fbp", "fbn") + FLAGS:
+        if node.startswith(("xpc.", "xinf.", "xpgr.", "xpgf.")) or node in ("fbp", "fbn", "pr", "pf") + FLAGS:
             lines.append(f".ic v({node})={value:.6g}")
     if len(lines) < 50:
         raise BenchError("the comparator's state at rest gave too few nodes")
@@ -268,82 +304,126 @@ def plan(cycles, values, delays):
     """Edges of one run and the tests they carry
 
     values maps each search to its signed target in seconds: the FB skew to CLK_IN for a
-    threshold, the FB offset to its CKI edge for a window. Each test is (name, flop, FB edge
-    direction, programmed FB time, nominal reference time, read time).
+    threshold, the FB offset or the crossing's offset to its CKI edge for a window. Each test is
+    (name, probe, sampling edge, programmed edge time, nominal reference time, read time). A
+    crossing test's programmed time is its pulse generator's input edge.
     """
-    clk_rise, clk_fall, fb_rise, fb_fall, tests = [], [], [], [], []
+    clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_rise, tests = [], [], [], [], [], [], []
     start = PHASE
-    for band, rise_test, fall_test in cycles:
+    for band, rise_test, fall_test, crossing_test in cycles:
         period = PERIODS[band]
         clk_rise.append(start)
         clk_fall.append(start + period / 2)
+        cki_rise = start + delays["cki_rise"]
         if rise_test in WINDOWS:
-            cki = start + delays["cki_rise"]
-            fb_rise.append(cki + values[rise_test] - delays["ckp_rise"])
-            tests.append((rise_test, WINDOWS[rise_test][0], 1, fb_rise[-1], cki, fb_rise[-1] + 0.5 * period))
-            tests.append((f"{rise_test}_skew", "l1", 1, fb_rise[-1], start, start + 0.6 * period))
+            fb_rise.append(cki_rise + values[rise_test] - delays["ckp_rise"])
+            tests.append((rise_test, "whr", ("fbp", 1), fb_rise[-1], cki_rise, fb_rise[-1] + WINDOW_READ * period))
+            tests.append((f"{rise_test}_skew", "l1", ("fb", 1), fb_rise[-1], start, start + 0.6 * period))
         elif rise_test in CHECK_SKEWS:
             fb_rise.append(start + CHECK_SKEWS[rise_test] * period)
-            tests.append((rise_test, "e1", 1, fb_rise[-1], start, fb_rise[-1] + 0.6 * period))
+            tests.append((rise_test, "e1", ("fb", 1), fb_rise[-1], start, fb_rise[-1] + 0.6 * period))
         else:
             fb_rise.append(start + values[rise_test])
-            flop = "l1" if rise_test.startswith("late") else "e1"
-            tests.append((rise_test, flop, 1, fb_rise[-1], start, start + 0.6 * period))
+            probe = "l1" if rise_test.startswith("late") else "e1"
+            tests.append((rise_test, probe, ("fb", 1), fb_rise[-1], start, start + 0.6 * period))
 
         # The dcc sets CKI's falling edge from CLK_IN's falling edge
-        cki = start + delays["cki_fall"] - PERIOD / 2 + period / 2
+        cki_fall = start + delays["cki_fall"] - PERIOD / 2 + period / 2
         if fall_test is None:
             fb_fall.append(fb_rise[-1] + period / 2)
         else:
-            fb_fall.append(cki + values[fall_test] - delays["ckp_fall"])
-            flops = WINDOWS[fall_test][0]
-            reads = tuple(fb_fall[-1] + READ_DELAYS.get(flop, 0.55) * period for flop in flops)
-            tests.append((fall_test, flops, -1, fb_fall[-1], cki, reads))
+            fb_fall.append(cki_fall + values[fall_test] - delays["ckp_fall"])
+            tests.append((fall_test, "whf", ("fbp", -1), fb_fall[-1], cki_fall, fb_fall[-1] + WINDOW_READ * period))
+
+        if crossing_test is not None:
+            pin = WINDOWS[crossing_test][3]
+            cki = cki_rise if pin == "pr" else cki_fall
+            source = cki + values[crossing_test] + DETECTOR_LATENCY - delays["pulse"]
+            (pr_rise if pin == "pr" else pf_rise).append(source)
+            reads = (source + TOGGLE_READ * period, source + WINDOW_READ * period)
+            tests.append((crossing_test, "toggle", (pin, 1), source, cki, reads))
         start += period
     clk_rise.append(start)
     clk_fall.append(start + PERIOD / 2)
     stop = max(start + PERIOD / 2, max(np.max(test[5]) for test in tests) + 20 * PS)
-    return clk_rise, clk_fall, fb_rise, fb_fall, tests, stop
+    return clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_rise, tests, stop
+
+
+def pulse_source(name, node, rises, stop):
+    """Input of a pulse generator: a rising edge for each pulse, low again a little later"""
+    if not rises:
+        return f"{name} {node} 0 0\n"
+    return pwl(name, node, rises, [at + 150 * PS for at in rises])
+
+
+def deck_text(corner, title, clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_rise, stop, controls, presets):
+    """A run's deck: clocks, crossing pulses, byp and clr from PWL sources, and the comparator"""
+    text = corner.preamble(title)
+    # The presets from the settling and rest runs let the operating point converge quickly
+    text += "vdd vdd 0 {vdd}\n" + pwl("vclk", "clk_in", clk_rise, clk_fall) + pwl("vfb", "fb", fb_rise, fb_fall)
+    text += pulse_source("vpr", "pr_in", pr_rise, stop) + pulse_source("vpf", "pf_in", pf_rise, stop)
+    text += "xinc clk_in ckp ckn vdd 0 inbuf\nxinf fb fbp fbn vdd 0 inbuf\nxdcc ckp cki ckib vdd 0 dcc\n"
+    for pin, points in controls.items():
+        text += f"v{pin} {pin}_src 0 pwl({' '.join(f'{at:.5g} {level}' for at, level in points)})\n"
+        text += f"r{pin} {pin}_src {pin} 1k\n"
+    text += COMPARATOR + presets
+    # Let a flop that resolves on a source breakpoint converge. The shunt draws under 0.1 nA.
+    text += ".option rshunt=1e10\n"
+    return text
 
 
 def run(corner, index, cycles, values, delays, presets):
-    clk_rise, clk_fall, fb_rise, fb_fall, tests, stop = plan(cycles, values, delays)
-    text = corner.preamble(f"phase comparator bench, run {index}")
-    # The presets from the settling and rest runs let the operating point converge quickly
-    text += "vdd vdd 0 {vdd}\n" + pwl("vclk", "clk_in", clk_rise, clk_fall) + pwl("vfb", "fb", fb_rise, fb_fall)
-    text += "xinc clk_in ckp ckn vdd 0 inbuf\nxinf fb fbp fbn vdd 0 inbuf\nxdcc ckp cki ckib vdd 0 dcc\n"
-    text += "vclr clr 0 pwl(0 {vdd} 20p {vdd} 40p 0)\nrlead lead 0 1k\n" + COMPARATOR + presets
-    # Let a flop that resolves on a source breakpoint converge. The shunt draws under 0.1 nA.
-    text += ".option rshunt=1e10\n"
+    clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_rise, tests, stop = plan(cycles, values, delays)
+    controls = {"clr": [(0, "{vdd}"), (20 * PS, "{vdd}"), (40 * PS, 0)], "byp": [(0, "{vdd}"), (stop, "{vdd}")]}
+    text = deck_text(corner, f"phase comparator bench, run {index}", clk_rise, clk_fall, fb_rise, fb_fall,
+                     pr_rise, pf_rise, stop, controls, presets)
     text += deck.control([STEP.format(stop=stop), f"wrdata run{index}.txt " + " ".join(PROBES)])
     deck.simulate(corner, f"phasecomp_run{index}", text)
     data = deck.read_table(corner.folder / f"run{index}.txt", PROBES)
     return evaluate(data, corner.vdd, tests), data
 
 
+def hit_node(t, data, probe, read, vdd):
+    """Hit node of a window test and its read time
+
+    A crossing test reads the pair that its toggle edge clocked, from the toggle's level just
+    after its pulse.
+    """
+    if probe != "toggle":
+        return probe, read
+    toggled, read = read
+    return ("whp" if state_at(t, data["v(xpc.pt)"], toggled, vdd) else "whq"), read
+
+
 def evaluate(data, vdd, tests):
     """Measured signed offset in ps and result of every test of a run
 
-    A threshold offset is the FB skew to the nearest CLK_IN rising edge, a window offset the FB
-    edge after the receiver less the CKI edge. The result is high when any of the test's flops is
-    high at the read time.
+    A threshold offset is the FB skew to the nearest CLK_IN rising edge and is inside while its
+    flop is high. A window offset is the FB edge after the receiver, or the crossing (PR or PF
+    rising edge less the detector latency), less the nearest CKI edge; it is inside while its hit
+    node is low.
     """
     t = data["time"]
     found = {}
     edges = {(name, sign): measure.edge_times(t, data[f"v({name})"], vdd, sign)
              for name in ("clk_in", "fb", "fbp", "cki") for sign in (1, -1)}
+    edges["pr", 1] = measure.edge_times(t, data["v(pr)"], vdd, 1)
+    edges["pf", 1] = measure.edge_times(t, data["v(pf)"], vdd, 1)
     cki = np.sort(np.concatenate([edges["cki", 1], edges["cki", -1]]))
-    for name, flop, direction, programmed, reference, read in tests:
-        flops = (flop,) if isinstance(flop, str) else flop
-        reads = np.broadcast_to(np.asarray(read, dtype=float), (len(flops),))
-        high = any(state_at(t, data[f"v(xpc.{node})"], at, vdd) for node, at in zip(flops, reads))
-        if flops in (("l1",), ("e1",)):
+    for name, probe, source, programmed, reference, read in tests:
+        if probe in ("l1", "e1"):
+            inside = state_at(t, data[f"v(xpc.{probe})"], read, vdd)
             ref = nearest(edges["clk_in", 1], reference, 20 * PS)
-            fb = nearest(edges["fb", 1], programmed, 20 * PS)
+            edge = nearest(edges[source], programmed, 20 * PS)
         else:
-            fb = nearest(edges["fbp", direction], programmed, PERIOD / 4)
+            node, read = hit_node(t, data, probe, read, vdd)
+            inside = not state_at(t, data[f"v(xpc.{node})"], read, vdd)
+            if source[0] in ("pr", "pf"):
+                edge = first_after(edges[source], programmed) - DETECTOR_LATENCY
+            else:
+                edge = nearest(edges[source], programmed, PERIOD / 4)
             ref = nearest(cki, reference, PERIOD / 8)
-        found[name] = ((fb - ref) / PS, high)
+        found[name] = ((edge - ref) / PS, inside)
     return found
 
 
@@ -367,6 +447,97 @@ def sticky_flags(data, vdd):
     """Levels of the sticky outputs at the end of a run"""
     t = data["time"]
     return {pin: state_at(t, data[f"v({pin})"], t[-1], vdd) for pin in ("early", "late", "trip2", "near")}
+
+
+def flag_plan(delays, sides):
+    """Edges and controls of the flag run at 2.0 GHz
+
+    Cycle 0 puts a rising FB edge inside its window with the flags released, so NEAR sets. Cycle 1
+    clears the flags and repeats it, cycles 2 and 3 release the clear and keep every FB edge a
+    quarter period from the CKI edges. Cycle 4 clears again and drops byp, and the PR pulses of
+    cycles 5 on walk toward a rising CKI edge from its early side, then after another clear from
+    its late side. sides holds the searched early and late PR sides in ps.
+    """
+    cycles = 6 + 2 * WALK_CYCLES
+    clk_rise = [PHASE + index * PERIOD for index in range(cycles + 1)]
+    clk_fall = [at + PERIOD / 2 for at in clk_rise]
+    cki = [at + delays["cki_rise"] for at in clk_rise]
+    far = [at - delays["ckp_rise"] + PERIOD / 4 for at in cki]
+    fb_rise = [cki[0] - 20 * PS - delays["ckp_rise"], cki[1] - 20 * PS - delays["ckp_rise"]] + far[2:cycles]
+    fb_fall = [fb_rise[0] + PERIOD / 2] + [at + PERIOD / 2 for at in far[1:cycles]]
+    clear = [(cki[1] - 0.4 * PERIOD, cki[2] - 0.3 * PERIOD)]
+    walks = {}
+    pr_rise = []
+    first = 5
+    for side, sign in (("early", -1), ("late", 1)):
+        distances = [sides[side] + WALK_START - WALK_STEP * step for step in range(WALK_CYCLES)]
+        crossings = [cki[first + step] + sign * distance * PS for step, distance in enumerate(distances)]
+        pr_rise += [at + DETECTOR_LATENCY - delays["pulse"] for at in crossings]
+        walks[side] = (cki[first - 1] + 0.5 * PERIOD, cki[first + WALK_CYCLES] - 0.3 * PERIOD)
+        clear.append((cki[first - 1] - 0.1 * PERIOD, cki[first - 1] + 0.3 * PERIOD))
+        first += WALK_CYCLES + 1
+    levels = [(0.0, 0)]
+    for high, low in clear:
+        levels += [(high, 0), (high + 20 * PS, "{vdd}"), (low, "{vdd}"), (low + 20 * PS, 0)]
+    byp_low = clear[1][0]
+    controls = {"clr": levels, "byp": [(0.0, "{vdd}"), (byp_low, "{vdd}"), (byp_low + 20 * PS, 0)]}
+    # NEAR takes a few ps to fall once the clear rises, so the stale span starts a little later
+    times = {"set": (cki[0], clear[0][0]), "stale": (clear[0][0] + 0.2 * PERIOD, clear[0][1] + 0.3 * PERIOD),
+             "after": clear[0][1] + 2 * PERIOD, "walks": walks, "cki": np.array(cki)}
+    stop = cki[cycles] - 0.2 * PERIOD
+    return clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, stop, controls, times
+
+
+def high_within(t, v, vdd, start, stop):
+    """Whether a node rises above half the supply anywhere in a time span"""
+    time_axis, samples = measure._waveform(t, v)
+    if not time_axis[0] <= start < stop <= time_axis[-1]:
+        raise BenchError(f"no samples from {start:.4g} to {stop:.4g} s")
+    span = (time_axis >= start) & (time_axis <= stop)
+    return bool(np.any(samples[span] > vdd / 2))
+
+
+def walk_distance(t, near, pr, vdd, start, stop, cki):
+    """Distance of the crossing from its CKI edge when NEAR set in a walk, or None if it did not"""
+    rises = measure.edge_times(t, near, vdd, 1)
+    rises = rises[(rises > start) & (rises < stop)]
+    if rises.size == 0:
+        return None
+    pulses = measure.edge_times(t, pr, vdd, 1)
+    pulses = pulses[(pulses > start) & (pulses < rises[0])]
+    if pulses.size == 0:
+        raise BenchError("NEAR set in a walk before any PR pulse")
+    crossing = pulses[-1] - DETECTOR_LATENCY
+    return abs(crossing - nearest(cki, crossing, PERIOD / 4)) / PS
+
+
+def flag_run(corner, delays, presets, sides):
+    """NEAR over a clear and its release, and on a PR pulse walking toward a CKI edge"""
+    clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, stop, controls, times = flag_plan(delays, sides)
+    text = deck_text(corner, "phase comparator bench, flag run", clk_rise, clk_fall, fb_rise, fb_fall,
+                     pr_rise, [], stop, controls, presets)
+    text += deck.control([STEP.format(stop=stop), "wrdata flags.txt " + " ".join(PROBES)])
+    deck.simulate(corner, "phasecomp_flags", text)
+    data = deck.read_table(corner.folder / "flags.txt", PROBES)
+    t, vdd = data["time"], corner.vdd
+    if not high_within(t, data["v(near)"], vdd, *times["set"]):
+        raise BenchError("flag run: an FB edge inside the window did not set NEAR before the clear")
+    result = {"stale": high_within(t, data["v(near)"], vdd, *times["stale"]),
+              "after": state_at(t, data["v(near)"], times["after"], vdd)}
+    cki = np.sort(np.concatenate([measure.edge_times(t, data["v(cki)"], vdd, sign) for sign in (1, -1)]))
+    for side, (start, end) in times["walks"].items():
+        if state_at(t, data["v(near)"], start, vdd):
+            raise BenchError(f"flag run: NEAR high before the {side} walk")
+        result[side] = walk_distance(t, data["v(near)"], data["v(pr)"], vdd, start, end, cki)
+    return result
+
+
+def figure_name(window):
+    """Printed name of a window side: the band, if any, follows the unit as in trip_ps_1g6"""
+    for band in ("1g6", "2g4"):
+        if window.endswith(f"_{band}"):
+            return f"near_{window[:-4]}_ps_{band}"
+    return f"near_{window}_ps"
 
 
 def bench(corner):
@@ -394,30 +565,30 @@ def bench(corner):
         signs = {name: magnitude(name, 1.0) for name in names}
         values = {name: (signs[name] * targets[name] + corrections[name]) * PS for name in names}
         found, data = run(corner, index, cycles, values, delays, presets)
-        for name, (offset, high) in found.items():
+        for name, (offset, inside) in found.items():
             if name in CHECK_SKEWS or name.endswith("_skew"):
-                if high:
+                if inside:
                     untripped.append(abs(offset))
                     log(f"{name}: a skew of {offset:.1f} ps did not trip")
                 continue
             measured = magnitude(name, offset)
             notes = len(searches[name].notes)
-            searches[name].update(measured, high)
+            searches[name].update(measured, inside)
             if len(searches[name].notes) > notes:
                 log(f"{name}: results disagree, {searches[name].notes[-1]}")
             # Steer the next run's edge by what this one missed
             corrections[name] += signs[name] * (targets[name] - measured)
-        log("tests: " + ", ".join(f"{name} {offset:.1f} {'in' if high else 'out'}"
-                                  for name, (offset, high) in found.items()))
+        log("tests: " + ", ".join(f"{name} {offset:.1f} {'in' if inside else 'out'}"
+                                  for name, (offset, inside) in found.items()))
         log(f"run {index + 1} of {len(RUNS)}: " + ", ".join(
             f"{name} {searches[name].inside:.1f}..{searches[name].outside:.1f}" for name in names))
 
-    # Check the sticky outputs against the last run's tests
+    # Check the sticky outputs against the last run's tests, taken with byp high
     flags = sticky_flags(data, corner.vdd)
-    tripped = {name for name, (_, high) in found.items() if not high}
+    tripped = {name for name, (_, inside) in found.items() if not inside}
     expected = {"early": any(name.startswith(("early", "check")) for name in tripped),
                 "late": any(name.startswith("late") or name.endswith("_skew") for name in tripped),
-                "near": any(name in WINDOWS and not name.endswith("_lead") and name not in tripped for name in found),
+                "near": any(name in FB_WINDOWS and name not in tripped for name in found),
                 "trip2": twice_in_a_row(found)}
     missing = [pin for pin in flags if expected[pin] and not flags[pin]]
     log("sticky outputs " + ("not set at the end of the last run: " + ", ".join(missing) if missing
@@ -428,6 +599,14 @@ def bench(corner):
         if side:
             end = search.ends[0 if side == "inside" else 1]
             log(f"{name}: no test fell {side}, so the boundary lies beyond {end:.1f} ps")
+
+    # Clear, release and walks, from the searched PR sides
+    sides = {side: searches[f"pr_{side}"].near_end() for side in ("early", "late")}
+    flags = flag_run(corner, delays, presets, sides)
+    log(f"flag run: NEAR {'set' if flags['stale'] else 'low'} from the clear to just after its release, "
+        f"{'set' if flags['after'] else 'low'} two cycles after it; walks set NEAR at "
+        + ", ".join(f"{side} {'none' if flags[side] is None else f'{flags[side]:.1f} ps'}"
+                    for side in ("early", "late")))
 
     # Threshold: the smallest skew seen to trip, raised by any larger skew that did not
     trip = {}
@@ -444,13 +623,21 @@ def bench(corner):
     deck.print_figure("trip_ps_1g6", trip["1g6"], 1)
     deck.print_figure("trip_ps_2g4", trip["2g4"], 1)
 
-    # Windows: every offset up to the inside end asserts NEAR
+    # Windows: every offset up to the inside end sets NEAR
     for name in WINDOWS:
-        deck.print_figure(f"near_{name}_ps", searches[name].near_end(), 1)
-    deck.print_figure("near_window_ps", min(searches[name].near_end() for name in WINDOWS
-                                            if WINDOWS[name][1] is WINDOW_RANGE), 1)
-    deck.print_figure("near_extended_ps", min(searches[name].near_end() for name in WINDOWS
-                                              if WINDOWS[name][1] is EXTENDED_RANGE), 1)
+        log(f"{name}: {searches[name].near_end():.1f}..{searches[name].far_end():.1f} ps")
+    for name in FB_WINDOWS:
+        deck.print_figure(figure_name(name), searches[name].near_end(), 1)
+    deck.print_figure("near_min_ps", min(searches[name].near_end() for name in FB_WINDOWS), 1)
+    deck.print_figure("near_max_ps", max(searches[name].near_end() for name in FB_WINDOWS), 1)
+    for name in WINDOWS:
+        if name not in FB_WINDOWS:
+            deck.print_figure(figure_name(name), searches[name].near_end(), 1)
+    deck.print_figure("near_after_clear", int(flags["after"]), 0)
+    deck.print_figure("near_stale", int(flags["stale"]), 0)
+    # A walk that never set NEAR prints 0, a crossing on the edge itself
+    for side in ("early", "late"):
+        deck.print_figure(f"near_walk_{side}_ps", flags[side] or 0.0, 1)
     log(f"phasecomp bench {time.time() - start:.0f} s")
 
 

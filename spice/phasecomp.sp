@@ -1,5 +1,5 @@
 * window phase comparator
-.subckt phasecomp ckp ckn fbp fbn cki ckib clr lead early late sign_r sign_f trip2 near vdd vss
+.subckt phasecomp ckp ckn fbp fbn cki ckib pr pf byp clr early late sign_r sign_f trip2 near vdd vss
 
 * C2MOS flop on the rising edge of ck
 .subckt phasecomp_dff d ck ckb q qb vdd vss
@@ -32,6 +32,38 @@ Cwqb qb vss {0.15f*wfac}
 Cwka ka vss {0.15f*wfac}
 Cwkb kb vss {0.15f*wfac}
 .ends phasecomp_dff
+
+* C2MOS flop on the rising edge of ck, held low while clr is high
+.subckt phasecomp_dffr d ck ckb clr clrb q qb vdd vss
+Nmp1 ma d vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: master pull-up
+Nmp2 m ck ma vdd pmos_lvt l=20n nfin=1 $ 1 fin: open while ck is low
+Nmn2 m ckb mb vss nmos_lvt l=20n nfin=1 $ 1 fin: open while ck is low
+Nmn1 mb d mc vss nmos_lvt l=20n nfin=1 $ 1 fin: master pull-down
+Nmn3 mc clrb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: no pull-down while cleared
+Nmpc m clrb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: master set to the low sample while cleared
+Nsp1 sa m vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: slave pull-up
+Nsp2 q ckb sa vdd pmos_lvt l=20n nfin=1 $ 1 fin: open while ck is high
+Nsn2 q ck sb vss nmos_lvt l=20n nfin=1 $ 1 fin: open while ck is high
+Nsn1 sb m vss vss nmos_lvt l=20n nfin=1 $ 1 fin: slave pull-down
+Nqc q clr vss vss nmos_lvt l=20n nfin=2 $ 2 fins: wins over the stacked keeper while cleared
+Nqbn qb q vss vss nmos_lvt l=20n nfin=1 $ 1 fin: a few gates of load
+Nqbp qb q vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: a few gates of load
+Nkp1 ka qb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: holds q only while the slave is opaque
+Nkp2 q ck ka vdd pmos_rvt l=20n nfin=1 $ 1 fin: off while ck is high
+Nkn2 q ckb kb vss nmos_rvt l=20n nfin=1 $ 1 fin: off while ck is high
+Nkn1 kb qb vss vss nmos_rvt l=20n nfin=1 $ 1 fin: holds q only while the slave is opaque
+Rbm m vss {1g*rfac}
+Cwm m vss {0.15f*wfac}
+Cwma ma vss {0.15f*wfac}
+Cwmb mb vss {0.15f*wfac}
+Cwmc mc vss {0.15f*wfac}
+Cwsa sa vss {0.15f*wfac}
+Cwsb sb vss {0.15f*wfac}
+Cwq q vss {0.15f*wfac}
+Cwqb qb vss {0.15f*wfac}
+Cwka ka vss {0.15f*wfac}
+Cwkb kb vss {0.15f*wfac}
+.ends phasecomp_dffr
 
 * sticky flag, set while s is high, cleared while clr is high
 .subckt phasecomp_stick s clr clrb q vdd vss
@@ -66,6 +98,23 @@ Cwo out vss {0.15f*wfac}
 Cwob outb vss {0.15f*wfac}
 .ends phasecomp_delay
 
+* RC delay into a capacitor
+* The capacitor makes the delay follow rfac times cfac, a wider spread than the gate-loaded cell's.
+.subckt phasecomp_rcdelay in out outb vdd vss r=1k c=1f
+Nan a in vss vss nmos_rvt l=20n nfin=1 $ 1 fin: the resistor sets the edge
+Nap a in vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: the resistor sets the edge
+Rd a b {r*rfac}
+Cd b vss {c*cfac}
+Nbn out b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: light load on the slow node
+Nbp out b vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: light load on the slow node
+Nob outb out vss vss nmos_rvt l=20n nfin=1 $ 1 fin: complement for the flop clocks
+Nop outb out vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: complement for the flop clocks
+Cwa a vss {0.15f*wfac}
+Cwb b vss {0.15f*wfac}
+Cwo out vss {0.15f*wfac}
+Cwob outb vss {0.15f*wfac}
+.ends phasecomp_rcdelay
+
 * exclusive OR of two complementary pairs
 .subckt phasecomp_xor a ab b bb y vdd vss
 Nn1 yb a n1 vss nmos_rvt l=20n nfin=1 $ AOI22 of a.bb and ab.b, 1 fin
@@ -76,7 +125,7 @@ Np1 p1 a vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
 Np2 p1 bb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
 Np3 yb ab p1 vdd pmos_rvt l=20n nfin=1 $ 1 fin
 Np4 yb b p1 vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nyn y yb vss vss nmos_rvt l=20n nfin=1 $ 1 fin: drives three flop inputs
+Nyn y yb vss vss nmos_rvt l=20n nfin=1 $ 1 fin: drives one gate
 Nyp y yb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
 Cwyb yb vss {0.15f*wfac}
 Cwy y vss {0.15f*wfac}
@@ -123,70 +172,106 @@ Nt2p2 tb et2 tba vdd pmos_rvt l=20n nfin=1 $ 1 fin
 Nt2in t2 tb vss vss nmos_rvt l=20n nfin=1 $ 1 fin
 Nt2ip t2 tb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
 
-* CKI pulses
-* Every CKI edge opens a pulse of 2W for each FB edge direction and, for the falling one, a pulse of
-* E that overlaps its end (the late extension). One pulse of 2W + E would outlast half a period at
-* 2.4 GHz and the slow corner, and the windows of adjacent CKI edges would merge. Each pulse's start
-* and end and the FB edge that samples it pass the same number of cells less one, so every window
-* side is RC parts plus one cell's gate delay.
+* CKI edges
+* Each NEAR sample takes CKI twice, through a short chain (ks5) and a long one (ke5); the two
+* differ only within the window after a CKI edge of either direction. Both are taken by flops of
+* one kind on the same edge, so the flops' setup time moves both sides alike and the window's
+* width is the chains' RC difference alone. Every chain and every sampling edge passes five
+* cells, so the cells' gate delays cancel, and the slow nodes of each pair of RC cells move in
+* opposite directions, so a rising and a falling edge see the same delay. Two cells of twice the
+* resistance did not settle within half a period at 2.4 GHz and -40 C and moved the windows.
 Xks1 cki ks1 ks1b vdd vss phasecomp_delay r=1k
 Xks2 ks1 ks2 ks2b vdd vss phasecomp_delay r=1k
 Xks3 ks2 ks3 ks3b vdd vss phasecomp_delay r=1k
-Xkd1 cki kd1 kd1b vdd vss phasecomp_delay r=42k $ 42k: pulse end, late sides
-Xkd2 kd1 kd2 kd2b vdd vss phasecomp_delay r=42k $ 42k: pulse end, late sides
-Xkd3 kd2 kd3 kd3b vdd vss phasecomp_delay r=42k $ 42k: pulse end, late sides
-Xkd4 kd3 kd4 kd4b vdd vss phasecomp_delay r=23k $ 23k: the RC cells leave the falling late side a quarter narrower
-Xkd5 kd4 kd5 kd5b vdd vss phasecomp_delay r=23k $ as Xkd4
-Xke6 kd5 ke6 ke6b vdd vss phasecomp_delay r=46k $ 46k: late extension E, about 65 ps at ff and -40 C
-Xke7 ke6 ke7 ke7b vdd vss phasecomp_delay r=46k $ as Xke6
-Xpw ks1 ks1b kd3 kd3b pw vdd vss phasecomp_xor
-Xpf ks3 ks3b kd5 kd5b pf vdd vss phasecomp_xor
-* The extension starts one cell before the main pulse ends, so no gap opens between them.
-Xpl kd4 kd4b ke7 ke7b pl vdd vss phasecomp_xor
-* The complement input carries one cell's load, so the dcc output pair stays balanced.
-Xckib ckib kib kibb vdd vss phasecomp_delay r=1k
+Xks4 ks3 ks4 ks4b vdd vss phasecomp_delay r=1k
+Xks5 ks4 ks5 ks5b vdd vss phasecomp_delay r=1k
+Xke1 cki ke1 ke1b vdd vss phasecomp_delay r=55k $ 55k: window width, both sides together
+Xke2 ke1 ke2 ke2b vdd vss phasecomp_delay r=55k $ as Xke1
+Xke3 ke2 ke3 ke3b vdd vss phasecomp_delay r=55k $ as Xke1
+Xke4 ke3 ke4 ke4b vdd vss phasecomp_delay r=55k $ as Xke1
+Xke5 ke4 ke5 ke5b vdd vss phasecomp_delay r=1k $ sharpens the slow edge for the flops
+* The complement input carries the same load, so the dcc output pair stays balanced.
+Xkib1 ckib kib1 kib1b vdd vss phasecomp_delay r=1k
+Xkib2 ckib kib2 kib2b vdd vss phasecomp_delay r=1k
 
 * FB sampling edges
-* FB passes an exclusive OR wired as a buffer, so the gate delay that starts each CKI pulse also
-* delays the FB edges that sample it.
-Xfx fbp fbn vss vdd fx vdd vss phasecomp_xor
-Xfw1 fx fw1 fw1b vdd vss phasecomp_delay r=45k $ 45k: sampling delay, early sides
-Xfw2 fw1 fw2 fw2b vdd vss phasecomp_delay r=45k $ 45k: sampling delay, early sides
-Xfw3 fw2 fw3 fw3b vdd vss phasecomp_delay r=22k $ 22k: widens the falling early side, as Xkd4
-Xfw4 fw3 fw4 fw4b vdd vss phasecomp_delay r=1k
-Xfe3 fw2 fe3 fe3b vdd vss phasecomp_delay r=104k $ 104k: early extension E, about 60 ps at ff and -40 C
-Xfe4 fe3 fe4 fe4b vdd vss phasecomp_delay r=104k $ as Xfe3
+* FBN has a matched chain for the flops' complement clocks.
+Xfw1 fbp fw1 fw1b vdd vss phasecomp_delay r=40k $ 40k: sampling delay, the early sides
+Xfw2 fw1 fw2 fw2b vdd vss phasecomp_delay r=40k $ as Xfw1
+Xfw3 fw2 fw3 fw3b vdd vss phasecomp_delay r=40k $ as Xfw1
+Xfw4 fw3 fw4 fw4b vdd vss phasecomp_delay r=40k $ as Xfw1
+Xfw5 fw4 fw5 fw5b vdd vss phasecomp_delay r=1k
+Xfn1 fbn fn1 fn1b vdd vss phasecomp_delay r=40k $ as Xfw1
+Xfn2 fn1 fn2 fn2b vdd vss phasecomp_delay r=40k $ as Xfw1
+Xfn3 fn2 fn3 fn3b vdd vss phasecomp_delay r=40k $ as Xfw1
+Xfn4 fn3 fn4 fn4b vdd vss phasecomp_delay r=40k $ as Xfw1
+Xfn5 fn4 fn5 fn5b vdd vss phasecomp_delay r=1k
+
+* crossing sampling edges
+* A toggle turns each short crossing pulse into a long level, which the RC cells pass whole.
+* A crossing window's late side is the window less the detector's fixed latency, so it would
+* spread further over corners than the FB windows; the capacitor cell's wider spread moves the
+* sampling edge against it.
+Npxn1 pxb pr vss vss nmos_rvt l=20n nfin=1 $ NOR of pr and pf, one gate of load on each
+Npxn2 pxb pf vss vss nmos_rvt l=20n nfin=1 $ 1 fin
+Npxp1 pxa pr vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Npxp2 pxb pf pxa vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Npxin px pxb vss vss nmos_rvt l=20n nfin=1 $ 1 fin: toggle clock
+Npxip px pxb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: toggle clock
+Xpt ptb px pxb pt ptb vdd vss phasecomp_dff
+Xpc1 pt pc1 pc1b vdd vss phasecomp_delay r=1k
+Xpc2 pc1 pc2 pc2b vdd vss phasecomp_delay r=1k
+Xpc3 pc2 pc3 pc3b vdd vss phasecomp_delay r=34k $ 34k: crossing early sides with Xpc4
+Xpc4 pc3 pc4 pc4b vdd vss phasecomp_rcdelay r=20k c=0.6f $ 20k, 0.6 fF: crossing early sides
+Xpd1 ptb pd1 pd1b vdd vss phasecomp_delay r=1k
+Xpd2 pd1 pd2 pd2b vdd vss phasecomp_delay r=1k
+Xpd3 pd2 pd3 pd3b vdd vss phasecomp_delay r=34k $ as Xpc3
+Xpd4 pd3 pd4 pd4b vdd vss phasecomp_rcdelay r=20k c=0.6f $ as Xpc4
 
 * near flops
-* nr samples the rising pulse at the delayed rising FB edge, nf the falling pulse and nfl its
-* late extension at the delayed falling edge. nfe samples the falling pulse E later, which moves
-* its window by E towards FB edges ahead of CKI.
-Xnr pw fw2 fw2b nr nrb vdd vss phasecomp_dff
-Xnf pf fw4b fw4 nf nfb vdd vss phasecomp_dff
-Xnfl pl fw4b fw4 nfl nflb vdd vss phasecomp_dff
-Xnfe pf fe4b fe4 nfe nfeb vdd vss phasecomp_dff
+* Each sampling edge takes ks5 and ke5: r on the rising FB edge, f on the falling one, p and q
+* on the two edges of the crossing toggle. The clear holds them low, so a sample taken before its
+* release never reaches the flag.
+Xsr ks5 fw5 fn5 clr clrb wsr wsrb vdd vss phasecomp_dffr
+Xer ke5 fw5 fn5 clr clrb wer werb vdd vss phasecomp_dffr
+Xsf ks5 fn5 fw5 clr clrb wsf wsfb vdd vss phasecomp_dffr
+Xef ke5 fn5 fw5 clr clrb wef wefb vdd vss phasecomp_dffr
+Xsp ks5 pc4 pd4 clr clrb wsp wspb vdd vss phasecomp_dffr
+Xep ke5 pc4 pd4 clr clrb wep wepb vdd vss phasecomp_dffr
+Xsq ks5 pd4 pc4 clr clrb wsq wsqb vdd vss phasecomp_dffr
+Xeq ke5 pd4 pc4 clr clrb weq weqb vdd vss phasecomp_dffr
 
-* near set: nr, nf, or nfl with lead low, or nfe with lead high
-Nldn leadb lead vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static control
-Nldp leadb lead vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static control
-Nfsn1 fsb nfl fs1 vss nmos_rvt l=20n nfin=1 $ AOI22 of nfl.leadb and nfe.lead, 1 fin
-Nfsn2 fs1 leadb vss vss nmos_rvt l=20n nfin=1 $ 1 fin
-Nfsn3 fsb nfe fs2 vss nmos_rvt l=20n nfin=1 $ 1 fin
-Nfsn4 fs2 lead vss vss nmos_rvt l=20n nfin=1 $ 1 fin
-Nfsp1 fsp nfl vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nfsp2 fsp leadb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nfsp3 fsb nfe fsp vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nfsp4 fsb lead fsp vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nnsn1 ns nrb nsa vss nmos_rvt l=20n nfin=1 $ NAND3 of nrb, nfb and fsb: high on any
-Nnsn2 nsa nfb nsc vss nmos_rvt l=20n nfin=1 $ 1 fin
-Nnsn3 nsc fsb vss vss nmos_rvt l=20n nfin=1 $ 1 fin
-Nnsp1 ns nrb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nnsp2 ns nfb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nnsp3 ns fsb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+* window hits, low when the two samples of an edge differ
+Xxr wsr wsrb werb wer whr vdd vss phasecomp_xor
+Xxf wsf wsfb wefb wef whf vdd vss phasecomp_xor
+Xxp wsp wspb wepb wep whp vdd vss phasecomp_xor
+Xxq wsq wsqb weqb weq whq vdd vss phasecomp_xor
+
+* near set: an FB edge in bypass, a crossing in lock
+Nbyn bypb byp vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static control
+Nbyp bypb byp vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static control
+Nfbn1 fbs whr fbsa vss nmos_rvt l=20n nfin=1 $ NAND of whr and whf: an FB edge in a window
+Nfbn2 fbsa whf vss vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nfbp1 fbs whr vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nfbp2 fbs whf vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Npsn1 ps whp psa vss nmos_rvt l=20n nfin=1 $ NAND of whp and whq: a crossing in a window
+Npsn2 psa whq vss vss nmos_rvt l=20n nfin=1 $ 1 fin
+Npsp1 ps whp vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Npsp2 ps whq vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nnsn1 nsb byp nsa vss nmos_rvt l=20n nfin=1 $ AOI22 of byp.fbs and bypb.ps, 1 fin
+Nnsn2 nsa fbs vss vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nnsn3 nsb bypb nsc vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nnsn4 nsc ps vss vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nnsp1 nsp byp vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nnsp2 nsp fbs vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nnsp3 nsb bypb nsp vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nnsp4 nsb ps nsp vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nnsin ns nsb vss vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nnsip ns nsb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
 
 * sticky flags
-Nclrn clrb clr vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static control
-Nclrp clrb clr vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static control
+Nclrn clrb clr vss vss nmos_rvt l=20n nfin=2 $ 2 fins: also holds the near flops clear
+Nclrp clrb clr vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: also releases the near flops
 Xlate l1b clr clrb late vdd vss phasecomp_stick
 Xearly e1b clr clrb early vdd vss phasecomp_stick
 Xtrip t2 clr clrb trip2 vdd vss phasecomp_stick
@@ -201,12 +286,17 @@ Cw5 tb vss {0.15f*wfac}
 Cw6 tba vss {0.15f*wfac}
 Cw7 t2 vss {0.15f*wfac}
 Cw8 clrb vss {0.15f*wfac}
-Cw9 leadb vss {0.15f*wfac}
-Cw10 fsb vss {0.15f*wfac}
-Cw11 fs1 vss {0.15f*wfac}
-Cw12 fs2 vss {0.15f*wfac}
-Cw13 fsp vss {0.15f*wfac}
-Cw14 ns vss {0.15f*wfac}
+Cw9 pxb vss {0.15f*wfac}
+Cw10 pxa vss {0.15f*wfac}
+Cw11 bypb vss {0.15f*wfac}
+Cw12 fbs vss {0.15f*wfac}
+Cw13 fbsa vss {0.15f*wfac}
+Cw14 nsb vss {0.15f*wfac}
 Cw15 nsa vss {0.15f*wfac}
 Cw16 nsc vss {0.15f*wfac}
+Cw17 nsp vss {0.15f*wfac}
+Cw18 ns vss {0.15f*wfac}
+Cw19 px vss {0.15f*wfac}
+Cw20 ps vss {0.15f*wfac}
+Cw21 psa vss {0.15f*wfac}
 .ends phasecomp

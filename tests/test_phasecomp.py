@@ -162,57 +162,114 @@ def clock(rises, falls, stop):
 def test_evaluate_threshold_sign_and_magnitude():
     t, clk = clock([100 * PS], [350 * PS], 1000 * PS)
     _, fb = clock([130 * PS], [380 * PS], 1000 * PS)
-    data = {"time": t, "v(clk_in)": clk, "v(fb)": fb, "v(fbp)": fb, "v(cki)": clk,
-            "v(xpc.l1)": np.full_like(t, VDD), "v(xpc.e1)": np.zeros_like(t)}
-    found = bench.evaluate(data, VDD, [("late_2g0", "l1", 1, 130 * PS, 100 * PS, 400 * PS),
-                                       ("early_2g0", "e1", 1, 130 * PS, 100 * PS, 400 * PS)])
-    late, late_high = found["late_2g0"]
-    early, early_high = found["early_2g0"]
-    assert late == pytest.approx(30.0, abs=1.0) and late_high
-    assert early == pytest.approx(30.0, abs=1.0) and not early_high
+    data = {"time": t, "v(clk_in)": clk, "v(fb)": fb, "v(fbp)": fb, "v(cki)": clk, "v(pr)": np.zeros_like(t),
+            "v(pf)": np.zeros_like(t), "v(xpc.l1)": np.full_like(t, VDD), "v(xpc.e1)": np.zeros_like(t)}
+    found = bench.evaluate(data, VDD, [("late_2g0", "l1", ("fb", 1), 130 * PS, 100 * PS, 400 * PS),
+                                       ("early_2g0", "e1", ("fb", 1), 130 * PS, 100 * PS, 400 * PS)])
+    late, late_inside = found["late_2g0"]
+    early, early_inside = found["early_2g0"]
+    assert late == pytest.approx(30.0, abs=1.0) and late_inside
+    assert early == pytest.approx(30.0, abs=1.0) and not early_inside
     assert bench.magnitude("late_2g0", late) == pytest.approx(30.0, abs=1.0)
     assert bench.magnitude("early_2g0", early) == pytest.approx(-30.0, abs=1.0)
 
 
-def test_evaluate_window_uses_the_nearest_cki_edge():
+def window_data(t, cki, fbp, **nodes):
+    data = {"time": t, "v(clk_in)": cki, "v(fb)": fbp, "v(fbp)": fbp, "v(cki)": cki,
+            "v(pr)": np.zeros_like(t), "v(pf)": np.zeros_like(t)}
+    data.update({f"v(xpc.{name})": np.full_like(t, VDD if level else 0.0) for name, level in nodes.items()})
+    return data
+
+
+def test_evaluate_window_is_inside_while_its_hit_node_is_low():
     t, cki = clock([200 * PS], [450 * PS], 1000 * PS)
     _, fbp = clock([150 * PS], [500 * PS], 1000 * PS)
-    data = {"time": t, "v(clk_in)": cki, "v(fb)": fbp, "v(fbp)": fbp, "v(cki)": cki,
-            "v(xpc.nr)": np.full_like(t, VDD), "v(xpc.nf)": np.zeros_like(t)}
-    found = bench.evaluate(data, VDD, [("rise_early", "nr", 1, 150 * PS, 200 * PS, 600 * PS),
-                                       ("fall_late", "nf", -1, 500 * PS, 450 * PS, 800 * PS)])
+    data = window_data(t, cki, fbp, whr=False, whf=True)
+    found = bench.evaluate(data, VDD, [("rise_early", "whr", ("fbp", 1), 150 * PS, 200 * PS, 400 * PS),
+                                       ("fall_late", "whf", ("fbp", -1), 500 * PS, 450 * PS, 800 * PS)])
     assert found["rise_early"][0] == pytest.approx(-50.0, abs=1.0) and found["rise_early"][1]
     assert found["fall_late"][0] == pytest.approx(50.0, abs=1.0) and not found["fall_late"][1]
     assert bench.magnitude("rise_early", found["rise_early"][0]) == pytest.approx(50.0, abs=1.0)
+    assert bench.magnitude("fall_late", found["fall_late"][0]) == pytest.approx(50.0, abs=1.0)
 
 
-def test_evaluate_window_takes_the_union_of_its_flops():
-    t, cki = clock([200 * PS], [450 * PS], 1000 * PS)
-    _, fbp = clock([100 * PS], [560 * PS], 1000 * PS)
-    data = {"time": t, "v(clk_in)": cki, "v(fb)": fbp, "v(fbp)": fbp, "v(cki)": cki,
-            "v(xpc.nf)": np.zeros_like(t), "v(xpc.nfl)": np.full_like(t, VDD), "v(xpc.nfe)": np.zeros_like(t)}
-    flops = bench.WINDOWS["fall_late"][0]
-    found = bench.evaluate(data, VDD, [("fall_late", flops, -1, 560 * PS, 450 * PS, (900 * PS, 900 * PS))])
-    assert found["fall_late"][0] == pytest.approx(110.0, abs=1.0) and found["fall_late"][1]
-    found = bench.evaluate(data, VDD, [("fall_late_lead", bench.WINDOWS["fall_late_lead"][0], -1,
-                                        560 * PS, 450 * PS, (900 * PS, 900 * PS))])
-    assert not found["fall_late_lead"][1]
-
-
-def test_plan_reads_the_late_sampling_flop_later():
-    values = {name: bench.magnitude(name, 1.0) * 50.0 * PS for name in list(bench.WINDOWS) + bench.THRESHOLDS}
-    delays = {"ckp_rise": 13 * PS, "ckp_fall": 14 * PS, "cki_rise": 127 * PS, "cki_fall": 377 * PS}
-    tests = bench.plan(bench.NOMINAL, values, delays)[4]
-    test = next(test for test in tests if test[0] == "fall_early_lead")
-    assert test[1] == ("nf", "nfe")
-    assert test[5][1] - test[5][0] == pytest.approx(0.3 * bench.PERIOD)
+@pytest.mark.parametrize("toggle", [True, False])
+def test_evaluate_crossing_reads_the_pair_its_toggle_clocked(toggle):
+    # PR rises 90 ps before the CKI edge at 300 ps, so the crossing lies 90 ps + the latency early
+    t, cki = clock([300 * PS], [550 * PS], 1000 * PS)
+    _, pr = clock([210 * PS], [250 * PS], 1000 * PS)
+    data = window_data(t, cki, np.zeros_like(t), pt=toggle, whp=toggle, whq=not toggle)
+    data["v(pr)"] = pr
+    found = bench.evaluate(data, VDD, [("pr_early", "toggle", ("pr", 1), 195 * PS, 300 * PS, (300 * PS, 500 * PS))])
+    offset, inside = found["pr_early"]
+    assert offset == pytest.approx(-90.0 - bench.DETECTOR_LATENCY / PS, abs=1.0)
+    assert not inside
+    data["v(xpc.whp)"], data["v(xpc.whq)"] = data["v(xpc.whq)"], data["v(xpc.whp)"]
+    assert bench.evaluate(data, VDD, [("pr_early", "toggle", ("pr", 1), 195 * PS, 300 * PS, (300 * PS, 500 * PS))])[
+        "pr_early"][1]
 
 
 def test_evaluate_fails_on_a_missing_probe():
     t, clk = clock([100 * PS], [350 * PS], 1000 * PS)
-    data = {"time": t, "v(clk_in)": clk, "v(fb)": clk, "v(fbp)": clk, "v(cki)": clk}
+    data = {"time": t, "v(clk_in)": clk, "v(fb)": clk, "v(fbp)": clk, "v(cki)": clk, "v(pr)": clk, "v(pf)": clk}
     with pytest.raises(KeyError):
-        bench.evaluate(data, VDD, [("late_2g0", "l1", 1, 100 * PS, 100 * PS, 400 * PS)])
+        bench.evaluate(data, VDD, [("late_2g0", "l1", ("fb", 1), 100 * PS, 100 * PS, 400 * PS)])
+    with pytest.raises(KeyError):
+        bench.evaluate(data, VDD, [("pr_late", "toggle", ("pr", 1), 100 * PS, 100 * PS, (200 * PS, 400 * PS))])
+
+
+def test_figure_names_put_the_band_after_the_unit():
+    assert bench.figure_name("rise_early") == "near_rise_early_ps"
+    assert bench.figure_name("fall_late_1g6") == "near_fall_late_ps_1g6"
+    assert bench.figure_name("rise_late_2g4") == "near_rise_late_ps_2g4"
+    assert bench.figure_name("pf_early") == "near_pf_early_ps"
+
+
+# Flag run
+
+def test_high_within_sees_a_short_pulse_and_rejects_a_span_without_samples():
+    t, v = clock([400 * PS], [420 * PS], 1000 * PS)
+    assert bench.high_within(t, v, VDD, 300 * PS, 500 * PS)
+    assert not bench.high_within(t, v, VDD, 500 * PS, 900 * PS)
+    with pytest.raises(bench.BenchError):
+        bench.high_within(t, v, VDD, 900 * PS, 1200 * PS)
+
+
+def test_walk_distance_takes_the_last_pulse_before_near_set():
+    t = np.arange(0, 3001) * PS
+    cki = np.array([500, 1000, 1500, 2000, 2500]) * PS
+    # crossings 56, 54 and 52 ps ahead of CKI edges at 1000, 1500 and 2000 ps; NEAR sets after the third
+    rises = [at - distance * PS + bench.DETECTOR_LATENCY for at, distance in zip(cki[1:4], (56, 54, 52))]
+    _, pr = clock(rises, [at + 40 * PS for at in rises], 3000 * PS)
+    _, near = clock([2100 * PS], [3000 * PS], 3000 * PS)
+    assert bench.walk_distance(t, near, pr, VDD, 700 * PS, 2900 * PS, cki) == pytest.approx(52.0, abs=1.0)
+    assert bench.walk_distance(t, np.zeros_like(t), pr, VDD, 700 * PS, 2900 * PS, cki) is None
+    _, early = clock([800 * PS], [3000 * PS], 3000 * PS)
+    with pytest.raises(bench.BenchError):
+        bench.walk_distance(t, early, pr, VDD, 700 * PS, 2900 * PS, cki)
+
+
+def test_flag_plan_clears_then_walks_two_ps_a_cycle_from_each_side():
+    delays = {"ckp_rise": 13 * PS, "ckp_fall": 14 * PS, "cki_rise": 127 * PS, "cki_fall": 377 * PS,
+              "pulse": 12 * PS}
+    clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, stop, controls, times = bench.flag_plan(
+        delays, {"early": 48.0, "late": 44.0})
+    cki = times["cki"]
+    crossings = np.array(pr_rise) - bench.DETECTOR_LATENCY + delays["pulse"]
+    offsets = [(at - cki[np.argmin(np.abs(cki - at))]) / PS for at in crossings]
+    walk = bench.WALK_CYCLES
+    assert offsets[:walk] == pytest.approx([-(48.0 + bench.WALK_START - 2 * step) for step in range(walk)])
+    assert offsets[walk:] == pytest.approx([44.0 + bench.WALK_START - 2 * step for step in range(walk)])
+    # the clear covers the second in-window FB edge, and later FB edges sit a quarter period off
+    high, low = controls["clr"][1][0], controls["clr"][3][0]
+    assert high < fb_rise[1] < low
+    assert all(abs((at + delays["ckp_rise"] - cki[index]) / PS - 125.0) < 1 for index, at in
+               enumerate(fb_rise) if index >= 2)
+    assert controls["byp"][-1][1] == 0 and controls["byp"][-1][0] < times["walks"]["early"][0]
+    assert times["stale"][0] < times["stale"][1] < times["after"] < times["walks"]["early"][0]
+    assert stop > max(pr_rise) + 0.5 * bench.PERIOD
+    bench.pwl("vfb", "fb", fb_rise, fb_fall)
+    bench.pwl("vclk", "clk_in", clk_rise, clk_fall)
 
 
 # Sticky outputs
@@ -228,22 +285,44 @@ def test_two_trips_in_a_row_need_the_same_sign_in_adjacent_cycles():
 
 # Run plan
 
-@pytest.mark.parametrize("delays", [
-    {"ckp_rise": 13 * PS, "ckp_fall": 14 * PS, "cki_rise": 127 * PS, "cki_fall": 377 * PS},
-    {"ckp_rise": 11 * PS, "ckp_fall": 12 * PS, "cki_rise": 97 * PS, "cki_fall": 347 * PS},
-    {"ckp_rise": 16 * PS, "ckp_fall": 17 * PS, "cki_rise": 150 * PS, "cki_fall": 400 * PS}])
+DELAYS = [{"ckp_rise": 13 * PS, "ckp_fall": 14 * PS, "cki_rise": 127 * PS, "cki_fall": 377 * PS, "pulse": 12 * PS},
+          {"ckp_rise": 11 * PS, "ckp_fall": 12 * PS, "cki_rise": 97 * PS, "cki_fall": 347 * PS, "pulse": 9 * PS},
+          {"ckp_rise": 16 * PS, "ckp_fall": 17 * PS, "cki_rise": 150 * PS, "cki_fall": 400 * PS, "pulse": 16 * PS}]
+
+
+@pytest.mark.parametrize("delays", DELAYS)
 @pytest.mark.parametrize("end", [0, 1])
 def test_plan_keeps_fb_pulses_wide_at_the_interval_ends(delays, end):
     values = {name: bench.magnitude(name, 1.0) * bench.WINDOWS[name][1][end] * PS for name in bench.WINDOWS}
     values.update({name: bench.magnitude(name, 1.0) * bench.THRESHOLD_RANGE[end] * PS
                    for name in bench.THRESHOLDS})
     for cycles in bench.RUNS:
-        clk_rise, clk_fall, fb_rise, fb_fall, tests, stop = bench.plan(cycles, values, delays)
+        clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_rise, tests, stop = bench.plan(cycles, values, delays)
         assert len(fb_rise) == len(fb_fall) == len(cycles)
         assert stop > max(np.max(test[5]) for test in tests)
         edges = sorted(fb_rise + fb_fall)
         assert min(b - a for a, b in zip(edges, edges[1:])) > 80 * PS
         bench.pwl("vfb", "fb", fb_rise, fb_fall)
+        # one crossing pulse a cycle, its pair picked before the next pulse toggles
+        pulses = sorted(pr_rise + pf_rise)
+        assert min(b - a for a, b in zip(pulses, pulses[1:])) > 0.6 * bench.PERIOD
+        for test in tests:
+            if test[1] == "toggle":
+                assert test[3] < test[5][0] < min([at for at in pulses if at > test[3]] + [stop])
+        bench.pulse_source("vpr", "pr_in", pr_rise, stop)
+
+
+@pytest.mark.parametrize("name, sign", [("pr_early", -1), ("pr_late", 1), ("pf_early", -1), ("pf_late", 1)])
+def test_plan_places_the_crossing_by_the_latency_and_the_pulse_generator(name, sign):
+    delays = DELAYS[0]
+    values = {key: bench.magnitude(key, 1.0) * 50.0 * PS for key in list(bench.WINDOWS) + bench.THRESHOLDS}
+    tests = bench.plan(bench.NOMINAL, values, delays)[6]
+    test = next(test for test in tests if test[0] == name)
+    assert test[1] == "toggle" and test[2] == (name[:2], 1)
+    crossing = test[3] + delays["pulse"] - bench.DETECTOR_LATENCY
+    assert (crossing - test[4]) / PS == pytest.approx(sign * 50.0)
+    reference = delays["cki_rise"] if name.startswith("pr") else delays["cki_fall"]
+    assert (test[4] - bench.PHASE) % bench.PERIOD == pytest.approx(reference % bench.PERIOD)
 
 
 def test_every_search_gets_its_count_of_tests():
@@ -251,6 +330,9 @@ def test_every_search_gets_its_count_of_tests():
     for cycles in bench.RUNS:
         for cycle in cycles:
             for name in cycle[1:]:
-                counts[name] = counts.get(name, 0) + 1
-    assert all(counts[name] == 2 for name in bench.THRESHOLDS if not name.endswith("2g0"))
-    assert all(counts[name] == 4 for name in list(bench.WINDOWS) + ["late_2g0", "early_2g0"])
+                if name is not None:
+                    counts[name] = counts.get(name, 0) + 1
+    banded = [name for name in list(bench.WINDOWS) + bench.THRESHOLDS if name.endswith(("1g6", "2g4"))]
+    assert all(counts[name] == 3 for name in banded)
+    assert all(counts[name] == 4 for name in list(bench.WINDOWS) + bench.THRESHOLDS if name not in banded)
+    assert len(bench.WINDOWS) == 16 and len(bench.FB_WINDOWS) == 12
