@@ -99,7 +99,8 @@ Cwob outb vss {0.15f*wfac}
 .ends phasecomp_delay
 
 * RC delay into a capacitor
-* The capacitor makes the delay follow rfac times cfac, a wider spread than the gate-loaded cell's.
+* The capacitor makes the delay follow rfac times cfac, a wider spread than the gate-loaded
+* cell's.
 .subckt phasecomp_rcdelay in out outb vdd vss r=1k c=1f
 Nan a in vss vss nmos_rvt l=20n nfin=1 $ 1 fin: the resistor sets the edge
 Nap a in vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: the resistor sets the edge
@@ -219,13 +220,17 @@ Npxp2 pxb pf pxa vdd pmos_rvt l=20n nfin=1 $ 1 fin
 Npxin px pxb vss vss nmos_rvt l=20n nfin=1 $ 1 fin: toggle clock
 Npxip px pxb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: toggle clock
 Xpt ptb px pxb pt ptb vdd vss phasecomp_dff
-Xpc1 pt pc1 pc1b vdd vss phasecomp_delay r=1k
+* The pass gate delays pt by about the inverter that makes ptb, so the two chains clock their
+* flops together.
+Nptn ptd vdd pt vss nmos_rvt l=20n nfin=1 $ 1 fin: matches the toggle's 1-fin output inverter
+Nptp ptd vss pt vdd pmos_rvt l=20n nfin=1 $ 1 fin: matches the toggle's 1-fin output inverter
+Xpc1 ptd pc1 pc1b vdd vss phasecomp_delay r=1k
 Xpc2 pc1 pc2 pc2b vdd vss phasecomp_delay r=1k
-Xpc3 pc2 pc3 pc3b vdd vss phasecomp_delay r=34k $ 34k: crossing early sides with Xpc4
-Xpc4 pc3 pc4 pc4b vdd vss phasecomp_rcdelay r=20k c=0.6f $ 20k, 0.6 fF: crossing early sides
+Xpc3 pc2 pc3 pc3b vdd vss phasecomp_delay r=12k $ 12k: with Xpc4, crossing sides alike at tt
+Xpc4 pc3 pc4 pc4b vdd vss phasecomp_rcdelay r=20k c=0.6f $ 0.6 fF: spread against the fixed latency
 Xpd1 ptb pd1 pd1b vdd vss phasecomp_delay r=1k
 Xpd2 pd1 pd2 pd2b vdd vss phasecomp_delay r=1k
-Xpd3 pd2 pd3 pd3b vdd vss phasecomp_delay r=34k $ as Xpc3
+Xpd3 pd2 pd3 pd3b vdd vss phasecomp_delay r=12k $ as Xpc3
 Xpd4 pd3 pd4 pd4b vdd vss phasecomp_rcdelay r=20k c=0.6f $ as Xpc4
 
 * near flops
@@ -299,4 +304,5 @@ Cw18 ns vss {0.15f*wfac}
 Cw19 px vss {0.15f*wfac}
 Cw20 ps vss {0.15f*wfac}
 Cw21 psa vss {0.15f*wfac}
+Cw22 ptd vss {0.15f*wfac}
 .ends phasecomp
