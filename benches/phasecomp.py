@@ -32,7 +32,7 @@ DETECTOR_LATENCY = 33e-12
 THRESHOLD_RANGE = (15.0, 55.0)
 BAND_RANGE = (22.0, 46.0)
 WINDOW_RANGE = (20.0, 84.0)
-BAND_WINDOW_RANGE = (30.0, 70.0)
+BAND_WINDOW_RANGE = (35.0, 65.0)
 
 # One cycle of a run: (period, rising FB test, falling FB test, crossing test). A cycle with no
 # falling test has FB at 50 % duty. A crossing test puts a PR pulse near the cycle's rising CKI
@@ -69,8 +69,8 @@ FB_WINDOWS = [name for name in WINDOWS if WINDOWS[name][3] in ("rise", "fall")]
 # flop pair from the toggle's level just after its pulse.
 WINDOW_READ = 0.85
 TOGGLE_READ = 0.15
-# Whole-period check in the last run: FB well ahead of CLK_IN. The rising window tests check late
-# skews of 0.05 to 0.4 of the period in every run.
+# Whole-period check in the last run: FB well ahead of CLK_IN. The rising window tests at 2.0 GHz
+# check late skews of 0.05 to 0.4 of the period in every run.
 CHECK_SKEWS = {"check_early": -0.2}
 # The band-edge thresholds and windows get three tests, the rest four, to keep the bench near two
 # minutes
@@ -300,25 +300,57 @@ def rest(corner, presets):
     return "\n".join(lines) + "\n"
 
 
-def plan(cycles, values, delays):
+def cki_timing(corner, cycles, presets):
+    """CKI's rising and falling edges in each cycle of a run, after the cycle's CLK_IN rising edge
+
+    The dcc sets CKI's falling edge by a slow servo settled at 2.0 GHz, so in the 1.6 and 2.4 GHz
+    cycles that edge drifts by tens of ps from where the period alone would put it.
+    """
+    starts = np.cumsum([0.0] + [PERIODS[cycle[0]] for cycle in cycles]) + PHASE
+    stop = starts[-1] + PERIOD / 2
+    text = corner.preamble("phase comparator bench, CKI timing") + "vdd vdd 0 {vdd}\n"
+    text += pwl("vclk", "clk_in", list(starts), [at + PERIODS[cycle[0]] / 2 for at, cycle in zip(starts, cycles)])
+    text += "xinc clk_in ckp ckn vdd 0 inbuf\nxdcc ckp cki ckib vdd 0 dcc\n"
+    text += gate_loads("ckp", 4) + gate_loads("ckn", 2) + gate_loads("cki", 2) + gate_loads("ckib", 2) + presets
+    text += deck.control([STEP.format(stop=stop), "wrdata timing.txt v(clk_in) v(cki)"])
+    deck.simulate(corner, "phasecomp_timing", text)
+    data = deck.read_table(corner.folder / "timing.txt", ["v(clk_in)", "v(cki)"])
+    t, vdd = data["time"], corner.vdd
+    rises, falls = (measure.edge_times(t, data["v(cki)"], vdd, sign) for sign in (1, -1))
+    timing = []
+    for start, cycle in zip(starts, cycles):
+        rise = first_after(rises, start)
+        timing.append((rise - start, first_after(falls, rise) - start))
+    log("CKI after CLK_IN by cycle: " + ", ".join(f"{cycle[0]} {rise / PS:.0f}/{fall / PS:.0f}"
+                                                  for cycle, (rise, fall) in zip(cycles, timing)))
+    return timing
+
+
+def plan(cycles, values, delays, timing=None):
     """Edges of one run and the tests they carry
 
     values maps each search to its signed target in seconds: the FB skew to CLK_IN for a
     threshold, the FB offset or the crossing's offset to its CKI edge for a window. Each test is
     (name, probe, sampling edge, programmed edge time, nominal reference time, read time). A
-    crossing test's programmed time is its pulse generator's input edge.
+    crossing test's programmed time is its pulse generator's input edge. timing, where given,
+    holds CKI's edges in each cycle after its CLK_IN edge.
     """
+    if timing is not None and len(timing) != len(cycles):
+        raise BenchError(f"CKI timing for {len(timing)} cycles, run of {len(cycles)}")
     clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_rise, tests = [], [], [], [], [], [], []
     start = PHASE
-    for band, rise_test, fall_test, crossing_test in cycles:
+    for index, (band, rise_test, fall_test, crossing_test) in enumerate(cycles):
         period = PERIODS[band]
         clk_rise.append(start)
         clk_fall.append(start + period / 2)
-        cki_rise = start + delays["cki_rise"]
+        cki_rise = start + (timing[index][0] if timing else delays["cki_rise"])
         if rise_test in WINDOWS:
             fb_rise.append(cki_rise + values[rise_test] - delays["ckp_rise"])
             tests.append((rise_test, "whr", ("fbp", 1), fb_rise[-1], cki_rise, fb_rise[-1] + WINDOW_READ * period))
-            tests.append((f"{rise_test}_skew", "l1", ("fb", 1), fb_rise[-1], start, start + 0.6 * period))
+            # At 2.4 GHz a late falling FB edge just before CLK_IN can hide the trip, so the skew
+            # check rides on the 2.0 GHz cycles only
+            if band == "2g0":
+                tests.append((f"{rise_test}_skew", "l1", ("fb", 1), fb_rise[-1], start, start + 0.6 * period))
         elif rise_test in CHECK_SKEWS:
             fb_rise.append(start + CHECK_SKEWS[rise_test] * period)
             tests.append((rise_test, "e1", ("fb", 1), fb_rise[-1], start, fb_rise[-1] + 0.6 * period))
@@ -328,7 +360,7 @@ def plan(cycles, values, delays):
             tests.append((rise_test, probe, ("fb", 1), fb_rise[-1], start, start + 0.6 * period))
 
         # The dcc sets CKI's falling edge from CLK_IN's falling edge
-        cki_fall = start + delays["cki_fall"] - PERIOD / 2 + period / 2
+        cki_fall = start + (timing[index][1] if timing else delays["cki_fall"] - PERIOD / 2 + period / 2)
         if fall_test is None:
             fb_fall.append(fb_rise[-1] + period / 2)
         else:
@@ -372,8 +404,8 @@ def deck_text(corner, title, clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_r
     return text
 
 
-def run(corner, index, cycles, values, delays, presets):
-    clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_rise, tests, stop = plan(cycles, values, delays)
+def run(corner, index, cycles, values, delays, presets, timing):
+    clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_rise, tests, stop = plan(cycles, values, delays, timing)
     controls = {"clr": [(0, "{vdd}"), (20 * PS, "{vdd}"), (40 * PS, 0)], "byp": [(0, "{vdd}"), (stop, "{vdd}")]}
     text = deck_text(corner, f"phase comparator bench, run {index}", clk_rise, clk_fall, fb_rise, fb_fall,
                      pr_rise, pf_rise, stop, controls, presets)
@@ -544,6 +576,8 @@ def bench(corner):
     start = time.time()
     log(f"phasecomp bench at {corner.name}")
     delays, presets = settle(corner)
+    timings = {cycles: cki_timing(corner, cycles, presets) for cycles in {tuple(cycles) for cycles in RUNS}
+               if any(cycle[0] != "2g0" for cycle in cycles)}
     presets += rest(corner, presets)
 
     # Count each search's tests from the run plan
@@ -564,7 +598,7 @@ def bench(corner):
         targets = {name: searches[name].next_value() for name in names}
         signs = {name: magnitude(name, 1.0) for name in names}
         values = {name: (signs[name] * targets[name] + corrections[name]) * PS for name in names}
-        found, data = run(corner, index, cycles, values, delays, presets)
+        found, data = run(corner, index, cycles, values, delays, presets, timings.get(tuple(cycles)))
         for name, (offset, inside) in found.items():
             if name in CHECK_SKEWS or name.endswith("_skew"):
                 if inside:
