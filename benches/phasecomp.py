@@ -37,13 +37,14 @@ BAND_WINDOW_RANGE = (35.0, 65.0)
 # One cycle of a run: (period, rising FB test, falling FB test, crossing test). A cycle with no
 # falling test has FB at 50 % duty. A crossing test puts a PR pulse near the cycle's rising CKI
 # edge or a PF pulse near its falling one, one pulse a cycle, in an order that reads each before
-# the next toggles the crossing flops. The order keeps every FB pulse wide enough to pass the
-# comparator's RC cells whole, as a real FB clock would: at 2.4 GHz only the end of a run may
-# follow a rising late window test, whose FB edge falls too close to the next cycle's rising edge.
-BANDS = [("1g6", "rise_late_1g6", None, None), ("1g6", "late_1g6", "fall_early_1g6", None),
-         ("1g6", "rise_early_1g6", None, None), ("1g6", "early_1g6", "fall_late_1g6", None),
-         ("2g4", "late_2g4", "fall_early_2g4", None), ("2g4", "rise_early_2g4", None, None),
-         ("2g4", "early_2g4", "fall_late_2g4", None), ("2g4", "rise_late_2g4", None, None)]
+# the next toggles the crossing flops. The band cycles' order keeps every FB pulse at least 100 ps
+# wide over the corners' CKI timing, and the low pulse before a threshold test at least 140 ps, so
+# that the comparator's RC cells settle as they would on a real FB clock. At ss an 81 ps low pulse
+# before the early test at 2.4 GHz made a 28 ps skew trip.
+BANDS = [("1g6", "rise_late_1g6", "fall_late_1g6", None), ("1g6", "rise_early_1g6", "fall_early_1g6", None),
+         ("1g6", "late_1g6", None, None), ("1g6", "early_1g6", None, None),
+         ("2g4", "early_2g4", None, None), ("2g4", "late_2g4", "fall_early_2g4", None),
+         ("2g4", "rise_early_2g4", "fall_late_2g4", None), ("2g4", "rise_late_2g4", None, None)]
 NOMINAL = [("2g0", "late_2g0", "fall_early", "pr_late"),
            ("2g0", "early_2g0", "fall_late", "pr_early"),
            ("2g0", "rise_early", None, "pf_early"),

@@ -336,3 +336,19 @@ def test_every_search_gets_its_count_of_tests():
     assert all(counts[name] == 3 for name in banded)
     assert all(counts[name] == 4 for name in list(bench.WINDOWS) + bench.THRESHOLDS if name not in banded)
     assert len(bench.WINDOWS) == 16 and len(bench.FB_WINDOWS) == 12
+
+
+def test_plan_takes_cki_from_the_timing_run_and_rejects_a_short_one():
+    delays = DELAYS[0]
+    values = {key: bench.magnitude(key, 1.0) * 50.0 * PS for key in list(bench.WINDOWS) + bench.THRESHOLDS}
+    cycles = bench.RUNS[0]
+    timing = [(130 * PS, 380 * PS)] * len(cycles)
+    timing[4] = (125 * PS, 470 * PS)
+    tests = bench.plan(cycles, values, delays, timing)[6]
+    starts = bench.PHASE + np.cumsum([0.0] + [bench.PERIODS[cycle[0]] for cycle in cycles])
+    fall = next(test for test in tests if test[0] == "fall_late_1g6")
+    assert (fall[4] - starts[4]) / PS == pytest.approx(470.0)
+    rise = next(test for test in tests if test[0] == "rise_early_1g6")
+    assert (rise[4] - starts[5]) / PS == pytest.approx(130.0)
+    with pytest.raises(bench.BenchError):
+        bench.plan(cycles, values, delays, timing[:-1])
