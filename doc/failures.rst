@@ -599,26 +599,27 @@ Early threshold tripped after a short FB pulse
 
 Window sides over the corners
    The FB window sides read 46.6 to 53.6 ps at tt but 35.1 to 67.8 ps over the five corners
-   (phasecomp bench on aed148b): at ss the falling windows sit 15 ps early of centre (early sides
-   35.1 to 36.1 ps, late 65.0 to 67.8 ps), at ff_cold 7 ps late (late sides 34.4 to 36.0 ps), at
+   (phasecomp bench on aed148b): at ss the falling windows sit 15 ps late of centre (early sides
+   35.1 to 36.1 ps, late 65.0 to 67.8 ps), at ff_cold 7 ps early (late sides 34.4 to 36.0 ps), at
    ss_cold the rising late sides read 63.7 to 65.4 ps and at ff the falling early side at 2.4 GHz
    35.2 ps. The width of a window, the long chain's RC part less the short one's, grows 1.37 times
-   from ff to ss_cold, which leaves about 2 ps on each side of the 40 to 60 ps band. The FB receiver's
-   two outputs differ by only 3 to 4 ps at every corner, so the falling windows' shift comes from
-   the CKI chains or from the flops' setup on a falling sample; which was not found. Not fixed.
+   from ff to ss_cold (rising window at 2.0 GHz, 87.7 to 120.2 ps), so even centred sides would read
+   44 ps at ff and 60 ps at ss_cold. The FB receiver's two outputs differ by only 3 to 4 ps at every
+   corner (development deck of the receiver alone), so the falling windows' shift comes from the CKI
+   chains or from the flops' setup on a falling sample; which was not found. Not fixed.
 
 Crossing windows at the slow corners
    The PR and PF windows read 44.3 to 51.9 ps at tt and 40.0 to 52.0 ps at ff and ff_cold, but the PR
    early side reads 67.9 ps at ss and 64.0 ps at ss_cold (same run). A crossing's late side is the
    window less the detector's fixed 33 ps, so its sampling edge must spread more than the chains;
    the capacitor cell in the crossing chains does that, but the toggle and its chains grow more than
-   that at the slow corners. The PF window is also 8 to 15 ps narrower than PR's at tt, ss and
-   ss_cold, though the pass gate matched the toggle's two chains. Not fixed.
+   that at the slow corners. The PF window is also 8 to 17 ps narrower than PR's at every corner,
+   though a pass gate matches the toggle's two chains. Not fixed.
 
 Phase comparator bench over two minutes
    The bench takes 199 to 251 s a corner with two benches at once, against two minutes and 59 to
-   100 s before. The comparator has eight more flops and 22 more RC cells, the band windows add eight
-   cycles to three runs, and the clear and walk checks take a run of 12 cycles. Not fixed.
+   100 s before. The comparator has five more flops and 13 more delay cells, the band windows add
+   eight cycles to three runs, and the clear and walk checks take a run of 14 cycles. Not fixed.
 
 Threshold at 1.6 and 2.4 GHz at ff
    At ff the bench reads ``trip_min_ps`` 22.0 ps, a boundary between 22 and 28 ps at 1.6 and 2.4 GHz,
