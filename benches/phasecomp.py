@@ -64,8 +64,8 @@ for side, leads in (("early", True), ("late", False)):
     WINDOWS[f"pr_{side}"] = ("toggle", WINDOW_RANGE, leads, "pr")
     WINDOWS[f"pf_{side}"] = ("toggle", WINDOW_RANGE, leads, "pf")
 FB_WINDOWS = [name for name in WINDOWS if WINDOWS[name][3] in ("rise", "fall")]
-# Read times of the window tests after their edge, as a share of the period. The samples pass
-# five cells, a flop and an exclusive OR, up to 0.7 of a period at 2.4 GHz and -40 C, and the next
+# Read times of the window tests after their edge, as a share of the period. Through five cells, a
+# flop and an exclusive OR a sample can take more than half a period at 2.4 GHz, and the next
 # sample of the same flops comes at least 0.9 of a period after the edge. A crossing test picks its
 # flop pair from the toggle's level just after its pulse.
 WINDOW_READ = 0.85

@@ -545,8 +545,8 @@ Window pulse from an exclusive OR
    long RC chain, and sampled it at the delayed FB edges. After a falling CKI edge the pulse was
    16 ps shorter than after a rising one (development deck of the comparator alone at tt), because
    the OR took its complement inputs from the cells' own inverted outputs, an inverter late. Matched
-   chains on CKIB removed that, but the late sides still spread from 54 ps at ff_cold to 89 ps at ss
-   while the early sides read 23 to 35 ps: the pulse ended through the OR's PMOS stack, 21 to 55 ps
+   chains on CKIB removed that, but the late sides still spread from 54 ps at ff_cold to 89 ps or more
+   at ss while the early sides read 23 to 35 ps: the pulse ended through the OR's PMOS stack, 21 to 55 ps
    over the corners, where it started and the FB edge passed through NMOS stacks. Wider PMOS and a
    sharpening cell in every chain left a spread of 30 ps. Fix: each sampling edge takes the short
    and the long chain into two flops of one kind, and a window is where the two samples differ, so
@@ -562,11 +562,11 @@ Nets of the new flops named as old ones
    nsp, a node of the NEAR gate, so flops fought and held 0.25 to 0.47 V. Fix: names of their own.
 
 Window flops read before their sample
-   The bench read each window's flops half a period after the FB edge. With five cells, a flop and an
-   exclusive OR the sample takes up to 0.7 of a period at 2.4 GHz and ss_cold, so the rising windows
-   at 2.4 GHz read under 30 ps early and over 70 ps late (phasecomp bench, development runs at tt and
-   ss_cold). Fix: the bench reads 0.85 of a period after the edge and, for a crossing, takes the flop
-   pair from the toggle just after the pulse.
+   The bench read each window's flops half a period after the FB edge. Through five cells, a flop and
+   an exclusive OR the sample can take longer than that at 2.4 GHz, and the rising windows at
+   2.4 GHz read under 30 ps on both sides at tt and under 30 ps early and over 70 ps late at ss_cold
+   (phasecomp bench, development runs). Fix: the bench reads 0.85 of a period after the edge and,
+   for a crossing, takes the flop pair from the toggle just after the pulse.
 
 Chains of two large cells
    With two cells of 113 kΩ in each chain each slow node has a time constant near 80 ps at ss_cold
@@ -582,9 +582,9 @@ CKI's falling edge in the band cycles
    dcc alone times CKI in every cycle of the run plan.
 
 Skew check hidden at 2.4 GHz
-   At ss a rising FB edge 202 ps late at 2.4 GHz did not trip, because the FB edge before it fell
-   12 ps ahead of CLK_IN and the late flop missed that low. The skew is near half a period, where
-   EARLY takes over. Fix: the late skew checks ride on the 2.0 GHz window cycles only.
+   At ss a rising FB edge 202 ps late at 2.4 GHz did not trip, because the falling FB edge before it
+   lay within a few ps of CLK_IN's rising edge and the late flop missed that low. The skew is near
+   half a period, where EARLY takes over. Fix: the late skew checks ride on the 2.0 GHz window cycles only.
 
 Stale check reading the old flag
    At ss_cold NEAR fell 40 ps after the clear rose, and the first stale check began 50 ps after it,
