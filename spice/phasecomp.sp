@@ -176,11 +176,11 @@ Nt2ip t2 tb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
 * CKI edges
 * Each NEAR sample takes CKI twice, through a short chain (ks5) and a long one (ke5); the two
 * differ only within the window after a CKI edge of either direction. Both are taken by flops of
-* one kind on the same edge, so the flops' setup time moves both sides alike and the window's
+* one kind on the same edge, so the flops' setup time moves both ends of the window alike and its
 * width is the chains' RC difference alone. Every chain and every sampling edge passes five
 * cells, so the cells' gate delays cancel, and the slow nodes of each pair of RC cells move in
 * opposite directions, so a rising and a falling edge see the same delay. Two cells of twice the
-* resistance did not settle within half a period at 2.4 GHz and -40 C and moved the windows.
+* resistance would not settle within half a period at 2.4 GHz and -40 C.
 Xks1 cki ks1 ks1b vdd vss phasecomp_delay r=1k
 Xks2 ks1 ks2 ks2b vdd vss phasecomp_delay r=1k
 Xks3 ks2 ks3 ks3b vdd vss phasecomp_delay r=1k
