@@ -382,19 +382,19 @@ def plan(cycles, values, delays, timing=None):
     return clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_rise, tests, stop
 
 
-def pulse_source(name, node, rises, stop):
+def pulse_source(name, node, rises):
     """Input of a pulse generator: a rising edge for each pulse, low again a little later"""
     if not rises:
         return f"{name} {node} 0 0\n"
     return pwl(name, node, rises, [at + 150 * PS for at in rises])
 
 
-def deck_text(corner, title, clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_rise, stop, controls, presets):
+def deck_text(corner, title, clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_rise, controls, presets):
     """A run's deck: clocks, crossing pulses, byp and clr from PWL sources, and the comparator"""
     text = corner.preamble(title)
     # The presets from the settling and rest runs let the operating point converge quickly
     text += "vdd vdd 0 {vdd}\n" + pwl("vclk", "clk_in", clk_rise, clk_fall) + pwl("vfb", "fb", fb_rise, fb_fall)
-    text += pulse_source("vpr", "pr_in", pr_rise, stop) + pulse_source("vpf", "pf_in", pf_rise, stop)
+    text += pulse_source("vpr", "pr_in", pr_rise) + pulse_source("vpf", "pf_in", pf_rise)
     text += "xinc clk_in ckp ckn vdd 0 inbuf\nxinf fb fbp fbn vdd 0 inbuf\nxdcc ckp cki ckib vdd 0 dcc\n"
     for pin, points in controls.items():
         text += f"v{pin} {pin}_src 0 pwl({' '.join(f'{at:.5g} {level}' for at, level in points)})\n"
@@ -409,7 +409,7 @@ def run(corner, index, cycles, values, delays, presets, timing):
     clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_rise, tests, stop = plan(cycles, values, delays, timing)
     controls = {"clr": [(0, "{vdd}"), (20 * PS, "{vdd}"), (40 * PS, 0)], "byp": [(0, "{vdd}"), (stop, "{vdd}")]}
     text = deck_text(corner, f"phase comparator bench, run {index}", clk_rise, clk_fall, fb_rise, fb_fall,
-                     pr_rise, pf_rise, stop, controls, presets)
+                     pr_rise, pf_rise, controls, presets)
     text += deck.control([STEP.format(stop=stop), f"wrdata run{index}.txt " + " ".join(PROBES)])
     deck.simulate(corner, f"phasecomp_run{index}", text)
     data = deck.read_table(corner.folder / f"run{index}.txt", PROBES)
@@ -548,7 +548,7 @@ def flag_run(corner, delays, presets, sides):
     """NEAR over a clear and its release, and on a PR pulse walking toward a CKI edge"""
     clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, stop, controls, times = flag_plan(delays, sides)
     text = deck_text(corner, "phase comparator bench, flag run", clk_rise, clk_fall, fb_rise, fb_fall,
-                     pr_rise, [], stop, controls, presets)
+                     pr_rise, [], controls, presets)
     text += deck.control([STEP.format(stop=stop), "wrdata flags.txt " + " ".join(PROBES)])
     deck.simulate(corner, "phasecomp_flags", text)
     data = deck.read_table(corner.folder / "flags.txt", PROBES)

@@ -309,7 +309,7 @@ def test_plan_keeps_fb_pulses_wide_at_the_interval_ends(delays, end):
         for test in tests:
             if test[1] == "toggle":
                 assert test[3] < test[5][0] < min([at for at in pulses if at > test[3]] + [stop])
-        bench.pulse_source("vpr", "pr_in", pr_rise, stop)
+        bench.pulse_source("vpr", "pr_in", pr_rise)
 
 
 @pytest.mark.parametrize("name, sign", [("pr_early", -1), ("pr_late", 1), ("pf_early", -1), ("pf_late", 1)])
