@@ -599,7 +599,7 @@ Early threshold tripped after a short FB pulse
 
 Window sides over the corners
    The FB window sides read 46.6 to 53.6 ps at tt but 35.1 to 67.8 ps over the five corners
-   (phasecomp bench on aed148b): at ss the falling windows sit 15 ps late of centre (early sides
+   (phasecomp bench on aed148b and 6da1ca3): at ss the falling windows sit 15 ps late of centre (early sides
    35.1 to 36.1 ps, late 65.0 to 67.8 ps), at ff_cold 7 ps early (late sides 34.4 to 36.0 ps), at
    ss_cold the rising late sides read 63.7 to 65.4 ps and at ff the falling early side at 2.4 GHz
    35.2 ps. The width of a window, the long chain's RC part less the short one's, grows 1.37 times
@@ -617,7 +617,7 @@ Crossing windows at the slow corners
    though a pass gate matches the toggle's two chains. Not fixed.
 
 Phase comparator bench over two minutes
-   The bench takes 199 to 251 s a corner with two benches at once, against two minutes and 59 to
+   The bench takes 198 to 280 s a corner with two benches at once, against two minutes and 59 to
    100 s before. The comparator has five more flops and 13 more delay cells, the band windows add
    eight cycles to three runs, and the clear and walk checks take a run of 14 cycles. Not fixed.
 
