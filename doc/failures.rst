@@ -599,10 +599,10 @@ Early threshold tripped after a short FB pulse
 
 Window sides over the corners
    The FB window sides read 46.6 to 53.6 ps at tt but 35.1 to 67.8 ps over the five corners
-   (phasecomp bench on aed148b and 6da1ca3): at ss the falling windows sit 15 ps late of centre (early sides
-   35.1 to 36.1 ps, late 65.0 to 67.8 ps), at ff_cold 7 ps early (late sides 34.4 to 36.0 ps), at
-   ss_cold the rising late sides read 63.7 to 65.4 ps and at ff the falling early side at 2.4 GHz
-   35.2 ps. The width of a window, the long chain's RC part less the short one's, grows 1.37 times
+   (phasecomp bench on aed148b and 6da1ca3): at ss the falling windows sit 15 ps late of centre
+   (early sides 35.1 to 36.1 ps, late 65.0 to 67.8 ps), at ff_cold 7 ps early (late sides 34.4 to
+   36.0 ps), at ss_cold the rising late sides read 63.7 to 65.4 ps and at ff the falling early side
+   at 2.4 GHz 35.2 ps. The width of a window, the long chain's RC part less the short one's, grows 1.37 times
    from ff to ss_cold (rising window at 2.0 GHz, 87.7 to 120.2 ps), so even centred sides would read
    44 ps at ff and 60 ps at ss_cold. The FB receiver's two outputs differ by only 3 to 4 ps at every
    corner (development deck of the receiver alone), so the falling windows' shift comes from the CKI
