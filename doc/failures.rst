@@ -542,28 +542,28 @@ NEAR windows
 
 Window pulse from an exclusive OR
    The first NEAR of this kind formed one pulse at each CKI edge, the exclusive OR of a short and a
-   long RC chain, and sampled it at the delayed FB edges. After a falling CKI edge the pulse was
-   16 ps shorter than after a rising one (development deck of the comparator alone at tt), because
-   the OR took its complement inputs from the cells' own inverted outputs, an inverter late. Matched
-   chains on CKIB removed that, but the late sides still spread from 54 ps at ff_cold to 89 ps or more
-   at ss while the early sides read 23 to 35 ps: the pulse ended through the OR's PMOS stack, 21 to 55 ps
-   over the corners, where it started and the FB edge passed through NMOS stacks. Wider PMOS and a
-   sharpening cell in every chain left a spread of 30 ps. Fix: each sampling edge takes the short
-   and the long chain into two flops of one kind, and a window is where the two samples differ, so
-   no gate shapes the window's end.
+   long RC chain, and sampled it at the delayed FB edges. After a falling CKI edge the pulse was 16
+   ps shorter than after a rising one (development deck of the comparator alone at tt), because the
+   OR took its complement inputs from the cells' own inverted outputs, an inverter late. Matched
+   chains on CKIB removed that, but the late sides still spread from 54 ps at ff_cold to 89 ps or
+   more at ss while the early sides read 23 to 35 ps: the pulse ended through the OR's PMOS stack,
+   21 to 55 ps over the corners, where it started and the FB edge passed through NMOS stacks. Wider
+   PMOS and a sharpening cell in every chain left a spread of 30 ps. Fix: each sampling edge takes
+   the short and the long chain into two flops of one kind, and a window is where the two samples
+   differ, so no gate shapes the window's end.
 
 Crossing pulses lost in the RC cells
    A 40 ps PR pulse sent through two 45 kΩ cells never reached its flop at ss_cold (same deck). Fix:
-   the crossing pulses toggle a flop, and both edges of the toggle sample the chains, as the FB edges
-   do.
+   the crossing pulses toggle a flop, and both edges of the toggle sample the chains, as the FB
+   edges do.
 
 Nets of the new flops named as old ones
    The first netlist of the paired flops named their outputs sr and sf, the sign flops' outputs, and
    nsp, a node of the NEAR gate, so flops fought and held 0.25 to 0.47 V. Fix: names of their own.
 
 Window flops read before their sample
-   The bench read each window's flops half a period after the FB edge. Through five cells, a flop and
-   an exclusive OR the sample can take longer than that at 2.4 GHz, and the rising windows at
+   The bench read each window's flops half a period after the FB edge. Through five cells, a flop
+   and an exclusive OR the sample can take longer than that at 2.4 GHz, and the rising windows at
    2.4 GHz read under 30 ps on both sides at tt and under 30 ps early and over 70 ps late at ss_cold
    (phasecomp bench, development runs). Fix: the bench reads 0.85 of a period after the edge and,
    for a crossing, takes the flop pair from the toggle just after the pulse.
@@ -584,44 +584,45 @@ CKI's falling edge in the band cycles
 Skew check hidden at 2.4 GHz
    At ss a rising FB edge 202 ps late at 2.4 GHz did not trip, because the falling FB edge before it
    lay within a few ps of CLK_IN's rising edge and the late flop missed that low. The skew is near
-   half a period, where EARLY takes over. Fix: the late skew checks ride on the 2.0 GHz window cycles only.
+   half a period, where EARLY takes over. Fix: the late skew checks ride on the 2.0 GHz window
+   cycles only.
 
 Stale check reading the old flag
    At ss_cold NEAR fell 40 ps after the clear rose, and the first stale check began 50 ps after it,
    so it read the flag set before the clear. Fix: the check begins 100 ps after the clear rises.
 
 Early threshold tripped after a short FB pulse
-   With the band window tests in the run, the early threshold test at 2.4 GHz at ss tripped at
-   28 ps, where the bench without them read 28 to 34 ps, and ``trip_min_ps`` read 22.0 ps. The rising
-   window test before it left FB low for only 81 ps, too short for the 64 kΩ cell that delays the
-   FB edge. Fix: the band cycles are ordered so that every FB pulse is at least 100 ps wide and the
-   low pulse before a threshold test at least 140 ps over the corners' CKI timing.
+   With the band window tests in the run, the early threshold test at 2.4 GHz at ss tripped at 28
+   ps, where the bench without them read 28 to 34 ps, and ``trip_min_ps`` read 22.0 ps. The rising
+   window test before it left FB low for only 81 ps, too short for the 64 kΩ cell that delays the FB
+   edge. Fix: the band cycles are ordered so that every FB pulse is at least 100 ps wide and the low
+   pulse before a threshold test at least 140 ps over the corners' CKI timing.
 
 Window sides over the corners
    The FB window sides read 46.6 to 53.6 ps at tt but 35.1 to 67.8 ps over the five corners
    (phasecomp bench on aed148b and 6da1ca3): at ss the falling windows sit 15 ps late of centre
    (early sides 35.1 to 36.1 ps, late 65.0 to 67.8 ps), at ff_cold 7 ps early (late sides 34.4 to
    36.0 ps), at ss_cold the rising late sides read 63.7 to 65.4 ps and at ff the falling early side
-   at 2.4 GHz 35.2 ps. The width of a window, the long chain's RC part less the short one's, grows 1.37 times
-   from ff to ss_cold (rising window at 2.0 GHz, 87.7 to 120.2 ps), so even centred sides would read
-   44 ps at ff and 60 ps at ss_cold. The FB receiver's two outputs differ by only 3 to 4 ps at every
-   corner (development deck of the receiver alone), so the falling windows' shift comes from the CKI
-   chains or from the flops' setup on a falling sample; which was not found. Not fixed.
+   at 2.4 GHz 35.2 ps. The width of a window, the long chain's RC part less the short one's, grows
+   1.37 times from ff to ss_cold (rising window at 2.0 GHz, 87.7 to 120.2 ps), so even centred sides
+   would read 44 ps at ff and 60 ps at ss_cold. The FB receiver's two outputs differ by only 3 to 4
+   ps at every corner (development deck of the receiver alone), so the falling windows' shift comes
+   from the CKI chains or from the flops' setup on a falling sample; which was not found. Not fixed.
 
 Crossing windows at the slow corners
-   The PR and PF windows read 44.3 to 51.9 ps at tt and 40.0 to 52.0 ps at ff and ff_cold, but the PR
-   early side reads 67.9 ps at ss and 64.0 ps at ss_cold (same run). A crossing's late side is the
-   window less the detector's fixed 33 ps, so its sampling edge must spread more than the chains;
-   the capacitor cell in the crossing chains does that, but the toggle and its chains grow more than
-   that at the slow corners. The PF window is also 8 to 17 ps narrower than PR's at every corner,
-   though a pass gate matches the toggle's two chains. Not fixed.
+   The PR and PF windows read 44.3 to 51.9 ps at tt and 40.0 to 52.0 ps at ff and ff_cold, but the
+   PR early side reads 67.9 ps at ss and 64.0 ps at ss_cold (same run). A crossing's late side is
+   the window less the detector's fixed 33 ps, so its sampling edge must spread more than the
+   chains; the capacitor cell in the crossing chains does that, but the toggle and its chains grow
+   more than that at the slow corners. The PF window is also 8 to 17 ps narrower than PR's at every
+   corner, though a pass gate matches the toggle's two chains. Not fixed.
 
 Phase comparator bench over two minutes
-   The bench takes 198 to 280 s a corner with two benches at once, against two minutes and 59 to
-   100 s before. The comparator has five more flops and 13 more delay cells, the band windows add
-   eight cycles to three runs, and the clear and walk checks take a run of 14 cycles. Not fixed.
+   The bench takes 198 to 280 s a corner with two benches at once, against two minutes and 59 to 100
+   s before. The comparator has five more flops and 13 more delay cells, the band windows add eight
+   cycles to three runs, and the clear and walk checks take a run of 14 cycles. Not fixed.
 
 Threshold at 1.6 and 2.4 GHz at ff
-   At ff the bench reads ``trip_min_ps`` 22.0 ps, a boundary between 22 and 28 ps at 1.6 and 2.4 GHz,
-   as it did before the NEAR windows changed (phasecomp bench on 33f32c2). The 2.0 GHz threshold
-   reads 25.0 to 27.5 ps there. Not fixed.
+   At ff the bench reads ``trip_min_ps`` 22.0 ps, a boundary between 22 and 28 ps at 1.6 and 2.4
+   GHz, as it did before the NEAR windows changed (phasecomp bench on 33f32c2). The 2.0 GHz
+   threshold reads 25.0 to 27.5 ps there. Not fixed.
