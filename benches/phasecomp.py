@@ -84,7 +84,7 @@ WALK_CYCLES = 4
 FLAGS = ("early", "late", "sign_r", "sign_f", "trip2", "near")
 # Load every flag with one gate, and PR and PF with the set-clear flop and the correction stage
 LOADED = FLAGS + ("pr", "pf", "pr", "pf")
-COMPARATOR = ("xpc ckp ckn fbp fbn cki ckib pr pf byp clr early late sign_r sign_f trip2 near vdd 0 phasecomp\n"
+COMPARATOR = ("xpc ckp ckn fbp fbn cki ckib pr pf arm clr early late sign_r sign_f trip2 near vdd 0 phasecomp\n"
               "xpgr pr_in pr vdd 0 pulsegen\nxpgf pf_in pf vdd 0 pulsegen\n") + "".join(
     f"Nl{pin}{index}n l{pin}{index} {pin} 0 0 nmos_rvt l=20n nfin=1\n"
     f"Nl{pin}{index}p l{pin}{index} {pin} vdd vdd pmos_rvt l=20n nfin=1\n"
@@ -284,7 +284,7 @@ def rest(corner, presets):
     """Comparator and FB receiver state with both clocks low, CKI low and the flags cleared"""
     # Power up from zero rather than solve the operating point, which the keepers make slow
     text = corner.preamble("phase comparator bench, state at rest") + "vdd vdd 0 pwl(0 0 20p {vdd})\n"
-    text += "vclk clk_in 0 0\nvfb fb 0 0\nvcki cki 0 0\nvckib ckib 0 {vdd}\nvclr clr 0 {vdd}\nvbyp byp 0 {vdd}\n"
+    text += "vclk clk_in 0 0\nvfb fb 0 0\nvcki cki 0 0\nvckib ckib 0 {vdd}\nvclr clr 0 {vdd}\nvarm arm 0 0\n"
     text += "vpr pr_in 0 0\nvpf pf_in 0 0\n"
     text += "xinc clk_in ckp ckn vdd 0 inbuf\nxinf fb fbp fbn vdd 0 inbuf\n" + COMPARATOR
     text += deck.control(["set filetype=ascii", f"tran 1p {REST_TIME:.4g} uic", "write rest.raw"],
@@ -390,7 +390,7 @@ def pulse_source(name, node, rises):
 
 
 def deck_text(corner, title, clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_rise, controls, presets):
-    """A run's deck: clocks, crossing pulses, byp and clr from PWL sources, and the comparator"""
+    """A run's deck: clocks, crossing pulses, arm and clr from PWL sources, and the comparator"""
     text = corner.preamble(title)
     # The presets from the settling and rest runs let the operating point converge quickly
     text += "vdd vdd 0 {vdd}\n" + pwl("vclk", "clk_in", clk_rise, clk_fall) + pwl("vfb", "fb", fb_rise, fb_fall)
@@ -407,7 +407,7 @@ def deck_text(corner, title, clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_r
 
 def run(corner, index, cycles, values, delays, presets, timing):
     clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_rise, tests, stop = plan(cycles, values, delays, timing)
-    controls = {"clr": [(0, "{vdd}"), (20 * PS, "{vdd}"), (40 * PS, 0)], "byp": [(0, "{vdd}"), (stop, "{vdd}")]}
+    controls = {"clr": [(0, "{vdd}"), (20 * PS, "{vdd}"), (40 * PS, 0)], "arm": [(0, 0), (stop, 0)]}
     text = deck_text(corner, f"phase comparator bench, run {index}", clk_rise, clk_fall, fb_rise, fb_fall,
                      pr_rise, pf_rise, controls, presets)
     text += deck.control([STEP.format(stop=stop), f"wrdata run{index}.txt " + " ".join(PROBES)])
@@ -487,7 +487,7 @@ def flag_plan(delays, sides):
 
     Cycle 0 puts a rising FB edge inside its window with the flags released, so NEAR sets. Cycle 1
     clears the flags and repeats it, cycles 2 and 3 release the clear and keep every FB edge a
-    quarter period from the CKI edges. Cycle 4 clears again and drops byp, and the PR pulses of
+    quarter period from the CKI edges. Cycle 4 clears again and raises ARM, and the PR pulses of
     cycles 5 on walk toward a rising CKI edge from its early side, then after another clear from
     its late side. sides holds the searched early and late PR sides in ps.
     """
@@ -512,8 +512,8 @@ def flag_plan(delays, sides):
     levels = [(0.0, 0)]
     for high, low in clear:
         levels += [(high, 0), (high + 20 * PS, "{vdd}"), (low, "{vdd}"), (low + 20 * PS, 0)]
-    byp_low = clear[1][0]
-    controls = {"clr": levels, "byp": [(0.0, "{vdd}"), (byp_low, "{vdd}"), (byp_low + 20 * PS, 0)]}
+    armed = clear[1][0]
+    controls = {"clr": levels, "arm": [(0.0, 0), (armed, 0), (armed + 20 * PS, "{vdd}")]}
     # NEAR takes a few ps to fall once the clear rises, so the stale span starts a little later
     times = {"set": (cki[0], clear[0][0]), "stale": (clear[0][0] + 0.2 * PERIOD, clear[0][1] + 0.3 * PERIOD),
              "after": clear[0][1] + 2 * PERIOD, "walks": walks, "cki": np.array(cki)}
@@ -618,7 +618,7 @@ def bench(corner):
         log(f"run {index + 1} of {len(RUNS)}: " + ", ".join(
             f"{name} {searches[name].inside:.1f}..{searches[name].outside:.1f}" for name in names))
 
-    # Check the sticky outputs against the last run's tests, taken with byp high
+    # Check the sticky outputs against the last run's tests, taken with ARM low
     flags = sticky_flags(data, corner.vdd)
     tripped = {name for name, (_, inside) in found.items() if not inside}
     expected = {"early": any(name.startswith(("early", "check")) for name in tripped),

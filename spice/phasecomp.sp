@@ -1,5 +1,5 @@
 * window phase comparator
-.subckt phasecomp ckp ckn fbp fbn cki ckib pr pf byp clr early late sign_r sign_f trip2 near vdd vss
+.subckt phasecomp ckp ckn fbp fbn cki ckib pr pf arm clr early late sign_r sign_f trip2 near vdd vss
 
 * C2MOS flop on the rising edge of ck
 .subckt phasecomp_dff d ck ckb q qb vdd vss
@@ -252,9 +252,9 @@ Xxf wsf wsfb wefb wef whf vdd vss phasecomp_xor
 Xxp wsp wspb wepb wep whp vdd vss phasecomp_xor
 Xxq wsq wsqb weqb weq whq vdd vss phasecomp_xor
 
-* near set: an FB edge in bypass, a crossing in lock
-Nbyn bypb byp vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static control
-Nbyp bypb byp vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static control
+* near set: an FB edge before ARM, a crossing after it
+Narn armb arm vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static control
+Narp armb arm vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static control
 Nfbn1 fbs whr fbsa vss nmos_rvt l=20n nfin=1 $ NAND of whr and whf: an FB edge in a window
 Nfbn2 fbsa whf vss vss nmos_rvt l=20n nfin=1 $ 1 fin
 Nfbp1 fbs whr vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
@@ -263,13 +263,13 @@ Npsn1 ps whp psa vss nmos_rvt l=20n nfin=1 $ NAND of whp and whq: a crossing in 
 Npsn2 psa whq vss vss nmos_rvt l=20n nfin=1 $ 1 fin
 Npsp1 ps whp vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
 Npsp2 ps whq vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nnsn1 nsb byp nsa vss nmos_rvt l=20n nfin=1 $ AOI22 of byp.fbs and bypb.ps, 1 fin
+Nnsn1 nsb armb nsa vss nmos_rvt l=20n nfin=1 $ AOI22 of armb.fbs and arm.ps, 1 fin
 Nnsn2 nsa fbs vss vss nmos_rvt l=20n nfin=1 $ 1 fin
-Nnsn3 nsb bypb nsc vss nmos_rvt l=20n nfin=1 $ 1 fin
+Nnsn3 nsb arm nsc vss nmos_rvt l=20n nfin=1 $ 1 fin
 Nnsn4 nsc ps vss vss nmos_rvt l=20n nfin=1 $ 1 fin
-Nnsp1 nsp byp vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nnsp1 nsp armb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
 Nnsp2 nsp fbs vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nnsp3 nsb bypb nsp vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nnsp3 nsb arm nsp vdd pmos_rvt l=20n nfin=1 $ 1 fin
 Nnsp4 nsb ps nsp vdd pmos_rvt l=20n nfin=1 $ 1 fin
 Nnsin ns nsb vss vss nmos_rvt l=20n nfin=1 $ 1 fin
 Nnsip ns nsb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
@@ -293,7 +293,7 @@ Cw7 t2 vss {0.15f*wfac}
 Cw8 clrb vss {0.15f*wfac}
 Cw9 pxb vss {0.15f*wfac}
 Cw10 pxa vss {0.15f*wfac}
-Cw11 bypb vss {0.15f*wfac}
+Cw11 armb vss {0.15f*wfac}
 Cw12 fbs vss {0.15f*wfac}
 Cw13 fbsa vss {0.15f*wfac}
 Cw14 nsb vss {0.15f*wfac}

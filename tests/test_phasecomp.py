@@ -265,7 +265,7 @@ def test_flag_plan_clears_then_walks_two_ps_a_cycle_from_each_side():
     assert high < fb_rise[1] < low
     assert all(abs((at + delays["ckp_rise"] - cki[index]) / PS - 125.0) < 1 for index, at in
                enumerate(fb_rise) if index >= 2)
-    assert controls["byp"][-1][1] == 0 and controls["byp"][-1][0] < times["walks"]["early"][0]
+    assert controls["arm"][-1][1] == "{vdd}" and controls["arm"][-1][0] < times["walks"]["early"][0]
     assert times["stale"][0] < times["stale"][1] < times["after"] < times["walks"]["early"][0]
     assert stop > max(pr_rise) + 0.5 * bench.PERIOD
     bench.pwl("vfb", "fb", fb_rise, fb_fall)
