@@ -107,7 +107,8 @@ def stage(corner, stop, controls, extra=""):
     text += ("xcor ckp ckn cki h1 h4 vbn out pr pf active frz_f arm byp tripen trip2 clkmux d1 d2 d3 stop"
              " vdd 0 correction\n"
              "xsr pr pf out outb vdd 0 srflop\n"
-             "xob clkmux 0 0 0 0 clkout vdd 0 outbuf\n"
+             "xbias vbn_ob vbp_ob vcm_ob vwl_ob vwh_ob vdd 0 bias\n"
+             "xob clkmux 0 0 0 0 clkout vbn_ob vbp_ob vdd 0 outbuf\n"
              f"cload clkout 0 {ROOT_LOAD}\n")
     return text + extra
 

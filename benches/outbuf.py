@@ -14,14 +14,15 @@ from model import deck, measure  # noqa: E402
 STEPS = 4
 PHASES = 8
 ROOT_LOAD = "20f"
-# Every step stage may power up holding its direct path off, and clears it on its first input
-# pulse, so the output starts after about five periods
-START = 4.0e-9
+# The reference and the steps' local copy of it settle about 8 ns after the supply ramp at ss, and
+# every step stage may power up holding its direct path off until its first input pulse, so the
+# first change waits 10 ns
+START = 10.0e-9
 SETTLED_PERIODS = 2
 
-# Escape check
-NEAR_WINDOW = 40e-12
-RESIDUAL = 15e-12
+# Escape check: NEAR's window on each side of a CKI edge is 40 to 60 ps
+NEAR_WINDOW = 60e-12
+NEAR_WINDOW_MIN = 40e-12
 FREQUENCIES = np.linspace(1.6e9, 2.4e9, 17)
 DUTIES = (0.45, 0.475, 0.5, 0.525, 0.55)
 RESOLUTION = 0.25e-12
@@ -59,14 +60,16 @@ def offset_sources(times, counts, edge=20e-12):
 
 
 def build(corner, times, counts, period=deck.PERIOD, duty=0.5):
-    stop = times[-1] + (times[-1] - times[-2])
+    # Round the end as the deck writes it, so the checks' windows end inside the run
+    stop = float(f"{times[-1] + (times[-1] - times[-2]):.6g}")
     text = corner.preamble("outbuf offset steps")
     # Ramp the supplies from 0 V, since the operating point at full supply can converge falsely at ff_cold
     text += "vdd vdd 0 pwl(0 0 50p {vdd})\nvob vob 0 pwl(0 0 50p {vdd})\n"
     text += deck.clock_source("clk_in", period=period, duty=duty)
     text += "xin clk_in ckp ckn vdd 0 inbuf\ncckn ckn 0 1.5f\n"
     text += offset_sources(times, counts)
-    text += "xob ckp offs0 offs1 offs2 offs3 clkout vob 0 outbuf\n"
+    text += "xbias vbn vbp vcm vwl vwh vdd 0 bias\n"
+    text += "xob ckp offs0 offs1 offs2 offs3 clkout vbn vbp vob 0 outbuf\n"
     text += f"cload clkout 0 {ROOT_LOAD}\n"
     # The offs breakpoints repeat time points, so the data go out on an even 1 ps grid
     text += deck.control([f"tran 1p {stop:.6g} 0 2p", "linearize v(ckp) v(clkout) i(vob)",
@@ -111,26 +114,58 @@ def step_sizes(delays, period):
     return (np.diff(delays) + period / 2) % period - period / 2
 
 
-def window_slack(position, half, early, late):
-    """Distance of each position outside the windows [k * half - early, k * half + late]
+def step_figures(steps_rise, steps_fall):
+    """Each step's size as the mean of its two edges, and the smallest and largest single edge"""
+    rise = np.asarray(steps_rise, dtype=float)
+    fall = np.asarray(steps_fall, dtype=float)
+    if rise.shape != (STEPS,) or fall.shape != (STEPS,) or not np.all(np.isfinite(np.r_[rise, fall])):
+        raise deck.BenchError(f"need {STEPS} finite steps on each edge, got {rise.size} and {fall.size}")
+    figures = {f"step{index + 1}_ps": (rise[index] + fall[index]) / 2 for index in range(STEPS)}
+    figures["step_min_ps"] = float(np.min(np.r_[rise, fall]))
+    figures["step_max_ps"] = float(np.max(np.r_[rise, fall]))
+    return figures
+
+
+def window_slack(position, half, window):
+    """Distance of each position outside the windows [k * half - window, k * half + window]
 
     Negative inside a window, by the depth to its nearer boundary.
     """
     position = position % half
-    current = np.maximum(-early - position, position - late)
-    following = np.maximum(half - early - position, position - half - late)
-    return np.minimum(current, following)
+    return np.minimum(np.abs(position), np.abs(half - position)) - window
 
 
-def free_margin(steps_rise, steps_fall, window=NEAR_WINDOW, residual=RESIDUAL,
+def arcs(frequency, duty, window=NEAR_WINDOW, resolution=RESOLUTION):
+    """Blocked and free arcs of the rising feedback edge's phase, as sorted lengths
+
+    A phase is blocked where the rising edge, or the falling edge duty * period later, lies
+    within window of a CKI edge. The arcs repeat every half period.
+    """
+    period = 1.0 / frequency
+    half = period / 2
+    phase = np.arange(0.0, half, resolution)
+    blocked = (window_slack(phase, half, window) < 0) | (window_slack(phase + duty * period, half, window) < 0)
+    if blocked.all() or not blocked.any():
+        return (np.array([half]), np.array([])) if blocked.all() else (np.array([]), np.array([half]))
+
+    # Start the sweep at a boundary, so no arc is cut at the wrap
+    start = int(np.flatnonzero(blocked != np.roll(blocked, 1))[0])
+    blocked = np.roll(blocked, -start)
+    bounds = np.flatnonzero(np.diff(blocked.astype(int))) + 1
+    lengths = np.diff(np.concatenate([[0], bounds, [blocked.size]])) * resolution
+    kinds = blocked[np.concatenate([[0], bounds])]
+    return np.sort(lengths[kinds]), np.sort(lengths[~kinds])
+
+
+def free_margin(steps_rise, steps_fall, window=NEAR_WINDOW,
                 frequencies=FREQUENCIES, duties=DUTIES, resolution=RESOLUTION):
     """Worst slack of the best step count over every feedback phase, frequency and duty
 
-    A feedback edge must lie at least window from a CKI edge (every half period). The falling
-    edge's window is wider, on the side that the falling trim moves its crossing, by (1 - 2D)T
-    plus the untrimmed residual. Below 50 % duty the trim moves the crossing earlier, which
-    widens the window ahead of the CKI edge. At 50 % duty that side is unknown, so both are
-    checked. The result is negative where some feedback phase has no free step count.
+    Both feedback edges must lie at least window from every CKI edge (every half period); the
+    falling edge follows the rising one by duty * period and moves by its own steps. A falling
+    crossing that the trim later walks into a window is left to the logic, which adds a step
+    and relocks, so its window is not widened here. The result is negative where some feedback
+    phase has no free step count.
     """
     rise = np.concatenate([[0.0], np.cumsum(np.asarray(steps_rise, dtype=float))])
     fall = np.concatenate([[0.0], np.cumsum(np.asarray(steps_fall, dtype=float))])
@@ -141,31 +176,25 @@ def free_margin(steps_rise, steps_fall, window=NEAR_WINDOW, residual=RESIDUAL,
         period = 1.0 / frequency
         half = period / 2
         phase = np.arange(0.0, half, resolution)[:, None]
-        rise_slack = window_slack(phase + rise[None, :], half, window, window)
+        rise_slack = window_slack(phase + rise[None, :], half, window)
         for duty in duties:
-            shift = (1 - 2 * duty) * period
-            widening = abs(shift) + residual
-            if abs(shift) < 1e-15:
-                sides = (-1, 1)
-            else:
-                sides = (-1,) if shift > 0 else (1,)
-            falling = phase + duty * period + fall[None, :]
-            for side in sides:
-                early = window + (widening if side < 0 else 0.0)
-                late = window + (widening if side > 0 else 0.0)
-                fall_slack = window_slack(falling, half, early, late)
-                best = np.max(np.minimum(rise_slack, fall_slack), axis=1)
-                worst = min(worst, float(np.min(best)))
+            fall_slack = window_slack(phase + duty * period + fall[None, :], half, window)
+            best = np.max(np.minimum(rise_slack, fall_slack), axis=1)
+            worst = min(worst, float(np.min(best)))
     return worst
 
 
-def widest_window(steps_rise, steps_fall, low=NEAR_WINDOW, high=120e-12, resolution=0.25e-12):
+def widest_window(steps_rise, steps_fall, low=NEAR_WINDOW_MIN, high=120e-12, resolution=0.25e-12,
+                  frequencies=FREQUENCIES, duties=DUTIES):
     """Widest NEAR window that still leaves a free step count, or the low end when none does"""
-    if free_margin(steps_rise, steps_fall, window=low) < 0:
+    def free(window):
+        return free_margin(steps_rise, steps_fall, window, frequencies, duties) >= 0
+
+    if not free(low):
         return low
     while high - low > resolution:
         middle = (low + high) / 2
-        if free_margin(steps_rise, steps_fall, window=middle) >= 0:
+        if free(middle):
             low = middle
         else:
             high = middle
@@ -202,11 +231,17 @@ def run(corner, period=deck.PERIOD, duty=0.5, phases=PHASES, rounds=1):
     # Check the escape arithmetic
     margin = free_margin(steps["rise"], steps["fall"])
     widest = widest_window(steps["rise"], steps["fall"])
-    every = np.concatenate([steps["rise"], steps["fall"]])
+    blocked = arcs(1.6e9, 0.45)[0].max()
+    free = arcs(2.4e9, 0.45)[1].min()
+    reach = min(np.sum(steps["rise"]), np.sum(steps["fall"]))
+    largest = max(np.max(steps["rise"]), np.max(steps["fall"]))
+    deck.log(f"{NEAR_WINDOW * 1e12:.0f} ps windows: four steps reach {reach * 1e12:.1f} ps over a blocked arc of "
+             f"{blocked * 1e12:.1f} ps (1.6 GHz, 45 %), largest step {largest * 1e12:.1f} ps in a free arc of "
+             f"{free * 1e12:.1f} ps (2.4 GHz, 45 %)")
 
     deck.print_figure("min_pulse_pct", 100 * narrowest, 1)
-    deck.print_figure("offset_step_ps", float(np.max(every)) * 1e12, 1)
-    deck.print_figure("offset_step_min_ps", float(np.min(every)) * 1e12, 1)
+    for name, value in step_figures(steps["rise"], steps["fall"]).items():
+        deck.print_figure(name, value * 1e12, 1)
     print(f"free_position_ok = {int(margin >= 0)}", flush=True)
     deck.print_figure("free_margin_ps", margin * 1e12, 1)
     deck.print_figure("near_window_max_ps", widest * 1e12, 1)
@@ -217,7 +252,7 @@ def run(corner, period=deck.PERIOD, duty=0.5, phases=PHASES, rounds=1):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="outbuf offset steps bench")
-    parser.add_argument("--corner", help="tt, ss, ff, ff_cold or process:temp:vdd:rfac, outside signoff")
+    parser.add_argument("--corner", help="tt, ss, ss_cold, ff, ff_cold or process:temp:vdd:rfac, outside signoff")
     args = parser.parse_args(argv)
     try:
         run(deck.Corner(args.corner))

@@ -1,8 +1,8 @@
 * clock tree root driver with offset steps
-.subckt outbuf in offs0 offs1 offs2 offs3 out vdd vss
+.subckt outbuf in offs0 offs1 offs2 offs3 out vbn vbp vdd vss
 
 * one offset step, added while offs is high
-.subckt outbuf_step a offs y vdd vss
+.subckt outbuf_step a offs y vbn vbp vdd vss
 
 * static flop on the rising edge of clk
 .subckt outbuf_flop d clk clkb q vdd vss
@@ -24,26 +24,58 @@ Cs s vss {0.15f*wfac}
 Cq q vss {0.15f*wfac}
 .ends outbuf_flop
 
-* delay line
-* Each stage is an inverter into a series resistor and the next gate. The resistor sets most of the
-* delay, because its spread over corners is smaller than that of a gate.
-Nline1_n line1 a vss vss nmos_lvt l=20n nfin=2 $ 2 fins: small beside the series resistor
-Nline1_p line1 a vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: small beside the series resistor
-Rline1 line1 stage1 {33.5k*rfac} $ three set a step of 41 ps at ff_cold to 64 ps at ss, inside 39 to 72 ps
-Nline2_n line2 stage1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: small beside the series resistor
-Nline2_p line2 stage1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: small beside the series resistor
-Rline2 line2 stage2 {33.5k*rfac}
-Nline3_n line3 stage2 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: small beside the series resistor
-Nline3_p line3 stage2 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: small beside the series resistor
-Rline3 line3 stage3 {33.5k*rfac}
-Nline4_n e stage3 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: sharp edge into the mux and the window gate
-Nline4_p e stage3 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: sharp edge into the mux and the window gate
-Cline1 line1 vss {0.15f*wfac}
-Cstage1 stage1 vss {0.15f*wfac}
-Cline2 line2 vss {0.15f*wfac}
-Cstage2 stage2 vss {0.15f*wfac}
-Cline3 line3 vss {0.15f*wfac}
-Cstage3 stage3 vss {0.15f*wfac}
+* delay ramp
+* A step is the time the ramp takes to slew on a copy of the reference current to a threshold set
+* by the same reference. No one term holds over the corners, so three are set against each other.
+* The lvt sources on the reference's rvt gate voltage carry about 3.8 times its current a fin, a
+* ratio that grows as it cools and cancels most of the reference's rise with temperature; the
+* current still spreads 1.7 with process and passives. The ramp's load is mostly gate
+* capacitance, which grows on fast silicon. The falling ramp stops near vbn, 0.39 to 0.40 V at
+* every corner, so its slew shrinks with the supply, and the rising ramp stops near vbp, which is
+* lowest at the slow corners. The steps spread 1.28 over the corners, three resistors 1.56.
+Nab_n ab a vss vss nmos_lvt l=20n nfin=4 $ 4 fins: drives both ramp switches, the select and the second flop
+Nab_p ab a vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives both ramp switches, the select and the second flop
+Naa_n aa ab vss vss nmos_lvt l=20n nfin=2 $ 2 fins: a copy of a for the detector enables, off the input's load
+Naa_p aa ab vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
+Nup_switch up ab vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: at the rail, so the source takes no charge from the ramp
+Nup_source ramp vbp up vdd pmos_lvt l=20n nfin=5 $ lvt on vbp: flat over temperature; one fin over Ndown_source evens the two edges
+Ndown_switch down ab vss vss nmos_lvt l=20n nfin=4 $ as Nup_switch
+Ndown_source ramp vbn down vss nmos_lvt l=20n nfin=4 $ lvt on vbn: flat over temperature; sets the step with the detectors' gates
+
+* ramp thresholds
+* Each edge of the ramp has its own detector, a transistor on the ramp against a copy of the
+* reference, which trips near vbp on the way up and near vbn on the way down. Only the detector
+* of the coming edge draws current, so the pair costs no static power.
+Nrise_in rise ramp vdd vdd pmos_lvt l=40n nfin=8 $ 8 fins at 40 nm: most of the ramp's load, a gate capacitance that grows on fast silicon
+Nrise_ref rise vbn rise_on vss nmos_lvt l=40n nfin=8 $ 8 fins: the reference copy that the input pulls against
+Nrise_on rise_on aa vss vss nmos_lvt l=20n nfin=8 $ enabled only while a is high and the ramp rises
+Nfall_in fall ramp vss vss nmos_lvt l=40n nfin=8 $ as Nrise_in
+Nfall_ref fall vbp fall_on vdd pmos_lvt l=40n nfin=8 $ as Nrise_ref, on vbp
+Nfall_on fall_on aa vdd vdd pmos_lvt l=20n nfin=8 $ enabled only while a is low and the ramp falls
+
+* edge select
+* e = !(a.rise + ab.fall): a picks the detector of the coming edge before the ramp moves, and both
+* detectors agree while the ramp rests, so the select makes no glitch.
+Nsel_rise_n e a sel_rise vss nmos_lvt l=20n nfin=3 $ 3 fins: the stack drives the mux and the window gate
+Nsel_rise2_n sel_rise rise vss vss nmos_lvt l=20n nfin=3 $ 3 fins in the stack
+Nsel_fall_n e ab sel_fall vss nmos_lvt l=20n nfin=3 $ 3 fins in the stack
+Nsel_fall2_n sel_fall fall vss vss nmos_lvt l=20n nfin=3 $ 3 fins in the stack
+Nsel_a_p sel_mid a vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: two in series with two in parallel
+Nsel_rise_p sel_mid rise vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins
+Nsel_ab_p e ab sel_mid vdd pmos_lvt l=20n nfin=3 $ 3 fins
+Nsel_fall_p e fall sel_mid vdd pmos_lvt l=20n nfin=3 $ 3 fins
+Cab ab vss {0.15f*wfac}
+Caa aa vss {0.15f*wfac}
+Cup up vss {0.15f*wfac}
+Cdown down vss {0.15f*wfac}
+Cramp ramp vss {0.15f*wfac}
+Crise rise vss {0.15f*wfac}
+Crise_on rise_on vss {0.15f*wfac}
+Cfall fall vss {0.15f*wfac}
+Cfall_on fall_on vss {0.15f*wfac}
+Csel_rise sel_rise vss {0.15f*wfac}
+Csel_fall sel_fall vss {0.15f*wfac}
+Csel_mid sel_mid vss {0.15f*wfac}
 Ce e vss {0.15f*wfac}
 
 * select window
@@ -64,14 +96,11 @@ Cwindowb windowb vss {0.15f*wfac}
 * direct clock next falls, so after a step is removed the next direct pulse is suppressed. It samples
 * a full step before the window opens, so it needs no hold delay.
 Xtake offs window windowb taken vdd vss outbuf_flop
-Nab_n ab a vss vss nmos_lvt l=20n nfin=1 $ minimum: clock of the second flop
-Nab_p ab a vdd vdd pmos_lvt l=20n nfin=1 $ minimum: clock of the second flop
 Xlast taken ab a last vdd vss outbuf_flop
 Ndirect1_n direct taken vss vss nmos_lvt l=20n nfin=1 $ NOR: direct path only while neither flop holds the step
 Ndirect2_n direct last vss vss nmos_lvt l=20n nfin=1 $ minimum
 Ndirect1_p direct_mid taken vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: stacked pull-up
 Ndirect2_p direct last direct_mid vdd pmos_lvt l=20n nfin=2 $ 2 fins: stacked pull-up
-Cab ab vss {0.15f*wfac}
 Ctaken taken vss {0.15f*wfac}
 Clast last vss {0.15f*wfac}
 Cdirect direct vss {0.15f*wfac}
@@ -97,15 +126,29 @@ Cmuxe_mid muxe_mid vss {0.15f*wfac}
 Cmuxy_mid muxy_mid vss {0.15f*wfac}
 .ends outbuf_step
 
+* local reference
+* The ramps kick the bias lines at every edge, and the integrators share vbn and vbp, so the
+* steps take a mirrored copy of the reference whose own diodes absorb the kick.
+Nlocal_sink vbp_local vbn vss vss nmos_rvt l=40n nfin=4 $ 4 fins: twice the reference, for a stiff local line
+Nlocal_pdiode vbp_local vbp_local vdd vdd pmos_rvt l=40n nfin=4 $ the reference's pmos diode, scaled with the sink
+Nlocal_source vbn_local vbp vdd vdd pmos_rvt l=40n nfin=4 $ 4 fins: twice the reference
+Nlocal_ndiode vbn_local vbn_local vss vss nmos_rvt l=40n nfin=4 $ the reference's nmos diode, scaled with the source
+Clocal_n vbn_local vss {50f*cfac} $ holds the kick of four ramps to about 10 mV
+Clocal_p vbp_local vdd {50f*cfac} $ as Clocal_n
+Cvbn_local vbn_local vss {0.15f*wfac}
+Cvbp_local vbp_local vss {0.15f*wfac}
+
 * offset steps
-Xstep0 in offs0 step1 vdd vss outbuf_step
-Xstep1 step1 offs1 step2 vdd vss outbuf_step
-Xstep2 step2 offs2 step3 vdd vss outbuf_step
-Xstep3 step3 offs3 muxed vdd vss outbuf_step
+Xstep0 in offs0 step1 vbn_local vbp_local vdd vss outbuf_step
+Xstep1 step1 offs1 step2 vbn_local vbp_local vdd vss outbuf_step
+Xstep2 step2 offs2 step3 vbn_local vbp_local vdd vss outbuf_step
+Xstep3 step3 offs3 muxed vbn_local vbp_local vdd vss outbuf_step
 Cstep1 step1 vss {0.15f*wfac}
 Cstep2 step2 vss {0.15f*wfac}
 Cstep3 step3 vss {0.15f*wfac}
 Cmuxed muxed vss {0.15f*wfac}
+Cvbn vbn vss {0.15f*wfac}
+Cvbp vbp vss {0.15f*wfac}
 
 * root driver
 Ndrive1_n driveb muxed vss vss nmos_lvt l=20n nfin=6 $ 6 fins: fanout of 4 to the last stage
