@@ -133,8 +133,13 @@ Nlocal_sink vbp_local vbn vss vss nmos_rvt l=40n nfin=4 $ 4 fins: twice the refe
 Nlocal_pdiode vbp_local vbp_local vdd vdd pmos_rvt l=40n nfin=4 $ the reference's pmos diode, scaled with the sink
 Nlocal_source vbn_local vbp vdd vdd pmos_rvt l=40n nfin=4 $ 4 fins: twice the reference
 Nlocal_ndiode vbn_local vbn_local vss vss nmos_rvt l=40n nfin=4 $ the reference's nmos diode, scaled with the source
-Clocal_n vbn_local vss {50f*cfac} $ holds the kick of four ramps to about 10 mV
-Clocal_p vbp_local vdd {50f*cfac} $ as Clocal_n
+* Split each line's capacitor between the rails. Both lines then start near mid-supply at
+* power-up, close to where their diodes hold them, so the ramps run and the select flops clear
+* before the reference has settled.
+Clocal_n vbn_local vss {25f*cfac} $ with Clocal_n_supply, holds the kick of four ramps to about 10 mV
+Clocal_n_supply vbn_local vdd {25f*cfac}
+Clocal_p vbp_local vss {25f*cfac} $ as Clocal_n
+Clocal_p_supply vbp_local vdd {25f*cfac}
 Cvbn_local vbn_local vss {0.15f*wfac}
 Cvbp_local vbp_local vss {0.15f*wfac}
 
