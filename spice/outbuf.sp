@@ -135,13 +135,19 @@ Nlocal_source vbn_local vbp vdd vdd pmos_rvt l=40n nfin=4 $ 4 fins: twice the re
 Nlocal_ndiode vbn_local vbn_local vss vss nmos_rvt l=40n nfin=4 $ the reference's nmos diode, scaled with the source
 * Split each line's capacitor between the rails. Both lines then start near mid-supply at
 * power-up, close to where their diodes hold them, so the ramps run and the select flops clear
-* before the reference has settled.
+* before the reference has started, which takes nanoseconds at ss. The supply halves go through
+* 2 kohm, since a bare capacitor from a line to the supply made ngspice lose its time step on the
+* supply's current.
 Clocal_n vbn_local vss {25f*cfac} $ with Clocal_n_supply, holds the kick of four ramps to about 10 mV
-Clocal_n_supply vbn_local vdd {25f*cfac}
+Clocal_n_supply vbn_local local_n_mid {25f*cfac}
+Rlocal_n local_n_mid vdd {2k*rfac} $ damps the supply half; 50 ps against nanoseconds of start-up
 Clocal_p vbp_local vss {25f*cfac} $ as Clocal_n
-Clocal_p_supply vbp_local vdd {25f*cfac}
+Clocal_p_supply vbp_local local_p_mid {25f*cfac}
+Rlocal_p local_p_mid vdd {2k*rfac} $ as Rlocal_n
 Cvbn_local vbn_local vss {0.15f*wfac}
 Cvbp_local vbp_local vss {0.15f*wfac}
+Clocal_n_mid local_n_mid vss {0.15f*wfac}
+Clocal_p_mid local_p_mid vss {0.15f*wfac}
 
 * offset steps
 Xstep0 in offs0 step1 vbn_local vbp_local vdd vss outbuf_step
