@@ -536,3 +536,63 @@ Detector latency
 Freeze flop glitches
    A TSPC freeze flop glitched its output on every clock while its data was low. Fix: C2MOS flops on
    the complementary FB clocks.
+
+Offset steps
+------------
+
+Steps set by resistors
+   Three stages of 33.5 kΩ into gate loads gave steps of 41 ps at ff_cold to 64 ps at ss (outbuf
+   bench) against 38 to 60 ps, because the passives alone spread 1.5 and the gates add to it at the
+   slow corners. Fix: each step slews a ramp on lvt copies of the reference current to thresholds
+   near vbp and vbn, 43.0 ps at ff_cold to 54.8 ps at ss (spread 1.27).
+
+Current-starved stages
+   Development decks of one stage at the five corners: an inverter starved by rvt copies of the
+   reference spread 1.93, because the reference runs in weak inversion and has 0.65 of its tt current
+   at ss_cold; lvt copies, whose ratio to the reference grows as it cools, spread 1.40; the same with
+   gate capacitance on the node and an inverter as the threshold, 1.44. Fix: thresholds from the
+   reference, near vbp on the way up and near vbn on the way down, which keep the slew smaller at the
+   low supply of the slow corners.
+
+Threshold detectors on the reference current
+   Detectors of the reference's own rvt size lengthened each stage to 67 to 83 ps at tt and spread
+   1.73 to 1.75, because their outputs slewed on 5 µA with the reference's temperature slope. Fix: 8-fin lvt
+   detectors at 40 nm, whose gates are also most of the ramp's load. Always on, they drew 20 to 28 µW
+   a stage at tt; each is now enabled only for the edge it detects (4 µW a stage).
+
+Ramps kicking the shared bias lines
+   With the ramps on the bias cell's lines, vbn and vbp moved by 10 and 11 mV peak to peak at tt
+   (outbuf bench deck), and the integrators mirror the same lines. Fix: the steps take a mirrored copy
+   of the reference at twice its current with 50 fF on each line; the shared lines now move by under
+   0.1 mV and the local ones by about 10 mV.
+
+Detector enables on the step input
+   Driven from the step input, the two 8-fin enables raised the outbuf's latency at ss to 124 ps, and
+   the correction stage's mux delay at tt from 19.1 ps with the resistor steps to 22.2 ps. Fix: the
+   enables take a copy of the input from the step's own inverter (102 ps at ss).
+
+Steps before the reference settled
+   The bench found no output edge before its first change at 4 ns at tt: the reference starts about
+   2.5 ns after the supply ramp and vbp settles after 5 ns, and each stage's select flops clear only
+   after its own input pulses. Fix: the first change waits 10 ns, enough at ss.
+
+Correction bench stopped at ss
+   The correction bench's settle run starts at power-up, where the reference takes several
+   nanoseconds at ss to start. Three steps powered up with their select set and stalled ramps, the
+   snapshot kept that state, and CLKOUT stopped in the first case (no pulse to measure). Capacitors
+   from the local lines to ground left runts of 36.4 % (50 fF) and 14.0 % (10 fF) in the settle run.
+   Fix: each local line's capacitor is split between the rails, so the lines start near mid-supply,
+   the ramps run at once and the flops clear before the reference starts (47.7 % at ss).
+
+Time step lost on the supply current
+   With bare capacitors from the local lines to the supply, ngspice lost its time step at tt, ss and
+   ss_cold (trouble with the supply's branch, at 18 to 23 ns). Fix: 2 kΩ in series with each supply
+   half; gear integration also ran through, but the benches keep trap.
+
+Free position checked on the wrong windows
+   The bench checked 40 ps windows and widened the falling one by (1 − 2D)T plus a 15 ps residual,
+   which the escape check leaves to the logic (it adds a step and relocks). At NEAR's upper bound of
+   60 ps that widening leaves no free arc wider than 32 ps at 2.4 GHz, so steps of 38 ps would fail.
+   Fix: 60 ps windows on both feedback edges, as the escape check reads them: a blocked arc of
+   151.25 ps at 1.6 GHz and 45 % duty and a free arc of 67.5 ps at 2.4 GHz, with margins of 5.4 to
+   9.8 ps for the present steps.

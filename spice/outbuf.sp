@@ -32,7 +32,7 @@ Cq q vss {0.15f*wfac}
 * current still spreads 1.7 with process and passives. The ramp's load is mostly gate
 * capacitance, which grows on fast silicon. The falling ramp stops near vbn, 0.39 to 0.40 V at
 * every corner, so its slew shrinks with the supply, and the rising ramp stops near vbp, which is
-* lowest at the slow corners. The steps spread 1.28 over the corners, three resistors 1.56.
+* lowest at the slow corners. The steps spread 1.27 over the corners, three resistors 1.56.
 Nab_n ab a vss vss nmos_lvt l=20n nfin=4 $ 4 fins: drives both ramp switches, the select and the second flop
 Nab_p ab a vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives both ramp switches, the select and the second flop
 Naa_n aa ab vss vss nmos_lvt l=20n nfin=2 $ 2 fins: a copy of a for the detector enables, off the input's load
