@@ -149,8 +149,19 @@ Cvbp_local vbp_local vss {0.15f*wfac}
 Clocal_n_mid local_n_mid vss {0.15f*wfac}
 Clocal_p_mid local_p_mid vss {0.15f*wfac}
 
+* input buffer
+* Each step's input carries 22 fins of gate, so the first one is buffered and the correction
+* stage's mux drives one small gate. Unbuffered, the mux edge into that load lost ngspice's time
+* step in the correction bench at ff_cold.
+Nin1_n in_b in vss vss nmos_lvt l=20n nfin=2 $ 2 fins: the mux's only load
+Nin1_p in_b in vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
+Nin2_n in_buffered in_b vss vss nmos_lvt l=20n nfin=6 $ 6 fins: fanout of about 4 into the first step
+Nin2_p in_buffered in_b vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins
+Cin_b in_b vss {0.15f*wfac}
+Cin_buffered in_buffered vss {0.15f*wfac}
+
 * offset steps
-Xstep0 in offs0 step1 vbn_local vbp_local vdd vss outbuf_step
+Xstep0 in_buffered offs0 step1 vbn_local vbp_local vdd vss outbuf_step
 Xstep1 step1 offs1 step2 vbn_local vbp_local vdd vss outbuf_step
 Xstep2 step2 offs2 step3 vbn_local vbp_local vdd vss outbuf_step
 Xstep3 step3 offs3 muxed vbn_local vbp_local vdd vss outbuf_step
