@@ -544,7 +544,7 @@ Steps set by resistors
    Three stages of 33.5 kΩ into gate loads gave steps of 41 ps at ff_cold to 64 ps at ss (outbuf
    bench) against 38 to 60 ps, because the passives alone spread 1.5 and the gates add to it at the
    slow corners. Fix: each step slews a ramp on lvt copies of the reference current to thresholds
-   near vbp and vbn, 43.0 ps at ff_cold to 54.8 ps at ss (spread 1.27).
+   near vbp and vbn, 43.1 ps at ff_cold to 54.7 ps at ss (spread 1.27).
 
 Current-starved stages
    Development decks of one stage at the five corners: an inverter starved by rvt copies of the
@@ -582,7 +582,7 @@ Correction bench stopped at ss
    snapshot kept that state, and CLKOUT stopped in the first case (no pulse to measure). Capacitors
    from the local lines to ground left runts of 36.4 % (50 fF) and 14.0 % (10 fF) in the settle run.
    Fix: each local line's capacitor is split between the rails, so the lines start near mid-supply,
-   the ramps run at once and the flops clear before the reference starts (47.7 % at ss).
+   the ramps run at once and the flops clear before the reference starts (47.6 % at ss).
 
 Time step lost on the supply current
    With bare capacitors from the local lines to the supply, ngspice lost its time step at tt, ss and
@@ -594,5 +594,16 @@ Free position checked on the wrong windows
    which the escape check leaves to the logic (it adds a step and relocks). At NEAR's upper bound of
    60 ps that widening leaves no free arc wider than 32 ps at 2.4 GHz, so steps of 38 ps would fail.
    Fix: 60 ps windows on both feedback edges, as the escape check reads them: a blocked arc of
-   151.25 ps at 1.6 GHz and 45 % duty and a free arc of 67.5 ps at 2.4 GHz, with margins of 5.4 to
-   9.8 ps for the present steps.
+   151.25 ps at 1.6 GHz and 45 % duty and a free arc of 67.5 ps at 2.4 GHz, with margins of 5.3 to
+   10.0 ps for the present steps.
+
+Correction bench lost its time step at ff_cold
+   With the ramp steps in place the correction bench lost ngspice's time step at ff_cold, 0.9 to
+   1.7 ns into its settle or trip run (trouble at the bench's clock input, with a singular matrix in
+   the correction stage's leg), where the resistor steps with the bias cell beside them run through.
+   It failed with and without the local capacitors and with 1 or 2 kΩ in the supply halves; a
+   3-fin input inverter in each step, or one buffer ahead of the first step, ran through, but the
+   same buffer with other device names and a wire load on its input failed again. Fix, as far as it
+   goes: a 2-fin and a 6-fin inverter ahead of the first step, so the correction stage's mux drives
+   one small gate in place of 22 fins. Not fixed: the run stays sensitive to the netlist's order,
+   and the loop deck has not been run with the new outbuf.
