@@ -563,8 +563,8 @@ Threshold detectors on the reference current
 Ramps kicking the shared bias lines
    With the ramps on the bias cell's lines, vbn and vbp moved by 10 and 11 mV peak to peak at tt
    (outbuf bench deck), and the integrators mirror the same lines. Fix: the steps take a mirrored copy
-   of the reference at twice its current with 50 fF on each line; the shared lines now move by under
-   0.1 mV and the local ones by about 10 mV.
+   of the reference at twice its current with 50 fF on each line; the shared lines now move by 0.3 mV
+   or less and the local ones by 11 to 14 mV.
 
 Detector enables on the step input
    Driven from the step input, the two 8-fin enables raised the outbuf's latency at ss to 124 ps, and

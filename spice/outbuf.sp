@@ -138,7 +138,7 @@ Nlocal_ndiode vbn_local vbn_local vss vss nmos_rvt l=40n nfin=4 $ the reference'
 * before the reference has started, which takes nanoseconds at ss. The supply halves go through
 * 2 kohm, since a bare capacitor from a line to the supply made ngspice lose its time step on the
 * supply's current.
-Clocal_n vbn_local vss {25f*cfac} $ with Clocal_n_supply, holds the kick of four ramps to about 10 mV
+Clocal_n vbn_local vss {25f*cfac} $ with Clocal_n_supply, holds the kick of four ramps to about 12 mV
 Clocal_n_supply vbn_local local_n_mid {25f*cfac}
 Rlocal_n local_n_mid vdd {2k*rfac} $ damps the supply half; 50 ps against nanoseconds of start-up
 Clocal_p vbp_local vss {25f*cfac} $ as Clocal_n
