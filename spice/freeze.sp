@@ -24,9 +24,10 @@ Cw5 sb vss {0.15f*wfac}
 Cw6 q vss {0.15f*wfac}
 .ends
 
-* static latch, open while enb is low, output equal to the data
-.subckt freeze_latch d enb q vdd vss
+* static latch, open while enb is low, output equal to the data, set while setb is low
+.subckt freeze_latch d enb setb q vdd vss
 Npass l enb d vdd pmos_slvt l=20n nfin=3 $ 3 fins: PMOS pass, the keeper restores a low
+Nset l setb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: beats the keeper; the latch is closed while it pulls
 Nin lb l vss vss nmos_lvt l=20n nfin=1 $ 1 fin
 Nip lb l vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
 Nkn l lb vss vss nmos_rvt l=100n nfin=1 $ weak keeper, the pass device wins
@@ -132,19 +133,25 @@ Nh4p frz_h4 h4b vdd vdd pmos_slvt l=20n nfin=4 $ matched to Nh2p
 * Each latch is open for the half period before its freeze and closes one flop delay after the
 * freezing edge, so it holds cki as sampled by that edge until the next arm. cki must be steady
 * for 25 ps after the FB edge, which the 40 ps escape window gives.
-Nrwn1 wrb s1 wrx vss nmos_lvt l=20n nfin=1 $ NAND of s1 and sr
-Nrwn2 wrx sr vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+* The auto-zero keeps both latches closed and set, so both SLOPE bits read 1 and the logic
+* knows which way each detector fires: on inp rising through inn.
+Nrwn1 wrb s1 wrx vss nmos_lvt l=20n nfin=1 $ NAND of s1, sr and azb
+Nrwn2 wrx sr wrz vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nrwn3 wrz azb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static in the loop
 Nrwp1 wrb s1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
 Nrwp2 wrb sr vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
-Xlr cki wrb slope_r vdd vss freeze_latch
-Nfwn1 wfb frz_r wfx vss nmos_lvt l=20n nfin=1 $ NAND of frz_r and sf
-Nfwn2 wfx sf vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nrwp3 wrb azb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Xlr cki wrb azb slope_r vdd vss freeze_latch
+Nfwn1 wfb frz_r wfx vss nmos_lvt l=20n nfin=1 $ NAND of frz_r, sf and azb
+Nfwn2 wfx sf wfz vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nfwn3 wfz azb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static in the loop
 Nfwp1 wfb frz_r vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
 Nfwp2 wfb sf vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nfwp3 wfb azb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
 * C2 rises while cki is high, so the falling freeze latches the inverse of cki.
 Ncfn ckin cki vss vss nmos_lvt l=20n nfin=1 $ 1 fin: one latch input
 Ncfp ckin cki vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: one latch input
-Xlf ckin wfb slope_f vdd vss freeze_latch
+Xlf ckin wfb azb slope_f vdd vss freeze_latch
 
 * clock load balance
 Cdck fbp vss {0.12f*cfac} $ gate load of two fins: fbn clocks one more slave stage than fbp
@@ -181,7 +188,9 @@ Cw14 acx vss {0.15f*wfac}
 Cw15 active vss {0.15f*wfac}
 Cw16 wrb vss {0.15f*wfac}
 Cw17 wrx vss {0.15f*wfac}
+Cw42 wrz vss {0.15f*wfac}
 Cw18 wfb vss {0.15f*wfac}
 Cw19 wfx vss {0.15f*wfac}
+Cw43 wfz vss {0.15f*wfac}
 Cw20 ckin vss {0.15f*wfac}
 .ends freeze
