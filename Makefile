@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RECORDS ?= build/records
 
-.PHONY: test loop signoff sizing behavioural long-tree crossings block
+.PHONY: test loop autozero signoff sizing behavioural long-tree crossings block
 
 # install the Python packages that the benches and tests import
 PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check
@@ -15,6 +15,11 @@ test:
 loop:
 	$(PIP) numpy
 	$(PYTHON) model/run.py loop --corner $(CORNER)
+
+# offset auto-zero with the detector pairs 3 sigma apart, then without offsets
+autozero:
+	$(PIP) numpy
+	$(PYTHON) benches/autozero.py --corner $(CORNER)
 
 # one development deck of benches/blocks, for example make block DECK=dcc_tb CORNER=ss_cold
 block:
