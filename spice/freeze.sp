@@ -57,18 +57,34 @@ Xsync armb fbn fbp armb armi s1b vdd vss freeze_dff
 Nsbn s1 s1b vss vss nmos_lvt l=20n nfin=1 $ light load
 Nsbp s1 s1b vdd vdd pmos_lvt l=20n nfin=1 $ light load
 
+* freeze enable
+* In the auto-zero the freeze waits for an FB rising edge that finds hold 3 tracking. Where AZ
+* rises just after a swap has opened hold 3, the next edge closes it again and the freeze comes
+* one period later, so holds 1 and 3 still sample on one edge; hold 3 would otherwise keep the
+* level of the edge before. go = s1 and (azb or h3b or frz_r); under ARM it is s1.
+Ngon1 gob s1 gox vss nmos_lvt l=20n nfin=1 $ OAI of s1 with azb, h3b and frz_r, 1 fin
+Ngon2 gox azb vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Ngon3 gox h3b vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Ngon4 gox frz_r vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Ngop1 gob s1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Ngop2 goy azb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: three in series
+Ngop3 goz h3b goy vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Ngop4 gob frz_r goz vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Ngin go gob vss vss nmos_lvt l=20n nfin=1 $ light load
+Ngip go gob vdd vdd pmos_lvt l=20n nfin=1 $ light load
+
 * freeze flops
 * Each flop stores the inverted freeze state, so the freezing edge makes its slave fall through
 * the NMOS stack. Both flops, their output inverters and their loads are the same, so FB rising
 * to frz_r and FB falling to frz_f take the same time.
-Xfr s1b fbp fbn armb armi sr vdd vss freeze_dff
+Xfr gob fbp fbn armb armi sr vdd vss freeze_dff
 Nrn frz_r sr vss vss nmos_slvt l=20n nfin=3 $ 3 fins
 Nrp frz_r sr vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: FB edge to frz_r in 13 ps with 2 fF of hold gates
 Xff sr fbn fbp armb armi sf vdd vss freeze_dff
 Nfn frz_f sf vss vss nmos_slvt l=20n nfin=3 $ matched to Nrn
 Nfp frz_f sf vdd vdd pmos_slvt l=20n nfin=4 $ matched to Nrp
-Cdfn frz_f vss {0.12f*cfac} $ gate load of two fins: frz_r also feeds two NANDs
-Cdfp frz_f vdd {0.12f*cfac} $ gate load of two fins, as above
+Cdfn frz_f vss {0.18f*cfac} $ gate load of three fins: frz_r also feeds two NANDs and the freeze enable
+Cdfp frz_f vdd {0.18f*cfac} $ gate load of three fins, as above
 
 * active window
 * The end flop samples frz_f on the next FB falling edge, so ends falls on the second FB falling
@@ -88,11 +104,11 @@ Naip2 active actb vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins
 * Each hold control swaps its hold capacitor and load twin on every FB edge of its freeze
 * phase until the freeze, so the twin always holds the node's voltage at that phase and the
 * swap at the freeze moves no charge. From the freeze on it stays high. The flop that freezes
-* hold 3 runs freely, since its next state comes from s1.
-Nd3n1 d3 s1 vss vss nmos_lvt l=20n nfin=1 $ d3 = not (s1 or (azb and h3b))
+* hold 3 runs freely, since its next state comes from go.
+Nd3n1 d3 go vss vss nmos_lvt l=20n nfin=1 $ d3 = not (go or (azb and h3b))
 Nd3n2 d3 azb d3x vss nmos_lvt l=20n nfin=1 $ 1 fin
 Nd3n3 d3x h3b vss vss nmos_lvt l=20n nfin=1 $ 1 fin
-Nd3p1 d3y s1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nd3p1 d3y go vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
 Nd3p2 d3 azb d3y vdd pmos_lvt l=20n nfin=1 $ 1 fin
 Nd3p3 d3 h3b d3y vdd pmos_lvt l=20n nfin=1 $ 1 fin
 Xp3 d3 fbp fbn vss vdd h3b vdd vss freeze_dff
@@ -102,9 +118,9 @@ Nh3p frz_h3 h3b vdd vdd pmos_slvt l=20n nfin=4 $ matched to Nrp
 * Hold 1 freezes only in the auto-zero, on the same FB rising edge as hold 3, through the same
 * flop and output stage, so the two holds of detector R sample at one instant. It never swaps,
 * because detector R needs its output tracking C1.
-Nd1n1 d1 s1 d1x vss nmos_lvt l=20n nfin=1 $ d1 = not (s1 and az)
+Nd1n1 d1 go d1x vss nmos_lvt l=20n nfin=1 $ d1 = not (go and az)
 Nd1n2 d1x az vss vss nmos_lvt l=20n nfin=1 $ 1 fin
-Nd1p1 d1 s1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nd1p1 d1 go vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
 Nd1p2 d1 az vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
 Xp1 d1 fbp fbn armb armi h1b vdd vss freeze_dff
 Nh1n frz_h1 h1b vss vss nmos_slvt l=20n nfin=3 $ matched to Nh3n
@@ -181,6 +197,11 @@ Cw39 d4 vss {0.15f*wfac}
 Cw40 d4x vss {0.15f*wfac}
 Cw41 h4b vss {0.15f*wfac}
 Cw3 s1 vss {0.15f*wfac}
+Cw44 gob vss {0.15f*wfac}
+Cw45 gox vss {0.15f*wfac}
+Cw46 goy vss {0.15f*wfac}
+Cw47 goz vss {0.15f*wfac}
+Cw48 go vss {0.15f*wfac}
 Cw8 frz_r vss {0.15f*wfac}
 Cw11 frz_f vss {0.15f*wfac}
 Cw13 actb vss {0.15f*wfac}
