@@ -25,12 +25,11 @@ FIRING_STEP = -1
 WAIT_CYCLES = 1
 MOVE_LIMIT = 2 * CODE_LIMIT
 CLEAR_TIME = 100e-12
-AZ_AT = 20e-12
-# The logic writes this code before AZ, so that the held levels land below the running ones
-# by more than any offset and the walk starts where FIRED is clear. FIRED read at the freeze
-# cannot tell the side: releasing the detector onto static inputs 4.7 mV on the quiet side set it
-# at tt.
-START_CODE = 8
+# The logic writes this code before AZ, so that the held levels land below the running ones by
+# more than any difference seen at tt and the walk starts where FIRED is clear. FIRED read at the
+# freeze cannot tell the side: releasing the detector onto static inputs 4.7 mV on the quiet side
+# set it at tt.
+START_CODE = 24
 # The first FB rising edge a quarter period after a CKI rising edge, less the receiver's and
 # the freeze block's delay, so that every hold freezes mid-ramp
 FREEZE_DELAY = 25e-12
@@ -39,10 +38,14 @@ FREEZE_DELAY = 25e-12
 SETTLED_WINDOW = 150e-12
 SLOPE_SPAN = 10e-12
 MAX_STEP = 5e-12
-# The frozen running holds droop by several mV over the first few ns after the freeze (the
-# reference recovering from the freeze's kick through the three detector pairs on each), so the
-# walk starts a few cycles later
+# The frozen running holds droop by several mV over the first few ns after the freeze, so the walk
+# starts a few cycles later
 SETTLE_CYCLES = 4
+# The holds swap for this many pairs of periods before AZ, which rises just after the FB edge at
+# which a swap opened hold 3: the case in which the freeze has to wait a period. The held
+# differences still moved by several mV between freezes at 0.8, 1.3 and 4.3 ns at tt, because the
+# presets come from the integrators with plain loads.
+SWAP_PAIRS = 3
 SIGMAS = 3.0
 FIRED_LOW, FIRED_HIGH = 0.2, 0.8
 
@@ -281,7 +284,7 @@ def cells_with_offsets(corner, offsets):
 
 
 def tracking_freeze(lines):
-    """Freeze presets with holds 2 and 3 tracking, so the auto-zero's first FB edges do not swap them"""
+    """Freeze presets with holds 2 and 3 tracking, so that their swaps start from a known phase"""
     dropped = ("v(xcore.xfrz.h3b)", "v(xcore.xfrz.h2b)", "v(xcore.frz_h3)", "v(xcore.frz_h2)")
     kept = [line for line in lines.splitlines() if not line.startswith(tuple(f".ic {name}" for name in dropped))]
     kept += [".ic v(xcore.xfrz.h3b)={vdd} v(xcore.xfrz.h2b)={vdd} v(xcore.frz_h3)=0 v(xcore.frz_h2)=0"]
@@ -302,10 +305,26 @@ def pulse_threshold(corner):
     return float(found[0])
 
 
-def first_fb_rise(nodes_c1_time, c1):
-    """First FB rising edge at the pin, a quarter period after a CKI rising edge less the freeze delay"""
-    last = nodes_c1_time > nodes_c1_time[-1] - PERIOD
-    cki_rise = float(nodes_c1_time[last][np.argmax(c1[last])]) % PERIOD
+def settled_twins(corner, band, presets, fb_rise):
+    """Presets with the twins of holds 3 and 2 at their nodes' levels at the swaps, as settled swaps leave them"""
+    lines = [line for line in presets.splitlines()
+             if not line.startswith(tuple(f".ic v(xcore.xh{k}.{node})" for k in (2, 3) for node in ("twin", "twout")))]
+    for hold, node, edge in ((3, "v(c3)", fb_rise), (2, "v(c2)", fb_rise + PERIOD / 2)):
+        at = run.PRESET_STOP - PERIOD + (edge + FREEZE_DELAY) % PERIOD
+        level = deck.read_ascii_raw(corner.folder / f"integrator{band}.raw", at).get(node)
+        if level is None:
+            raise BenchError(f"the integrator run gave no {node}")
+        lines.append(f".ic v(xcore.xh{hold}.twin)={level:.6g} v(xcore.xh{hold}.twout)={level:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def first_fb_rise(time_axis, c1):
+    """First FB rising edge at the pin, a quarter period after a CKI rising edge less the freeze delay
+
+    C1 peaks where CKI rises.
+    """
+    last = time_axis > time_axis[-1] - PERIOD
+    cki_rise = float(time_axis[last][np.argmax(c1[last])]) % PERIOD
     return (cki_rise + PERIOD / 4 - FREEZE_DELAY) % PERIOD + 0.2 * PERIOD
 
 
@@ -335,9 +354,9 @@ def set_code(pins, suffix, code):
 def autozero(corner, offsets=None):
     """Offset codes that the logic's auto-zero finds, with the offset left and the code's LSB
 
-    offsets are the threshold differences (V) of the input pairs of detectors R and F. The core
-    runs from the servos' operating point; AZ rises at the start, so both holds of each detector
-    freeze on one FB edge, and each offset code is then stepped one LSB a cycle until FIRED flips.
+    offsets are the threshold differences (V) of the input pairs of detectors R and F, Npp's
+    DELVTRAND less Npn's. The core runs from the servos' operating point, AZ rises a few periods
+    later, and each offset code is then stepped one LSB a cycle until FIRED flips.
     """
     start = time.time()
     offsets = tuple(offsets) if offsets is not None else (0.0, 0.0)
@@ -353,6 +372,8 @@ def autozero(corner, offsets=None):
     log(f"band {band}, swing {swing * 1e3:.1f} mV; first FB rise at {fb_rise * 1e12:.0f} ps")
     presets = (run.presets(nodes) + tracking_freeze(run.freeze_presets(corner)) + run.correction_presets(corner)
                + run.detector_presets(corner, nodes))
+    presets = settled_twins(corner, band, presets, fb_rise)
+    az_at = fb_rise + SWAP_PAIRS * 2 * PERIOD + PERIOD / 10
     threshold = pulse_threshold(corner)
 
     # the core with its pairs offset, FB from a 50 ohm source, the logic's pins at rest
@@ -368,24 +389,33 @@ def autozero(corner, offsets=None):
         sign, bits = run.code_bits(START_CODE, run.OFFSET_BITS)
         levels.update({f"{prefix}s": sign, **{f"{prefix}{bit}": bits[bit] for bit in range(run.OFFSET_BITS)}})
     text += run.control_sources(levels, vdd) + presets + deck.option_line(shunt=True) + ".end\n"
-    freeze_f = fb_rise + 1.5 * PERIOD
+    freeze_f = az_at + 2.4 * PERIOD
     walk_from = freeze_f + SETTLE_CYCLES * PERIOD
     stop = walk_from + (MOVE_LIMIT + 2) * WAIT_CYCLES * PERIOD + 2 * CLEAR_TIME
     session = Session(corner, "autozero", text, VECTORS, stop, MAX_STEP)
     try:
-        result = walk(corner, session, levels, fb_rise, walk_from, threshold)
+        result = walk(corner, session, levels, az_at, walk_from, threshold)
     finally:
         session.close()
     result.update(band=band, offsets=offsets, seconds=time.time() - start)
     return result
 
 
-def walk(corner, session, levels, fb_rise, walk_from, threshold):
+def walk(corner, session, levels, az_at, walk_from, threshold):
     vdd = corner.vdd
     pins = run.Pins(session, vdd, levels)
 
+    # running holds' mean over the last periods before AZ
+    session.run_until(az_at)
+    data = session.data()
+    moved = []
+    for running in ("v(xcore.h1)", "v(xcore.h4)"):
+        means = measure.cycle_means(data["time"], data[running], PERIOD, az_at - 2 * PERIOD, 2)
+        moved.append(float(abs(means[1] - means[0])))
+    log(f"before AZ the running holds' means moved {moved[0] * 1e3:.2f} mV (1) and {moved[1] * 1e3:.2f} mV (4) "
+        f"in a period")
+
     # AZ up and the flags released while the detectors are still held, then both freezes
-    session.run_until(AZ_AT)
     pins.set(az=1, clrflags=0)
     session.run_until(walk_from)
     data = session.data()
@@ -399,11 +429,15 @@ def walk(corner, session, levels, fb_rise, walk_from, threshold):
         slope = float(data[f"v(xcore.slope_{suffix})"][-1])
         if slope < vdd / 2:
             raise BenchError(f"SLOPE_{suffix.upper()} reads {slope:.3f} V where the auto-zero sets it")
+    holds = {}
     for suffix, hold in (("r", "h1"), ("r", "h3"), ("f", "h4"), ("f", "h2")):
         rises = measure.crossings(data["time"], data[f"v(xcore.frz_{hold})"], vdd / 2, +1)
         if rises.size == 0 or abs(rises[-1] - frozen[suffix]) > PERIOD / 10:
             raise BenchError(f"hold {hold[1]} did not freeze with FRZ_{suffix.upper()}")
-    log(f"frozen at {frozen['r'] * 1e9:.3f} ns (R) and {frozen['f'] * 1e9:.3f} ns (F)")
+        holds[hold] = float(rises[-1])
+    skew = max(abs(holds["h1"] - holds["h3"]), abs(holds["h4"] - holds["h2"]))
+    log(f"frozen at {frozen['r'] * 1e9:.3f} ns (R) and {frozen['f'] * 1e9:.3f} ns (F), the two holds of a "
+        f"detector {skew * 1e12:.2f} ps apart at most")
     static = static_levels(data, session.time, vdd)
     for suffix in DETECTORS:
         fired, difference, output, _ = static[suffix]
@@ -443,7 +477,7 @@ def walk(corner, session, levels, fb_rise, walk_from, threshold):
         raise BenchError(f"no flip within {MOVE_LIMIT} steps")
 
     # codes, offsets left and LSB
-    result = {"threshold": threshold, "records": records}
+    result = {"threshold": threshold, "records": records, "freeze_skew": skew, "midlevel_step": max(moved)}
     for suffix in DETECTORS:
         record = records[suffix]
         index = found_index(record, vdd)
@@ -468,6 +502,8 @@ def print_result(result, tag=""):
     deck.print_figure(f"offset_lsb{tag}_mv", np.mean([result[suffix]["lsb_v"] for suffix in DETECTORS]) * 1e3, 3)
     for suffix, volts in zip(DETECTORS, result["offsets"]):
         deck.print_figure(f"applied_offset_{suffix}{tag}_mv", volts * 1e3)
+    deck.print_figure(f"freeze_skew{tag}_ps", result["freeze_skew"] * 1e12)
+    deck.print_figure(f"midlevel_step{tag}_mv", result["midlevel_step"] * 1e3)
     deck.print_figure(f"autozero{tag}_s", result["seconds"], 0)
 
 

@@ -125,3 +125,22 @@ def test_offset_copy_puts_half_the_offset_on_each_device():
 def test_pair_sigma_from_the_fin_count():
     fins = autozero.pair_fins()
     assert autozero.pair_sigma() == pytest.approx(np.sqrt(2) * 10e-3 / np.sqrt(fins))
+
+
+NESTED = """.subckt outer a b y vdd vss
+.subckt inner in out vdd vss
+Nn out in vss vss nmos_lvt l=20n nfin=2 $ gate on in
+Np out in vdd vdd pmos_lvt l=20n nfin=3
+.ends
+x1 a y vdd vss inner
+Npass y b a vss nmos_lvt l=20n nfin=4
+.ends
+"""
+
+
+def test_pin_fins_through_a_nested_cell():
+    cells = autozero.subcircuits(NESTED)
+    fins = autozero.pin_fins(cells, "outer")
+    assert fins["a"] == [6, 3]
+    assert fins["b"] == [4, 0]
+    assert fins["y"] == [6, 3]
