@@ -536,3 +536,52 @@ Detector latency
 Freeze flop glitches
    A TSPC freeze flop glitched its output on every clock while its data was low. Fix: C2MOS flops on
    the complementary FB clocks.
+
+Auto-zero
+---------
+
+Walk blind to the firing direction
+   A detector fires only on the crossing opposite its SLOPE bit, and neither SLOPE bit leaves the
+   core, so the logic could not tell which way an offset step moves towards a crossing that fires.
+   In a development run of the auto-zero bench at tt the freeze fell on a CKI edge and latched
+   SLOPE_R 0 and SLOPE_F 1. Fix: while AZ is high the freeze block holds both slope latches closed
+   (AZB as a third input of each latch's enable NAND) and set (a 1-fin pull-up on each latch node),
+   so both detectors fire when the running input rises through the held one, which a falling
+   offset code does. Under ARM the latches work as before.
+
+Hold 3 kept the sample of the edge before
+   Hold 3 swaps at every FB rising edge until its freeze. Where AZ rose while a swap held hold 3
+   open, the synchroniser's FB falling edge came first, and the next FB rising edge froze hold 1
+   while hold 3 stayed open with the sample of the edge before (development run at tt: the two
+   froze 500 ps apart and differed by 12.3 mV, with the twin not yet settled). Fix: a freeze enable,
+   go = s1 and (AZB or H3B or FRZ_R), drives the freeze flop and the flops of holds 1 and 3 in place
+   of s1, so in the auto-zero the freeze waits for an FB rising edge that finds hold 3 tracking, one
+   period later in that case. Under ARM go equals s1. The auto-zero bench raises AZ in that case, and
+   the two holds of each detector froze 0.51 ps apart at tt and 0.49 ps at ss_cold.
+
+FIRED read at the freeze
+   Released onto static inputs, the detector pulsed once: with the held level 4.7 mV on the side
+   that does not fire, its output rose 70 ps after FRZ_R for about 150 ps and set FIRED_R
+   (development run at tt). The flag at the freeze therefore cannot tell the walk on which side it
+   starts. Not fixed in the detector: the logic writes offset code +24 before AZ, so that the held
+   levels land below the running ones by more than any difference seen, clears the flags four
+   cycles after the freeze and walks down.
+
+Held difference still settling
+   The bench starts the core from the integrators' presets, taken with plain loads on the holds.
+   Without offsets the walk ended at codes −13 (R) and −5 (F) with the freeze 0.8 ns after the
+   start, −4 and +3 at 1.3 ns, and the held differences at 4.3 ns put the codes near +7 and +12
+   (development runs at tt), so the difference between the frozen holds was still moving by
+   several mV. The frozen running holds also droop: in the first run hold 1 fell by about 6 mV and
+   hold 4 by 3 mV over 10 ns after the freeze (time constant 2 to 3 ns) while holds 3 and 2 moved
+   under 1 mV. Each running hold carries three detector pairs and a correction-stage sampler, and in
+   the loop it tracks, so the droop is not there. Not fixed: the bench freezes after three pairs of
+   swaps and prints how far the running holds' means moved in the last period before AZ; its codes
+   are those of a core still settling, with the droop in them.
+
+Core operating point for the auto-zero
+   With the loop bench's presets the whole core's operating point took 124 s at tt, 34 s without
+   the divider and clock detector, and 9 s with the phase comparator and output buffer left out as
+   well. The bench runs that front part, with a gate load in place of the left-out blocks' fins on
+   each net they touch and TRIP2 tied low. With 10 ps steps the run stopped with "timestep too
+   small" at ``clk_in``; 5 ps runs.
