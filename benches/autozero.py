@@ -25,11 +25,11 @@ FIRING_STEP = -1
 WAIT_CYCLES = 1
 MOVE_LIMIT = 2 * CODE_LIMIT
 CLEAR_TIME = 100e-12
-# The logic writes this code before AZ, so that the held levels land below the running ones by
-# more than any difference seen at tt and the walk starts where FIRED is clear. FIRED read at the
-# freeze cannot tell the side: releasing the detector onto static inputs 4.7 mV on the quiet side
-# set it at tt.
-START_CODE = 24
+# The logic writes this code before AZ, so that the held levels land below the running ones and
+# the walk starts where FIRED is clear: codes up to +17 were found without offsets, and a 3 sigma
+# pair adds about 7. FIRED read at the freeze cannot tell the side: releasing the detector onto
+# static inputs 4.7 mV on the quiet side set it at tt.
+START_CODE = 32
 # The first FB rising edge a quarter period after a CKI rising edge, less the receiver's and
 # the freeze block's delay, so that every hold freezes mid-ramp
 FREEZE_DELAY = 25e-12
@@ -330,7 +330,7 @@ def first_fb_rise(time_axis, c1):
 
 # ---------------------------------------------------------------- run
 
-def static_levels(data, stop, vdd, threshold=None):
+def static_levels(data, stop, vdd):
     """FIRED, input difference, detector output and held input of each detector at the end of a wait"""
     inside = (data["time"] > stop - SETTLED_WINDOW) & (data["time"] <= stop)
     if np.count_nonzero(inside) < 5:
@@ -421,7 +421,7 @@ def walk(corner, session, levels, az_at, walk_from, threshold):
     data = session.data()
     frozen = {}
     for suffix in DETECTORS:
-        running, held, signal = INPUTS[suffix]
+        signal = INPUTS[suffix][2]
         rises = measure.crossings(data["time"], data[signal], vdd / 2, +1)
         if rises.size != 1:
             raise BenchError(f"FRZ_{suffix.upper()} rose {rises.size} times after AZ")
@@ -458,7 +458,7 @@ def walk(corner, session, levels, az_at, walk_from, threshold):
     session.run_until(session.time + CLEAR_TIME)
     static = static_levels(session.data(), session.time, vdd)
     records = {suffix: [(START_CODE, *static[suffix])] for suffix in DETECTORS}
-    for move in range(MOVE_LIMIT):
+    for _ in range(MOVE_LIMIT):
         wanted = {suffix: next_code(records[suffix], vdd) for suffix in DETECTORS}
         if all(code is None for code in wanted.values()):
             break
@@ -492,13 +492,16 @@ def print_result(result, tag=""):
     for suffix in DETECTORS:
         found = result[suffix]
         log(f"{suffix.upper()}{tag}: code {found['code']:+d} after {found['steps']} steps, slope "
-            f"{found['slope'] * 1e-9:.3f} mV/ps, LSB {found['lsb_v'] * 1e3:.3f} mV")
+            f"{found['slope'] * 1e-9:.3f} mV/ps, LSB {found['lsb_v'] * 1e3:.3f} mV, offset left "
+            f"{found['residual_v'] * 1e3:+.2f} mV, {found['residual_s'] * 1e12:+.2f} ps")
     for suffix in DETECTORS:
         print(f"offset_code_{suffix}{tag} = {result[suffix]['code']}", flush=True)
+
+    # offsets left as magnitudes, since a signed figure could pass a limit by its sign
     for suffix in DETECTORS:
-        deck.print_figure(f"residual_{suffix}{tag}_mv", result[suffix]["residual_v"] * 1e3)
+        deck.print_figure(f"residual_{suffix}{tag}_mv", abs(result[suffix]["residual_v"]) * 1e3)
     for suffix in DETECTORS:
-        deck.print_figure(f"residual_{suffix}{tag}_ps", result[suffix]["residual_s"] * 1e12)
+        deck.print_figure(f"residual_{suffix}{tag}_ps", abs(result[suffix]["residual_s"]) * 1e12)
     deck.print_figure(f"offset_lsb{tag}_mv", np.mean([result[suffix]["lsb_v"] for suffix in DETECTORS]) * 1e3, 3)
     for suffix, volts in zip(DETECTORS, result["offsets"]):
         deck.print_figure(f"applied_offset_{suffix}{tag}_mv", volts * 1e3)

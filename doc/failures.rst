@@ -547,7 +547,9 @@ Walk blind to the firing direction
    SLOPE_R 0 and SLOPE_F 1. Fix: while AZ is high the freeze block holds both slope latches closed
    (AZB as a third input of each latch's enable NAND) and set (a 1-fin pull-up on each latch node),
    so both detectors fire when the running input rises through the held one, which a falling
-   offset code does. Under ARM the latches work as before.
+   offset code does. Under ARM the latches work as before: the hold bench at tt read the same
+   figures as on the former freeze block (frozen writes, trim step 1.76 ps, C4 shift 0.07 ps, the
+   auto-zero's freeze skew 0.11 ps).
 
 Hold 3 kept the sample of the edge before
    Hold 3 swaps at every FB rising edge until its freeze. Where AZ rose while a swap held hold 3
@@ -557,13 +559,15 @@ Hold 3 kept the sample of the edge before
    go = s1 and (AZB or H3B or FRZ_R), drives the freeze flop and the flops of holds 1 and 3 in place
    of s1, so in the auto-zero the freeze waits for an FB rising edge that finds hold 3 tracking, one
    period later in that case. Under ARM go equals s1. The auto-zero bench raises AZ in that case, and
-   the two holds of each detector froze 0.51 ps apart at tt and 0.49 ps at ss_cold.
+   the two holds of each detector froze 0.51 ps apart at tt and 0.49 ps at ss_cold. In the hold
+   bench at tt the auto-zero's held difference of R fell from 0.30 to 0.06 mV, its freeze skew read
+   0.15 ps against 0.11 ps and C4's shift 0.10 ps against 0.07 ps; the other figures did not move.
 
 FIRED read at the freeze
    Released onto static inputs, the detector pulsed once: with the held level 4.7 mV on the side
    that does not fire, its output rose 70 ps after FRZ_R for about 150 ps and set FIRED_R
    (development run at tt). The flag at the freeze therefore cannot tell the walk on which side it
-   starts. Not fixed in the detector: the logic writes offset code +24 before AZ, so that the held
+   starts. Not fixed in the detector: the logic writes offset code +32 before AZ, so that the held
    levels land below the running ones by more than any difference seen, clears the flags four
    cycles after the freeze and walks down.
 
@@ -576,8 +580,12 @@ Held difference still settling
    hold 4 by 3 mV over 10 ns after the freeze (time constant 2 to 3 ns) while holds 3 and 2 moved
    under 1 mV. Each running hold carries three detector pairs and a correction-stage sampler, and in
    the loop it tracks, so the droop is not there. Not fixed: the bench freezes after three pairs of
-   swaps and prints how far the running holds' means moved in the last period before AZ; its codes
-   are those of a core still settling, with the droop in them.
+   swaps (4.3 ns) and prints how far the running holds' means moved in the last period before AZ,
+   6.4 mV at tt. With ten pairs (10.3 ns, 1.2 mV in the last period, 334 s) the codes without
+   offsets read +9 (R) and +13 (F) against +7 and +13 with three, so the bench's codes are within
+   2 LSB of a better settled core's, with the droop in them. Even settled, the frozen holds differ
+   by 8 to 12 mV with no mismatch; whether the loop sees that difference as offset is not yet
+   known.
 
 Core operating point for the auto-zero
    With the loop bench's presets the whole core's operating point took 124 s at tt, 34 s without
