@@ -28,8 +28,9 @@ CLEAR_TIME = 100e-12
 # The logic writes this code before AZ, so that the held levels land below the running ones and
 # the walk starts where FIRED is clear: codes up to +17 were found without offsets, and a 3 sigma
 # pair adds about 7. FIRED read at the freeze cannot tell the side: releasing the detector onto
-# static inputs 4.7 mV on the quiet side set it at tt.
-START_CODE = 32
+# static inputs 4.7 mV on the quiet side set it at tt. From +32 the ff run stopped with "timestep
+# too small" as the 32 LSB plate moved at the freeze.
+START_CODE = 28
 # The first FB rising edge a quarter period after a CKI rising edge, less the receiver's and
 # the freeze block's delay, so that every hold freezes mid-ramp
 FREEZE_DELAY = 25e-12

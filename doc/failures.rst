@@ -561,15 +561,18 @@ Hold 3 kept the sample of the edge before
    period later in that case. Under ARM go equals s1. The auto-zero bench raises AZ in that case, and
    the two holds of each detector froze 0.51 ps apart at tt and 0.49 ps at ss_cold. In the hold
    bench at tt the auto-zero's held difference of R fell from 0.30 to 0.06 mV, its freeze skew read
-   0.15 ps against 0.11 ps and C4's shift 0.10 ps against 0.07 ps; the other figures did not move.
+   0.15 ps against 0.11 ps and C4's shift 0.10 ps against 0.07 ps; the other figures did not move,
+   nor did any figure of the correction bench at tt.
 
 FIRED read at the freeze
    Released onto static inputs, the detector pulsed once: with the held level 4.7 mV on the side
    that does not fire, its output rose 70 ps after FRZ_R for about 150 ps and set FIRED_R
    (development run at tt). The flag at the freeze therefore cannot tell the walk on which side it
-   starts. Not fixed in the detector: the logic writes offset code +32 before AZ, so that the held
-   levels land below the running ones by more than any difference seen, clears the flags four
-   cycles after the freeze and walks down.
+   starts. Not fixed in the detector: the logic writes offset code +28 before AZ, so that the held
+   levels land below the running ones by more than any difference seen (codes up to +17 without
+   offsets, and about 7 more for a 3σ pair), clears the flags four cycles after the freeze and
+   walks down. From +32 the bench's run at ff stopped with "timestep too small" at ``clk_in`` just
+   after the freeze, as the 32 LSB plates moved; +24 and +28 ran.
 
 Held difference still settling
    The bench starts the core from the integrators' presets, taken with plain loads on the holds.
