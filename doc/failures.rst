@@ -586,9 +586,11 @@ Held difference still settling
    swaps (4.3 ns) and prints how far the running holds' means moved in the last period before AZ,
    6.4 mV at tt. With ten pairs (10.3 ns, 1.2 mV in the last period, 334 s) the codes without
    offsets read +9 (R) and +13 (F) against +7 and +13 with three, so the bench's codes are within
-   2 LSB of a better settled core's, with the droop in them. Even settled, the frozen holds differ
-   by 8 to 12 mV with no mismatch; whether the loop sees that difference as offset is not yet
-   known.
+   2 LSB of a better settled core's, with the droop in them. A walk from another start code ends
+   a few nanoseconds later, and F's code moved by one (+13 from +24, +12 from +32 at tt; +17 and
+   +16 from +24 and +28 at ff), since the difference still drifts. Even settled, the frozen holds
+   differ by 8 to 12 mV with no mismatch; whether the loop sees that difference as offset is not
+   yet known.
 
 Core operating point for the auto-zero
    With the loop bench's presets the whole core's operating point took 124 s at tt, 34 s without
