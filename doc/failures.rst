@@ -562,7 +562,9 @@ Hold 3 kept the sample of the edge before
    the two holds of each detector froze 0.51 ps apart at tt and 0.49 ps at ss_cold. In the hold
    bench at tt the auto-zero's held difference of R fell from 0.30 to 0.06 mV, its freeze skew read
    0.15 ps against 0.11 ps and C4's shift 0.10 ps against 0.07 ps; the other figures did not move,
-   nor did any figure of the correction bench at tt.
+   nor did any figure of the correction bench at tt. The loop bench at tt locked as on the former
+   block, with 5.75 ps of skew after trim against 6.26 ps, 21.23 ps before it against 21.65 ps,
+   33.0 ps of freeze latency against 32.9 ps and the same codes.
 
 FIRED read at the freeze
    Released onto static inputs, the detector pulsed once: with the held level 4.7 mV on the side
