@@ -301,14 +301,18 @@ def step_levels(steps):
     return {f"offs{step}": int(step < steps) for step in range(OFFSET_STEPS)}
 
 
-def code_levels(codes):
-    """Latency code pins of both edges"""
+def code_levels(codes, prefixes=("tr", "tf"), bits=LATENCY_BITS):
+    """Code pins of both edges, the latency codes unless told otherwise"""
     levels = {}
-    for prefix, code in zip(("tr", "tf"), codes):
-        sign, bits = code_bits(code)
+    for prefix, code in zip(prefixes, codes):
+        sign, magnitude = code_bits(code, bits)
         levels[f"{prefix}s"] = sign
-        levels.update({f"{prefix}{bit}": bits[bit] for bit in range(LATENCY_BITS)})
+        levels.update({f"{prefix}{bit}": magnitude[bit] for bit in range(bits)})
     return levels
+
+
+def offset_levels(codes):
+    return code_levels(codes, ("or", "of"), OFFSET_BITS)
 
 
 # A tracking hold's plates sit at their tracking levels: up plates low, down plates high
@@ -378,8 +382,8 @@ def rest_presets(corner, name, sources, instance, prefix, outputs=(), inner=()):
 def phasecomp_presets(corner):
     """Phase comparator with CLK_IN high and FB low"""
     sources = ("vckp ckp 0 {vdd}\nvckn ckn 0 0\nvfbp fbp 0 0\nvfbn fbn 0 {vdd}\nvclr clr 0 {vdd}\n"
-               "vcki cki 0 0\nvckib ckib 0 {vdd}\nvpr pr 0 0\nvpf pf 0 0\nvbyp byp 0 0\n")
-    instance = ("xpc ckp ckn fbp fbn cki ckib pr pf byp clr early late sign_r sign_f trip2 near vdd 0 "
+               "vcki cki 0 0\nvckib ckib 0 {vdd}\nvpr pr 0 0\nvpf pf 0 0\nvarm arm 0 0\n")
+    instance = ("xpc ckp ckn fbp fbn cki ckib pr pf arm clr early late sign_r sign_f trip2 near vdd 0 "
                 "phasecomp\n")
     return rest_presets(corner, "phasecomp", sources, instance, "xpc", PHASECOMP_PINS)
 
@@ -562,7 +566,8 @@ def is_settled(drift, span):
 FIGURE_ORDER = ["locked", "align_cycles", "skew_ps", "skew_drift_ps", "skew_span_ps", "skew_untrimmed_ps", "skew_rise_ps",
                 "skew_fall_ps", "power_mw", "duty_error_pct", "min_pulse_pct", "midlevel_step_mv",
                 "bypass_midlevel_step_mv", "band", "swing_mv", "initial_skew_ps", "offset_steps", "offset_step_ps",
-                "freeze_lag_ps", "near_blocked", "settle_cycles",
+                "freeze_lag_ps", "near_blocked", "offset_code_r", "offset_code_f", "autozero_residual_r_ps",
+                "autozero_residual_f_ps", "settle_cycles",
                 "trim_rise_code", "trim_fall_code", "trim_step_rise_ps", "trim_step_fall_ps", "trip2_after_lock"]
 
 
@@ -589,12 +594,12 @@ def loop_bench(corner, tree_delay=None):
         log(f"loop bench {time.time() - start:.0f} s")
 
 
-def loop_deck(corner, band, tree_cell, stages, load, preset_lines):
+def loop_deck(corner, band, tree_cell, stages, load, preset_lines, offsets):
     """The core, its tree and the control sources, ready for the run to drive"""
     text = corner.preamble("domsaw loop") + f".include {core_file(corner)}\n.include {tree_cell}\n"
     text += SUPPLY + "vddtree vddtree 0 {vdd}\n" + clock_source("clk_in")
     text += core_instance() + tap_tree(stages, load, "clkout", "fb", "vddtree")
-    text += control_sources({"tripen": 1, "clrflags": 1, **band_levels(band)}, corner.vdd)
+    text += control_sources({"tripen": 1, "clrflags": 1, **band_levels(band), **offset_levels(offsets)}, corner.vdd)
     return text + preset_lines + option_line(shunt=True) + ".end\n"
 
 
@@ -630,6 +635,15 @@ def whole_periods(at_time):
 
 
 def acquire(corner, figures, tree_delay=None):
+    from benches import autozero
+
+    # offset codes from the auto-zero, as the logic finds them before the first ARM
+    zero = autozero.autozero(corner)
+    offsets = (zero["r"]["code"], zero["f"]["code"])
+    log(f"auto-zero: offset codes {offsets[0]:+d} and {offsets[1]:+d} in {zero['seconds']:.0f} s")
+    figures.update(offset_code_r=offsets[0], offset_code_f=offsets[1],
+                   autozero_residual_r_ps=abs(zero["r"]["residual_s"]) * 1e12,
+                   autozero_residual_f_ps=abs(zero["f"]["residual_s"]) * 1e12)
 
     # pick the band from the swing, as every block bench does
     band, swing4 = supply.Sawtooth(corner, probe_only=True).probe()
@@ -648,11 +662,11 @@ def acquire(corner, figures, tree_delay=None):
     longest = tree_delay if tree_delay else PERIOD + 2 * light
     most_stages, _ = tree_for(longest, light, heavy)
 
-    escape = (OFFSET_STEPS + 1) * (ESCAPE_FLUSH + longest + ESCAPE_LOOK) + LEGS_BACK
+    escape = (OFFSET_STEPS + 1) * (ESCAPE_FLUSH + longest + ESCAPE_LOOK)
     stop = (FIRST_LOOK + START_CYCLES * PERIOD + STEP_LOOK + escape + 2 * PERIOD
             + CALIBRATION_END + BYPASS_BEFORE_DISARM + RETRACK + LEGS_BACK + 2 * PERIOD + LOCK_AFTER_ARM
             + MORE_CYCLES * PERIOD)
-    text = loop_deck(corner, band, tree_cell, most_stages, HEAVY_LOAD, preset_lines)
+    text = loop_deck(corner, band, tree_cell, most_stages, HEAVY_LOAD, preset_lines, offsets)
     run = Session(corner, "loop", text, RUN_VECTORS, stop, MAX_STEP)
     try:
         sequence(corner, figures, run, tree_delay, light, heavy, most_stages, lag)
@@ -695,9 +709,8 @@ def sequence(corner, figures, run, tree_delay, light, heavy, most_stages, lag):
     log(f"bypass latency {direct * 1e12:.1f} ps; tree of {stages} stages at {load * 1e15:.2f} fF for "
         f"{wanted * 1e12:.1f} ps; CKI lags CLK_IN by {cki_lag * 1e12:.1f} ps")
 
-    # one offset step, with the feedback toggling through the tree as in the loop and the mux held
-    # in bypass by the logic, so NEAR samples the feedback edges
-    pins.set(byp=1, offs0=1)
+    # one offset step, with the feedback toggling through the tree as in the loop
+    pins.set(offs0=1)
     run.run_until(run.time + STEP_LOOK)
     data = run.data()
     step = (latency(data, "v(clkout)", vdd, run.time) - direct) % PERIOD
@@ -713,9 +726,6 @@ def sequence(corner, figures, run, tree_delay, light, heavy, most_stages, lag):
     figures.update(bypass_midlevel_step_mv=settled_step * 1e3, initial_skew_ps=initial * 1e12,
                    offset_steps=steps, offset_step_ps=step * 1e12, freeze_lag_ps=lag * 1e12,
                    near_blocked=len(blocked))
-    pins.set(byp=0)
-    run.run_until(run.time + LEGS_BACK)
-    log(f"feedback {latency(run.data(), 'v(fb)', vdd, run.time) * 1e12:.1f} ps after CLK_IN with the legs back")
 
     # untrimmed acquisition with TRIP2 masked, then both codes stepped to find the trim step
     arm = whole_periods(run.time)

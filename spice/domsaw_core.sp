@@ -47,7 +47,7 @@ xcor ckp ckn cki h1 h4 vbn out pr pf active frz_f arm byp tripen trip2 clkmux d1
 xob clkmux offs0 offs1 offs2 offs3 clkout vbn vbp vdd vss outbuf
 
 * loss of lock and logic clock
-xpc ckp ckn fbp fbn cki ckib pr pf byp clrflags early late sign_r sign_f trip2 near vdd vss phasecomp
+xpc ckp ckn fbp fbn cki ckib pr pf arm clrflags early late sign_r sign_f trip2 near vdd vss phasecomp
 xdiv ckp ckl vdd vss div4
 xcd ckp lost vdd vss clkdet
 * wire load
