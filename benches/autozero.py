@@ -38,7 +38,8 @@ FREEZE_DELAY = 25e-12
 # triangles couple into the held nodes
 SETTLED_WINDOW = 150e-12
 SLOPE_SPAN = 10e-12
-MAX_STEP = 5e-12
+# 5 ps lost ngspice's time step at ff and ff_cold
+MAX_STEP = 2.5e-12
 # The frozen running holds droop by several mV over the first few ns after the freeze, so the walk
 # starts a few cycles later
 SETTLE_CYCLES = 4
@@ -389,7 +390,8 @@ def autozero(corner, offsets=None):
     for prefix in ("or", "of"):
         sign, bits = run.code_bits(START_CODE, run.OFFSET_BITS)
         levels.update({f"{prefix}s": sign, **{f"{prefix}{bit}": bits[bit] for bit in range(run.OFFSET_BITS)}})
-    text += run.control_sources(levels, vdd) + presets + deck.option_line(shunt=True) + ".end\n"
+    # Gear integration, as the trapezoidal rule lost its time step on fb at ff_cold within 70 ps
+    text += run.control_sources(levels, vdd) + presets + deck.option_line(shunt=True, options=("method=gear",)) + ".end\n"
     freeze_f = az_at + 2.4 * PERIOD
     walk_from = freeze_f + SETTLE_CYCLES * PERIOD
     stop = walk_from + (MOVE_LIMIT + 2) * WAIT_CYCLES * PERIOD + 2 * CLEAR_TIME

@@ -165,8 +165,8 @@ Second reading
        edge and the other to 23 ps from the next one.
      - high
      - Two switchable steps of about 75 ps, with the escape check repeated after each.
-     - Four steps of 41 to 64 ps over corners (outbuf bench: ``offset_step_ps``,
-       ``free_position_ok``). The steps exceed about 45 ps at tt and ss, listed as ``offset_step_size``.
+     - Four steps of 43.1 to 54.7 ps over corners (outbuf bench: ``step1_ps`` to ``step4_ps``,
+       ``free_position_ok``).
    * - S4
      - Changing the offset select at an arbitrary phase puts a runt on the running leaf clock.
      - medium
@@ -181,9 +181,8 @@ Second reading
      - high
      - A NEAR output comparing each FB edge with both CKI edges, with its own window of at least
        40 ps.
-     - NEAR is built in ``spice/phasecomp.sp`` (phasecomp bench: ``near_window_ps``). The loop
-       bench still makes the escape check from its own measurement, listed as ``near_in_loop``: read
-       in the loop's bypass, NEAR set with every offset step count at tt and ss.
+     - NEAR is built in ``spice/phasecomp.sp`` (phasecomp bench: the four window sides at 1.6, 2.0
+       and 2.4 GHz). The loop bench's escape check reads NEAR in bypass, adding one step at a time.
    * - S6
      - With a 1,000 ps tree at 2.4 GHz the first aligned edge reaches the leaf 3.9 cycles after the
        first freeze, before the mux, offset and glitch-free switching are counted.
@@ -297,9 +296,11 @@ reviewer who had only the specification and the plan, which added P1 to P6.
    * - P3
      - NEAR ignored the falling trim, and two 75 ps steps left no free position at 2.4 GHz.
      - high
-     - The falling window is extended on the side that ``lead`` selects, and four fine steps serve.
-     - Phasecomp bench (``near_window_ps``, ``near_extended_ps``); outbuf bench
-       (``free_position_ok``).
+     - First fixed by extending the falling window on the side that ``lead`` selected. That left no
+       free position (K6), so the extension and ``lead`` are gone: the logic adds a fine step where
+       the falling crossing goes missing after the trim, and four fine steps serve.
+     - Phasecomp bench (the four window sides); outbuf bench (``free_position_ok`` with 60 ps
+       windows). The logic's case is not built (``logic``).
    * - P4
      - No acquisition on the opposite ramp exists for some skews, so an uncorrected offset makes a
        relock across T/2 land 20 ps off.
@@ -346,8 +347,13 @@ who had only the specification and the plan (K8 to K12). A held-out loop run of 
    * - K2
      - FIRED_R and FIRED_F stay inside the core, so the auto-zero has no readout.
      - high
-     - FIRED_R and FIRED_F become core outputs.
-     - Not built yet: the logic's auto-zero in a transistor run (``logic`` in ``signoff/pending``).
+     - FIRED_R and FIRED_F are core outputs. While AZ is high the freeze block freezes holds 1 and 3
+       (and 4 and 2) on one FB edge that finds hold 3 tracking, and holds both SLOPE bits at 1, so
+       the direction that fires is known.
+     - Auto-zero bench (``benches/autozero.py``) at tt with each detector pair offset by 3σ through
+       DELVTRAND, the offset code walked one LSB a cycle until FIRED flips; the loop bench takes its
+       offset codes from the same walk at every corner. The codes found without mismatch are not
+       yet zero (``autozero_offset``); the logic's own walk is not built (``logic``).
    * - K3
      - A code computed from one step and one skew is not a calibration.
      - high
@@ -368,8 +374,12 @@ who had only the specification and the plan (K8 to K12). A held-out loop run of 
    * - K6
      - NEAR's windows cover most of the period and NEAR sets after each release of the clear.
      - high
-     - Windows of 40 to 60 ps on each side, fresh samples only.
-     - Not built yet (``near_in_loop``).
+     - NEAR's flops sample CKI through a short and a long chain at each edge, and a window is where
+       the two samples differ; the falling window's fixed extension and LEAD are gone. The clear
+       holds the NEAR flops low, so only samples taken after its release set NEAR.
+     - Phasecomp bench: the four window sides at 1.6, 2.0 and 2.4 GHz, ``near_after_clear`` and
+       ``near_stale`` at every corner; the sides meet 40 to 60 ps at tt only (``near_windows``).
+       The loop bench's escape check reads NEAR.
    * - K7
      - Dead corner files named a machine path.
      - low
@@ -393,13 +403,19 @@ who had only the specification and the plan (K8 to K12). A held-out loop run of 
    * - K10
      - The trough case after a trim is missed at 1.6 GHz and 45 % duty.
      - high
-     - FIRED cleared after each step; NEAR watches PR and PF in lock.
-     - Not built yet (``logic``, ``near_in_loop``).
+     - FIRED cleared after each step; NEAR watches PR and PF while ARM is high.
+     - Phasecomp bench: the PR and PF windows and a PR walked toward a CKI edge by 2 ps a cycle
+       (``near_walk_early_ps``, ``near_walk_late_ps``). The logic's case at 1.6 GHz and 45 % duty is
+       not built (``logic``).
    * - K11
      - The fine offset steps have no lower bound.
      - medium
-     - Steps of 38 to 60 ps, the count in BAND[5:3], wrap by removal.
-     - Outbuf bench; not built yet: the logic's escape check (``offset_step_size``).
+     - Each step ramps a node from copies of the reference current to a threshold near the
+       reference's own gate levels, 43.1 to 54.7 ps over the corners. The loop bench's escape
+       check adds steps one at a time on NEAR; the wrap by removal is in its order of counts.
+     - Outbuf bench at every corner in CI (``step1_ps`` to ``step4_ps``, free-position margin with
+       60 ps windows); ``tests/test_run.py`` for the order of counts. The count in BAND[5:3] is the
+       logic's (``logic``).
    * - K12
      - A worst-of-20 duty figure still rests on the draw.
      - medium

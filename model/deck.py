@@ -285,14 +285,15 @@ class Session:
             raise BenchError(f"{self.name}: {until} s lies past the run's end at {self.stop} s")
         start = time.time()
         self.command("delete all")
-        self.command(f"stop when time > {until:.6g}")
+        self.command(f"stop when time > {until:.12g}")
         if self.started:
             self.command("resume")
         else:
             self.command(f"tran 1p {self.stop:.6g} 0 {self.max_step:.3g}")
             self.started = True
+        # print gives the time to about 7 digits, so a tenth of a picosecond short still counts as there
         self.time = self.last_time()
-        if self.time < until:
+        if self.time < until - 1e-13:
             raise BenchError(f"{self.name}: the run stopped at {self.time} s before {until} s")
         log(f"{self.name}: to {until * 1e9:.2f} ns in {time.time() - start:.0f} s")
 
