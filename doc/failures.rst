@@ -356,6 +356,23 @@ Servo with a low zero and a softer pair (third attempt at the servo step)
 Loop and benches
 ----------------
 
+Escape check on the direct leg
+   The first loop run with the escape check reading NEAR held BYP high so that NEAR would sample
+   the feedback edges. BYP selects the direct leg from CKP, which the acquisition never uses, so the
+   offset step read 289.5 ps (loop bench at tt, development run) and NEAR judged a feedback position
+   that ARM would not see. Fix: NEAR samples the FB edges while ARM is low and the crossing pulses
+   while it is high, and the escape check runs with the mux on its CLK_IN legs. The next run at tt
+   read a step of 44.5 ps, NEAR set at no step and clear at one, as the plan's arithmetic asks, and
+   locked with 6.71 ps of skew.
+
+Duty bench on sign-off's netlist
+   In the clean-clone CI runs on 5d42892 and 6039056 the duty bench stopped at ss and ss_cold with
+   "device Nan appears twice in srflop", so both duty rows failed, while the development runs on the
+   project's own netlist passed. Sign-off's netlist writes a cell out again inside every cell that
+   uses it, so srflop appeared twice. Fix: a cell written more than once must hold the same devices
+   each time and gets one draw for all its copies (``tests/test_mismatch.py``). On the netlist of
+   the CI run at ss the bench read 2.05 % with a design target of 3.14 %, as the development run.
+
 Loop operating point
    The whole core gave no DC operating point: gmin and source stepping both failed, first with
    singular internal nodes of MOS devices whose drain and source were one net (the pulse generator's
@@ -760,4 +777,13 @@ Core operating point for the auto-zero
    the divider and clock detector, and 9 s with the phase comparator and output buffer left out as
    well. The bench runs that front part, with a gate load in place of the left-out blocks' fins on
    each net they touch and TRIP2 tied low. With 10 ps steps the run stopped with "timestep too
-   small" at ``clk_in``; 5 ps runs.
+   small" at ``clk_in``; 5 ps ran at tt, ss and ss_cold.
+
+Time step lost at ff and ff_cold
+   Called from the loop bench at every corner, the walk stopped with "timestep too small": at
+   ff_cold on ``fb`` 65 ps after the start, at ff on ``clk_in`` at 4.28 ns, as the freeze moved the
+   trims' plates. Fix: Gear integration, which ran the first nanosecond at ff_cold, and steps of
+   2.5 ps, as the loop takes; with both the walk at ff ended at codes +10 and +16 in 406 s. A walk
+   at ff_cold then stopped one part in 10^16 short of a stop time, because the run's stop condition
+   was written to 6 digits. Fix: stop times to 12 digits, and a reached time within 0.1 ps of the
+   stop counts as there, since ngspice prints the time to 7 digits.

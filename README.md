@@ -29,12 +29,34 @@ Each integrating node carries the same load whether its hold tracks or holds, be
 a load twin that takes over the node at the freeze. Each held node has two signed trim codes: a
 latency code of 7 bits and sign, whose polarity follows SLOPE, and an offset code of 6 bits and sign,
 whose polarity does not. A code written while frozen moves the held level at once in either direction.
-With AZ high, the two holds of each detector freeze on one FB edge, so the offset codes can be stepped
-until FIRED flips. The CLK_IN legs of the mux are made by replica detectors that compare the running
-triangles with a sample taken at each clock edge, so they carry the switching, hold and comparator
-delays of the real crossing, and the untrimmed residual stays small. BYP selects a direct leg from CKP
-that needs no triangle. The offset delay ahead of the root driver is four steps of 41 to 64 ps, added
-one at a time while both of its clocks are low.
+With AZ high, the two holds of each detector freeze on one FB edge and both SLOPE bits are set, so the
+offset code can be walked one LSB at a time until FIRED_R or FIRED_F flips; both flags are core
+outputs. The CLK_IN legs of the mux are made by replica detectors that compare the running triangles
+with a sample taken at each clock edge, so they carry the switching, hold and comparator delays of the
+real crossing, and the untrimmed residual stays small. BYP selects a direct leg from CKP that needs no
+triangle. The offset delay ahead of the root driver is four steps, each a ramp charged from copies of
+the reference current to a threshold near the reference's own gate levels, so each step stays within
+43 to 55 ps over the corners; a step is added one at a time while both of its clocks are low.
+
+NEAR tells the logic that an edge lies within a window of about 50 ps on either side of a CKI edge.
+While ARM is low it samples both FB edges, for the escape check in bypass; while ARM is high it samples
+the crossing pulses PR and PF, so that a crossing that a trim walks toward a switching edge is flagged
+while it still fires. Each sampling edge latches CKI through a short and a long chain, and a window is
+where the two samples differ. The flag clear holds the NEAR flops low, so NEAR reports only samples
+taken after the clear's release.
+
+| Core pin | Dir | Use |
+|---|---|---|
+| ARM, AZ, BYP, TRIPEN | in | acquisition, auto-zero freeze, register bypass, TRIP2 to bypass |
+| OFFS0 to OFFS3 | in | fine offset steps, added one at a time |
+| B0 to B2, RSTINT | in | band, integrator reset |
+| CLRFLAGS | in | clears EARLY, LATE, TRIP2, NEAR and the detectors' FIRED flags |
+| TRS, TR0 to TR6, TFS, TF0 to TF6 | in | latency codes, sign and magnitude |
+| ORS, OR0 to OR5, OFS, OF0 to OF5 | in | offset codes, sign and magnitude |
+| EARLY, LATE, SIGN_R, SIGN_F, TRIP2, NEAR | out | phase comparator |
+| FIRED_R, FIRED_F, FIRED_HI, FIRED_LO | out | crossing detectors and swing monitors |
+| D1, D2, D3, ACTIVE, STOP, LOST | out | correction stage, freeze window, clock loss |
+| CKL | out | CKP divided by 4, the logic's clock |
 
 ## Results
 
@@ -43,17 +65,22 @@ every net carries 0.15 fF of wire load), in the clean-clone run of `.ci/run` on 
 ended SIGNOFF OPEN after 2,444 s. Clean-clone runs on commits ecb46f5 and f86a5bc, which change only
 documents and the text of pending rows, gave the same figures in 1,833 and 1,716 s on a machine with
 nothing else running; the bench times of the run on ecb46f5 are in the table, with those of the first
-run in parentheses. The loop rows come from the `loop` bench (`model/run.py loop`) at each corner. The bench drives the pins that the logic will own (ARM, BYP, band, offset steps, latency codes,
-flag clear, TRIP2 enable) from bench sources, because the logic is not built yet, and it runs the whole
-core as one ngspice run that stops wherever the logic would act and goes on with the new pin values. It
-takes the band from the integrator's swing and the tree's stage delays from short runs. In the one run
-it then reads the direct latency in bypass with FB held low, sizes and connects the tree for 150 ps of
-initial skew, adds one offset step to read its size, waits up to 8 cycles for the mid-levels to settle,
-sets the offset steps that keep both FB edges 40 ps clear of the CKI edges, and arms an untrimmed
-acquisition with TRIP2 masked. It steps both latency codes by 8 towards their correction to read the
-trim step, then relocks with the codes as the plan's relock does (register bypass, disarm, 20 cycles
-of re-tracking, ARM) and reads the skew over the last 17 cycles. The block rows come from the block
-benches of `benches/` in the same run.
+run in parentheses. The loop rows come from the `loop` bench (`model/run.py loop`) at each corner. The bench drives the
+pins that the logic will own (ARM, AZ, BYP, band, offset steps, offset and latency codes, flag clear,
+TRIP2 enable) from bench sources, because the logic is not built yet, and it runs the whole core as one
+ngspice run that stops wherever the logic would act and goes on with the new pin values. Before that
+run it takes the offset codes from the auto-zero bench's walk at the corner (`benches/autozero.py`,
+the core's front part), the band from the integrator's swing and the tree's stage delays from short
+runs. In the one run it then reads the direct latency in bypass with FB held low, sizes and connects
+the tree for 150 ps of initial skew, adds one offset step to read its size, and makes the escape check
+as the logic will: at each step count the flags stay cleared until the new FB edges are through the
+tree, then NEAR samples them for three cycles, and a step is added while NEAR is set. It then arms an
+untrimmed acquisition with TRIP2 masked, steps both latency codes by 8 towards their correction to read
+the trim step, relocks with the codes as the plan's relock does (register bypass, disarm, 20 cycles of
+re-tracking, ARM) and reads the skew once the last 8 cycles have moved less than 1 ps and span less
+than 2 ps, going on two cycles at a time for at most 16 more. The block rows come from the block
+benches of `benches/` in the same run, and the offset steps and the auto-zero with a 3σ detector
+offset from `make extra-benches`, which CI runs beside sign-off.
 
 | Row (limit) | tt | ss | ff | ff_cold |
 |---|---|---|---|---|
