@@ -159,9 +159,13 @@ def escape_order(start=0):
 
 
 def flag_set(data, vector, vdd, at_time):
-    """Level of a sticky flag at a time, as the logic samples it"""
-    index = int(np.searchsorted(data["time"], at_time))
-    if index >= len(data["time"]):
+    """Level of a sticky flag at a time, as the logic samples it
+
+    The run's time comes from ngspice's print to 7 digits, so it can lie a little past the last
+    sample; the last sample at or before it counts if it is within a tenth of a period.
+    """
+    index = int(np.searchsorted(data["time"], at_time + 1e-13, side="right")) - 1
+    if index < 0 or at_time - data["time"][index] > PERIOD / 10:
         raise BenchError(f"{vector} has no sample at {at_time * 1e9:.3f} ns")
     return bool(data[vector][index] > vdd / 2)
 

@@ -249,5 +249,10 @@ def test_flag_set_reads_the_level_at_the_time():
     data = {"time": np.array([0.0, 1e-9, 2e-9, 3e-9]), "v(near)": np.array([0.0, 0.1, 0.6, 0.7])}
     assert not run.flag_set(data, "v(near)", 0.7, 1e-9)
     assert run.flag_set(data, "v(near)", 0.7, 2e-9)
+    assert not run.flag_set(data, "v(near)", 0.7, 1.04e-9)
+    # a printed time a few femtoseconds past the last sample
+    assert run.flag_set(data, "v(near)", 0.7, 3e-9 + 5e-15)
     with pytest.raises(BenchError):
         run.flag_set(data, "v(near)", 0.7, 5e-9)
+    with pytest.raises(BenchError):
+        run.flag_set(data, "v(near)", 0.7, -1e-9)

@@ -143,30 +143,35 @@ commit 71465bc, with the bench of that commit, gave no alignment count either.
 
 ### Crossings
 
-Each block bench ran once outside CI (`benches/crossings.py`, the script behind `make crossings`, two
-benches at a time) on commit 385bc4d at four crossings of the specification's ranges: slow and cold
-(ss, −40 °C, 0.665 V, passives +20 %), fast and hot at low supply (ff, 125 °C, 0.665 V, passives
-−20 %), fast devices with passives +20 % (ff, 125 °C, 0.735 V) and slow devices with passives −20 %
-(ss, 125 °C, 0.665 V). A miss is marked against the limit of the row at the corners of the
-specification.
+Each block bench ran once outside CI (`make crossings`, three benches at a time, beside two loop
+runs) on commit be3c950, whose netlists and benches are those of the CI run above, at four crossings
+of the specification's ranges: slow and cold with passives −20 % (ss, −40 °C, 0.665 V), fast and hot
+at low supply (ff, 125 °C, 0.665 V, passives −20 %), fast devices with passives +20 % (ff, 125 °C,
+0.735 V) and slow devices with passives −20 % (ss, 125 °C, 0.665 V). Slow and cold with passives
++20 % is the corner ss_cold. A miss is marked against the limit of the row at the corners of the
+specification, or against the plan's bound where no row applies.
 
-| Bench | Slow and cold | Fast and hot, 0.665 V | ff, passives +20 % | ss, passives −20 % |
+| Bench | ss, −40 °C, passives −20 % | ff, 125 °C, 0.665 V | ff, passives +20 % | ss, passives −20 % |
 |---|---|---|---|---|
-| integrator, coverage | no band covers 2.0 GHz | 1.206 to 7.111 GHz, 46.0 % | 0.766 to 3.784 GHz, 39.1 % | 1.068 to 5.681 GHz, 37.8 % |
-| start-up, mid-level 20 ns after reset | 376 mV off (miss) | 6.1 mV off (miss) | 131 mV off (miss) | 6.2 mV off (miss) |
-| hold, drift | 2.45 ps | 10.25 ps (miss) | 5.35 ps | 6.70 ps |
-| hold, C4 shift at the freeze | 1.91 ps (miss) | 0.88 ps | 0.80 ps | 1.15 ps (miss) |
-| phasecomp, trip | CKI duty 0.402 not settled | 32.5 ps | 47.5 ps (miss) | 27.5 ps |
-| correction, narrowest pulse | no edge after 3 ns | 42.3 % | 42.7 % | 42.6 % |
-| correction, fallback after OUT stops | no edge after 3 ns | 1.12 cycles | 1.11 cycles | 1.14 cycles |
-| outbuf, narrowest pulse | 48.7 % | 49.4 % | 49.2 % | 49.0 % |
-| supply, jitter | 18.33 ps (miss) | 10.14 ps (miss) | 8.55 ps | 12.06 ps (miss) |
-| duty, error over 20 seeds | 8.58 % (miss) | 4.70 % (miss) | 3.98 % (miss) | 4.22 % (miss) |
+| integrator, coverage and overlap | 0.706 to 5.578 GHz, 17.6 % | 1.073 to 7.996 GHz, 38.1 % | 0.530 to 4.861 GHz, 38.2 % | 0.954 to 7.307 GHz, 40.5 % |
+| integrator, servo overshoot (plan 10 %) | 20.9 % (miss) | 11.3 % (miss) | 13.6 % (miss) | 6.4 % |
+| start-up, startup_ok | 1 | 1 | 0 (miss) | 0 (miss) |
+| hold, drift | 0.86 ps | 9.71 ps | 3.26 ps | 5.51 ps |
+| hold, C4 shift at the freeze (plan 1 ps) | 0.13 ps | 0.65 ps | 0.14 ps | 0.59 ps |
+| phasecomp, trip (≤ 40 ps; plan ≥ 25 ps) | bench stopped (miss) | 27.5 ps, 22.0 at least (miss) | 42.5 ps (miss) | 22.5 ps, 20.0 at least (miss) |
+| phasecomp, NEAR window sides (plan 40 to 60 ps) | bench stopped (miss) | 34.9 to 47.9 ps (miss) | 49.5 to 76.2 ps (miss) | 20.0 to 57.2 ps (miss) |
+| correction, narrowest pulse (≥ 40 %) | 42.2 % | 43.2 % | 44.7 % | 34.0 % (miss) |
+| correction, fallback after OUT stops | 1.11 cycles | 1.11 cycles | 1.09 cycles | 1.14 cycles |
+| outbuf, steps (plan 38 to 60 ps) | 41.1 to 43.8 ps | 43.2 to 44.7 ps | 54.9 to 58.5 ps | 45.7 to 48.9 ps |
+| outbuf, narrowest pulse | 48.0 % | 49.6 % | 48.3 % | 47.2 % |
+| supply, jitter (≤ 10 ps) | 5.85 ps | 9.49 ps | 5.61 ps | 12.29 ps (miss) |
+| duty, error over 20 seeds (≤ 3 %) and design target | 1.48 %, 2.54 % | 1.82 %, 3.27 % (target miss) | 1.64 %, 2.76 % | 1.56 %, 2.74 % |
 
-At slow and cold the input receiver and duty-cycle corrector do not settle (CKI duty 0.40), so the
-phase comparator and correction benches stop, and the integrator's highest band no longer covers
-2.0 GHz. The start-up bench reports startup_ok = 0 at every crossing, as it does at the corners
-(`startup` in `signoff/pending`). These cases are listed under `crossings` in `signoff/pending`.
+At slow and cold with passives −20 % the phase comparator bench stopped in its flag run, because an
+FB edge inside the window did not set NEAR. At ss with passives −20 % the correction bench read a
+narrowest pulse of 34.0 % in bypass. The cause is not yet found; the output buffer, whose steps now
+run from the reference, is the block that changed since the last crossings run. These cases are listed under `crossings` in
+`signoff/pending`.
 
 ## Set-up
 
