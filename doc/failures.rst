@@ -430,8 +430,11 @@ Escape check on NEAR in the loop
    104 to 110, 156 to 163 and 206 to 212 ps after the CKI edges of their own direction with 0 to 4
    steps. The phase comparator bench's windows at tt (rising −60 to +72 ps, falling −55 to +134 ps
    with lead low) explain NEAR at 0, 1 and 2 steps but not at 3 and 4. The bypass measurement, with
-   a 40 ps window, asks for 1 step at tt and 2 at ss. Cause not found; the loop bench keeps its own
-   escape check (``near_in_loop``).
+   a 40 ps window, asks for 1 step at tt and 2 at ss. The NEAR flops held their samples through the
+   clear, and the falling window's fixed extension covered most of the period. Fix: the NEAR flops
+   are held low by the clear and the extension is gone (NEAR windows, below), and the loop bench's
+   escape check now reads NEAR; at tt it set with no step and cleared with one, as the arithmetic
+   asks.
 
 Block benches over two minutes a corner
    With 2 ps steps the correction bench took 287 to 343 s a corner beside another bench, against the

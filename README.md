@@ -193,6 +193,8 @@ process, temperature, supply and passive factor (`--corner ss:-40:0.665:1.2`).
 
 | Target | What it runs |
 |---|---|
+| `make extra-benches` | The outbuf bench at every corner and the auto-zero bench at tt, recorded in `build/records/` |
+| `make autozero` | The auto-zero with each detector pair offset by 3σ, then without offsets (`CORNER=tt`) |
 | `make long-tree` | The loop at tt with a 1,000 ps tree, recorded in `build/records/` |
 | `make crossings` | Every block bench at slow and cold, fast and hot at 0.665 V, and passives against transistors |
 | `make sizing` | The gm/ID and delay tables in `sizing/tables/` |
@@ -208,7 +210,7 @@ process, temperature, supply and passive factor (`--corner ss:-40:0.665:1.2`).
 |---|---|
 | `spice/` | One block a file, and `domsaw_core.sp`, the analog top |
 | `model/` | `run.py`, the loop bench; `deck.py`, the deck helpers; `measure.py`, the waveform measurements; `mismatch.py`, the threshold mismatch transform |
-| `benches/` | One script a block bench, the crossings script, development decks (`blocks/`), the behavioural loop (`behavioural/`) |
+| `benches/` | One script a block bench (the auto-zero's among them), the crossings script, development decks (`blocks/`), the behavioural loop (`behavioural/`) |
 | `sizing/` | gm/ID and delay table sweeps, and their tables |
 | `tests/` | pytest for the measurement code and the benches' decisions, `faults/` for the planted faults |
 | `signoff/` | `domsaw.toml`, the locked limits copy, `pending` |
