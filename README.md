@@ -61,11 +61,17 @@ taken after the clear's release.
 ## Results
 
 Every figure below comes from ngspice on the transistor netlists of `spice/` (schematic, no layout;
-every net carries 0.15 fF of wire load), in the clean-clone run of `.ci/run` on commit 5e60bf6, which
-ended SIGNOFF OPEN after 2,444 s. Clean-clone runs on commits ecb46f5 and f86a5bc, which change only
-documents and the text of pending rows, gave the same figures in 1,833 and 1,716 s on a machine with
-nothing else running; the bench times of the run on ecb46f5 are in the table, with those of the first
-run in parentheses. The loop rows come from the `loop` bench (`model/run.py loop`) at each corner. The bench drives the
+every net carries 0.15 fF of wire load), in the clean-clone run of `.ci/run` on commit 1612dd8, which
+ended SIGNOFF FAIL after 3,370 s. The phase comparator bench at ff_cold ran past its 6-minute time-out
+there, because the loop runs of an earlier CI run were still going beside it for the first 28 minutes,
+so relock_trigger had no value at ff_cold and the planted fault could not be judged; every other row
+was met or stands in `signoff/pending`. The time-out is now 12 minutes, and no CI run has been made on
+that change. The ff_cold figures of the phase comparator come from the earlier run on the same netlists
+and benches, which was stopped after its block benches had finished (loop benches at ss and ss_cold
+failed there on a NEAR read, since fixed). Figures of the offset steps come from the outbuf bench that
+CI runs beside sign-off (`make extra-benches`).
+
+The loop rows come from the `loop` bench (`model/run.py loop`) at each corner. The bench drives the
 pins that the logic will own (ARM, AZ, BYP, band, offset steps, offset and latency codes, flag clear,
 TRIP2 enable) from bench sources, because the logic is not built yet, and it runs the whole core as one
 ngspice run that stops wherever the logic would act and goes on with the new pin values. Before that
@@ -82,52 +88,51 @@ than 2 ps, going on two cycles at a time for at most 16 more. The block rows com
 benches of `benches/` in the same run, and the offset steps and the auto-zero with a 3σ detector
 offset from `make extra-benches`, which CI runs beside sign-off.
 
-| Row (limit) | tt | ss | ff | ff_cold |
-|---|---|---|---|---|
-| lock, locked (1) | 1 | 1 | 1 | 1 |
-| skew_after_trim (≤ 15 ps) | 10.06 ps | 5.39 ps | 1.45 ps | 1.03 ps |
-| skew drift over the last 8 cycles (< 1 ps to count as locked) | 0.73 ps | 0.60 ps | 0.08 ps | 0.21 ps |
-| skew_before_trim (reported; the plan's bound 15 ps) | 21.98 ps | 38.26 ps | 19.45 ps | 18.25 ps |
-| trim step in the loop, rise and fall (the plan's bound 2 ps a code) | 2.41, 2.21 ps | 2.43, 1.90 ps | 1.63, 1.58 ps | 1.51, 1.51 ps |
-| trim step at the slowest slope, hold bench | 1.78 ps | 1.66 ps | 1.82 ps | 1.83 ps |
-| latency codes, rise and fall | −9, −10 | −16, −16 | −11, −12 | −12, −12 |
-| alignment (≤ 4 cycles) | 4 | 3 | 4 | 4 |
-| power (≤ 2 mW, tt) | 0.95 mW | 0.88 mW | 1.54 mW | 1.09 mW |
-| leaf_duty (≤ 3 %) | 0.62 % | 0.18 % | 0.32 % | 0.33 % |
-| no_runt_loop (≥ 40 %) | 45.00 % | 47.70 % | 47.75 % | 47.66 % |
-| band, offset steps (size) | 3, 1 (59.0 ps) | 4, 2 (51.7 ps) | 1, 1 (43.1 ps) | 4, 1 (38.8 ps) |
-| mid-level change a cycle after 8 bypass cycles (the plan's bound 0.5 mV) | 2.25 mV | 4.76 mV | 3.20 mV | 4.47 mV |
-| mid-level change in the cycle before the trimmed freeze | 6.26 mV | 9.41 mV | 3.95 mV | 3.42 mV |
-| loop bench time (20 minutes) | 1,652 s (2,177 s) | 1,586 s (2,051 s) | 1,690 s (2,263 s) | 1,749 s (2,344 s) |
-| band_low (≤ 1.6 GHz) | 0.730 GHz | 0.656 GHz | 1.172 GHz | 0.817 GHz |
-| band_high (≥ 2.4 GHz) | 3.873 GHz | 3.675 GHz | 7.447 GHz | 4.611 GHz |
-| band_overlap (≥ 10 %) | 42.3 % | 51.7 % | 44.7 % | 46.5 % |
-| supply_jitter (≤ 10 ps p-p) | 6.19 ps | 11.48 ps (miss) | 9.63 ps | 5.79 ps |
-| hold_drift (≤ 10 ps) | 4.10 ps | 6.27 ps | 6.76 ps | 4.94 ps |
-| C4 shift when H3 freezes (the plan's bound 1 ps) | 0.18 ps | 0.99 ps | 0.76 ps | 0.21 ps |
-| duty_mismatch (≤ 3 %, ss) | | 2.78 % | | |
-| duty_mismatch_seeds (≥ 20, ss) | | 20 | | |
-| relock_trigger (≤ 40 ps) | 37.5 ps | 37.5 ps | 32.5 ps | 35.0 ps |
-| no_runt_correction (≥ 40 %) | 42.8 % | 42.9 % | 42.3 % | 42.9 % |
-| fallback after OUT stops (the plan's bound 2 cycles) | 1.12 | 1.13 | 1.12 | 1.11 |
-| block bench times: integrator, supply, hold, phasecomp, correction (2 minutes each) | 91, 80, 82, 64, 179 s | 78, 68, 86, 61, 177 s | 82, 78, 82, 70, 165 s | 82, 76, 94, 83, 168 s |
+| Row (limit) | tt | ss | ss_cold | ff | ff_cold |
+|---|---|---|---|---|---|
+| lock, locked (1) | 1 | 1 | 1 | 1 | 1 |
+| skew_after_trim (≤ 15 ps) | 7.23 ps | 6.39 ps | 7.24 ps | 1.31 ps | 2.49 ps |
+| skew drift and span over the last 8 cycles (< 1 and < 2 ps to count as settled) | 0.26, 0.39 ps | 0.78, 0.50 ps | 0.51, 0.49 ps | 0.08, 0.21 ps | 0.15, 0.22 ps |
+| cycles run past the first look until settled | 0 | 4 | 0 | 0 | 0 |
+| skew_before_trim (reported; the plan's bound 15 ps) | 34.95 ps | 39.82 ps | 31.13 ps | 37.93 ps | 36.78 ps |
+| trim step in the loop, rise and fall (the plan's bound 2 ps a code) | 1.29, 1.23 ps | 1.64, 1.43 ps | 1.27, 1.36 ps | 1.38, 1.25 ps | 1.35, 1.18 ps |
+| trim step at the slowest slope, hold bench | 1.76 ps | 1.65 ps | 1.71 ps | 1.81 ps | 1.83 ps |
+| latency codes, rise and fall | -23, -28 | -24, -28 | -21, -23 | -22, -30 | -24, -31 |
+| offset codes from the auto-zero, R and F | 7, 12 | 7, 10 | 4, 8 | 10, 16 | 9, 15 |
+| alignment (≤ 4 cycles) | 4 | 3 | 3 | 4 | 4 |
+| power (≤ 2 mW, tt) | 1.34 mW | 1.21 mW | 0.96 mW | 2.06 mW | 1.47 mW |
+| leaf_duty (≤ 3 %) | 0.32 % | 0.46 % | 0.10 % | 0.17 % | 0.18 % |
+| no_runt_loop (≥ 40 %) | 48.07 % | 47.10 % | 48.21 % | 48.15 % | 47.84 % |
+| band, offset steps from the escape check | 5, 1 | 5, 2 | 7, 2 | 2, 1 | 4, 0 |
+| one offset step in the loop, step counts that NEAR blocked | 44.38, 1 | 54.01, 2 | 48.73, 2 | 42.43, 1 | 35.41, 0 |
+| mid-level change a cycle at the end of the escape check (the plan's bound 0.5 mV) | 5.74 mV | 3.45 mV | 1.53 mV | 3.59 mV | 8.91 mV |
+| mid-level change in the cycle before the trimmed freeze | 7.62 mV | 9.00 mV | 9.22 mV | 4.26 mV | 4.71 mV |
+| loop bench time (20 minutes) | 3010 s | 3093 s | 3113 s | 2878 s | 2995 s |
+| band_low (≤ 1.6 GHz) | 0.552 GHz | 0.506 GHz | 0.329 GHz | 1.096 GHz | 0.663 GHz |
+| band_high (≥ 2.4 GHz) | 5.127 GHz | 4.393 GHz | 2.894 GHz | 8.126 GHz | 6.109 GHz |
+| band_overlap (≥ 10 %) | 38.9 % | 35.6 % | 27.0 % | 35.6 % | 40.2 % |
+| servo step, overshoot and settling (the plan's 10 % and 8 periods) | 16.0, 6 | 14.0, 7 | 27.1, 7 | 12.0, 7 | 21.0, 5 |
+| supply_jitter (≤ 10 ps p-p) | 5.28 ps | 6.86 ps | 6.28 ps | 8.24 ps | 2.92 ps |
+| hold_drift (≤ 10 ps) | 1.32 ps | 4.60 ps | 1.13 ps | 3.77 ps | 1.89 ps |
+| C4 shift when H3 freezes (the plan's bound 1 ps) | 0.10 ps | 0.29 ps | 1.40 ps | 0.66 ps | 0.32 ps |
+| duty_mismatch (≤ 3 %, ss and ss_cold) |  | 2.05 % | 1.75 % |  |  |
+| duty design target, mean plus 3σ (3 %) |  | 3.14 % | 2.82 % |  |  |
+| duty_mismatch_seeds (≥ 20) |  | 20 | 20 |  |  |
+| relock_trigger (≤ 40 ps) | 32.5 ps | 35.0 ps | 40.0 ps | 27.5 ps | 30.0 ps |
+| smallest threshold (the plan's 25 ps) | 30.0 ps | 27.5 ps | 35.0 ps | 22.0 ps | 27.5 ps |
+| NEAR window sides, narrowest and widest (the plan's 40 to 60 ps) | 46.6, 53.6 ps | 35.1, 67.8 ps | 51.6, 65.4 ps | 35.2, 46.0 ps | 34.4, 50.1 ps |
+| NEAR after a clear, from a stale sample (0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| no_runt_correction (≥ 40 %) | 44.2 % | 43.8 % | 45.0 % | 43.7 % | 44.6 % |
+| fallback after OUT stops (the plan's bound 2 cycles) | 1.10 | 1.13 | 1.09 | 1.10 | 1.09 |
+| offset steps, smallest and largest (the plan's 38 to 60 ps) | 46.4, 47.8 ps | 51.9, 54.7 ps | 48.8, 50.5 ps | 43.9, 46.6 ps | 43.1, 45.8 ps |
+| block bench times: integrator, supply, hold, phasecomp, correction (2 minutes each) | 153, 188, 210, 275, 305 s | 170, 186, 216, 284, 291 s | 168, 179, 228, 295, 248 s | 182, 184, 224, 327, 241 s | 189, 167, 220, 288, 199 s |
 
-The loop locks and settles at every corner: the skew after trim is 1.03 to 10.06 ps, it moves less
-than 1 ps over the last 8 cycles, and the trimmed acquisition aligns within 4 cycles of the freezing
-FB edge. The duty error under mismatch is met since the detector's input pair and load grew from 12
-to 16 fins. Not met yet: the supply jitter at ss (11.48 ps), the untrimmed skew (18.3 to 38.3 ps
-against the plan's 15 ps), the loop's reading of the trim step at tt and ss (2.2 to 2.4 ps against
-2 ps, where the hold bench reads 1.66 to 1.83 ps at the slowest slope), and a settled start, because
-the first integrator's servo still rings and the mid-levels move 2 to 10 mV a cycle against 0.5 mV.
-Three attempts at the servo are recorded in Design failures; the third removed the ringing but
-raised the supply jitter past 10 ps at ff, so it was not kept. Each loop bench takes 24 to 29
-minutes on one thread in CI against 20, and `.ci/run` took 1,716 and 1,833 s against 30 minutes on
-a quiet machine (34 to 39 minutes and 2,444 s in the first run); longer time steps halve the loop's
-time at tt, ss and ff but stop the run at ff_cold. The correction bench takes 165 to 181 s against
-2 minutes; the other block benches took 61 to 110 s in the quiet runs and up to 140 s in the first.
-The duty bench's seeds draw their offsets in the order of the netlist's devices, so
-`benches/duty.py --corner ss` (cells in the project's order) reads 4.51 % where `signoff run` reads
-2.78 %: with a spread of 1.24 to 1.38 points over 20 seeds, the row is met with little margin. Every
+The loop locks and settles at every corner with the escape check on NEAR and the offset codes from the
+auto-zero: the skew after trim is 1.31 to 7.24 ps, and the trimmed acquisition aligns within 4 cycles
+of the freezing FB edge. Without mismatch the auto-zero's walk ends at offset codes 4 to 10 (R) and 8
+to 16 (F) over the corners where zero is expected, so the untrimmed skew reads 31.13 to 39.82 ps and
+the latency codes take up the difference (`autozero_offset` in `signoff/pending`). Each loop bench took
+2878 to 3113 s on one thread in CI against the plan's 20 minutes, the auto-zero's walk included; every
 row that is not met is listed with its reason in `signoff/pending`, which CI prints.
 
 ### Long tree
