@@ -365,6 +365,14 @@ Escape check on the direct leg
    read a step of 44.5 ps, NEAR set at no step and clear at one, as the plan's arithmetic asks, and
    locked with 6.71 ps of skew.
 
+Phase comparator bench past its time-out
+   In the clean-clone CI run on 1612dd8 the phase comparator bench at ff_cold had not finished
+   after the configuration's 6 minutes, so relock_trigger had no value there and the planted
+   threshold fault could not be judged. The bench takes 275 to 349 s on a loaded machine since the
+   NEAR windows are searched at three frequencies, and loop runs of an earlier CI run were still
+   going beside it. Fix: a 12-minute time-out in the configuration; the bench's own time stays
+   listed against the plan's 2 minutes. Not yet run in CI.
+
 Duty bench on sign-off's netlist
    In the clean-clone CI runs on 5d42892 and 6039056 the duty bench stopped at ss and ss_cold with
    "device Nan appears twice in srflop", so both duty rows failed, while the development runs on the
