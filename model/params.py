@@ -32,6 +32,7 @@ class Fit:
     servo_tau: float             # s, restoring time constant of a mid-level
     servo_overshoot: float       # fraction of a step
     integrator_noise: float      # A^2/Hz one-sided, white current noise into one integrating node
+    integrating_cap: float       # F, one integrating node with everything on it
 
     # holds and trims
     hold_cap: float              # F, held node
@@ -83,7 +84,7 @@ class Fit:
         if len(self.band_swing) != BANDS or len(self.offset_steps) != OFFSET_STEPS:
             raise ValueError(f"fit {self.corner}: {BANDS} band swings and {OFFSET_STEPS} offset steps needed")
         positive = ("hold_cap", "ktc_v", "lsb_latency", "lsb_offset", "detector_noise_v", "servo_tau",
-                    "integrator_noise", "trip_early", "trip_late")
+                    "integrator_noise", "integrating_cap", "trip_early", "trip_late")
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ValueError(f"fit {self.corner}: {name} must be positive")
