@@ -1,0 +1,244 @@
+"""The logic's sequences on the model's core"""
+from collections import deque
+from dataclasses import dataclass
+
+from model.params import BANDS, LATENCY_CODE_MAX, OFFSET_CODE_MAX, OFFSET_STEPS
+
+SYNC_STAGES = 2
+AUTOZERO_START = 28
+# SIGN high means the feedback edge was still low when CLK_IN moved (leaf late), and a negative
+# latency code makes the output edge earlier
+LATE_STEP = -1
+
+
+@dataclass
+class Waits:
+    """Waits and counts of the sequencer, in CKL cycles"""
+    capacitor_reset: int = 64
+    servo_settle: int = 16
+    band_settle: int = 8
+    band_look: int = 2
+    escape_flush: int = 3
+    escape_look: int = 1
+    clear: int = 1
+    autozero_settle: int = 2
+    autozero_limit: int = 2 * OFFSET_CODE_MAX
+    retrack: int = 5
+    acquire: int = 4
+    refire_limit: int = 8
+    agree: int = 3
+    majority: int = 8
+    walk_limit: int = 2 * LATENCY_CODE_MAX
+    clean: int = 3
+
+
+class SequenceError(RuntimeError):
+    """A sequence that ended where the logic would stop in a failed state"""
+
+
+class Driver:
+    """Holds the logic's pins and reads the core's flags through two-flop synchronisers"""
+
+    def __init__(self, core):
+        self.core = core
+        self.pins = {"arm": 0, "az": 0, "byp": 1, "tripen": 0, "steps": 0, "band": BANDS - 1,
+                     "rstint": 0, "clrflags": 0, "trim_r": 0, "trim_f": 0, "offs_r": 0, "offs_f": 0}
+        self.cycles = 0
+        self.history = deque(maxlen=SYNC_STAGES + 1)
+        self.log = []
+
+    def step(self, count=1, **pins):
+        self.pins.update(pins)
+        for _ in range(count):
+            self.history.append(dict(self.core.step(dict(self.pins))))
+            self.cycles += 1
+        return self.flags()
+
+    def flags(self):
+        """Flags as the logic sees them, two CKL cycles late"""
+        return self.history[0] if len(self.history) > SYNC_STAGES else {}
+
+    def clear(self, waits):
+        self.step(waits.clear, clrflags=1)
+        self.pins["clrflags"] = 0
+
+    def note(self, text):
+        self.log.append((self.cycles, text))
+
+
+def cold_start(driver, waits):
+    driver.step(waits.capacitor_reset, rstint=1, arm=0, az=0, byp=1, tripen=0)
+    driver.step(waits.servo_settle, rstint=0)
+    driver.note("capacitor reset released")
+
+
+def band_search(driver, waits):
+    """Highest band whose swing stays below VWIN_HI and reaches VWIN_LO, or None"""
+    for band in range(BANDS - 1, -1, -1):
+        driver.step(waits.band_settle, band=band)
+        driver.clear(waits)
+        flags = driver.step(waits.band_look + driver_delay())
+        if flags["fired_hi"]:
+            continue
+        if flags["fired_lo"]:
+            driver.note(f"band {band}")
+            return band
+        break
+    driver.note("band search failed")
+    return None
+
+
+def driver_delay():
+    return SYNC_STAGES
+
+
+def escape_order(start=0):
+    """Step counts read in turn: one at a time up to four, then wrapping to none"""
+    if not 0 <= start <= OFFSET_STEPS:
+        raise ValueError(f"no step count {start}")
+    return list(range(start, OFFSET_STEPS + 1)) + list(range(start - 1, -1, -1))
+
+
+def escape_check(driver, waits, start=0):
+    """Fewest offset steps from start that keep both FB edges out of NEAR's windows"""
+    blocked = []
+    for steps in escape_order(start):
+        driver.step(waits.escape_flush, steps=steps, clrflags=1, byp=1, arm=0)
+        driver.pins["clrflags"] = 0
+        flags = driver.step(waits.escape_look + driver_delay())
+        if not flags["near"]:
+            driver.note(f"escape check: {steps} steps, blocked {blocked}")
+            return steps, blocked
+        blocked.append(steps)
+    raise SequenceError(f"NEAR set at every step count {blocked}")
+
+
+def auto_zero(driver, waits):
+    """Offset codes at which each detector's FIRED sets, walking down from AUTOZERO_START"""
+    driver.step(1, offs_r=AUTOZERO_START, offs_f=AUTOZERO_START)
+    driver.step(waits.autozero_settle + driver_delay(), az=1, arm=1)
+    driver.clear(waits)
+    flags = driver.step(driver_delay() + 1)
+    found = {}
+    for name in ("r", "f"):
+        if flags[f"fired_{name}"]:
+            raise SequenceError(f"FIRED_{name.upper()} set before the auto-zero's first step")
+    for _ in range(waits.autozero_limit):
+        moves = {}
+        for name in ("r", "f"):
+            if name not in found:
+                code = driver.pins[f"offs_{name}"] - 1
+                if code < -OFFSET_CODE_MAX:
+                    raise SequenceError(f"the auto-zero of {name.upper()} left the code range")
+                moves[f"offs_{name}"] = code
+        if not moves:
+            break
+        driver.step(1, **moves)
+        flags = driver.step(driver_delay())
+        for name in ("r", "f"):
+            if name not in found and flags[f"fired_{name}"]:
+                found[name] = driver.pins[f"offs_{name}"]
+    else:
+        raise SequenceError(f"the auto-zero found {found} within its step limit")
+    driver.step(waits.retrack, az=0, arm=0, offs_r=found["r"], offs_f=found["f"])
+    driver.note(f"auto-zero: offset codes {found['r']}, {found['f']}")
+    return found["r"], found["f"]
+
+
+def acquire(driver, waits):
+    """ARM with TRIP2 masked, until both detectors have fired"""
+    driver.step(1, arm=1, byp=0, tripen=0)
+    for _ in range(waits.acquire + waits.refire_limit):
+        flags = driver.step(1)
+        if flags and flags["fired_r"] and flags["fired_f"] and flags["d1"]:
+            return True
+    return False
+
+
+def vote(samples, waits):
+    """Step direction from SIGN samples since the last step: 3 that agree, or a majority of 8"""
+    if len(samples) >= waits.agree and len(set(samples[-waits.agree:])) == 1:
+        return LATE_STEP if samples[-1] else -LATE_STEP
+    if len(samples) >= waits.majority:
+        late = sum(samples[-waits.majority:])
+        if 2 * late != waits.majority:
+            return LATE_STEP if 2 * late > waits.majority else -LATE_STEP
+    return 0
+
+
+def latency_walk(driver, waits):
+    """Latency codes stepped one LSB at a time on SIGN until each edge's sign reverses"""
+    samples = {"r": [], "f": []}
+    last = {"r": 0, "f": 0}
+    done = {"r": False, "f": False}
+    refire = 0
+    for _ in range(waits.walk_limit * waits.majority):
+        if all(done.values()):
+            break
+        flags = driver.step(1)
+
+        # count SIGN only once both detectors have fired again after a step
+        if not (flags["fired_r"] and flags["fired_f"]):
+            refire += 1
+            if refire > waits.refire_limit:
+                raise SequenceError("a detector stayed silent after a trim step")
+            continue
+        refire = 0
+        moves = {}
+        for name in ("r", "f"):
+            if done[name]:
+                continue
+            samples[name].append(int(flags[f"sign_{name}"]))
+            direction = vote(samples[name], waits)
+            if not direction:
+                continue
+            if last[name] and direction != last[name]:
+                done[name] = True
+                continue
+            code = driver.pins[f"trim_{name}"] + direction
+            if abs(code) > LATENCY_CODE_MAX:
+                raise SequenceError(f"the latency walk of {name.upper()} left the code range")
+            moves[f"trim_{name}"] = code
+            last[name] = direction
+            samples[name] = []
+        if moves:
+            driver.step(1, **moves)
+            driver.clear(waits)
+    else:
+        raise SequenceError("the latency walk did not end within its step limit")
+    driver.note(f"latency codes {driver.pins['trim_r']}, {driver.pins['trim_f']}")
+    return driver.pins["trim_r"], driver.pins["trim_f"]
+
+
+def lock(driver, waits, limit=32):
+    """TRIP2 unmasked and LOCK after three clean samples; the CKL cycles it took"""
+    driver.step(1, tripen=1)
+    driver.clear(waits)
+    clean = 0
+    for cycle in range(limit):
+        flags = driver.step(1)
+        clean = clean + 1 if not (flags["early"] or flags["late"]) else 0
+        if clean >= waits.clean:
+            driver.note("LOCK")
+            return cycle + 1
+    return None
+
+
+def calibrate(core, waits=None):
+    """The start-up sequence: the band, offset steps, offset codes and latency codes it finds"""
+    waits = waits or Waits()
+    driver = Driver(core)
+    cold_start(driver, waits)
+    band = band_search(driver, waits)
+    if band is None:
+        driver.step(1, byp=1, arm=0)
+        return {"band": None, "failed": True, "log": driver.log, "cycles": driver.cycles}
+    steps, blocked = escape_check(driver, waits)
+    offsets = auto_zero(driver, waits)
+    steps, blocked = escape_check(driver, waits, steps)
+    if not acquire(driver, waits):
+        raise SequenceError("no acquisition: a detector did not fire")
+    codes = latency_walk(driver, waits)
+    locked_after = lock(driver, waits)
+    return {"band": band, "failed": False, "steps": steps, "blocked": blocked, "offsets": offsets,
+            "codes": codes, "lock_cycles": locked_after, "log": driver.log, "cycles": driver.cycles}
