@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy import integrate, signal
 
-from model import hold, servo
+from model import hold, noise, servo
 from model.params import Fit
 
 PS = 1e-12
@@ -149,3 +149,173 @@ def test_ktc_known_answer():
 def test_hold_rejects_garbled_arguments(call):
     with pytest.raises(ValueError):
         call()
+
+
+# random jitter
+def test_slope_of_the_round_fit():
+    fit = make_fit()
+    assert noise.ramp_slope(fit, 5) == pytest.approx(0.64e9)
+    assert noise.ramp_slope(fit, 5) == pytest.approx(fit.slope(5))
+
+
+def test_ramp_slope_takes_the_shallower_ramp():
+    phase = np.arange(SAMPLES) / SAMPLES
+    shallow_rise = np.where(phase < 0.4, 0.5 - 2.5 * phase, (phase - 0.4) / 0.6 - 0.5)
+    shallow_fall = np.where(phase < 0.6, 0.5 - phase / 0.6, 2.5 * (phase - 0.6) - 0.5)
+    for shape in (shallow_rise, shallow_fall):
+        assert noise.ramp_slope(make_fit(shape=shape), 5) == pytest.approx(0.160 * 2.0e9 / 0.6, rel=1e-6)
+
+
+def test_random_jitter_known_answer():
+    jitter = noise.random_jitter(make_fit(notes={"gate_jitter": 0.5 * PS}), 5, limits=WHOLE)
+    assert jitter["detector"] == pytest.approx(1 * PS)
+    assert jitter["integrator"] == pytest.approx(1 * PS)
+    assert jitter["ktc"] == pytest.approx(0.5 * PS)
+    assert jitter["gates"] == pytest.approx(0.5 * PS)
+    assert jitter["total"] == pytest.approx(math.sqrt(2.5) * PS)
+    assert jitter["not_modelled"] == {}
+
+
+def test_random_jitter_folds_the_detector_into_the_band():
+    fit = make_fit()
+    at_2_0 = noise.random_jitter(fit, 5)
+    assert at_2_0["detector"] == pytest.approx(1 * PS, rel=1e-4)
+    assert at_2_0["ktc"] == pytest.approx(0.5 * PS, rel=1e-4)
+
+    # at 2.4 GHz a 1 GHz band keeps 1.0 of 1.2 GHz
+    at_2_4 = noise.random_jitter(fit, 5, frequency=2.4e9)
+    assert at_2_4["detector"] == pytest.approx(math.sqrt(1e9 / 1.2e9) * PS, rel=1e-4)
+
+    # the integrator's wander is cut by the band, not folded
+    expected = math.sqrt(servo.wander_variance(8.192e-24, 100e-15, 2e-9, 10e3, 1e9)) / 0.64e9
+    assert at_2_0["integrator"] == pytest.approx(expected)
+    assert 0.9 * PS < at_2_0["integrator"] < 1 * PS
+
+
+def test_gates_are_named_when_not_modelled():
+    jitter = noise.random_jitter(make_fit(), 5, limits=WHOLE)
+    assert jitter["gates"] is None
+    assert "gates" in jitter["not_modelled"]
+    assert jitter["total"] == pytest.approx(1.5 * PS)
+
+
+@pytest.mark.parametrize("rise, fall, worst", [(0.64e-3, 1.28e-3, "fall"), (1.28e-3, 0.64e-3, "rise")])
+def test_random_jitter_picks_the_worst_edge(rise, fall, worst):
+    notes = {"detector_noise_v_rise": rise, "detector_noise_v_fall": fall}
+    jitter = noise.random_jitter(make_fit(notes=notes), 5, limits=WHOLE)
+    assert jitter["edge"] == worst
+    assert jitter["detector_name"] == {"rise": "R", "fall": "F"}[worst]
+    assert jitter["detector"] == pytest.approx(2 * PS)
+    assert jitter["total"] == pytest.approx(math.sqrt(4 + 1 + 0.25) * PS)
+
+
+@pytest.mark.parametrize("rise, fall, worst", [(0.2 * PS, 1.0 * PS, "fall"), (1.0 * PS, 0.2 * PS, "rise")])
+def test_random_jitter_picks_the_worst_edge_by_its_gates(rise, fall, worst):
+    notes = {"gate_jitter_rise": rise, "gate_jitter_fall": fall}
+    jitter = noise.random_jitter(make_fit(notes=notes), 5, limits=WHOLE)
+    assert jitter["edge"] == worst
+    assert jitter["gates"] == pytest.approx(1.0 * PS)
+
+
+@pytest.mark.parametrize("change", [{"detector_noise_v": None}, {"hold_cap": -51e-15},
+                                    {"integrator_noise": math.nan}, {"ktc_v": -1e-4}, {"servo_tau": 0.0},
+                                    {"notes": {"gate_jitter": -1 * PS}}, {"notes": {"detector_noise_v_rise": "x"}},
+                                    {"shape": np.zeros(SAMPLES)}])
+def test_random_jitter_rejects_a_bad_fit(change):
+    with pytest.raises(ValueError):
+        noise.random_jitter(make_fit(**change), 5)
+
+
+@pytest.mark.parametrize("arguments", [{"band": 8}, {"band": 5, "frequency": 0.0},
+                                       {"band": 5, "limits": (1e9, 10e3)}, {"band": 5, "limits": (1e4,)}])
+def test_random_jitter_rejects_garbled_arguments(arguments):
+    with pytest.raises(ValueError):
+        noise.random_jitter(make_fit(), **arguments)
+
+
+# relock interval
+DRIFT = 0.4e-9 / 51e-15 / 2.0e9 / 0.64e9
+LSB = 2 * PS
+
+
+def test_relock_without_tracking():
+    result = noise.relock_interval(make_fit(), 5, 5 * PS, tracking=False)
+    assert result["drift_per_cycle"] == pytest.approx(DRIFT)
+    assert result["threshold"] == pytest.approx(30 * PS)
+    assert result["cycles"] == pytest.approx(25 * PS / DRIFT)
+    assert noise.relock_interval(make_fit(), 5, -5 * PS, tracking=False)["cycles"] == result["cycles"]
+
+
+@pytest.mark.parametrize("early, late", [(30 * PS, 35 * PS), (35 * PS, 30 * PS)])
+def test_relock_takes_the_nearer_trip(early, late):
+    result = noise.relock_interval(make_fit(trip_early=early, trip_late=late), 5, 0.0, tracking=False)
+    assert result["cycles"] == pytest.approx(30 * PS / DRIFT)
+
+
+def test_relock_past_the_trip_is_immediate():
+    result = noise.relock_interval(make_fit(), 5, 31 * PS, tracking=False)
+    assert result["cycles"] == 0.0
+
+
+def test_relock_with_tracking_runs_the_codes_out():
+    result = noise.relock_interval(make_fit(), 5, 5 * PS, tracking=True, code=-27)
+    assert result["lsb"] == pytest.approx(LSB)
+    assert result["tracking_per_cycle"] == pytest.approx(LSB / 64)
+    assert result["codes_left"] == 100
+    assert result["cycles"] == pytest.approx(100 * LSB / DRIFT + 25 * PS / DRIFT)
+    assert "is tracked" in result["reason"]
+    untracked = noise.relock_interval(make_fit(), 5, 5 * PS, tracking=False)["cycles"]
+    assert result["cycles"] > untracked
+
+
+def test_relock_with_drift_faster_than_the_tracking():
+    fit = make_fit(leak_current=4e-9)
+    result = noise.relock_interval(fit, 5, 5 * PS, tracking=True, code=0)
+    assert result["cycles"] == pytest.approx(25 * PS / (10 * DRIFT - LSB / 64))
+    assert "outruns" in result["reason"]
+
+    # with few codes left the tracking stops first
+    result = noise.relock_interval(fit, 5, 5 * PS, tracking=True, code=125)
+    tracked = 2 * 64
+    expected = tracked + (25 * PS - (10 * DRIFT - LSB / 64) * tracked) / (10 * DRIFT)
+    assert result["cycles"] == pytest.approx(expected)
+    assert "run out" in result["reason"]
+
+
+def test_relock_unbounded_without_leak():
+    for tracking, code in ((True, 0), (False, None)):
+        result = noise.relock_interval(make_fit(leak_current=0.0), 5, 5 * PS, tracking=tracking, code=code)
+        assert result["cycles"] == math.inf
+        assert "nothing drifts" in result["reason"]
+
+
+@pytest.mark.parametrize("arguments", [{"static_skew": math.nan, "tracking": False},
+                                       {"static_skew": 0.0, "tracking": True},
+                                       {"static_skew": 0.0, "tracking": True, "code": 128},
+                                       {"static_skew": 0.0, "tracking": True, "code": 1.5},
+                                       {"static_skew": 0.0, "tracking": 1}])
+def test_relock_rejects_garbled_arguments(arguments):
+    with pytest.raises(ValueError):
+        noise.relock_interval(make_fit(), 5, **arguments)
+
+
+@pytest.mark.parametrize("change", [{"trip_late": -30 * PS}, {"hold_cap": None}, {"lsb_latency": 0.0}])
+def test_relock_rejects_a_bad_fit(change):
+    with pytest.raises(ValueError):
+        noise.relock_interval(make_fit(**change), 5, 0.0, tracking=False)
+
+
+# plot
+def test_plot_writes_a_small_png(tmp_path):
+    path = tmp_path / "jitter.png"
+    jitter = noise.plot_jitter(make_fit(), 5, path)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    width, height = int.from_bytes(path.read_bytes()[16:20], "big"), int.from_bytes(path.read_bytes()[20:24], "big")
+    assert (width, height) == (400, 300)
+    assert jitter["total"] > 0
+
+
+def test_plot_fails_on_a_bad_fit(tmp_path):
+    with pytest.raises(ValueError):
+        noise.plot_jitter(make_fit(ktc_v=None), 5, tmp_path / "jitter.png")
+    assert not (tmp_path / "jitter.png").exists()
