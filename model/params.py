@@ -52,8 +52,8 @@ class Fit:
     replica_latency: float       # s, CLK_IN edge to CLKOUT edge through the replica legs
     direct_latency: float        # s, CLK_IN edge to CLKOUT edge through the direct leg (BYP)
     offset_steps: tuple          # s, the four fine steps
-    trip_early: float            # s, skew beyond which EARLY sets
-    trip_late: float             # s, skew beyond which LATE sets
+    trip_early: float            # s, magnitude of the early skew at which EARLY sets
+    trip_late: float             # s, magnitude of the late skew at which LATE sets
     near_windows: dict           # s, window sides, keys rise_early, rise_late, fall_early, fall_late,
                                  # crossing_early and crossing_late
 
@@ -66,10 +66,15 @@ class Fit:
         return self.band_swing[band] * FIT_FREQUENCY / frequency
 
     def slope(self, band, frequency=FIT_FREQUENCY):
-        """Ramp slope at the mid-level, in V/s"""
+        """Slope of the shallower ramp at its middle, in V/s, from a line through its middle eighth"""
         samples = len(self.shape)
-        middle = np.gradient(self.shape)[samples // 4] * samples * frequency
-        return abs(float(middle)) * self.swing(band, frequency)
+        span = max(samples // 16, 2)
+        phase = np.arange(samples) / samples
+        slopes = []
+        for middle in (samples // 4, 3 * samples // 4):
+            chosen = slice(middle - span, middle + span + 1)
+            slopes.append(abs(np.polyfit(phase[chosen], self.shape[chosen], 1)[0]))
+        return float(min(slopes)) * frequency * self.swing(band, frequency)
 
     def check(self):
         """Raise ValueError on a parameter that is missing, not finite or of the wrong sign"""
