@@ -1,0 +1,82 @@
+"""Phase comparator and NEAR"""
+import numpy as np
+
+WINDOW_SIDES = ("rise_early", "rise_late", "fall_early", "fall_late", "crossing_early", "crossing_late")
+
+
+def windows(fit):
+    """NEAR's window sides, checked"""
+    missing = [side for side in WINDOW_SIDES if side not in fit.near_windows]
+    if missing:
+        raise ValueError(f"fit {fit.corner}: NEAR window sides missing: {', '.join(missing)}")
+    sides = {side: float(fit.near_windows[side]) for side in WINDOW_SIDES}
+    if not all(np.isfinite(value) and value > 0 for value in sides.values()):
+        raise ValueError(f"fit {fit.corner}: NEAR window sides must be positive: {sides}")
+    return sides
+
+
+def near_fb(fit, tri, edge, rising):
+    """Whether an FB edge at the pin lies in NEAR's window about a CKI edge of either direction"""
+    sides = windows(fit)
+    distance = tri.nearest_cki_edge(edge)
+    early = np.where(rising, sides["rise_early"], sides["fall_early"])
+    late = np.where(rising, sides["rise_late"], sides["fall_late"])
+    return (distance > -early) & (distance < late)
+
+
+def near_crossing(fit, tri, instant):
+    """Whether a crossing instant (pulse less the detector delay) lies in NEAR's crossing window"""
+    sides = windows(fit)
+    distance = tri.nearest_cki_edge(instant)
+    return (distance > -sides["crossing_early"]) & (distance < sides["crossing_late"])
+
+
+def trips(fit, skew):
+    """EARLY and LATE trips of a rising FB edge's skew"""
+    skew = np.asarray(skew)
+    return skew < -fit.trip_early, skew > fit.trip_late
+
+
+class PhaseComparator:
+    """Sticky flags, signs and TRIP2, sampled one edge at a time
+
+    While the flag clear is high every sticky flag reads low and no sample reaches it, so only
+    samples taken after the clear's release count.
+    """
+
+    def __init__(self):
+        self.early = self.late = self.trip2 = self.near = False
+        self.sign_r = self.sign_f = False
+        self.last_early = self.last_late = False
+        self.clearing = True
+
+    def clear(self, on):
+        self.clearing = bool(on)
+        if self.clearing:
+            self.early = self.late = self.trip2 = self.near = False
+
+    # Threshold samples: FB still low a threshold after CLK_IN rose, or CLK_IN still low a threshold after FB rose
+    def late_sample(self, tripped):
+        twice = tripped and self.last_late
+        self.last_late = tripped
+        if not self.clearing:
+            self.late |= tripped
+            self.trip2 |= twice
+
+    def early_sample(self, tripped):
+        twice = tripped and self.last_early
+        self.last_early = tripped
+        if not self.clearing:
+            self.early |= tripped
+            self.trip2 |= twice
+
+    # Signs: FB still low as CLK_IN rises, still high as it falls
+    def sign_rise_sample(self, fb_high):
+        self.sign_r = not fb_high
+
+    def sign_fall_sample(self, fb_high):
+        self.sign_f = bool(fb_high)
+
+    def near_sample(self, hit):
+        if not self.clearing:
+            self.near |= bool(hit)

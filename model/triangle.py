@@ -1,0 +1,129 @@
+"""Running triangles"""
+import numpy as np
+
+from model.params import FIT_FREQUENCY
+
+# C1 and C3 fall while CKI is high, C2 and C4 rise
+POLARITY = {"c1": 1, "c2": -1, "c3": 1, "c4": -1}
+
+
+def cki_duty(fit, duty):
+    """CKI high time as a fraction of the period at an input duty"""
+    if not fit.cki_duty_error:
+        raise ValueError(f"fit {fit.corner}: no CKI duty error")
+    inputs = np.array(sorted(fit.cki_duty_error), dtype=float)
+    errors = np.array([fit.cki_duty_error[key] for key in sorted(fit.cki_duty_error)], dtype=float)
+    if not np.all(np.isfinite(errors)):
+        raise ValueError(f"fit {fit.corner}: CKI duty error not finite")
+    return 0.5 + float(np.interp(duty, inputs, errors))
+
+
+def polarity(node):
+    if node not in POLARITY:
+        raise ValueError(f"no integrating node {node}")
+    return POLARITY[node]
+
+
+class Triangle:
+    """The four running nodes, relative to VCM, with CLK_IN rising at origin + k * period"""
+
+    def __init__(self, fit, band, frequency=FIT_FREQUENCY, duty=0.5, origin=0.0):
+        if not frequency > 0:
+            raise ValueError(f"no triangle at {frequency} Hz")
+        shape = np.asarray(fit.shape, dtype=float)
+        if shape.ndim != 1 or len(shape) < 8 or not np.all(np.isfinite(shape)) or np.ptp(shape) <= 0:
+            raise ValueError(f"fit {fit.corner}: the triangle's shape is missing or flat")
+        self.period = 1.0 / frequency
+        self.swing = fit.swing(band, frequency)
+        self.duty = duty
+        self.high = cki_duty(fit, duty)
+        self.origin = origin
+        self.cki_lag = fit.cki_lag
+        samples = len(shape)
+        self.grid = np.arange(samples + 1) / samples
+        self.shape = np.append(shape, shape[0])
+
+        # Split the shape into its two ramps
+        top, bottom = int(np.argmax(shape)), int(np.argmin(shape))
+        falling = np.arange(top, bottom + (samples if bottom < top else 0) + 1)
+        rising = np.arange(bottom, top + (samples if top < bottom else 0) + 1)
+        self.fall_phase = falling / samples
+        self.fall_value = np.minimum.accumulate(shape[falling % samples])
+        self.rise_phase = rising / samples
+        self.rise_value = np.maximum.accumulate(shape[rising % samples])
+        self.low_value, self.high_value = float(shape.min()), float(shape.max())
+
+    # CKI
+    def since_cki(self, t):
+        """Fraction of the period since the last CKI rising edge"""
+        return ((np.asarray(t, dtype=float) - self.origin - self.cki_lag) / self.period) % 1.0
+
+    def cki_high(self, t):
+        return self.since_cki(t) < self.high
+
+    def cki_edges(self, start, stop):
+        """CKI rising and falling edges in [start, stop)"""
+        first = np.floor((start - self.origin - self.cki_lag) / self.period) - 1
+        count = int(np.ceil((stop - start) / self.period)) + 3
+        rising = self.origin + self.cki_lag + (first + np.arange(count)) * self.period
+        falling = rising + self.high * self.period
+        return (rising[(rising >= start) & (rising < stop)], falling[(falling >= start) & (falling < stop)])
+
+    def nearest_cki_edge(self, t):
+        """Signed time from the nearest CKI edge of either direction"""
+        x = self.since_cki(t) * self.period
+        distance = x
+        for candidate in (x - self.high * self.period, x - self.period):
+            distance = np.where(np.abs(candidate) < np.abs(distance), candidate, distance)
+        return distance if np.ndim(distance) else float(distance)
+
+    # CKI duty
+    # The shape was taken at 50 % CKI, so each half is stretched onto its own CKI phase.
+    def warp(self, x):
+        x = np.asarray(x, dtype=float)
+        return np.where(x < self.high, 0.5 * x / self.high, 0.5 + 0.5 * (x - self.high) / (1.0 - self.high))
+
+    def unwarp(self, u):
+        u = np.asarray(u, dtype=float) % 1.0
+        return np.where(u < 0.5, u * 2.0 * self.high, self.high + (u - 0.5) * 2.0 * (1.0 - self.high))
+
+    # Levels
+    def value(self, t, node="c1"):
+        """Node voltage relative to VCM at its mid-level"""
+        u = self.warp(self.since_cki(t))
+        return polarity(node) * self.swing * np.interp(u, self.grid, self.shape)
+
+    def slope(self, t, node="c1"):
+        """Ramp slope at a time, in V/s"""
+        dt = self.period / 2000
+        return (self.value(np.asarray(t) + dt, node) - self.value(np.asarray(t) - dt, node)) / (2 * dt)
+
+    def inside(self, level, node="c1"):
+        """Whether a level lies strictly between the node's bottom and top"""
+        scaled = polarity(node) * np.asarray(level, dtype=float) / self.swing if self.swing > 0 else np.nan
+        return (scaled > self.low_value) & (scaled < self.high_value)
+
+    # Crossings
+    def crossing(self, level, rising, after, node="c1"):
+        """First time at or after `after` where the node crosses a level in a direction, NaN where it never does
+
+        Arrays broadcast. A level on the bottom or top itself never counts as crossed.
+        """
+        sign = polarity(node)
+        level, after = np.broadcast_arrays(np.asarray(level, dtype=float), np.asarray(after, dtype=float))
+        scaled = sign * level / self.swing if self.swing > 0 else np.full(level.shape, np.nan)
+        # C2 and C4 rise where C1 falls
+        on_rise = np.asarray(rising, dtype=bool) == (sign > 0)
+        on_rise = np.broadcast_to(on_rise, level.shape)
+
+        # Phase of the crossing on each ramp
+        up = np.interp(scaled, self.rise_value, self.rise_phase)
+        down = np.interp(scaled, self.fall_value[::-1], self.fall_phase[::-1])
+        x = self.unwarp(np.where(on_rise, up, down))
+
+        # First CKI period that puts it at or after `after`
+        cycles = np.ceil((after - self.origin - self.cki_lag) / self.period - x - 1e-12)
+        found = self.origin + self.cki_lag + (cycles + x) * self.period
+        valid = (scaled > self.low_value) & (scaled < self.high_value)
+        found = np.where(valid, found, np.nan)
+        return found if found.ndim else float(found)
