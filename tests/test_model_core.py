@@ -6,7 +6,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from model import correction, crossing, phasecomp, trim
+from model import correction, crossing, phasecomp, sweeps, trim
 from model.core import Core, Pins
 from model.deck import band_gain
 from model.params import Fit
@@ -507,3 +507,85 @@ def test_trimmed_relock_against_the_transistor_loop_at_tt():
     freeze = core.freeze_edges[0]
     count = max(cycles_to(rises, freeze, period, 15 * PS), cycles_to(falls, freeze, period, 15 * PS))
     assert count == case["relock"]["align_cycles"]
+
+
+# sweeps
+def test_worst_point_in_both_orders():
+    axis = np.array([1.0, 2.0, 3.0])
+    assert sweeps.worst_point([5.0, 1.0, 3.0], axis)[:2] == (5.0, (1.0,))
+    assert sweeps.worst_point([1.0, 3.0, 5.0], axis)[:2] == (5.0, (3.0,))
+    assert sweeps.worst_point([1.0, np.inf, np.nan], axis)[:2] == (np.inf, (2.0,))
+    with pytest.raises(ValueError):
+        sweeps.worst_point([np.nan, np.nan], axis)
+
+
+def test_alignment_count_of_a_known_point():
+    fit = make_fit()
+    # freeze at 200 ps after CLK_IN, crossings at 1,050 and 1,300 ps, OUT passed from 1,700 ps
+    found = sweeps.alignment_sweep(fit, trees=[300 * PS], skews=[200 * PS], codes=(64, 64), band=4)
+    assert found["delays"][0, 0] == pytest.approx(300 * PS)
+    assert found["steps"][0, 0] == 0
+    assert found["counts"][0, 0] == 4
+    assert abs(found["residual_rise"][0, 0]) < 0.01 * PS and abs(found["residual_fall"][0, 0]) < 0.01 * PS
+
+
+def test_alignment_sweep_agrees_with_the_step_function():
+    fit = make_fit()
+    trees, skews = np.array([300, 700, 1000]) * PS, np.array([30, 120, 200, 330, 460]) * PS
+    found = sweeps.alignment_sweep(fit, trees=trees, skews=skews, codes=(64, 64), band=4)
+    for row in range(len(trees)):
+        for column in range(len(skews)):
+            delay = found["delays"][row, column]
+            if np.isnan(delay):
+                continue
+            core = Core(fit, delay)
+            pins = Pins(band=4, steps=int(found["steps"][row, column]), trim_r=64, trim_f=64)
+            run_steps(core, pins, 4)
+            pins.arm = True
+            rises, falls = [], []
+            for _ in range(6):
+                core.step(pins)
+                rise, fall = core.skews()
+                rises += list(zip(core.fb_rise, rise))
+                falls += list(zip(core.fb_fall, fall))
+            freeze = core.freeze_edges[0]
+            count = max(cycles_to(rises, freeze, 500 * PS, 15 * PS), cycles_to(falls, freeze, 500 * PS, 15 * PS))
+            assert count == found["counts"][row, column], (row, column)
+
+
+def test_escape_check_adds_steps_until_both_edges_are_free():
+    fit = make_fit()
+    tri = Triangle(fit, 4)
+    # FB rising 20 ps before CKI's rising edge, then 25 ps after it, then 70 ps after it
+    assert sweeps.escape_steps(fit, tri, np.array([80 * PS, 200 * PS]), 250 * PS).tolist() == [2, 0]
+    blocked = make_fit(offset_steps=(2 * PS,) * 4)
+    assert np.isnan(sweeps.escape_steps(blocked, Triangle(blocked, 4), 90 * PS, 250 * PS))
+    assert sweeps.escape_order(2) == [2, 3, 4, 1, 0]
+
+
+def test_duty_follows_the_input_and_a_falling_code_moves_it():
+    fit = make_fit()
+    duties = np.array([0.45, 0.5, 0.55])
+    found = sweeps.duty_sweep(fit, duties, codes=(64, 64), band=4)
+    assert found["worst"] < 0.01
+    # eight codes more on the falling edge is 10 ps later, 2 % of the period
+    late = sweeps.duty_sweep(fit, duties, codes=(64, 72), band=4)
+    assert late["worst_signed"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_duty_worst_picked_in_both_orders():
+    fit = make_fit(cki_duty_error={0.45: -0.01, 0.5: 0.0, 0.55: 0.01})
+    skews = np.array([150, 200]) * PS
+    forward = sweeps.duty_sweep(fit, [0.45, 0.5], skews, codes=(64, 64), band=4)
+    backward = sweeps.duty_sweep(fit, [0.5, 0.45], skews, codes=(64, 64), band=4)
+    assert forward["worst"] > 0.1
+    assert forward["worst"] == pytest.approx(backward["worst"])
+    assert forward["worst_duty"] == backward["worst_duty"] == 0.45
+
+
+def test_cancelling_codes_and_band_search():
+    fit = make_fit()
+    assert sweeps.cancelling_codes(fit, 4) == (64, 64)
+    assert sweeps.search_band(make_fit(vwin_hi=0.48, vwin_lo=0.24)) == 5
+    with pytest.raises(ValueError):
+        sweeps.search_band(make_fit(vwin_hi=0.36, vwin_lo=0.34))
