@@ -798,3 +798,47 @@ Time step lost at ff and ff_cold
    at ff_cold then stopped one part in 10^16 short of a stop time, because the run's stop condition
    was written to 6 digits. Fix: stop times to 12 digits, and a reached time within 0.1 ps of the
    stop counts as there, since ngspice prints the time to 7 digits.
+
+Core model
+----------
+
+CLKOUT edges lost in the step function
+   In bypass the model's CLKOUT skipped about half of its edges (first runs of ``model/core.py`` with
+   the tt figures of the CI loop run on 1612dd8). The mux read each leg's level from the leg's phase,
+   and at the leg's own edge the phase rounded to the wrong side, so the edge changed nothing. Fix:
+   each leg edge carries its new level to the mux, and the phase is read only at other instants.
+
+STOP in a settled loop
+   With a crossing latency that put OUT's rising edge on a CLK_IN edge, the model set STOP one CKL
+   cycle after the handover, and with detector noise it did so in any lock near that phase (unit-test
+   fit with a residual of −80 ps). The model's watchdog counted the CLK_IN edge ahead of the OUT edge
+   of the same instant. Fix: as in the correction stage, where OUT's rising edge drives a pulse
+   generator into the watchdog's clear, an OUT rising edge clears the count for 40 ps, and a CLK_IN
+   edge inside that pulse is not counted.
+
+Untrimmed skew short of the transistor loop
+   Compared with the first freeze of the CI loop run at tt on 1612dd8, the model read 22.9 ps (rise)
+   and 20.9 ps (fall) against 29.8 and 35.0 ps, with detector offsets set to cancel the run's offset
+   codes (+7 and +12). The auto-zero cancels the difference between two frozen holds, but in the loop
+   H1 tracks C1, so the codes' 7.2 and 12.4 mV stay in the held levels: the run held H3 8.0 mV above
+   C3's level 28.7 ps after the freezing edge. Fix: the comparison takes the detectors' own offsets as
+   zero (the auto-zero's walk flipped R at −0.52 mV), which reads 30.4 and 33.5 ps. The offset codes
+   therefore add 8 to 13 ps to the untrimmed skew at tt, which the latency walk removes.
+
+Alignment past four cycles with a long tree
+   With the tt figures of the CI loop run on 1612dd8, NEAR's windows from that run's phase comparator
+   bench and an ideal triangle, the alignment sweep at 2.0 GHz counts at most 4 input cycles for trees
+   up to 700 ps, and 5 cycles above it for 221, 296 and 326 of about 3,050 points at 45, 50 and 55 %
+   duty (worst at a 708 ps tree and 100 ps of bypass skew at 50 %). The OUT pulse that comes with D1 is
+   never passed, so the count is the hold's lag, the wait for the crossing (up to one period), the
+   crossing latency, one period and the tree. Not fixed: a circuit change, recorded here for the plan's
+   alignment case P1.
+
+Trim past the triangle's turn
+   In the same sweeps one or two bypass skews in 5 ps steps never align at any tree (32 of 3,050 points
+   at 2.0 GHz and 50 % duty, none at 55 % duty at 1.6 and 2.0 GHz). There the FB edge lies 48.8 to 51.1
+   ps before a CKI edge, just outside NEAR's windows, so the hold opens 20 to 22 ps before the
+   triangle's turn, and the latency code that cancels the residual (−15 to −21) carries the held level
+   past the turn. The detector stays silent (F, and R at one skew at 2.4 GHz and 50 and 55 % duty), and
+   STOP returns the mux to the CLK_IN leg. Not fixed in the model: this is the case in which the logic
+   adds one fine offset step and relocks.

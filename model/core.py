@@ -85,7 +85,7 @@ class Core:
         self.steps_delay = 0.0
         self.events, self.sequence = [], 0
 
-        # Integrators settled, holds tracking, mux on the CLK_IN leg
+        # Start settled, with the holds tracking and the mux on the CLK_IN leg
         self.reset = False
         self.midlevel_start, self.midlevel_time = 0.0, 0.0
         self.disarm()
@@ -102,7 +102,7 @@ class Core:
         self.saturated = self.stopped = False
         self.last_out_rise, self.watchdog = -math.inf, [0, 0]
 
-        # Feedback already in flight through the tree
+        # Fill the tree with the CLK_IN leg's edges
         self.clkout_high = False
         self.fb_high = False
         for t, level in self.source_edges(CLK_IN_LEG, -self.tree - 3 * self.period, 0.0):
@@ -380,7 +380,7 @@ class Core:
             self.clk_in_fall.append(t)
             self.pc.sign_fall_sample(self.fb_high)
 
-        # Stopped OUT: two CKP or two CKN edges with no OUT rising edge
+        # Watch for two CKP or two CKN edges with no OUT rising edge
         if self.d1 and self.pins.arm and not self.stop and t > self.last_out_rise + CLEAR_PULSE:
             self.watchdog[0 if rising else 1] += 1
             if max(self.watchdog) >= WATCHDOG_EDGES:
@@ -409,7 +409,7 @@ class Core:
                 f"±{LATENCY_CODE_MAX} and ±{OFFSET_CODE_MAX}")
         self.saturated = saturated
 
-        # Clock, band and integrators
+        # Apply the clock, band and integrator reset
         if self.frequency > 0:
             new_clock = self.stopped or not math.isclose(self.period * self.frequency, 1.0) \
                 or self.duty != self.tri.duty
@@ -426,7 +426,7 @@ class Core:
             self.midlevel_start, self.midlevel_time = -float(self.tri.value(t, "c1")), t
         self.steps_delay = float(sum(self.fit.offset_steps[:pins.steps]))
 
-        # Flags, freeze and codes
+        # Apply the flag clear, ARM and AZ
         self.pc.clear(pins.clrflags)
         if pins.clrflags:
             self.fired = dict.fromkeys(self.fired, False)
@@ -462,7 +462,7 @@ class Core:
         self.step_end = stop = start + length
         self.records()
 
-        # Sources of this cycle
+        # Schedule this cycle's sources
         self.scheduled = set()
         if self.frequency > 0:
             for cycle in range(CKL_CYCLES):

@@ -58,7 +58,7 @@ def handover(first_rise, first_fall, leg_rise, leg_high, period):
     last_leg_fall = first_rise - since_leg + leg_high
     drop = np.where(leg_is_high, last_leg_fall, first_rise)
 
-    # OUT low at the drop or at its next falling edge, then OUT's next rising edge
+    # Wait for OUT low after the drop, then take its next rising edge
     last_rise = first_rise + np.floor((drop - first_rise) / period + 1e-9) * period
     last_fall = first_fall + np.floor((drop - first_fall) / period + 1e-9) * period
     next_fall = last_fall + period

@@ -56,12 +56,12 @@ def acquisition(fit, tri, rise_edge, fall_edge, codes=(0, 0, 0, 0), offsets=(0.0
     rise_edge, fall_edge = np.asarray(rise_edge, dtype=float), np.asarray(fall_edge, dtype=float)
     slope_r, slope_f = slope_bits(fit, tri, rise_edge, fall_edge)
 
-    # Held levels: C3 for detector R, C2 for detector F
+    # Hold C3 for detector R and C2 for detector F
     sample_r, sample_f = rise_edge + fit.freeze_lag, fall_edge + fit.freeze_lag
     level_r = held_level(fit, node_value(tri, sample_r, "c3", midlevel), slope_r, trim_r, offs_r, offsets[0])
     level_f = held_level(fit, node_value(tri, sample_f, "c2", midlevel), slope_f, trim_f, offs_f, offsets[1])
 
-    # Crossings of C1 and C4, then pulses and output edges
+    # Cross on C1 and C4, then pulse and drive CLKOUT
     cross_r = crossing(tri, level_r, slope_r, sample_r, "c1", midlevel)
     cross_f = crossing(tri, level_f, slope_f, sample_f, "c4", midlevel)
     pulse_r, pulse_f = cross_r + fit.detector_delay, cross_f + fit.detector_delay

@@ -78,11 +78,11 @@ def acquire(fit, tri, skew, delay, codes, offsets):
     freeze = (skew + extra) % period + period
     found = crossing.acquisition(fit, tri, freeze, freeze + high, (codes[0], codes[1], 0, 0), offsets, extra, delay)
 
-    # Both pulses inside ACTIVE, which closes on the FB falling edge a period after the falling freeze
+    # Check both pulses against ACTIVE, which closes an FB period after the falling freeze
     closes = freeze + high + period
     fired = (found["pulse_r"] < closes) & (found["pulse_f"] < closes)
 
-    # Handover at CLKOUT, then the aligned FB edges
+    # Hand over at CLKOUT and find the aligned FB edges
     passed, leg_fall, low_pulse = correction.handover(found["clkout_rise"], found["clkout_fall"], leg_rise + extra,
                                                       high, period)
     first_fall = found["clkout_fall"] + np.ceil((passed - found["clkout_fall"]) / period) * period

@@ -112,16 +112,16 @@ class Triangle:
         sign = polarity(node)
         level, after = np.broadcast_arrays(np.asarray(level, dtype=float), np.asarray(after, dtype=float))
         scaled = sign * level / self.swing if self.swing > 0 else np.full(level.shape, np.nan)
-        # C2 and C4 rise where C1 falls
+        # Swap the ramp for C2 and C4
         on_rise = np.asarray(rising, dtype=bool) == (sign > 0)
         on_rise = np.broadcast_to(on_rise, level.shape)
 
-        # Phase of the crossing on each ramp
+        # Find the crossing's phase on each ramp
         up = np.interp(scaled, self.rise_value, self.rise_phase)
         down = np.interp(scaled, self.fall_value[::-1], self.fall_phase[::-1])
         x = self.unwarp(np.where(on_rise, up, down))
 
-        # First CKI period that puts it at or after `after`
+        # Pick the first period at or after `after`
         cycles = np.ceil((after - self.origin - self.cki_lag) / self.period - x - 1e-12)
         found = self.origin + self.cki_lag + (cycles + x) * self.period
         valid = (scaled > self.low_value) & (scaled < self.high_value)
