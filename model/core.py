@@ -245,6 +245,7 @@ class Core:
         self.freeze_edges = [math.nan, math.nan]
         self.detector_on = {"r": False, "f": False}
         self.az_state = {"r": None, "f": None}
+        self.crossing_phase = {}
         self.generation = getattr(self, "generation", 0) + 1
 
     def held(self, detector):
@@ -310,20 +311,33 @@ class Core:
         node = "c1" if detector == "r" else "c4"
         slope = self.slope_r if detector == "r" else self.slope_f
         held = self.held(detector)
-        steady = self.noise is None and abs(self.midlevel(start)) < 1e-7
+
+        # A held level and a settled triangle give the same crossing every period
+        if self.noise is None and abs(self.midlevel(start)) < 1e-7:
+            key = (held, slope, self.tri)
+            if self.crossing_phase.get(detector, (None,))[0] != key:
+                found = float(crossing.crossing(self.tri, held, slope, start, node))
+                self.crossing_phase[detector] = (key, (found - self.origin) % self.period)
+            phase = self.crossing_phase[detector][1]
+            if not math.isfinite(phase):
+                return
+            first = self.origin + phase + math.ceil((start - self.origin - phase) / self.period - 1e-9) * self.period
+            for cycle in range(CKL_CYCLES + 2):
+                time = first + cycle * self.period
+                if time >= stop:
+                    return
+                self.push(time + self.fit.detector_delay, PULSE, "pulse", detector, self.generation)
+            return
+
+        # Otherwise solve each crossing with its own noise and mid-level
         after = start
         while after < stop:
             level = held if self.noise is None else held + self.noise.normal(0.0, self.fit.detector_noise_v)
             found = float(crossing.crossing(self.tri, level, slope, after, node, self.midlevel(after)))
-            if not math.isfinite(found):
+            if not math.isfinite(found) or found >= stop:
                 return
-            # A held level and a settled triangle give the same crossing every period
-            times = [found + cycle * self.period for cycle in range(CKL_CYCLES + 1)] if steady else [found]
-            for time in times:
-                if time >= stop:
-                    return
-                self.push(time + self.fit.detector_delay, PULSE, "pulse", detector, self.generation)
-            after = times[-1] + self.period / 2
+            self.push(found + self.fit.detector_delay, PULSE, "pulse", detector, self.generation)
+            after = found + self.period / 2
 
     def compare_frozen(self, detector):
         """Auto-zero: both inputs frozen, so the detector fires as the codes carry its held input across"""

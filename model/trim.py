@@ -6,12 +6,17 @@ from model.params import LATENCY_CODE_MAX, OFFSET_CODE_MAX
 
 def clip(code, limit):
     """A signed code held to its range, and whether it had to be"""
-    code = np.asarray(code)
-    if not np.all(np.isfinite(code)) or np.any(np.asarray(code) != np.round(code)):
-        raise ValueError(f"code {code} is not a whole number")
+    if np.ndim(code) == 0:
+        value = float(code)
+        if not np.isfinite(value) or value != round(value):
+            raise ValueError(f"code {code} is not a whole number")
+        clipped = int(max(-limit, min(limit, value)))
+        return clipped, clipped != value
+    code = np.asarray(code, dtype=float)
+    if not np.all(np.isfinite(code)) or np.any(code != np.round(code)):
+        raise ValueError(f"codes {code} are not whole numbers")
     clipped = np.clip(code, -limit, limit).astype(int)
-    saturated = np.any(clipped != code)
-    return (clipped if clipped.ndim else int(clipped)), bool(saturated)
+    return clipped, bool(np.any(clipped != code))
 
 
 def latency_shift(fit, code, slope):
@@ -22,16 +27,15 @@ def latency_shift(fit, code, slope):
     either ramp.
     """
     code, _ = clip(code, LATENCY_CODE_MAX)
-    direction = np.where(np.asarray(slope, dtype=bool), 1.0, -1.0)
-    shift = fit.lsb_latency * code * direction
-    return shift if np.ndim(shift) else float(shift)
+    if np.ndim(code) == 0 and np.ndim(slope) == 0:
+        return fit.lsb_latency * code * (1.0 if slope else -1.0)
+    return fit.lsb_latency * code * np.where(np.asarray(slope, dtype=bool), 1.0, -1.0)
 
 
 def offset_shift(fit, code):
     """Held level shift of an offset code, in V: a positive code raises the level on either ramp"""
     code, _ = clip(code, OFFSET_CODE_MAX)
-    shift = fit.lsb_offset * np.asarray(code, dtype=float)
-    return shift if np.ndim(shift) else float(shift)
+    return fit.lsb_offset * code
 
 
 def held_shift(fit, latency_code, offset_code, slope):
