@@ -842,3 +842,9 @@ Trim past the triangle's turn
    past the turn. The detector stays silent (F, and R at one skew at 2.4 GHz and 50 and 55 % duty), and
    STOP returns the mux to the CLK_IN leg. Not fixed in the model: this is the case in which the logic
    adds one fine offset step and relocks.
+
+Band change ignored by the step function
+   A bench that kept one pin set and changed its band between steps saw the same swing in every band,
+   so a band search through the step function found no band (start-up test of ``model/core.py``). The
+   core kept the bench's own pin object and compared it with itself. Fix: each step takes a copy of
+   the pins.

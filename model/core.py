@@ -1,7 +1,7 @@
 """Core step function"""
 import heapq
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 
 import numpy as np
 
@@ -56,8 +56,9 @@ class Pins:
 
 
 def as_pins(pins):
+    """A checked copy, so that a bench may change its own pins between steps"""
     if isinstance(pins, Pins):
-        return pins.check()
+        return replace(pins).check()
     known = {item.name for item in fields(Pins)}
     unknown = set(pins) - known
     if unknown:
@@ -306,7 +307,7 @@ class Core:
 
     # Detectors
     def schedule_crossings(self, detector, start, stop):
-        if self.reset or self.tri.swing <= 0:
+        if self.reset or self.frequency == 0 or self.tri.swing <= 0:
             return
         node = "c1" if detector == "r" else "c4"
         slope = self.slope_r if detector == "r" else self.slope_f
@@ -456,7 +457,7 @@ class Core:
                     self.compare_frozen(detector)
 
     def swing_monitors(self, start, stop):
-        if self.reset or self.pins.clrflags or self.tri.swing <= 0:
+        if self.reset or self.frequency == 0 or self.pins.clrflags or self.tri.swing <= 0:
             return
         half_top = self.tri.swing * self.tri.high_value
         for t in (start, stop):

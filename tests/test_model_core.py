@@ -589,3 +589,56 @@ def test_cancelling_codes_and_band_search():
     assert sweeps.search_band(make_fit(vwin_hi=0.48, vwin_lo=0.24)) == 5
     with pytest.raises(ValueError):
         sweeps.search_band(make_fit(vwin_hi=0.36, vwin_lo=0.34))
+
+
+def test_start_up_sequence_through_the_step_function():
+    fit = make_fit(vwin_hi=0.48, vwin_lo=0.24)
+    core = Core(fit, 640 * PS, offsets=(5.5e-3, -2.5e-3))
+    pins = Pins(rstint=True)
+    run_steps(core, pins, 64)
+    pins.rstint = False
+    run_steps(core, pins, 16)
+
+    # Band search: the highest band below VWIN_HI that reaches VWIN_LO
+    for band in range(7, -1, -1):
+        pins.band, pins.clrflags = band, True
+        run_steps(core, pins, 4)
+        pins.clrflags = False
+        flags = run_steps(core, pins, 2)
+        if flags["fired_lo"] and not flags["fired_hi"]:
+            break
+    assert band == 5
+
+    # Auto-zero from +28 down
+    pins.offs_r = pins.offs_f = 28
+    pins.az, pins.clrflags = True, True
+    run_steps(core, pins, 3)
+    pins.clrflags = False
+    found = {}
+    for code in range(28, -28, -1):
+        pins.offs_r, pins.offs_f = found.get("r", code), found.get("f", code)
+        flags = core.step(pins)
+        found.update({name: code for name in ("r", "f") if flags[f"fired_{name}"] and name not in found})
+    assert (pins.offs_r, pins.offs_f) == (5, -3)
+    pins.az, pins.clrflags = False, True
+    run_steps(core, pins, 4)
+
+    # Escape check, one step at a time
+    for steps in sweeps.escape_order(0):
+        pins.steps, pins.clrflags = steps, True
+        run_steps(core, pins, 2)
+        pins.clrflags = False
+        if not run_steps(core, pins, 1)["near"]:
+            break
+    pins.clrflags = True
+
+    # Acquisition, then the latency walk on SIGN one LSB a step
+    pins.arm = True
+    run_steps(core, pins, 4)
+    for _ in range(120):
+        flags = core.step(pins)
+        pins.trim_r += -1 if flags["sign_r"] else 1
+        pins.trim_f += -1 if flags["sign_f"] else 1
+    rise, fall = core.skews()
+    assert np.max(np.abs(rise)) <= 1.25 * PS and np.max(np.abs(fall)) <= 1.25 * PS
+    assert not flags["stop"] and core.target == correction.OUT
