@@ -529,17 +529,21 @@ def test_alignment_count_of_a_known_point():
     assert abs(found["residual_rise"][0, 0]) < 0.01 * PS and abs(found["residual_fall"][0, 0]) < 0.01 * PS
 
 
-def test_alignment_sweep_agrees_with_the_step_function():
+@pytest.mark.parametrize("frequency, duty", [(2.0e9, 0.5), (2.4e9, 0.45), (1.6e9, 0.55)])
+def test_alignment_sweep_agrees_with_the_step_function(frequency, duty):
     fit = make_fit()
-    trees, skews = np.array([300, 700, 1000]) * PS, np.array([30, 120, 200, 330, 460]) * PS
-    found = sweeps.alignment_sweep(fit, trees=trees, skews=skews, codes=(64, 64), band=4)
+    period = 1 / frequency
+    codes = sweeps.cancelling_codes(fit, 4, frequency, duty)
+    trees, skews = np.array([300, 700, 1000]) * PS, np.array([0.06, 0.24, 0.4, 0.66, 0.92]) * period
+    found = sweeps.alignment_sweep(fit, frequency, duty, trees, skews, codes, band=4)
+    checked = 0
     for row in range(len(trees)):
         for column in range(len(skews)):
             delay = found["delays"][row, column]
-            if np.isnan(delay):
+            if np.isnan(delay) or np.isinf(found["counts"][row, column]):
                 continue
-            core = Core(fit, delay)
-            pins = Pins(band=4, steps=int(found["steps"][row, column]), trim_r=64, trim_f=64)
+            core = Core(fit, delay, frequency, duty)
+            pins = Pins(band=4, steps=int(found["steps"][row, column]), trim_r=codes[0], trim_f=codes[1])
             run_steps(core, pins, 4)
             pins.arm = True
             rises, falls = [], []
@@ -549,8 +553,10 @@ def test_alignment_sweep_agrees_with_the_step_function():
                 rises += list(zip(core.fb_rise, rise))
                 falls += list(zip(core.fb_fall, fall))
             freeze = core.freeze_edges[0]
-            count = max(cycles_to(rises, freeze, 500 * PS, 15 * PS), cycles_to(falls, freeze, 500 * PS, 15 * PS))
+            count = max(cycles_to(rises, freeze, period, 15 * PS), cycles_to(falls, freeze, period, 15 * PS))
             assert count == found["counts"][row, column], (row, column)
+            checked += 1
+    assert checked >= 10
 
 
 def test_escape_check_adds_steps_until_both_edges_are_free():
@@ -642,3 +648,49 @@ def test_start_up_sequence_through_the_step_function():
     rise, fall = core.skews()
     assert np.max(np.abs(rise)) <= 1.25 * PS and np.max(np.abs(fall)) <= 1.25 * PS
     assert not flags["stop"] and core.target == correction.OUT
+
+
+def test_relock_across_half_a_period_keeps_its_skew():
+    fit = make_fit()
+    offsets = (5.5e-3, -2.5e-3)
+    results = {}
+    for offset_codes in ((5, -3), (0, 0)):
+        core = Core(fit, 300 * PS, offsets=offsets)
+        pins = Pins(band=4, offs_r=offset_codes[0], offs_f=offset_codes[1])
+        run_steps(core, pins, 2)
+        pins.arm = True
+        run_steps(core, pins, 3)
+        for _ in range(80):
+            flags = core.step(pins)
+            pins.trim_r += -1 if flags["sign_r"] else 1
+            pins.trim_f += -1 if flags["sign_f"] else 1
+        first = (core.slope_r, np.mean(core.skews()[0]))
+
+        # Relock with the codes in hand after the tree grows by half a period
+        pins.arm = False
+        core.set_tree(550 * PS)
+        run_steps(core, pins, 5)
+        pins.arm = True
+        run_steps(core, pins, 3)
+        results[offset_codes] = (first, (core.slope_r, np.mean(core.skews()[0])))
+    (slope, skew), (other_slope, other_skew) = results[(5, -3)]
+    assert slope != other_slope
+    assert abs(other_skew - skew) < 1.3 * PS
+    # without the offset codes the detector's 5.5 mV moves the crossing 6.9 ps the other way
+    (_, skew), (_, other_skew) = results[(0, 0)]
+    assert abs(other_skew - skew) == pytest.approx(13.75 * PS, abs=1.3 * PS)
+
+
+def test_missed_crossing_takes_the_leg_that_d3_picks():
+    fit = make_fit()
+    core = Core(fit, 300 * PS)
+    # a falling level held past the top leaves detector F silent through ACTIVE
+    pins = Pins(band=4, trim_f=127)
+    run_steps(core, pins, 2)
+    pins.arm = True
+    flags = run_steps(core, pins, 3)
+    assert flags["d1"] and not flags["d2"] and flags["d3"] and not flags["active"]
+    assert core.target == correction.INVERSE_LEG
+    rise, _ = core.skews()
+    # bypass FB rising 200 ps after CLK_IN's, the inverse leg a 250 ps high time later
+    assert np.allclose(rise, -50 * PS, atol=0.05 * PS)
