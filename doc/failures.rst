@@ -826,22 +826,22 @@ Untrimmed skew short of the transistor loop
    therefore add 8 to 13 ps to the untrimmed skew at tt, which the latency walk removes.
 
 Alignment past four cycles with a long tree
-   With the tt figures of the CI loop run on 1612dd8, NEAR's windows from that run's phase comparator
-   bench and an ideal triangle, the alignment sweep at 2.0 GHz counts at most 4 input cycles for trees
-   up to 700 ps, and 5 cycles above it for 221, 296 and 326 of about 3,050 points at 45, 50 and 55 %
-   duty (worst at a 708 ps tree and 100 ps of bypass skew at 50 %). The OUT pulse that comes with D1 is
-   never passed, so the count is the hold's lag, the wait for the crossing (up to one period), the
-   crossing latency, one period and the tree. Not fixed: a circuit change, recorded here for the plan's
-   alignment case P1.
+   With the tt figures of the CI loop run on 1612dd8, NEAR's windows and receiver delay from that run's
+   phase comparator bench and an ideal triangle, the alignment sweep at 2.0 GHz counts at most 4 input
+   cycles for trees up to 650 ps and 5 cycles from a 668 ps tree on, at 352, 344 and 359 of 3,050
+   points at 45, 50 and 55 % duty. The OUT pulse that comes with D1 is never passed, so the count is
+   the hold's lag, the wait for the crossing (up to one period), the crossing latency, one period and
+   the tree. Not fixed: a circuit change, recorded here for the plan's alignment case P1.
 
-Trim past the triangle's turn
-   In the same sweeps one or two bypass skews in 5 ps steps never align at any tree (32 of 3,050 points
-   at 2.0 GHz and 50 % duty, none at 55 % duty at 1.6 and 2.0 GHz). There the FB edge lies 48.8 to 51.1
-   ps before a CKI edge, just outside NEAR's windows, so the hold opens 20 to 22 ps before the
-   triangle's turn, and the latency code that cancels the residual (−15 to −21) carries the held level
-   past the turn. The detector stays silent (F, and R at one skew at 2.4 GHz and 50 and 55 % duty), and
-   STOP returns the mux to the CLK_IN leg. Not fixed in the model: this is the case in which the logic
-   adds one fine offset step and relocks.
+Missed crossings in the alignment sweep
+   The first sweeps found one or two bypass skews in 5 ps steps that never aligned at any tree (32 of
+   3,050 points at 2.0 GHz and 50 % duty). There the FB edge lay just outside NEAR's windows, the hold
+   opened 20 to 22 ps before the triangle's turn, and the latency code that cancels the residual
+   carried the held level past the turn, so a detector stayed silent and STOP returned the mux to the
+   CLK_IN leg. The model had read NEAR's windows at the FB pin, while the phase comparator bench
+   measures them at the receiver's output, 13.0 ps later at tt. Fix: the receiver delay is a fitted
+   figure (``receiver_delay`` in the fit's notes), and with it no point of the sweeps at 1.6, 2.0 and
+   2.4 GHz and 45 to 55 % duty misses.
 
 Band change ignored by the step function
    A bench that kept one pin set and changed its band between steps saw the same swing in every band,

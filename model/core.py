@@ -76,6 +76,7 @@ class Core:
         self.tree, self.frequency, self.duty = float(tree), float(frequency), float(duty)
         self.offsets = tuple(float(value) for value in offsets)
         self.windows = phasecomp.windows(fit)
+        self.receiver_delay = phasecomp.receiver_delay(fit)
         self.noise = np.random.default_rng(seed) if seed is not None else None
         self.pins = Pins()
         self.time = 0.0
@@ -269,7 +270,8 @@ class Core:
         (self.fb_rise if rising else self.fb_fall).append(t)
         if not self.pins.arm and not self.pc.clearing:
             edge = "rise" if rising else "fall"
-            self.pc.near_sample(self.near(t, self.windows[f"{edge}_early"], self.windows[f"{edge}_late"]))
+            self.pc.near_sample(self.near(t + self.receiver_delay, self.windows[f"{edge}_early"],
+                                          self.windows[f"{edge}_late"]))
         if rising and self.frequency > 0:
             self.push(t + self.fit.trip_early, SAMPLE, "early")
         if not (self.pins.arm or self.pins.az):

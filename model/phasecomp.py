@@ -15,10 +15,18 @@ def windows(fit):
     return sides
 
 
+def receiver_delay(fit):
+    """FB pin to the receiver's output, where NEAR's windows are measured (Fit.notes, 0 where not fitted)"""
+    delay = float(fit.notes.get("receiver_delay", 0.0))
+    if not np.isfinite(delay) or delay < 0:
+        raise ValueError(f"fit {fit.corner}: receiver delay {delay} s")
+    return delay
+
+
 def near_fb(fit, tri, edge, rising):
     """Whether an FB edge at the pin lies in NEAR's window about a CKI edge of either direction"""
     sides = windows(fit)
-    distance = tri.nearest_cki_edge(edge)
+    distance = tri.nearest_cki_edge(np.asarray(edge) + receiver_delay(fit))
     early = np.where(rising, sides["rise_early"], sides["fall_early"])
     late = np.where(rising, sides["rise_late"], sides["fall_late"])
     return (distance > -early) & (distance < late)

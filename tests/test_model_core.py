@@ -243,6 +243,15 @@ def test_near_windows_about_both_cki_edges():
     assert list(phasecomp.near_fb(fit, tri, edges, rising)) == [True, False, True, False, True, False, True, False]
 
 
+def test_near_windows_are_read_at_the_receiver():
+    fit = make_fit(notes={"receiver_delay": 13 * PS})
+    tri = Triangle(fit, 4)
+    # CKI rises at 100 ps, so an FB edge at 37 ps reaches the comparator 50 ps ahead of it
+    assert not phasecomp.near_fb(fit, tri, 36 * PS, True) and phasecomp.near_fb(fit, tri, 38 * PS, True)
+    with pytest.raises(ValueError):
+        phasecomp.near_fb(make_fit(notes={"receiver_delay": -1 * PS}), tri, 38 * PS, True)
+
+
 def test_missing_near_window_fails():
     sides = dict(rise_early=50 * PS, rise_late=50 * PS, fall_early=50 * PS, fall_late=50 * PS, crossing_early=50 * PS)
     with pytest.raises(ValueError):
