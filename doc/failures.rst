@@ -817,21 +817,36 @@ STOP in a settled loop
    edge inside that pulse is not counted.
 
 Untrimmed skew short of the transistor loop
-   Compared with the first freeze of the CI loop run at tt on 1612dd8, the model read 22.9 ps (rise)
-   and 20.9 ps (fall) against 29.8 and 35.0 ps, with detector offsets set to cancel the run's offset
-   codes (+7 and +12). The auto-zero cancels the difference between two frozen holds, but in the loop
-   H1 tracks C1, so the codes' 7.2 and 12.4 mV stay in the held levels: the run held H3 8.0 mV above
-   C3's level 28.7 ps after the freezing edge. Fix: the comparison takes the detectors' own offsets as
-   zero (the auto-zero's walk flipped R at −0.52 mV), which reads 30.4 and 33.5 ps. The offset codes
-   therefore add 8 to 13 ps to the untrimmed skew at tt, which the latency walk removes.
+   Compared with the first freeze of the CI loop run at tt on 1612dd8, the model first read 22.9 ps
+   (rise) and 20.9 ps (fall) against 29.8 and 35.0 ps. Its detector offsets had been set to cancel the
+   run's offset codes (+7 and +12), but the auto-zero cancels the difference between two frozen holds,
+   and in the loop H1 tracks C1, so the codes' 7.2 and 12.4 mV stay in the held levels (the run held H3
+   8.0 mV above C3's level 28.7 ps after the freezing edge). With the offsets at zero it read 30.4 and
+   33.5 ps, but only by chance: its ideal triangle read the sample 9 mV away from C1's own shape, which
+   falls 0.11 of its swing in the first 32nd of the period, and that made up for the 10.8 ps by which
+   H1 lags C1 and which the latency, measured from H1's crossing, left out. Fix: detector offsets of
+   zero (the auto-zero's walk flipped R at −0.52 mV), C1's shape from the run and the crossing latency
+   measured from C1's own crossing, which read 29.5 and 34.3 ps. With each CI run's own figures of that
+   kind the model's untrimmed skew is within 3 ps of the transistors' at tt, ss, ss_cold and ff, and 6
+   to 8 ps low at ff_cold, where the hold opened 56 ps after a CKI edge, close to the triangle's turn.
+   The offset codes add 8 to 13 ps to the untrimmed skew at tt, which the latency walk removes.
 
 Alignment past four cycles with a long tree
-   With the tt figures of the CI loop run on 1612dd8, NEAR's windows and receiver delay from that run's
-   phase comparator bench and an ideal triangle, the alignment sweep at 2.0 GHz counts at most 4 input
-   cycles for trees up to 650 ps and 5 cycles from a 668 ps tree on, at 352, 344 and 359 of 3,050
-   points at 45, 50 and 55 % duty. The OUT pulse that comes with D1 is never passed, so the count is
-   the hold's lag, the wait for the crossing (up to one period), the crossing latency, one period and
-   the tree. Not fixed: a circuit change, recorded here for the plan's alignment case P1.
+   With the tt figures of the CI loop run on 1612dd8, C1's shape from that run, and NEAR's windows and
+   receiver delay from that run's phase comparator bench, the alignment sweep at 2.0 GHz counts at most
+   4 input cycles for trees up to 650 ps and 5 cycles from a 668 ps tree on, at 332, 344 and 359 of
+   3,050 points at 45, 50 and 55 % duty. The OUT pulse that comes with D1 is never passed, so the count
+   is the hold's lag, the wait for the crossing (up to one period), the crossing latency, one period
+   and the tree. Not fixed: a circuit change, recorded here for the plan's alignment case P1.
+
+Residual that moves with the freeze position
+   In the same sweeps the latency codes that cancel the residual of a freeze in the middle of a ramp
+   leave 0.3 to 10.4 ps (rise) and −0.5 to 10.0 ps (fall) at the other freeze positions at 2.0 GHz and
+   50 % duty, and 15.4 ps at one bypass skew at 1.6 GHz and 55 % duty, where 28 points never come
+   within 15 ps. C1 falls 0.11 of its swing in the first 32nd of the period after each turn, about
+   twice its mean rate, so a level held there is crossed on the other ramp away from the mirror time.
+   Not fixed: the integrator's switching sets it. The latency walk calibrates at the position in use,
+   so a relock at another position carries the difference until the refinement in lock removes it.
 
 Missed crossings in the alignment sweep
    The first sweeps found one or two bypass skews in 5 ps steps that never aligned at any tree (32 of
@@ -840,8 +855,8 @@ Missed crossings in the alignment sweep
    carried the held level past the turn, so a detector stayed silent and STOP returned the mux to the
    CLK_IN leg. The model had read NEAR's windows at the FB pin, while the phase comparator bench
    measures them at the receiver's output, 13.0 ps later at tt. Fix: the receiver delay is a fitted
-   figure (``receiver_delay`` in the fit's notes), and with it no point of the sweeps at 1.6, 2.0 and
-   2.4 GHz and 45 to 55 % duty misses.
+   figure (``receiver_delay`` in the fit's notes), and with it no detector stays silent in the sweeps
+   at 1.6, 2.0 and 2.4 GHz and 45 to 55 % duty.
 
 Band change ignored by the step function
    A bench that kept one pin set and changed its band between steps saw the same swing in every band,

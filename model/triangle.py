@@ -37,6 +37,7 @@ class Triangle:
         self.swing = fit.swing(band, frequency)
         self.duty = duty
         self.high = cki_duty(fit, duty)
+        self.reference_high = cki_duty(fit, 0.5)
         self.origin = origin
         self.cki_lag = fit.cki_lag
         samples = len(shape)
@@ -78,14 +79,14 @@ class Triangle:
         return distance if np.ndim(distance) else float(distance)
 
     # CKI duty
-    # The shape was taken at 50 % CKI, so each half is stretched onto its own CKI phase.
+    # The shape was taken with a 50 % input, so each half is stretched from that CKI duty onto this one.
     def warp(self, x):
-        x = np.asarray(x, dtype=float)
-        return np.where(x < self.high, 0.5 * x / self.high, 0.5 + 0.5 * (x - self.high) / (1.0 - self.high))
+        x, high, reference = np.asarray(x, dtype=float), self.high, self.reference_high
+        return np.where(x < high, reference * x / high, reference + (1 - reference) * (x - high) / (1 - high))
 
     def unwarp(self, u):
-        u = np.asarray(u, dtype=float) % 1.0
-        return np.where(u < 0.5, u * 2.0 * self.high, self.high + (u - 0.5) * 2.0 * (1.0 - self.high))
+        u, high, reference = np.asarray(u, dtype=float) % 1.0, self.high, self.reference_high
+        return np.where(u < reference, high * u / reference, high + (1 - high) * (u - reference) / (1 - reference))
 
     # Levels
     def value(self, t, node="c1"):

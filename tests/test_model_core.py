@@ -65,10 +65,12 @@ def test_no_crossing_outside_the_swing():
 
 
 def test_cki_duty_error_stretches_the_falling_ramp():
-    fit = make_fit(cki_duty_error={0.45: 0.05, 0.55: 0.05})
-    tri = Triangle(fit, 4, duty=0.5)
+    fit = make_fit(cki_duty_error={0.45: 0.05, 0.5: 0.0, 0.55: -0.05})
+    tri = Triangle(fit, 4, duty=0.45)
     assert tri.high == pytest.approx(0.55)
     assert tri.crossing(0.05, False, 0.0) == pytest.approx(100 * PS + 0.125 * 2 * 0.55 * 500 * PS, abs=0.01 * PS)
+    # the shape is the one taken with a 50 % input, whatever CKI's duty was there
+    assert Triangle(fit, 4, duty=0.5).crossing(0.05, False, 0.0) == pytest.approx(162.5 * PS, abs=0.01 * PS)
 
 
 def test_swing_scales_with_band_and_period():
@@ -417,7 +419,7 @@ def test_noise_off_by_default_and_seeded():
 # against the transistor loop's first freeze
 def load_case(path=CASE):
     table = tomllib.loads(pathlib.Path(path).read_text())
-    needed = {"setup": ["band", "swing_mv", "offset_steps", "offset_step_ps", "tree_ps", "cki_lag_ps", "cki_duty",
+    needed = {"setup": ["band", "swing_mv", "offset_steps", "offset_step_ps", "tree_ps", "cki_lag_ps", "cki_duty", "shape",
                         "bypass_latency_ps", "offset_codes", "detector_offsets_mv", "lsb_latency_mv",
                         "lsb_offset_mv", "trip_ps"],
               "latency": ["freeze_lag_ps", "detector_delay_ps", "crossing_to_clkout_ps"],
@@ -437,7 +439,7 @@ def case_fit(case):
     detector = latency["detector_delay_ps"] * PS
     # the run's offset codes cancel the detectors' offsets, so the offsets are those codes' shifts
     return make_fit(band_swing=tuple(swing * band_gain(b) / band_gain(setup["band"]) for b in range(8)),
-                    cki_lag=setup["cki_lag_ps"] * PS, cki_duty_error={0.5: setup["cki_duty"] - 0.5},
+                    shape=np.array(setup["shape"]), cki_lag=setup["cki_lag_ps"] * PS, cki_duty_error={0.5: setup["cki_duty"] - 0.5},
                     lsb_latency=setup["lsb_latency_mv"] * 1e-3, lsb_offset=setup["lsb_offset_mv"] * 1e-3,
                     detector_delay=detector, freeze_lag=latency["freeze_lag_ps"] * PS,
                     crossing_latency=latency["crossing_to_clkout_ps"] * PS - detector,

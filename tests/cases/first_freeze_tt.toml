@@ -1,8 +1,8 @@
 # First freeze of the CI loop run at tt on commit 1612dd8 (loop bench, schematic).
 # The command log gives the set-up and the skews; the freezing edge, the slope bits, the hold's
-# opening and the crossing-to-CLKOUT latency were read from the same run's waveforms (frz_r, frz_f,
-# CKI, H1, H3, OUT, CLKOUT and FB). The detector delay is the correction bench's of the same CI run
-# at tt (1.0 mV/ps), and the LSBs are its hold bench's.
+# opening, C1's shape and the crossing-to-CLKOUT latency were read from the same run's waveforms
+# (frz_r, frz_f, CKI, C1, C3, H3, OUT, CLKOUT and FB). The detector delay is the correction bench's
+# of the same CI run at tt (1.0 mV/ps), and the LSBs are its hold bench's.
 
 [setup]
 frequency_hz = 2.0e9
@@ -14,6 +14,10 @@ offset_step_ps = 44.38
 tree_ps = 257.9
 cki_lag_ps = 148.0
 cki_duty = 0.494
+# C1 over the CKI period from 11.086 ns, over its 230.1 mV swing, mean at 0
+shape = [0.509, 0.398, 0.323, 0.264, 0.204, 0.145, 0.087, 0.029, -0.029, -0.086, -0.143, -0.201,
+         -0.258, -0.315, -0.372, -0.436, -0.491, -0.386, -0.321, -0.261, -0.202, -0.144, -0.087, -0.030,
+         0.027, 0.084, 0.140, 0.197, 0.253, 0.309, 0.364, 0.430]
 bypass_latency_ps = 392.1
 offset_codes = [7, 12]
 # The auto-zero's walk flipped detector R at a held difference of -0.52 mV between its two frozen
@@ -28,8 +32,9 @@ trip_ps = 32.5
 # FB rising edge at the pin to frz_r at half supply; the freeze-lag deck gave 33.04 ps
 freeze_lag_ps = 28.7
 detector_delay_ps = 30.0
-# H1 crossing H3 to CLKOUT, less the offset step in use
-crossing_to_clkout_ps = 149.5
+# C1 crossing H3 to CLKOUT, less the offset step in use; H1 crossed 10.8 ps after C1, so the
+# running hold's lag is part of it
+crossing_to_clkout_ps = 160.3
 
 [first_freeze]
 # ARM is taken on an FB falling edge, so the second FB rising edge after ARM froze hold 3
