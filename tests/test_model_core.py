@@ -132,6 +132,15 @@ def test_codes_saturate_and_say_so():
         trim.clip(2.5, 127)
 
 
+def test_core_says_when_codes_saturate(capsys):
+    core = Core(make_fit(), 300 * PS)
+    core.step(Pins(trim_r=200))
+    core.step(Pins(trim_r=200))
+    assert capsys.readouterr().out.count("saturate") == 1
+    core.step(Pins(offs_f=-70))
+    assert "saturate" not in capsys.readouterr().out
+
+
 # residual
 @pytest.mark.parametrize("frequency, tree, steps", [(2.0e9, 258 * PS, 1), (2.0e9, 0.0, 0), (1.6e9, 900 * PS, 2),
                                                     (2.4e9, 333 * PS, 4)])
