@@ -779,13 +779,16 @@ def sequence(corner, figures, run, tree_delay, light, heavy, most_stages, lag):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="domsaw benches")
-    parser.add_argument("bench", choices=["loop"])
-    parser.add_argument("--corner", help="run outside signoff at this corner (tt, ss, ff, ff_cold)")
+    parser.add_argument("bench", choices=["model", "loop"])
+    parser.add_argument("--corner", help="run outside signoff at this corner (tt, ss, ss_cold, ff, ff_cold)")
     parser.add_argument("--tree-ps", type=float, help="tree delay in ps in place of the 150 ps initial skew")
     args = parser.parse_args(argv)
     try:
         corner = Corner(args.corner)
-        if args.bench == "loop":
+        if args.bench == "model":
+            from model.bench import model_bench
+            model_bench(corner)
+        elif args.bench == "loop":
             loop_bench(corner, args.tree_ps * 1e-12 if args.tree_ps else None)
     except (BenchError, ValueError, OSError) as error:
         print(f"[run] FAILED: {error}", file=sys.stderr, flush=True)
