@@ -44,8 +44,8 @@ def print_fit(fit):
 
 
 def initial_tree(fit, frequency=SIGNOFF_FREQUENCY):
-    """Tree delay that puts the leaf INITIAL_SKEW behind CLK_IN in bypass, as the loop bench does"""
-    return float((INITIAL_SKEW - fit.direct_latency) % (1.0 / frequency))
+    """Tree delay that puts the leaf INITIAL_SKEW behind CLK_IN on the replica legs, as the loop bench does"""
+    return float((INITIAL_SKEW - fit.replica_latency) % (1.0 / frequency))
 
 
 def model_bench(corner):

@@ -18,6 +18,7 @@ class Waits:
     servo_settle: int = 16
     band_settle: int = 8
     band_look: int = 2
+    legs_back: int = 2
     escape_flush: int = 3
     escape_look: int = 1
     clear: int = 1
@@ -30,6 +31,8 @@ class Waits:
     majority: int = 8
     walk_limit: int = 2 * LATENCY_CODE_MAX
     clean: int = 3
+    track_every: int = 16
+    reversal_factor: int = 4
 
 
 class SequenceError(RuntimeError):
@@ -56,7 +59,9 @@ class Driver:
 
     def flags(self):
         """Flags as the logic sees them, two CKL cycles late"""
-        return self.history[0] if len(self.history) > SYNC_STAGES else {}
+        if len(self.history) > SYNC_STAGES:
+            return self.history[0]
+        return dict.fromkeys(self.history[-1], False) if self.history else {}
 
     def clear(self, waits):
         self.step(waits.clear, clrflags=1)
@@ -99,11 +104,16 @@ def escape_order(start=0):
     return list(range(start, OFFSET_STEPS + 1)) + list(range(start - 1, -1, -1))
 
 
+def legs_back(driver, waits):
+    """Register bypass released, so CLKOUT follows CLK_IN through the replica legs"""
+    driver.step(waits.legs_back, byp=0, arm=0)
+
+
 def escape_check(driver, waits, start=0):
     """Fewest offset steps from start that keep both FB edges out of NEAR's windows"""
     blocked = []
     for steps in escape_order(start):
-        driver.step(waits.escape_flush, steps=steps, clrflags=1, byp=1, arm=0)
+        driver.step(waits.escape_flush, steps=steps, clrflags=1, arm=0)
         driver.pins["clrflags"] = 0
         flags = driver.step(waits.escape_look + driver_delay())
         if not flags["near"]:
@@ -147,7 +157,7 @@ def auto_zero(driver, waits):
 
 def acquire(driver, waits):
     """ARM with TRIP2 masked, until both detectors have fired"""
-    driver.step(1, arm=1, byp=0, tripen=0)
+    driver.step(1, arm=1, tripen=0)
     for _ in range(waits.acquire + waits.refire_limit):
         flags = driver.step(1)
         if flags and flags["fired_r"] and flags["fired_f"] and flags["d1"]:
@@ -224,6 +234,58 @@ def lock(driver, waits, limit=32):
     return None
 
 
+def track(driver, waits, cycles, state=None):
+    """Lock mode's refinement: one LSB on a majority of SIGN, at most once in 64 input cycles
+
+    A step against the previous one waits four times as long, so the code does not dither by one
+    LSB around lock. Returns at the first TRIP2, or after cycles CKL cycles.
+    """
+    state = state or {"r": {"samples": [], "since": 0, "last": 0}, "f": {"samples": [], "since": 0, "last": 0}}
+    for _ in range(cycles):
+        flags = driver.step(1)
+        if flags.get("trip2"):
+            return "trip2", state
+        moves = {}
+        for name in ("r", "f"):
+            edge = state[name]
+            edge["since"] += 1
+            edge["samples"] = (edge["samples"] + [int(flags[f"sign_{name}"])])[-waits.majority:]
+            if len(edge["samples"]) < waits.majority:
+                continue
+            direction = vote(edge["samples"], waits)
+            wait = waits.track_every * (waits.reversal_factor if edge["last"] and direction != edge["last"] else 1)
+            if direction and edge["since"] >= wait:
+                code = driver.pins[f"trim_{name}"] + direction
+                if abs(code) <= LATENCY_CODE_MAX:
+                    moves[f"trim_{name}"] = code
+                    edge.update(samples=[], since=0, last=direction)
+        if moves:
+            driver.step(1, **moves)
+    return "held", state
+
+
+def relock(driver, waits):
+    """Relock with the codes in hand after a trip: bypass, re-tracking, checks, ARM, LOCK"""
+    driver.step(1, byp=1, tripen=0, arm=0)
+    driver.clear(waits)
+    driver.step(waits.retrack)
+    legs_back(driver, waits)
+    band = driver.pins["band"]
+    driver.clear(waits)
+    flags = driver.step(waits.band_look + driver_delay())
+    if flags["fired_hi"] or not flags["fired_lo"]:
+        band = band_search(driver, waits)
+        if band is None:
+            raise SequenceError("the band check after a trip found no band")
+        legs_back(driver, waits)
+    steps, blocked = escape_check(driver, waits, driver.pins["steps"])
+    if not acquire(driver, waits):
+        raise SequenceError("no acquisition on relock: a detector did not fire")
+    locked_after = lock(driver, waits)
+    driver.note(f"relock: band {band}, {steps} steps, LOCK after {locked_after} CKL cycles")
+    return {"band": band, "steps": steps, "blocked": blocked, "lock_cycles": locked_after}
+
+
 def calibrate(core, waits=None):
     """The start-up sequence: the band, offset steps, offset codes and latency codes it finds"""
     waits = waits or Waits()
@@ -233,6 +295,7 @@ def calibrate(core, waits=None):
     if band is None:
         driver.step(1, byp=1, arm=0)
         return {"band": None, "failed": True, "log": driver.log, "cycles": driver.cycles}
+    legs_back(driver, waits)
     steps, blocked = escape_check(driver, waits)
     offsets = auto_zero(driver, waits)
     steps, blocked = escape_check(driver, waits, steps)
