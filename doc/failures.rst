@@ -798,3 +798,48 @@ Time step lost at ff and ff_cold
    at ff_cold then stopped one part in 10^16 short of a stop time, because the run's stop condition
    was written to 6 digits. Fix: stop times to 12 digits, and a reached time within 0.1 ps of the
    stop counts as there, since ngspice prints the time to 7 digits.
+
+Integrator fit
+--------------
+
+Band sweep in one run
+   Stepping one integrator up through the bands every three periods, as the integrator bench does
+   every five, left band 7's mid-level 131 mV below vcm, and band 5 read 238.9 mV against 235.5 mV
+   settled (fit development runs at tt). Each band change leaves the servo's trim current at the old
+   band's value, and the servo restores the mid-level only over several nanoseconds. Splitting the
+   sweep over the two integrators, one climbing from band 0 and one descending from band 7, still
+   left band 5 103 mV high and reading 244.8 mV. Fix: each swept integrator holds one band from its
+   servos' operating point at that band, two copies of the front end carry four bands, the departure
+   from band_gain is interpolated between them, and the swings are scaled to the settled swing of
+   the working band from the step run.
+
+Servo overshoot against the settled level
+   The integrator bench reads the step's overshoot against the mean of the last four periods, which
+   still lie on a slow tail of the response (0.2 mV, 17 periods after a 9 mV kick at tt), and read
+   13.4 % where the kicked integrator against its unkicked twin reads 22.3 % in the same run.
+   Fix: the fit kicks C3 three periods after the servos' operating point and reads C3 minus C1, so
+   neither the start nor the tail enters the figure. Not changed in the integrator bench.
+
+Noise deck without an AC input
+   ``.noise`` aborted with "Too many iterations without convergence" when its input source was a
+   tie source without an AC value. Fix: a separate AC source that touches nothing serves as the
+   noise input.
+
+Apparent capacitance of an integrating node
+   An AC current into the tied node read a negative capacitance below 150 MHz and peaked at 106 fF
+   near 2 GHz (tt), because the integral servo answers like an inductor and the hold's switch rolls
+   off its capacitor above. Fix: the integrating capacitance comes from the steered currents over
+   the mid-level slopes (103.2 fF at tt), and the AC peak is kept as a check.
+
+Operating point of the frozen holds
+   The static deck of five holds and their detectors found no operating point (timestep too small
+   at ``vbn``). Fix: ``.nodeset`` of the reference from its own operating point. The 10 Gohm shunt
+   of the whole-core decks is left out there, since it would draw 35 pA from a held node, twice the
+   leakage being measured.
+
+Corrector not settled at ss and ss_cold
+   After 28 periods from its operating point, as the integrator bench's corrector run takes, CKI's
+   duty still moved from 48.97 to 49.75 % within the last six periods at ss_cold (48.86 to 49.67 %
+   at ss), so the duty error could not be read. The corrector's loop starts with CKI near 21 % duty
+   and needs about 26 periods to come within 0.1 % of 50 %. Fix: the fit runs the receivers for 36
+   periods and fails where the duty moves by more than 0.05 % between the halves of its window.

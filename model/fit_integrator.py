@@ -24,11 +24,12 @@ SHAPE_SAMPLES = 256
 DUTIES = (0.45, 0.50, 0.55)
 
 # receivers
-# From its operating point the corrector brings CKI within 0.1 % of 50 % in about 20 periods at tt,
-# and its duty still moves by about 1e-4 a period at 28, which bounds the duty errors' resolution.
-RECEIVER_PERIODS = 28
+# From its operating point the corrector brings CKI within 0.1 % of 50 % in about 20 periods at tt
+# and 26 at ss_cold, where its duty still moves by about 5e-5 a period at 36. That bounds the
+# resolution of the duty errors.
+RECEIVER_PERIODS = 36
 RECEIVER_WINDOW = 6
-DUTY_SETTLED = 2e-3
+DUTY_SETTLED = 5e-4
 
 # band sweep
 # Four bands are measured and the departure from band_gain is interpolated between them, since the
@@ -43,7 +44,7 @@ SWING_PERIODS = 2
 # operating point cancels and the kick need not wait for it. Measured against its own settled
 # level, as the integrator bench does, the overshoot reads about 9 points lower at tt, since the
 # response has a slow tail that is still 0.2 mV off 17 periods after the kick.
-KICK_PERIOD = 4
+KICK_PERIOD = 3
 OBSERVE_PERIODS = 12
 SHAPE_PERIODS = 2
 KICK_CAP = integrator_bench.KICK_CAP
@@ -349,10 +350,11 @@ def receiver_tag(duty):
 
 def reference_point(corner):
     """Node voltages of the reference at its operating point"""
+    # Every run of the fit carries the prefix fitint_, since the other fit parts share the corner's folder.
     text = corner.preamble("reference operating point") + "vdd vdd 0 {vdd}\nxbias vbn vbp vcm vwl vwh vdd 0 bias\n"
     text += supply.wire_loads(supply.BIAS_NETS)
     with ngspice_time("reference operating point"):
-        values = supply.node_values(deck.simulate(corner, "reference", text + deck.control(["op", "print all"])))
+        values = supply.node_values(deck.simulate(corner, "fitint_reference", text + deck.control(["op", "print all"])))
     missing = [net for net in supply.BIAS_NETS if net not in values]
     if missing:
         raise BenchError(f"the reference's operating point lacks {missing}")
@@ -374,11 +376,11 @@ def receiver_run(corner):
     stop = RECEIVER_PERIODS * PERIOD
     start = stop - RECEIVER_WINDOW * PERIOD
     vectors = ["v(clk_in)"] + [f"v(cki{receiver_tag(duty)})" for duty in DUTIES]
-    text += deck.control(["set filetype=ascii", f"tran 1p {stop:.6g} {start:.6g} 2.5p", "write receivers.raw",
-                          "wrdata receivers.txt " + " ".join(vectors)])
+    text += deck.control(["set filetype=ascii", f"tran 1p {stop:.6g} {start:.6g} 2.5p", "write fitint_receivers.raw",
+                          "wrdata fitint_receivers.txt " + " ".join(vectors)])
     with ngspice_time("receivers"):
-        deck.simulate(corner, "receivers", text)
-    data = deck.read_table(corner.folder / "receivers.txt", vectors)
+        deck.simulate(corner, "fitint_receivers", text)
+    data = deck.read_table(corner.folder / "fitint_receivers.txt", vectors)
     t = data["time"]
 
     # duty and lag
@@ -389,7 +391,7 @@ def receiver_run(corner):
 
     # presets of the 50 % receiver
     lines = []
-    for key, value in deck.read_ascii_raw(corner.folder / "receivers.raw", stop).items():
+    for key, value in deck.read_ascii_raw(corner.folder / "fitint_receivers.raw", stop).items():
         node = key[2:-1] if key.startswith("v(") else key
         if "#" in node or key == "time":
             continue
@@ -474,10 +476,10 @@ def band_sweep(corner, receiver):
         nodes[band_b] = (group, "c3")
         vectors += [f"v({group}.cki)", f"v({group}.c1)", f"v({group}.c3)", f"v({group}.vcm)"]
     stop = SWEEP_PERIODS * PERIOD
-    text += deck.control([f"tran 1p {stop:.6g} 0 1.9p", "wrdata sweep.txt " + " ".join(vectors)], shunt=True)
+    text += deck.control([f"tran 1p {stop:.6g} 0 1.9p", "wrdata fitint_sweep.txt " + " ".join(vectors)], shunt=True)
     with ngspice_time("sweep"):
-        deck.simulate(corner, "sweep", text)
-    data = deck.read_table(corner.folder / "sweep.txt", vectors)
+        deck.simulate(corner, "fitint_sweep", text)
+    data = deck.read_table(corner.folder / "fitint_sweep.txt", vectors)
 
     # drift-free swing over the last periods
     t = data["time"]
@@ -505,7 +507,7 @@ def step_run(corner, receiver, phase, band):
     kick = integrator_bench.kick_time(KICK_PERIOD, phase)
     stop = (KICK_PERIOD + 2 + OBSERVE_PERIODS) * PERIOD
     presets = receiver + supply.preset_lines(servo_values(corner, band))
-    data = integrator_deck(corner, f"servo step at band {band}", "step", presets, band, stop, STEP_VECTORS, kick)
+    data = integrator_deck(corner, f"servo step at band {band}", "fitint_step", presets, band, stop, STEP_VECTORS, kick)
     t = data["time"]
     rising = measure.edge_times(t, data["v(cki)"], corner.vdd, +1)
     if rising.size < OBSERVE_PERIODS:
@@ -571,11 +573,11 @@ def static_integrator(corner, band, vcm):
     lines = ["op", "print i(vtie_ca_high) i(vtie_ca_low)"]
     for state, plot in (("high", "noise1"), ("low", "noise3")):
         lines += [f"noise v(ca_{state},tie_ca_{state}) vprobe dec 20 {NOISE_SWEEP[0]:g} {NOISE_SWEEP[1]:g}",
-                  f"setplot {plot}", f"wrdata noise_{state}.txt onoise_spectrum"]
+                  f"setplot {plot}", f"wrdata fitint_noise_{state}.txt onoise_spectrum"]
     lines += [f"ac dec 20 {PEAK_BAND[0] / 10:g} {PEAK_BAND[1] * 10:g}", "let y_high = imag(1/v(ca_high))",
-              "let y_low = imag(1/v(ca_low))", "wrdata admittance.txt y_high y_low"]
+              "let y_low = imag(1/v(ca_low))", "wrdata fitint_admittance.txt y_high y_low"]
     with ngspice_time("static integrator"):
-        output = deck.simulate(corner, "static", text + deck.control(lines, shunt=True, klu=False))
+        output = deck.simulate(corner, "fitint_static", text + deck.control(lines, shunt=True, klu=False))
     currents = supply.node_values(output)
     try:
         steered = {state: abs(currents[f"i(vtie_ca_{state})"]) for state in STATES}
@@ -585,7 +587,7 @@ def static_integrator(corner, band, vcm):
     # current noise of each state, then as the node sees it over a period
     spectra = {}
     for state in STATES:
-        spectrum = deck.read_table(corner.folder / f"noise_{state}.txt", ["onoise_spectrum"])
+        spectrum = deck.read_table(corner.folder / f"fitint_noise_{state}.txt", ["onoise_spectrum"])
         spectra[state] = (spectrum["time"], (spectrum["onoise_spectrum"] / TIE) ** 2)
     frequency = spectra["high"][0]
     if not np.array_equal(frequency, spectra["low"][0]):
@@ -601,7 +603,7 @@ def static_integrator(corner, band, vcm):
             f"{knee * 1e-6:.1f} MHz")
 
     # capacitance of each state
-    admittance = deck.read_table(corner.folder / "admittance.txt", ["y_high", "y_low"])
+    admittance = deck.read_table(corner.folder / "fitint_admittance.txt", ["y_high", "y_low"])
     caps = {state: peak_capacitance(admittance["time"], admittance[f"y_{state}"]) for state in STATES}
     log(f"C1 apparent capacitance at its peak {caps['high'] * 1e15:.2f} fF with CKI high, "
         f"{caps['low'] * 1e15:.2f} fF low")
@@ -635,11 +637,11 @@ def hold_run(corner, reference, swing):
     text += supply.wire_loads(nets)
     lines = ["op", "print " + " ".join(f"i(vheld_{name})" for name in levels),
              f"noise v(out_track) vprobe dec 20 {HOLD_SWEEP[0]:g} {HOLD_SWEEP[1]:g}", "setplot noise1",
-             "wrdata hold_noise.txt onoise_spectrum",
+             "wrdata fitint_hold_noise.txt onoise_spectrum",
              f"ac dec 20 {CAP_BAND[0] / 10:g} {CAP_BAND[1] * 10:g}", "let y_cap = imag(1/v(out_cap))",
-             "wrdata hold_admittance.txt y_cap"]
+             "wrdata fitint_hold_admittance.txt y_cap"]
     with ngspice_time("holds, static"):
-        output = deck.simulate(corner, "holds", text + deck.control(lines, klu=False))
+        output = deck.simulate(corner, "fitint_holds", text + deck.control(lines, klu=False))
     currents = supply.node_values(output)
     try:
         leaks = {name: currents[f"i(vheld_{name})"] for name in levels}
@@ -647,13 +649,13 @@ def hold_run(corner, reference, swing):
         raise BenchError(f"no leakage current {error} in the hold run") from error
 
     # sampled noise over the whole band
-    spectrum = deck.read_table(corner.folder / "hold_noise.txt", ["onoise_spectrum"])
+    spectrum = deck.read_table(corner.folder / "fitint_hold_noise.txt", ["onoise_spectrum"])
     frequency, density = spectrum["time"], spectrum["onoise_spectrum"] ** 2
     total = integrate_density(frequency, density)
     tail = density[-1] * frequency[-1]
     if tail > TAIL_SHARE * total:
         raise BenchError(f"the tracking noise goes on past {frequency[-1]:.3g} Hz ({tail / total * 100:.1f} % left)")
-    admittance = deck.read_table(corner.folder / "hold_admittance.txt", ["y_cap"])
+    admittance = deck.read_table(corner.folder / "fitint_hold_admittance.txt", ["y_cap"])
     cap = capacitance(admittance["time"], admittance["y_cap"])
     return {"cap": cap, "ktc": float(np.sqrt(total)), "leaks": leaks}
 
@@ -665,10 +667,10 @@ def trim_run(corner, reference):
     text += hold_bench.trimmed_hold("a", 1, TRIM_WRITES) + hold_bench.trimmed_hold("c", 0, TRIM_WRITES)
     text += supply.wire_loads(["vbn", "vbp", "vcmx", "vwl", "vwh", "ina", "inc", "outa", "outc"])
     vectors = ["v(outa)", "v(outc)"]
-    text += deck.control([f"tran 1p {TRIM_STOP:.4g} 0 4p uic", "wrdata trim.txt " + " ".join(vectors)])
+    text += deck.control([f"tran 1p {TRIM_STOP:.4g} 0 4p uic", "wrdata fitint_trim.txt " + " ".join(vectors)])
     with ngspice_time("trim steps"):
-        deck.simulate(corner, "trim", text)
-    data = deck.read_table(corner.folder / "trim.txt", vectors)
+        deck.simulate(corner, "fitint_trim", text)
+    data = deck.read_table(corner.folder / "fitint_trim.txt", vectors)
     steps = {}
     for slope, vector in ((1, "v(outa)"), (0, "v(outc)")):
         levels = hold_bench.write_levels(data["time"], data[vector], TRIM_WRITES, TRIM_STOP)
