@@ -798,3 +798,57 @@ Time step lost at ff and ff_cold
    at ff_cold then stopped one part in 10^16 short of a stop time, because the run's stop condition
    was written to 6 digits. Fix: stop times to 12 digits, and a reached time within 0.1 ps of the
    stop counts as there, since ngspice prints the time to 7 digits.
+
+Timing fit
+----------
+
+Freeze run clocked half a period out
+   In the first freeze run of the timing fit at tt, detector R fired on the falling crossing. The
+   phase of ``deck.clock_source`` is the time since a rising edge at the deck's start, not the time
+   of the first rising edge, so FB rose 60 ps before CKI in place of 60 ps after it and the holds
+   froze on the rising ramps. Fix: the run converts the wanted edge times into source phases.
+
+Output buffer idle in the replica run
+   With outbuf in the replica run and its presets from the 300 ps rest run, CLKOUT did not toggle
+   until 2.6 ns at tt, although the mux followed the direct leg from 0.5 ns, because the buffer's
+   local reference was still settling. Fix: the replica run stops at the mux output, loaded by
+   outbuf's 2-fin input stage, and outbuf runs alone from its own operating point, where CLKOUT
+   follows from the first edge (86.7 ps rising at tt).
+
+Replica legs still settling at the end of the run
+   Through the CLK_IN legs the mux output followed CLK_IN by 333.9, 320.2, 311.8, 307.4 and
+   305.4 ps in successive cycles at tt, because each leg's 2 fF sample starts from the rest run's
+   level and closes about half of the remaining error each cycle; the median of the last three
+   read 4 ps high. Fix: the settled value is extrapolated from the last three cycles by Aitken's
+   rule (303.6 ps), after unwrapping the series across the period.
+
+Sawtooth not settled in the replica run
+   Started from the servos' operating point, as the supply bench's probe starts, C1's mid-level
+   rang from 360 to 406 to 310 mV over eight cycles at ss, so the replica latency moved by 20 ps
+   from cycle to cycle and the triangle's mirror error read +19 to −35 ps. Fix: the replica run
+   starts from the end of the supply bench's 20-cycle settling run at the working band.
+
+Held level moves before the crossing
+   Between the freeze and the crossing the held node rose by about 5 mV at tt (a droop, then the
+   kick of the detector's 48-fin pair as the running input comes near), in the freeze run and in
+   the loop alike (385.5 mV at the freeze and 389.5 mV at the crossing in the loop of 1612dd8).
+   Read at the median held level, the sample lay 29.3 ps after the FB edge, against 23.8 ps at the
+   level where the crossing comes. Fix: the sampling delay is read at the crossing's level, so the
+   drift is in ``freeze_lag``.
+
+No operating point for the detector noise run at ss_cold
+   The .noise run, with KLU off and without gmin stepping, stopped at ss_cold with trouble at
+   ``vbn``. Fix: gmin stepping with the 10 GΩ shunt of the whole-core decks, which adds well under
+   a femtoampere per root hertz to any node.
+
+Time step lost in the freeze run at ff and ff_cold
+   With trapezoidal integration the freeze run stopped with "timestep too small" at ff_cold (on
+   ``fb`` as the holds froze) and the replica run at ff (on ``clk_in``). Gear integration, which
+   the auto-zero bench takes, ran the replica run at ff, but the freeze run at ff_cold still lost
+   its step at 2.5 ps. Fix: Gear integration in both runs, and a run that loses its step is made
+   once more at 1 ps, which took 20 s at ff_cold against 10 to 15 s at 2.5 ps elsewhere.
+
+No operating point for outbuf alone at ff_cold
+   The outbuf run of the timing fit found no operating point at ff_cold (trouble at ``vbn``), as
+   the outbuf bench warns for a start at full supply. Fix: the reference starts from the voltages
+   of the settling run at the working band and outbuf from its rest run.
