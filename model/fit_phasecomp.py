@@ -1,0 +1,346 @@
+#!/usr/bin/env python3
+"""Phase comparator and offset step fit"""
+import argparse
+import copy
+import pathlib
+import resource
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import deck, measure  # noqa: E402
+from model.deck import BenchError, log  # noqa: E402
+from benches import outbuf as outbuf_bench, phasecomp as phasecomp_bench  # noqa: E402
+
+PS = 1e-12
+RESOLUTION = 2.5
+# Starting brackets in ps as (inside, outside), wide enough for the bench's figures at every corner
+# to take four tests. A boundary beyond an end moves its bracket out there, at a few more runs.
+THRESHOLD_BRACKET = (20.0, 50.0)
+WINDOW_BRACKET = (32.0, 68.0)
+RUN_LIMIT = 7
+# A relative tolerance of 3e-3 ran the comparator 1.5 times as fast as the default and moved the
+# edges of its delay chains by under 0.1 ps at tt; the time step stays at the bench's 4 ps, since
+# 8 ps moved them by up to 3 ps and 12 ps lost the time step.
+TOLERANCE = "reltol=3e-3"
+STEP = "tran 1p {stop:.4g} 0 4p"
+
+# Offset steps: the reference settles with the clock stopped, and the steps are read from that state
+# with the clock running. Time steps of 20 ps or more lost the time step at CLK_IN's receiver in
+# the supply ramp, so the ramp runs alone with 5 ps steps and the settling goes on from its end.
+SUPPLY_RAMP = 0.3e-9
+REFERENCE_SETTLE = 10.0e-9
+PRESET_MINIMUM = 20
+FIRST_CHANGE = 3 * deck.PERIOD
+OUTBUF_STEP = "tran 1p {stop:.6g} 0 4p"
+
+# Four cycles carry one test of every search: the thresholds and the rising windows on the rising
+# FB edge, the falling windows on the falling one, and the crossing windows on PR or PF.
+CYCLES = phasecomp_bench.NOMINAL
+THRESHOLDS = {"late_2g0": "trip_late", "early_2g0": "trip_early"}
+FB_WINDOWS = {"rise_early": "rise_early", "rise_late": "rise_late",
+              "fall_early": "fall_early", "fall_late": "fall_late"}
+CROSSING_WINDOWS = ("pr_early", "pr_late", "pf_early", "pf_late")
+
+
+class Bisection:
+    """Boundary between an inside and an outside magnitude, narrowed to a resolution
+
+    A bracket end is a guess until a test lands there. A result at or past an untested end moves
+    that end out by the bracket's first width, so a boundary outside the guess is still found.
+    The count of tests is limited.
+    """
+
+    def __init__(self, name, inside, outside, resolution=RESOLUTION, limit=RUN_LIMIT):
+        if not (np.isfinite(inside) and np.isfinite(outside)) or inside == outside:
+            raise ValueError(f"{name}: bad bracket {inside} to {outside}")
+        if not resolution > 0 or limit < 1:
+            raise ValueError(f"{name}: bad resolution {resolution} or limit {limit}")
+        self.name = name
+        self.inside, self.outside = float(inside), float(outside)
+        self.direction = 1.0 if outside > inside else -1.0
+        self.width = abs(outside - inside)
+        self.resolution = float(resolution)
+        self.limit = limit
+        self.tests = 0
+        self.seen_inside = False
+        self.seen_outside = False
+        self.notes = []
+
+    def along(self, value):
+        return self.direction * value
+
+    def crossed(self):
+        """Whether results disagree, an inside one lying past an outside one"""
+        return self.seen_inside and self.seen_outside and self.along(self.inside) >= self.along(self.outside)
+
+    def done(self):
+        return (self.seen_inside and self.seen_outside
+                and (self.crossed() or abs(self.outside - self.inside) <= self.resolution))
+
+    def next_value(self):
+        """Magnitude of the next test: the middle, or an unseen end once the bracket is narrow"""
+        if self.tests >= self.limit:
+            raise BenchError(f"{self.name}: no boundary within {self.resolution:g} ps after {self.limit} tests")
+        if self.crossed():
+            return (self.inside + self.outside) / 2
+        if abs(self.outside - self.inside) <= self.resolution:
+            if not self.seen_outside:
+                return self.outside
+            if not self.seen_inside:
+                return self.inside
+        return (self.inside + self.outside) / 2
+
+    def update(self, value, is_inside):
+        """Narrow the bracket with a measured magnitude and its result"""
+        value = float(value)
+        if not np.isfinite(value):
+            raise BenchError(f"{self.name}: measured magnitude is not a number")
+        self.tests += 1
+        if is_inside:
+            if self.seen_outside and self.along(value) >= self.along(self.outside):
+                self.notes.append(f"{value:.1f} ps inside but {self.outside:.1f} ps outside")
+            if not self.seen_inside or self.along(value) > self.along(self.inside):
+                self.inside = value
+            self.seen_inside = True
+            # Move an untested outside end past an inside result
+            if not self.seen_outside and self.along(self.outside) <= self.along(value):
+                self.outside = value + self.direction * self.width
+        else:
+            if self.seen_inside and self.along(value) <= self.along(self.inside):
+                self.notes.append(f"{value:.1f} ps outside but {self.inside:.1f} ps inside")
+            if not self.seen_outside or self.along(value) < self.along(self.outside):
+                self.outside = value
+            self.seen_outside = True
+            if not self.seen_inside and self.along(self.inside) >= self.along(value):
+                self.inside = value - self.direction * self.width
+
+    def span(self):
+        """Lowest and highest magnitude of the bracket, crossed or not"""
+        if not (self.seen_inside and self.seen_outside):
+            raise BenchError(f"{self.name}: no test fell {'inside' if not self.seen_inside else 'outside'}")
+        return min(self.inside, self.outside), max(self.inside, self.outside)
+
+    def boundary(self):
+        """Middle of the bracket, or of the span of disagreeing results"""
+        low, high = self.span()
+        return (low + high) / 2
+
+
+def wider(first, second):
+    """The wider of two window sides, for a window that either of two edges may meet"""
+    values = np.array([first, second], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BenchError(f"window sides {first} and {second}: need two positive magnitudes")
+    return float(values.max())
+
+
+def child_cpu_time():
+    """CPU time of the finished ngspice runs, in s"""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def own_folder(corner):
+    """The corner with a run folder of this fit's own, so no other fit's files are overwritten"""
+    part = copy.copy(corner)
+    part.folder = pathlib.Path(corner.folder) / "fit_phasecomp"
+    part.folder.mkdir(parents=True, exist_ok=True)
+    return part
+
+
+def comparator_run(corner, index, values, delays, presets):
+    """One run of the bench's four nominal cycles, its tests and their results"""
+    clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_rise, tests, stop = phasecomp_bench.plan(
+        CYCLES, values, delays)
+    # ARM only selects which hit nodes set NEAR, so the crossing windows are read on their own hit
+    # nodes with ARM low, in the same run as the FB windows
+    controls = {"clr": [(0, "{vdd}"), (20 * PS, "{vdd}"), (40 * PS, 0)], "arm": [(0, 0), (stop, 0)]}
+    text = phasecomp_bench.deck_text(corner, f"phase comparator fit, run {index}", clk_rise, clk_fall,
+                                     fb_rise, fb_fall, pr_rise, pf_rise, controls, presets)
+    text += deck.control([STEP.format(stop=stop), f"wrdata run{index}.txt " + " ".join(phasecomp_bench.PROBES)],
+                         options=[TOLERANCE])
+    deck.simulate(corner, f"fit_phasecomp_run{index}", text)
+    data = deck.read_table(corner.folder / f"run{index}.txt", phasecomp_bench.PROBES)
+    return phasecomp_bench.evaluate(data, corner.vdd, tests)
+
+
+def searches():
+    found = {name: Bisection(name, *THRESHOLD_BRACKET) for name in THRESHOLDS}
+    # The rising windows' skew tests count against the late search as well
+    found["late_2g0"].limit = 3 * RUN_LIMIT
+    found.update({name: Bisection(name, *WINDOW_BRACKET) for name in list(FB_WINDOWS) + list(CROSSING_WINDOWS)})
+    return found
+
+
+def search_runs(corner, delays, presets):
+    """Bisect every threshold and window side at 2.0 GHz, all of them in each run"""
+    active = searches()
+    corrections = {name: 0.0 for name in active}
+    for index in range(RUN_LIMIT):
+        if all(search.done() for search in active.values()):
+            break
+
+        # Place each edge at the search's next magnitude, steered by what the last run missed
+        targets = {}
+        for name, search in active.items():
+            targets[name] = search.boundary() if search.done() else search.next_value()
+        signs = {name: phasecomp_bench.magnitude(name, 1.0) for name in active}
+        values = {name: (signs[name] * targets[name] + corrections[name]) * PS for name in active}
+        found = comparator_run(corner, index, values, delays, presets)
+
+        # Narrow the brackets
+        for name, (offset, inside) in found.items():
+            if name.endswith("_skew"):
+                # A rising window's skew to CLK_IN is a late threshold test as well
+                if offset > 0:
+                    active["late_2g0"].update(offset, inside)
+                continue
+            measured = phasecomp_bench.magnitude(name, offset)
+            notes = len(active[name].notes)
+            active[name].update(measured, inside)
+            if len(active[name].notes) > notes:
+                log(f"{name}: results disagree, {active[name].notes[-1]}")
+            corrections[name] += signs[name] * (targets[name] - measured)
+        log(f"run {index + 1}: " + ", ".join(f"{name} {search.inside:.1f}..{search.outside:.1f}"
+                                             for name, search in active.items()))
+
+    open_searches = [name for name, search in active.items() if not search.done()]
+    if open_searches:
+        raise BenchError(f"no boundary within {RESOLUTION} ps after {RUN_LIMIT} runs: " + ", ".join(open_searches))
+    for name, search in active.items():
+        if search.crossed() and np.ptp(search.span()) > RESOLUTION:
+            log(f"{name}: disagreeing results span {np.ptp(search.span()):.1f} ps")
+    return active
+
+
+def outbuf_deck(corner, title, supply, clock, offsets, presets=""):
+    """The outbuf bench's circuit with the given supply level, clock, offset selects and presets"""
+    text = corner.preamble(title) + f"vdd vdd 0 {supply}\nvob vob 0 {supply}\n" + clock
+    text += "xin clk_in ckp ckn vdd 0 inbuf\ncckn ckn 0 1.5f\n" + offsets
+    text += "xbias vbn vbp vcm vwl vwh vdd 0 bias\n"
+    text += "xob ckp offs0 offs1 offs2 offs3 clkout vbn vbp vob 0 outbuf\n"
+    return text + f"cload clkout 0 {outbuf_bench.ROOT_LOAD}\n" + presets
+
+
+def node_presets(corner, raw, at):
+    """Initial conditions of every node that no source drives, from an ASCII raw file"""
+    nodes = deck.read_ascii_raw(corner.folder / raw, at)
+    driven = {"time", "vdd", "vob", "clk_in_src"} | {f"offs{pin}" for pin in range(outbuf_bench.STEPS)}
+    lines = []
+    for name, value in nodes.items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if node not in driven and "#" not in node and not node.startswith("i("):
+            lines.append(f".ic v({node})={value:.6g}")
+    if len(lines) < PRESET_MINIMUM:
+        raise BenchError(f"{raw} gave too few preset nodes")
+    return "\n".join(lines) + "\n"
+
+
+def reference_presets(corner):
+    """Node voltages of outbuf with its reference settled, the clock held high as a run starts"""
+    clock = "vclk clk_in_src 0 {vdd}\nrvclk clk_in_src clk_in 50\n"
+    selects = "".join(f"voffs{pin} offs{pin} 0 0\n" for pin in range(outbuf_bench.STEPS))
+
+    # Ramp the supplies, as the operating point at full supply can converge falsely at ff_cold
+    text = outbuf_deck(corner, "offset steps, supply ramp", "pwl(0 0 50p {vdd})", clock, selects)
+    text += deck.control(["set filetype=ascii", f"tran 1p {SUPPLY_RAMP:.4g} 0 5p", "write ramp.raw"], noopiter=False)
+    deck.simulate(corner, "fit_outbuf_ramp", text)
+
+    # Let the reference settle with the clock stopped
+    text = outbuf_deck(corner, "offset steps, reference settling", "{vdd}", clock, selects,
+                       node_presets(corner, "ramp.raw", SUPPLY_RAMP))
+    text += deck.control(["set filetype=ascii", f"tran 1p {REFERENCE_SETTLE:.4g} 0 100p", "write reference.raw"],
+                         noopiter=False)
+    deck.simulate(corner, "fit_outbuf_reference", text)
+    return node_presets(corner, "reference.raw", REFERENCE_SETTLE)
+
+
+def offset_steps(corner, period=deck.PERIOD):
+    """The four offset steps on each edge, added one at a time"""
+    presets = reference_presets(corner)
+    interval = 3 * period
+    counts = list(range(1, outbuf_bench.STEPS + 1))
+    times = [FIRST_CHANGE + index * interval for index in range(len(counts))]
+    stop = float(f"{times[-1] + interval:.6g}")
+    text = outbuf_deck(corner, "offset steps", "{vdd}", deck.clock_source("clk_in", period=period),
+                       outbuf_bench.offset_sources(times, counts), presets)
+    text += deck.control([OUTBUF_STEP.format(stop=stop), "linearize v(ckp) v(clkout)",
+                          "wrdata outbuf.txt v(ckp) v(clkout)"], options=[TOLERANCE])
+    deck.simulate(corner, "fit_outbuf", text)
+    data = deck.read_table(corner.folder / "outbuf.txt", ["v(ckp)", "v(clkout)"])
+    t = data["time"]
+    steps = {}
+    for name, direction in (("rise", 1), ("fall", -1)):
+        reference = measure.edge_times(t, data["v(ckp)"], corner.vdd, direction)
+        output = measure.edge_times(t, data["v(clkout)"], corner.vdd, direction)
+        delays = outbuf_bench.setting_delays(reference, output, period, times, counts, stop)
+        steps[name] = outbuf_bench.step_sizes(delays, period)
+    outbuf_bench.step_figures(steps["rise"], steps["fall"])
+    return steps["rise"], steps["fall"]
+
+
+def fit_phasecomp(corner):
+    """Thresholds, NEAR's window sides and the offset steps at 2.0 GHz, as Fit fields"""
+    start = time.time()
+    cpu_start = child_cpu_time()
+    corner = own_folder(corner)
+    log(f"phase comparator fit at {corner.name}")
+
+    # Settle the dcc and take the comparator's rest state
+    delays, presets = phasecomp_bench.settle(corner)
+    presets += phasecomp_bench.rest(corner, presets)
+
+    # Search the thresholds and windows
+    found = search_runs(corner, delays, presets)
+    for name, search in found.items():
+        low, high = search.span()
+        log(f"{name}: {low:.1f}..{high:.1f} ps in {search.tests} tests")
+    side = {name: search.boundary() * PS for name, search in found.items()}
+
+    # Measure the offset steps
+    rise, fall = offset_steps(corner)
+    log("offset steps, rise " + " ".join(f"{step / PS:.1f}" for step in rise)
+        + " ps, fall " + " ".join(f"{step / PS:.1f}" for step in fall) + " ps")
+
+    windows = {key: side[name] for name, key in FB_WINDOWS.items()}
+    windows["crossing_early"] = wider(side["pr_early"], side["pf_early"])
+    windows["crossing_late"] = wider(side["pr_late"], side["pf_late"])
+    notes = {"near_cki_rise": delays["cki_rise"], "near_cki_fall": delays["cki_fall"],
+             "near_fb_receiver_rise": delays["ckp_rise"], "near_fb_receiver_fall": delays["ckp_fall"],
+             "near_crossing_latency": phasecomp_bench.DETECTOR_LATENCY,
+             "near_crossing_rise_early": side["pr_early"], "near_crossing_rise_late": side["pr_late"],
+             "near_crossing_fall_early": side["pf_early"], "near_crossing_fall_late": side["pf_late"],
+             "offset_steps_rise": tuple(float(step) for step in rise),
+             "offset_steps_fall": tuple(float(step) for step in fall)}
+    # Give CPU time beside elapsed time, which other runs on a shared machine stretch
+    log(f"phase comparator fit {time.time() - start:.0f} s, ngspice CPU time {child_cpu_time() - cpu_start:.0f} s")
+    return {"trip_early": side["early_2g0"], "trip_late": side["late_2g0"], "near_windows": windows,
+            "offset_steps": tuple(float(step) for step in (rise + fall) / 2), "notes": notes}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="phase comparator and offset step fit")
+    parser.add_argument("--corner", help="tt, ss, ss_cold, ff, ff_cold or process:temp:vdd:rfac, outside signoff")
+    args = parser.parse_args(argv)
+    try:
+        fitted = fit_phasecomp(deck.Corner(args.corner))
+    except (BenchError, ValueError, OSError) as error:
+        print(f"[fit_phasecomp] FAILED: {error}", file=sys.stderr, flush=True)
+        return 1
+    print(f"trip_early = {fitted['trip_early'] / PS:.1f} ps", flush=True)
+    print(f"trip_late = {fitted['trip_late'] / PS:.1f} ps", flush=True)
+    for key, value in fitted["near_windows"].items():
+        print(f"near_windows.{key} = {value / PS:.1f} ps", flush=True)
+    print("offset_steps = " + ", ".join(f"{step / PS:.1f}" for step in fitted["offset_steps"]) + " ps", flush=True)
+    for key, value in fitted["notes"].items():
+        shown = ", ".join(f"{item / PS:.1f}" for item in value) if isinstance(value, tuple) else f"{value / PS:.1f}"
+        print(f"notes.{key} = {shown} ps", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
