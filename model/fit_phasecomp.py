@@ -3,6 +3,7 @@
 import argparse
 import copy
 import pathlib
+import re
 import resource
 import sys
 import time
@@ -17,10 +18,15 @@ from benches import outbuf as outbuf_bench, phasecomp as phasecomp_bench  # noqa
 
 PS = 1e-12
 RESOLUTION = 2.5
-# Starting brackets in ps as (inside, outside), wide enough for the bench's figures at every corner
-# to take four tests. A boundary beyond an end moves its bracket out there, at a few more runs.
-THRESHOLD_BRACKET = (20.0, 50.0)
-WINDOW_BRACKET = (32.0, 68.0)
+# Bracket centres in ps: the sides found at tt, scaled by the corner's rfac, since the comparator's
+# delay-cell resistors set them (at ss_cold they came within 4 ps of the scaled tt sides). Three
+# tests narrow a 16 ps bracket to 2 ps, leaving room for edges that land off their targets. A
+# boundary beyond an end moves the bracket out there, at a few more runs.
+CENTRES = {"late_2g0": 31.0, "early_2g0": 31.0, "rise_early": 49.0, "rise_late": 55.0, "fall_early": 48.0,
+           "fall_late": 49.0, "pr_early": 54.0, "pr_late": 52.5, "pf_early": 47.0, "pf_late": 46.0}
+HALF_WIDTH = 8.0
+# Without an rfac in the corner's header the brackets take the whole range over the corners
+WIDE_BRACKETS = {"threshold": (20.0, 50.0), "window": (32.0, 70.0)}
 RUN_LIMIT = 7
 # A relative tolerance of 3e-3 ran the comparator 1.5 times as fast as the default and moved the
 # edges of its delay chains by under 0.1 ps at tt; the time step stays at the bench's 4 ps, since
@@ -31,6 +37,7 @@ STEP = "tran 1p {stop:.4g} 0 4p"
 # Offset steps: the reference settles with the clock stopped, and the steps are read from that state
 # with the clock running. Time steps of 20 ps or more lost the time step at CLK_IN's receiver in
 # the supply ramp, so the ramp runs alone with 5 ps steps and the settling goes on from its end.
+# With CLK_IN held high the settling also lost it at ss_cold, at 20 ps; held low it ran.
 SUPPLY_RAMP = 0.3e-9
 REFERENCE_SETTLE = 10.0e-9
 PRESET_MINIMUM = 20
@@ -40,18 +47,17 @@ OUTBUF_STEP = "tran 1p {stop:.6g} 0 4p"
 # Four cycles carry one test of every search: the thresholds and the rising windows on the rising
 # FB edge, the falling windows on the falling one, and the crossing windows on PR or PF.
 CYCLES = phasecomp_bench.NOMINAL
-THRESHOLDS = {"late_2g0": "trip_late", "early_2g0": "trip_early"}
-FB_WINDOWS = {"rise_early": "rise_early", "rise_late": "rise_late",
-              "fall_early": "fall_early", "fall_late": "fall_late"}
+THRESHOLDS = ("late_2g0", "early_2g0")
+FB_WINDOWS = ("rise_early", "rise_late", "fall_early", "fall_late")
 CROSSING_WINDOWS = ("pr_early", "pr_late", "pf_early", "pf_late")
 
 
 class Bisection:
     """Boundary between an inside and an outside magnitude, narrowed to a resolution
 
-    A bracket end is a guess until a test lands there. A result at or past an untested end moves
-    that end out by the bracket's first width, so a boundary outside the guess is still found.
-    The count of tests is limited.
+    A bracket end is a guess until a test lands there. A result at, past or within half the
+    resolution of an untested end moves that end out by the resolution, then twice that and so on,
+    so a boundary outside the guess is still found. The count of tests is limited.
     """
 
     def __init__(self, name, inside, outside, resolution=RESOLUTION, limit=RUN_LIMIT):
@@ -62,10 +68,10 @@ class Bisection:
         self.name = name
         self.inside, self.outside = float(inside), float(outside)
         self.direction = 1.0 if outside > inside else -1.0
-        self.width = abs(outside - inside)
         self.resolution = float(resolution)
         self.limit = limit
         self.tests = 0
+        self.expansions = 0
         self.seen_inside = False
         self.seen_outside = False
         self.notes = []
@@ -106,17 +112,25 @@ class Bisection:
             if not self.seen_inside or self.along(value) > self.along(self.inside):
                 self.inside = value
             self.seen_inside = True
-            # Move an untested outside end past an inside result
-            if not self.seen_outside and self.along(self.outside) <= self.along(value):
-                self.outside = value + self.direction * self.width
+            if not self.seen_outside and self.along(self.outside - value) < self.resolution / 2:
+                self.outside = value + self.direction * self.expansion()
         else:
             if self.seen_inside and self.along(value) <= self.along(self.inside):
                 self.notes.append(f"{value:.1f} ps outside but {self.inside:.1f} ps inside")
             if not self.seen_outside or self.along(value) < self.along(self.outside):
                 self.outside = value
             self.seen_outside = True
-            if not self.seen_inside and self.along(self.inside) >= self.along(value):
-                self.inside = value - self.direction * self.width
+            if not self.seen_inside and self.along(value - self.inside) < self.resolution / 2:
+                self.inside = value - self.direction * self.expansion()
+
+    def expansion(self):
+        """Distance to move an untested end passed by a result, doubling each time"""
+        self.expansions += 1
+        return self.resolution * 2 ** (self.expansions - 1)
+
+    def within(self, value):
+        """Whether a magnitude lies strictly between the bracket's ends"""
+        return min(self.inside, self.outside) < value < max(self.inside, self.outside)
 
     def span(self):
         """Lowest and highest magnitude of the bracket, crossed or not"""
@@ -144,6 +158,13 @@ def child_cpu_time():
     return usage.ru_utime + usage.ru_stime
 
 
+def run_deck(corner, name, text):
+    """Run one deck and give its CPU time beside the elapsed time that deck.simulate prints"""
+    start = child_cpu_time()
+    deck.simulate(corner, name, text)
+    log(f"{name}: ngspice CPU time {child_cpu_time() - start:.1f} s")
+
+
 def own_folder(corner):
     """The corner with a run folder of this fit's own, so no other fit's files are overwritten"""
     part = copy.copy(corner)
@@ -163,22 +184,39 @@ def comparator_run(corner, index, values, delays, presets):
                                      fb_rise, fb_fall, pr_rise, pf_rise, controls, presets)
     text += deck.control([STEP.format(stop=stop), f"wrdata run{index}.txt " + " ".join(phasecomp_bench.PROBES)],
                          options=[TOLERANCE])
-    deck.simulate(corner, f"fit_phasecomp_run{index}", text)
+    run_deck(corner, f"fit_phasecomp_run{index}", text)
     data = deck.read_table(corner.folder / f"run{index}.txt", phasecomp_bench.PROBES)
     return phasecomp_bench.evaluate(data, corner.vdd, tests)
 
 
-def searches():
-    found = {name: Bisection(name, *THRESHOLD_BRACKET) for name in THRESHOLDS}
-    # The rising windows' skew tests count against the late search as well
-    found["late_2g0"].limit = 3 * RUN_LIMIT
-    found.update({name: Bisection(name, *WINDOW_BRACKET) for name in list(FB_WINDOWS) + list(CROSSING_WINDOWS)})
+def passive_factor(corner):
+    """The corner's rfac from its header, or None where the header does not set it as a number"""
+    match = re.search(r"(?i)\brfac\s*=\s*\{?\s*([-+0-9.eE]+)\s*\}?", pathlib.Path(corner.header).read_text())
+    if not match:
+        return None
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        return None
+    return value if np.isfinite(value) and value > 0 else None
+
+
+def searches(rfac):
+    """One bisection for each threshold and window side"""
+    found = {}
+    for name, centre in CENTRES.items():
+        if rfac is None:
+            inside, outside = WIDE_BRACKETS["threshold" if name in THRESHOLDS else "window"]
+        else:
+            inside, outside = centre * rfac - HALF_WIDTH, centre * rfac + HALF_WIDTH
+        # The rising windows' skew tests count against the late search as well
+        found[name] = Bisection(name, inside, outside, limit=3 * RUN_LIMIT if name == "late_2g0" else RUN_LIMIT)
     return found
 
 
-def search_runs(corner, delays, presets):
+def search_runs(corner, delays, presets, rfac=None):
     """Bisect every threshold and window side at 2.0 GHz, all of them in each run"""
-    active = searches()
+    active = searches(rfac)
     corrections = {name: 0.0 for name in active}
     for index in range(RUN_LIMIT):
         if all(search.done() for search in active.values()):
@@ -195,9 +233,12 @@ def search_runs(corner, delays, presets):
         # Narrow the brackets
         for name, (offset, inside) in found.items():
             if name.endswith("_skew"):
-                # A rising window's skew to CLK_IN is a late threshold test as well
-                if offset > 0:
-                    active["late_2g0"].update(offset, inside)
+                # Count a rising window's skew to CLK_IN as a late test where it falls in the bracket
+                late = active["late_2g0"]
+                if late.within(offset):
+                    late.update(offset, inside)
+                elif inside and late.seen_outside and offset > late.outside:
+                    log(f"{name}: a skew of {offset:.1f} ps did not trip, past {late.outside:.1f} ps that did")
                 continue
             measured = phasecomp_bench.magnitude(name, offset)
             notes = len(active[name].notes)
@@ -226,14 +267,17 @@ def outbuf_deck(corner, title, supply, clock, offsets, presets=""):
     return text + f"cload clkout 0 {outbuf_bench.ROOT_LOAD}\n" + presets
 
 
-def node_presets(corner, raw, at):
-    """Initial conditions of every node that no source drives, from an ASCII raw file"""
+def node_presets(corner, raw, at, skip=()):
+    """Initial conditions of every node that no source drives and skip does not name, from an ASCII
+    raw file"""
     nodes = deck.read_ascii_raw(corner.folder / raw, at)
     driven = {"time", "vdd", "vob", "clk_in_src"} | {f"offs{pin}" for pin in range(outbuf_bench.STEPS)}
     lines = []
     for name, value in nodes.items():
         node = name[2:-1] if name.startswith("v(") else name
-        if node not in driven and "#" not in node and not node.startswith("i("):
+        if node in driven or node in skip or node.startswith(tuple(f"{item}." for item in skip)):
+            continue
+        if "#" not in node and not node.startswith("i("):
             lines.append(f".ic v({node})={value:.6g}")
     if len(lines) < PRESET_MINIMUM:
         raise BenchError(f"{raw} gave too few preset nodes")
@@ -241,22 +285,24 @@ def node_presets(corner, raw, at):
 
 
 def reference_presets(corner):
-    """Node voltages of outbuf with its reference settled, the clock held high as a run starts"""
-    clock = "vclk clk_in_src 0 {vdd}\nrvclk clk_in_src clk_in 50\n"
+    """Node voltages of outbuf with its reference settled and the clock stopped low"""
+    clock = "vclk clk_in_src 0 0\nrvclk clk_in_src clk_in 50\n"
     selects = "".join(f"voffs{pin} offs{pin} 0 0\n" for pin in range(outbuf_bench.STEPS))
 
     # Ramp the supplies, as the operating point at full supply can converge falsely at ff_cold
     text = outbuf_deck(corner, "offset steps, supply ramp", "pwl(0 0 50p {vdd})", clock, selects)
     text += deck.control(["set filetype=ascii", f"tran 1p {SUPPLY_RAMP:.4g} 0 5p", "write ramp.raw"], noopiter=False)
-    deck.simulate(corner, "fit_outbuf_ramp", text)
+    run_deck(corner, "fit_outbuf_ramp", text)
 
-    # Let the reference settle with the clock stopped
+    # Let the reference settle
     text = outbuf_deck(corner, "offset steps, reference settling", "{vdd}", clock, selects,
                        node_presets(corner, "ramp.raw", SUPPLY_RAMP))
     text += deck.control(["set filetype=ascii", f"tran 1p {REFERENCE_SETTLE:.4g} 0 100p", "write reference.raw"],
                          noopiter=False)
-    deck.simulate(corner, "fit_outbuf_reference", text)
-    return node_presets(corner, "reference.raw", REFERENCE_SETTLE)
+    run_deck(corner, "fit_outbuf_reference", text)
+
+    # Leave the receiver to the operating point, since the run starts with the clock high
+    return node_presets(corner, "reference.raw", REFERENCE_SETTLE, skip=("clk_in", "ckp", "ckn", "xin"))
 
 
 def offset_steps(corner, period=deck.PERIOD):
@@ -270,7 +316,7 @@ def offset_steps(corner, period=deck.PERIOD):
                        outbuf_bench.offset_sources(times, counts), presets)
     text += deck.control([OUTBUF_STEP.format(stop=stop), "linearize v(ckp) v(clkout)",
                           "wrdata outbuf.txt v(ckp) v(clkout)"], options=[TOLERANCE])
-    deck.simulate(corner, "fit_outbuf", text)
+    run_deck(corner, "fit_outbuf", text)
     data = deck.read_table(corner.folder / "outbuf.txt", ["v(ckp)", "v(clkout)"])
     t = data["time"]
     steps = {}
@@ -295,7 +341,9 @@ def fit_phasecomp(corner):
     presets += phasecomp_bench.rest(corner, presets)
 
     # Search the thresholds and windows
-    found = search_runs(corner, delays, presets)
+    rfac = passive_factor(corner)
+    log("brackets " + (f"centred for rfac {rfac:g}" if rfac else "over the whole range, as the header sets no rfac"))
+    found = search_runs(corner, delays, presets, rfac)
     for name, search in found.items():
         low, high = search.span()
         log(f"{name}: {low:.1f}..{high:.1f} ps in {search.tests} tests")
@@ -306,7 +354,7 @@ def fit_phasecomp(corner):
     log("offset steps, rise " + " ".join(f"{step / PS:.1f}" for step in rise)
         + " ps, fall " + " ".join(f"{step / PS:.1f}" for step in fall) + " ps")
 
-    windows = {key: side[name] for name, key in FB_WINDOWS.items()}
+    windows = {name: side[name] for name in FB_WINDOWS}
     windows["crossing_early"] = wider(side["pr_early"], side["pf_early"])
     windows["crossing_late"] = wider(side["pr_late"], side["pf_late"])
     notes = {"near_cki_rise": delays["cki_rise"], "near_cki_fall": delays["cki_fall"],

@@ -42,11 +42,13 @@ def test_bisection_with_inside_above_outside():
 
 def test_bisection_follows_a_boundary_past_either_end():
     print("bisection past the outside end, then past the inside end")
-    search = bisect(fit.Bisection("late", 20.0, 50.0, limit=20), 57.0)
+    search = bisect(fit.Bisection("late", 20.0, 50.0, limit=8), 57.0)
     assert search.span()[0] < 57.0 <= search.span()[1]
     assert np.ptp(search.span()) <= fit.RESOLUTION
-    search = bisect(fit.Bisection("late", 20.0, 50.0, limit=20), 14.0)
+    search = bisect(fit.Bisection("late", 20.0, 50.0, limit=8), 14.0)
     assert search.span()[0] < 14.0 <= search.span()[1]
+    search = bisect(fit.Bisection("window", 68.0, 32.0, limit=8), 25.0)
+    assert search.span()[0] <= 25.0 < search.span()[1]
 
 
 def test_bisection_keeps_to_the_resolution_with_placement_error():
@@ -114,32 +116,74 @@ def test_wider_fails_on_a_missing_side():
 
 # Searches over fake runs
 
-BOUNDARIES = {"late_2g0": 31.3, "early_2g0": 28.9, "rise_early": 49.0, "rise_late": 55.5, "fall_early": 48.2,
-              "fall_late": 50.9, "pr_early": 53.1, "pr_late": 44.2, "pf_early": 46.0, "pf_late": 60.4}
+BOUNDARIES = {"late_2g0": 31.3, "early_2g0": 28.9, "rise_early": 52.7, "rise_late": 55.5, "fall_early": 44.6,
+              "fall_late": 50.9, "pr_early": 53.1, "pr_late": 49.2, "pf_early": 50.9, "pf_late": 42.3}
 
 
-def fake_run(placement_error):
+def fake_run(placement_error, scale=1.0, shift=0.0):
     """A comparator whose boundaries are known, its edges off their programmed times by a fixed error"""
     def run(corner, index, values, delays, presets):
         found = {}
         for name, value in values.items():
             offset = value / PS + placement_error
-            found[name] = (offset, phasecomp_bench.magnitude(name, offset) < BOUNDARIES[name])
-        found["rise_early_skew"] = (20.0, True)
+            found[name] = (offset, phasecomp_bench.magnitude(name, offset) < BOUNDARIES[name] * scale + shift)
+        found["rise_early_skew"] = (33.0 * scale + shift, False)
         found["rise_late_skew"] = (90.0, False)
         return found
     return run
 
 
-@pytest.mark.parametrize("placement_error", [0.0, 0.7, -0.7])
-def test_search_runs_find_every_boundary(monkeypatch, placement_error):
-    print(f"searches over fake runs, edges {placement_error} ps off")
-    monkeypatch.setattr(fit, "comparator_run", fake_run(placement_error))
-    found = fit.search_runs(None, {}, "")
+@pytest.mark.parametrize("placement_error, rfac", [(0.0, None), (0.7, None), (-0.7, None), (0.3, 1.0), (0.3, 1.2)])
+def test_search_runs_find_every_boundary(monkeypatch, placement_error, rfac):
+    print(f"searches over fake runs, edges {placement_error} ps off, rfac {rfac}")
+    runs = []
+    run = fake_run(placement_error, rfac or 1.0)
+
+    def counted(*args):
+        runs.append(args[1])
+        return run(*args)
+
+    monkeypatch.setattr(fit, "comparator_run", counted)
+    found = fit.search_runs(None, {}, "", rfac)
     for name, boundary in BOUNDARIES.items():
         low, high = found[name].span()
-        assert low <= boundary <= high, name
+        assert low <= boundary * (rfac or 1.0) <= high, name
         assert high - low <= fit.RESOLUTION, name
+    assert len(runs) <= (4 if rfac else 5)
+
+
+@pytest.mark.parametrize("shift", [-6.0, 6.0])
+def test_search_runs_follow_boundaries_past_their_brackets(monkeypatch, shift):
+    print(f"searches over fake runs, every boundary {shift} ps off its centre")
+    monkeypatch.setattr(fit, "comparator_run", fake_run(0.3, shift=shift))
+    found = fit.search_runs(None, {}, "", 1.0)
+    for name, boundary in BOUNDARIES.items():
+        low, high = found[name].span()
+        assert low <= boundary + shift <= high, name
+        assert high - low <= fit.RESOLUTION, name
+
+
+def test_passive_factor_from_the_header(tmp_path):
+    print("rfac from a corner header")
+    corner = FakeCorner(tmp_path)
+    corner.header = tmp_path / "corner.spice"
+    corner.header.write_text("* ss\n.param vdd=0.665 rfac=1.2 cfac=1.2 wfac=1\n")
+    assert fit.passive_factor(corner) == pytest.approx(1.2)
+    corner.header.write_text("* ss\n.param vdd=0.665 rfac={0.8}\n")
+    assert fit.passive_factor(corner) == pytest.approx(0.8)
+
+
+def test_passive_factor_missing_or_garbled(tmp_path):
+    print("rfac missing or garbled")
+    corner = FakeCorner(tmp_path)
+    corner.header = tmp_path / "corner.spice"
+    corner.header.write_text("* tt\n.param vdd=0.7 cfac=1.0\n")
+    assert fit.passive_factor(corner) is None
+    corner.header.write_text("* tt\n.param rfac=-1\n")
+    assert fit.passive_factor(corner) is None
+    corner.header = tmp_path / "missing.spice"
+    with pytest.raises(OSError):
+        fit.passive_factor(corner)
 
 
 def test_search_runs_fail_on_a_boundary_out_of_reach(monkeypatch):
@@ -163,7 +207,7 @@ def fake_fit(monkeypatch, pr_side, pf_side):
     monkeypatch.setattr(fit.phasecomp_bench, "settle", lambda corner: (delays, ""))
     monkeypatch.setattr(fit.phasecomp_bench, "rest", lambda corner, presets: "")
 
-    def searches(corner, delays, presets):
+    def searches(corner, delays, presets, rfac):
         found = {}
         for name in list(fit.THRESHOLDS) + list(fit.FB_WINDOWS) + list(fit.CROSSING_WINDOWS):
             middle = pr_side if name.startswith("pr") else pf_side if name.startswith("pf") else 40.0
@@ -176,6 +220,7 @@ def fake_fit(monkeypatch, pr_side, pf_side):
     monkeypatch.setattr(fit, "search_runs", searches)
     rise, fall = np.array([47.0, 46.0, 45.0, 44.0]) * PS, np.array([49.0, 48.0, 47.0, 46.0]) * PS
     monkeypatch.setattr(fit, "offset_steps", lambda corner: (rise, fall))
+    monkeypatch.setattr(fit, "passive_factor", lambda corner: 1.0)
 
 
 class FakeCorner:
