@@ -20,11 +20,11 @@ PS = 1e-12
 RESOLUTION = 2.5
 # Bracket centres in ps: the sides found at tt, scaled by the corner's rfac, since the comparator's
 # delay-cell resistors set them (at ss_cold they came within 4 ps of the scaled tt sides). Three
-# tests narrow a 16 ps bracket to 2 ps, leaving room for edges that land off their targets. A
+# tests narrow a 14 ps bracket to 1.75 ps, leaving room for edges that land up to 0.5 ps off their targets. A
 # boundary beyond an end moves the bracket out there, at a few more runs.
 CENTRES = {"late_2g0": 31.0, "early_2g0": 31.0, "rise_early": 49.0, "rise_late": 55.0, "fall_early": 48.0,
            "fall_late": 49.0, "pr_early": 54.0, "pr_late": 52.5, "pf_early": 47.0, "pf_late": 46.0}
-HALF_WIDTH = 8.0
+HALF_WIDTH = 7.0
 # Without an rfac in the corner's header the brackets take the whole range over the corners
 WIDE_BRACKETS = {"threshold": (20.0, 50.0), "window": (32.0, 70.0)}
 RUN_LIMIT = 7
@@ -45,8 +45,13 @@ FIRST_CHANGE = 3 * deck.PERIOD
 OUTBUF_STEP = "tran 1p {stop:.6g} 0 4p"
 
 # Four cycles carry one test of every search: the thresholds and the rising windows on the rising
-# FB edge, the falling windows on the falling one, and the crossing windows on PR or PF.
-CYCLES = phasecomp_bench.NOMINAL
+# FB edge, the falling windows on the falling one, and the crossing windows on PR or PF. The bench's
+# nominal order puts the early test after a falling window test, which at ss_cold leaves FB low for
+# 113 to 120 ps before it. This order puts it after a cycle at 50 % duty, so every threshold test
+# follows at least 140 ps of low FB, as the bench asks, and every FB pulse stays over 100 ps wide.
+CYCLES = [("2g0", "late_2g0", None, "pr_late"), ("2g0", "early_2g0", "fall_early", "pr_early"),
+          ("2g0", "rise_early", "fall_late", "pf_early"), ("2g0", "rise_late", None, "pf_late")]
+SETTLED_LOW = 140e-12
 THRESHOLDS = ("late_2g0", "early_2g0")
 FB_WINDOWS = ("rise_early", "rise_late", "fall_early", "fall_late")
 CROSSING_WINDOWS = ("pr_early", "pr_late", "pf_early", "pf_late")
@@ -177,6 +182,7 @@ def comparator_run(corner, index, values, delays, presets):
     """One run of the bench's four nominal cycles, its tests and their results"""
     clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_rise, tests, stop = phasecomp_bench.plan(
         CYCLES, values, delays)
+    check_low_before_thresholds(fb_rise, fb_fall)
     # ARM only selects which hit nodes set NEAR, so the crossing windows are read on their own hit
     # nodes with ARM low, in the same run as the FB windows
     controls = {"clr": [(0, "{vdd}"), (20 * PS, "{vdd}"), (40 * PS, 0)], "arm": [(0, 0), (stop, 0)]}
@@ -199,6 +205,16 @@ def passive_factor(corner):
     except ValueError:
         return None
     return value if np.isfinite(value) and value > 0 else None
+
+
+def check_low_before_thresholds(fb_rise, fb_fall, cycles=CYCLES, least=SETTLED_LOW):
+    """Raise where FB is low for less than least before a threshold test's rising edge"""
+    for index, cycle in enumerate(cycles):
+        if cycle[1] in THRESHOLDS and index > 0:
+            low = fb_rise[index] - fb_fall[index - 1]
+            if low < least:
+                raise BenchError(f"{cycle[1]}: FB low for {low / PS:.0f} ps before the test, under "
+                                 f"{least / PS:.0f} ps")
 
 
 def searches(rfac):

@@ -200,6 +200,34 @@ def test_search_runs_fail_on_a_boundary_out_of_reach(monkeypatch):
         fit.search_runs(None, {}, "")
 
 
+# Cycle plan
+
+def plan_edges(side):
+    """FB edges of the fit's cycles with every window side at side ps and the thresholds at 35 ps"""
+    delays = {"ckp_rise": 15e-12, "ckp_fall": 16e-12, "cki_rise": 168e-12, "cki_fall": 418e-12, "pulse": 9e-12}
+    values = {name: phasecomp_bench.magnitude(name, 1.0) * (35.0 if name in fit.THRESHOLDS else side) * PS
+              for name in fit.CENTRES}
+    return phasecomp_bench.plan(fit.CYCLES, values, delays)
+
+
+@pytest.mark.parametrize("side", [35.0, 70.0])
+def test_cycles_leave_fb_low_before_every_threshold_test(side):
+    print(f"cycle plan, window sides {side} ps")
+    fb_rise, fb_fall = plan_edges(side)[2:4]
+    fit.check_low_before_thresholds(fb_rise, fb_fall)
+    assert min(np.diff(np.sort(np.r_[fb_rise, fb_fall]))) > 100 * PS
+
+
+def test_bench_order_fails_the_low_pulse_check_at_ss_cold():
+    print("cycle plan, the bench's nominal order at ss_cold")
+    delays = {"ckp_rise": 15e-12, "ckp_fall": 16e-12, "cki_rise": 168e-12, "cki_fall": 418e-12, "pulse": 9e-12}
+    values = {name: phasecomp_bench.magnitude(name, 1.0) * (35.0 if name in fit.THRESHOLDS else 57.0) * PS
+              for name in fit.CENTRES}
+    fb_rise, fb_fall = phasecomp_bench.plan(phasecomp_bench.NOMINAL, values, delays)[2:4]
+    with pytest.raises(deck.BenchError):
+        fit.check_low_before_thresholds(fb_rise, fb_fall, phasecomp_bench.NOMINAL)
+
+
 # Assembled fields
 
 def fake_fit(monkeypatch, pr_side, pf_side):
