@@ -3,7 +3,6 @@
 import argparse
 import copy
 import pathlib
-import re
 import resource
 import sys
 import time
@@ -18,15 +17,11 @@ from benches import outbuf as outbuf_bench, phasecomp as phasecomp_bench  # noqa
 
 PS = 1e-12
 RESOLUTION = 2.5
-# Bracket centres in ps: the sides found at tt, scaled by the corner's rfac, since the comparator's
-# delay-cell resistors set them (at ss_cold they came within 4 ps of the scaled tt sides). Three
-# tests narrow a 14 ps bracket to 1.75 ps, leaving room for edges that land up to 0.5 ps off their targets. A
-# boundary beyond an end moves the bracket out there, at a few more runs.
-CENTRES = {"late_2g0": 31.0, "early_2g0": 31.0, "rise_early": 49.0, "rise_late": 55.0, "fall_early": 48.0,
-           "fall_late": 49.0, "pr_early": 54.0, "pr_late": 52.5, "pf_early": 47.0, "pf_late": 46.0}
-HALF_WIDTH = 7.0
-# Without an rfac in the corner's header the brackets take the whole range over the corners
-WIDE_BRACKETS = {"threshold": (20.0, 50.0), "window": (32.0, 70.0)}
+# Brackets in ps as (inside, outside), each spanning its sides over the corners: at ss the falling
+# window sits about 12 ps late of its CKI edge, so its sides there lie far from those at tt. Five
+# tests narrow a 48 ps bracket to 1.5 ps, leaving room for edges that land up to 0.5 ps off their
+# targets. A boundary beyond an end moves the bracket out there, at a few more runs.
+BRACKETS = {"threshold": (20.0, 45.0), "window": (26.0, 74.0)}
 RUN_LIMIT = 7
 # A relative tolerance of 3e-3 ran the comparator 1.5 times as fast as the default and moved the
 # edges of its delay chains by under 0.1 ps at tt; the time step stays at the bench's 4 ps, since
@@ -35,9 +30,9 @@ TOLERANCE = "reltol=3e-3"
 STEP = "tran 1p {stop:.4g} 0 4p"
 
 # Offset steps: the reference settles with the clock stopped, and the steps are read from that state
-# with the clock running. Time steps of 20 ps or more lost the time step at CLK_IN's receiver in
-# the supply ramp, so the ramp runs alone with 5 ps steps and the settling goes on from its end.
-# With CLK_IN held high the settling also lost it at ss_cold, at 20 ps; held low it ran.
+# with the clock running. Time steps of 20 ps or more lost the time step at CLK_IN's receiver 20 ps
+# into the supply ramp at tt and into the settling at ss, so the ramp runs alone with 5 ps steps
+# and the settling goes on from its end with 10 ps steps.
 SUPPLY_RAMP = 0.3e-9
 REFERENCE_SETTLE = 10.0e-9
 PRESET_MINIMUM = 20
@@ -195,18 +190,6 @@ def comparator_run(corner, index, values, delays, presets):
     return phasecomp_bench.evaluate(data, corner.vdd, tests)
 
 
-def passive_factor(corner):
-    """The corner's rfac from its header, or None where the header does not set it as a number"""
-    match = re.search(r"(?i)\brfac\s*=\s*\{?\s*([-+0-9.eE]+)\s*\}?", pathlib.Path(corner.header).read_text())
-    if not match:
-        return None
-    try:
-        value = float(match.group(1))
-    except ValueError:
-        return None
-    return value if np.isfinite(value) and value > 0 else None
-
-
 def check_low_before_thresholds(fb_rise, fb_fall, cycles=CYCLES, least=SETTLED_LOW):
     """Raise where FB is low for less than least before a threshold test's rising edge"""
     for index, cycle in enumerate(cycles):
@@ -217,22 +200,19 @@ def check_low_before_thresholds(fb_rise, fb_fall, cycles=CYCLES, least=SETTLED_L
                                  f"{least / PS:.0f} ps")
 
 
-def searches(rfac):
+def searches():
     """One bisection for each threshold and window side"""
     found = {}
-    for name, centre in CENTRES.items():
-        if rfac is None:
-            inside, outside = WIDE_BRACKETS["threshold" if name in THRESHOLDS else "window"]
-        else:
-            inside, outside = centre * rfac - HALF_WIDTH, centre * rfac + HALF_WIDTH
+    for name in THRESHOLDS + FB_WINDOWS + CROSSING_WINDOWS:
+        bracket = BRACKETS["threshold" if name in THRESHOLDS else "window"]
         # The rising windows' skew tests count against the late search as well
-        found[name] = Bisection(name, inside, outside, limit=3 * RUN_LIMIT if name == "late_2g0" else RUN_LIMIT)
+        found[name] = Bisection(name, *bracket, limit=3 * RUN_LIMIT if name == "late_2g0" else RUN_LIMIT)
     return found
 
 
-def search_runs(corner, delays, presets, rfac=None):
+def search_runs(corner, delays, presets):
     """Bisect every threshold and window side at 2.0 GHz, all of them in each run"""
-    active = searches(rfac)
+    active = searches()
     corrections = {name: 0.0 for name in active}
     for index in range(RUN_LIMIT):
         if all(search.done() for search in active.values()):
@@ -313,7 +293,7 @@ def reference_presets(corner):
     # Let the reference settle
     text = outbuf_deck(corner, "offset steps, reference settling", "{vdd}", clock, selects,
                        node_presets(corner, "ramp.raw", SUPPLY_RAMP))
-    text += deck.control(["set filetype=ascii", f"tran 1p {REFERENCE_SETTLE:.4g} 0 100p", "write reference.raw"],
+    text += deck.control(["set filetype=ascii", f"tran 1p {REFERENCE_SETTLE:.4g} 0 10p", "write reference.raw"],
                          noopiter=False)
     run_deck(corner, "fit_outbuf_reference", text)
 
@@ -357,9 +337,7 @@ def fit_phasecomp(corner):
     presets += phasecomp_bench.rest(corner, presets)
 
     # Search the thresholds and windows
-    rfac = passive_factor(corner)
-    log("brackets " + (f"centred for rfac {rfac:g}" if rfac else "over the whole range, as the header sets no rfac"))
-    found = search_runs(corner, delays, presets, rfac)
+    found = search_runs(corner, delays, presets)
     for name, search in found.items():
         low, high = search.span()
         log(f"{name}: {low:.1f}..{high:.1f} ps in {search.tests} tests")

@@ -120,70 +120,47 @@ BOUNDARIES = {"late_2g0": 31.3, "early_2g0": 28.9, "rise_early": 52.7, "rise_lat
               "fall_late": 50.9, "pr_early": 53.1, "pr_late": 49.2, "pf_early": 50.9, "pf_late": 42.3}
 
 
-def fake_run(placement_error, scale=1.0, shift=0.0):
+def fake_run(placement_error, scale=1.0):
     """A comparator whose boundaries are known, its edges off their programmed times by a fixed error"""
     def run(corner, index, values, delays, presets):
         found = {}
         for name, value in values.items():
             offset = value / PS + placement_error
-            found[name] = (offset, phasecomp_bench.magnitude(name, offset) < BOUNDARIES[name] * scale + shift)
-        found["rise_early_skew"] = (33.0 * scale + shift, False)
+            found[name] = (offset, phasecomp_bench.magnitude(name, offset) < BOUNDARIES[name] * scale)
+        found["rise_early_skew"] = (33.0 * scale, False)
         found["rise_late_skew"] = (90.0, False)
         return found
     return run
 
 
-@pytest.mark.parametrize("placement_error, rfac", [(0.0, None), (0.7, None), (-0.7, None), (0.3, 1.0), (0.3, 1.2)])
-def test_search_runs_find_every_boundary(monkeypatch, placement_error, rfac):
-    print(f"searches over fake runs, edges {placement_error} ps off, rfac {rfac}")
+@pytest.mark.parametrize("placement_error", [0.0, 0.5, -0.5])
+def test_search_runs_find_every_boundary(monkeypatch, placement_error):
+    print(f"searches over fake runs, edges {placement_error} ps off")
     runs = []
-    run = fake_run(placement_error, rfac or 1.0)
+    run = fake_run(placement_error)
 
     def counted(*args):
         runs.append(args[1])
         return run(*args)
 
     monkeypatch.setattr(fit, "comparator_run", counted)
-    found = fit.search_runs(None, {}, "", rfac)
+    found = fit.search_runs(None, {}, "")
     for name, boundary in BOUNDARIES.items():
         low, high = found[name].span()
-        assert low <= boundary * (rfac or 1.0) <= high, name
+        assert low <= boundary <= high, name
         assert high - low <= fit.RESOLUTION, name
-    assert len(runs) <= (4 if rfac else 5)
+    assert len(runs) <= 5
 
 
-@pytest.mark.parametrize("shift", [-6.0, 6.0])
-def test_search_runs_follow_boundaries_past_their_brackets(monkeypatch, shift):
-    print(f"searches over fake runs, every boundary {shift} ps off its centre")
-    monkeypatch.setattr(fit, "comparator_run", fake_run(0.3, shift=shift))
-    found = fit.search_runs(None, {}, "", 1.0)
+@pytest.mark.parametrize("scale", [0.75, 1.35])
+def test_search_runs_follow_boundaries_to_the_corners(monkeypatch, scale):
+    print(f"searches over fake runs, every boundary scaled by {scale}")
+    monkeypatch.setattr(fit, "comparator_run", fake_run(0.3, scale))
+    found = fit.search_runs(None, {}, "")
     for name, boundary in BOUNDARIES.items():
         low, high = found[name].span()
-        assert low <= boundary + shift <= high, name
+        assert low <= boundary * scale <= high, name
         assert high - low <= fit.RESOLUTION, name
-
-
-def test_passive_factor_from_the_header(tmp_path):
-    print("rfac from a corner header")
-    corner = FakeCorner(tmp_path)
-    corner.header = tmp_path / "corner.spice"
-    corner.header.write_text("* ss\n.param vdd=0.665 rfac=1.2 cfac=1.2 wfac=1\n")
-    assert fit.passive_factor(corner) == pytest.approx(1.2)
-    corner.header.write_text("* ss\n.param vdd=0.665 rfac={0.8}\n")
-    assert fit.passive_factor(corner) == pytest.approx(0.8)
-
-
-def test_passive_factor_missing_or_garbled(tmp_path):
-    print("rfac missing or garbled")
-    corner = FakeCorner(tmp_path)
-    corner.header = tmp_path / "corner.spice"
-    corner.header.write_text("* tt\n.param vdd=0.7 cfac=1.0\n")
-    assert fit.passive_factor(corner) is None
-    corner.header.write_text("* tt\n.param rfac=-1\n")
-    assert fit.passive_factor(corner) is None
-    corner.header = tmp_path / "missing.spice"
-    with pytest.raises(OSError):
-        fit.passive_factor(corner)
 
 
 def test_search_runs_fail_on_a_boundary_out_of_reach(monkeypatch):
@@ -206,7 +183,7 @@ def plan_edges(side):
     """FB edges of the fit's cycles with every window side at side ps and the thresholds at 35 ps"""
     delays = {"ckp_rise": 15e-12, "ckp_fall": 16e-12, "cki_rise": 168e-12, "cki_fall": 418e-12, "pulse": 9e-12}
     values = {name: phasecomp_bench.magnitude(name, 1.0) * (35.0 if name in fit.THRESHOLDS else side) * PS
-              for name in fit.CENTRES}
+              for name in fit.THRESHOLDS + fit.FB_WINDOWS + fit.CROSSING_WINDOWS}
     return phasecomp_bench.plan(fit.CYCLES, values, delays)
 
 
@@ -222,7 +199,7 @@ def test_bench_order_fails_the_low_pulse_check_at_ss_cold():
     print("cycle plan, the bench's nominal order at ss_cold")
     delays = {"ckp_rise": 15e-12, "ckp_fall": 16e-12, "cki_rise": 168e-12, "cki_fall": 418e-12, "pulse": 9e-12}
     values = {name: phasecomp_bench.magnitude(name, 1.0) * (35.0 if name in fit.THRESHOLDS else 57.0) * PS
-              for name in fit.CENTRES}
+              for name in fit.THRESHOLDS + fit.FB_WINDOWS + fit.CROSSING_WINDOWS}
     fb_rise, fb_fall = phasecomp_bench.plan(phasecomp_bench.NOMINAL, values, delays)[2:4]
     with pytest.raises(deck.BenchError):
         fit.check_low_before_thresholds(fb_rise, fb_fall, phasecomp_bench.NOMINAL)
@@ -235,9 +212,9 @@ def fake_fit(monkeypatch, pr_side, pf_side):
     monkeypatch.setattr(fit.phasecomp_bench, "settle", lambda corner: (delays, ""))
     monkeypatch.setattr(fit.phasecomp_bench, "rest", lambda corner, presets: "")
 
-    def searches(corner, delays, presets, rfac):
+    def searches(corner, delays, presets):
         found = {}
-        for name in list(fit.THRESHOLDS) + list(fit.FB_WINDOWS) + list(fit.CROSSING_WINDOWS):
+        for name in fit.THRESHOLDS + fit.FB_WINDOWS + fit.CROSSING_WINDOWS:
             middle = pr_side if name.startswith("pr") else pf_side if name.startswith("pf") else 40.0
             search = fit.Bisection(name, 20.0, 60.0)
             search.update(middle - 1.0, True)
@@ -248,7 +225,6 @@ def fake_fit(monkeypatch, pr_side, pf_side):
     monkeypatch.setattr(fit, "search_runs", searches)
     rise, fall = np.array([47.0, 46.0, 45.0, 44.0]) * PS, np.array([49.0, 48.0, 47.0, 46.0]) * PS
     monkeypatch.setattr(fit, "offset_steps", lambda corner: (rise, fall))
-    monkeypatch.setattr(fit, "passive_factor", lambda corner: 1.0)
 
 
 class FakeCorner:
