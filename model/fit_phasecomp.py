@@ -29,15 +29,10 @@ RUN_LIMIT = 7
 TOLERANCE = "reltol=3e-3"
 STEP = "tran 1p {stop:.4g} 0 4p"
 
-# Offset steps: the reference settles with the clock stopped, and the steps are read from that state
-# with the clock running. Time steps of 20 ps or more lost the time step at CLK_IN's receiver 20 ps
-# into the supply ramp at tt and into the settling at ss, so the ramp runs alone with 5 ps steps
-# and the settling goes on from its end with 10 ps steps.
-SUPPLY_RAMP = 0.3e-9
-REFERENCE_SETTLE = 10.0e-9
-PRESET_MINIMUM = 20
-FIRST_CHANGE = 3 * deck.PERIOD
-OUTBUF_STEP = "tran 1p {stop:.6g} 0 4p"
+# Offset steps: the bench's supply ramp, running clock and 2 ps time step, with the steps added one
+# at a time from its first change. Steps of 3 and 4 ps lost ngspice's time step at CLK_IN at
+# ff_cold, and so did settling the reference with the clock stopped at ff.
+OUTBUF_STEP = "tran 1p {stop:.6g} 0 2p"
 
 # Four cycles carry one test of every search: the thresholds and the rising windows on the rising
 # FB edge, the falling windows on the falling one, and the crossing windows on PR or PF. The bench's
@@ -263,55 +258,17 @@ def outbuf_deck(corner, title, supply, clock, offsets, presets=""):
     return text + f"cload clkout 0 {outbuf_bench.ROOT_LOAD}\n" + presets
 
 
-def node_presets(corner, raw, at, skip=()):
-    """Initial conditions of every node that no source drives and skip does not name, from an ASCII
-    raw file"""
-    nodes = deck.read_ascii_raw(corner.folder / raw, at)
-    driven = {"time", "vdd", "vob", "clk_in_src"} | {f"offs{pin}" for pin in range(outbuf_bench.STEPS)}
-    lines = []
-    for name, value in nodes.items():
-        node = name[2:-1] if name.startswith("v(") else name
-        if node in driven or node in skip or node.startswith(tuple(f"{item}." for item in skip)):
-            continue
-        if "#" not in node and not node.startswith("i("):
-            lines.append(f".ic v({node})={value:.6g}")
-    if len(lines) < PRESET_MINIMUM:
-        raise BenchError(f"{raw} gave too few preset nodes")
-    return "\n".join(lines) + "\n"
-
-
-def reference_presets(corner):
-    """Node voltages of outbuf with its reference settled and the clock stopped low"""
-    clock = "vclk clk_in_src 0 0\nrvclk clk_in_src clk_in 50\n"
-    selects = "".join(f"voffs{pin} offs{pin} 0 0\n" for pin in range(outbuf_bench.STEPS))
-
-    # Ramp the supplies, as the operating point at full supply can converge falsely at ff_cold
-    text = outbuf_deck(corner, "offset steps, supply ramp", "pwl(0 0 50p {vdd})", clock, selects)
-    text += deck.control(["set filetype=ascii", f"tran 1p {SUPPLY_RAMP:.4g} 0 5p", "write ramp.raw"], noopiter=False)
-    run_deck(corner, "fit_outbuf_ramp", text)
-
-    # Let the reference settle
-    text = outbuf_deck(corner, "offset steps, reference settling", "{vdd}", clock, selects,
-                       node_presets(corner, "ramp.raw", SUPPLY_RAMP))
-    text += deck.control(["set filetype=ascii", f"tran 1p {REFERENCE_SETTLE:.4g} 0 10p", "write reference.raw"],
-                         noopiter=False)
-    run_deck(corner, "fit_outbuf_reference", text)
-
-    # Leave the receiver to the operating point, since the run starts with the clock high
-    return node_presets(corner, "reference.raw", REFERENCE_SETTLE, skip=("clk_in", "ckp", "ckn", "xin"))
-
-
 def offset_steps(corner, period=deck.PERIOD):
     """The four offset steps on each edge, added one at a time"""
-    presets = reference_presets(corner)
     interval = 3 * period
     counts = list(range(1, outbuf_bench.STEPS + 1))
-    times = [FIRST_CHANGE + index * interval for index in range(len(counts))]
+    times = [outbuf_bench.START + index * interval for index in range(len(counts))]
     stop = float(f"{times[-1] + interval:.6g}")
-    text = outbuf_deck(corner, "offset steps", "{vdd}", deck.clock_source("clk_in", period=period),
-                       outbuf_bench.offset_sources(times, counts), presets)
+    # Ramp the supplies, as the operating point at full supply can converge falsely at ff_cold
+    text = outbuf_deck(corner, "offset steps", "pwl(0 0 50p {vdd})", deck.clock_source("clk_in", period=period),
+                       outbuf_bench.offset_sources(times, counts))
     text += deck.control([OUTBUF_STEP.format(stop=stop), "linearize v(ckp) v(clkout)",
-                          "wrdata outbuf.txt v(ckp) v(clkout)"], options=[TOLERANCE])
+                          "wrdata outbuf.txt v(ckp) v(clkout)"], noopiter=False, options=[TOLERANCE])
     run_deck(corner, "fit_outbuf", text)
     data = deck.read_table(corner.folder / "outbuf.txt", ["v(ckp)", "v(clkout)"])
     t = data["time"]
