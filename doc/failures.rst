@@ -798,3 +798,31 @@ Time step lost at ff and ff_cold
    at ff_cold then stopped one part in 10^16 short of a stop time, because the run's stop condition
    was written to 6 digits. Fix: stop times to 12 digits, and a reached time within 0.1 ps of the
    stop counts as there, since ngspice prints the time to 7 digits.
+
+Phase comparator fit
+--------------------
+
+Fit over its 90 s of ngspice
+   The fit reads both thresholds, the six NEAR window sides and the four offset steps at 2.0 GHz.
+   Built from the bench's functions as they are, with every search bisected over a wide range in
+   four-cycle runs and the offset steps from the outbuf bench's deck, it took 231 s at tt: five
+   comparator runs of 19 to 25 s and 102 s for the offset steps. Second attempt: a relative
+   tolerance of 3e-3 in the comparator runs (1.5 times as fast, delay-chain edges moved under
+   0.1 ps), brackets of 14 ps centred on the tt sides scaled by rfac, so three runs sufficed at
+   ss_cold, and the output buffer's reference settled with the clock stopped before the steps were
+   read with 4 ps time steps; 124 s of ngspice CPU at ss_cold beside a load of 16 on 8 cores. It
+   failed at ss, where the falling window sits 12 ps late of its CKI edge (sides 38.1 to 39.8 ps
+   early and 68.1 to 69.5 ps late), so two searches left their brackets and ran out of runs. The
+   stopped-clock settling lost ngspice's time step at CLK_IN at ss and ff, and so did the steps'
+   deck with 3 or 4 ps time steps at ff_cold. Third attempt, kept: brackets that span the corners,
+   five runs, and the offset steps from the bench's ramped deck with 2 ps steps, four changes three
+   periods apart. At ss_cold, on a load of about 4, it took 144 s of CPU, 86 s of them in the
+   comparator and 58 s in the offset steps; at tt, on a load of 6 to 9, 193 s. Not fixed: the
+   reference's start-up keeps the offset steps' deck at 16 ns of 2 ps steps.
+
+Early threshold test after a short low pulse
+   The bench's nominal cycle order puts the early test right after a falling window test, which at
+   ss_cold leaves FB low for 113 to 120 ps before it, under the 140 ps the bench asks before a
+   threshold test. Fix in the fit: the early test follows the late test's cycle at 50 % duty (180 ps
+   low at ss_cold). With brackets of 14 ps the early threshold at ss_cold read 35.4 to 37.2 ps in
+   either order, so the short pulse did not move it there.
