@@ -169,7 +169,7 @@ def own_folder(corner):
 
 
 def comparator_run(corner, index, values, delays, presets):
-    """One run of the bench's four nominal cycles, its tests and their results"""
+    """One four-cycle run, its tests and their results"""
     clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_rise, tests, stop = phasecomp_bench.plan(
         CYCLES, values, delays)
     check_low_before_thresholds(fb_rise, fb_fall)
@@ -249,13 +249,14 @@ def search_runs(corner, delays, presets):
     return active
 
 
-def outbuf_deck(corner, title, supply, clock, offsets, presets=""):
-    """The outbuf bench's circuit with the given supply level, clock, offset selects and presets"""
-    text = corner.preamble(title) + f"vdd vdd 0 {supply}\nvob vob 0 {supply}\n" + clock
-    text += "xin clk_in ckp ckn vdd 0 inbuf\ncckn ckn 0 1.5f\n" + offsets
-    text += "xbias vbn vbp vcm vwl vwh vdd 0 bias\n"
+def outbuf_deck(corner, period, times, counts):
+    """The outbuf bench's circuit, its step counts changed at the given times"""
+    # Ramp the supplies, as the operating point at full supply can converge falsely at ff_cold
+    text = corner.preamble("offset steps") + "vdd vdd 0 pwl(0 0 50p {vdd})\nvob vob 0 pwl(0 0 50p {vdd})\n"
+    text += deck.clock_source("clk_in", period=period) + "xin clk_in ckp ckn vdd 0 inbuf\ncckn ckn 0 1.5f\n"
+    text += outbuf_bench.offset_sources(times, counts) + "xbias vbn vbp vcm vwl vwh vdd 0 bias\n"
     text += "xob ckp offs0 offs1 offs2 offs3 clkout vbn vbp vob 0 outbuf\n"
-    return text + f"cload clkout 0 {outbuf_bench.ROOT_LOAD}\n" + presets
+    return text + f"cload clkout 0 {outbuf_bench.ROOT_LOAD}\n"
 
 
 def offset_steps(corner, period=deck.PERIOD):
@@ -264,9 +265,7 @@ def offset_steps(corner, period=deck.PERIOD):
     counts = list(range(1, outbuf_bench.STEPS + 1))
     times = [outbuf_bench.START + index * interval for index in range(len(counts))]
     stop = float(f"{times[-1] + interval:.6g}")
-    # Ramp the supplies, as the operating point at full supply can converge falsely at ff_cold
-    text = outbuf_deck(corner, "offset steps", "pwl(0 0 50p {vdd})", deck.clock_source("clk_in", period=period),
-                       outbuf_bench.offset_sources(times, counts))
+    text = outbuf_deck(corner, period, times, counts)
     text += deck.control([OUTBUF_STEP.format(stop=stop), "linearize v(ckp) v(clkout)",
                           "wrdata outbuf.txt v(ckp) v(clkout)"], noopiter=False, options=[TOLERANCE])
     run_deck(corner, "fit_outbuf", text)
