@@ -832,10 +832,14 @@ Apparent capacitance of an integrating node
    the mid-level slopes (103.2 fF at tt), and the AC peak is kept as a check.
 
 Operating point of the frozen holds
-   The static deck of five holds and their detectors found no operating point (timestep too small
-   at ``vbn``). Fix: ``.nodeset`` of the reference from its own operating point. The 10 Gohm shunt
-   of the whole-core decks is left out there, since it would draw 35 pA from a held node, twice the
-   leakage being measured.
+   The static deck of five holds and their detectors found no operating point at tt without a
+   ``.nodeset`` of the reference, and at ff_cold it failed again (timestep too small at ``vbn``)
+   when the leakage copies' input levels moved by 5 uV. The 10 Gohm shunt of the whole-core decks
+   gave an operating point but read 226 pA of leakage at tt against 15.5 pA without it, since it
+   also loads the devices' internal nodes beside the held node. Fix: the leakage copies run in a
+   deck of their own and are read at the first point of a transient, whose operating point holds
+   the reference at its own levels, as the hold bench's drift run does. With abstol at 0.1 pA the
+   three levels read 18.4 to 18.6 pA at ff_cold.
 
 Corrector not settled at ss and ss_cold
    After 28 periods from its operating point, as the integrator bench's corrector run takes, CKI's

@@ -25,9 +25,9 @@ DUTIES = (0.45, 0.50, 0.55)
 
 # receivers
 # From its operating point the corrector brings CKI within 0.1 % of 50 % in about 20 periods at tt
-# and 26 at ss_cold, where its duty still moves by about 5e-5 a period at 36. That bounds the
-# resolution of the duty errors.
-RECEIVER_PERIODS = 36
+# and 26 at ss_cold, and at ss its duty still moved by 2e-4 a period at 36. The last periods' drift
+# bounds the resolution of the duty errors.
+RECEIVER_PERIODS = 44
 RECEIVER_WINDOW = 6
 DUTY_SETTLED = 5e-4
 
@@ -64,6 +64,7 @@ CAP_FLATNESS = 0.05
 HOLD_SWEEP = (1e3, 1e13)
 HOLD_TIE = "1g"
 TAIL_SHARE = 0.01
+LEAK_TRANSIENT = "tran 1p 2p 0 1p"
 KTC_RANGE = (0.5, 2.0)
 
 # trims: (time in periods, latency code, offset code), signs changed through zero as the calibration does
@@ -383,13 +384,13 @@ def receiver_run(corner):
     data = deck.read_table(corner.folder / "fitint_receivers.txt", vectors)
     t = data["time"]
 
-    # duty and lag
+    # measure duty and lag
     errors = {duty: duty_error(t, data[f"v(cki{receiver_tag(duty)})"], corner.vdd, t[0], t[-1]) for duty in DUTIES}
     lag = clock_lag(t, data["v(clk_in)"], data["v(cki)"], corner.vdd)
     rising = measure.edge_times(t, data["v(cki)"], corner.vdd, +1)
     phase = float(rising[-1] % PERIOD)
 
-    # presets of the 50 % receiver
+    # keep the 50 % receiver's state
     lines = []
     for key, value in deck.read_ascii_raw(corner.folder / "fitint_receivers.raw", stop).items():
         node = key[2:-1] if key.startswith("v(") else key
@@ -435,7 +436,7 @@ def integrator_deck(corner, title, name, presets, band, stop, vectors, kick=None
         text += f"vkick kick 0 pwl(0 0 {kick:.6g} 0 {kick + deck.EDGE:.6g} {{vdd}})\nckick kick c3 {KICK_CAP}\n"
         text += f"ctwin c1 0 {KICK_CAP}\n"
     text += presets
-    # the 10 Gohm shunt of the whole-core decks gives the operating point at ff_cold
+    # The 10 Gohm shunt of the whole-core decks gives the operating point at ff_cold.
     text += deck.control([f"tran 1p {stop:.6g} 0 1.9p", f"wrdata {name}.txt " + " ".join(vectors)], shunt=True)
     with ngspice_time(name):
         deck.simulate(corner, name, text)
@@ -481,7 +482,7 @@ def band_sweep(corner, receiver):
         deck.simulate(corner, "fitint_sweep", text)
     data = deck.read_table(corner.folder / "fitint_sweep.txt", vectors)
 
-    # drift-free swing over the last periods
+    # read drift-free swings over the last periods
     t = data["time"]
     reach = PERIOD / 4
     start = stop - SWING_PERIODS * PERIOD
@@ -513,7 +514,7 @@ def step_run(corner, receiver, phase, band):
     if rising.size < OBSERVE_PERIODS:
         raise BenchError("CKI does not toggle in the step run")
 
-    # servo response
+    # fit the servo response
     difference = data["v(c3)"] - data["v(c1)"]
     size = integrator_bench.jump(t, difference, kick, deck.EDGE)
     after = rising[rising > kick]
@@ -526,7 +527,7 @@ def step_run(corner, receiver, phase, band):
     log(f"step {size * 1e3:+.2f} mV: overshoot {overshoot:.1f} %, settles in {settle} periods, "
         f"tau {tau * 1e12:.0f} ps, ring {omega / (2 * np.pi) * 1e-6:.0f} MHz, misfit {misfit * 100:.1f} %")
 
-    # settled shape of C1 over the last whole periods
+    # take C1's settled shape
     starts = rising[-SHAPE_PERIODS - 1:]
     shape, swing = period_shape(t, data["v(c1)"], starts)
     means = integrator_bench.period_means(t, data["v(c1)"], starts)
@@ -535,10 +536,10 @@ def step_run(corner, receiver, phase, band):
     log(f"C1 at band {band}: swing {swing * 1e3:.1f} mV, mid-level {offset * 1e3:+.2f} mV from vcm, "
         f"moving {np.ptp(means) * 1e3:.2f} mV over the last periods")
 
-    # ramp slopes at the mid-level
+    # measure the mid-level slopes
     slope = crossing_slopes(t[chosen], data["v(c1)"][chosen], float(np.mean(means)))
 
-    # lag after the kick, where the corrector has taken up its load
+    # read the lag once the corrector carries its load
     late = t >= after[0]
     lag = clock_lag(t[late], data["v(clk_in)"][late], data["v(cki)"][late], corner.vdd)
     return {"tau": tau, "omega": omega, "overshoot": overshoot / 100, "settle": settle, "shape": shape,
@@ -584,7 +585,7 @@ def static_integrator(corner, band, vcm):
     except KeyError as error:
         raise BenchError(f"no steered current {error} in the static run") from error
 
-    # current noise of each state, then as the node sees it over a period
+    # average both states' current noise
     spectra = {}
     for state in STATES:
         spectrum = deck.read_table(corner.folder / f"fitint_noise_{state}.txt", ["onoise_spectrum"])
@@ -602,7 +603,7 @@ def static_integrator(corner, band, vcm):
         log(f"CKI {state}: {steered[state] * 1e6:.1f} uA steered, white {level:.3g} A^2/Hz, flicker corner "
             f"{knee * 1e-6:.1f} MHz")
 
-    # capacitance of each state
+    # read each state's capacitance
     admittance = deck.read_table(corner.folder / "fitint_admittance.txt", ["y_high", "y_low"])
     caps = {state: peak_capacitance(admittance["time"], admittance[f"y_{state}"]) for state in STATES}
     log(f"C1 apparent capacitance at its peak {caps['high'] * 1e15:.2f} fF with CKI high, "
@@ -618,37 +619,38 @@ def reference_lines(reference, command):
                    if "#" not in node and (node.startswith("xbias.") or node in supply.BIAS_NETS))
 
 
-def hold_run(corner, reference, swing):
-    """Held capacitance, tracking noise and leakage of holds as frozen in the core, each beside its detector"""
+def hold_copies(corner, reference, title, copies, nodeset=True):
+    """Deck of holds beside their detectors, each as (input level, frozen) by name"""
     vcm = reference["vcm"]
-    text = corner.preamble("holds, static") + "vdd vdd 0 {vdd}\n" + hold_bench.OP_OPTION
-    text += f"xbias vbn vbp vcmx vwl vwh vdd 0 bias\nvref ref 0 {vcm:.6g}\n" + reference_lines(reference, ".nodeset")
+    text = corner.preamble(title) + "vdd vdd 0 {vdd}\n" + hold_bench.OP_OPTION
+    text += f"xbias vbn vbp vcmx vwl vwh vdd 0 bias\nvref ref 0 {vcm:.6g}\n"
+    text += reference_lines(reference, ".nodeset") if nodeset else ""
     nets = ["vbn", "vbp", "vcmx", "vwl", "vwh"]
-    levels = {"low": vcm - swing / 2, "mid": vcm, "high": vcm + swing / 2}
-    copies = {"track": (vcm, "0"), "cap": (vcm, "vdd")}
-    copies.update({f"leak_{name}": (level, "vdd") for name, level in levels.items()})
     for name, (level, frozen) in copies.items():
         text += f"vin_{name} in_{name} 0 {level:.6g}\n"
         text += f"xh_{name} in_{name} out_{name} {frozen} {frozen} {hold_bench.FIXED_PLATES} vbn vdd 0 hold\n"
         text += f"xd_{name} ref out_{name} 0 {frozen} 0 p_{name} f_{name} vbn vdd 0 detector\n"
         nets += [f"out_{name}", f"p_{name}", f"f_{name}"]
-    text += f"rtie_cap out_cap ref {HOLD_TIE} noisy=0\niac_cap 0 out_cap dc 0 ac 1\n"
-    text += "".join(f"vheld_{name} out_leak_{name} 0 {vcm:.6g}\n" for name in levels) + PROBE_SOURCE
-    text += supply.wire_loads(nets)
-    lines = ["op", "print " + " ".join(f"i(vheld_{name})" for name in levels),
-             f"noise v(out_track) vprobe dec 20 {HOLD_SWEEP[0]:g} {HOLD_SWEEP[1]:g}", "setplot noise1",
+    return text + supply.wire_loads(nets)
+
+
+def hold_run(corner, reference, swing):
+    """Held capacitance, tracking noise and leakage of holds as frozen in the core, each beside its detector
+
+    The leakage copies run apart, since the five holds in one deck found no operating point at
+    ff_cold for some input levels.
+    """
+    vcm = reference["vcm"]
+    text = hold_copies(corner, reference, "holds, noise and capacitance", {"track": (vcm, "0"), "cap": (vcm, "vdd")})
+    text += f"rtie_cap out_cap ref {HOLD_TIE} noisy=0\niac_cap 0 out_cap dc 0 ac 1\n" + PROBE_SOURCE
+    lines = [f"noise v(out_track) vprobe dec 20 {HOLD_SWEEP[0]:g} {HOLD_SWEEP[1]:g}", "setplot noise1",
              "wrdata fitint_hold_noise.txt onoise_spectrum",
              f"ac dec 20 {CAP_BAND[0] / 10:g} {CAP_BAND[1] * 10:g}", "let y_cap = imag(1/v(out_cap))",
              "wrdata fitint_hold_admittance.txt y_cap"]
-    with ngspice_time("holds, static"):
-        output = deck.simulate(corner, "fitint_holds", text + deck.control(lines, klu=False))
-    currents = supply.node_values(output)
-    try:
-        leaks = {name: currents[f"i(vheld_{name})"] for name in levels}
-    except KeyError as error:
-        raise BenchError(f"no leakage current {error} in the hold run") from error
+    with ngspice_time("holds, noise and capacitance"):
+        deck.simulate(corner, "fitint_holds", text + deck.control(lines, klu=False))
 
-    # sampled noise over the whole band
+    # integrate the tracking noise
     spectrum = deck.read_table(corner.folder / "fitint_hold_noise.txt", ["onoise_spectrum"])
     frequency, density = spectrum["time"], spectrum["onoise_spectrum"] ** 2
     total = integrate_density(frequency, density)
@@ -657,6 +659,25 @@ def hold_run(corner, reference, swing):
         raise BenchError(f"the tracking noise goes on past {frequency[-1]:.3g} Hz ({tail / total * 100:.1f} % left)")
     admittance = deck.read_table(corner.folder / "fitint_hold_admittance.txt", ["y_cap"])
     cap = capacitance(admittance["time"], admittance["y_cap"])
+
+    # read the leakage into frozen holds
+    levels = {"low": vcm - swing / 2, "mid": vcm, "high": vcm + swing / 2}
+    copies = {f"leak_{name}": (level, "vdd") for name, level in levels.items()}
+    text = hold_copies(corner, reference, "holds, leakage", copies, nodeset=False)
+    text += "".join(f"vheld_{name} out_leak_{name} 0 {vcm:.6g}\n" for name in levels)
+    # The default abstol of 1 pA left the three currents 0.5 pA apart at ff_cold. At 0.01 pA the
+    # transient lost its time step, so it is 0.1 pA.
+    # A plain operating point of these holds failed at ff_cold for some input levels. The first point
+    # of a transient is the operating point with the reference held at its own, which converges.
+    text += ".option abstol=1e-13\n" + reference_lines(reference, ".ic")
+    lines = [LEAK_TRANSIENT, "print " + " ".join(f"i(vheld_{name})[0]" for name in levels)]
+    with ngspice_time("holds, leakage"):
+        output = deck.simulate(corner, "fitint_leak", text + deck.control(lines, klu=False))
+    currents = supply.node_values(output)
+    try:
+        leaks = {name: currents[f"i(vheld_{name})[0]"] for name in levels}
+    except KeyError as error:
+        raise BenchError(f"no leakage current {error} in the hold run") from error
     return {"cap": cap, "ktc": float(np.sqrt(total)), "leaks": leaks}
 
 
@@ -698,20 +719,20 @@ def fit_integrator(corner=None):
     CPU_LEDGER.clear()
     log(f"corner {corner.name}, vdd {corner.vdd}, {temperature:g} C")
 
-    # reference levels
+    # read the reference levels
     reference = reference_point(corner)
     log(f"vcm {reference['vcm'] * 1e3:.1f} mV, window {reference['vwl'] * 1e3:.1f} to {reference['vwh'] * 1e3:.1f} mV")
 
-    # receivers at three input duties
+    # run the receivers at three duties
     duty_errors, receiver_lag, phase, receiver = receiver_run(corner)
     log("CKI duty error " + ", ".join(f"{duty:.2f}: {error * 100:+.3f} %" for duty, error in duty_errors.items()))
 
-    # band swings and the band the band search picks
+    # sweep the bands and pick one
     swept = band_sweep(corner, receiver)
     band, _ = deck.pick_band(swept[deck.PROBE_BAND])
     log(f"band {band} picked from band {deck.PROBE_BAND}'s {swept[deck.PROBE_BAND] * 1e3:.1f} mV")
 
-    # servo step, shape and slopes at that band
+    # kick the servo at that band
     step = step_run(corner, receiver, phase, band)
     fitted, departures = band_fit(list(swept), list(swept.values()))
     scale = step["swing"] / fitted[band]
@@ -719,13 +740,13 @@ def fit_integrator(corner=None):
     log("departure from band_gain " + ", ".join(f"band {b}: {d * 100:+.1f} %" for b, d in departures.items())
         + f"; sweep scaled by {scale:.4f} to the settled swing")
 
-    # noise and capacitance of an integrating node
+    # measure an integrating node
     static = static_integrator(corner, band, reference["vcm"])
     integrating_cap = sum(static["steered"].values()) / (step["slope"][+1] + step["slope"][-1])
     log(f"integrating capacitance {integrating_cap * 1e15:.2f} fF from the steered currents and mid-level "
         f"slopes, white noise {static['white']:.3g} A^2/Hz, flicker corner {static['corner'] * 1e-6:.1f} MHz")
 
-    # holds
+    # measure the holds
     holds = hold_run(corner, reference, step["swing"])
     thermal = BOLTZMANN * (temperature + ZERO_CELSIUS)
     ratio = holds["ktc"] ** 2 * holds["cap"] / thermal
@@ -734,7 +755,7 @@ def fit_integrator(corner=None):
     if not KTC_RANGE[0] <= ratio <= KTC_RANGE[1]:
         raise BenchError(f"the sampled noise is {ratio:.2f} of kT/C")
 
-    # trim steps
+    # read the trim steps
     steps = trim_run(corner, reference)
     latency = steps[1]["latency"] + steps[0]["latency"]
     offset = steps[1]["offset"] + steps[0]["offset"]
