@@ -841,14 +841,25 @@ No operating point for the detector noise run at ss_cold
    ``vbn``. Fix: gmin stepping with the 10 GΩ shunt of the whole-core decks, which adds well under
    a femtoampere per root hertz to any node.
 
-Time step lost in the freeze run at ff and ff_cold
-   With trapezoidal integration the freeze run stopped with "timestep too small" at ff_cold (on
-   ``fb`` as the holds froze) and the replica run at ff (on ``clk_in``). Gear integration, which
-   the auto-zero bench takes, ran the replica run at ff, but the freeze run at ff_cold still lost
-   its step at 2.5 ps. Fix: Gear integration in both runs, and a run that loses its step is made
-   once more at 1 ps, which took 20 s at ff_cold against 10 to 15 s at 2.5 ps elsewhere.
+Time step lost in the timing fit's runs
+   With trapezoidal integration the replica run stopped with "timestep too small" at ff (on
+   ``clk_in`` at 2.78 ns) and the freeze run at ff_cold (on ``fb`` as the holds froze). Gear
+   integration, which the auto-zero bench takes, did not help: the replica run then lost its step
+   at tt (2.81 ns) and ss_cold (3.84 ns), each time at an edge of the mux output, which drove
+   outbuf's 2-fin input stage with nothing behind it; rerun at 1 ps the replica run took 94 s at tt.
+   The freeze run's loss came as frz_r rose into the trims' stand-in inverters, which likewise
+   drove nothing. Fix: the mux output carries outbuf's whole input buffer and the first step's
+   gate, and each stand-in inverter the gate of the trim's next stage, after which the replica run
+   ran at 2.5 ps in 35 s at tt and the freeze run in 12 s at ff_cold. Both runs keep Gear
+   integration, and a run that still loses its step is made once more at 1 ps.
 
-No operating point for outbuf alone at ff_cold
-   The outbuf run of the timing fit found no operating point at ff_cold (trouble at ``vbn``), as
-   the outbuf bench warns for a start at full supply. Fix: the reference starts from the voltages
-   of the settling run at the working band and outbuf from its rest run.
+No operating point for outbuf alone at ss_cold and ff_cold
+   The outbuf run of the timing fit found no operating point at ss_cold and ff_cold (trouble at
+   ``vbn``), as the outbuf bench warns for a start at full supply, and outbuf added to the freeze
+   run broke that run's operating point at ss_cold as well. With outbuf's presets from its 300 ps
+   rest run the operating point was found, but CLKOUT stopped low after its first edge: each step
+   holds its direct path off until pulses have passed the steps ahead of it, which is why CLKOUT
+   starts only about 3 ns into the loop run. Fix: the reference starts from the voltages of the
+   settling run at the working band, and outbuf from its rest run with its local reference lines
+   at vbn and vbp and every step's select flops cleared, as offs low leaves them. CLKOUT then
+   follows from the first edge (98.0 ps rising at ss_cold).

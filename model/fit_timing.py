@@ -22,6 +22,10 @@ NODE_CAP = "64f"
 HELD_CAP = "24f"
 # gate of one detector input where a run leaves the detector out, half the supply bench's 1 fF for two
 DETECTOR_GATE = "0.5f"
+# the next stage in the trim behind its first inverter on frz and slope, five fins of gate
+TRIM_STAGE = "0.5f"
+# the first offset step's 22 fins of gate, behind outbuf's input buffer where the replica run ends
+STEP_GATE = "2f"
 STEP = 2.5e-12
 # Trapezoidal integration lost the time step at ff and ff_cold as the freeze moved the holds, as
 # in the auto-zero bench. Gear's rule at 2.5 ps still lost it in the freeze run at ff_cold, which
@@ -35,6 +39,7 @@ BYPASS_FALL = 1.5e-9
 REPLICA_STOP = 3.9e-9
 MEASURED_CYCLES = 3
 OUTBUF_STOP = 1.6e-9
+OFFSET_STEPS = 4
 
 # Freeze run: ARM is sampled on the FB falling edge at 0.51 ns
 ARM_AT = 0.3e-9
@@ -233,7 +238,7 @@ def simulate_stepped(corner, name, text, stop):
             raise
         log(f"{name}: time step lost at {STEP / PS:.1f} ps after {time.time() - start:.0f} s, "
             f"run again at {FINE_STEP / PS:.1f} ps")
-        return deck.simulate(corner, name, text.replace(transient, f"tran 1p {stop:.4g} 0 {FINE_STEP:g}"))
+        return deck.simulate(corner, f"{name}_fine", text.replace(transient, f"tran 1p {stop:.4g} 0 {FINE_STEP:g}"))
 
 
 def wire_loads(nets):
@@ -295,7 +300,7 @@ def settled_sawtooth(corner, sawtooth, band):
 
 
 def replica_run(corner, sawtooth, band, presets):
-    """The sawtooth, its holds and the correction stage with ARM low, the mux loaded by outbuf's input
+    """The sawtooth, its holds and the correction stage with ARM low, the mux loaded by outbuf's input buffer
 
     BYP is high for the direct leg until BYPASS_FALL, then the mux takes the CLK_IN legs.
     """
@@ -314,13 +319,15 @@ def replica_run(corner, sawtooth, band, presets):
     text += ("vout out 0 0\nvpr pr 0 0\nvpf pf 0 0\n"
              "xcor ckp ckn cki h1 h4 vbn out pr pf active frz_f arm byp tripen trip2 clkmux d1 d2 d3 stop vdd 0 "
              "correction\n"
-             "Nobn clkmux_b clkmux 0 0 nmos_lvt l=20n nfin=2\nNobp clkmux_b clkmux vdd vdd pmos_lvt l=20n nfin=2\n")
+             "Nobn clkmux_b clkmux 0 0 nmos_lvt l=20n nfin=2\nNobp clkmux_b clkmux vdd vdd pmos_lvt l=20n nfin=2\n"
+             "Nob2n clkmux_bb clkmux_b 0 0 nmos_lvt l=20n nfin=6\nNob2p clkmux_bb clkmux_b vdd vdd pmos_lvt l=20n nfin=6\n"
+             f"cob clkmux_bb 0 {STEP_GATE}\n")
     text += supply.band_pins(band) + "vrst rstint 0 0\nvtripen tripen 0 {vdd}\n"
     text += "vtrip trip2 0 0\nvarm arm 0 0\nvactive active 0 0\nvfrz frz_f 0 0\n"
     text += (f"vbyp byp_drv 0 pwl(0 {{vdd}} {BYPASS_FALL:.4g} {{vdd}} {BYPASS_FALL + 20 * PS:.4g} 0)\n"
              "rbyp byp_drv byp 2k\ncbyp byp 0 2f\n")
     text += wire_loads(supply.RECEIVER_NETS + supply.BIAS_NETS + supply.SAWTOOTH_NETS
-                       + ["clkmux", "d1", "d2", "d3", "stop"])
+                       + ["clkmux", "clkmux_b", "clkmux_bb", "d1", "d2", "d3", "stop"])
     text += supply.preset_lines(presets) + strip_core(loop.correction_presets(corner))
     text += deck.control([f"tran 1p {REPLICA_STOP:.4g} 0 {STEP:g}", "wrdata replica.txt " + " ".join(REPLICA_VECTORS)],
                          shunt=True, options=GEAR)
@@ -381,14 +388,34 @@ def replica_figures(corner, data):
     return found
 
 
+def outbuf_start(corner, vbn, vbp):
+    """Outbuf's rest presets with its local reference lines and select flops where offs low leaves them
+
+    From the rest run alone each step holds its direct path off until pulses have passed the steps
+    ahead of it, and CLKOUT stays low for about 3 ns.
+    """
+    from model import run as loop
+
+    settled = {"taken": "0", "last": "0", "direct": "{vdd}", "xtake.m": "0", "xtake.mb": "{vdd}",
+               "xtake.s": "{vdd}", "xlast.m": "0", "xlast.mb": "{vdd}", "xlast.s": "{vdd}"}
+    chosen = {f"xob.xstep{step}.{node}": value for step in range(OFFSET_STEPS) for node, value in settled.items()}
+    chosen.update({"xob.vbn_local": f"{vbn:.6g}", "xob.vbp_local": f"{vbp:.6g}", "xob.local_n_mid": "{vdd}",
+                   "xob.local_p_mid": "{vdd}"})
+    rest = []
+    for line in strip_core(loop.outbuf_presets(corner, 0)).splitlines():
+        match = re.match(r"\.ic v\(([^)]+)\)", line)
+        if match and match.group(1) not in chosen:
+            rest.append(line)
+    return "\n".join(rest + [f".ic v({node})={value}" for node, value in chosen.items()]) + "\n"
+
+
 def outbuf_run(corner, presets):
     """Outbuf with no offset step into the root's load, its input driven like the mux output
 
-    The reference starts from its settled voltages, since at ff_cold the operating point found no
-    solution at vbn without them.
+    The reference starts from its settled voltages, since at ss_cold and ff_cold the operating point
+    found no solution at vbn without them.
     """
     from benches import supply
-    from model import run as loop
 
     text = corner.preamble("outbuf latency") + "vdd vdd 0 {vdd}\nxbias vbn vbp vcm vwl vwh vdd 0 bias\n"
     text += deck.clock_source("clk_in") + "xin clk_in ckp ckn vdd 0 inbuf\n"
@@ -398,7 +425,7 @@ def outbuf_run(corner, presets):
     text += wire_loads(["vbn", "vbp", "vcm", "vwl", "vwh", "ckp", "ckn", "clkmux"])
     bias = {key: value for key, value in presets.items()
             if key.startswith("v(xbias.") or key[2:-1] in supply.BIAS_NETS}
-    text += supply.preset_lines(bias) + strip_core(loop.outbuf_presets(corner, 0))
+    text += supply.preset_lines(bias) + outbuf_start(corner, bias["v(vbn)"], bias["v(vbp)"])
     vectors = ["v(clkmux)", "v(clkout)"]
     text += deck.control([f"tran 1p {OUTBUF_STOP:.4g} 0 {STEP:g}", "wrdata outbuf.txt " + " ".join(vectors)], shunt=True)
     deck.simulate(corner, "fit_timing_outbuf", text)
@@ -445,7 +472,8 @@ def freeze_run(corner, swing, middle):
         text += f"xh{hold} c{hold} h{hold} frz_h{hold} frz_{edge} {RUNNING_PLATES} vbn vdd 0 hold\n"
         for net in (f"frz_{edge}", f"slope_{edge}"):
             text += (f"Ntn_{net} tl_{net} {net} 0 0 nmos_lvt l=20n nfin=1\n"
-                     f"Ntp_{net} tl_{net} {net} vdd vdd pmos_lvt l=20n nfin={2 if net.startswith('frz') else 1}\n")
+                     f"Ntp_{net} tl_{net} {net} vdd vdd pmos_lvt l=20n nfin={2 if net.startswith('frz') else 1}\n"
+                     f"ctl_{net} tl_{net} 0 {TRIM_STAGE}\n")
     text += ("xdetr h1 h3 slope_r frz_r clr pr fired_r vbn vdd 0 detector\n"
              "xdetf h4 h2 slope_f frz_f clr pf fired_f vbn vdd 0 detector\n"
              f"cmon1 h1 0 {DETECTOR_GATE}\ncmon4 h4 0 {DETECTOR_GATE}\n"
@@ -461,7 +489,8 @@ def freeze_run(corner, swing, middle):
     text += wire_loads(["fb", "fbp", "fbn", "cki", "vbn", "vbp", "vcm", "vwl", "vwh", "frz_r", "frz_f", "slope_r",
                         "slope_f", "active", "frz_h1", "frz_h2", "frz_h3", "frz_h4", "h1", "h2", "h3", "h4", "pr",
                         "pf", "out", "outb", "fired_r", "fired_f", "pulse_hi", "pulse_lo", "fired_hi", "fired_lo",
-                        "pulsex0", "pulsex1", "firedx0", "firedx1"])
+                        "pulsex0", "pulsex1", "firedx0", "firedx1", "tl_frz_r", "tl_slope_r", "tl_frz_f",
+                        "tl_slope_f"])
     text += strip_core(loop.freeze_presets(corner))
     text += deck.control([f"tran 1p {FREEZE_STOP:.4g} 0 {STEP:g}", "wrdata freeze.txt " + " ".join(FREEZE_VECTORS)],
                          shunt=True, options=GEAR)
