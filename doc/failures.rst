@@ -863,3 +863,18 @@ No operating point for outbuf alone at ss_cold and ff_cold
    settling run at the working band, and outbuf from its rest run with its local reference lines
    at vbn and vbp and every step's select flops cleared, as offs low leaves them. CLKOUT then
    follows from the first edge (98.0 ps rising at ss_cold).
+
+Untrimmed residual against the loop
+   Taken as 2·cki_lag + detector_delay + crossing_latency − replica_latency − freeze_lag, with the
+   auto-zero's offset codes at the loop's own trim step on top, the fit's residual missed the
+   untrimmed skew of the loop of 1612dd8 by +3.2 to +14.8 ps at tt, ss, ss_cold and ff and by −8
+   to −10 ps at ff_cold. Three pieces were missing: the running hold lags its node by 5 to 15 ps,
+   so the detector sees the crossing that much later; the triangle is not mirrored about the CKI
+   edge, since C1 comes back through C3's sampled level 2 to 13 ps early and C4 through C2's 6 to
+   26 ps early; and each edge has its own turn and latencies. Fix: the fit measures all three on
+   the settled sawtooth and the freeze run, which brings tt and ff within 2.5 ps of the loop on
+   both edges. At ss, ss_cold and ff_cold the residual stays 2 to 10 ps off. In the loop the
+   triangles still moved by 3 to 6.5 mV a cycle at the untrimmed freeze, against the plan's
+   0.5 mV, and at tt and ff_cold hold 3 had been isolated since the FB edge before, so its level
+   was a period old; both move the loop's crossing by several picoseconds in the directions of the
+   misses. Not fixed in the fit, which describes a settled triangle.
