@@ -3,18 +3,23 @@ PYTHON ?= python3
 CORNER ?= tt
 RECORDS ?= build/records
 
-.PHONY: test loop autozero signoff sizing behavioural long-tree crossings block extra-benches
+.PHONY: test loop model autozero signoff sizing behavioural long-tree crossings block extra-benches
 
 # install the Python packages that the benches and tests import
 PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check
 
 test:
-	$(PIP) numpy pytest
+	$(PIP) numpy scipy matplotlib pytest
 	$(PYTHON) -m pytest -q
 
 loop:
-	$(PIP) numpy
+	$(PIP) numpy scipy matplotlib
 	$(PYTHON) model/run.py loop --corner $(CORNER)
+
+# model fitted at a corner, with its figures and the codes of the logic's calibration
+model:
+	$(PIP) numpy scipy matplotlib
+	$(PYTHON) model/run.py model --corner $(CORNER)
 
 # offset auto-zero with the detector pairs 3 sigma apart, then without offsets
 autozero:
