@@ -838,8 +838,9 @@ Operating point of the frozen holds
    gave an operating point but read 226 pA of leakage at tt against 15.5 pA without it, since it
    also loads the devices' internal nodes beside the held node. Fix: the leakage copies run in a
    deck of their own and are read at the first point of a transient, whose operating point holds
-   the reference at its own levels, as the hold bench's drift run does. With abstol at 0.1 pA the
-   three levels read 18.4 to 18.6 pA at ff_cold.
+   the reference at its own levels, as the hold bench's drift run does. At ss_cold that operating
+   point failed too until Newton's iteration was let run before gmin stepping. An abstol of 0.1 pA
+   lost the time step at ss_cold, so the currents are good to about the default's 0.5 pA.
 
 Corrector not settled at ss and ss_cold
    After 28 periods from its operating point, as the integrator bench's corrector run takes, CKI's

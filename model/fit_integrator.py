@@ -665,14 +665,14 @@ def hold_run(corner, reference, swing):
     copies = {f"leak_{name}": (level, "vdd") for name, level in levels.items()}
     text = hold_copies(corner, reference, "holds, leakage", copies, nodeset=False)
     text += "".join(f"vheld_{name} out_leak_{name} 0 {vcm:.6g}\n" for name in levels)
-    # The default abstol of 1 pA left the three currents 0.5 pA apart at ff_cold. At 0.01 pA the
-    # transient lost its time step, so it is 0.1 pA.
     # A plain operating point of these holds failed at ff_cold for some input levels. The first point
-    # of a transient is the operating point with the reference held at its own, which converges.
-    text += ".option abstol=1e-13\n" + reference_lines(reference, ".ic")
+    # of a transient is the operating point with the reference held at its own, which converges at
+    # every corner once Newton's iteration comes before gmin stepping. The currents are good to about
+    # 0.5 pA, the default abstol, since a tighter one lost the time step at ss_cold.
+    text += reference_lines(reference, ".ic")
     lines = [LEAK_TRANSIENT, "print " + " ".join(f"i(vheld_{name})[0]" for name in levels)]
     with ngspice_time("holds, leakage"):
-        output = deck.simulate(corner, "fitint_leak", text + deck.control(lines, klu=False))
+        output = deck.simulate(corner, "fitint_leak", text + deck.control(lines, noopiter=False, klu=False))
     currents = supply.node_values(output)
     try:
         leaks = {name: currents[f"i(vheld_{name})[0]"] for name in levels}
