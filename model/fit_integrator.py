@@ -555,7 +555,9 @@ def static_integrator(corner, band, vcm):
     """Current noise and capacitance of integrator A's node C1 with CKI held high and held low
 
     Both nodes of each copy are tied through a noiseless resistor to a source at vcm, so the
-    voltage over the resistor gives the node's short-circuit current.
+    voltage over the resistor gives the node's short-circuit current. The sum of both nodes' currents
+    is read as well: with one node on the source and the other on the sink, noise common to the two
+    mirrors cancels in it, as it does over a period of the steered triangle.
     """
     text = corner.preamble(f"static integrator at band {band}") + "vdd vdd 0 {vdd}\n"
     text += "xbias vbn vbp vcm vwl vwh vdd 0 bias\nvrst rst 0 0\n" + supply.band_pins(band)
@@ -570,11 +572,16 @@ def static_integrator(corner, band, vcm):
                      f"cin_{net} h_{net} 0 {supply.DETECTOR_INPUT}\n")
             nets += [net, f"h_{net}"]
         text += f"iac_{state} 0 ca_{state} dc 0 ac 1\n"
+        text += (f"esum_{state} sum_{state} 0 vol='v(ca_{state},tie_ca_{state})+v(cb_{state},tie_cb_{state})'\n"
+                 f"rsum_{state} sum_{state} 0 1meg noisy=0\n")
     text += PROBE_SOURCE + supply.wire_loads(nets)
     lines = ["op", "print i(vtie_ca_high) i(vtie_ca_low)"]
-    for state, plot in (("high", "noise1"), ("low", "noise3")):
-        lines += [f"noise v(ca_{state},tie_ca_{state}) vprobe dec 20 {NOISE_SWEEP[0]:g} {NOISE_SWEEP[1]:g}",
-                  f"setplot {plot}", f"wrdata fitint_noise_{state}.txt onoise_spectrum"]
+    plot = 1
+    for state in STATES:
+        for output, tag in ((f"v(ca_{state},tie_ca_{state})", state), (f"v(sum_{state})", f"sum_{state}")):
+            lines += [f"noise {output} vprobe dec 20 {NOISE_SWEEP[0]:g} {NOISE_SWEEP[1]:g}",
+                      f"setplot noise{plot}", f"wrdata fitint_noise_{tag}.txt onoise_spectrum"]
+            plot += 2
     lines += [f"ac dec 20 {PEAK_BAND[0] / 10:g} {PEAK_BAND[1] * 10:g}", "let y_high = imag(1/v(ca_high))",
               "let y_low = imag(1/v(ca_low))", "wrdata fitint_admittance.txt y_high y_low"]
     with ngspice_time("static integrator"):
@@ -593,7 +600,19 @@ def static_integrator(corner, band, vcm):
     frequency = spectra["high"][0]
     if not np.array_equal(frequency, spectra["low"][0]):
         raise BenchError("the two noise runs differ in frequency points")
-    density = (spectra["high"][1] + spectra["low"][1]) / 2
+    single = (spectra["high"][1] + spectra["low"][1]) / 2
+    single_white, _, _ = white_and_flicker(frequency, single)
+
+    # Each node takes the source half the time and the sink the other half, so its mid-level wanders
+    # with half their difference, a quarter of the sum's density. The servos' share is then halved,
+    # which their own loop more than makes up for below its crossover.
+    sums = []
+    for state in STATES:
+        spectrum = deck.read_table(corner.folder / f"fitint_noise_sum_{state}.txt", ["onoise_spectrum"])
+        if not np.array_equal(spectrum["time"], frequency):
+            raise BenchError("the sum's noise run differs in frequency points")
+        sums.append((spectrum["onoise_spectrum"] / TIE) ** 2)
+    density = (sums[0] + sums[1]) / 2 / 4
     # The density is not white below 1 GHz (a plateau near 20 MHz and a slow fall above 100 MHz at tt),
     # so the fit's worst misfit and a coarse copy of the spectrum go with the white level.
     white, corner_frequency, misfit = white_and_flicker(frequency, density)
@@ -608,7 +627,10 @@ def static_integrator(corner, band, vcm):
     caps = {state: peak_capacitance(admittance["time"], admittance[f"y_{state}"]) for state in STATES}
     log(f"C1 apparent capacitance at its peak {caps['high'] * 1e15:.2f} fF with CKI high, "
         f"{caps['low'] * 1e15:.2f} fF low")
+    log(f"one node's current noise {single_white:.3g} A^2/Hz white; a quarter of the two nodes' sum {white:.3g} A^2/Hz, "
+        f"flicker corner {corner_frequency * 1e-6:.1f} MHz")
     return {"white": white, "corner": corner_frequency, "misfit": misfit, "caps": caps, "steered": steered,
+            "single_white": single_white,
             "spectrum": {"frequency": frequency[coarse].tolist(), "density": density[coarse].tolist()}}
 
 
@@ -785,6 +807,7 @@ def fit_integrator(corner=None):
         "flicker_corner": static["corner"],
         "noise_fit_misfit": static["misfit"],
         "integrator_noise_spectrum": static["spectrum"],
+        "integrator_noise_single_node": static["single_white"],
         "ktc_ratio": ratio,
         "leak_low": holds["leaks"]["low"],
         "leak_mid": holds["leaks"]["mid"],
