@@ -1026,3 +1026,32 @@ Untrimmed residual against the loop
    0.5 mV, and at tt and ff_cold hold 3 had been isolated since the FB edge before, so its level
    was a period old; both move the loop's crossing by several picoseconds in the directions of the
    misses. Not fixed in the fit, which describes a settled triangle.
+
+Model bench
+-----------
+
+Integrator wander from one node's current noise
+   The first model run at tt gave 7.36 ps of random jitter from the integrator alone, against the
+   plan's 1.2 ps. The fit had read the short-circuit current noise of one node with CKI held
+   (1.26e-21 A²/Hz at tt) and taken it whole as the wander's drive. Most of that noise comes from
+   the mirror chain that feeds both the source and the sink (at 300 MHz the sink mirror's diode and
+   its feed lead, then the band stage's diode), and a node takes the source half the time and the
+   sink the other half, so only half their difference makes the mid-level wander. Fix: the fit reads
+   the sum of the currents of a node on the source and a node on the sink, and a quarter of that
+   sum's density drives the wander (2.4e-22 A²/Hz at tt). The flicker part below the corner is
+   left out of the estimate, because with the node tied to a source the servo's integral gain rises
+   in the same band and the two cannot be told apart there.
+
+Calibration frozen on the direct leg
+   The model's calibration first ran the escape check with BYP high and released it with ARM, so
+   the first FB edges after ARM still came through the direct leg and the walk started 100 ps from
+   where the sweeps put the residual. The transistor loop makes its escape check with BYP low, on
+   the replica legs. Fix: the sequence releases BYP after the band search and waits two CKL cycles
+   before the escape check, as the loop bench does.
+
+Loop bench past its time-out under load
+   The clean-clone CI run of b3beb46 ended SIGNOFF FAIL after 4,064 s because the loop bench at
+   ss_cold had not finished within its 60 minutes. Five model workers ran ngspice beside it at
+   low priority for most of the run, and the loop benches took 3,345 to 3,558 s where the run
+   before took 2,878 to 3,113 s. Not fixed: the loop bench's time is listed in the pending list
+   (bench_time), and CI runs alone.

@@ -114,8 +114,9 @@ def model_bench(corner):
                 f"narrowest low pulse {result['min_low_pulse'] * 100:.1f} %")
             if signoff_point:
                 worst = result["worst"]
-    if worst is None or not np.isfinite(worst):
-        raise BenchError(f"alignment at 2.0 GHz: worst count {worst}")
-    print(f"align_cycles_worst = {int(worst)}", flush=True)
+    # A point whose acquisition leaves more than the window never aligns, and prints as inf
+    if worst is None or np.isnan(worst):
+        raise BenchError("alignment at 2.0 GHz has no count")
+    print(f"align_cycles_worst = {worst:g}", flush=True)
 
     log(f"model bench {time.time() - start:.0f} s")

@@ -9,6 +9,7 @@ import sys
 import time
 
 import numpy as np
+from scipy import integrate
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -251,7 +252,7 @@ def integrate_density(frequency, density):
         raise BenchError("a spectrum needs matching frequency and density points")
     if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)) or np.any(density < 0):
         raise BenchError("bad spectrum")
-    return float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(frequency)))
+    return float(integrate.trapezoid(density, frequency))
 
 
 def white_and_flicker(frequency, density, band=WHITE_BAND):

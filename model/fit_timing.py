@@ -8,6 +8,7 @@ import sys
 import time
 
 import numpy as np
+from scipy import integrate
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -99,8 +100,8 @@ def noise_figures(frequency, output_density, input_density, spots=(1e6, 1e8)):
     if np.any(np.diff(frequency) <= 0) or np.any(output_density <= 0) or np.any(input_density <= 0):
         raise BenchError("the noise sweep has a bad frequency axis or a density that is not positive")
     gain = output_density / input_density
-    output_power = np.trapezoid(output_density ** 2, frequency)
-    bandwidth = np.trapezoid(gain ** 2, frequency) / gain[0] ** 2
+    output_power = integrate.trapezoid(output_density ** 2, frequency)
+    bandwidth = integrate.trapezoid(gain ** 2, frequency) / gain[0] ** 2
     rms = math.sqrt(output_power) / gain[0]
     densities = [float(np.exp(np.interp(np.log(spot), np.log(frequency), np.log(input_density)))) for spot in spots]
     if gain[0] < 1:
