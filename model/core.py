@@ -76,7 +76,8 @@ class Core:
         self.tree, self.frequency, self.duty = float(tree), float(frequency), float(duty)
         self.offsets = tuple(float(value) for value in offsets)
         self.windows = phasecomp.windows(fit)
-        self.receiver_delay = phasecomp.receiver_delay(fit)
+        self.receiver_delay = {True: phasecomp.receiver_delay(fit, True), False: phasecomp.receiver_delay(fit, False)}
+        self.crossing_windows = {detector: phasecomp.crossing_window(fit, detector) for detector in ("r", "f")}
         self.noise = np.random.default_rng(seed) if seed is not None else None
         self.pins = Pins()
         self.time = 0.0
@@ -159,7 +160,7 @@ class Core:
             return False
         if source == DIRECT:
             since, high = (t - self.fit.direct_latency - self.steps_delay - self.origin) % self.period, \
-                self.duty * self.period
+                correction.direct_high(self.fit, self.duty * self.period)
             return since < high
         since = (t - self.fit.replica_latency - self.steps_delay - self.origin) % self.period
         return (since < self.replica_high) == (source == CLK_IN_LEG)
@@ -169,7 +170,7 @@ class Core:
         if self.frequency == 0 or (self.reset and source != DIRECT):
             return []
         if source == DIRECT:
-            rise, high = self.fit.direct_latency, self.duty * self.period
+            rise, high = self.fit.direct_latency, correction.direct_high(self.fit, self.duty * self.period)
         else:
             rise, high = self.fit.replica_latency, self.replica_high
         rise += self.steps_delay + self.origin
@@ -243,7 +244,7 @@ class Core:
         self.active = self.window_closed = False
         self.d1 = self.d2 = self.d3 = False
         self.slope_r = self.slope_f = False
-        self.samples = {}
+        self.samples, self.sample_times = {}, {}
         self.freeze_edges = [math.nan, math.nan]
         self.detector_on = {"r": False, "f": False}
         self.az_state = {"r": None, "f": None}
@@ -270,7 +271,7 @@ class Core:
         (self.fb_rise if rising else self.fb_fall).append(t)
         if not self.pins.arm and not self.pc.clearing:
             edge = "rise" if rising else "fall"
-            self.pc.near_sample(self.near(t + self.receiver_delay, self.windows[f"{edge}_early"],
+            self.pc.near_sample(self.near(t + self.receiver_delay[rising], self.windows[f"{edge}_early"],
                                           self.windows[f"{edge}_late"]))
         if rising and self.frequency > 0:
             self.push(t + self.fit.trip_early, SAMPLE, "early")
@@ -278,11 +279,12 @@ class Core:
             return
 
         # Synchronise ARM, freeze R, then F, then close ACTIVE
-        lag = self.fit.freeze_lag
+        lag = crossing.sample_lag(self.fit, "r" if rising else "f")
         if not rising and not self.synced:
             self.synced = True
         elif rising and self.synced and not self.frozen_r:
             self.frozen_r, self.freeze_edges[0] = True, t
+            self.sample_times["r"] = t + lag
             self.samples["h3"] = self.node(t + lag, "c3")
             self.slope_r = True if self.pins.az else bool(self.tri.cki_high(t + lag))
             if self.pins.az:
@@ -295,6 +297,7 @@ class Core:
                 self.schedule_crossings("r", t + lag, self.step_end)
         elif not rising and self.frozen_r and not self.frozen_f:
             self.frozen_f, self.freeze_edges[1] = True, t
+            self.sample_times["f"] = t + lag
             self.samples["h2"] = self.node(t + lag, "c2")
             self.slope_f = True if self.pins.az else not bool(self.tri.cki_high(t + lag))
             if self.pins.az:
@@ -311,15 +314,16 @@ class Core:
     def schedule_crossings(self, detector, start, stop):
         if self.reset or self.frequency == 0 or self.tri.swing <= 0:
             return
-        node = "c1" if detector == "r" else "c4"
         slope = self.slope_r if detector == "r" else self.slope_f
         held = self.held(detector)
+        sample = self.sample_times.get(detector, start)
+        delay = crossing.detector_delay(self.fit, slope)
 
         # A held level and a settled triangle give the same crossing every period
         if self.noise is None and abs(self.midlevel(start)) < 1e-7:
-            key = (held, slope, self.tri)
+            key = (held, slope, self.tri, (sample - self.origin) % self.period)
             if self.crossing_phase.get(detector, (None,))[0] != key:
-                found = float(crossing.crossing(self.tri, held, slope, start, node))
+                found = float(crossing.detector_crossing(self.fit, self.tri, detector, held, slope, sample, start))
                 self.crossing_phase[detector] = (key, (found - self.origin) % self.period)
             phase = self.crossing_phase[detector][1]
             if not math.isfinite(phase):
@@ -329,17 +333,18 @@ class Core:
                 time = first + cycle * self.period
                 if time >= stop:
                     return
-                self.push(time + self.fit.detector_delay, PULSE, "pulse", detector, self.generation)
+                self.push(time + delay, PULSE, "pulse", detector, self.generation)
             return
 
         # Otherwise solve each crossing with its own noise and mid-level
         after = start
         while after < stop:
             level = held if self.noise is None else held + self.noise.normal(0.0, self.fit.detector_noise_v)
-            found = float(crossing.crossing(self.tri, level, slope, after, node, self.midlevel(after)))
+            found = float(crossing.detector_crossing(self.fit, self.tri, detector, level, slope, sample, after,
+                                                     self.midlevel(after)))
             if not math.isfinite(found) or found >= stop:
                 return
-            self.push(found + self.fit.detector_delay, PULSE, "pulse", detector, self.generation)
+            self.push(found + delay, PULSE, "pulse", detector, self.generation)
             after = found + self.period / 2
 
     def compare_frozen(self, detector):
@@ -359,9 +364,10 @@ class Core:
             return
         self.fire(detector)
         if self.pins.arm and not self.pc.clearing:
-            self.pc.near_sample(self.near(t - self.fit.detector_delay, self.windows["crossing_early"],
-                                          self.windows["crossing_late"]))
-        edge = t + self.fit.crossing_latency + self.steps_delay
+            slope = self.slope_r if detector == "r" else self.slope_f
+            self.pc.near_sample(self.near(float(phasecomp.crossing_instant(self.fit, t, slope)),
+                                          *self.crossing_windows[detector]))
+        edge = t + crossing.crossing_latency(self.fit, detector) + self.steps_delay
         if detector == "r":
             if self.active and not self.d1:
                 self.d1, self.last_out_rise, self.watchdog = True, t, [0, 0]

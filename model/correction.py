@@ -2,6 +2,8 @@
 import numpy as np
 
 from model import crossing
+from model.params import FIT_FREQUENCY
+from model.triangle import Triangle
 
 CLK_IN_LEG, INVERSE_LEG, DIRECT, OUT = "clk_in", "inverse", "direct", "out"
 
@@ -23,16 +25,28 @@ def target(byp, trip2, tripen, d1, d2, d3, stop, done):
     return CLK_IN_LEG
 
 
+def mirror_high(fit, tri, clkin_rise):
+    """High time of the CLK_IN leg as the model's crossing makes it"""
+    mirror = crossing.acquisition(fit, tri, clkin_rise, clkin_rise + tri.duty * tri.period)
+    return (mirror["clkout_fall"] - mirror["clkout_rise"]) % tri.period
+
+
 def replica_edges(fit, tri, clkin_rise):
     """Rising and falling edge at CLKOUT of the CLK_IN leg, without the offset steps
 
     The legs are the loop's own crossing with the CLK_IN edges in place of the FB edges, so the
     rising edge lands replica_latency after CLK_IN's and the falling one where a crossing mirrors
-    CLK_IN's falling edge. Its high time is therefore near one less the input duty.
+    CLK_IN's falling edge. Its high time is therefore near one less the input duty. Where the fit
+    measured the falling edge (replica_latency_fall, from CLK_IN's falling edge at 2.0 GHz and 50 %
+    duty), the high time is the measured one there and moves from it as the model's crossing does.
     """
     clkin_rise = np.asarray(clkin_rise, dtype=float)
-    mirror = crossing.acquisition(fit, tri, clkin_rise, clkin_rise + tri.duty * tri.period)
-    high = (mirror["clkout_fall"] - mirror["clkout_rise"]) % tri.period
+    high = mirror_high(fit, tri, clkin_rise)
+    if "replica_latency_fall" in fit.notes:
+        # Any band gives the same crossing times at code zero, as the shape scales with the swing
+        reference = Triangle(fit, int(np.argmax(fit.band_swing)), FIT_FREQUENCY, 0.5, tri.origin)
+        measured = reference.period / 2 + crossing.note(fit, "replica_latency_fall", 0.0) - fit.replica_latency
+        high = (high + measured - mirror_high(fit, reference, reference.origin)) % tri.period
     rise = clkin_rise + fit.replica_latency
     return rise, rise + high
 
@@ -40,7 +54,12 @@ def replica_edges(fit, tri, clkin_rise):
 def direct_edges(fit, tri, clkin_rise):
     """Rising and falling edge at CLKOUT of the direct leg (BYP), without the offset steps"""
     rise = np.asarray(clkin_rise, dtype=float) + fit.direct_latency
-    return rise, rise + tri.duty * tri.period
+    return rise, rise + direct_high(fit, tri.duty * tri.period)
+
+
+def direct_high(fit, clkin_high):
+    """High time of the direct leg, with its falling edge's own latency where the fit has it"""
+    return clkin_high + crossing.note(fit, "direct_latency_fall", fit.direct_latency) - fit.direct_latency
 
 
 def handover(first_rise, first_fall, leg_rise, leg_high, period):

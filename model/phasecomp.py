@@ -1,6 +1,8 @@
 """Phase comparator and NEAR"""
 import numpy as np
 
+from model import crossing
+
 WINDOW_SIDES = ("rise_early", "rise_late", "fall_early", "fall_late", "crossing_early", "crossing_late")
 
 
@@ -15,28 +17,66 @@ def windows(fit):
     return sides
 
 
-def receiver_delay(fit):
-    """FB pin to the receiver's output, where NEAR's windows are measured (Fit.notes, 0 where not fitted)"""
-    delay = float(fit.notes.get("receiver_delay", 0.0))
+def receiver_delay(fit, rising=True):
+    """FB pin to the receiver's output, where NEAR's windows are measured, for a rising or falling edge
+
+    Fit.notes give it per edge (near_fb_receiver_rise and _fall) or as one receiver_delay, 0 where
+    neither is fitted.
+    """
+    key = "near_fb_receiver_rise" if rising else "near_fb_receiver_fall"
+    delay = float(fit.notes.get(key, fit.notes.get("receiver_delay", 0.0)))
     if not np.isfinite(delay) or delay < 0:
         raise ValueError(f"fit {fit.corner}: receiver delay {delay} s")
     return delay
 
 
+def crossing_window(fit, detector):
+    """Early and late sides of NEAR's crossing window for detector R's or F's pulse
+
+    Fit.notes give each detector its own sides (near_crossing_rise_* for R, _fall_* for F); the
+    wider pair in near_windows serves where they are missing.
+    """
+    sides = windows(fit)
+    edge = {"r": "rise", "f": "fall"}.get(detector)
+    if edge is None:
+        raise ValueError(f"no detector {detector!r}")
+    found = []
+    for side in ("early", "late"):
+        value = float(fit.notes.get(f"near_crossing_{edge}_{side}", sides[f"crossing_{side}"]))
+        if not (np.isfinite(value) and value > 0):
+            raise ValueError(f"fit {fit.corner}: NEAR crossing window side {edge} {side} is {value}")
+        found.append(value)
+    return tuple(found)
+
+
+def crossing_instant(fit, pulse, rising):
+    """Instant NEAR's crossing windows are measured at, from a detector's pulse
+
+    The phase comparator fit places its windows at the pulse less a fixed latency
+    (near_crossing_latency); without it the detector's own delay is taken off.
+    """
+    return np.asarray(pulse) - crossing.note(fit, "near_crossing_latency", crossing.detector_delay(fit, rising))
+
+
 def near_fb(fit, tri, edge, rising):
     """Whether an FB edge at the pin lies in NEAR's window about a CKI edge of either direction"""
     sides = windows(fit)
-    distance = tri.nearest_cki_edge(np.asarray(edge) + receiver_delay(fit))
+    delay = np.where(rising, receiver_delay(fit, True), receiver_delay(fit, False))
+    distance = tri.nearest_cki_edge(np.asarray(edge) + delay)
     early = np.where(rising, sides["rise_early"], sides["fall_early"])
     late = np.where(rising, sides["rise_late"], sides["fall_late"])
     return (distance > -early) & (distance < late)
 
 
-def near_crossing(fit, tri, instant):
-    """Whether a crossing instant (pulse less the detector delay) lies in NEAR's crossing window"""
-    sides = windows(fit)
+def near_crossing(fit, tri, instant, detector=None):
+    """Whether a crossing instant lies in NEAR's crossing window, a detector's own where given"""
+    if detector is None:
+        sides = windows(fit)
+        early, late = sides["crossing_early"], sides["crossing_late"]
+    else:
+        early, late = crossing_window(fit, detector)
     distance = tri.nearest_cki_edge(instant)
-    return (distance > -sides["crossing_early"]) & (distance < sides["crossing_late"])
+    return (distance > -early) & (distance < late)
 
 
 def trips(fit, skew):

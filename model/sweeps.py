@@ -44,7 +44,7 @@ def cancelling_codes(fit, band, frequency=FIT_FREQUENCY, duty=0.5):
     """Latency codes that cancel each edge's residual, from one acquisition on the middle of a ramp"""
     tri = Triangle(fit, band, frequency, duty)
     _, high = bypass_geometry(fit, tri)
-    rise = (fit.cki_lag + tri.period / 4 - fit.freeze_lag) % tri.period
+    rise = (fit.cki_lag + tri.period / 4 - crossing.sample_lag(fit, "r")) % tri.period
     tree = (rise - fit.replica_latency) % tri.period
     codes = np.zeros(2)
     for _ in range(3):

@@ -18,6 +18,22 @@ def cki_duty(fit, duty):
     return 0.5 + float(np.interp(duty, inputs, errors))
 
 
+def measured_high(fit):
+    """CKI high time at 50 % input that puts CKI's falling edge where the fit's notes measured it
+
+    The duty table comes from the integrator's run and the falling edge from the run that measured
+    the mirror errors about it, so the model's triangle turns at that edge.
+    """
+    if "cki_fall_lag" not in fit.notes:
+        return cki_duty(fit, 0.5)
+    rise, fall = fit.cki_lag, float(fit.notes["cki_fall_lag"])
+    high = ((fall - rise) * FIT_FREQUENCY) % 1.0
+    if not 0.3 < high < 0.7:
+        raise ValueError(f"fit {fit.corner}: CKI falls {fall} s and rises {rise} s after CLK_IN, "
+                         f"{100 * high:.1f} % high")
+    return high
+
+
 def polarity(node):
     if node not in POLARITY:
         raise ValueError(f"no integrating node {node}")
@@ -36,8 +52,8 @@ class Triangle:
         self.period = 1.0 / frequency
         self.swing = fit.swing(band, frequency)
         self.duty = duty
-        self.high = cki_duty(fit, duty)
         self.reference_high = cki_duty(fit, 0.5)
+        self.high = cki_duty(fit, duty) + measured_high(fit) - self.reference_high
         self.origin = origin
         self.cki_lag = fit.cki_lag
         samples = len(shape)
