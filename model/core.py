@@ -85,7 +85,7 @@ class Core:
         self.origin = 0.0
         self.tri = Triangle(fit, self.pins.band, self.frequency, self.duty, self.origin)
         self.replica_high = self.replica_high_time()
-        self.steps_delay = 0.0
+        self.steps_delay = self.steps_fall_extra = 0.0
         self.events, self.sequence = [], 0
 
         # Start settled, with the holds tracking and the mux on the CLK_IN leg
@@ -153,34 +153,41 @@ class Core:
         return float(fall - rise)
 
     # Mux inputs at CLKOUT, without the offset steps' change in flight
+    def high_window(self, source):
+        """Start of CLKOUT's high time from a leg, and its length
+
+        The offset steps sit behind the mux, so CLKOUT's rising edges take the rising steps and its
+        falling edges the falling ones, whichever edge of the leg makes them.
+        """
+        if source == DIRECT:
+            latency, high = self.fit.direct_latency, correction.direct_high(self.fit, self.duty * self.period)
+        else:
+            latency, high = self.fit.replica_latency, self.replica_high
+        begin, end = (high, self.period) if source == INVERSE_LEG else (0.0, high)
+        begin += latency + self.origin + self.steps_delay
+        end += latency + self.origin + self.steps_delay + self.steps_fall_extra
+        return begin, end - begin
+
     def source_level(self, source, t):
         if source == OUT:
             return self.out_level
         if self.frequency == 0 or (self.reset and source != DIRECT):
             return False
-        if source == DIRECT:
-            since, high = (t - self.fit.direct_latency - self.steps_delay - self.origin) % self.period, \
-                correction.direct_high(self.fit, self.duty * self.period)
-            return since < high
-        since = (t - self.fit.replica_latency - self.steps_delay - self.origin) % self.period
-        return (since < self.replica_high) == (source == CLK_IN_LEG)
+        begin, length = self.high_window(source)
+        return (t - begin) % self.period < length
 
     def source_edges(self, source, start, stop):
         """(time, level) of a leg's edges at CLKOUT in [start, stop)"""
         if self.frequency == 0 or (self.reset and source != DIRECT):
             return []
-        if source == DIRECT:
-            rise, high = self.fit.direct_latency, correction.direct_high(self.fit, self.duty * self.period)
-        else:
-            rise, high = self.fit.replica_latency, self.replica_high
-        rise += self.steps_delay + self.origin
-        first = math.floor((start - rise) / self.period) - 1
+        begin, length = self.high_window(source)
+        first = math.floor((start - begin) / self.period) - 1
         edges = []
         for cycle in range(first, first + int((stop - start) / self.period) + 4):
-            up = rise + cycle * self.period
-            for t, level in ((up, True), (up + high, False)):
+            up = begin + cycle * self.period
+            for t, level in ((up, True), (up + length, False)):
                 if start <= t < stop:
-                    edges.append((t, level if source != INVERSE_LEG else not level))
+                    edges.append((t, level))
         return sorted(edges)
 
     def schedule_source(self, source, start, stop):
@@ -368,6 +375,8 @@ class Core:
             self.pc.near_sample(self.near(float(phasecomp.crossing_instant(self.fit, t, slope)),
                                           *self.crossing_windows[detector]))
         edge = t + crossing.crossing_latency(self.fit, detector) + self.steps_delay
+        if detector == "f":
+            edge += self.steps_fall_extra
         if detector == "r":
             if self.active and not self.d1:
                 self.d1, self.last_out_rise, self.watchdog = True, t, [0, 0]
@@ -447,7 +456,8 @@ class Core:
         elif not pins.rstint and self.reset:
             self.reset = False
             self.midlevel_start, self.midlevel_time = -float(self.tri.value(t, "c1")), t
-        self.steps_delay = float(sum(self.fit.offset_steps[:pins.steps]))
+        rise, fall = crossing.step_delays(self.fit)
+        self.steps_delay, self.steps_fall_extra = float(rise[pins.steps]), float(fall[pins.steps] - rise[pins.steps])
 
         # Apply the flag clear, ARM and AZ
         self.pc.clear(pins.clrflags)

@@ -2,6 +2,7 @@
 import numpy as np
 
 from model import trim
+from model.params import OFFSET_STEPS
 from model.triangle import polarity
 
 # Held and running node of each detector
@@ -64,6 +65,21 @@ def crossing_latency(fit, detector):
     if detector == "r":
         return fit.crossing_latency
     return note(fit, "crossing_latency_fall", fit.crossing_latency)
+
+
+def step_delays(fit):
+    """Delays of 0 to 4 offset steps on CLKOUT's rising and on its falling edges, in s
+
+    The fit's notes give each edge its own steps (offset_steps_rise and _fall); without them both
+    edges take offset_steps.
+    """
+    delays = []
+    for edge in ("rise", "fall"):
+        steps = np.asarray(fit.notes.get(f"offset_steps_{edge}", fit.offset_steps), dtype=float)
+        if steps.shape != (OFFSET_STEPS,) or not np.all(np.isfinite(steps)):
+            raise ValueError(f"fit {fit.corner}: offset steps on the {edge} edges are {steps}")
+        delays.append(np.concatenate([[0.0], np.cumsum(steps)]))
+    return delays[0], delays[1]
 
 
 def mirror_table(fit, detector):
@@ -156,11 +172,12 @@ def detector_crossing(fit, tri, detector, level, slope, sample, after=None, midl
 
 
 def acquisition(fit, tri, rise_edge, fall_edge, codes=(0, 0, 0, 0), offsets=(0.0, 0.0), steps_delay=0.0,
-                tree=0.0, midlevel=0.0):
+                tree=0.0, midlevel=0.0, steps_fall=None):
     """Edges that one acquisition makes, from the freezing FB edges at the pin
 
     codes are (TRIM_R, TRIM_F, OFFS_R, OFFS_F) and offsets the detectors' input offsets in V.
-    Arrays broadcast. Each output is the first of its kind after its freeze, NaN where the held
+    steps_delay is the offset steps' delay on the rising edge, and on the falling one too unless
+    steps_fall gives it. Arrays broadcast. Each output is the first of its kind after its freeze, NaN where the held
     level lies outside the running triangle. A crossing is the running hold's, as the detector sees it.
     """
     trim_r, trim_f, offs_r, offs_f = codes
@@ -177,7 +194,7 @@ def acquisition(fit, tri, rise_edge, fall_edge, codes=(0, 0, 0, 0), offsets=(0.0
     cross_f = detector_crossing(fit, tri, "f", level_f, slope_f, sample_f, midlevel=midlevel)
     pulse_r, pulse_f = cross_r + detector_delay(fit, slope_r), cross_f + detector_delay(fit, slope_f)
     clkout_rise = pulse_r + crossing_latency(fit, "r") + steps_delay
-    clkout_fall = pulse_f + crossing_latency(fit, "f") + steps_delay
+    clkout_fall = pulse_f + crossing_latency(fit, "f") + (steps_delay if steps_fall is None else steps_fall)
     fb_rise, fb_fall = clkout_rise + tree, clkout_fall + tree
     return {"slope_r": slope_r, "slope_f": slope_f, "level_r": level_r, "level_f": level_f,
             "crossing_r": cross_r, "crossing_f": cross_f, "pulse_r": pulse_r, "pulse_f": pulse_f,

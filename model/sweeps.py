@@ -25,17 +25,14 @@ def escape_order(start=0):
     return list(range(start, OFFSET_STEPS + 1)) + list(range(start - 1, -1, -1))
 
 
-def step_delays(fit):
-    return np.concatenate([[0.0], np.cumsum(fit.offset_steps)])
-
-
 def escape_steps(fit, tri, rise, high):
     """Offset steps the escape check settles on for bypass FB rising edges at rise, NaN where none does"""
-    delays = step_delays(fit)
+    delays, falls = crossing.step_delays(fit)
     chosen = np.full(np.shape(rise), np.nan)
     for steps in escape_order(0):
         edge = rise + delays[steps]
-        near = phasecomp.near_fb(fit, tri, edge, True) | phasecomp.near_fb(fit, tri, edge + high, False)
+        near = phasecomp.near_fb(fit, tri, edge, True) | \
+            phasecomp.near_fb(fit, tri, rise + falls[steps] + high, False)
         chosen = np.where(np.isnan(chosen) & ~near, steps, chosen)
     return chosen
 
@@ -71,30 +68,34 @@ def acquire(fit, tri, skew, delay, codes, offsets):
     period = tri.period
     leg_rise, high = bypass_geometry(fit, tri)
     steps = escape_steps(fit, tri, skew, high)
-    delays = step_delays(fit)
-    extra = np.where(np.isnan(steps), 0.0, delays[np.nan_to_num(steps).astype(int)])
+    delays, falls = crossing.step_delays(fit)
+    chosen = np.nan_to_num(steps).astype(int)
+    extra = np.where(np.isnan(steps), 0.0, delays[chosen])
+    extra_fall = np.where(np.isnan(steps), 0.0, falls[chosen])
+    high_steps = high + extra_fall - extra
 
     # Freeze on the FB edges in bypass, the rising one first
     freeze = (skew + extra) % period + period
-    found = crossing.acquisition(fit, tri, freeze, freeze + high, (codes[0], codes[1], 0, 0), offsets, extra, delay)
+    found = crossing.acquisition(fit, tri, freeze, freeze + high_steps, (codes[0], codes[1], 0, 0), offsets, extra,
+                                 delay, steps_fall=extra_fall)
 
     # Check both pulses against ACTIVE, which closes an FB period after the falling freeze
-    closes = freeze + high + period
+    closes = freeze + high_steps + period
     fired = (found["pulse_r"] < closes) & (found["pulse_f"] < closes)
 
     # Hand over at CLKOUT and find the aligned FB edges
     passed, leg_fall, low_pulse = correction.handover(found["clkout_rise"], found["clkout_fall"], leg_rise + extra,
-                                                      high, period)
+                                                      high_steps, period)
     first_fall = found["clkout_fall"] + np.ceil((passed - found["clkout_fall"]) / period) * period
     aligned_rise, aligned_fall = passed + delay, first_fall + delay
     return {"steps": steps, "freeze": freeze, "fired": fired & ~np.isnan(steps) & np.isfinite(passed),
             "aligned_rise": aligned_rise, "aligned_fall": aligned_fall,
-            "last_bypass_rise": leg_fall - high + delay, "last_bypass_fall": leg_fall + delay,
+            "last_bypass_rise": leg_fall - high_steps + delay, "last_bypass_fall": leg_fall + delay,
             "bypass_skew_rise": crossing.wrap(skew + extra, period),
-            "bypass_skew_fall": crossing.wrap(skew + extra + high - tri.duty * period, period),
+            "bypass_skew_fall": crossing.wrap(skew + extra_fall + high - tri.duty * period, period),
             "skew_rise": crossing.wrap(aligned_rise, period),
             "skew_fall": crossing.wrap(aligned_fall - tri.duty * period, period),
-            "low_pulse": low_pulse, "high": high, "slope_r": found["slope_r"], "slope_f": found["slope_f"]}
+            "low_pulse": low_pulse, "high": high_steps, "slope_r": found["slope_r"], "slope_f": found["slope_f"]}
 
 
 def first_good(found, direction, period, window):

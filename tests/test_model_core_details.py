@@ -160,6 +160,29 @@ def test_replica_and_direct_legs_take_their_falling_latencies():
     assert fall - rise == pytest.approx(262 * PS + 0.05 * tri.period, abs=0.01 * PS)
 
 
+def test_offset_steps_per_clkout_edge():
+    fit = with_notes(offset_steps_rise=(41 * PS, 43 * PS, 47 * PS, 49 * PS),
+                     offset_steps_fall=(50 * PS, 52 * PS, 44 * PS, 44 * PS))
+    rise, fall = crossing.step_delays(fit)
+    assert rise[2] == pytest.approx(84 * PS) and fall[2] == pytest.approx(102 * PS) and fall[0] == 0.0
+    assert crossing.step_delays(make_fit())[1][4] == pytest.approx(180 * PS)
+
+    # in bypass the CLK_IN leg's edges take their own steps
+    moved = []
+    for each in (make_fit(), fit):
+        core = Core(each, 300 * PS)
+        run_steps(core, Pins(band=4, steps=2), 3)
+        moved.append([float(np.median(values)) for values in core.skews()])
+    assert moved[1][0] - moved[0][0] == pytest.approx(-6 * PS, abs=0.01 * PS)
+    assert moved[1][1] - moved[0][1] == pytest.approx(12 * PS, abs=0.01 * PS)
+
+    # in lock each hold samples behind its own steps, so the lock skews stay
+    plain = locked_skews(make_fit(), steps=2)[:2]
+    assert locked_skews(fit, steps=2)[:2] == pytest.approx(plain, abs=0.05 * PS)
+    with pytest.raises(ValueError):
+        crossing.step_delays(with_notes(offset_steps_fall=(50 * PS, 52 * PS, 44 * PS)))
+
+
 def test_garbled_latency_notes_fail():
     for notes in ({"running_hold_lag_1": -2 * PS}, {"sample_lag_f": float("nan")}, {"detector_delay_rise": {}}):
         with pytest.raises(ValueError):
@@ -225,7 +248,8 @@ def test_alignment_sweep_agrees_with_the_step_function_with_every_detail(frequen
                      crossing_latency_fall=126 * PS, replica_latency_fall=409 * PS, cki_fall_lag=352 * PS,
                      mirror_error_r=table([(40, -3), (120, -9), (210, -6)]),
                      mirror_error_f=table([(40, -12), (210, -20)]), near_fb_receiver_rise=13 * PS,
-                     near_fb_receiver_fall=16 * PS)
+                     near_fb_receiver_fall=16 * PS, offset_steps_rise=(41 * PS, 43 * PS, 47 * PS, 49 * PS),
+                     offset_steps_fall=(50 * PS, 52 * PS, 44 * PS, 44 * PS))
     period = 1 / frequency
     codes = sweeps.cancelling_codes(fit, 4, frequency, duty)
     trees, skews = np.array([300, 700]) * PS, np.array([0.06, 0.24, 0.4, 0.66, 0.92]) * period
@@ -245,6 +269,6 @@ def test_alignment_sweep_agrees_with_the_step_function_with_every_detail(frequen
             assert rise[-1] == pytest.approx(found["residual_rise"][row, column], abs=0.05 * PS), (row, column)
             assert fall[-1] == pytest.approx(found["residual_fall"][row, column], abs=0.05 * PS), (row, column)
             checked += 1
-    print(f"{checked} points agree at {frequency / 1e9:.1f} GHz and {100 * duty:.0f} % duty, codes {codes}",
+    print(f"{checked} points agree, {int(np.nansum(found['steps'] > 0))} with offset steps, at {frequency / 1e9:.1f} GHz and {100 * duty:.0f} % duty, codes {codes}",
           flush=True)
     assert checked >= 6
