@@ -92,7 +92,7 @@ def mirror_table(fit, detector):
     if not isinstance(table, dict) or not table:
         raise ValueError(f"fit {fit.corner}: note {key} is not a table of phases")
     phases = np.array(sorted(table), dtype=float)
-    errors = np.array([table[key] for key in sorted(table)], dtype=float)
+    errors = np.array([table[phase] for phase in sorted(table)], dtype=float)
     if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(errors))):
         raise ValueError(f"fit {fit.corner}: note {key} is not finite")
     return phases, errors
@@ -119,7 +119,8 @@ def mirror_shift(fit, tri, sample, slope, detector):
         ramp = tri.high
     else:
         since, ramp = (since - tri.high) % 1.0, 1.0 - tri.high
-    since, turn = since * tri.period, sample + (ramp - since) * tri.period
+    turn = sample + (ramp - since) * tri.period
+    since = since * tri.period
 
     # Before the first measured phase and after the last the nearest measured error holds. A hold
     # taken on its rising ramp was never measured, so it keeps the model's own mirror.
