@@ -78,16 +78,18 @@ First review
      - high
      - dcc gives the integrators a 50 % clock. Each node has a servo with integral action and a
        range of at least 10 % of the band current. TRIM_F covers (1 − 2D)T.
-     - Integrator bench at 45, 50 and 55 % duty (``mid_error_mv``, ``linearity_pct``). Not built yet:
-       model ``duty_follows`` and a loop at 45 % duty as a make target.
+     - Integrator bench at 45, 50 and 55 % duty (``mid_error_mv``, ``linearity_pct``). Model bench
+       ``duty_follows`` over input duty of 45 to 55 % and skews across the period, with the planted
+       fault ``dcc_load``. Not built yet: a loop at 45 % duty as a make target.
    * - R8
      - Integrator current noise wanders over the restoring time, not half a period, and the detector
        noise integrated only to 1 GHz reads √10 low. The jitter sum was 3.2 ps against 2.5 ps.
      - high
      - Servo time constant of at most 4 periods and degenerated current sources. The model adds the
        current noise over the real restoring time and folds the detector's full-band noise.
-     - Not built yet: the model's unit test against a first-order restoring loop, and
-       ``random_jitter`` at every corner.
+     - Model unit test of white current noise against the closed form of a first-order restoring loop
+       (``tests/test_model_noise.py``); model bench ``random_jitter`` at every corner, which the
+       wander misses (``signoff/pending``).
    * - R9
      - Hold leakage of a switch that passes the integrating current is 0.5 to 1.4 nA a fin at
        125 °C, far above budget.
@@ -285,8 +287,10 @@ reviewer who had only the specification and the plan, which added P1 to P6.
      - high
      - Alignment is counted from the freezing FB edge and the handover takes the first OUT edge
        after D1.
-     - ``make long-tree`` (tt, 1,000 ps tree), recorded in the README. Not built yet: the model's
-       sweep over trees.
+     - ``make long-tree`` (tt, 1,000 ps tree), recorded in the README; model bench
+       ``alignment_any_skew`` over skews and trees of 0 to 1,000 ps at 2.0 GHz, also printed at
+       1.6 and 2.4 GHz and at 45 and 55 % duty. The model counts 5 cycles past a tree of about 700 ps
+       (``signoff/pending``).
    * - P2
      - The handover could merge a low pulse of T/2 − t1.
      - high
@@ -300,7 +304,9 @@ reviewer who had only the specification and the plan, which added P1 to P6.
        free position (K6), so the extension and ``lead`` are gone: the logic adds a fine step where
        the falling crossing goes missing after the trim, and four fine steps serve.
      - Phasecomp bench (the four window sides); outbuf bench (``free_position_ok`` with 60 ps
-       windows). The logic's case is not built (``logic``).
+       windows); model bench alignment sweep at 1.6 and 2.4 GHz and 45 and 55 % duty, which counts
+       the points that find no free position or miss a crossing. The logic's case is not built
+       (``logic``).
    * - P4
      - No acquisition on the opposite ramp exists for some skews, so an uncorrected offset makes a
        relock across T/2 land 20 ps off.
@@ -312,7 +318,8 @@ reviewer who had only the specification and the plan, which added P1 to P6.
      - 63 latency codes of at most 2 ps reach 52 ps against 85 ps needed.
      - medium
      - Latency codes of 8 bits signed.
-     - Hold bench (``latency_range_ps``).
+     - Hold bench (``latency_range_ps``); model bench, the codes of the alignment sweep at 2.4 GHz
+       and 45 % duty.
    * - P6
      - A duty step after start-up makes the loop relock forever.
      - medium
@@ -358,7 +365,9 @@ who had only the specification and the plan (K8 to K12). A held-out loop run of 
      - A code computed from one step and one skew is not a calibration.
      - high
      - The logic's walk on SIGN, one LSB at a time, is the calibration.
-     - Not built yet: the loop with the logic acting (``logic``).
+     - Model bench: the logic's walk on SIGN run on the model's core at every corner, whose codes
+       the transistor loop will start from. Not built yet: the loop with the logic acting
+       (``logic``, ``model_codes``).
    * - K4
      - A skew ringing with the servo passed the settling rule (−6.4, +6.4, +1.7 ps).
      - medium
@@ -391,7 +400,8 @@ who had only the specification and the plan (K8 to K12). A held-out loop run of 
      - high
      - Steps after three agreeing samples, a run that counts as settled only with the refinement
        finished, a timed pilot.
-     - Not built yet (``logic``).
+     - Model bench: the fitted static latency and the calibration's codes at every corner. Not
+       built yet: the codes against the walk's end on transistors (``logic``, ``model_codes``).
    * - K9
      - At ss_cold no band search could succeed and the supply split was not redone.
      - high
@@ -426,4 +436,6 @@ who had only the specification and the plan (K8 to K12). A held-out loop run of 
      - Nothing corrects a slow drift in lock.
      - high
      - Background tracking of the latency codes in lock.
-     - Not built yet (``logic``).
+     - Model bench ``relock_interval`` with the tracking and without it; the model's sequence
+       (``tests/test_model_sequence.py``) tracks a relock's few LSB out in lock. The logic's case is
+       not built (``logic``).
