@@ -1051,7 +1051,7 @@ Calibration frozen on the direct leg
 
 Loop bench past its time-out under load
    The clean-clone CI run of b3beb46 ended SIGNOFF FAIL after 4,064 s because the loop bench at
-   ss_cold had not finished within its 60 minutes. Five model workers ran ngspice beside it at
+   ss_cold had not finished within its 60 minutes. Development runs of the model's fit ran ngspice beside it at
    low priority for most of the run, and the loop benches took 3,345 to 3,558 s where the run
    before took 2,878 to 3,113 s. Not fixed: the loop bench's time is listed in the pending list
    (bench_time), and CI runs alone.
