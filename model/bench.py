@@ -57,7 +57,13 @@ def model_bench(corner):
     # the logic's calibration at 150 ps initial skew
     tree = initial_tree(fit)
     core = Core(fit, tree)
-    found = sequence.calibrate(core)
+    driver = sequence.Driver(core)
+    try:
+        found = sequence.calibrate(core, driver=driver)
+    except sequence.SequenceError as error:
+        for cycle, text in driver.log:
+            log(f"sequence at CKL cycle {cycle}: {text}")
+        raise BenchError(f"the model's calibration stopped: {error}") from error
     if found["failed"]:
         raise BenchError(f"the model's band search found no band at {corner.name}")
     band, codes, offsets = found["band"], found["codes"], found["offsets"]

@@ -210,6 +210,7 @@ def latency_walk(driver, waits):
                 raise SequenceError(f"the latency walk of {name.upper()} left the code range")
             moves[f"trim_{name}"] = code
             last[name] = direction
+            driver.note(f"walk {name.upper()}: SIGN {samples[name]}, code {code}")
             samples[name] = []
         if moves:
             driver.step(1, **moves)
@@ -286,10 +287,10 @@ def relock(driver, waits):
     return {"band": band, "steps": steps, "blocked": blocked, "lock_cycles": locked_after}
 
 
-def calibrate(core, waits=None):
+def calibrate(core, waits=None, driver=None):
     """The start-up sequence: the band, offset steps, offset codes and latency codes it finds"""
     waits = waits or Waits()
-    driver = Driver(core)
+    driver = driver or Driver(core)
     cold_start(driver, waits)
     band = band_search(driver, waits)
     if band is None:
