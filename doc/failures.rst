@@ -1055,3 +1055,12 @@ Loop bench past its time-out under load
    low priority for most of the run, and the loop benches took 3,345 to 3,558 s where the run
    before took 2,878 to 3,113 s. Not fixed: the loop bench's time is listed in the pending list
    (bench_time), and CI runs alone.
+
+STOP during the latency walk at ff
+   The model's calibration at ff walked both latency codes from 0 towards −10 and −14 on SIGN, and
+   the step to −11 stopped OUT in the step function, so the correction stage fell back to bypass;
+   the walk then read the bypass skew of 194 ps, kept stepping and left the code range. Fix: the
+   sequence does what the plan's logic does on STOP or on a detector that stays silent after a
+   step: it takes the step back, adds one fine offset step and relocks with the codes in hand, and
+   the walk goes on (codes −10 and −14 with two offset steps). Why one LSB stops OUT in the step
+   function is not found; the transistor loop has not shown it.

@@ -177,21 +177,40 @@ def vote(samples, waits):
 
 
 def latency_walk(driver, waits):
-    """Latency codes stepped one LSB at a time on SIGN until each edge's sign reverses"""
+    """Latency codes stepped one LSB at a time on SIGN until each edge's sign reverses
+
+    STOP, or a detector that stays silent after a step, takes that step back, adds one fine
+    offset step and relocks with the codes in hand before the walk goes on.
+    """
     samples = {"r": [], "f": []}
     last = {"r": 0, "f": 0}
     done = {"r": False, "f": False}
-    refire = 0
+    previous = {}
+    refire = retries = 0
     for _ in range(waits.walk_limit * waits.majority):
         if all(done.values()):
             break
         flags = driver.step(1)
 
+        # step back, one more offset step and a relock where the crossing was lost
+        lost = flags["stop"] or refire > waits.refire_limit
+        if lost:
+            retries += 1
+            if retries > OFFSET_STEPS:
+                raise SequenceError("the crossing was lost after every offset step")
+            why = "STOP" if flags["stop"] else "a detector stayed silent"
+            driver.note(f"walk: {why} at codes {driver.pins['trim_r']}, {driver.pins['trim_f']}; step back, "
+                        f"one more offset step, relock")
+            driver.pins.update(previous)
+            driver.pins["steps"] = (driver.pins["steps"] + 1) % (OFFSET_STEPS + 1)
+            relock(driver, waits)
+            samples = {"r": [], "f": []}
+            refire = 0
+            continue
+
         # count SIGN only once both detectors have fired again after a step
         if not (flags["fired_r"] and flags["fired_f"]):
             refire += 1
-            if refire > waits.refire_limit:
-                raise SequenceError("a detector stayed silent after a trim step")
             continue
         refire = 0
         moves = {}
@@ -213,6 +232,7 @@ def latency_walk(driver, waits):
             driver.note(f"walk {name.upper()}: SIGN {samples[name]}, code {code}")
             samples[name] = []
         if moves:
+            previous = {key: driver.pins[key] for key in moves}
             driver.step(1, **moves)
             driver.clear(waits)
     else:
@@ -304,5 +324,5 @@ def calibrate(core, waits=None, driver=None):
         raise SequenceError("no acquisition: a detector did not fire")
     codes = latency_walk(driver, waits)
     locked_after = lock(driver, waits)
-    return {"band": band, "failed": False, "steps": steps, "blocked": blocked, "offsets": offsets,
+    return {"band": band, "failed": False, "steps": driver.pins["steps"], "blocked": blocked, "offsets": offsets,
             "codes": codes, "lock_cycles": locked_after, "log": driver.log, "cycles": driver.cycles}
