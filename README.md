@@ -180,9 +180,9 @@ run from the reference, is the block that changed since the last crossings run. 
 
 ## Set-up
 
-You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with NumPy and pytest, and
-`signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off.
-Matplotlib is needed only to redraw the plots.
+You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with NumPy, SciPy,
+Matplotlib and pytest, and `signoff`, the project's sign-off command. Only a run whose last line is
+SIGNOFF PASS is signed off.
 
 Run the main job, the closed loop on transistors at the typical corner:
 
@@ -198,6 +198,7 @@ process, temperature, supply and passive factor (`--corner ss:-40:0.665:1.2`).
 
 | Target | What it runs |
 |---|---|
+| `make model` | The model fitted at one corner, its figures and the codes of the logic's calibration on it (`CORNER=tt`) |
 | `make extra-benches` | The outbuf bench at every corner and the auto-zero bench at tt, recorded in `build/records/` |
 | `make autozero` | The auto-zero with each detector pair offset by 3σ, then without offsets (`CORNER=tt`) |
 | `make long-tree` | The loop at tt with a 1,000 ps tree, recorded in `build/records/` |
@@ -214,7 +215,7 @@ process, temperature, supply and passive factor (`--corner ss:-40:0.665:1.2`).
 | Folder | Contents |
 |---|---|
 | `spice/` | One block a file, and `domsaw_core.sp`, the analog top |
-| `model/` | `run.py`, the loop bench; `deck.py`, the deck helpers; `measure.py`, the waveform measurements; `mismatch.py`, the threshold mismatch transform |
+| `model/` | `run.py`, the model and loop benches; `fit.py` and `fit_*.py`, the model's fit to short block runs; `params.py`, the fitted parameters; `triangle.py`, `trim.py`, `crossing.py`, `correction.py`, `phasecomp.py`, `servo.py`, `hold.py`, `noise.py`, the model's equations; `core.py`, the core's cycle-level step function; `sequence.py`, the logic's sequences on it; `sweeps.py`, the alignment and duty sweeps; `bench.py`, the model bench; `deck.py`, the deck helpers; `measure.py`, the waveform measurements; `mismatch.py`, the threshold mismatch transform |
 | `benches/` | One script a block bench (the auto-zero's among them), the crossings script, development decks (`blocks/`), the behavioural loop (`behavioural/`) |
 | `sizing/` | gm/ID and delay table sweeps, and their tables |
 | `tests/` | pytest for the measurement code and the benches' decisions, `faults/` for the planted faults |
