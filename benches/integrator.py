@@ -202,17 +202,7 @@ def dcc_presets(corner, duty):
     if len(rising) == 0:
         raise BenchError("CKI does not rise in the corrector run")
     phase = float(rising[-1] % PERIOD)
-    nodes = deck.read_ascii_raw(corner.folder / f"{name}.raw", stop)
-    lines = []
-    for key, value in nodes.items():
-        node = key[2:-1] if key.startswith("v(") else key
-        if "#" in node or key == "time":
-            continue
-        if node.startswith(("xdcc.", "xinclk.")) or node in ("cki", "ckib", "ckp", "ckn"):
-            lines.append(f".ic v({node})={value:.6g}")
-    if len(lines) < 5:
-        raise BenchError("the corrector run gave no node voltages")
-    return "\n".join(lines) + "\n", phase
+    return deck.corrector_state(corner.folder / f"{name}.raw", stop), phase
 
 
 def servo_start(corner, band):

@@ -348,6 +348,20 @@ def read_ascii_raw(path, at_time):
     return dict(zip(names, row))
 
 
+def corrector_state(raw_path, at_time):
+    """.ic lines of the clock receiver's and corrector's nodes at a time of a run's raw file"""
+    lines = []
+    for key, value in read_ascii_raw(raw_path, at_time).items():
+        node = key[2:-1] if key.startswith("v(") else key
+        if "#" in node or key == "time":
+            continue
+        if node.startswith(("xdcc.", "xinclk.")) or node in ("cki", "ckib", "ckp", "ckn"):
+            lines.append(f".ic v({node})={value:.6g}")
+    if len(lines) < 5:
+        raise BenchError(f"{raw_path.name} gave no node voltages of the corrector")
+    return "\n".join(lines) + "\n"
+
+
 def print_figure(name, value, digits=2):
     """Print a figure as signoff reads it"""
     if value is None or not np.isfinite(value):

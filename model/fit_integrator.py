@@ -392,16 +392,8 @@ def receiver_run(corner):
     phase = float(rising[-1] % PERIOD)
 
     # keep the 50 % receiver's state
-    lines = []
-    for key, value in deck.read_ascii_raw(corner.folder / "fitint_receivers.raw", stop).items():
-        node = key[2:-1] if key.startswith("v(") else key
-        if "#" in node or key == "time":
-            continue
-        if node.startswith(("xdcc.", "xinclk.")) or node in ("cki", "ckib", "ckp", "ckn"):
-            lines.append(f".ic v({node})={value:.6g}")
-    if len(lines) < 5:
-        raise BenchError("the receiver run gave no node voltages")
-    return errors, lag, phase, "\n".join(lines) + "\n"
+    state = deck.corrector_state(corner.folder / "fitint_receivers.raw", stop)
+    return errors, lag, phase, state
 
 
 def servo_values(corner, band):

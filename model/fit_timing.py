@@ -13,6 +13,7 @@ from scipy import integrate
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import deck, measure, mismatch  # noqa: E402
+from benches import correction as correction_bench  # noqa: E402
 from model.deck import PERIOD, BenchError, log  # noqa: E402
 
 PS = 1e-12
@@ -111,15 +112,8 @@ def noise_figures(frequency, output_density, input_density, spots=(1e6, 1e8)):
 
 def crossing_delays(crossing_times, pulse_times, limit=LIMIT):
     """Median delay from each crossing to the first pulse within limit after it"""
-    pulses = np.asarray(pulse_times, dtype=float)
-    values = []
-    for when in np.asarray(crossing_times, dtype=float):
-        later = pulses[(pulses > when) & (pulses < when + limit)]
-        if later.size:
-            values.append(later[0] - when)
-    if not values:
-        raise BenchError("no pulse follows a crossing")
-    return float(np.median(values))
+    return correction_bench.latency(np.asarray(crossing_times, dtype=float), np.asarray(pulse_times, dtype=float),
+                                    limit)
 
 
 def settled_value(series, period=PERIOD):
