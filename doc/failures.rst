@@ -1064,3 +1064,10 @@ STOP during the latency walk at ff
    step: it takes the step back, adds one fine offset step and relocks with the codes in hand, and
    the walk goes on (codes −10 and −14 with two offset steps). Why one LSB stops OUT in the step
    function is not found; the transistor loop has not shown it.
+
+Planted fault on a row that misses without it
+   The clean-clone CI run of 942f45f ended SIGNOFF FAIL on the fault check alone: the planted fault
+   dcc_load moved the model's duty row to 4.04 % at tt, 6.17 % at ff and 4.26 % at ff_cold and
+   stopped the fit at ss and ss_cold, but the row already reads 3.24 % at ff without the fault, so
+   sign-off could not count the catch. Not fixed: the fault stands in the pending list until the
+   duty row is met at ff, and no model row is met at every corner yet to carry another fault.

@@ -61,15 +61,14 @@ taken after the clear's release.
 ## Results
 
 Every figure below comes from ngspice on the transistor netlists of `spice/` (schematic, no layout;
-every net carries 0.15 fF of wire load), in the clean-clone run of `.ci/run` on commit 1612dd8, which
-ended SIGNOFF FAIL after 3,370 s. The phase comparator bench at ff_cold ran past its 6-minute time-out
-there, because the loop runs of an earlier CI run were still going beside it for the first 28 minutes,
-so relock_trigger had no value at ff_cold and the planted fault could not be judged; every other row
-was met or stands in `signoff/pending`. The time-out is now 12 minutes, and no CI run has been made on
-that change. The ff_cold figures of the phase comparator come from the earlier run on the same netlists
-and benches, which was stopped after its block benches had finished (loop benches at ss and ss_cold
-failed there on a NEAR read, since fixed). Figures of the offset steps come from the outbuf bench that
-CI runs beside sign-off (`make extra-benches`).
+every net carries 0.15 fF of wire load), in the clean-clone run of `.ci/run` on commit 942f45f, which
+took 3,463 s. Every row of the specification was met there or stands in `signoff/pending`, but the run
+ended SIGNOFF FAIL on the planted fault `dcc_load`: its row, the model's duty_follows, fails at ff
+without the fault, so sign-off could not judge the catch. The fault now stands in `signoff/pending`
+as sign-off asks. The loop and block figures are the same as those of the run on commit 1612dd8, as
+the netlists and benches did not change. Figures of the offset steps and the auto-zero with a 3σ
+detector offset come from the benches that CI runs beside sign-off (`make extra-benches`), and the
+model rows from the `model` bench (see Model below).
 
 The loop rows come from the `loop` bench (`model/run.py loop`) at each corner. The bench drives the
 pins that the logic will own (ARM, AZ, BYP, band, offset steps, offset and latency codes, flag clear,
@@ -107,7 +106,7 @@ offset from `make extra-benches`, which CI runs beside sign-off.
 | one offset step in the loop, step counts that NEAR blocked | 44.38, 1 | 54.01, 2 | 48.73, 2 | 42.43, 1 | 35.41, 0 |
 | mid-level change a cycle at the end of the escape check (the plan's bound 0.5 mV) | 5.74 mV | 3.45 mV | 1.53 mV | 3.59 mV | 8.91 mV |
 | mid-level change in the cycle before the trimmed freeze | 7.62 mV | 9.00 mV | 9.22 mV | 4.26 mV | 4.71 mV |
-| loop bench time (20 minutes) | 3010 s | 3093 s | 3113 s | 2878 s | 2995 s |
+| loop bench time (20 minutes) | 2806 s | 2826 s | 2991 s | 2685 s | 2852 s |
 | band_low (≤ 1.6 GHz) | 0.552 GHz | 0.506 GHz | 0.329 GHz | 1.096 GHz | 0.663 GHz |
 | band_high (≥ 2.4 GHz) | 5.127 GHz | 4.393 GHz | 2.894 GHz | 8.126 GHz | 6.109 GHz |
 | band_overlap (≥ 10 %) | 38.9 % | 35.6 % | 27.0 % | 35.6 % | 40.2 % |
@@ -125,15 +124,111 @@ offset from `make extra-benches`, which CI runs beside sign-off.
 | no_runt_correction (≥ 40 %) | 44.2 % | 43.8 % | 45.0 % | 43.7 % | 44.6 % |
 | fallback after OUT stops (the plan's bound 2 cycles) | 1.10 | 1.13 | 1.09 | 1.10 | 1.09 |
 | offset steps, smallest and largest (the plan's 38 to 60 ps) | 46.4, 47.8 ps | 51.9, 54.7 ps | 48.8, 50.5 ps | 43.9, 46.6 ps | 43.1, 45.8 ps |
-| block bench times: integrator, supply, hold, phasecomp, correction (2 minutes each) | 153, 188, 210, 275, 305 s | 170, 186, 216, 284, 291 s | 168, 179, 228, 295, 248 s | 182, 184, 224, 327, 241 s | 189, 167, 220, 288, 199 s |
+| block bench times: integrator, supply, hold, phasecomp, correction (2 minutes each) | 95, 111, 129, 243, 192 s | 115, 95, 142, 229, 215 s | 130, 128, 132, 215, 221 s | 123, 101, 159, 211, 238 s | 107, 104, 167, 230, 282 s |
 
 The loop locks and settles at every corner with the escape check on NEAR and the offset codes from the
 auto-zero: the skew after trim is 1.31 to 7.24 ps, and the trimmed acquisition aligns within 4 cycles
 of the freezing FB edge. Without mismatch the auto-zero's walk ends at offset codes 4 to 10 (R) and 8
 to 16 (F) over the corners where zero is expected, so the untrimmed skew reads 31.13 to 39.82 ps and
 the latency codes take up the difference (`autozero_offset` in `signoff/pending`). Each loop bench took
-2878 to 3113 s on one thread in CI against the plan's 20 minutes, the auto-zero's walk included; every
+2685 to 2991 s on one thread in CI against the plan's 20 minutes, the auto-zero's walk  included; every
 row that is not met is listed with its reason in `signoff/pending`, which CI prints.
+
+### Model
+
+The model bench (`python3 model/run.py model`, or `make model CORNER=ss`) fits the core at one corner
+from short ngspice runs of its blocks on the corner's own header and netlist, and then works in NumPy
+and SciPy alone. It prints every fitted parameter, runs the logic's start-up sequence on the model's
+core and prints the codes it finds, and prints the model's figures. The fit has three parts:
+
+| Part | Runs | Parameters |
+|---|---|---|
+| `model/fit_integrator.py` | the reference's operating point; receivers and corrector at 45, 50 and 55 % duty; a band sweep and a servo step; `.noise` of the integrators with CKI held; the holds frozen and tracking; the trim DACs | band swings, the triangle's shape, CKI's lag and duty, servo time constant and overshoot, current noise, integrating capacitance, held capacitance and kT/C, leakage, trim LSBs |
+| `model/fit_timing.py` | `.noise` of a detector at the crossing; a freeze run; the correction stage on a settled sawtooth; outbuf into the root's load | detector noise, offset sigma and delay, freeze lag, crossing, replica and direct latencies, the running holds' lag, the triangle's mirror error |
+| `model/fit_phasecomp.py` | the phase comparator at 2.0 GHz, searched by bisection; outbuf's four steps | EARLY and LATE thresholds, NEAR's six window sides, the offset steps |
+
+The model's core (`model/core.py`) is event-driven: `Core.step(pins)` advances one CKL cycle of four
+input cycles with the logic's pins held and returns the flags the logic reads, for any tree delay,
+input frequency, input duty and detector offsets. `model/sequence.py` drives it as the plan's logic
+will: capacitor reset, band search, escape check on NEAR, offset auto-zero on FIRED, acquisition, the
+latency walk on SIGN one LSB at a time, LOCK, refinement in lock and relock with the codes in hand.
+The codes it finds at 150 ps initial skew are the ones the transistor loop will start from.
+
+Random jitter is an estimate from device noise and simulated sensitivities, not the jitter of a
+transient. Each output edge takes the detector's input-referred `.noise` over its whole band (each
+edge samples it, so it folds into the 10 kHz to 1 GHz band), the tracking hold's kT/C, and the
+wander of the running triangle's mid-level under the integrators' current noise over the servo's
+restoring time, each divided by the simulated slope. The output path's gates are not in the estimate.
+The relock interval is the time for the held level's leakage to move the skew from its static value
+to the nearer trip threshold, without and with the logic's tracking in lock. Alignment counts input
+cycles from the freezing FB edge until every FB edge stays within 15 ps, over initial skews in 5 ps
+steps across the period and trees of 0 to 1,000 ps, with the latency codes of the calibration at
+2.0 GHz and 50 % duty and those that cancel the residual elsewhere. The leaf duty error is taken over
+input duty of 45 to 55 % and skews across the period.
+
+The model rows below come from the `model` bench of the clean-clone run of `.ci/run` on commit
+942f45f: model figures, fitted at each corner to short runs of the transistor netlists.
+
+| Figure (limit) | tt | ss | ss_cold | ff | ff_cold |
+|---|---|---|---|---|---|
+| random_jitter, rms (≤ 2.5 ps; stretch 1.2) | 2.379 ps | 3.287 ps | 2.782 ps | 2.653 ps | 1.931 ps |
+| of which detector, integrators' wander, kT/C | 0.476, 2.274, 0.513 ps | 0.764, 3.139, 0.602 ps | 0.467, 2.707, 0.441 ps | 0.850, 2.411, 0.708 ps | 0.418, 1.809, 0.531 ps |
+| relock interval without tracking (stretch ≥ 5,000 cycles at ff) | 84816 | 113294 | 193695 | 31329 | 51363 |
+| relock interval with the logic's tracking | 457068 | 614922 | 905334 | 226765 | 336057 |
+| alignment_any_skew at 2.0 GHz (≤ 4 cycles) | 5 | 5 | 5 | 5 | 5 |
+| worst tree at 2.0 GHz, 50 % | 700 ps | 650 ps | 675 ps | 750 ps | 750 ps |
+| alignment at 1.6 GHz, 45, 50, 55 % | 5, 5, 5 | inf, inf, inf | 5, 5, 5 | 5, 5, 5 | 5, 5, 5 |
+| alignment at 2.0 GHz, 45, 50, 55 % | 5, 5, 5 | 5, 5, 5 | 5, 5, 5 | 5, 5, 5 | 5, 5, 5 |
+| alignment at 2.4 GHz, 45, 50, 55 % | 6, 5, 6 | 5, 5, 5 | 5, 5, 5 | 6, 6, 6 | 6, 6, 6 |
+| duty_follows, 45 to 55 % (≤ 3 %) | 1.734 % | 2.852 % | 1.501 % | 3.243 % | 1.269 % |
+| calibration: band, offset steps | 5, 1 | 5, 2 | 7, 2 | 2, 2 | 4, 0 |
+| calibration: offset codes R, F | -1, -1 | -1, -1 | -1, -1 | -1, -1 | -1, -1 |
+| calibration: latency codes R, F | -16, -13 | -23, -18 | -22, -17 | -10, -14 | -8, -7 |
+| model bench time (plan 5 minutes) | 440 s | 442 s | 439 s | 345 s | 390 s |
+
+| Fitted parameter | tt | ss | ss_cold | ff | ff_cold |
+|---|---|---|---|---|---|
+| servo_tau | 1427 ps | 2199 ps | 1876 ps | 1559 ps | 862.9 ps |
+| servo_overshoot | 22.13 % | 15.08 % | 25.98 % | 18.46 % | 23.57 % |
+| integrator_noise | 120.6 pA^2/Hz | 158.3 pA^2/Hz | 142.5 pA^2/Hz | 84.17 pA^2/Hz | 84.05 pA^2/Hz |
+| integrating_cap | 103.2 fF | 120.4 fF | 116.6 fF | 90.48 fF | 85.77 fF |
+| hold_cap | 25.56 fF | 29.28 fF | 28.78 fF | 21.58 fF | 21.39 fF |
+| ktc_v | 436.9 uV | 458.7 uV | 351.4 uV | 568.7 uV | 433.2 uV |
+| leak_current | 15.7 pA | 12.22 pA | 8.527 pA | 25.92 pA | 18.47 pA |
+| lsb_latency | 1.03 mV | 1.007 mV | 1.004 mV | 1.039 mV | 1.033 mV |
+| detector_noise_v | 405.8 uV | 582.6 uV | 371.9 uV | 682.3 uV | 341.2 uV |
+| detector_delay | 30.76 ps | 36.46 ps | 33.38 ps | 26.01 ps | 25.94 ps |
+| freeze_lag | 22.29 ps | 24.22 ps | 22.31 ps | 18.26 ps | 18.85 ps |
+| crossing_latency | 113.9 ps | 150.3 ps | 128.5 ps | 104.4 ps | 89.98 ps |
+| replica_latency | 389.7 ps | 501.4 ps | 481.7 ps | 324.8 ps | 307.9 ps |
+| direct_latency | 129.9 ps | 170.1 ps | 147.3 ps | 118.2 ps | 102.9 ps |
+| trip_early | 31.33 ps | 32.11 ps | 36.8 ps | 26.64 ps | 28.4 ps |
+| trip_late | 32.11 ps | 32.89 ps | 37.58 ps | 26.64 ps | 28.79 ps |
+| cki_lag | 143.6 ps | 186.2 ps | 183.8 ps | 115.3 ps | 109.2 ps |
+
+The model misses three of its rows, all listed in `signoff/pending`. Random jitter reads 1.93 to
+3.29 ps against 2.5 ps, and the integrators' wander carries most of it: the sink mirror's diode and
+its feed reach the integrating node at the mirror ratio of 5.9, and the servo restores the mid-level
+over 0.9 to 2.2 ns. Alignment takes 5 cycles at 2.0 GHz at every corner once the tree passes 650 to
+750 ps, because the handover takes the OUT edge a period after D1 and the new edges then cross the
+tree; at ss and 1.6 GHz some skews never align. The leaf duty error reaches 3.24 % at ff, because the
+triangle comes back through a held level earlier at some freeze phases than at others, so one TRIM_F
+does not serve every skew. The relock interval at ff meets its stretch row with 31,329 cycles, but it
+rests on the held node's static leakage (0.75 ps per 1,000 cycles at ff), while the hold bench on
+transistors reads 3.77 ps per 1,000 cycles with the triangle swinging beside the hold; at that drift the
+interval would be about 6,000 cycles. The calibration's latency codes lie 1 to 24 codes from the
+transistor loop's, largely because the transistor auto-zero ends at offset codes of 4 to 16 where the
+model's ends at −1; the logic's walk on transistors will measure how far they land.
+
+The planted fault `dcc_load` (`tests/faults/dcc_load.patch`) halves the corrector's error amplifier
+load, which leaves CKI 2 to 3 % below 50 % duty. In the run above it moved the model's duty row to
+4.04 % at tt, 6.17 % at ff and 4.26 % at ff_cold, and at ss and ss_cold the fit stopped because CKI's
+duty was still moving at the end of its run. Sign-off does not count the catch while the row fails
+at ff without the fault, so the fault stands in `signoff/pending`.
+
+`doc/jitter_<corner>.png` shows the random jitter by source at each corner. The model bench draws it
+(`plot_jitter` in `model/noise.py`) into its run folder, and the committed copies come from the run
+above.
 
 ### Long tree
 
