@@ -125,6 +125,11 @@ offset from `make extra-benches`, which CI runs beside sign-off.
 | fallback after OUT stops (the plan's bound 2 cycles) | 1.10 | 1.13 | 1.09 | 1.10 | 1.09 |
 | offset steps, smallest and largest (the plan's 38 to 60 ps) | 46.4, 47.8 ps | 51.9, 54.7 ps | 48.8, 50.5 ps | 43.9, 46.6 ps | 43.1, 45.8 ps |
 | block bench times: integrator, supply, hold, phasecomp, correction (2 minutes each) | 95, 111, 129, 243, 192 s | 115, 95, 142, 229, 215 s | 130, 128, 132, 215, 221 s | 123, 101, 159, 211, 238 s | 107, 104, 167, 230, 282 s |
+| random_jitter, model (≤ 2.5 ps rms; stretch 1.2) | 2.38 ps | 3.29 ps | 2.78 ps | 2.65 ps | 1.93 ps |
+| relock_interval at ff, model (stretch ≥ 5,000 cycles) |  |  |  | 31,329 cycles |  |
+| alignment_any_skew at 2.0 GHz, model (≤ 4 cycles) | 5 | 5 | 5 | 5 | 5 |
+| duty_follows, model (≤ 3 %) | 1.73 % | 2.85 % | 1.50 % | 3.24 % | 1.27 % |
+| model bench time (the plan's 5 minutes) | 440 s | 442 s | 439 s | 345 s | 390 s |
 
 The loop locks and settles at every corner with the escape check on NEAR and the offset codes from the
 auto-zero: the skew after trim is 1.31 to 7.24 ps, and the trimmed acquisition aligns within 4 cycles
