@@ -914,6 +914,15 @@ Corrector not settled at ss and ss_cold
    and needs about 26 periods to come within 0.1 % of 50 %. Fix: the fit runs the receivers for 36
    periods and fails where the duty moves by more than 0.05 % between the halves of its window.
 
+Corrector settling slowly under a planted fault
+   With the dcc_load fault applied, CKI's duty still moved from 47.36 to 47.03 % within the last six
+   of 44 periods at ss (48.16 to 48.03 % at ss_cold), so the fit stopped before any model row was
+   read. Fix: a receiver run whose duty still moves is made again at twice and four times the
+   length, and fails after the third. The replica run that follows moved by 5.09 mV a cycle at its
+   end at ss, 12.03 at ss_cold, and still by 0.97 and 0.83 mV at twice the length; at four times
+   the length (39.6 ns) it moved by 0.04 and 0.01 mV, and the fault moved the duty row to
+   7.04 % at ss and 3.40 % at ss_cold.
+
 Timing fit
 ----------
 
@@ -942,6 +951,16 @@ Sawtooth not settled in the replica run
    rang from 360 to 406 to 310 mV over eight cycles at ss, so the replica latency moved by 20 ps
    from cycle to cycle and the triangle's mirror error read +19 to −35 ps. Fix: the replica run
    starts from the end of the supply bench's 20-cycle settling run at the working band.
+
+Mid-levels still moving at the end of the replica run
+   With the 20-cycle settling run's presets and the correction stage attached, the replica run of
+   3.9 ns ended with C1's mean still falling by 2 to 4 mV a cycle at tt, ss and ff. The mirror
+   errors were read in that drift, and the model's duty row read 3.24 % at ff. Fix: the replica
+   run lasts 9.9 ns, and the fit fails unless every integrating node's mean moves by less than
+   0.5 mV a cycle over its last three cycles (0.07 to 0.24 mV over the corners). A run that is
+   still moving is made again at four times the length. The duty row then read 1.55,
+   2.77, 1.00, 2.75 and 1.27 % at tt, ss, ss_cold, ff and ff_cold in development runs of the model
+   bench.
 
 Held level moves before the crossing
    Between the freeze and the crossing the held node rose by about 5 mV at tt (a droop, then the

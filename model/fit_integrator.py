@@ -31,6 +31,8 @@ DUTIES = (0.45, 0.50, 0.55)
 RECEIVER_PERIODS = 44
 RECEIVER_WINDOW = 6
 DUTY_SETTLED = 5e-4
+# A corrector that settles slowly gets the run again at twice and four times the length
+RECEIVER_TRIES = 3
 
 # band sweep
 # Four bands are measured and the departure from band_gain is interpolated between them, since the
@@ -109,13 +111,17 @@ def clock_lag(t, clock_in, clock, vdd):
     return float(np.mean(lags))
 
 
+class DutyMoving(BenchError):
+    """CKI's duty differs between the halves of its window"""
+
+
 def duty_error(t, clock, vdd, start, stop):
     """Duty minus one half over whole periods, which must not move between the window's halves"""
     middle = (start + stop) / 2
     first = measure.duty(t, clock, vdd, start, middle)
     second = measure.duty(t, clock, vdd, middle, stop)
     if abs(second - first) > DUTY_SETTLED:
-        raise BenchError(f"duty still moving: {first:.4f} then {second:.4f}")
+        raise DutyMoving(f"duty still moving: {first:.4f} then {second:.4f}")
     return float(measure.duty(t, clock, vdd, start, stop) - 0.5)
 
 
@@ -365,6 +371,18 @@ def reference_point(corner):
 
 def receiver_run(corner):
     """CKI's duty error at each input duty, its lag, and the settled receiver at 50 % as .ic lines"""
+    for attempt in range(RECEIVER_TRIES):
+        periods = RECEIVER_PERIODS * 2 ** attempt
+        try:
+            return receiver_attempt(corner, periods)
+        except DutyMoving as error:
+            if attempt == RECEIVER_TRIES - 1:
+                raise
+            log(f"receivers after {periods} periods: {error}; run again at {2 * periods}")
+
+
+def receiver_attempt(corner, periods):
+    """One run of the receivers over a number of periods"""
     text = corner.preamble("receivers at three input duties") + "vdd vdd 0 {vdd}\n"
     nets = []
     for duty in DUTIES:
@@ -375,7 +393,7 @@ def receiver_run(corner):
                  f"ccki{tag} cki{tag} 0 4f\ncckib{tag} ckib{tag} 0 4f\n")
         nets += [f"{net}{tag}" for net in ("clk_in", "ckp", "ckn", "cki", "ckib")]
     text += supply.wire_loads(nets)
-    stop = RECEIVER_PERIODS * PERIOD
+    stop = periods * PERIOD
     start = stop - RECEIVER_WINDOW * PERIOD
     vectors = ["v(clk_in)"] + [f"v(cki{receiver_tag(duty)})" for duty in DUTIES]
     text += deck.control(["set filetype=ascii", f"tran 1p {stop:.6g} {start:.6g} 2.5p", "write fitint_receivers.raw",

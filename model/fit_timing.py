@@ -38,8 +38,13 @@ LIMIT = 150 * PS
 
 # Replica run: register bypass for the direct leg, then the CLK_IN legs
 BYPASS_FALL = 1.5e-9
-REPLICA_STOP = 3.9e-9
+# From the settled sawtooth's presets, with the correction stage attached, the mid-levels still move 2
+# to 4 mV a cycle until about 6 ns. Mirror errors read in that drift added 0.5 % to the leaf duty at ff.
+REPLICA_STOP = 9.9e-9
 MEASURED_CYCLES = 3
+SETTLED_MIDLEVEL = 0.5e-3
+# A sawtooth that is still moving gets the run again at four times the length
+REPLICA_LENGTHS = (1, 4)
 OUTBUF_STOP = 1.6e-9
 OFFSET_STEPS = 4
 
@@ -210,6 +215,17 @@ def mirror_errors(t, held_node, running_node, starts, turns, phases, ramp_sign):
     return result
 
 
+def midlevel_drift(t, nodes, period, stop, cycles=MEASURED_CYCLES):
+    """Largest change of a node's mean from one period to the next over the last cycles before stop"""
+    if not nodes:
+        raise BenchError("no integrating node to check for drift")
+    worst = 0.0
+    for name, v in nodes.items():
+        means = measure.cycle_means(t, v, period, stop - cycles * period, cycles)
+        worst = max(worst, float(np.max(np.abs(np.diff(means)))))
+    return worst
+
+
 def residual(cki_turn, detector_delay, crossing_latency, replica_latency, freeze_lag, extra=0.0, period=PERIOD):
     """Untrimmed skew of an acquisition, folded to the nearest edge
 
@@ -294,7 +310,7 @@ def settled_sawtooth(corner, sawtooth, band):
     return presets
 
 
-def replica_run(corner, sawtooth, band, presets):
+def replica_run(corner, sawtooth, band, presets, stop=REPLICA_STOP):
     """The sawtooth, its holds and the correction stage with ARM low, the mux loaded by outbuf's input buffer
 
     BYP is high for the direct leg until BYPASS_FALL, then the mux takes the CLK_IN legs.
@@ -324,13 +340,40 @@ def replica_run(corner, sawtooth, band, presets):
     text += wire_loads(supply.RECEIVER_NETS + supply.BIAS_NETS + supply.SAWTOOTH_NETS
                        + ["clkmux", "clkmux_b", "clkmux_bb", "d1", "d2", "d3", "stop"])
     text += supply.preset_lines(presets) + strip_core(loop.correction_presets(corner))
-    text += deck.control([f"tran 1p {REPLICA_STOP:.4g} 0 {STEP:g}", "wrdata replica.txt " + " ".join(REPLICA_VECTORS)],
+    text += deck.control([f"tran 1p {stop:.4g} 0 {STEP:g}", "wrdata replica.txt " + " ".join(REPLICA_VECTORS)],
                          shunt=True, options=GEAR)
-    simulate_stepped(corner, "fit_timing_replica", text, REPLICA_STOP)
+    simulate_stepped(corner, "fit_timing_replica", text, stop)
     return deck.read_table(corner.folder / "replica.txt", REPLICA_VECTORS)
 
 
-def replica_figures(corner, data):
+class StillSettling(BenchError):
+    """The sawtooth's mid-levels still move at the end of a run"""
+
+
+def check_settled(data, stop):
+    """Fail where any mid-level moves by more than SETTLED_MIDLEVEL a cycle over the last cycles"""
+    drift = midlevel_drift(data["time"], {node: data[f"v({node})"] for node in ("c1", "c2", "c3", "c4")}, PERIOD,
+                           stop - 1 * PS)
+    if drift > SETTLED_MIDLEVEL:
+        raise StillSettling(f"the mid-levels still move {drift * 1e3:.2f} mV a cycle at the end of the replica run")
+    log(f"replica run: mid-levels move {drift * 1e3:.2f} mV a cycle at its end")
+
+
+def settled_replica(corner, sawtooth, band, presets):
+    """Replica run long enough for the sawtooth to settle, and its length"""
+    for attempt, length in enumerate(REPLICA_LENGTHS):
+        stop = REPLICA_STOP * length
+        data = replica_run(corner, sawtooth, band, presets, stop)
+        try:
+            check_settled(data, stop)
+            return data, stop
+        except StillSettling as error:
+            if attempt == len(REPLICA_LENGTHS) - 1:
+                raise
+            log(f"{error}; run again to {REPLICA_STOP * REPLICA_LENGTHS[attempt + 1] * 1e9:.1f} ns")
+
+
+def replica_figures(corner, data, stop=REPLICA_STOP):
     vdd = corner.vdd
     t = data["time"]
     found = {}
@@ -348,7 +391,7 @@ def replica_figures(corner, data):
         found[f"direct_{name}"] = edge_delay(reference, direct)
 
     # CLK_IN legs over the last cycles, each CLKOUT edge after the leg that makes it
-    legs_from = REPLICA_STOP - MEASURED_CYCLES * PERIOD
+    legs_from = stop - MEASURED_CYCLES * PERIOD
     leg0 = edges("v(xcor.leg0)", 1, legs_from - PERIOD)
     for name, sign, pulse in (("rise", 1, "v(xcor.rset)"), ("fall", -1, "v(xcor.rclr)")):
         reference = edges("v(clk_in)", sign)
@@ -590,7 +633,7 @@ def fit_timing(corner):
 
     # replica and direct legs on the running sawtooth
     settled = settled_sawtooth(corner, sawtooth, band)
-    legs = replica_figures(corner, replica_run(corner, sawtooth, band, settled))
+    legs = replica_figures(corner, *settled_replica(corner, sawtooth, band, settled))
     log(f"to the mux output: replica {legs['replica_rise'] / PS:.1f} ps, direct {legs['direct_rise'] / PS:.1f} ps, "
         f"crossing {legs['crossing_rise'] / PS:.1f} ps; CKI {legs['cki_lag'] / PS:.1f} ps after CLK_IN")
     log(f"running holds lag their nodes by {legs['lag_h1'] / PS:.1f} ps (1) and {legs['lag_h4'] / PS:.1f} ps (4)")

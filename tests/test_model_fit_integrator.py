@@ -61,8 +61,31 @@ def test_duty_error_known_answer_and_sign():
 def test_duty_error_rejects_a_moving_duty():
     t = grid()
     moving = np.where(t < 4 * PERIOD, square(t, duty=0.40), square(t, duty=0.50))
-    with pytest.raises(BenchError):
+    with pytest.raises(fit.DutyMoving):
         fit.duty_error(t, moving, VDD, t[0], t[-1])
+
+
+def test_receiver_run_doubles_its_length_while_the_duty_moves(monkeypatch):
+    lengths = []
+
+    def attempt(corner, periods):
+        lengths.append(periods)
+        if len(lengths) < 3:
+            raise fit.DutyMoving("duty still moving")
+        return "settled"
+
+    monkeypatch.setattr(fit, "receiver_attempt", attempt)
+    assert fit.receiver_run(None) == "settled"
+    assert lengths == [fit.RECEIVER_PERIODS, 2 * fit.RECEIVER_PERIODS, 4 * fit.RECEIVER_PERIODS]
+
+
+def test_receiver_run_fails_when_the_duty_never_settles(monkeypatch):
+    def attempt(corner, periods):
+        raise fit.DutyMoving("duty still moving")
+
+    monkeypatch.setattr(fit, "receiver_attempt", attempt)
+    with pytest.raises(BenchError):
+        fit.receiver_run(None)
 
 
 # triangle

@@ -214,3 +214,56 @@ def test_predicted_residuals_take_each_edge_own_mirror():
 
 def test_settled_value_across_the_period_boundary():
     assert fit_timing.settled_value([490 * PS, 498 * PS, 2 * PS]) == pytest.approx(6 * PS)
+
+
+# mid-level drift at the end of the replica run
+def test_midlevel_drift_known_answer():
+    t = np.arange(0, 6 * PERIOD, 1 * PS)
+    steady = triangle_wave(t)
+    drifting = triangle_wave(t) - 2e-3 * t / PERIOD
+    assert fit_timing.midlevel_drift(t, {"c1": steady}, PERIOD, t[-1]) == pytest.approx(0.0, abs=2e-5)
+    assert fit_timing.midlevel_drift(t, {"c1": drifting}, PERIOD, t[-1]) == pytest.approx(2e-3, rel=0.02)
+
+
+def test_midlevel_drift_takes_the_worst_node_in_either_order():
+    t = np.arange(0, 6 * PERIOD, 1 * PS)
+    slow, fast = triangle_wave(t) + 0.3e-3 * t / PERIOD, triangle_wave(t) - 1.2e-3 * t / PERIOD
+    for nodes in ({"c1": slow, "c4": fast}, {"c4": fast, "c1": slow}):
+        assert fit_timing.midlevel_drift(t, nodes, PERIOD, t[-1]) == pytest.approx(1.2e-3, rel=0.02)
+
+
+def test_midlevel_drift_refuses_no_node_or_a_short_run():
+    t = np.arange(0, 2 * PERIOD, 1 * PS)
+    with pytest.raises(BenchError):
+        fit_timing.midlevel_drift(t, {}, PERIOD, t[-1])
+    with pytest.raises(ValueError):
+        fit_timing.midlevel_drift(t, {"c1": triangle_wave(t)}, PERIOD, t[-1])
+
+
+
+def sawtooth_record(stop, drift):
+    t = np.linspace(0, stop, int(round(stop / (2 * PS))) + 1)
+    record = {"time": t}
+    for node in ("c1", "c2", "c3", "c4"):
+        record[f"v({node})"] = triangle_wave(t) + drift * t / PERIOD
+    return record
+
+
+def test_settled_replica_runs_again_while_the_sawtooth_moves(monkeypatch):
+    stops = []
+
+    def run(corner, sawtooth, band, presets, stop):
+        stops.append(stop)
+        return sawtooth_record(stop, 2e-3 if len(stops) < 2 else 0.1e-3)
+
+    monkeypatch.setattr(fit_timing, "replica_run", run)
+    _, stop = fit_timing.settled_replica(None, None, 2, {})
+    assert stops == [fit_timing.REPLICA_STOP, 4 * fit_timing.REPLICA_STOP]
+    assert stop == 4 * fit_timing.REPLICA_STOP
+
+
+def test_settled_replica_fails_when_the_sawtooth_never_settles(monkeypatch):
+    monkeypatch.setattr(fit_timing, "replica_run", lambda corner, sawtooth, band, presets, stop:
+                        sawtooth_record(stop, -1e-3))
+    with pytest.raises(BenchError):
+        fit_timing.settled_replica(None, None, 2, {})
