@@ -1088,5 +1088,6 @@ Planted fault on a row that misses without it
    The clean-clone CI run of 942f45f ended SIGNOFF FAIL on the fault check alone: the planted fault
    dcc_load moved the model's duty row to 4.04 % at tt, 6.17 % at ff and 4.26 % at ff_cold and
    stopped the fit at ss and ss_cold, but the row already reads 3.24 % at ff without the fault, so
-   sign-off could not count the catch. Not fixed: the fault stands in the pending list until the
-   duty row is met at ff, and no model row is met at every corner yet to carry another fault.
+   sign-off could not count the catch. Fix: once the replica run lasted until the sawtooth had
+   settled (Timing fit, Mid-levels still moving at the end of the replica run), the row was met at
+   every corner, and the clean-clone CI run of 64a89bb counted the fault as caught.

@@ -61,14 +61,13 @@ taken after the clear's release.
 ## Results
 
 Every figure below comes from ngspice on the transistor netlists of `spice/` (schematic, no layout;
-every net carries 0.15 fF of wire load), in the clean-clone run of `.ci/run` on commit 942f45f, which
-took 3,463 s. Every row of the specification was met there or stands in `signoff/pending`, but the run
-ended SIGNOFF FAIL on the planted fault `dcc_load`: its row, the model's duty_follows, fails at ff
-without the fault, so sign-off could not judge the catch. The fault now stands in `signoff/pending`
-as sign-off asks. The loop and block figures are the same as those of the run on commit 1612dd8, as
-the netlists and benches did not change. Figures of the offset steps and the auto-zero with a 3σ
-detector offset come from the benches that CI runs beside sign-off (`make extra-benches`), and the
-model rows from the `model` bench (see Model below).
+every net carries 0.15 fF of wire load). The loop and block figures come from the clean-clone run of
+`.ci/run` on commit 942f45f, which took 3,463 s, and are the same as those of the run on commit
+1612dd8, as the netlists and benches did not change. The model rows come from the clean-clone run on
+commit 64a89bb, which took 1,989 s and ended SIGNOFF OPEN: every row of the specification was met
+there or stands in `signoff/pending`, and both planted faults were caught. Figures of the offset steps
+and the auto-zero with a 3σ detector offset come from the benches that CI runs beside sign-off
+(`make extra-benches`), and the model rows from the `model` bench (see Model below).
 
 The loop rows come from the `loop` bench (`model/run.py loop`) at each corner. The bench drives the
 pins that the logic will own (ARM, AZ, BYP, band, offset steps, offset and latency codes, flag clear,
@@ -126,10 +125,10 @@ offset from `make extra-benches`, which CI runs beside sign-off.
 | offset steps, smallest and largest (the plan's 38 to 60 ps) | 46.4, 47.8 ps | 51.9, 54.7 ps | 48.8, 50.5 ps | 43.9, 46.6 ps | 43.1, 45.8 ps |
 | block bench times: integrator, supply, hold, phasecomp, correction (2 minutes each) | 95, 111, 129, 243, 192 s | 115, 95, 142, 229, 215 s | 130, 128, 132, 215, 221 s | 123, 101, 159, 211, 238 s | 107, 104, 167, 230, 282 s |
 | random_jitter, model (≤ 2.5 ps rms; stretch 1.2) | 2.38 ps | 3.29 ps | 2.78 ps | 2.65 ps | 1.93 ps |
-| relock_interval at ff, model (stretch ≥ 5,000 cycles) |  |  |  | 31,329 cycles |  |
+| relock_interval at ff, model (stretch ≥ 5,000 cycles) |  |  |  | 32,267 cycles |  |
 | alignment_any_skew at 2.0 GHz, model (≤ 4 cycles) | 5 | 5 | 5 | 5 | 5 |
-| duty_follows, model (≤ 3 %) | 1.73 % | 2.85 % | 1.50 % | 3.24 % | 1.27 % |
-| model bench time (the plan's 5 minutes) | 440 s | 442 s | 439 s | 345 s | 390 s |
+| duty_follows, model (≤ 3 %) | 1.55 % | 2.77 % | 1.00 % | 2.74 % | 1.27 % |
+| model bench time (the plan's 5 minutes) | 227 s | 220 s | 226 s | 213 s | 222 s |
 
 The loop locks and settles at every corner with the escape check on NEAR and the offset codes from the
 auto-zero: the skew after trim is 1.31 to 7.24 ps, and the trimmed acquisition aligns within 4 cycles
@@ -172,24 +171,25 @@ steps across the period and trees of 0 to 1,000 ps, with the latency codes of th
 input duty of 45 to 55 % and skews across the period.
 
 The model rows below come from the `model` bench of the clean-clone run of `.ci/run` on commit
-942f45f: model figures, fitted at each corner to short runs of the transistor netlists.
+64a89bb, which took 1,989 s and ended SIGNOFF OPEN: model figures, fitted at each corner to short
+runs of the transistor netlists.
 
 | Figure (limit) | tt | ss | ss_cold | ff | ff_cold |
 |---|---|---|---|---|---|
 | random_jitter, rms (≤ 2.5 ps; stretch 1.2) | 2.379 ps | 3.287 ps | 2.782 ps | 2.653 ps | 1.931 ps |
 | of which detector, integrators' wander, kT/C | 0.476, 2.274, 0.513 ps | 0.764, 3.139, 0.602 ps | 0.467, 2.707, 0.441 ps | 0.850, 2.411, 0.708 ps | 0.418, 1.809, 0.531 ps |
-| relock interval without tracking (stretch ≥ 5,000 cycles at ff) | 84816 | 113294 | 193695 | 31329 | 51363 |
-| relock interval with the logic's tracking | 457068 | 614922 | 905334 | 226765 | 336057 |
+| relock interval without tracking (stretch ≥ 5,000 cycles at ff) | 85829 | 112645 | 195036 | 32267 | 51842 |
+| relock interval with the logic's tracking | 464788 | 638389 | 947341 | 225974 | 331751 |
 | alignment_any_skew at 2.0 GHz (≤ 4 cycles) | 5 | 5 | 5 | 5 | 5 |
-| worst tree at 2.0 GHz, 50 % | 700 ps | 650 ps | 675 ps | 750 ps | 750 ps |
-| alignment at 1.6 GHz, 45, 50, 55 % | 5, 5, 5 | inf, inf, inf | 5, 5, 5 | 5, 5, 5 | 5, 5, 5 |
+| worst tree at 2.0 GHz, 50 % | 700 ps | 650 ps | 650 ps | 750 ps | 750 ps |
+| alignment at 1.6 GHz, 45, 50, 55 % | 5, 5, 5 | 5, 5, 5 | 5, 5, 5 | 5, 5, 5 | 5, 5, 5 |
 | alignment at 2.0 GHz, 45, 50, 55 % | 5, 5, 5 | 5, 5, 5 | 5, 5, 5 | 5, 5, 5 | 5, 5, 5 |
-| alignment at 2.4 GHz, 45, 50, 55 % | 6, 5, 6 | 5, 5, 5 | 5, 5, 5 | 6, 6, 6 | 6, 6, 6 |
-| duty_follows, 45 to 55 % (≤ 3 %) | 1.734 % | 2.852 % | 1.501 % | 3.243 % | 1.269 % |
+| alignment at 2.4 GHz, 45, 50, 55 % | 6, 6, 6 | 5, 5, 5 | 5, 5, 5 | 6, 6, 6 | 6, 6, 6 |
+| duty_follows, 45 to 55 % (≤ 3 %) | 1.550 % | 2.770 % | 1.001 % | 2.739 % | 1.269 % |
 | calibration: band, offset steps | 5, 1 | 5, 2 | 7, 2 | 2, 2 | 4, 0 |
 | calibration: offset codes R, F | -1, -1 | -1, -1 | -1, -1 | -1, -1 | -1, -1 |
-| calibration: latency codes R, F | -16, -13 | -23, -18 | -22, -17 | -10, -14 | -8, -7 |
-| model bench time (plan 5 minutes) | 440 s | 442 s | 439 s | 345 s | 390 s |
+| calibration: latency codes R, F | -14, -12 | -18, -15 | -16, -12 | -9, -15 | -10, -9 |
+| model bench time (plan 5 minutes) | 227 s | 220 s | 226 s | 213 s | 222 s |
 
 | Fitted parameter | tt | ss | ss_cold | ff | ff_cold |
 |---|---|---|---|---|---|
@@ -204,32 +204,34 @@ The model rows below come from the `model` bench of the clean-clone run of `.ci/
 | detector_noise_v | 405.8 uV | 582.6 uV | 371.9 uV | 682.3 uV | 341.2 uV |
 | detector_delay | 30.76 ps | 36.46 ps | 33.38 ps | 26.01 ps | 25.94 ps |
 | freeze_lag | 22.29 ps | 24.22 ps | 22.31 ps | 18.26 ps | 18.85 ps |
-| crossing_latency | 113.9 ps | 150.3 ps | 128.5 ps | 104.4 ps | 89.98 ps |
-| replica_latency | 389.7 ps | 501.4 ps | 481.7 ps | 324.8 ps | 307.9 ps |
+| crossing_latency | 113.7 ps | 150.4 ps | 128.4 ps | 104.6 ps | 89.95 ps |
+| replica_latency | 390.9 ps | 506.8 ps | 485.9 ps | 324.8 ps | 305.5 ps |
 | direct_latency | 129.9 ps | 170.1 ps | 147.3 ps | 118.2 ps | 102.9 ps |
 | trip_early | 31.33 ps | 32.11 ps | 36.8 ps | 26.64 ps | 28.4 ps |
 | trip_late | 32.11 ps | 32.89 ps | 37.58 ps | 26.64 ps | 28.79 ps |
 | cki_lag | 143.6 ps | 186.2 ps | 183.8 ps | 115.3 ps | 109.2 ps |
 
-The model misses three of its rows, all listed in `signoff/pending`. Random jitter reads 1.93 to
+The model misses two of its rows, both listed in `signoff/pending`. Random jitter reads 1.93 to
 3.29 ps against 2.5 ps, and the integrators' wander carries most of it: the sink mirror's diode and
 its feed reach the integrating node at the mirror ratio of 5.9, and the servo restores the mid-level
 over 0.9 to 2.2 ns. Alignment takes 5 cycles at 2.0 GHz at every corner once the tree passes 650 to
 750 ps, because the handover takes the OUT edge a period after D1 and the new edges then cross the
-tree; at ss and 1.6 GHz some skews never align. The leaf duty error reaches 3.24 % at ff, because the
-triangle comes back through a held level earlier at some freeze phases than at others, so one TRIM_F
-does not serve every skew. The relock interval at ff meets its stretch row with 31,329 cycles, but it
-rests on the held node's static leakage (0.75 ps per 1,000 cycles at ff), while the hold bench on
-transistors reads 3.77 ps per 1,000 cycles with the triangle swinging beside the hold; at that drift the
-interval would be about 6,000 cycles. The calibration's latency codes lie 1 to 24 codes from the
-transistor loop's, largely because the transistor auto-zero ends at offset codes of 4 to 16 where the
-model's ends at −1; the logic's walk on transistors will measure how far they land.
+tree. The leaf duty error is met at every corner, at most 2.77 % at ss. Most of it at ff comes from
+CKI as the integrators see it: with both integrators and the correction stage on CKI, CKI settles at
+49.39 % duty at ff and 48.84 % at ss (`cki_duty_loaded` in `signoff/pending`), which tilts the two
+detectors' mirror errors against each other across the freeze phase. The relock interval at ff meets
+its stretch row with 32,267 cycles, but it rests on the held node's static leakage (0.75 ps per
+1,000 cycles at ff), while the hold bench on transistors reads 3.77 ps per 1,000 cycles with the
+triangle swinging beside the hold; at that drift the interval would be about 6,000 cycles. The
+calibration's latency codes differ from the transistor loop's, largely because the transistor
+auto-zero ends at offset codes of 4 to 16 where the model's ends at −1; the logic's walk on
+transistors will measure how far they land.
 
 The planted fault `dcc_load` (`tests/faults/dcc_load.patch`) halves the corrector's error amplifier
-load, which leaves CKI 2 to 3 % below 50 % duty. In the run above it moved the model's duty row to
-4.04 % at tt, 6.17 % at ff and 4.26 % at ff_cold, and at ss and ss_cold the fit stopped because CKI's
-duty was still moving at the end of its run. Sign-off does not count the catch while the row fails
-at ff without the fault, so the fault stands in `signoff/pending`.
+load, which leaves CKI 2 to 3 % below 50 % duty. Sign-off's fault check counted it as caught in the
+run above. In development runs of the model bench it moved the duty row to 4.23 % at tt, 7.04 % at
+ss, 3.40 % at ss_cold, 6.70 % at ff and 3.80 % at ff_cold, and at ss and ss_cold the fit needed
+its longer receiver and replica runs, because the faulty corrector settles slowly.
 
 `doc/jitter_<corner>.png` shows the random jitter by source at each corner. The model bench draws it
 (`plot_jitter` in `model/noise.py`) into its run folder, and the committed copies come from the run
