@@ -57,6 +57,17 @@ def log(text):
     print(f"[bench] {text}", flush=True)
 
 
+def until_settled(attempt, lengths, unsettled):
+    """Call attempt(length) at each length in turn until it no longer raises unsettled"""
+    for index, length in enumerate(lengths):
+        try:
+            return attempt(length)
+        except unsettled as error:
+            if index == len(lengths) - 1:
+                raise
+            log(f"{error}; run again at {lengths[index + 1]:g} times the length")
+
+
 def pdk_root():
     return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 

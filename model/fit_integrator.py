@@ -32,7 +32,7 @@ RECEIVER_PERIODS = 44
 RECEIVER_WINDOW = 6
 DUTY_SETTLED = 5e-4
 # A corrector that settles slowly gets the run again at twice and four times the length
-RECEIVER_TRIES = 3
+RECEIVER_LENGTHS = (1, 2, 4)
 
 # band sweep
 # Four bands are measured and the departure from band_gain is interpolated between them, since the
@@ -371,14 +371,8 @@ def reference_point(corner):
 
 def receiver_run(corner):
     """CKI's duty error at each input duty, its lag, and the settled receiver at 50 % as .ic lines"""
-    for attempt in range(RECEIVER_TRIES):
-        periods = RECEIVER_PERIODS * 2 ** attempt
-        try:
-            return receiver_attempt(corner, periods)
-        except DutyMoving as error:
-            if attempt == RECEIVER_TRIES - 1:
-                raise
-            log(f"receivers after {periods} periods: {error}; run again at {2 * periods}")
+    return deck.until_settled(lambda length: receiver_attempt(corner, RECEIVER_PERIODS * length), RECEIVER_LENGTHS,
+                              DutyMoving)
 
 
 def receiver_attempt(corner, periods):

@@ -215,17 +215,6 @@ def mirror_errors(t, held_node, running_node, starts, turns, phases, ramp_sign):
     return result
 
 
-def midlevel_drift(t, nodes, period, stop, cycles=MEASURED_CYCLES):
-    """Largest change of a node's mean from one period to the next over the last cycles before stop"""
-    if not nodes:
-        raise BenchError("no integrating node to check for drift")
-    worst = 0.0
-    for name, v in nodes.items():
-        means = measure.cycle_means(t, v, period, stop - cycles * period, cycles)
-        worst = max(worst, float(np.max(np.abs(np.diff(means)))))
-    return worst
-
-
 def residual(cki_turn, detector_delay, crossing_latency, replica_latency, freeze_lag, extra=0.0, period=PERIOD):
     """Untrimmed skew of an acquisition, folded to the nearest edge
 
@@ -350,27 +339,20 @@ class StillSettling(BenchError):
     """The sawtooth's mid-levels still move at the end of a run"""
 
 
-def check_settled(data, stop):
-    """Fail where any mid-level moves by more than SETTLED_MIDLEVEL a cycle over the last cycles"""
-    drift = midlevel_drift(data["time"], {node: data[f"v({node})"] for node in ("c1", "c2", "c3", "c4")}, PERIOD,
-                           stop - 1 * PS)
-    if drift > SETTLED_MIDLEVEL:
-        raise StillSettling(f"the mid-levels still move {drift * 1e3:.2f} mV a cycle at the end of the replica run")
-    log(f"replica run: mid-levels move {drift * 1e3:.2f} mV a cycle at its end")
-
-
 def settled_replica(corner, sawtooth, band, presets):
     """Replica run long enough for the sawtooth to settle, and its length"""
-    for attempt, length in enumerate(REPLICA_LENGTHS):
+    from model import run as loop
+
+    def attempt(length):
         stop = REPLICA_STOP * length
         data = replica_run(corner, sawtooth, band, presets, stop)
-        try:
-            check_settled(data, stop)
-            return data, stop
-        except StillSettling as error:
-            if attempt == len(REPLICA_LENGTHS) - 1:
-                raise
-            log(f"{error}; run again to {REPLICA_STOP * REPLICA_LENGTHS[attempt + 1] * 1e9:.1f} ns")
+        drift = loop.midlevel_step(data, stop, nodes=["v(c1)", "v(c2)", "v(c3)", "v(c4)"], cycles=MEASURED_CYCLES - 1)
+        if drift > SETTLED_MIDLEVEL:
+            raise StillSettling(f"the mid-levels still move {drift * 1e3:.2f} mV a cycle at the end of the replica run")
+        log(f"replica run: mid-levels move {drift * 1e3:.2f} mV a cycle at its end")
+        return data, stop
+
+    return deck.until_settled(attempt, REPLICA_LENGTHS, StillSettling)
 
 
 def replica_figures(corner, data, stop=REPLICA_STOP):

@@ -194,13 +194,15 @@ def escape_check(run, pins, vdd, flush):
 MIDLEVEL_NODES = ["v(xcore.c1)", "v(xcore.c2)", "v(xcore.c3)", "v(xcore.c4)"]
 
 
-def midlevel_step(data, at_time):
-    """Largest change of a triangle's mid-level over the last whole cycle before at_time"""
+def midlevel_step(data, at_time, nodes=MIDLEVEL_NODES, cycles=1):
+    """Largest change of a triangle's mid-level from one cycle to the next over the last cycles before at_time"""
+    if not nodes:
+        raise BenchError("no integrating node to check for drift")
     at_time = min(at_time, data["time"][-1])
     steps = []
-    for node in MIDLEVEL_NODES:
-        means = measure.cycle_means(data["time"], data[node], PERIOD, at_time - 2 * PERIOD, 2)
-        steps.append(abs(means[1] - means[0]))
+    for node in nodes:
+        means = measure.cycle_means(data["time"], data[node], PERIOD, at_time - (cycles + 1) * PERIOD, cycles + 1)
+        steps.append(float(np.max(np.abs(np.diff(means)))))
     return max(steps)
 
 

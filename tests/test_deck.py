@@ -98,3 +98,35 @@ def test_corner_header_names_the_kit_models(tmp_path):
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(deck.BenchError):
         deck.Corner("nokit", folder=tmp_path)
+
+
+# runs made again at longer lengths
+class Unsettled(deck.BenchError):
+    pass
+
+
+def test_until_settled_takes_the_lengths_in_order():
+    lengths = []
+
+    def attempt(length):
+        lengths.append(length)
+        if length < 4:
+            raise Unsettled("still moving")
+        return length
+
+    assert deck.until_settled(attempt, (1, 2, 4), Unsettled) == 4
+    assert lengths == [1, 2, 4]
+
+
+def test_until_settled_fails_after_the_last_length_and_on_other_errors():
+    def moving(length):
+        raise Unsettled("still moving")
+
+    def broken(length):
+        raise deck.BenchError("no operating point")
+
+    with pytest.raises(Unsettled):
+        deck.until_settled(moving, (1, 4), Unsettled)
+    with pytest.raises(deck.BenchError, match="operating point"):
+        deck.until_settled(broken, (1, 4), Unsettled)
+

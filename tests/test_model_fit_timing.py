@@ -216,31 +216,7 @@ def test_settled_value_across_the_period_boundary():
     assert fit_timing.settled_value([490 * PS, 498 * PS, 2 * PS]) == pytest.approx(6 * PS)
 
 
-# mid-level drift at the end of the replica run
-def test_midlevel_drift_known_answer():
-    t = np.arange(0, 6 * PERIOD, 1 * PS)
-    steady = triangle_wave(t)
-    drifting = triangle_wave(t) - 2e-3 * t / PERIOD
-    assert fit_timing.midlevel_drift(t, {"c1": steady}, PERIOD, t[-1]) == pytest.approx(0.0, abs=2e-5)
-    assert fit_timing.midlevel_drift(t, {"c1": drifting}, PERIOD, t[-1]) == pytest.approx(2e-3, rel=0.02)
-
-
-def test_midlevel_drift_takes_the_worst_node_in_either_order():
-    t = np.arange(0, 6 * PERIOD, 1 * PS)
-    slow, fast = triangle_wave(t) + 0.3e-3 * t / PERIOD, triangle_wave(t) - 1.2e-3 * t / PERIOD
-    for nodes in ({"c1": slow, "c4": fast}, {"c4": fast, "c1": slow}):
-        assert fit_timing.midlevel_drift(t, nodes, PERIOD, t[-1]) == pytest.approx(1.2e-3, rel=0.02)
-
-
-def test_midlevel_drift_refuses_no_node_or_a_short_run():
-    t = np.arange(0, 2 * PERIOD, 1 * PS)
-    with pytest.raises(BenchError):
-        fit_timing.midlevel_drift(t, {}, PERIOD, t[-1])
-    with pytest.raises(ValueError):
-        fit_timing.midlevel_drift(t, {"c1": triangle_wave(t)}, PERIOD, t[-1])
-
-
-
+# replica run until the sawtooth settles
 def sawtooth_record(stop, drift):
     t = np.linspace(0, stop, int(round(stop / (2 * PS))) + 1)
     record = {"time": t}

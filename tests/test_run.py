@@ -256,3 +256,34 @@ def test_flag_set_reads_the_level_at_the_time():
         run.flag_set(data, "v(near)", 0.7, 5e-9)
     with pytest.raises(BenchError):
         run.flag_set(data, "v(near)", 0.7, -1e-9)
+
+
+# mid-level change from cycle to cycle
+def triangles(t, drifts):
+    phase = (t / run.PERIOD) % 1.0
+    wave = 0.35 + 0.1 - 0.4 * np.minimum(phase, 1 - phase)
+    return {node: wave + drift * t / run.PERIOD for node, drift in drifts.items()} | {"time": t}
+
+
+def test_midlevel_step_known_answer():
+    t = np.arange(0, 6 * run.PERIOD, 1e-12)
+    nodes = ["v(c1)"]
+    assert run.midlevel_step(triangles(t, {"v(c1)": 0.0}), t[-1], nodes, 2) == pytest.approx(0.0, abs=2e-5)
+    assert run.midlevel_step(triangles(t, {"v(c1)": -2e-3}), t[-1], nodes, 2) == pytest.approx(2e-3, rel=0.02)
+
+
+def test_midlevel_step_takes_the_worst_node_in_either_order():
+    t = np.arange(0, 6 * run.PERIOD, 1e-12)
+    data = triangles(t, {"v(c1)": 0.3e-3, "v(c4)": -1.2e-3})
+    for nodes in (["v(c1)", "v(c4)"], ["v(c4)", "v(c1)"]):
+        assert run.midlevel_step(data, t[-1], nodes, 2) == pytest.approx(1.2e-3, rel=0.02)
+
+
+def test_midlevel_step_refuses_no_node_or_a_short_run():
+    t = np.arange(0, 2 * run.PERIOD, 1e-12)
+    data = triangles(t, {"v(c1)": 0.0})
+    with pytest.raises(BenchError):
+        run.midlevel_step(data, t[-1], [], 2)
+    with pytest.raises(ValueError):
+        run.midlevel_step(data, t[-1], ["v(c1)"], 2)
+
