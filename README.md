@@ -64,8 +64,9 @@ Every figure below comes from ngspice on the transistor netlists of `spice/` (sc
 every net carries 0.15 fF of wire load). The loop and block figures come from the clean-clone run of
 `.ci/run` on commit 942f45f, which took 3,463 s, and are the same as those of the run on commit
 1612dd8, as the netlists and benches did not change. The model rows come from the clean-clone run on
-commit 64a89bb, which took 1,989 s and ended SIGNOFF OPEN: every row of the specification was met
-there or stands in `signoff/pending`, and both planted faults were caught. Figures of the offset steps
+commit 89bee88, which took 2,005 s and ended SIGNOFF OPEN: every row of the specification was met
+there or stands in `signoff/pending`, and both planted faults were caught. In that run the loop's
+skew after trim, alignment and power read the same as in the table. Figures of the offset steps
 and the auto-zero with a 3σ detector offset come from the benches that CI runs beside sign-off
 (`make extra-benches`), and the model rows from the `model` bench (see Model below).
 
@@ -128,7 +129,7 @@ offset from `make extra-benches`, which CI runs beside sign-off.
 | relock_interval at ff, model (stretch ≥ 5,000 cycles) |  |  |  | 32,267 cycles |  |
 | alignment_any_skew at 2.0 GHz, model (≤ 4 cycles) | 5 | 5 | 5 | 5 | 5 |
 | duty_follows, model (≤ 3 %) | 1.55 % | 2.77 % | 1.00 % | 2.74 % | 1.27 % |
-| model bench time (the plan's 5 minutes) | 227 s | 220 s | 226 s | 213 s | 222 s |
+| model bench time (the plan's 5 minutes) | 236 s | 232 s | 241 s | 211 s | 233 s |
 
 The loop locks and settles at every corner with the escape check on NEAR and the offset codes from the
 auto-zero: the skew after trim is 1.31 to 7.24 ps, and the trimmed acquisition aligns within 4 cycles
@@ -171,7 +172,7 @@ steps across the period and trees of 0 to 1,000 ps, with the latency codes of th
 input duty of 45 to 55 % and skews across the period.
 
 The model rows below come from the `model` bench of the clean-clone run of `.ci/run` on commit
-64a89bb, which took 1,989 s and ended SIGNOFF OPEN: model figures, fitted at each corner to short
+89bee88, which took 2,005 s and ended SIGNOFF OPEN: model figures, fitted at each corner to short
 runs of the transistor netlists.
 
 | Figure (limit) | tt | ss | ss_cold | ff | ff_cold |
@@ -189,7 +190,7 @@ runs of the transistor netlists.
 | calibration: band, offset steps | 5, 1 | 5, 2 | 7, 2 | 2, 2 | 4, 0 |
 | calibration: offset codes R, F | -1, -1 | -1, -1 | -1, -1 | -1, -1 | -1, -1 |
 | calibration: latency codes R, F | -14, -12 | -18, -15 | -16, -12 | -9, -15 | -10, -9 |
-| model bench time (plan 5 minutes) | 227 s | 220 s | 226 s | 213 s | 222 s |
+| model bench time (plan 5 minutes) | 236 s | 232 s | 241 s | 211 s | 233 s |
 
 | Fitted parameter | tt | ss | ss_cold | ff | ff_cold |
 |---|---|---|---|---|---|
@@ -231,7 +232,8 @@ The planted fault `dcc_load` (`tests/faults/dcc_load.patch`) halves the correcto
 load, which leaves CKI 2 to 3 % below 50 % duty. Sign-off's fault check counted it as caught in the
 run above. In development runs of the model bench it moved the duty row to 4.23 % at tt, 7.04 % at
 ss, 3.40 % at ss_cold, 6.70 % at ff and 3.80 % at ff_cold, and at ss and ss_cold the fit needed
-its longer receiver and replica runs, because the faulty corrector settles slowly.
+its longer receiver and replica runs, because the faulty corrector settles slowly, and took about
+8 minutes a corner there.
 
 `doc/jitter_<corner>.png` shows the random jitter by source at each corner. The model bench draws it
 (`plot_jitter` in `model/noise.py`) into its run folder, and the committed copies come from the run
