@@ -3,14 +3,30 @@ PYTHON ?= python3
 CORNER ?= tt
 RECORDS ?= build/records
 
-.PHONY: test loop model autozero signoff sizing behavioural long-tree crossings block extra-benches
+.PHONY: test loop model autozero signoff sizing behavioural long-tree crossings block extra-benches logic fits
 
 # install the Python packages that the benches and tests import
 PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check
 
 test:
-	$(PIP) numpy scipy matplotlib pytest
+	$(PIP) numpy scipy matplotlib pytest cocotb
 	$(PYTHON) -m pytest -q
+
+# domsaw_ctrl around the model's core at every corner's fit, and its reset test
+logic:
+	$(PIP) numpy scipy cocotb
+	$(PYTHON) benches/logic.py
+
+# the model's fit at each corner, kept in tests/cases/fits for the logic bench; the files are generated
+# by this target and committed with it
+FITS = $(addprefix tests/cases/fits/,$(addsuffix .json,$(CORNERS)))
+
+fits:
+	$(PIP) numpy scipy matplotlib
+	$(MAKE) -B $(FITS)
+
+tests/cases/fits/%.json:
+	$(PYTHON) model/fit_file.py --corner $* --out $@
 
 loop:
 	$(PIP) numpy scipy matplotlib

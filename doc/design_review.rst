@@ -46,8 +46,9 @@ First review
      - high
      - A relock re-tracks for 20 input cycles (five servo time constants of at most 4 periods)
        before the escape check and ARM.
-     - Not built yet: the loop run's relock after the tree step (``model_agreement``) and the
-       logic's relock sequence.
+     - Logic bench: ``tree_step_100ps_*`` at every corner's fit, ``forced_relock`` and
+       ``half_period`` time BYP to ARM (80 input cycles). Not built yet: the transistor loop's
+       relock after the tree step (``model_agreement``).
    * - R4
      - One trim code moves the edge the wrong way on the other ramp. A code found at a 150 ps tree
        makes a 350 ps tree's edge 20 ps later instead of earlier.
@@ -71,7 +72,9 @@ First review
      - high
      - freeze opens ACTIVE at FRZ_R and closes it on FB edges one period after the later freeze.
        D1 and D2 are cleared while ARM is low.
-     - Loop run. Not built yet: correction bench with 5 mV between C1 and C3 before the freeze.
+     - Loop run; logic bench case ``half_period`` (T1 = T/2 − 10 ps, a 20 ps tree step and a
+       relock at T/2 + 10 ps, then a step of T/2). Not built yet: correction bench with 5 mV
+       between C1 and C3 before the freeze.
    * - R7
      - Input duty error breaks the triangle: at 55 % a first-order servo settles at a rail, and at
        45 % the crossing error grows with T1 to 50 ps.
@@ -109,7 +112,8 @@ First review
      - LOCK waited for the trim, 72 input cycles against 32.
      - high
      - LOCK after three clean samples with no dependence on the trim.
-     - Not built yet: the logic bench case timing LOCK.
+     - Logic bench: every relock case times LOCK from the first CKL cycle whose FB edges all lie
+       within 15 ps (28 to 32 input cycles).
    * - R12
      - A phase step of the forwarded clock leaves runts on OUT for about 28 cycles.
      - high
@@ -126,7 +130,8 @@ First review
      - A stopped forwarded clock stops the logic with LOCK high and hangs the register port.
      - medium
      - clkdet asserts CLK_LOST after 2 ns without a CKP edge.
-     - Built in ``spice/clkdet.sp``. Not built yet: the logic bench case and the clkdet bench at ss.
+     - Built in ``spice/clkdet.sp``. Logic bench case ``clock_stop_200ns`` (LOCK low, BYP high and
+       STATUS 15 while CLK_LOST, a new start-up after). Not built yet: the clkdet bench at ss.
    * - R15
      - A threshold delay biased from the band current scales with the period.
      - medium
@@ -161,7 +166,8 @@ Second reading
      - high
      - Mask TRIP2 from ARM until the tree has flushed and, at start-up, until the trim search has
        ended. Search in single-LSB steps from code 0.
-     - The loop bench holds the flags clear until the tree has flushed. Not built yet: the logic.
+     - The loop bench holds the flags clear until the tree has flushed. Logic bench ``startup_*``:
+       TRIPEN stays low from ARM to the end of the walk.
    * - S3
      - At 2.4 GHz and 45 % duty, one offset delay of 125 ps moves one freeze clear of a switching
        edge and the other to 23 ps from the next one.
@@ -271,8 +277,9 @@ reviewer who had only the specification and the plan, which added P1 to P6.
      - medium
      - The logic owns band search, escape check and trim calibration, and acts in the loop through
        d_cosim.
-     - Not built yet: the logic. The loop bench computes band and codes itself, but already acts
-       as the logic will: one ngspice run that stops at each decision and goes on with new pin
+     - domsaw_ctrl (``rtl/``) owns them and is proven around the model's core by the logic bench.
+       Not built yet: the logic in the transistor loop. The loop bench still computes band and
+       codes itself, in one ngspice run that stops at each decision and goes on with new pin
        values. It is listed under ``logic`` in ``signoff/pending``.
    * - L9
      - The loop bench held no model and took the OSDI path as a constant.
@@ -305,15 +312,17 @@ reviewer who had only the specification and the plan, which added P1 to P6.
        the falling crossing goes missing after the trim, and four fine steps serve.
      - Phasecomp bench (the four window sides); outbuf bench (``free_position_ok`` with 60 ps
        windows); model bench alignment sweep at 1.6 and 2.4 GHz and 45 and 55 % duty, which counts
-       the points that find no free position or miss a crossing. The logic's case is not built
-       (``logic``).
+       the points that find no free position or miss a crossing. Logic bench
+       ``trough_1.6GHz_45`` and the ``duty_*`` cases at 1.6 GHz.
    * - P4
      - No acquisition on the opposite ramp exists for some skews, so an uncorrected offset makes a
        relock across T/2 land 20 ps off.
      - high
      - An auto-zero freezes both holds of a detector at one instant before ARM and steps the offset
        code until FIRED flips.
-     - Hold bench. Not run yet: the relock across T/2 with a 3σ detector offset.
+     - Hold bench; logic bench ``offset_3sigma_r`` and ``offset_3sigma_f`` (the auto-zero on
+       FIRED) and ``half_period``. Not run yet: the relock across T/2 with a 3σ detector offset on
+       transistors.
    * - P5
      - 63 latency codes of at most 2 ps reach 52 ps against 85 ps needed.
      - medium
@@ -325,7 +334,8 @@ reviewer who had only the specification and the plan, which added P1 to P6.
      - medium
      - A relock that still shows SIGN beyond the window on the same edge reruns the latency
        calibration.
-     - Not built yet: the logic bench case.
+     - Logic bench ``duty_step_50_to_45``: a step to 45 % duty in lock and two forced relocks; the
+       second relock reruns the walk under LOCK, and RELOCKS stays at 2.
 
 Review of the corners
 ---------------------
@@ -360,7 +370,8 @@ who had only the specification and the plan (K8 to K12). A held-out loop run of 
      - Auto-zero bench (``benches/autozero.py``) at tt with each detector pair offset by 3σ through
        DELVTRAND, the offset code walked one LSB a cycle until FIRED flips; the loop bench takes its
        offset codes from the same walk at every corner. The codes found without mismatch are not
-       yet zero (``autozero_offset``); the logic's own walk is not built (``logic``).
+       yet zero (``autozero_offset``). Logic bench ``offset_3sigma_r`` and ``offset_3sigma_f``:
+       domsaw_ctrl's walk on FIRED_R and FIRED_F takes up a 3σ offset within 1.5 LSB.
    * - K3
      - A code computed from one step and one skew is not a calibration.
      - high
@@ -388,7 +399,8 @@ who had only the specification and the plan (K8 to K12). A held-out loop run of 
        holds the NEAR flops low, so only samples taken after its release set NEAR.
      - Phasecomp bench: the four window sides at 1.6, 2.0 and 2.4 GHz, ``near_after_clear`` and
        ``near_stale`` at every corner; the sides meet 40 to 60 ps at tt only (``near_windows``).
-       The loop bench's escape check reads NEAR.
+       The loop bench's escape check reads NEAR. Logic bench ``escape_*`` (NEAR after the
+       position's FB edges) and ``trough_1.6GHz_45`` (NEAR on the crossings in lock).
    * - K7
      - Dead corner files named a machine path.
      - low
@@ -400,8 +412,9 @@ who had only the specification and the plan (K8 to K12). A held-out loop run of 
      - high
      - Steps after three agreeing samples, a run that counts as settled only with the refinement
        finished, a timed pilot.
-     - Model bench: the fitted static latency and the calibration's codes at every corner. Not
-       built yet: the codes against the walk's end on transistors (``logic``, ``model_codes``).
+     - Model bench: the fitted static latency and the calibration's codes at every corner. Logic
+       bench ``startup_*``: domsaw_ctrl's codes against the model's sequence at every corner's fit.
+       Not built yet: the codes against the walk's end on transistors (``logic``, ``model_codes``).
    * - K9
      - At ss_cold no band search could succeed and the supply split was not redone.
      - high
@@ -415,8 +428,8 @@ who had only the specification and the plan (K8 to K12). A held-out loop run of 
      - high
      - FIRED cleared after each step; NEAR watches PR and PF while ARM is high.
      - Phasecomp bench: the PR and PF windows and a PR walked toward a CKI edge by 2 ps a cycle
-       (``near_walk_early_ps``, ``near_walk_late_ps``). The logic's case at 1.6 GHz and 45 % duty is
-       not built (``logic``).
+       (``near_walk_early_ps``, ``near_walk_late_ps``). Logic bench ``trough_1.6GHz_45``: the walk
+       loses the crossing, steps back, adds an offset step and relocks.
    * - K11
      - The fine offset steps have no lower bound.
      - medium
@@ -424,8 +437,9 @@ who had only the specification and the plan (K8 to K12). A held-out loop run of 
        reference's own gate levels, 43.1 to 54.7 ps over the corners. The loop bench's escape
        check adds steps one at a time on NEAR; the wrap by removal is in its order of counts.
      - Outbuf bench at every corner in CI (``step1_ps`` to ``step4_ps``, free-position margin with
-       60 ps windows); ``tests/test_run.py`` for the order of counts. The count in BAND[5:3] is the
-       logic's (``logic``).
+       60 ps windows); ``tests/test_run.py`` for the order of counts. Logic bench ``escape_*`` at
+       1.6 and 2.4 GHz and 45 and 55 % duty, from the tree whose escape check is blocked at the most
+       counts; steps change one at a time and BAND[5:3] reads the count.
    * - K12
      - A worst-of-20 duty figure still rests on the draw.
      - medium
@@ -437,5 +451,6 @@ who had only the specification and the plan (K8 to K12). A held-out loop run of 
      - high
      - Background tracking of the latency codes in lock.
      - Model bench ``relock_interval`` with the tracking and without it; the model's sequence
-       (``tests/test_model_sequence.py``) tracks a relock's few LSB out in lock. The logic's case is
-       not built (``logic``).
+       (``tests/test_model_sequence.py``) tracks a relock's few LSB out in lock. Logic bench
+       ``drift_in_lock``: 8 ps of crossing latency over 16,000 input cycles, tracked with no relock,
+       the code then held with one-LSB probes only.

@@ -1091,3 +1091,20 @@ Planted fault on a row that misses without it
    sign-off could not count the catch. Fix: once the replica run lasted until the sawtooth had
    settled (Timing fit, Mid-levels still moving at the end of the replica run), the row was met at
    every corner, and the clean-clone CI run of 64a89bb counted the fault as caught.
+
+Stale TRIP2 after the clear before LOCK
+   The first relocks of domsaw_ctrl around the model never held LOCK: a forced relock counted 16
+   relocks in 400 CKL cycles. The clear before LOCK was read in the next cycle, but the two-flop
+   synchronisers still carried TRIP2 from the relock's bypass, so TRIP2 counted at once and the
+   loop relocked again. Fix: the flags of the cycle that follows a clear are not read (``fresh``),
+   in the lock wait, the walk and the tracking alike. The clear and the unmasking of TRIP2 now take
+   one cycle less between them, which brings LOCK to 28 to 32 input cycles after alignment where it
+   read 36. The planted fault ``logic_lock_clear`` drops this clear.
+
+Relocking forever at a count that the crossing windows block
+   After a 100 ps tree step at ss and ss_cold, NEAR set on the crossing pulses in lock, the logic
+   added an offset step and relocked, and the escape check (which reads the FB edges, not the
+   crossings) wrapped back to the same count, so the loop relocked every 46 CKL cycles and the
+   retry count was cleared by each LOCK. Fix: a count at which a crossing was lost counts as
+   blocked in the escape check, and the retry count and the blocked counts are cleared only after
+   LOCK has held for 256 CKL cycles. The model's sequence does the same.

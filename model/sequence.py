@@ -33,6 +33,7 @@ class Waits:
     clean: int = 3
     track_every: int = 16
     reversal_factor: int = 4
+    probe_every: int = 256
 
 
 class SequenceError(RuntimeError):
@@ -49,6 +50,8 @@ class Driver:
         self.cycles = 0
         self.history = deque(maxlen=SYNC_STAGES + 1)
         self.log = []
+        # step counts at which a crossing was lost, blocked to the escape check
+        self.banned = set()
 
     def step(self, count=1, **pins):
         self.pins.update(pins)
@@ -110,17 +113,24 @@ def legs_back(driver, waits):
 
 
 def escape_check(driver, waits, start=0):
-    """Fewest offset steps from start that keep both FB edges out of NEAR's windows"""
+    """Fewest offset steps from start that keep both FB edges out of NEAR's windows
+
+    A count at which a crossing was lost counts as blocked. Where every count is blocked the
+    acquisition goes ahead at start, as the logic's does.
+    """
     blocked = []
     for steps in escape_order(start):
         driver.step(waits.escape_flush, steps=steps, clrflags=1, arm=0)
         driver.pins["clrflags"] = 0
         flags = driver.step(waits.escape_look + driver_delay())
-        if not flags["near"]:
+        if not flags["near"] and steps not in driver.banned:
             driver.note(f"escape check: {steps} steps, blocked {blocked}")
             return steps, blocked
         blocked.append(steps)
-    raise SequenceError(f"NEAR set at every step count {blocked}")
+    driver.step(waits.escape_flush, steps=start, clrflags=1, arm=0)
+    driver.pins["clrflags"] = 0
+    driver.note(f"escape check: every count blocked {blocked}, {start} steps taken")
+    return start, blocked
 
 
 def auto_zero(driver, waits):
@@ -193,17 +203,18 @@ def latency_walk(driver, waits):
         flags = driver.step(1)
 
         # step back, one more offset step and a relock where the crossing was lost
-        lost = flags["stop"] or refire > waits.refire_limit
+        lost = flags["stop"] or flags["near"] or refire > waits.refire_limit
         if lost:
             retries += 1
             if retries > OFFSET_STEPS:
                 raise SequenceError("the crossing was lost after every offset step")
-            why = "STOP" if flags["stop"] else "a detector stayed silent"
+            why = "STOP" if flags["stop"] else "NEAR" if flags["near"] else "a detector stayed silent"
+            driver.banned.add(driver.pins["steps"])
             driver.note(f"walk: {why} at codes {driver.pins['trim_r']}, {driver.pins['trim_f']}; step back, "
                         f"one more offset step, relock")
             driver.pins.update(previous)
             driver.pins["steps"] = (driver.pins["steps"] + 1) % (OFFSET_STEPS + 1)
-            relock(driver, waits)
+            relock(driver, waits, locking=False)
             samples = {"r": [], "f": []}
             refire = 0
             continue
@@ -255,13 +266,40 @@ def lock(driver, waits, limit=32):
     return None
 
 
+def majority(samples, waits):
+    """Step direction from a full window of SIGN samples, or 0 on a tie"""
+    if len(samples) < waits.majority:
+        return 0
+    late = sum(samples[-waits.majority:])
+    if 2 * late == waits.majority:
+        return 0
+    return LATE_STEP if 2 * late > waits.majority else -LATE_STEP
+
+
+def track_wait(edge, direction, waits):
+    """CKL cycles since the last step before the next: same way, a reversal, or a probe out of a park"""
+    if not edge["last"] or direction == edge["last"] or edge["mode"] == "probing":
+        return waits.track_every
+    if edge["mode"] == "parked":
+        return waits.probe_every
+    return waits.track_every * waits.reversal_factor
+
+
+def track_mode(edge, direction):
+    if not edge["last"] or direction == edge["last"]:
+        return "normal"
+    return "probing" if edge["mode"] == "parked" else "parked"
+
+
 def track(driver, waits, cycles, state=None):
     """Lock mode's refinement: one LSB on a majority of SIGN, at most once in 64 input cycles
 
-    A step against the previous one waits four times as long, so the code does not dither by one
-    LSB around lock. Returns at the first TRIP2, or after cycles CKL cycles.
+    A step against the previous one waits four times as long and parks the code; from a park a
+    step back into the bracket just left is a probe, taken once in PROBE_EVERY and undone at the
+    next step, so the code does not dither around lock. Returns at the first TRIP2, or after
+    cycles CKL cycles.
     """
-    state = state or {"r": {"samples": [], "since": 0, "last": 0}, "f": {"samples": [], "since": 0, "last": 0}}
+    state = state or {name: {"samples": [], "since": 0, "last": 0, "mode": "normal"} for name in ("r", "f")}
     for _ in range(cycles):
         flags = driver.step(1)
         if flags.get("trip2"):
@@ -271,21 +309,18 @@ def track(driver, waits, cycles, state=None):
             edge = state[name]
             edge["since"] += 1
             edge["samples"] = (edge["samples"] + [int(flags[f"sign_{name}"])])[-waits.majority:]
-            if len(edge["samples"]) < waits.majority:
-                continue
-            direction = vote(edge["samples"], waits)
-            wait = waits.track_every * (waits.reversal_factor if edge["last"] and direction != edge["last"] else 1)
-            if direction and edge["since"] >= wait:
+            direction = majority(edge["samples"], waits)
+            if direction and edge["since"] >= track_wait(edge, direction, waits):
                 code = driver.pins[f"trim_{name}"] + direction
                 if abs(code) <= LATENCY_CODE_MAX:
                     moves[f"trim_{name}"] = code
-                    edge.update(samples=[], since=0, last=direction)
+                    edge.update(samples=[], since=0, mode=track_mode(edge, direction), last=direction)
         if moves:
             driver.step(1, **moves)
     return "held", state
 
 
-def relock(driver, waits):
+def relock(driver, waits, locking=True):
     """Relock with the codes in hand after a trip: bypass, re-tracking, checks, ARM, LOCK"""
     driver.step(1, byp=1, tripen=0, arm=0)
     driver.clear(waits)
@@ -302,7 +337,8 @@ def relock(driver, waits):
     steps, blocked = escape_check(driver, waits, driver.pins["steps"])
     if not acquire(driver, waits):
         raise SequenceError("no acquisition on relock: a detector did not fire")
-    locked_after = lock(driver, waits)
+    # inside the start-up walk TRIP2 stays masked and LOCK waits for the walk's end
+    locked_after = lock(driver, waits) if locking else None
     driver.note(f"relock: band {band}, {steps} steps, LOCK after {locked_after} CKL cycles")
     return {"band": band, "steps": steps, "blocked": blocked, "lock_cycles": locked_after}
 

@@ -105,3 +105,41 @@ def test_tree_step_trips_and_relocks_with_the_codes():
     assert outcome == "held"
     rise, fall = core.skews()
     assert abs(rise).max() < 1.5 * PS and abs(fall).max() < 1.5 * PS
+
+
+def test_tracking_parks_at_the_bracket_and_only_probes():
+    print("tracking a sign that flips between codes -6 and -5, then a drift of the flip point")
+
+    class Bracket:
+        def __init__(self):
+            self.flip = -5.5
+            self.pins = {}
+
+        def step(self, pins):
+            flags = dict.fromkeys(("early", "late", "trip2", "near", "stop", "clk_lost"), False)
+            flags.update(sign_r=pins["trim_r"] > self.flip, sign_f=pins["trim_f"] > self.flip, fired_r=True,
+                         fired_f=True)
+            return flags
+
+    core = Bracket()
+    driver = sequence.Driver(core)
+    waits = Waits()
+    codes = []
+    state = None
+    for _ in range(3000):
+        _, state = sequence.track(driver, waits, 1, state)
+        codes.append(driver.pins["trim_r"])
+    settled = codes[1000:]
+    assert set(settled) <= {-6, -5}
+    held = max(settled.count(-6), settled.count(-5))
+    assert held >= 0.85 * len(settled)
+
+    # a drift of the flip point past the parked code's bracket is followed
+    core.flip = -9.5
+    for _ in range(1500):
+        _, state = sequence.track(driver, waits, 1, state)
+    assert driver.pins["trim_r"] in (-10, -9)
+    core.flip = -2.5
+    for _ in range(2000):
+        _, state = sequence.track(driver, waits, 1, state)
+    assert driver.pins["trim_r"] in (-3, -2)

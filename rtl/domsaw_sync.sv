@@ -1,0 +1,24 @@
+// two-flop synchroniser
+`timescale 1ns/1ps
+
+module domsaw_sync #(
+    parameter int WIDTH = 1
+) (
+    input  logic             ckl,
+    input  logic             rst_n,
+    input  logic [WIDTH-1:0] d,
+    output logic [WIDTH-1:0] q
+);
+
+  logic [WIDTH-1:0] meta;
+
+  always_ff @(posedge ckl or negedge rst_n)
+    if (!rst_n) begin
+      meta <= '0;
+      q    <= '0;
+    end else begin
+      meta <= d;
+      q    <= meta;
+    end
+
+endmodule

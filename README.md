@@ -21,7 +21,7 @@ CLK_IN -[inbuf]-+-CKP/CKN-----------------------------------------------+--> [co
                 |                                    [swing monitors HI, LO] -> FIRED flags
 FB -----[inbuf]-+--FBP/FBN--> [freeze] -FRZ_R, FRZ_F, SLOPE, ACTIVE, AZ freezes-> holds, detectors, correction
                 |         --> [phasecomp] -EARLY, LATE, SIGN_R, SIGN_F, TRIP2, NEAR
-                +-> [div4] -CKL 500 MHz-> logic (not built yet)
+                +-> [div4] -CKL 500 MHz-> domsaw_ctrl <-> register port, LOCK, STATUS
                 +-> [clkdet] -CLK_LOST
 ```
 
@@ -57,6 +57,78 @@ taken after the clear's release.
 | FIRED_R, FIRED_F, FIRED_HI, FIRED_LO | out | crossing detectors and swing monitors |
 | D1, D2, D3, ACTIVE, STOP, LOST | out | correction stage, freeze window, clock loss |
 | CKL | out | CKP divided by 4, the logic's clock |
+
+## Control logic
+
+domsaw_ctrl (`rtl/domsaw_ctrl.sv`, with its synchroniser, vote and register-port submodules) is
+synthesisable SystemVerilog clocked by CKL. It drives every core input of the table above from
+registers and reads every core flag it uses (EARLY, LATE, SIGN_R, SIGN_F, TRIP2, NEAR, FIRED_R,
+FIRED_F, FIRED_HI, FIRED_LO, D1, STOP) through a two-flop synchroniser. RST_N clears it
+asynchronously and is released through two flops. CLK_LOST resets the sequencer asynchronously, so
+LOCK falls, BYP rises and STATUS reads 15 while the clock is missing; the registers keep their
+values, and a full start-up follows when the clock returns. The flags of the cycle after a clear are
+not read, because they still come from before it.
+
+After reset the sequencer holds the integrators in reset for 64 CKL cycles and lets the servos settle,
+searches the band from the top for the highest one whose swing stays below VWIN_HI and reaches
+VWIN_LO, and makes the escape check: the offset steps are added one at a time, the flags stay clear
+until the new position's FB edges are through the tree, and NEAR is read; past four the steps are
+removed one at a time below the starting count. The auto-zero then freezes both holds of each
+detector at one instant and walks each offset code down from +28 until its FIRED flag sets. After a
+second escape check it arms with TRIP2 masked, and once both detectors have fired it walks each
+latency code one LSB at a time on SIGN (three synchronised samples that agree, or a majority of eight)
+until the sign reverses. It then clears the flags, unmasks TRIP2 and asserts LOCK after three clean
+samples.
+
+In lock the refinement goes on: a latency code steps by one LSB on a majority of eight SIGN samples, at
+most once in 64 input cycles. A step against the previous one waits four times as long and parks the
+code; from a park, a step back into the bracket just left is a probe, taken at most once in 1,024
+input cycles and undone at the next step, so the code holds still around lock and a slow drift is
+followed on both sides. TRIP2 starts a relock: bypass, 20 input cycles of re-tracking, the band check,
+the escape check from the count in use, and an acquisition with the codes in hand. NEAR on a crossing,
+a detector that stays silent after a step, or STOP takes the last step back, adds one offset step and
+relocks, and that count stays blocked to the escape check until LOCK has held for 256 CKL cycles; after
+the fifth such loss the logic stops in bypass (STATUS 13). A relock whose first eight SIGN samples on
+an edge are unanimous on the same side as at the LOCK before reruns the walk under LOCK. Where no band
+fits, the sequencer stops in bypass with LOCK low and STATUS[5] set.
+
+| Addr | Register | Fields |
+|---|---|---|
+| 0 | MODE | [1:0] 0 lock, 1 hold, 2 bypass; [4] override band; [5] override latency trims; [6] override offset trims; [7] write 1 to force one relock (reads 0) |
+| 1 | BAND | [2:0] band in use, [5:3] offset steps in use (read only) |
+| 2, 3 | TRIM_R, TRIM_F | signed latency codes in use, −127 to 127 |
+| 4 | STATUS | [3:0] state, [4] LOCK, [5] band search failed, [6] a write was ignored (cleared by reading STATUS), [7] calibration done |
+| 5 | RELOCKS | saturating count of relocks |
+| 6, 7 | OFFS_R, OFFS_F | signed offset codes in use, −63 to 63 |
+
+The register port is a four-phase handshake on REG_REQ and REG_ACK; REG_RDATA holds the addressed
+register's value at the access. A write is taken only where it means something: MODE with a mode of
+0 to 2 and bits 3:2 clear, BAND, TRIM and OFFS only while their override bit is set and with a value
+in range. Any other write, and every write to STATUS or RELOCKS, is dropped and sets STATUS[6]. Setting
+an override copies the value in use into the register, so nothing moves until you write a new value.
+Hold mode keeps the codes and never relocks (a trip clears LOCK only); bypass mode leaves the loop
+idle with BYP high; returning to lock mode from either relocks.
+
+| STATUS[3:0] | State |
+|---|---|
+| 0 | reset |
+| 1 | capacitor reset and servo settling |
+| 2 | band search |
+| 3 | escape check |
+| 4 | auto-zero |
+| 5 | acquisition |
+| 6 | latency walk |
+| 7 | waiting for LOCK |
+| 8, 9 | locked in lock mode, in hold mode |
+| 10 | relock |
+| 11 | bypass mode |
+| 12 | band search failed |
+| 13 | crossing lost at every offset step |
+| 15 | no clock (CLK_LOST) |
+
+Every wait and sample count is a parameter of domsaw_ctrl (CAP_RESET, BAND_SETTLE, ESCAPE_FLUSH,
+RETRACK, AGREE, MAJORITY, TRACK_EVERY, REVERSAL, PROBE_EVERY and the rest); the logic bench uses the
+defaults and prints that none is shortened.
 
 ## Results
 
@@ -284,8 +356,9 @@ run from the reference, is the block that changed since the last crossings run. 
 
 ## Set-up
 
-You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with NumPy, SciPy,
-Matplotlib and pytest, and `signoff`, the project's sign-off command. Only a run whose last line is
+You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys
+with read_slang, Python 3.11 with NumPy, SciPy, Matplotlib, pytest and cocotb, and `signoff`, the
+project's sign-off command. Only a run whose last line is
 SIGNOFF PASS is signed off.
 
 Run the main job, the closed loop on transistors at the typical corner:
@@ -302,6 +375,8 @@ process, temperature, supply and passive factor (`--corner ss:-40:0.665:1.2`).
 
 | Target | What it runs |
 |---|---|
+| `make logic` | domsaw_ctrl around the model's core at every corner's fit, and its reset test |
+| `make fits` | The model's fit at every corner, written to `tests/cases/fits/` for the logic bench |
 | `make model` | The model fitted at one corner, its figures and the codes of the logic's calibration on it (`CORNER=tt`) |
 | `make extra-benches` | The outbuf bench at every corner and the auto-zero bench at tt, recorded in `build/records/` |
 | `make autozero` | The auto-zero with each detector pair offset by 3σ, then without offsets (`CORNER=tt`) |
@@ -319,9 +394,10 @@ process, temperature, supply and passive factor (`--corner ss:-40:0.665:1.2`).
 | Folder | Contents |
 |---|---|
 | `spice/` | One block a file, and `domsaw_core.sp`, the analog top |
+| `rtl/` | `domsaw_ctrl.sv` and its submodules |
 | `model/` | `run.py`, the model and loop benches; `fit.py` and `fit_*.py`, the model's fit to short block runs; `params.py`, the fitted parameters; `triangle.py`, `trim.py`, `crossing.py`, `correction.py`, `phasecomp.py`, `servo.py`, `hold.py`, `noise.py`, the model's equations; `core.py`, the core's cycle-level step function; `sequence.py`, the logic's sequences on it; `sweeps.py`, the alignment and duty sweeps; `bench.py`, the model bench; `deck.py`, the deck helpers; `measure.py`, the waveform measurements; `mismatch.py`, the threshold mismatch transform |
 | `benches/` | One script a block bench (the auto-zero's among them), the crossings script, development decks (`blocks/`), the behavioural loop (`behavioural/`) |
 | `sizing/` | gm/ID and delay table sweeps, and their tables |
-| `tests/` | pytest for the measurement code and the benches' decisions, `faults/` for the planted faults |
+| `tests/` | pytest for the measurement code and the benches' decisions, `logic/` for the cocotb bench and the reset test, `cases/fits/` for the model's fits that the logic bench uses (generated by `make fits`), `faults/` for the planted faults |
 | `signoff/` | `domsaw.toml`, the locked limits copy, `pending` |
 | `doc/` | `design_review.rst`, `failures.rst`, plots |
