@@ -1108,3 +1108,11 @@ Relocking forever at a count that the crossing windows block
    retry count was cleared by each LOCK. Fix: a count at which a crossing was lost counts as
    blocked in the escape check, and the retry count and the blocked counts are cleared only after
    LOCK has held for 256 CKL cycles. The model's sequence does the same.
+
+Fit files that changed the model
+   The first fits kept for the logic bench gave latency codes one or two LSB away from the model
+   bench's at tt, ff and ff_cold (−13 against −14 at tt). JSON had turned the numeric keys of the
+   fit's nested notes (the mirror error by hold time, the band departures) into strings, and the
+   model read them back without complaint but without their correction. Fix: the fit file keeps
+   every key's type, tuples and arrays, a value it cannot keep is refused, and the files were made
+   again; the calibration on them now gives the model bench's codes at every corner.

@@ -14,22 +14,43 @@ from model.params import Fit  # noqa: E402
 GENERATOR = "python3 model/fit_file.py --corner CORNER --out tests/cases/fits/CORNER.json (make fits)"
 
 
+def encode(value):
+    """JSON-ready form that keeps dict keys' types, tuples and arrays, so a fit reads back exactly"""
+    if isinstance(value, dict):
+        return {"dict": [[encode(key), encode(item)] for key, item in value.items()]}
+    if isinstance(value, tuple):
+        return {"tuple": [encode(item) for item in value]}
+    if isinstance(value, np.ndarray):
+        return {"array": [encode(item) for item in value.tolist()]}
+    if isinstance(value, list):
+        return [encode(item) for item in value]
+    if isinstance(value, (bool, np.bool_)):
+        return bool(value)
+    if isinstance(value, (int, np.integer)):
+        return int(value)
+    if isinstance(value, (float, np.floating)):
+        return float(value)
+    if isinstance(value, str) or value is None:
+        return value
+    raise ValueError(f"fit file: cannot keep a {type(value).__name__}")
+
+
+def decode(value):
+    if isinstance(value, list):
+        return [decode(item) for item in value]
+    if isinstance(value, dict):
+        if set(value) == {"dict"}:
+            return {decode(key): decode(item) for key, item in value["dict"]}
+        if set(value) == {"tuple"}:
+            return tuple(decode(item) for item in value["tuple"])
+        if set(value) == {"array"}:
+            return np.asarray(decode(value["array"]), dtype=float)
+        raise ValueError(f"fit file: unknown form {sorted(value)}")
+    return value
+
+
 def to_plain(fit):
-    """A Fit as JSON-ready values; dict keys become strings and arrays lists"""
-    values = {}
-    for item in fields(fit):
-        value = getattr(fit, item.name)
-        if isinstance(value, np.ndarray):
-            value = [float(x) for x in value]
-        elif isinstance(value, tuple):
-            value = [float(x) for x in value]
-        elif isinstance(value, dict):
-            value = {str(key): (float(x) if isinstance(x, (int, float, np.floating)) else x)
-                     for key, x in value.items()}
-        elif isinstance(value, (np.floating, np.integer)):
-            value = float(value)
-        values[item.name] = value
-    return values
+    return {item.name: encode(getattr(fit, item.name)) for item in fields(fit)}
 
 
 def from_plain(values):
@@ -38,13 +59,7 @@ def from_plain(values):
     missing, unknown = known - set(values) - {"notes"}, set(values) - known
     if missing or unknown:
         raise ValueError(f"fit file: missing {sorted(missing)}, unknown {sorted(unknown)}")
-    values = dict(values)
-    values["band_swing"] = tuple(float(x) for x in values["band_swing"])
-    values["offset_steps"] = tuple(float(x) for x in values["offset_steps"])
-    values["shape"] = np.asarray(values["shape"], dtype=float)
-    values["cki_duty_error"] = {float(key): float(x) for key, x in values["cki_duty_error"].items()}
-    values["near_windows"] = {key: float(x) for key, x in values["near_windows"].items()}
-    return Fit(**values).check()
+    return Fit(**{name: decode(value) for name, value in values.items()}).check()
 
 
 def save(fit, path, source):

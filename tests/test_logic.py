@@ -109,13 +109,25 @@ def test_reset_count_reads_one_count_and_fails_otherwise():
 
 # fit files
 def test_a_fit_survives_its_file(tmp_path):
-    fit = make_fit(notes={"crossing_latency_fall": 121 * PS, "source": "test"})
+    print("a fit with notes keyed by floats and ints, tuples and arrays, written and read back")
+    notes = {"crossing_latency_fall": 121 * PS, "mirror_error_r": {4e-11: -3.6e-12, 1.1e-10: -7.6e-12},
+             "band_departure": {0: 0.0, 7: -0.05}, "offset_steps_rise": (47e-12, 46e-12), "source": "test",
+             "ok": True, "count": 3}
+    fit = make_fit(notes=notes)
     path = tmp_path / "test.json"
     fit_file.save(fit, path, "test fit")
     back = fit_file.load(path)
     assert back.cki_duty_error == fit.cki_duty_error and back.offset_steps == fit.offset_steps
-    assert np.allclose(back.shape, fit.shape) and back.notes["crossing_latency_fall"] == pytest.approx(121 * PS)
-    assert back.slope(4) == pytest.approx(fit.slope(4))
+    assert np.array_equal(back.shape, fit.shape) and back.near_windows == fit.near_windows
+    assert back.notes == notes
+    assert all(type(key) is float for key in back.notes["mirror_error_r"])
+    assert type(back.notes["offset_steps_rise"]) is tuple and type(back.notes["count"]) is int
+    assert back.slope(4) == fit.slope(4)
+
+
+def test_an_unknown_value_in_a_fit_is_refused(tmp_path):
+    with pytest.raises(ValueError):
+        fit_file.save(make_fit(notes={"bad": object()}), tmp_path / "bad.json", "test fit")
 
 
 def test_a_garbled_or_short_fit_file_fails(tmp_path):
