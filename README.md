@@ -138,7 +138,9 @@ every net carries 0.15 fF of wire load). The loop and block figures come from th
 1612dd8, as the netlists and benches did not change. The model rows come from the clean-clone run on
 commit 89bee88, which took 2,005 s and ended SIGNOFF OPEN: every row of the specification was met
 there or stands in `signoff/pending`, and both planted faults were caught. In that run the loop's
-skew after trim, alignment and power read the same as in the table. Figures of the offset steps
+skew after trim, alignment and power read the same as in the table. The clean-clone run on commit 53c1047
+(2,275 s, SIGNOFF OPEN, the logic bench in it) gave the same model rows, loop skew after trim,
+alignment and power again, and its loop benches took 1,361 to 1,512 s. Figures of the offset steps
 and the auto-zero with a 3σ detector offset come from the benches that CI runs beside sign-off
 (`make extra-benches`), and the model rows from the `model` bench (see Model below).
 
@@ -310,6 +312,47 @@ its longer receiver and replica runs, because the faulty corrector settles slowl
 `doc/jitter_<corner>.png` shows the random jitter by source at each corner. The model bench draws it
 (`plot_jitter` in `model/noise.py`) into its run folder, and the committed copies come from the run
 above.
+
+### Logic
+
+The logic rows come from the `logic` bench (`benches/logic.py`) of the clean-clone run of `.ci/run`
+on commit 53c1047, which took 2,275 s and ended SIGNOFF OPEN. The bench compiles domsaw_ctrl with its
+default waits (none is shortened) in Icarus and runs each case as its own cocotb simulation, one
+process a case on up to eight cores. Each case closes the loop around the model's core
+(`model/core.py`) at a corner's fit: at every CKL cycle the logic's pins go to `Core.step` and the
+core's flags come back to the logic's synchronisers. The fits are kept in `tests/cases/fits/`; `make
+fits` makes them again from the netlists of `spice/` (model figures, not transistor runs). The bench
+also runs the Icarus reset test, which counts unknown output bits in reset, after its release, with a
+reset between clock edges and with CLK_LOST. A failed check stays in the count; no case is dropped
+for failing.
+
+| Row (limit) | Figure |
+|---|---|
+| logic_failures (0) | 0 failed checks |
+| logic_cases (≥ 6) | 42 of 42 cases run to their end |
+| logic_reset (0) | 0 unknown output bits |
+| planted fault `logic_lock_clear` | caught (the relocks never hold LOCK) |
+| LOCK after alignment in the eight relock checks (plan 32 input cycles) | 28 input cycles in seven, 32 in one (`half_period`, the step across T/2) |
+| bench time | 23 s on up to 8 cores beside the other benches |
+
+| Cases | What each checks |
+|---|---|
+| `startup_<corner>` (tt, ss, ss_cold, ff, ff_cold) | LOCK from reset at 150 ps initial skew; TRIP2 masked from ARM to the walk's end; band, steps and codes as the model's own sequence finds them (offsets within 1 LSB, latency codes within 2); skew within 15 ps; STATUS |
+| `tree_step_100ps_<corner>`, `tree_step_250ps`, `forced_relock`, `half_period` | LOCK falls, the relock re-tracks at least 20 input cycles before ARM, LOCK within 32 input cycles of the first CKL cycle with every FB edge within 15 ps, skew after |
+| `below_range` (0.2 GHz), `above_range` (12 GHz) | band search fails with BYP high, ARM and LOCK low, STATUS[5] set |
+| `clock_stop_200ns` | CLK_LOST clears LOCK, forces BYP, STATUS reads 15; a new start-up locks |
+| `reset_in_<state>` (nine states) | outputs at their reset values in reset, LOCK after it, MODE back to 0 |
+| `register_writes` | every register read, written with its own value and with values that mean nothing: dropped writes set STATUS[6], nothing moves, no relock |
+| `duty_<45, 55>_<1.6, 2.0, 2.4>GHz` | start-up and skew at input duty of 45 and 55 % |
+| `duty_step_50_to_45` | tracked in lock with no relock; two forced relocks at 45 % duty, the second rerunning the walk under LOCK; RELOCKS stays at 2 |
+| `trough_1.6GHz_45` | a tree where the walk brings a crossing to a switching edge: the logic steps back, adds an offset step, relocks and locks |
+| `drift_in_lock` | 8 ps of crossing latency over 16,000 input cycles: no relock, skew within 15 ps, codes follow; afterwards one code for at least 85 % of the cycles, one-LSB probes only (93 % on both edges in this run) |
+| `escape_<1.6, 2.4>GHz_<45, 55>` | from the tree whose escape check is blocked at the most counts: steps change one at a time, the count as the model's sequence finds it |
+| `offset_3sigma_r`, `offset_3sigma_f` | the auto-zero takes up a 3σ detector offset within 1.5 LSB |
+| `modes` | hold mode never relocks and keeps its codes, bypass mode idles with BYP high, lock mode relocks after each |
+
+The cases run around a noiseless model, so SIGN is deterministic; how the tracking behaves with a
+noisy SIGN on transistors is not yet known.
 
 ### Long tree
 
