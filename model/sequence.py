@@ -50,8 +50,9 @@ class Driver:
         self.cycles = 0
         self.history = deque(maxlen=SYNC_STAGES + 1)
         self.log = []
-        # step counts at which a crossing was lost, blocked to the escape check
+        # step counts at which a crossing was lost, blocked to the escape check, and how often
         self.banned = set()
+        self.losses = 0
 
     def step(self, count=1, **pins):
         self.pins.update(pins)
@@ -175,15 +176,21 @@ def acquire(driver, waits):
     return False
 
 
+def majority(samples, waits):
+    """Step direction from a full window of SIGN samples, or 0 on a tie"""
+    if len(samples) < waits.majority:
+        return 0
+    late = sum(samples[-waits.majority:])
+    if 2 * late == waits.majority:
+        return 0
+    return LATE_STEP if 2 * late > waits.majority else -LATE_STEP
+
+
 def vote(samples, waits):
     """Step direction from SIGN samples since the last step: 3 that agree, or a majority of 8"""
     if len(samples) >= waits.agree and len(set(samples[-waits.agree:])) == 1:
         return LATE_STEP if samples[-1] else -LATE_STEP
-    if len(samples) >= waits.majority:
-        late = sum(samples[-waits.majority:])
-        if 2 * late != waits.majority:
-            return LATE_STEP if 2 * late > waits.majority else -LATE_STEP
-    return 0
+    return majority(samples, waits)
 
 
 def latency_walk(driver, waits):
@@ -210,6 +217,7 @@ def latency_walk(driver, waits):
                 raise SequenceError("the crossing was lost after every offset step")
             why = "STOP" if flags["stop"] else "NEAR" if flags["near"] else "a detector stayed silent"
             driver.banned.add(driver.pins["steps"])
+            driver.losses += 1
             driver.note(f"walk: {why} at codes {driver.pins['trim_r']}, {driver.pins['trim_f']}; step back, "
                         f"one more offset step, relock")
             driver.pins.update(previous)
@@ -264,16 +272,6 @@ def lock(driver, waits, limit=32):
             driver.note("LOCK")
             return cycle + 1
     return None
-
-
-def majority(samples, waits):
-    """Step direction from a full window of SIGN samples, or 0 on a tie"""
-    if len(samples) < waits.majority:
-        return 0
-    late = sum(samples[-waits.majority:])
-    if 2 * late == waits.majority:
-        return 0
-    return LATE_STEP if 2 * late > waits.majority else -LATE_STEP
 
 
 def track_wait(edge, direction, waits):
@@ -353,12 +351,13 @@ def calibrate(core, waits=None, driver=None):
         driver.step(1, byp=1, arm=0)
         return {"band": None, "failed": True, "log": driver.log, "cycles": driver.cycles}
     legs_back(driver, waits)
-    steps, blocked = escape_check(driver, waits)
+    steps, first_blocked = escape_check(driver, waits)
     offsets = auto_zero(driver, waits)
     steps, blocked = escape_check(driver, waits, steps)
     if not acquire(driver, waits):
         raise SequenceError("no acquisition: a detector did not fire")
     codes = latency_walk(driver, waits)
     locked_after = lock(driver, waits)
-    return {"band": band, "failed": False, "steps": driver.pins["steps"], "blocked": blocked, "offsets": offsets,
-            "codes": codes, "lock_cycles": locked_after, "log": driver.log, "cycles": driver.cycles}
+    return {"band": band, "failed": False, "steps": driver.pins["steps"], "blocked": blocked,
+            "first_blocked": first_blocked, "losses": driver.losses, "offsets": offsets, "codes": codes,
+            "lock_cycles": locked_after, "log": driver.log, "cycles": driver.cycles}

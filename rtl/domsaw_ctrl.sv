@@ -97,7 +97,7 @@ module domsaw_ctrl #(
     S_RESET, S_CAPRST, S_SERVO,
     S_BAND_SET, S_BAND_CLR, S_BAND_LOOK, S_LEGS,
     S_ESC_MOVE, S_ESC_LOOK,
-    S_AZ_START, S_AZ_SETTLE, S_AZ_CLR, S_AZ_FIRST, S_AZ_STEP, S_AZ_END,
+    S_AZ_START, S_AZ_SETTLE, S_AZ_CLR, S_AZ_STEP, S_AZ_END,
     S_ACQ,
     S_WALK, S_WALK_MOVE, S_WALK_CLR,
     S_LOCK_CLR, S_LOCK_WAIT,
@@ -113,20 +113,23 @@ module domsaw_ctrl #(
   // lock-mode tracking of one edge
   typedef enum logic [1:0] {TRK_NORMAL, TRK_PARKED, TRK_PROBING} track_t;
 
-  // resets: RST_N clears everything, CLK_LOST the sequencer alone
-  logic [1:0] reg_pipe, seq_pipe;
-  logic reg_rst_n, seq_rst_n, seq_clear;
+  // resets, asserted at once and released through two flops: RST_N clears everything, CLK_LOST the
+  // sequencer alone
+  logic reg_rst_n, seq_rst_n;
 
-  always_ff @(posedge ckl or negedge rst_n)
-    if (!rst_n) reg_pipe <= '0;
-    else reg_pipe <= {reg_pipe[0], 1'b1};
-  assign reg_rst_n = reg_pipe[1];
+  domsaw_sync u_reg_reset (
+      .ckl  (ckl),
+      .rst_n(rst_n),
+      .d    (1'b1),
+      .q    (reg_rst_n)
+  );
 
-  assign seq_clear = !rst_n || clk_lost;
-  always_ff @(posedge ckl or posedge seq_clear)
-    if (seq_clear) seq_pipe <= '0;
-    else seq_pipe <= {seq_pipe[0], 1'b1};
-  assign seq_rst_n = seq_pipe[1];
+  domsaw_sync u_seq_reset (
+      .ckl  (ckl),
+      .rst_n(rst_n && !clk_lost),
+      .d    (1'b1),
+      .q    (seq_rst_n)
+  );
 
   // flag synchronisers
   logic s_early, s_late, s_sign_r, s_sign_f, s_trip2, s_near;
@@ -330,10 +333,6 @@ module domsaw_ctrl #(
     return !((dir == UP && code == 8'sd127) || (dir == DOWN && code == -8'sd127));
   endfunction
 
-  function automatic logic [1:0] opposite(input logic [1:0] dir);
-    return (dir == UP) ? DOWN : (dir == DOWN) ? UP : NONE;
-  endfunction
-
   // lock-mode wait before a step: same way, a reversal, or a probe out of the parked code
   function automatic logic [TIMER_BITS-1:0] track_wait(input track_t tstate, input logic [1:0] last,
                                                        input logic [1:0] dir);
@@ -351,12 +350,11 @@ module domsaw_ctrl #(
   function automatic logic [5:0] pins_of(input state_t s, input logic in_lock_mode, input logic walk_locked);
     // {rstint, byp, arm, az, tripen, clrflags}
     case (s)
-      S_RESET:                         return 6'b110001;
-      S_CAPRST:                        return 6'b110001;
+      S_RESET, S_CAPRST:               return 6'b110001;
       S_SERVO, S_BAND_SET, S_BAND_LOOK: return 6'b010000;
       S_BAND_CLR:                      return 6'b010001;
       S_ESC_MOVE, S_RT_CLR2:           return 6'b000001;
-      S_AZ_SETTLE, S_AZ_FIRST, S_AZ_STEP: return 6'b001100;
+      S_AZ_SETTLE, S_AZ_STEP:          return 6'b001100;
       S_AZ_CLR:                        return 6'b001101;
       S_ACQ:                           return 6'b001000;
       S_WALK, S_WALK_MOVE:             return {4'b0010, walk_locked && in_lock_mode, 1'b0};
@@ -586,7 +584,7 @@ module domsaw_ctrl #(
         // escape check: the flags stay clear until the new position's FB edges are through the tree
         S_ESC_MOVE: begin
           steps_goal <= esc_cur;
-          if (steps_s != esc_cur) timer <= TIMER_BITS'(ESCAPE_FLUSH - 1);
+          if (steps_s != esc_cur) timer <= W_ESCAPE_FLUSH;
           else if (timer == ZERO) go(S_ESC_LOOK, W_ESCAPE_LOOK);
         end
         S_ESC_LOOK:
@@ -619,19 +617,8 @@ module domsaw_ctrl #(
           go(S_AZ_SETTLE, W_AZ_SETTLE);
         end
         S_AZ_SETTLE: if (timer == ZERO) go(S_AZ_CLR, ZERO);
-        S_AZ_CLR:    go(S_AZ_FIRST, W_SYNC);
-        // A flag already set here means an offset beyond the start: that code is taken
-        S_AZ_FIRST:
-          if (timer == ZERO) begin
-            az_found_r <= s_fired_r;
-            az_found_f <= s_fired_f;
-            if (s_fired_r && s_fired_f) go(S_AZ_END, W_RETRACK);
-            else begin
-              if (!s_fired_r) offs_r_s <= offs_r_s - 8'sd1;
-              if (!s_fired_f) offs_f_s <= offs_f_s - 8'sd1;
-              go(S_AZ_STEP, W_SYNC);
-            end
-          end
+        // A flag already set at the first read means an offset beyond the start: that code is taken
+        S_AZ_CLR:    go(S_AZ_STEP, W_SYNC);
         S_AZ_STEP:
           if (timer == ZERO) begin
             az_found_r <= az_hit_r;
@@ -828,7 +815,6 @@ module domsaw_ctrl #(
       end
     end
 
-
   // state for STATUS
   always_comb
     case (state)
@@ -836,10 +822,10 @@ module domsaw_ctrl #(
       S_CAPRST, S_SERVO:                                state_code = 4'd1;
       S_BAND_SET, S_BAND_CLR, S_BAND_LOOK:              state_code = 4'd2;
       S_LEGS, S_ESC_MOVE, S_ESC_LOOK:                   state_code = 4'd3;
-      S_AZ_START, S_AZ_SETTLE, S_AZ_CLR, S_AZ_FIRST, S_AZ_STEP, S_AZ_END: state_code = 4'd4;
+      S_AZ_START, S_AZ_SETTLE, S_AZ_CLR, S_AZ_STEP, S_AZ_END:             state_code = 4'd4;
       S_ACQ:                                            state_code = 4'd5;
       S_WALK, S_WALK_MOVE, S_WALK_CLR:                  state_code = 4'd6;
-      S_LOCK_CLR, S_LOCK_WAIT:               state_code = 4'd7;
+      S_LOCK_CLR, S_LOCK_WAIT:                          state_code = 4'd7;
       S_TRACK, S_TRACK_MOVE, S_TRACK_CLR:               state_code = (mode == MODE_HOLD) ? 4'd9 : 4'd8;
       S_RT_BYP, S_RT_CLR, S_RT_WAIT, S_RT_LEGS, S_RT_CLR2, S_RT_LOOK: state_code = 4'd10;
       S_BYPASS:                                         state_code = 4'd11;

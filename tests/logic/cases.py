@@ -1,5 +1,4 @@
 """Cases of the logic bench"""
-import math
 from collections import Counter
 
 from cocotb.triggers import FallingEdge
@@ -32,6 +31,23 @@ def mirror(fit, tree, frequency=2.0e9, duty=0.5, offsets=(0.0, 0.0)):
 def tree_for_skew(fit, skew, frequency=2.0e9):
     """Tree delay that puts the leaf skew behind CLK_IN on the replica legs"""
     return float((skew - fit.replica_latency) % (1.0 / frequency))
+
+
+def scan_trees(fit, frequency, duty):
+    """The model's own sequence at every tree, in 5 ps steps of initial skew over a period"""
+    for skew_ps in range(0, int(1.0 / frequency / PS), 5):
+        tree = tree_for_skew(fit, skew_ps * PS, frequency)
+        found = mirror(fit, tree, frequency, duty)
+        if "error" not in found:
+            yield tree, found
+
+
+async def locked(dut, corner, settle=32):
+    """A bench at a corner's fit, started, locked and run on for settle cycles"""
+    bench = Bench(dut, load_fit(corner))
+    await start_and_lock(bench)
+    await bench.step(settle)
+    return bench
 
 
 async def start_and_lock(bench, name="LOCK after start-up"):
@@ -176,10 +192,7 @@ async def reset_in(dut, corner, state):
 
 # register writes in lock
 async def registers(dut, corner):
-    fit = load_fit(corner)
-    bench = Bench(dut, fit)
-    await start_and_lock(bench)
-    await bench.step(32)
+    bench = await locked(dut, corner)
     codes = bench.codes()
     values = {name: await bench.read_register(name) for name in
               ("mode", "band", "trim_r", "trim_f", "status", "relocks", "offs_r", "offs_f")}
@@ -220,7 +233,7 @@ async def registers(dut, corner):
     await expect("MODE overriding the band", "mode", 0x70, True)
     await expect("BAND with bits 7:6 set", "band", 0xC0 | values["band"], False)
     await expect("MODE back to lock with no override", "mode", 0, True)
-    count = await bench.read_register("relocks")
+    count = await relocks(bench)
     bench.check("no relock from any register write", count == 0, f"RELOCKS {count}")
     await settle_and_check_skew(bench)
     return bench
@@ -228,10 +241,7 @@ async def registers(dut, corner):
 
 # forced relock
 async def forced_relock(dut, corner):
-    fit = load_fit(corner)
-    bench = Bench(dut, fit)
-    await start_and_lock(bench)
-    await bench.step(32)
+    bench = await locked(dut, corner)
     codes = bench.codes()
     start = len(bench.records)
     await bench.write("mode", 0x80)
@@ -251,11 +261,8 @@ async def forced_relock(dut, corner):
 
 
 # tree steps in lock
-async def tree_step(dut, corner, step, relock=True):
-    fit = load_fit(corner)
-    bench = Bench(dut, fit)
-    await start_and_lock(bench)
-    await bench.step(32)
+async def tree_step(dut, corner, step):
+    bench = await locked(dut, corner)
     start = len(bench.records)
     bench.core.set_tree(bench.core.tree + step)
     tripped = await bench.run_until(lambda b: not b.out["lock"], 32)
@@ -292,10 +299,7 @@ async def half_period(dut, corner):
 # input duty
 async def duty_step(dut, corner):
     """Input duty steps from 50 to 45 % in lock, then two forced relocks: no endless relocking"""
-    fit = load_fit(corner)
-    bench = Bench(dut, fit)
-    await start_and_lock(bench)
-    await bench.step(32)
+    bench = await locked(dut, corner)
     bench.core.set_duty(0.45)
     await bench.step(1500)
     count = await relocks(bench)
@@ -317,28 +321,16 @@ async def duty_step(dut, corner):
 
 
 # K10: a falling crossing that the trim walks toward a switching edge
-def trough_tree(fit, frequency, duty):
-    """First tree, in 5 ps steps, at which the model's own walk loses a crossing and adds an offset step"""
-    period = 1.0 / frequency
-    for skew_ps in range(0, int(period / PS), 5):
-        tree = tree_for_skew(fit, skew_ps * PS, frequency)
-        found = mirror(fit, tree, frequency, duty)
-        if "error" not in found and any("one more offset step" in text for _, text in found["log"]):
-            return tree, found
-    return None, None
-
-
 async def trough(dut, corner, frequency, duty):
+    """From the first tree at which the model's own walk loses a crossing and adds an offset step"""
     fit = load_fit(corner)
-    tree, expected = trough_tree(fit, frequency, duty)
-    if not (tree is not None and expected is not None):
-        bench = Bench(dut, fit, None, frequency, duty)
-        bench.check("a tree where the walk reaches a switching edge", False,
-                    f"none at {frequency / 1e9:.1f} GHz and {duty * 100:.0f} % duty")
-        return bench
+    tree, expected = next(((tree, found) for tree, found in scan_trees(fit, frequency, duty) if found["losses"]),
+                          (None, None))
     bench = Bench(dut, fit, tree, frequency, duty)
-    bench.check("a tree where the walk reaches a switching edge", True,
-                f"tree {tree / PS:.0f} ps; the model's sequence ends with {expected['steps']} steps")
+    if not bench.check("a tree where the walk reaches a switching edge", tree is not None,
+                       f"tree {tree / PS:.0f} ps; the model's sequence ends with {expected['steps']} steps"
+                       if tree is not None else f"none at {frequency / 1e9:.1f} GHz and {duty * 100:.0f} % duty"):
+        return bench
     await start_and_lock(bench)
     steps_seen = sorted({record["steps"] for record in bench.records})
     count = await relocks(bench)
@@ -350,10 +342,8 @@ async def trough(dut, corner, frequency, duty):
 
 # K13: slow drift of the crossing latency in lock
 async def drift(dut, corner, total=8 * PS, cycles=4000, after=3000):
-    fit = load_fit(corner)
-    bench = Bench(dut, fit)
-    await start_and_lock(bench)
-    await bench.step(64)
+    bench = await locked(dut, corner, 64)
+    fit = bench.fit
     start = dict(bench.codes())
     fall_note = "crossing_latency_fall" in fit.notes
     worst = 0.0
@@ -386,33 +376,17 @@ async def drift(dut, corner, total=8 * PS, cycles=4000, after=3000):
 
 
 # K11: escape from the blocked arc's early end
-def escape_tree(fit, frequency, duty):
-    """Tree, in 5 ps steps, whose first escape check is blocked at the most step counts"""
-    period = 1.0 / frequency
-    best = (None, None, -1)
-    for skew_ps in range(0, int(period / PS), 5):
-        tree = tree_for_skew(fit, skew_ps * PS, frequency)
-        found = mirror(fit, tree, frequency, duty)
-        if "error" in found:
-            continue
-        first = next((text for _, text in found["log"] if text.startswith("escape check")), "")
-        blocked = first.count(",") + 1 if "[]" not in first else 0
-        if blocked > best[2]:
-            best = (tree, found, blocked)
-    return best
-
-
 async def escape(dut, corner, frequency, duty):
+    """From the tree whose first escape check is blocked at the most step counts"""
     fit = load_fit(corner)
-    tree, expected, blocked = escape_tree(fit, frequency, duty)
+    tree, expected = max(scan_trees(fit, frequency, duty), key=lambda item: len(item[1]["first_blocked"]))
+    blocked = expected["first_blocked"]
     bench = Bench(dut, fit, tree, frequency, duty)
-    bench.check("a tree whose escape check is blocked", tree is not None and blocked > 0,
-                f"tree {tree / PS if tree is not None else math.nan:.0f} ps, {blocked} step counts blocked")
+    bench.check("a tree whose escape check is blocked", blocked, f"tree {tree / PS:.0f} ps, counts blocked {blocked}")
     await start_and_lock(bench)
     jumps = [abs(b["steps"] - a["steps"]) for a, b in zip(bench.records, bench.records[1:])]
     bench.check("offset steps change one at a time", max(jumps, default=0) <= 1, f"largest change {max(jumps)}")
-    if expected is not None:
-        check_mirror(bench, expected)
+    check_mirror(bench, expected)
     await settle_and_check_skew(bench)
     return bench
 
@@ -438,10 +412,7 @@ async def detector_offset(dut, corner, detector, sigmas):
 
 # modes
 async def modes(dut, corner):
-    fit = load_fit(corner)
-    bench = Bench(dut, fit)
-    await start_and_lock(bench)
-    await bench.step(32)
+    bench = await locked(dut, corner)
     await bench.write("mode", 1)
     codes = bench.codes()
     bench.core.set_tree(bench.core.tree + 100 * PS)
