@@ -1116,3 +1116,9 @@ Fit files that changed the model
    model read them back without complaint but without their correction. Fix: the fit file keeps
    every key's type, tuples and arrays, a value it cannot keep is refused, and the files were made
    again; the calibration on them now gives the model bench's codes at every corner.
+
+Blocked step counts read from a log line
+   The logic bench's escape cases first chose their tree by counting the commas of the model
+   sequence's log line, which also counted the one after the step count, so they reported four
+   blocked counts where the sequence had blocked three. The chosen trees did not change. Fix: the
+   sequence returns the first escape check's blocked counts, and the cases take them from there.

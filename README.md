@@ -138,9 +138,10 @@ every net carries 0.15 fF of wire load). The loop and block figures come from th
 1612dd8, as the netlists and benches did not change. The model rows come from the clean-clone run on
 commit 89bee88, which took 2,005 s and ended SIGNOFF OPEN: every row of the specification was met
 there or stands in `signoff/pending`, and both planted faults were caught. In that run the loop's
-skew after trim, alignment and power read the same as in the table. The clean-clone run on commit 53c1047
-(2,275 s, SIGNOFF OPEN, the logic bench in it) gave the same model rows, loop skew after trim,
-alignment and power again, and its loop benches took 1,361 to 1,512 s. Figures of the offset steps
+skew after trim, alignment and power read the same as in the table. The clean-clone runs on commits 53c1047
+(2,275 s) and e68936c (2,701 s), both SIGNOFF OPEN with the logic bench in them, gave the same model
+rows, loop skew after trim, alignment and power again; their loop benches took 1,361 to 1,512 s and
+1,586 to 1,844 s. Figures of the offset steps
 and the auto-zero with a 3σ detector offset come from the benches that CI runs beside sign-off
 (`make extra-benches`), and the model rows from the `model` bench (see Model below).
 
@@ -316,7 +317,7 @@ above.
 ### Logic
 
 The logic rows come from the `logic` bench (`benches/logic.py`) of the clean-clone run of `.ci/run`
-on commit 53c1047, which took 2,275 s and ended SIGNOFF OPEN. The bench compiles domsaw_ctrl with its
+on commit e68936c, which took 2,701 s and ended SIGNOFF OPEN (the run on 53c1047 gave the same rows). The bench compiles domsaw_ctrl with its
 default waits (none is shortened) in Icarus and runs each case as its own cocotb simulation, one
 process a case on up to eight cores. Each case closes the loop around the model's core
 (`model/core.py`) at a corner's fit: at every CKL cycle the logic's pins go to `Core.step` and the
@@ -333,7 +334,7 @@ for failing.
 | logic_reset (0) | 0 unknown output bits |
 | planted fault `logic_lock_clear` | caught (the relocks never hold LOCK) |
 | LOCK after alignment in the eight relock checks (plan 32 input cycles) | 28 input cycles in seven, 32 in one (`half_period`, the step across T/2) |
-| bench time | 23 s on up to 8 cores beside the other benches |
+| bench time | 28 s on up to 8 cores beside the other benches |
 
 | Cases | What each checks |
 |---|---|
