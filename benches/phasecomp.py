@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import deck, measure  # noqa: E402
+from model import deck, measure, run as loop  # noqa: E402
 from model.deck import BenchError, log  # noqa: E402
 
 PS = 1e-12
@@ -80,6 +80,24 @@ RUNS = [NOMINAL + BANDS, NOMINAL + BANDS, NOMINAL + BANDS, CHECKED]
 WALK_STEP = 2.0
 WALK_START = 4.0
 WALK_CYCLES = 4
+
+# SIGN reversal: FB from the loop bench's tree leaf at its lightest and heaviest node load, a
+# tree of four stages behind two drivers. Each run tests one skew on each edge a cycle, after
+# SIGN_LEAD cycles at a skew far from the searched range; the second run tests evenly inside the
+# first run's bracket, so two runs of six tests leave 1.2 ps. The looser tolerance of the model's
+# comparator fit runs them 1.5 times as fast.
+SIGN_LOADS = {"light": loop.LIGHT_LOAD, "heavy": loop.HEAVY_LOAD}
+SIGN_STAGES = 4
+SIGN_RANGE = (-30.0, 12.0)
+SIGN_TESTS = 6
+SIGN_RUNS = 2
+SIGN_LEAD = 1
+SIGN_TOLERANCE = ".option reltol=3e-3\n"
+# A test within a fraction of a ps of the reversal leaves the arbiter's latch balanced for a while,
+# and with the bench's 4 ps steps ngspice lost its time step there at ff_cold
+SIGN_STEP = "tran 1p {stop:.4g} 0 2p"
+SIGN_LEAD_SKEW = -100.0
+SIGN_READ = 0.45
 
 FLAGS = ("early", "late", "sign_r", "sign_f", "trip2", "near")
 # Load every flag with one gate, and PR and PF with the set-clear flop and the correction stage
@@ -200,7 +218,7 @@ def first_after(edges, at):
     return float(later[0])
 
 
-def pwl(name, node, rises, falls, edge=deck.EDGE):
+def pwl(name, node, rises, falls, edge=deck.EDGE, digits=5):
     """Clock from a 50 ohm source with linear edges centred on the given times, low at the start"""
     events = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
     if events[0][0] < edge or any(b[0] - a[0] < 2 * edge or a[1] == b[1] for a, b in zip(events, events[1:])):
@@ -208,8 +226,8 @@ def pwl(name, node, rises, falls, edge=deck.EDGE):
                          + " ".join(f"{'r' if level else 'f'}{at / PS:.0f}" for at, level in events))
     points = ["0 0"]
     for at, level in events:
-        points.append(f"{at - edge / 2:.5g} {'0' if level else '{vdd}'}")
-        points.append(f"{at + edge / 2:.5g} {'{vdd}' if level else '0'}")
+        points.append(f"{at - edge / 2:.{digits}g} {'0' if level else '{vdd}'}")
+        points.append(f"{at + edge / 2:.{digits}g} {'{vdd}' if level else '0'}")
     return f"{name} {node}_src 0 pwl({' '.join(points)})\nr{name} {node}_src {node} 50\n"
 
 
@@ -389,11 +407,16 @@ def pulse_source(name, node, rises):
     return pwl(name, node, rises, [at + 150 * PS for at in rises])
 
 
-def deck_text(corner, title, clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_rise, controls, presets):
-    """A run's deck: clocks, crossing pulses, arm and clr from PWL sources, and the comparator"""
+def deck_text(corner, title, clk_rise, clk_fall, fb_rise, fb_fall, pr_rise, pf_rise, controls, presets,
+              feedback=None):
+    """A run's deck: clocks, crossing pulses, arm and clr from PWL sources, and the comparator
+
+    FB comes from a 50 ohm source, or from the lines given as feedback.
+    """
     text = corner.preamble(title)
     # The presets from the settling and rest runs let the operating point converge quickly
-    text += "vdd vdd 0 {vdd}\n" + pwl("vclk", "clk_in", clk_rise, clk_fall) + pwl("vfb", "fb", fb_rise, fb_fall)
+    text += "vdd vdd 0 {vdd}\n" + pwl("vclk", "clk_in", clk_rise, clk_fall)
+    text += feedback if feedback is not None else pwl("vfb", "fb", fb_rise, fb_fall)
     text += pulse_source("vpr", "pr_in", pr_rise) + pulse_source("vpf", "pf_in", pf_rise)
     text += "xinc clk_in ckp ckn vdd 0 inbuf\nxinf fb fbp fbn vdd 0 inbuf\nxdcc ckp cki ckib vdd 0 dcc\n"
     for pin, points in controls.items():
@@ -573,6 +596,150 @@ def figure_name(window):
     return f"near_{window}_ps"
 
 
+def leaf(corner, load, rises, falls):
+    """FB from the leaf of a tree of the kit's inverters, its source edges given"""
+    cell = deck.kit_cell(corner, loop.TREE_CELL)
+    text = f".include {cell}\n" + pwl("vtree", "tree_in", rises, falls, digits=7)
+    text += f"xtreed0 0 vdd tree_in treed0 {loop.TREE_CELL}\nxtreed1 0 vdd treed0 root {loop.TREE_CELL}\n"
+    return text + loop.tree(SIGN_STAGES, load, "root", "fb", "vdd")
+
+
+def leaf_delays(corner, load):
+    """Rising and falling delay from the tree's source to FB at the pin, with the FB receiver on it
+
+    Returns the delays and FB's 10 to 90 % rise and fall times at the pin.
+    """
+    rises = [PHASE + index * PERIOD for index in range(6)]
+    falls = [at + PERIOD / 2 for at in rises]
+    stop = rises[-1]
+    text = corner.preamble("phase comparator bench, tree delay") + "vdd vdd 0 {vdd}\n"
+    text += leaf(corner, load, rises, falls) + "xinf fb fbp fbn vdd 0 inbuf\n"
+    text += deck.control([f"tran 1p {stop:.4g} 0 2p", "wrdata leaf.txt v(tree_in) v(fb)"])
+    deck.simulate(corner, "phasecomp_leaf", text)
+    data = deck.read_table(corner.folder / "leaf.txt", ["v(tree_in)", "v(fb)"])
+    delays, transitions = [], []
+    for sign in (1, -1):
+        sources = measure.edge_times(data["time"], data["v(tree_in)"], corner.vdd, sign)
+        leaves = measure.edge_times(data["time"], data["v(fb)"], corner.vdd, sign)
+        delays.append(float(np.median([first_after(leaves, at) - at for at in sources[2:-1]])))
+        transitions.append(transition(data["time"], data["v(fb)"], corner.vdd, sign))
+    return delays, transitions
+
+
+def transition(t, v, vdd, sign):
+    """Median 10 to 90 % rise (sign +1) or 90 to 10 % fall time, leaving out the first two edges"""
+    starts = measure.crossings(t, v, vdd * (0.5 - 0.4 * sign), sign)
+    ends = measure.crossings(t, v, vdd * (0.5 + 0.4 * sign), sign)
+    if starts.size < 3:
+        raise BenchError("too few edges to time a transition")
+    return float(np.median([first_after(ends, at) - at for at in starts[2:]]))
+
+
+def sign_plan(delays, rise_tests, fall_tests):
+    """CLK_IN edges and the tree's source edges of one SIGN run, tests as FB skews in ps"""
+    if len(rise_tests) != len(fall_tests):
+        raise BenchError("a SIGN run needs as many falling tests as rising ones")
+    cycles = SIGN_LEAD + len(rise_tests)
+    clk_rise = [PHASE + index * PERIOD for index in range(cycles + 1)]
+    clk_fall = [at + PERIOD / 2 for at in clk_rise]
+    skews = [(SIGN_LEAD_SKEW, SIGN_LEAD_SKEW)] * SIGN_LEAD + list(zip(rise_tests, fall_tests))
+    # The tree's source runs a period ahead, so the first edges it needs lie after the start
+    rises = [clk_rise[index + 1] - delays[0] + rise * PS for index, (rise, _) in enumerate(skews)]
+    falls = [clk_fall[index + 1] - delays[1] + fall * PS for index, (_, fall) in enumerate(skews)]
+    stop = clk_rise[-1] + PERIOD
+    return clk_rise + [clk_rise[-1] + PERIOD], clk_fall + [clk_fall[-1] + PERIOD], rises, falls, stop
+
+
+def sign_results(data, vdd, clk_rise, clk_fall, count):
+    """Each tested cycle's FB skew at the pins in ps and its SIGN level, rising then falling"""
+    t = data["time"]
+    found = {}
+    for edge, sign, flag, clocks in (("r", 1, "v(sign_r)", clk_rise), ("f", -1, "v(sign_f)", clk_fall)):
+        reference = measure.edge_times(t, data["v(clk_in)"], vdd, sign)
+        feedback = measure.edge_times(t, data["v(fb)"], vdd, sign)
+        rows = []
+        for index in range(SIGN_LEAD + 1, SIGN_LEAD + 1 + count):
+            ref = nearest(reference, clocks[index], 20 * PS)
+            fb = nearest(feedback, ref, PERIOD / 4)
+            rows.append(((fb - ref) / PS, state_at(t, data[flag], ref + SIGN_READ * PERIOD, vdd)))
+        found[edge] = rows
+    return found
+
+
+def bracket(rows):
+    """Skews in ps on either side of SIGN's reversal, the widest pair where it changes more than once
+
+    Returns None where SIGN reads the same at every skew.
+    """
+    if not rows:
+        raise BenchError("no SIGN tests to bracket")
+    ordered = sorted(rows)
+    changes = [index for index in range(len(ordered) - 1) if ordered[index][1] != ordered[index + 1][1]]
+    if not changes:
+        return None
+    return ordered[changes[0]][0], ordered[changes[-1] + 1][0], len(changes)
+
+
+def sign_deck(corner, title, clk_rise, clk_fall, feedback, presets):
+    """A SIGN run's deck: CLK_IN, FB from the tree, both receivers and the comparator
+
+    Only the clock and feedback paths toggle. CKI and CKIB stand still, the flags stay cleared,
+    and the corrector's input gates load CKP in place of the corrector.
+    """
+    text = corner.preamble(title) + "vdd vdd 0 {vdd}\n" + pwl("vclk", "clk_in", clk_rise, clk_fall) + feedback
+    text += "vpr pr_in 0 0\nvpf pf_in 0 0\nvcki cki 0 0\nvckib ckib 0 {vdd}\nvclr clr 0 {vdd}\nvarm arm 0 0\n"
+    text += "xinc clk_in ckp ckn vdd 0 inbuf\nxinf fb fbp fbn vdd 0 inbuf\n" + gate_loads("ckp", 2)
+    kept = [line for line in presets.splitlines()
+            if not line.startswith((".ic v(xdcc.", ".ic v(cki)", ".ic v(ckib)"))]
+    return text + COMPARATOR + "\n".join(kept) + "\n.option rshunt=1e10\n"
+
+
+def sign_reversal(corner, presets, load):
+    """FB skew at the pins where SIGN_R and SIGN_F reverse, FB from a tree leaf of the given node load
+
+    Returns the reversals and FB's rise and fall times at the pin, by edge.
+    """
+    delays, transitions = leaf_delays(corner, load)
+    tests = {edge: list(np.linspace(*SIGN_RANGE, SIGN_TESTS)) for edge in "rf"}
+    rows = {"r": [], "f": []}
+    found = {}
+    for index in range(SIGN_RUNS):
+        clk_rise, clk_fall, rises, falls, stop = sign_plan(delays, tests["r"], tests["f"])
+        text = sign_deck(corner, f"phase comparator bench, SIGN run {index}", clk_rise, clk_fall,
+                         leaf(corner, load, rises, falls), presets)
+        names = ["v(clk_in)", "v(fb)", "v(sign_r)", "v(sign_f)"]
+        text += SIGN_TOLERANCE + deck.control([SIGN_STEP.format(stop=stop),
+                                               f"wrdata sign{index}.txt " + " ".join(names)])
+        deck.simulate(corner, f"phasecomp_sign{index}", text)
+        data = deck.read_table(corner.folder / f"sign{index}.txt", names)
+        results = sign_results(data, corner.vdd, clk_rise, clk_fall, SIGN_TESTS)
+        for edge in "rf":
+            rows[edge] += results[edge]
+            found[edge] = bracket(rows[edge])
+            if found[edge] is None:
+                break
+            low, high = found[edge][:2]
+            tests[edge] = list(np.linspace(low, high, SIGN_TESTS + 2)[1:-1])
+        log(f"SIGN at {load * 1e15:.0f} fF, run {index + 1}: " + ", ".join(
+            f"{edge} " + " ".join(f"{skew:.1f}:{int(level)}" for skew, level in results[edge]) for edge in "rf"))
+        if any(found[edge] is None for edge in "rf"):
+            break
+    reversal = {}
+    for edge in "rf":
+        if found[edge] is None:
+            # a reversal outside the searched range prints the range's far end, so its row fails
+            log(f"SIGN_{edge.upper()} at {load * 1e15:.0f} fF reads the same from {SIGN_RANGE[0]:.0f} to "
+                f"{SIGN_RANGE[1]:.0f} ps")
+            reversal[edge] = SIGN_RANGE[0]
+            continue
+        low, high, changes = found[edge]
+        if changes > 1:
+            log(f"SIGN_{edge.upper()} at {load * 1e15:.0f} fF changes {changes} times between {low:.1f} "
+                f"and {high:.1f} ps")
+        reversal[edge] = (low + high) / 2
+    return reversal, dict(zip("rf", transitions))
+
+
 def bench(corner):
     start = time.time()
     log(f"phasecomp bench at {corner.name}")
@@ -673,6 +840,17 @@ def bench(corner):
     # A walk that never set NEAR prints 0, a crossing on the edge itself
     for side in ("early", "late"):
         deck.print_figure(f"near_walk_{side}_ps", flags[side] or 0.0, 1)
+
+    # SIGN's reversal at the pins, signed (negative where FB leads), and its largest magnitude
+    reversals, transitions = {}, {}
+    for name, load in SIGN_LOADS.items():
+        found, edges = sign_reversal(corner, presets, load)
+        for edge in "rf":
+            reversals[f"sign_{edge}_{name}_ps"] = found[edge]
+            transitions[f"leaf_{edge}_{name}_ps"] = edges[edge] / PS
+    for name, value in {**reversals, **transitions}.items():
+        deck.print_figure(name, value, 1)
+    deck.print_figure("sign_offset_ps", max(abs(value) for value in reversals.values()), 1)
     log(f"phasecomp bench {time.time() - start:.0f} s")
 
 

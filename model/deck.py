@@ -315,6 +315,14 @@ class Session:
             raise BenchError(f"{self.name}: no time in '{answer.strip()}'")
         return float(match.group(1))
 
+    def level(self, vector):
+        """Value of a saved vector at the run's last time point"""
+        answer = self.command(f"print {vector}[length(time)-1]")
+        match = re.search(r"=\s*([-+0-9.eE]+)", answer)
+        if not match:
+            raise BenchError(f"{self.name}: no value of {vector} in '{answer.strip()}'")
+        return float(match.group(1))
+
     def alter(self, device, value):
         self.command(f"alter {device} {value:.6g}")
 

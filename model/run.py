@@ -22,7 +22,6 @@ INITIAL_SKEW = 150e-12
 RELOCK_WINDOW = 40e-12
 ALIGN_WINDOW = 15e-12
 ROOT_LOAD = "15f"
-TRIM_STEP = 8
 # The sequence of the loop run, in one ngspice run that stops where the logic would act.
 # Bypass with the feedback held low, for the direct latency that sizes the tree. CLKOUT starts
 # about 3 ns after the deck's start, so the run goes on a cycle at a time until it has toggled
@@ -35,12 +34,20 @@ STEP_LOOK = 4 * PERIOD
 # position are through the tree, then NEAR samples them for ESCAPE_LOOK
 ESCAPE_FLUSH = 2 * PERIOD
 ESCAPE_LOOK = 3 * PERIOD
-# Relative to ARM: flags cleared until the tree has flushed, the untrimmed skew, the code step
+# Relative to ARM: flags cleared until the tree has flushed, the untrimmed skew, the walk's start
 CLEAR_AFTER_ARM = 4.0e-9
-BEFORE_STEP_FROM = 2.5e-9
-CODE_STEP_AFTER_ARM = 4.0e-9
-AFTER_STEP_FROM = 5.0e-9
-CALIBRATION_END = 6.0e-9
+BEFORE_WALK_FROM = 2.5e-9
+WALK_AFTER_ARM = 4.0e-9
+# The latency walk reads SIGN once a cycle, 0.92 of a period after CLK_IN rises, when SIGN_R and
+# SIGN_F hold the decisions of that cycle's edges. A new code reaches SIGN through the next crossing,
+# the output path and the tree within two reads, so the careful pass reads WALK_SETTLE cycles after
+# each step, and the fast pass, which reads every cycle and so sees a reversal up to two codes late,
+# backs off WALK_BACK codes.
+WALK_READ = 0.92
+WALK_SETTLE = 3
+WALK_BACK = 3
+WALK_LIMIT = 127
+WALK_CYCLES = 2 * WALK_LIMIT
 # The relock with the codes in hand, as the plan's relock: register bypass, disarm with the codes
 # written, 20 cycles for the holds to settle onto their nodes, the CLK_IN legs back, then ARM
 BYPASS_BEFORE_DISARM = 2 * PERIOD
@@ -321,6 +328,67 @@ def offset_levels(codes):
     return code_levels(codes, ("or", "of"), OFFSET_BITS)
 
 
+class EdgeWalk:
+    """One latency code stepped one LSB at a time until its SIGN reverses
+
+    SIGN high (feedback late) walks the code down, low walks it up. The fast pass steps one LSB a
+    cycle and reads SIGN every cycle, so it reads a reversal a few codes late; it then backs off
+    WALK_BACK codes, and the careful pass steps one LSB every WALK_SETTLE cycles until SIGN
+    reverses again. The walk ends at the first code that reads reversed once its step has reached
+    FB, which is where domsaw_ctrl's walk ends.
+    """
+
+    def __init__(self, name, first_sign, limit=WALK_LIMIT):
+        self.name = name
+        self.first = bool(first_sign)
+        self.direction = -1 if self.first else 1
+        self.limit = limit
+        self.code = 0
+        self.careful = False
+        self.stepped = False
+        self.done = False
+        self.wait = 0
+        self.step(1)
+
+    def read(self, sign):
+        """Take one cycle's SIGN, and return whether the code changed"""
+        if self.done:
+            return False
+        self.wait -= 1
+        if self.wait > 0:
+            return False
+        reversed_now = bool(sign) != self.first
+        if not self.careful:
+            if not reversed_now:
+                return self.step(1)
+            self.careful = True
+            return self.back()
+        if not reversed_now:
+            self.stepped = True
+            return self.step(WALK_SETTLE)
+        if not self.stepped:
+            return self.back()
+        self.done = True
+        return False
+
+    def step(self, wait):
+        code = self.code + self.direction
+        if abs(code) > self.limit:
+            raise BenchError(f"the {self.name} latency walk left the code range at {code}")
+        self.code, self.wait = code, wait
+        return True
+
+    def back(self):
+        """Back off WALK_BACK codes, never past code 0, where SIGN read its first value"""
+        if self.code == 0:
+            raise BenchError(f"{self.name} SIGN reversed at code 0, where it read {int(self.first)}")
+        code = self.code - WALK_BACK * self.direction
+        if code * self.direction < 0:
+            code = 0
+        self.code, self.wait, self.stepped = code, WALK_SETTLE, False
+        return True
+
+
 # A tracking hold's plates sit at their tracking levels: up plates low, down plates high
 RUNNING_PLATES = " ".join(["0"] * 7 + ["vdd"] * 7 + ["0"] * 6 + ["vdd"] * 6)
 INTEGRATOR_PARTS = ("xbias vbn vbp vcm vwl vwh vdd 0 bias\n"
@@ -465,6 +533,7 @@ def presets(nodes):
 
 
 LOOP_VECTORS = ["v(clk_in)", "v(fb)", "v(clkout)", "i(vdd)", "v(trip2)", "v(active)", "v(d1)", "v(d2)",
+                "v(sign_r)", "v(sign_f)",
                 "v(xcore.frz_r)", "v(xcore.frz_f)", "v(xcore.c1)", "v(xcore.c2)", "v(xcore.c3)", "v(xcore.c4)", "v(xcore.h1)",
                 "v(xcore.h3)", "v(xcore.out)", "v(fired_lo)", "v(fired_hi)", "v(near)"]
 
@@ -571,10 +640,10 @@ def is_settled(drift, span):
 
 FIGURE_ORDER = ["locked", "align_cycles", "skew_ps", "skew_drift_ps", "skew_span_ps", "skew_untrimmed_ps", "skew_rise_ps",
                 "skew_fall_ps", "power_mw", "duty_error_pct", "min_pulse_pct", "midlevel_step_mv",
-                "bypass_midlevel_step_mv", "band", "swing_mv", "initial_skew_ps", "offset_steps", "offset_step_ps",
-                "freeze_lag_ps", "near_blocked", "offset_code_r", "offset_code_f", "autozero_residual_r_ps",
-                "autozero_residual_f_ps", "settle_cycles",
-                "trim_rise_code", "trim_fall_code", "trim_step_rise_ps", "trim_step_fall_ps", "trip2_after_lock"]
+                "bypass_midlevel_step_mv", "band", "swing_mv", "tree_stages", "tree_load_ff", "initial_skew_ps",
+                "offset_steps", "offset_step_ps", "freeze_lag_ps", "near_blocked", "offset_code_r", "offset_code_f",
+                "autozero_residual_r_ps", "autozero_residual_f_ps", "settle_cycles", "trim_rise_code",
+                "trim_fall_code", "walk_cycles", "trim_step_rise_ps", "trim_step_fall_ps", "trip2_after_lock"]
 
 
 def print_figures(figures):
@@ -670,8 +739,8 @@ def acquire(corner, figures, tree_delay=None):
 
     escape = (OFFSET_STEPS + 1) * (ESCAPE_FLUSH + longest + ESCAPE_LOOK)
     stop = (FIRST_LOOK + START_CYCLES * PERIOD + STEP_LOOK + escape + 2 * PERIOD
-            + CALIBRATION_END + BYPASS_BEFORE_DISARM + RETRACK + LEGS_BACK + 2 * PERIOD + LOCK_AFTER_ARM
-            + MORE_CYCLES * PERIOD)
+            + WALK_AFTER_ARM + (WALK_CYCLES + 2) * PERIOD + BYPASS_BEFORE_DISARM + RETRACK + LEGS_BACK
+            + 2 * PERIOD + LOCK_AFTER_ARM + MORE_CYCLES * PERIOD)
     text = loop_deck(corner, band, tree_cell, most_stages, HEAVY_LOAD, preset_lines, offsets)
     run = Session(corner, "loop", text, RUN_VECTORS, stop, MAX_STEP)
     try:
@@ -714,6 +783,7 @@ def sequence(corner, figures, run, tree_delay, light, heavy, most_stages, lag):
     run.alter(f"rtap{stages}", 10)
     log(f"bypass latency {direct * 1e12:.1f} ps; tree of {stages} stages at {load * 1e15:.2f} fF for "
         f"{wanted * 1e12:.1f} ps; CKI lags CLK_IN by {cki_lag * 1e12:.1f} ps")
+    figures.update(tree_stages=stages, tree_load_ff=load * 1e15)
 
     # one offset step, with the feedback toggling through the tree as in the loop
     pins.set(offs0=1)
@@ -733,28 +803,19 @@ def sequence(corner, figures, run, tree_delay, light, heavy, most_stages, lag):
                    offset_steps=steps, offset_step_ps=step * 1e12, freeze_lag_ps=lag * 1e12,
                    near_blocked=len(blocked))
 
-    # untrimmed acquisition with TRIP2 masked, then both codes stepped to find the trim step
+    # untrimmed acquisition with TRIP2 masked, then the latency walk on SIGN
     arm = whole_periods(run.time)
     run.run_until(arm)
     pins.set(arm=1, tripen=0)
     run.run_until(arm + CLEAR_AFTER_ARM)
     pins.set(clrflags=0)
-    run.run_until(arm + CODE_STEP_AFTER_ARM)
-    before = mean_skew(edges(run.data(), vdd), arm + BEFORE_STEP_FROM, arm + CODE_STEP_AFTER_ARM)
-    # the up and down plates differ, so the step is measured on the side that the code will take
-    probe = tuple(-TRIM_STEP if skew > 0 else TRIM_STEP for skew in before)
-    pins.set(**code_levels(probe))
-    run.run_until(arm + CALIBRATION_END)
-    after = mean_skew(edges(run.data(), vdd), arm + AFTER_STEP_FROM, arm + CALIBRATION_END)
-    trim_steps = [(b - a) / code for a, b, code in zip(before, after, probe)]
-    if min(abs(trim) for trim in trim_steps) < 0.2e-12:
-        raise BenchError(f"trim step too small to use: {trim_steps}")
-    codes = tuple(int(np.clip(round(-skew / trim), -127, 127)) for skew, trim in zip(before, trim_steps))
+    before = mean_skew(edges(run.data(), vdd), arm + BEFORE_WALK_FROM, arm + WALK_AFTER_ARM)
     untrimmed, _ = measure.worst_abs(before)
-    log(f"untrimmed skew rise {before[0] * 1e12:.1f} ps, fall {before[1] * 1e12:.1f} ps; "
-        f"step {trim_steps[0] * 1e12:.2f}/{trim_steps[1] * 1e12:.2f} ps; codes {codes}")
+    codes, reads = latency_walk(run, pins, vdd, arm + WALK_AFTER_ARM)
+    log(f"untrimmed skew rise {before[0] * 1e12:.1f} ps, fall {before[1] * 1e12:.1f} ps; the walk on SIGN "
+        f"ends at codes {codes} after {reads} cycles")
     figures.update(skew_untrimmed_ps=untrimmed * 1e12, trim_rise_code=codes[0], trim_fall_code=codes[1],
-                   trim_step_rise_ps=abs(trim_steps[0]) * 1e12, trim_step_fall_ps=abs(trim_steps[1]) * 1e12)
+                   walk_cycles=reads)
 
     # relock with the codes: register bypass, disarm, the holds track again, the CLK_IN legs, ARM
     pins.set(byp=1)
@@ -776,7 +837,43 @@ def sequence(corner, figures, run, tree_delay, light, heavy, most_stages, lag):
         run.run_until(relock + LOCK_AFTER_ARM + more * PERIOD)
         found = lock_figures(corner, run.data(), relock, arm - PERIOD)
     figures.update(found, settle_cycles=more)
+    for name, skew, settled, code in (("rise", before[0], found["skew_rise_ps"], codes[0]),
+                                      ("fall", before[1], found["skew_fall_ps"], codes[1])):
+        if code:
+            figures[f"trim_step_{name}_ps"] = abs((settled * 1e-12 - skew) / code) * 1e12
     print_figures(figures)
+
+
+def walk_read_time(after):
+    """First time after a given one at WALK_READ of a period past a rising CLK_IN edge"""
+    edge = deck.EDGE / 2 - deck.CLOCK_PHASE + WALK_READ * PERIOD
+    return math.ceil((after - edge) / PERIOD + 1e-6) * PERIOD + edge
+
+
+def latency_walk(run, pins, vdd, start):
+    """Both latency codes walked on SIGN_R and SIGN_F from zero, as domsaw_ctrl walks them
+
+    Returns the codes where each edge's SIGN reversed and the cycles the walk took.
+    """
+    at = walk_read_time(start)
+    run.run_until(at)
+    walks = [EdgeWalk("rising", run.level("v(sign_r)") > vdd / 2),
+             EdgeWalk("falling", run.level("v(sign_f)") > vdd / 2)]
+    log(f"walk: SIGN_R {int(walks[0].first)}, SIGN_F {int(walks[1].first)} at {at * 1e9:.2f} ns")
+    pins.set(**code_levels([walk.code for walk in walks]))
+    cycles = 0
+    while not all(walk.done for walk in walks):
+        if cycles >= WALK_CYCLES:
+            raise BenchError(f"the latency walk did not end within {WALK_CYCLES} cycles")
+        at += PERIOD
+        cycles += 1
+        run.run_until(at)
+        signs = (run.level("v(sign_r)") > vdd / 2, run.level("v(sign_f)") > vdd / 2)
+        if any([walk.read(sign) for walk, sign in zip(walks, signs)]):
+            pins.set(**code_levels([walk.code for walk in walks]))
+    for walk in walks:
+        log(f"walk: {walk.name} code {walk.code}")
+    return tuple(walk.code for walk in walks), cycles
 
 
 def main(argv=None):

@@ -352,3 +352,96 @@ def test_plan_takes_cki_from_the_timing_run_and_rejects_a_short_one():
     assert (rise[4] - starts[5]) / PS == pytest.approx(130.0)
     with pytest.raises(bench.BenchError):
         bench.plan(cycles, values, delays, timing[:-1])
+
+
+# SIGN reversal
+
+def test_bracket_known_answer_in_either_order():
+    rows = [(-20.0, False), (-10.0, False), (-4.0, True), (5.0, True)]
+    assert bench.bracket(rows) == (-10.0, -4.0, 1)
+    assert bench.bracket(rows[::-1]) == (-10.0, -4.0, 1)
+
+
+def test_bracket_of_the_other_sense():
+    # SIGN_R of the old flop read low at late skews, so the reversal is found either way up
+    assert bench.bracket([(-3.0, True), (2.0, False), (9.0, False)]) == (-3.0, 2.0, 1)
+
+
+def test_bracket_takes_the_widest_pair_where_sign_changes_twice():
+    rows = [(-12.0, False), (-6.0, True), (-1.0, False), (4.0, True)]
+    assert bench.bracket(rows) == (-12.0, 4.0, 3)
+
+
+def test_bracket_none_where_sign_never_changes_and_fails_when_empty():
+    assert bench.bracket([(-5.0, True), (5.0, True)]) is None
+    with pytest.raises(bench.BenchError):
+        bench.bracket([])
+
+
+def test_sign_plan_places_the_tree_source_a_tree_delay_ahead():
+    delays = (60 * PS, 70 * PS)
+    clk_rise, clk_fall, rises, falls, stop = bench.sign_plan(delays, [-10.0, 5.0], [3.0, -7.0])
+    lead = bench.SIGN_LEAD
+    # a tested cycle's edge reaches the pin at its CLK_IN edge plus the skew
+    assert rises[lead] + delays[0] - clk_rise[lead + 1] == pytest.approx(-10 * PS)
+    assert falls[lead + 1] + delays[1] - clk_fall[lead + 2] == pytest.approx(-7 * PS)
+    assert rises[0] + delays[0] - clk_rise[1] == pytest.approx(bench.SIGN_LEAD_SKEW * PS)
+    assert stop > max(falls)
+    with pytest.raises(bench.BenchError):
+        bench.sign_plan(delays, [1.0], [1.0, 2.0])
+
+
+def pulses(t, highs, edge=10 * PS):
+    """Waveform high over each (start, end) span, with linear edges centred on the span's ends"""
+    times, levels = [0.0], [0.0]
+    for start, end in highs:
+        times += [start - edge / 2, start + edge / 2, end - edge / 2, end + edge / 2]
+        levels += [0.0, VDD, VDD, 0.0]
+    return np.interp(t, times + [t[-1]], levels + [0.0])
+
+
+def sign_record(skews_r, skews_f, reversal_r, reversal_f):
+    """Waveforms of a SIGN run whose flags reverse at the given skews, SIGN high while FB is late"""
+    clk_rise, clk_fall, _, _, stop = bench.sign_plan((0.0, 0.0), skews_r, skews_f)
+    t = np.arange(0.0, stop, 1 * PS)
+    tests = [(-100.0, -100.0)] * bench.SIGN_LEAD + list(zip(skews_r, skews_f))
+    cycles = [(clk_rise[index + 1], clk_fall[index + 1], rise, fall) for index, (rise, fall) in enumerate(tests)]
+    data = {"time": t,
+            "v(clk_in)": pulses(t, [(start, end) for start, end, _, _ in cycles]),
+            "v(fb)": pulses(t, [(start + rise * PS, end + fall * PS) for start, end, rise, fall in cycles]),
+            "v(sign_r)": pulses(t, [(start + 50 * PS, start + 450 * PS) for start, _, rise, _ in cycles
+                                    if rise > reversal_r]),
+            "v(sign_f)": pulses(t, [(end + 50 * PS, end + 450 * PS) for _, end, _, fall in cycles
+                                    if fall > reversal_f])}
+    return data, clk_rise, clk_fall
+
+
+def test_sign_results_read_skew_and_level_of_each_edge():
+    data, clk_rise, clk_fall = sign_record([-12.0, 6.0], [-3.0, 8.0], -2.0, 4.0)
+    found = bench.sign_results(data, VDD, clk_rise, clk_fall, 2)
+    assert [round(skew, 1) for skew, _ in found["r"]] == [-12.0, 6.0]
+    assert [level for _, level in found["r"]] == [False, True]
+    assert [round(skew, 1) for skew, _ in found["f"]] == [-3.0, 8.0]
+    assert [level for _, level in found["f"]] == [False, True]
+
+
+def test_sign_results_fail_without_a_feedback_edge():
+    data, clk_rise, clk_fall = sign_record([-12.0, 6.0], [-3.0, 8.0], -2.0, 4.0)
+    data["v(fb)"] = np.zeros_like(data["time"])
+    with pytest.raises(bench.BenchError):
+        bench.sign_results(data, VDD, clk_rise, clk_fall, 2)
+
+
+def test_transition_times_rise_and_fall_apart():
+    t = np.arange(0.0, 3e-9, 0.25 * PS)
+    spans = [(100 * PS + k * bench.PERIOD, 350 * PS + k * bench.PERIOD) for k in range(5)]
+    times, levels = [0.0], [0.0]
+    for start, end in spans:
+        times += [start - 10 * PS, start + 10 * PS, end - 25 * PS, end + 25 * PS]
+        levels += [0.0, VDD, VDD, 0.0]
+    v = np.interp(t, times, levels)
+    # 20 ps and 50 ps edges, 0 to 100 %, give 16 and 40 ps from 10 to 90 %
+    assert bench.transition(t, v, VDD, 1) == pytest.approx(16 * PS, abs=0.2 * PS)
+    assert bench.transition(t, v, VDD, -1) == pytest.approx(40 * PS, abs=0.2 * PS)
+    with pytest.raises(bench.BenchError):
+        bench.transition(t[:1200], v[:1200], VDD, 1)

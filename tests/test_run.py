@@ -287,3 +287,58 @@ def test_midlevel_step_refuses_no_node_or_a_short_run():
     with pytest.raises(ValueError):
         run.midlevel_step(data, t[-1], ["v(c1)"], 2)
 
+
+
+# latency walk on SIGN
+def walk_plant(untrimmed, step, reversal, lag, first=None):
+    """Walk one edge against a plant whose SIGN follows the code lag cycles late
+
+    SIGN is high while the skew, untrimmed plus step per code, lies above the reversal.
+    """
+    history = [0] * (lag + 1)
+    sign = (lambda code: untrimmed + step * code > reversal)
+    walk = run.EdgeWalk("rising", sign(0) if first is None else first)
+    history.append(walk.code)
+    for _ in range(run.WALK_CYCLES):
+        if walk.done:
+            return walk.code
+        walk.read(sign(history[-1 - lag]))
+        history.append(walk.code)
+    raise AssertionError("the walk did not end")
+
+
+@pytest.mark.parametrize("lag", [0, 1, 2])
+def test_walk_ends_at_the_first_code_that_reads_reversed(lag):
+    # 35 ps late, 1.4 ps a code: SIGN reverses at 0.5 ps from code -25 on, at -5 ps from -29 on
+    assert walk_plant(35e-12, 1.4e-12, 0.5e-12, lag) == -25
+    assert walk_plant(35e-12, 1.4e-12, -5e-12, lag) == -29
+
+
+def test_walk_needs_sign_within_its_settling_cycles():
+    # a code that takes as long as the careful pass waits to reach SIGN is read one step late
+    assert walk_plant(35e-12, 1.4e-12, 0.5e-12, run.WALK_SETTLE) == -26
+
+
+@pytest.mark.parametrize("lag", [0, 2])
+def test_walk_goes_up_from_an_early_start(lag):
+    # 10 ps early: SIGN reads late from code 8 (+1.2 ps)
+    assert walk_plant(-10e-12, 1.4e-12, 0.5e-12, lag) == 8
+
+
+def test_walk_with_the_step_of_the_other_sign_leaves_the_range():
+    with pytest.raises(BenchError):
+        walk_plant(35e-12, -1.4e-12, 0.0, 1)
+
+
+def test_walk_fails_where_sign_reverses_at_code_zero():
+    # a first sample that disagrees with every later one: SIGN reversed without a step
+    with pytest.raises(BenchError):
+        walk_plant(-10e-12, 1.4e-12, -20e-12, 0, first=False)
+
+
+def test_walk_read_time_is_past_the_given_time_at_its_phase():
+    edge = run.deck.EDGE / 2 - run.deck.CLOCK_PHASE + run.WALK_READ * PERIOD
+    at = run.walk_read_time(3.0e-9)
+    assert at > 3.0e-9 and at - 3.0e-9 <= PERIOD
+    assert (at - edge) / PERIOD == pytest.approx(round((at - edge) / PERIOD))
+    assert run.walk_read_time(at) == pytest.approx(at + PERIOD)
