@@ -454,3 +454,8 @@ who had only the specification and the plan (K8 to K12). A held-out loop run of 
        (``tests/test_model_sequence.py``) tracks a relock's few LSB out in lock. Logic bench
        ``drift_in_lock``: 8 ps of crossing latency over 16,000 input cycles, tracked with no relock,
        the code then held with one-LSB probes only.
+   * - K14
+     - The latency walk ends where the SIGN flops decide, 17 to 27 ps ahead of CLK_IN at ss, past 15 ps.
+     - high
+     - SIGN from arbiters that race CKP against FBP, deciding at equal arrival.
+     - Phasecomp bench ``sign_reversal``; the loop bench walks its codes on SIGN.

@@ -514,6 +514,29 @@ Swapping blocks into the behavioural loop
    comparator stand-ins (the rising hold froze and both detectors fired), then with the phase
    comparator alone as a stand-in, then with none.
 
+Static skew left at the SIGN flops' setup time
+   The loop bench computed its latency codes from one measured code step, which domsaw_ctrl never
+   does, the model samples FB ideally at the CLK_IN edge, and the phase comparator bench searched
+   only the thresholds and NEAR's windows, so nothing measured where SIGN changes its decision. Each
+   SIGN output was a C2MOS flop of one-fin devices that took FBP on CKP's rising edge (FBN on CKN's),
+   so FB had to lead by the flop's setup time to read as early, more at the slow corner and with
+   slower FB edges. The phase comparator bench's new SIGN search, FB from the tree leaf at 1 and
+   5 fF a node, read SIGN_R reversing at −14.1 and −18.3 ps at tt and at −21.0 and −26.5 ps at ss
+   (SIGN_F at −4.4 to −12.0 ps), and the loop bench's new walk on SIGN ended at codes −48 and −42 at
+   ss with a skew after trim of 30.97 ps, locked = 0 and a leaf duty error of 3.38 % (development
+   runs on the old netlist). Fix: each SIGN output is an arbiter, two cross-coupled NAND gates raced
+   by CKP and FBP (CKN and FBN) and captured by a flop once both inputs are high, so the decision
+   lies where the two edges arrive together. Dummy gates keep the load that the flops' clock gates
+   put on CKP and CKN, and relock_trigger and NEAR's windows read as before. The bench then read
+   −3.5 to +4.2 ps over the corners and both loads; what remains follows the FB edge rate at the pin.
+
+SIGN search at ff_cold
+   With the bench's 4 ps time step, a SIGN test a fraction of a ps from the reversal left the
+   arbiter's latch balanced, and ngspice lost its time step there at ff_cold (development run). Fix:
+   the SIGN runs take 2 ps steps. To keep the bench's time, they hold CKI still, put the corrector's
+   input gates on CKP in place of the corrector, and use the looser tolerance of the model's
+   comparator fit, which moved no reversal by more than 0.7 ps at tt and ss.
+
 Behavioural loop
 ----------------
 

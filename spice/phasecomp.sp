@@ -79,6 +79,75 @@ Cwna na vss {0.15f*wfac}
 Cwq q vss {0.15f*wfac}
 .ends phasecomp_stick
 
+* arbiter: out high when a rises before b, taken once both are high
+* The two NAND gates race each other, so the decision lies where a and b arrive together, with no
+* setup time in it. The capture waits for both inputs, plus four gates for the latch to resolve,
+* and the latch holds its result until either input falls.
+.subckt phasecomp_arbiter a b out vdd vss
+Nain ab a vss vss nmos_lvt l=20n nfin=1 $ 1 fin: the load of the flop input it replaced
+Naip ab a vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Naon ai ab vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the latch and the window gates
+Naop ai ab vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
+Nbin bb b vss vss nmos_lvt l=20n nfin=1 $ as Nain
+Nbip bb b vdd vdd pmos_lvt l=20n nfin=1 $ as Naip
+Nbon bi bb vss vss nmos_lvt l=20n nfin=2 $ as Naon
+Nbop bi bb vdd vdd pmos_lvt l=20n nfin=2 $ as Naop
+
+* latch, x low when a wins
+Nx1 x ai xs vss nmos_lvt l=20n nfin=2 $ 2 fins: stacked pull-down, gm for a fast resolve
+Nx2 xs y vss vss nmos_lvt l=20n nfin=2 $ 2 fins
+Nx3 x ai vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nx4 x y vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Ny1 y bi ys vss nmos_lvt l=20n nfin=2 $ as Nx1, input on the same stack position
+Ny2 ys x vss vss nmos_lvt l=20n nfin=2 $ as Nx2
+Ny3 y bi vdd vdd pmos_lvt l=20n nfin=1 $ as Nx3
+Ny4 y x vdd vdd pmos_lvt l=20n nfin=1 $ as Nx4
+* The unused yo loads y as xo loads x.
+Nxon xo x vss vss nmos_lvt l=20n nfin=1 $ 1 fin: capture data
+Nxop xo x vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nyon yo y vss vss nmos_lvt l=20n nfin=1 $ as Nxon
+Nyop yo y vdd vdd pmos_lvt l=20n nfin=1 $ as Nxop
+
+* capture clock: both inputs high, four gates later
+* The unused NAND v takes its inputs in the other order, so ai and bi see the same load.
+Nw1 w ai ws vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nw2 ws bi vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nw3 w ai vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nw4 w bi vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nv1 v bi vs vss nmos_lvt l=20n nfin=1 $ as Nw1
+Nv2 vs ai vss vss nmos_lvt l=20n nfin=1 $ as Nw2
+Nv3 v bi vdd vdd pmos_lvt l=20n nfin=1 $ as Nw3
+Nv4 v ai vdd vdd pmos_lvt l=20n nfin=1 $ as Nw4
+Nd1n d1 w vss vss nmos_lvt l=20n nfin=1 $ 1 fin: delay for the latch to resolve
+Nd1p d1 w vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nd2n d2 d1 vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nd2p d2 d1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nd3n ck d2 vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nd3p ck d2 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nd4n ckb ck vss vss nmos_lvt l=20n nfin=1 $ 1 fin: complement for the flop
+Nd4p ckb ck vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Xcap xo ck ckb out outb vdd vss phasecomp_dff
+Cwab ab vss {0.15f*wfac}
+Cwai ai vss {0.15f*wfac}
+Cwbb bb vss {0.15f*wfac}
+Cwbi bi vss {0.15f*wfac}
+Cwx x vss {0.15f*wfac}
+Cwxs xs vss {0.15f*wfac}
+Cwy y vss {0.15f*wfac}
+Cwys ys vss {0.15f*wfac}
+Cwxo xo vss {0.15f*wfac}
+Cwyo yo vss {0.15f*wfac}
+Cww w vss {0.15f*wfac}
+Cwws ws vss {0.15f*wfac}
+Cwv v vss {0.15f*wfac}
+Cwvs vs vss {0.15f*wfac}
+Cwd1 d1 vss {0.15f*wfac}
+Cwd2 d2 vss {0.15f*wfac}
+Cwck ck vss {0.15f*wfac}
+Cwckb ckb vss {0.15f*wfac}
+Cwoutb outb vss {0.15f*wfac}
+.ends phasecomp_arbiter
+
 * RC delay into gate capacitance
 * The load on the resistor is the gate of two 40 nm devices, not a capacitor, so the delay follows
 * rfac alone. The thinner inversion layer at the slow corner partly cancels the larger resistor.
@@ -153,9 +222,18 @@ Xlate2 l1 ckdb ckd l2 l2b vdd vss phasecomp_dff
 Xearly1 ckm fbd fbdb e1 e1b vdd vss phasecomp_dff
 Xearly2 e1 fbdb fbd e2 e2b vdd vss phasecomp_dff
 
-* signs: FB still low when CLK_IN moves
-Xsignr fbp ckp ckn sr sign_r vdd vss phasecomp_dff
-Xsignf fbn ckn ckp sf sign_f vdd vss phasecomp_dff
+* signs: CLK_IN's edge before FB's
+Xsignr ckp fbp sign_r vdd vss phasecomp_arbiter
+Xsignf ckn fbn sign_f vdd vss phasecomp_arbiter
+* CKP and CKN carry four more gates each, part of the load that the thresholds were sized with.
+Nckr1n ckr1 ckp vss vss nmos_lvt l=20n nfin=1 $ 1 fin each: four clock gates of 1 fin
+Nckr1p ckr1 ckp vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nckr2n ckr2 ckp vss vss nmos_rvt l=20n nfin=1 $ 1 fin: the keepers' gates
+Nckr2p ckr2 ckp vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
+Nckf1n ckf1 ckn vss vss nmos_lvt l=20n nfin=1 $ as Nckr1n
+Nckf1p ckf1 ckn vdd vdd pmos_lvt l=20n nfin=1 $ as Nckr1p
+Nckf2n ckf2 ckn vss vss nmos_rvt l=20n nfin=1 $ as Nckr2n
+Nckf2p ckf2 ckn vdd vdd pmos_rvt l=20n nfin=1 $ as Nckr2p
 
 * two trips in a row
 Nl2n1 lt2 l1 vss vss nmos_rvt l=20n nfin=1 $ NOR of l1 and l2
@@ -305,4 +383,8 @@ Cw19 px vss {0.15f*wfac}
 Cw20 ps vss {0.15f*wfac}
 Cw21 psa vss {0.15f*wfac}
 Cw22 ptd vss {0.15f*wfac}
+Cw23 ckr1 vss {0.15f*wfac}
+Cw24 ckr2 vss {0.15f*wfac}
+Cw25 ckf1 vss {0.15f*wfac}
+Cw26 ckf2 vss {0.15f*wfac}
 .ends phasecomp

@@ -38,6 +38,12 @@ triangle. The offset delay ahead of the root driver is four steps, each a ramp c
 the reference current to a threshold near the reference's own gate levels, so each step stays within
 43 to 55 ps over the corners; a step is added one at a time while both of its clocks are low.
 
+SIGN_R tells the logic whether FB's rising edge comes after CLK_IN's, and SIGN_F the same for the
+falling edges. Each comes from an arbiter: two cross-coupled NAND gates raced by CKP and FBP (CKN and
+FBN), whose result is captured once both edges have arrived. The decision therefore lies where the two
+receivers' outputs arrive together, with no flop setup time in it, and the latency walk that ends where
+SIGN reverses leaves the leaf within a few ps of CLK_IN at the pins.
+
 NEAR tells the logic that an edge lies within a window of about 50 ps on either side of a CKI edge.
 While ARM is low it samples both FB edges, for the escape check in bypass; while ARM is high it samples
 the crossing pulses PR and PF, so that a crossing that a trim walks toward a switching edge is flagged
