@@ -530,6 +530,16 @@ Static skew left at the SIGN flops' setup time
    put on CKP and CKN, and relock_trigger and NEAR's windows read as before. The bench then read
    −3.5 to +4.2 ps over the corners and both loads; what remains follows the FB edge rate at the pin.
 
+Loop and model benches past their time-outs
+   In the clean-clone CI run on 757d2e3 the loop benches took 3,630 to 3,756 s, past the former
+   60-minute time-out, because the walk on SIGN adds 39 to 44 cycles and the machine ran the same
+   benches about 1.8 times slower than in earlier runs (the model bench on the netlists of f656b1f
+   took 423 s at tt beside one other run, against 236 s in the CI run on 89bee88, and the arbiters
+   make the phase comparator fit's runs about a fifth longer). Under the planted corrector fault
+   the model bench at ss_cold passed its 15 minutes, so sign-off could not judge ``dcc_load`` and
+   the fault check failed. Fix: time-outs of 90 minutes for the loop bench and 30 for the model
+   bench; the benches' own times stay listed against the plan's 20 and 5 minutes.
+
 SIGN search at ff_cold
    With the bench's 4 ps time step, a SIGN test a fraction of a ps from the reversal left the
    arbiter's latch balanced, and ngspice lost its time step there at ff_cold (development run). Fix:

@@ -139,55 +139,69 @@ defaults and prints that none is shortened.
 ## Results
 
 Every figure below comes from ngspice on the transistor netlists of `spice/` (schematic, no layout;
-every net carries 0.15 fF of wire load). The loop and block figures come from the clean-clone run of
-`.ci/run` on commit 942f45f, which took 3,463 s, and are the same as those of the run on commit
-1612dd8, as the netlists and benches did not change. The model rows come from the clean-clone run on
-commit 89bee88, which took 2,005 s and ended SIGNOFF OPEN: every row of the specification was met
-there or stands in `signoff/pending`, and both planted faults were caught. In that run the loop's
-skew after trim, alignment and power read the same as in the table. The clean-clone runs on commits 53c1047
-(2,275 s) and e68936c (2,701 s), both SIGNOFF OPEN with the logic bench in them, gave the same model
-rows, loop skew after trim, alignment and power again; their loop benches took 1,361 to 1,512 s and
-1,586 to 1,844 s. Figures of the offset steps
-and the auto-zero with a 3σ detector offset come from the benches that CI runs beside sign-off
-(`make extra-benches`), and the model rows from the `model` bench (see Model below).
+every net carries 0.15 fF of wire load). The loop, block and model figures come from the clean-clone
+run of `.ci/run` on commit 14732d2, which took 5,141 s and ended SIGNOFF OPEN: every row of the
+specification was met there or stands in `signoff/pending`, and the three planted faults were caught.
+Figures of the offset steps and the auto-zero with a 3σ detector offset come from the benches that CI
+runs beside sign-off (`make extra-benches`), and the model rows from the `model` bench (see Model
+below).
 
-The loop rows come from the `loop` bench (`model/run.py loop`) at each corner. The bench drives the
-pins that the logic will own (ARM, AZ, BYP, band, offset steps, offset and latency codes, flag clear,
-TRIP2 enable) from bench sources, because the logic is not built yet, and it runs the whole core as one
-ngspice run that stops wherever the logic would act and goes on with the new pin values. Before that
-run it takes the offset codes from the auto-zero bench's walk at the corner (`benches/autozero.py`,
-the core's front part), the band from the integrator's swing and the tree's stage delays from short
-runs. In the one run it then reads the direct latency in bypass with FB held low, sizes and connects
-the tree for 150 ps of initial skew, adds one offset step to read its size, and makes the escape check
-as the logic will: at each step count the flags stay cleared until the new FB edges are through the
-tree, then NEAR samples them for three cycles, and a step is added while NEAR is set. It then arms an
-untrimmed acquisition with TRIP2 masked, steps both latency codes by 8 towards their correction to read
-the trim step, relocks with the codes as the plan's relock does (register bypass, disarm, 20 cycles of
+The loop rows come from the `loop` bench (`model/run.py loop`) at each corner. domsaw_ctrl does not
+act in this run: the bench drives the pins that the logic owns (ARM, AZ, BYP, band, offset steps,
+offset and latency codes, flag clear, TRIP2 enable) from bench sources, and it runs the whole core as
+one ngspice run that stops wherever the logic would act and goes on with the new pin values. Before
+that run it takes the offset codes from the auto-zero bench's walk at the corner
+(`benches/autozero.py`, the core's front part), the band from the integrator's swing and the tree's
+stage delays from short runs. In the one run it then reads the direct latency in bypass with FB held
+low, sizes and connects the tree for 150 ps of initial skew, adds one offset step to read its size, and
+makes the escape check as the logic does: at each step count the flags stay cleared until the new FB
+edges are through the tree, then NEAR samples them for three cycles, and a step is added while NEAR is
+set.
+
+The bench then arms an untrimmed acquisition with TRIP2 masked and walks both latency codes from zero
+on SIGN_R and SIGN_F, one LSB at a time, until each edge's SIGN reverses, and keeps the first code that
+reads reversed, as domsaw_ctrl's walk does. It reads SIGN once a cycle. While SIGN holds its first
+value, the codes step one LSB a cycle; once SIGN has reversed, a code backs off three LSB, one more
+than a reading can lag the code, and steps one LSB every three cycles until SIGN reverses again. The
+bench then relocks with those codes as the plan's relock does (register bypass, disarm, 20 cycles of
 re-tracking, ARM) and reads the skew once the last 8 cycles have moved less than 1 ps and span less
-than 2 ps, going on two cycles at a time for at most 16 more. The block rows come from the block
-benches of `benches/` in the same run, and the offset steps and the auto-zero with a 3σ detector
-offset from `make extra-benches`, which CI runs beside sign-off.
+than 2 ps, going on two cycles at a time for at most 16 more. The trim step in the table is the
+settled skew less the untrimmed skew, over the code. The block rows come from the block benches of
+`benches/` in the same run, and the offset steps and the auto-zero with a 3σ detector offset from
+`make extra-benches`, which CI runs beside sign-off.
+
+The loop figures hold for CLK_IN from a 50 Ω source with 25 ps edges (0 to 100 %) and FB from the
+bench's tree of the kit's INVx2_ASAP7_75t_R cells, with the node load that the tree's delay asks for
+(the tree row of the table, 3.4 to 5.0 fF). SIGN decides where the two receivers' outputs arrive
+together, so its decision point moves with the FB edge rate at the pin. The phase comparator bench
+reads it with the same CLK_IN and FB from a four-stage tree of those cells at 1 and 5 fF a node: from
+1.8 to 4.2 ps (FB late) with FB edges of 7 to 17 ps from 10 to 90 %, and from −4.2 to +1.8 ps with
+edges of 19 to 49 ps. A leaf whose edges are faster or slower than these moves the static skew
+further.
 
 | Row (limit) | tt | ss | ss_cold | ff | ff_cold |
 |---|---|---|---|---|---|
 | lock, locked (1) | 1 | 1 | 1 | 1 | 1 |
-| skew_after_trim (≤ 15 ps) | 7.23 ps | 6.39 ps | 7.24 ps | 1.31 ps | 2.49 ps |
-| skew drift and span over the last 8 cycles (< 1 and < 2 ps to count as settled) | 0.26, 0.39 ps | 0.78, 0.50 ps | 0.51, 0.49 ps | 0.08, 0.21 ps | 0.15, 0.22 ps |
+| skew_after_trim (≤ 15 ps), after the walk on SIGN | 1.35 ps | 6.23 ps | 7.11 ps | 3.53 ps | 5.37 ps |
+| skew of the rising and falling FB edges after trim | 1.35, 0.26 ps | -6.23, -2.34 ps | -7.11, -0.68 ps | -0.61, -3.53 ps | 5.37, 1.61 ps |
+| skew drift and span over the last 8 cycles (< 1 and < 2 ps to count as settled) | 0.23, 0.40 ps | 0.80, 0.54 ps | 0.68, 0.50 ps | 0.10, 0.36 ps | 0.18, 0.48 ps |
 | cycles run past the first look until settled | 0 | 4 | 0 | 0 | 0 |
-| skew_before_trim (reported; the plan's bound 15 ps) | 34.95 ps | 39.82 ps | 31.13 ps | 37.93 ps | 36.78 ps |
-| trim step in the loop, rise and fall (the plan's bound 2 ps a code) | 1.29, 1.23 ps | 1.64, 1.43 ps | 1.27, 1.36 ps | 1.38, 1.25 ps | 1.35, 1.18 ps |
+| skew_before_trim (reported; the plan's bound 15 ps) | 35.64 ps | 40.45 ps | 31.92 ps | 38.40 ps | 37.22 ps |
+| trim step in the loop, rise and fall (the plan's bound 2 ps a code) | 1.15, 1.07 ps | 1.61, 1.26 ps | 1.42, 1.09 ps | 1.34, 1.23 ps | 1.15, 1.15 ps |
 | trim step at the slowest slope, hold bench | 1.76 ps | 1.65 ps | 1.71 ps | 1.81 ps | 1.83 ps |
-| latency codes, rise and fall | -23, -28 | -24, -28 | -21, -23 | -22, -30 | -24, -31 |
+| latency codes where SIGN reversed, rise and fall | -25, -33 | -29, -34 | -24, -30 | -23, -34 | -24, -31 |
+| cycles of the walk on SIGN | 43 | 44 | 40 | 44 | 39 |
 | offset codes from the auto-zero, R and F | 7, 12 | 7, 10 | 4, 8 | 10, 16 | 9, 15 |
 | alignment (≤ 4 cycles) | 4 | 3 | 3 | 4 | 4 |
-| power (≤ 2 mW, tt) | 1.34 mW | 1.21 mW | 0.96 mW | 2.06 mW | 1.47 mW |
-| leaf_duty (≤ 3 %) | 0.32 % | 0.46 % | 0.10 % | 0.17 % | 0.18 % |
-| no_runt_loop (≥ 40 %) | 48.07 % | 47.10 % | 48.21 % | 48.15 % | 47.84 % |
+| power (≤ 2 mW, tt) | 1.35 mW | 1.22 mW | 0.97 mW | 2.08 mW | 1.49 mW |
+| leaf_duty (≤ 3 %) | 0.18 % | 0.81 % | 1.32 % | 0.62 % | 0.72 % |
+| no_runt_loop (≥ 40 %) | 48.57 % | 47.51 % | 48.26 % | 47.75 % | 48.50 % |
 | band, offset steps from the escape check | 5, 1 | 5, 2 | 7, 2 | 2, 1 | 4, 0 |
-| one offset step in the loop, step counts that NEAR blocked | 44.38, 1 | 54.01, 2 | 48.73, 2 | 42.43, 1 | 35.41, 0 |
-| mid-level change a cycle at the end of the escape check (the plan's bound 0.5 mV) | 5.74 mV | 3.45 mV | 1.53 mV | 3.59 mV | 8.91 mV |
-| mid-level change in the cycle before the trimmed freeze | 7.62 mV | 9.00 mV | 9.22 mV | 4.26 mV | 4.71 mV |
-| loop bench time (20 minutes) | 2806 s | 2826 s | 2991 s | 2685 s | 2852 s |
+| tree stages and load on each node | 12, 4.73 fF | 6, 3.37 fF | 6, 4.65 fF | 20, 4.42 fF | 22, 4.96 fF |
+| one offset step in the loop, step counts that NEAR blocked | 44.56, 1 | 54.28, 2 | 49.12, 2 | 42.56, 1 | 35.66, 0 |
+| mid-level change a cycle at the end of the escape check (the plan's bound 0.5 mV) | 5.75 mV | 3.61 mV | 1.52 mV | 3.59 mV | 8.87 mV |
+| mid-level change in the cycle before the trimmed freeze | 4.24 mV | 3.28 mV | 6.33 mV | 4.74 mV | 9.92 mV |
+| loop bench time (20 minutes) | 3523 s | 3615 s | 3686 s | 3512 s | 3584 s |
 | band_low (≤ 1.6 GHz) | 0.552 GHz | 0.506 GHz | 0.329 GHz | 1.096 GHz | 0.663 GHz |
 | band_high (≥ 2.4 GHz) | 5.127 GHz | 4.393 GHz | 2.894 GHz | 8.126 GHz | 6.109 GHz |
 | band_overlap (≥ 10 %) | 38.9 % | 35.6 % | 27.0 % | 35.6 % | 40.2 % |
@@ -199,26 +213,34 @@ offset from `make extra-benches`, which CI runs beside sign-off.
 | duty design target, mean plus 3σ (3 %) |  | 3.14 % | 2.82 % |  |  |
 | duty_mismatch_seeds (≥ 20) |  | 20 | 20 |  |  |
 | relock_trigger (≤ 40 ps) | 32.5 ps | 35.0 ps | 40.0 ps | 27.5 ps | 30.0 ps |
-| smallest threshold (the plan's 25 ps) | 30.0 ps | 27.5 ps | 35.0 ps | 22.0 ps | 27.5 ps |
-| NEAR window sides, narrowest and widest (the plan's 40 to 60 ps) | 46.6, 53.6 ps | 35.1, 67.8 ps | 51.6, 65.4 ps | 35.2, 46.0 ps | 34.4, 50.1 ps |
+| smallest threshold (the plan's 25 ps) | 27.5 ps | 27.5 ps | 32.5 ps | 22.0 ps | 27.5 ps |
+| NEAR window sides, narrowest and widest (the plan's 40 to 60 ps) | 46.7, 53.4 ps | 35.0, 67.6 ps | 53.2, 64.9 ps | 35.1, 45.8 ps | 34.5, 50.4 ps |
 | NEAR after a clear, from a stale sample (0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| sign_reversal, the project's row (≤ 13 ps) | 4.2 ps | 4.2 ps | 4.2 ps | 3.0 ps | 4.2 ps |
+| SIGN_R and SIGN_F reversal, FB skew at the pins (late positive), leaf at 1 fF a node | 3.0, 4.2 ps | 1.8, 3.1 ps | 3.0, 4.2 ps | 3.0, 3.0 ps | 4.2, 4.2 ps |
+| SIGN_R and SIGN_F reversal, FB skew at the pins (late positive), leaf at 5 fF a node | -0.6, -0.6 ps | -4.2, -1.6 ps | -3.0, -1.8 ps | 0.6, 0.6 ps | 0.6, 1.8 ps |
+| FB rise and fall at the pin, 10 to 90 %, leaf at 1 fF a node | 11.5, 9.6 ps | 17.2, 13.8 ps | 12.9, 10.9 ps | 10.5, 9.0 ps | 8.2, 7.3 ps |
+| FB rise and fall at the pin, 10 to 90 %, leaf at 5 fF a node | 31.6, 26.8 ps | 48.5, 39.3 ps | 37.3, 31.8 ps | 27.5, 23.7 ps | 21.7, 19.2 ps |
 | no_runt_correction (≥ 40 %) | 44.2 % | 43.8 % | 45.0 % | 43.7 % | 44.6 % |
 | fallback after OUT stops (the plan's bound 2 cycles) | 1.10 | 1.13 | 1.09 | 1.10 | 1.09 |
 | offset steps, smallest and largest (the plan's 38 to 60 ps) | 46.4, 47.8 ps | 51.9, 54.7 ps | 48.8, 50.5 ps | 43.9, 46.6 ps | 43.1, 45.8 ps |
-| block bench times: integrator, supply, hold, phasecomp, correction (2 minutes each) | 95, 111, 129, 243, 192 s | 115, 95, 142, 229, 215 s | 130, 128, 132, 215, 221 s | 123, 101, 159, 211, 238 s | 107, 104, 167, 230, 282 s |
+| block bench times: integrator, supply, hold, phasecomp, correction (2 minutes each) | 183, 161, 193, 421, 185 s | 161, 155, 168, 393, 179 s | 140, 147, 151, 400, 169 s | 163, 148, 124, 435, 170 s | 184, 156, 143, 457, 173 s |
 | random_jitter, model (≤ 2.5 ps rms; stretch 1.2) | 2.38 ps | 3.29 ps | 2.78 ps | 2.65 ps | 1.93 ps |
-| relock_interval at ff, model (stretch ≥ 5,000 cycles) |  |  |  | 32,267 cycles |  |
+| relock_interval at ff, model (stretch ≥ 5,000 cycles) |  |  |  | 30,184 cycles |  |
 | alignment_any_skew at 2.0 GHz, model (≤ 4 cycles) | 5 | 5 | 5 | 5 | 5 |
 | duty_follows, model (≤ 3 %) | 1.55 % | 2.77 % | 1.00 % | 2.74 % | 1.27 % |
-| model bench time (the plan's 5 minutes) | 236 s | 232 s | 241 s | 211 s | 233 s |
+| model bench time (the plan's 5 minutes) | 482 s | 467 s | 473 s | 574 s | 693 s |
 
-The loop locks and settles at every corner with the escape check on NEAR and the offset codes from the
-auto-zero: the skew after trim is 1.31 to 7.24 ps, and the trimmed acquisition aligns within 4 cycles
-of the freezing FB edge. Without mismatch the auto-zero's walk ends at offset codes 4 to 10 (R) and 8
-to 16 (F) over the corners where zero is expected, so the untrimmed skew reads 31.13 to 39.82 ps and
-the latency codes take up the difference (`autozero_offset` in `signoff/pending`). Each loop bench took
-2685 to 2991 s on one thread in CI against the plan's 20 minutes, the auto-zero's walk  included; every
-row that is not met is listed with its reason in `signoff/pending`, which CI prints.
+The loop locks and settles at every corner with the escape check on NEAR, the offset codes from the
+auto-zero and the latency codes from the walk on SIGN: the skew after trim is 1.35 to 7.11 ps, and
+the trimmed acquisition aligns within 4 cycles of the freezing FB edge. The walk ends where SIGN
+reverses, so the skew after trim follows the SIGN reversal of the phase comparator bench, plus up to
+one trim step and the relock's own settling. Without mismatch the auto-zero's walk ends at offset
+codes 4 to 10 (R) and 8 to 16 (F) over the corners where zero is expected, so the untrimmed skew
+reads 31.92 to 40.45 ps and the latency codes take up the difference (`autozero_offset` in
+`signoff/pending`). Each loop bench took 3512 to 3686 s on one thread in CI against the plan's 20
+minutes, the auto-zero's walk and 39 to 44 cycles of the latency walk included; every row that is not
+met is listed with its reason in `signoff/pending`, which CI prints.
 
 ### Model
 
@@ -238,7 +260,10 @@ input cycles with the logic's pins held and returns the flags the logic reads, f
 input frequency, input duty and detector offsets. `model/sequence.py` drives it as the plan's logic
 will: capacitor reset, band search, escape check on NEAR, offset auto-zero on FIRED, acquisition, the
 latency walk on SIGN one LSB at a time, LOCK, refinement in lock and relock with the codes in hand.
-The codes it finds at 150 ps initial skew are the ones the transistor loop will start from.
+Its phase comparator takes SIGN as an ideal sample of FB at each CLK_IN edge, while the arbiters of
+the circuit reverse within a few ps of that point, by the FB edge rate (`model_sign` in
+`signoff/pending`). The loop bench makes its own calibration on transistors and does not start from
+the model's codes; the table below sets the two side by side.
 
 Random jitter is an estimate from device noise and simulated sensitivities, not the jitter of a
 transient. Each output edge takes the detector's input-referred `.noise` over its whole band (each
@@ -253,15 +278,14 @@ steps across the period and trees of 0 to 1,000 ps, with the latency codes of th
 input duty of 45 to 55 % and skews across the period.
 
 The model rows below come from the `model` bench of the clean-clone run of `.ci/run` on commit
-89bee88, which took 2,005 s and ended SIGNOFF OPEN: model figures, fitted at each corner to short
-runs of the transistor netlists.
+14732d2: model figures, fitted at each corner to short runs of the transistor netlists.
 
 | Figure (limit) | tt | ss | ss_cold | ff | ff_cold |
 |---|---|---|---|---|---|
 | random_jitter, rms (≤ 2.5 ps; stretch 1.2) | 2.379 ps | 3.287 ps | 2.782 ps | 2.653 ps | 1.931 ps |
 | of which detector, integrators' wander, kT/C | 0.476, 2.274, 0.513 ps | 0.764, 3.139, 0.602 ps | 0.467, 2.707, 0.441 ps | 0.850, 2.411, 0.708 ps | 0.418, 1.809, 0.531 ps |
-| relock interval without tracking (stretch ≥ 5,000 cycles at ff) | 85829 | 112645 | 195036 | 32267 | 51842 |
-| relock interval with the logic's tracking | 464788 | 638389 | 947341 | 225974 | 331751 |
+| relock interval without tracking (stretch ≥ 5,000 cycles at ff) | 83679 | 106933 | 190841 | 30184 | 50916 |
+| relock interval with the logic's tracking | 462638 | 632677 | 943145 | 223890 | 330825 |
 | alignment_any_skew at 2.0 GHz (≤ 4 cycles) | 5 | 5 | 5 | 5 | 5 |
 | worst tree at 2.0 GHz, 50 % | 700 ps | 650 ps | 650 ps | 750 ps | 750 ps |
 | alignment at 1.6 GHz, 45, 50, 55 % | 5, 5, 5 | 5, 5, 5 | 5, 5, 5 | 5, 5, 5 | 5, 5, 5 |
@@ -271,7 +295,7 @@ runs of the transistor netlists.
 | calibration: band, offset steps | 5, 1 | 5, 2 | 7, 2 | 2, 2 | 4, 0 |
 | calibration: offset codes R, F | -1, -1 | -1, -1 | -1, -1 | -1, -1 | -1, -1 |
 | calibration: latency codes R, F | -14, -12 | -18, -15 | -16, -12 | -9, -15 | -10, -9 |
-| model bench time (plan 5 minutes) | 236 s | 232 s | 241 s | 211 s | 233 s |
+| model bench time (plan 5 minutes) | 482 s | 467 s | 473 s | 574 s | 693 s |
 
 | Fitted parameter | tt | ss | ss_cold | ff | ff_cold |
 |---|---|---|---|---|---|
@@ -289,8 +313,8 @@ runs of the transistor netlists.
 | crossing_latency | 113.7 ps | 150.4 ps | 128.4 ps | 104.6 ps | 89.95 ps |
 | replica_latency | 390.9 ps | 506.8 ps | 485.9 ps | 324.8 ps | 305.5 ps |
 | direct_latency | 129.9 ps | 170.1 ps | 147.3 ps | 118.2 ps | 102.9 ps |
-| trip_early | 31.33 ps | 32.11 ps | 36.8 ps | 26.64 ps | 28.4 ps |
-| trip_late | 32.11 ps | 32.89 ps | 37.58 ps | 26.64 ps | 28.79 ps |
+| trip_early | 30.55 ps | 30.55 ps | 36.02 ps | 25.08 ps | 27.91 ps |
+| trip_late | 32.11 ps | 32.89 ps | 37.58 ps | 27.42 ps | 29.28 ps |
 | cki_lag | 143.6 ps | 186.2 ps | 183.8 ps | 115.3 ps | 109.2 ps |
 
 The model misses two of its rows, both listed in `signoff/pending`. Random jitter reads 1.93 to
@@ -302,23 +326,24 @@ tree. The leaf duty error is met at every corner, at most 2.77 % at ss. Most of 
 CKI as the integrators see it: with both integrators and the correction stage on CKI, CKI settles at
 49.39 % duty at ff and 48.84 % at ss (`cki_duty_loaded` in `signoff/pending`), which tilts the two
 detectors' mirror errors against each other across the freeze phase. The relock interval at ff meets
-its stretch row with 32,267 cycles, but it rests on the held node's static leakage (0.75 ps per
+its stretch row with 30,184 cycles, but it rests on the held node's static leakage (0.75 ps per
 1,000 cycles at ff), while the hold bench on transistors reads 3.77 ps per 1,000 cycles with the
 triangle swinging beside the hold; at that drift the interval would be about 6,000 cycles. The
-calibration's latency codes differ from the transistor loop's, largely because the transistor
-auto-zero ends at offset codes of 4 to 16 where the model's ends at −1; the logic's walk on
-transistors will measure how far they land.
+calibration's latency codes (−9 to −18) lie 8 to 22 LSB short of the codes where the loop's walk on
+transistors ends (−23 to −34), largely because the transistor auto-zero ends at offset codes of 4 to
+16 where the model's ends at −1 (`model_codes` in `signoff/pending`).
 
 The planted fault `dcc_load` (`tests/faults/dcc_load.patch`) halves the corrector's error amplifier
 load, which leaves CKI 2 to 3 % below 50 % duty. Sign-off's fault check counted it as caught in the
 run above. In development runs of the model bench it moved the duty row to 4.23 % at tt, 7.04 % at
 ss, 3.40 % at ss_cold, 6.70 % at ff and 3.80 % at ff_cold, and at ss and ss_cold the fit needed
-its longer receiver and replica runs, because the faulty corrector settles slowly, and took about
-8 minutes a corner there.
+its longer receiver and replica runs, because the faulty corrector settles slowly. In the fault
+check of the run above the faulty model bench read the same duty figures and took 752 s at ss and
+726 s at ss_cold.
 
 `doc/jitter_<corner>.png` shows the random jitter by source at each corner. The model bench draws it
-(`plot_jitter` in `model/noise.py`) into its run folder, and the committed copies come from the run
-above.
+(`plot_jitter` in `model/noise.py`) into its run folder. The committed copies come from the
+clean-clone run on commit 89bee88, whose jitter figures the run above repeats.
 
 ### Logic
 
