@@ -84,7 +84,7 @@ Cwq q vss {0.15f*wfac}
 * setup time in it. The capture waits for both inputs, plus four gates for the latch to resolve,
 * and the latch holds its result until either input falls.
 .subckt phasecomp_arbiter a b out vdd vss
-Nain ab a vss vss nmos_lvt l=20n nfin=1 $ 1 fin: the load of the flop input it replaced
+Nain ab a vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on CKP and FBP, as the thresholds were sized with
 Naip ab a vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
 Naon ai ab vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the latch and the window gates
 Naop ai ab vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins

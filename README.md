@@ -263,7 +263,7 @@ latency walk on SIGN one LSB at a time, LOCK, refinement in lock and relock with
 Its phase comparator takes SIGN as an ideal sample of FB at each CLK_IN edge, while the arbiters of
 the circuit reverse within a few ps of that point, by the FB edge rate (`model_sign` in
 `signoff/pending`). The loop bench makes its own calibration on transistors and does not start from
-the model's codes; the table below sets the two side by side.
+the model's codes; the calibration rows below and the loop table's latency codes give both.
 
 Random jitter is an estimate from device noise and simulated sensitivities, not the jitter of a
 transient. Each output edge takes the detector's input-referred `.noise` over its whole band (each
