@@ -31,8 +31,9 @@ SETTLE_CYCLES = 20
 SETTLE_STEP = 10e-12
 # CKI rises a quarter period after the start of every cycle
 FREEZE_R = PERIOD / 4 + 150e-12
-RIPPLE_SETTLE = 1.5 * PERIOD
-WINDOW = RIPPLE_PERIOD / 2
+# The receivers, servos and held levels build their response to the ripple over its first period,
+# so the figure is read over the whole second one.
+WINDOW = (RIPPLE_PERIOD, 2 * RIPPLE_PERIOD)
 BIAS_PERIODS = 6
 
 RECEIVER_PARTS = """xinclk clk_in ckp ckn vdd 0 inbuf
@@ -300,15 +301,11 @@ def worst_edge(figures):
 
 
 def jitter_pp(deviation):
-    """Peak-to-peak over a whole ripple period from half of one, by odd symmetry
-
-    The other half period sees the ripple negated and so the deviations negated. Both runs hold the
-    same levels, so the deviations have no offset of their own.
-    """
+    """Peak-to-peak of the deviations over a whole ripple period"""
     deviation = np.asarray(deviation, dtype=float)
     if deviation.size < 2 or not np.all(np.isfinite(deviation)):
         raise BenchError("no deviation to judge")
-    return float(2 * np.max(np.abs(deviation)))
+    return float(np.ptp(deviation))
 
 
 def main(argv=None):
@@ -321,14 +318,13 @@ def main(argv=None):
         log(f"corner {corner.name}, vdd {corner.vdd}, wfac {corner.wfac:g}")
         sawtooth = Sawtooth(corner)
 
-        # clean and rippled runs from the same presets, over half a ripple period after settling
-        stop = RIPPLE_SETTLE + WINDOW + PERIOD / 10
+        # clean and rippled runs from the same presets, over two ripple periods
+        stop = WINDOW[1] + PERIOD / 10
         clean = edge_sets(sawtooth.run("clean", stop), corner.vdd)
         offsets = bias_ripple_offsets(corner)
         log(f"vcm at the ripple's zero crossing {offsets['vcm'] * 1e3:+.2f} mV from its clean level")
         rippled = edge_sets(sawtooth.run("rippled", stop, True, offsets), corner.vdd)
-        window = (RIPPLE_SETTLE, RIPPLE_SETTLE + WINDOW)
-        figures = {label: jitter_pp(matched_deviation(clean[label], rippled[label], *window)) for label in STAGES}
+        figures = {label: jitter_pp(matched_deviation(clean[label], rippled[label], *WINDOW)) for label in STAGES}
 
         deck.print_figure("jitter_pp_ps", worst_edge(figures) * 1e12)
         for label in STAGES:

@@ -49,15 +49,20 @@ def test_deviation_fails_without_a_clean_run():
 
 
 # peak-to-peak over the whole ripple period
-def test_jitter_pp_mirrors_the_half_period():
-    half = 4 * PS * np.sin(np.linspace(0, np.pi, 20))
-    assert supply.jitter_pp(half) == pytest.approx(8 * PS)
+def test_jitter_pp_of_a_whole_period():
+    whole = 4 * PS * np.sin(np.linspace(0, 2 * np.pi, 40, endpoint=False))
+    assert supply.jitter_pp(whole) == pytest.approx(8 * PS)
 
 
-def test_jitter_pp_takes_the_larger_side_in_both_orders():
-    assert supply.jitter_pp([1 * PS, -3 * PS]) == pytest.approx(6 * PS)
-    assert supply.jitter_pp([-3 * PS, 1 * PS]) == pytest.approx(6 * PS)
-    assert supply.jitter_pp([3 * PS, -1 * PS]) == pytest.approx(6 * PS)
+def test_jitter_pp_reads_both_sides_in_both_orders():
+    # an uneven response: its peak-to-peak is not twice its larger side
+    assert supply.jitter_pp([1 * PS, -3 * PS]) == pytest.approx(4 * PS)
+    assert supply.jitter_pp([-3 * PS, 1 * PS]) == pytest.approx(4 * PS)
+    assert supply.jitter_pp([5 * PS, 6 * PS]) == pytest.approx(1 * PS)
+
+
+def test_window_is_the_second_ripple_period():
+    assert supply.WINDOW == pytest.approx((supply.RIPPLE_PERIOD, 2 * supply.RIPPLE_PERIOD))
 
 
 @pytest.mark.parametrize("bad", [[], [1 * PS], [1 * PS, np.nan]])
