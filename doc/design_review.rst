@@ -460,8 +460,7 @@ who had only the specification and the plan (K8 to K12). A held-out loop run of 
      - SIGN from arbiters that race CKP against FBP, deciding at equal arrival.
      - Phasecomp bench ``sign_reversal``; the loop bench walks its codes on SIGN.
    * - K15
-     - Over a whole settled ripple period OUT moved 12.8 ps at ss; the supply bench had doubled half
-       of one.
+     - OUT moved 12.8 ps at ss over a settled ripple period; the bench doubled half a period.
      - high
-     - The band mirror's gate takes vbn through a 16 MHz low-pass.
-     - Supply bench over the second ripple period.
+     - Not fixed; a band-gate low-pass met it but moved the loop at ss.
+     - Supply bench; ``supply_jitter`` pending.

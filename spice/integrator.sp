@@ -1,16 +1,9 @@
 * integrator with banded current and mid-level servos
 .subckt integrator cki ckib b0 b1 b2 rst vbn vbp vcm ca cb vdd vss
 
-* reference filter
-* vbn follows supply ripple by about 0.1 mV a mV, and the band current by 0.13 % a mV with it. The
-* servos cannot hold the mid-levels against that at 50 MHz, so the band mirror's gate takes vbn
-* through a 16 MHz low-pass, settled well within the capacitor reset.
-Rbf vbn vbf {250k*rfac}
-Cbf vbf vss {40f*cfac}
-
 * band stage 0, x1 or x1.29
-Nn1a d1 vbf vss vss nmos_rvt l=40n nfin=7 $ 17.5 uA from the 5 uA reference
-Nn1b e1 vbf vss vss nmos_rvt l=40n nfin=2 $ two fins more for the 1.29 step
+Nn1a d1 vbn vss vss nmos_rvt l=40n nfin=7 $ 17.5 uA from the 5 uA reference
+Nn1b e1 vbn vss vss nmos_rvt l=40n nfin=2 $ two fins more for the 1.29 step
 Nsb0 e1 b0 d1 vss nmos_lvt l=20n nfin=6 $ a few mV drop at 5 uA
 * The cascode holds d1 near 0.16 V while g2 follows vdd. Without it the first mirror's current
 * followed supply ripple through its drain, and the servos let the mid-levels move with it.
@@ -148,5 +141,4 @@ Cw31 tb vss {0.15f*wfac}
 Cw32 zb vss {0.15f*wfac}
 Cw33 gb vss {0.15f*wfac}
 Cw34 d1c vss {0.15f*wfac}
-Cw35 vbf vss {0.15f*wfac}
 .ends

@@ -410,9 +410,9 @@ of the specification's ranges: slow and cold with passives −20 % (ss, −40 °
 at low supply (ff, 125 °C, 0.665 V, passives −20 %), fast devices with passives +20 % (ff, 125 °C,
 0.735 V) and slow devices with passives −20 % (ss, 125 °C, 0.665 V). Slow and cold with passives
 +20 % is the corner ss_cold. A miss is marked against the limit of the row at the corners of the
-specification, or against the plan's bound where no row applies. The supply row alone comes from
-`benches/supply.py --corner` at each crossing, one run a crossing beside other runs, on the netlists
-and bench of the CI run above (reading over the second ripple period).
+specification, or against the plan's bound where no row applies. The supply bench of that commit took
+twice the largest deviation in the first half ripple period; it has not run at the crossings since
+it reads the whole second period.
 
 | Bench | ss, −40 °C, passives −20 % | ff, 125 °C, 0.665 V | ff, passives +20 % | ss, passives −20 % |
 |---|---|---|---|---|
@@ -427,7 +427,7 @@ and bench of the CI run above (reading over the second ripple period).
 | correction, fallback after OUT stops | 1.11 cycles | 1.11 cycles | 1.09 cycles | 1.14 cycles |
 | outbuf, steps (plan 38 to 60 ps) | 41.1 to 43.8 ps | 43.2 to 44.7 ps | 54.9 to 58.5 ps | 45.7 to 48.9 ps |
 | outbuf, narrowest pulse | 48.0 % | 49.6 % | 48.3 % | 47.2 % |
-| supply, jitter (≤ 10 ps) | 5.04 ps | 7.96 ps | 4.35 ps | 7.50 ps |
+| supply, jitter (≤ 10 ps), earlier half-period reading | 5.85 ps | 9.49 ps | 5.61 ps | 12.29 ps (miss) |
 | duty, error over 20 seeds (≤ 3 %) and design target | 1.48 %, 2.54 % | 1.82 %, 3.27 % (target miss) | 1.64 %, 2.76 % | 1.56 %, 2.74 % |
 
 At slow and cold with passives −20 % the phase comparator bench stopped in its flag run, because an
