@@ -116,13 +116,16 @@ Supply jitter read over half a ripple period
    and ff_cold in the clean-clone CI run on 5664952, but the loop at ss moved: untrimmed skew 52.55 ps,
    skew after trim 14.13 ps, alignment in 14 cycles against 4, with the mean skew still moving 1.4 ps
    over 8 cycles at the end (6.23 ps and 3 cycles before), while the model's fits of the crossing and
-   replica latencies did not move. The filter is taken out; the cause of the loop's shift is not found.
-   Tried on the way, on the supply bench alone: 1 MΩ with 50 fF and 250 kΩ with 200 fF (6.34 and 6.56
-   ps at ss, but the band current lagged vbn by 50 ns, and 20 ns after the start-up bench's reset C1
-   swung 19.5 mV at tt against 156 mV); a switch across the resistor during reset (no operating point
-   at ss_cold and ff_cold with any of four devices); 100 kΩ (no operating point at ss_cold); the
-   corrector's bias resistor on a clean supply, which cut CKI's movement to 3.8 ps but read 17.18 ps at
-   ss without the filter and 6.80 ps with it.
+   replica latencies did not move. Second attempt: the same filter with 20 fF (32 MHz) read 3.08, 5.80,
+   6.09 and 7.40 ps at tt, ss, ss_cold and ff (``--corner`` runs), but the supply bench's clean run
+   found no operating point at ff_cold (trouble at the receiver's first inverter); its loop runs were
+   stopped unfinished. The filter is taken out; the cause of the loop's shift is not found. Tried on
+   the way, on the supply bench alone: 1 MΩ with 50 fF and 250 kΩ with 200 fF (6.34 and 6.56 ps at ss,
+   but the band current lagged vbn by 50 ns, and 20 ns after the start-up bench's reset C1 swung 19.5
+   mV at tt against 156 mV); a switch across the resistor during reset (no operating point at ss_cold
+   and ff_cold with any of four devices); 100 kΩ (no operating point at ss_cold); the corrector's bias
+   resistor on a clean supply, which cut CKI's movement to 3.8 ps but read 17.18 ps at ss without the
+   filter and 6.80 ps with it.
 
 Supply bench without an operating point at ff_cold
    With the 48-fin detector the supply bench's clean run found no operating point at ff_cold (trouble

@@ -140,7 +140,7 @@ defaults and prints that none is shortened.
 
 Every figure below comes from ngspice on the transistor netlists of `spice/` (schematic, no layout;
 every net carries 0.15 fF of wire load). The loop, block and model figures come from the clean-clone
-run of `.ci/run` on commit 14732d2, which took 5,141 s and ended SIGNOFF OPEN: every row of the
+run of `.ci/run` on commit 918413c, which took 3,474 s and ended SIGNOFF OPEN: every row of the
 specification was met there or stands in `signoff/pending`, and the three planted faults were caught.
 Figures of the offset steps and the auto-zero with a 3σ detector offset come from the benches that CI
 runs beside sign-off (`make extra-benches`), and the model rows from the `model` bench (see Model
@@ -206,12 +206,12 @@ period, once the receivers and servos have built their response.
 | one offset step in the loop, step counts that NEAR blocked | 44.56, 1 | 54.28, 2 | 49.12, 2 | 42.56, 1 | 35.66, 0 |
 | mid-level change a cycle at the end of the escape check (the plan's bound 0.5 mV) | 5.75 mV | 3.61 mV | 1.52 mV | 3.59 mV | 8.87 mV |
 | mid-level change in the cycle before the trimmed freeze | 4.24 mV | 3.28 mV | 6.33 mV | 4.74 mV | 9.92 mV |
-| loop bench time (20 minutes) | 3523 s | 3615 s | 3686 s | 3512 s | 3584 s |
+| loop bench time (20 minutes) | 2292 s | 2341 s | 2350 s | 2231 s | 2270 s |
 | band_low (≤ 1.6 GHz) | 0.552 GHz | 0.506 GHz | 0.329 GHz | 1.096 GHz | 0.663 GHz |
 | band_high (≥ 2.4 GHz) | 5.127 GHz | 4.393 GHz | 2.894 GHz | 8.126 GHz | 6.109 GHz |
 | band_overlap (≥ 10 %) | 38.9 % | 35.6 % | 27.0 % | 35.6 % | 40.2 % |
 | servo step, overshoot and settling (the plan's 10 % and 8 periods) | 16.0, 6 | 14.0, 7 | 27.1, 7 | 12.0, 7 | 21.0, 5 |
-| supply_jitter (≤ 10 ps p-p) | 5.28 ps | 6.86 ps | 6.28 ps | 8.24 ps | 2.92 ps |
+| supply_jitter (≤ 10 ps p-p) | 4.93 ps | 12.83 ps (miss) | 5.02 ps | 8.69 ps | 2.97 ps |
 | hold_drift (≤ 10 ps) | 1.32 ps | 4.60 ps | 1.13 ps | 3.77 ps | 1.89 ps |
 | C4 shift when H3 freezes (the plan's bound 1 ps) | 0.10 ps | 0.29 ps | 1.40 ps | 0.66 ps | 0.32 ps |
 | duty_mismatch (≤ 3 %, ss and ss_cold) |  | 2.05 % | 1.75 % |  |  |
@@ -229,12 +229,12 @@ period, once the receivers and servos have built their response.
 | no_runt_correction (≥ 40 %) | 44.2 % | 43.8 % | 45.0 % | 43.7 % | 44.6 % |
 | fallback after OUT stops (the plan's bound 2 cycles) | 1.10 | 1.13 | 1.09 | 1.10 | 1.09 |
 | offset steps, smallest and largest (the plan's 38 to 60 ps) | 46.4, 47.8 ps | 51.9, 54.7 ps | 48.8, 50.5 ps | 43.9, 46.6 ps | 43.1, 45.8 ps |
-| block bench times: integrator, supply, hold, phasecomp, correction (2 minutes each) | 183, 161, 193, 421, 185 s | 161, 155, 168, 393, 179 s | 140, 147, 151, 400, 169 s | 163, 148, 124, 435, 170 s | 184, 156, 143, 457, 173 s |
+| block bench times: integrator, supply, hold, phasecomp, correction (2 minutes each) | 70, 171, 71, 298, 122 s | 63, 166, 67, 269, 118 s | 60, 177, 74, 278, 115 s | 64, 153, 81, 276, 142 s | 68, 156, 81, 275, 158 s |
 | random_jitter, model (≤ 2.5 ps rms; stretch 1.2) | 2.38 ps | 3.29 ps | 2.78 ps | 2.65 ps | 1.93 ps |
 | relock_interval at ff, model (stretch ≥ 5,000 cycles) |  |  |  | 30,184 cycles |  |
 | alignment_any_skew at 2.0 GHz, model (≤ 4 cycles) | 5 | 5 | 5 | 5 | 5 |
 | duty_follows, model (≤ 3 %) | 1.55 % | 2.77 % | 1.00 % | 2.74 % | 1.27 % |
-| model bench time (the plan's 5 minutes) | 482 s | 467 s | 473 s | 574 s | 693 s |
+| model bench time (the plan's 5 minutes) | 239 s | 231 s | 239 s | 215 s | 259 s |
 
 The loop locks and settles at every corner with the escape check on NEAR, the offset codes from the
 auto-zero and the latency codes from the walk on SIGN: the skew after trim is 1.35 to 7.11 ps, and
@@ -243,7 +243,7 @@ reverses, so the skew after trim follows the SIGN reversal of the phase comparat
 one trim step and the relock's own settling. Without mismatch the auto-zero's walk ends at offset
 codes 4 to 10 (R) and 8 to 16 (F) over the corners where zero is expected, so the untrimmed skew
 reads 31.92 to 40.45 ps and the latency codes take up the difference (`autozero_offset` in
-`signoff/pending`). Each loop bench took 3512 to 3686 s on one thread in CI against the plan's 20
+`signoff/pending`). Each loop bench took 2231 to 2350 s on one thread in CI against the plan's 20
 minutes, the auto-zero's walk and 39 to 44 cycles of the latency walk included; every row that is not
 met is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -283,7 +283,7 @@ steps across the period and trees of 0 to 1,000 ps, with the latency codes of th
 input duty of 45 to 55 % and skews across the period.
 
 The model rows below come from the `model` bench of the clean-clone run of `.ci/run` on commit
-14732d2: model figures, fitted at each corner to short runs of the transistor netlists.
+918413c: model figures, fitted at each corner to short runs of the transistor netlists.
 
 | Figure (limit) | tt | ss | ss_cold | ff | ff_cold |
 |---|---|---|---|---|---|
@@ -300,7 +300,7 @@ The model rows below come from the `model` bench of the clean-clone run of `.ci/
 | calibration: band, offset steps | 5, 1 | 5, 2 | 7, 2 | 2, 2 | 4, 0 |
 | calibration: offset codes R, F | -1, -1 | -1, -1 | -1, -1 | -1, -1 | -1, -1 |
 | calibration: latency codes R, F | -14, -12 | -18, -15 | -16, -12 | -9, -15 | -10, -9 |
-| model bench time (plan 5 minutes) | 482 s | 467 s | 473 s | 574 s | 693 s |
+| model bench time (plan 5 minutes) | 239 s | 231 s | 239 s | 215 s | 259 s |
 
 | Fitted parameter | tt | ss | ss_cold | ff | ff_cold |
 |---|---|---|---|---|---|
@@ -343,8 +343,8 @@ load, which leaves CKI 2 to 3 % below 50 % duty. Sign-off's fault check counted 
 run above. In development runs of the model bench it moved the duty row to 4.23 % at tt, 7.04 % at
 ss, 3.40 % at ss_cold, 6.70 % at ff and 3.80 % at ff_cold, and at ss and ss_cold the fit needed
 its longer receiver and replica runs, because the faulty corrector settles slowly. In the fault
-check of the run above the faulty model bench read the same duty figures and took 752 s at ss and
-726 s at ss_cold.
+check of the run above the faulty model bench read the same duty figures and took 570 s at ss and
+548 s at ss_cold.
 
 `doc/jitter_<corner>.png` shows the random jitter by source at each corner. The model bench draws it
 (`plot_jitter` in `model/noise.py`) into its run folder. The committed copies come from the
@@ -405,7 +405,9 @@ commit 71465bc, with the bench of that commit, gave no alignment count either.
 ### Crossings
 
 Each block bench ran once outside CI (`make crossings`, three benches at a time, beside two loop
-runs) on commit be3c950, whose netlists and benches are those of the CI run above, at four crossings
+runs) on commit be3c950, whose netlists and benches are those of the CI run above except for the
+phase comparator's SIGN arbiters, the phase comparator bench's SIGN search and the supply bench's
+reading, at four crossings
 of the specification's ranges: slow and cold with passives −20 % (ss, −40 °C, 0.665 V), fast and hot
 at low supply (ff, 125 °C, 0.665 V, passives −20 %), fast devices with passives +20 % (ff, 125 °C,
 0.735 V) and slow devices with passives −20 % (ss, 125 °C, 0.665 V). Slow and cold with passives
