@@ -107,7 +107,7 @@ Supply jitter read over half a ripple period
    The supply bench took twice the largest OUT edge deviation in the first half ripple period after the
    ripple started, as if the second half mirrored the first. Read over the whole second ripple period,
    once the receivers and servos have built their response, it gives 12.83 ps at ss (4.93, 5.02, 8.69
-   and 2.97 ps at tt, ss_cold, ff and ff_cold; ``--corner`` runs on 45c831c). With the receiver and
+   and 2.97 ps at tt, ss_cold, ff and ff_cold; the CI run on 918413c). With the receiver and
    corrector on a clean supply OUT still moved 13.14 ps at ss: vbn follows the ripple by 1.9 mV
    peak-to-peak, the band current by 2.6 %, and at 50 MHz the servos let C1's mid-level swing about ±4
    mV about vcm, against the held level, which follows the supply by 30 %. CKI's own 8.9 ps partly
