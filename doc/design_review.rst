@@ -462,5 +462,5 @@ who had only the specification and the plan (K8 to K12). A held-out loop run of 
    * - K15
      - OUT moved 12.8 ps at ss over a settled ripple period; the bench doubled half a period.
      - high
-     - Not fixed; a band-gate low-pass met it but moved the loop at ss.
+     - Not fixed after three attempts; each band-current filter met it but moved the loop at ss.
      - Supply bench; ``supply_jitter`` pending.

@@ -107,25 +107,37 @@ Supply jitter read over half a ripple period
    The supply bench took twice the largest OUT edge deviation in the first half ripple period after the
    ripple started, as if the second half mirrored the first. Read over the whole second ripple period,
    once the receivers and servos have built their response, it gives 12.83 ps at ss (4.93, 5.02, 8.69
-   and 2.97 ps at tt, ss_cold, ff and ff_cold; the CI run on 918413c). With the receiver and
-   corrector on a clean supply OUT still moved 13.14 ps at ss: vbn follows the ripple by 1.9 mV
-   peak-to-peak, the band current by 2.6 %, and at 50 MHz the servos let C1's mid-level swing about ±4
-   mV about vcm, against the held level, which follows the supply by 30 %. CKI's own 8.9 ps partly
-   offsets that term. Not fixed. First attempt: the band mirror's gate took vbn through 250 kΩ and 40
-   fF (16 MHz). The supply bench then read 3.42, 4.97, 6.69, 6.96 and 2.17 ps at tt, ss, ss_cold, ff
-   and ff_cold in the clean-clone CI run on 5664952, but the loop at ss moved: untrimmed skew 52.55 ps,
-   skew after trim 14.13 ps, alignment in 14 cycles against 4, with the mean skew still moving 1.4 ps
-   over 8 cycles at the end (6.23 ps and 3 cycles before), while the model's fits of the crossing and
-   replica latencies did not move. Second attempt: the same filter with 20 fF (32 MHz) read 3.08, 5.80,
-   6.09 and 7.40 ps at tt, ss, ss_cold and ff (``--corner`` runs), but the supply bench's clean run
-   found no operating point at ff_cold (trouble at the receiver's first inverter); its loop runs were
-   stopped unfinished. The filter is taken out; the cause of the loop's shift is not found. Tried on
-   the way, on the supply bench alone: 1 MΩ with 50 fF and 250 kΩ with 200 fF (6.34 and 6.56 ps at ss,
-   but the band current lagged vbn by 50 ns, and 20 ns after the start-up bench's reset C1 swung 19.5
-   mV at tt against 156 mV); a switch across the resistor during reset (no operating point at ss_cold
-   and ff_cold with any of four devices); 100 kΩ (no operating point at ss_cold); the corrector's bias
-   resistor on a clean supply, which cut CKI's movement to 3.8 ps but read 17.18 ps at ss without the
-   filter and 6.80 ps with it.
+   and 2.97 ps at tt, ss_cold, ff and ff_cold; the CI run on 918413c). With the receiver and corrector
+   on a clean supply OUT still moved 13.14 ps at ss: vbn follows the ripple by 1.9 mV peak-to-peak, the
+   band current by 2.6 %, and at 50 MHz the servos let C1's mid-level swing about ±4 mV about vcm,
+   against the held level, which follows the supply by 30 %. CKI's own 8.9 ps partly offsets that term.
+   Not fixed. First attempt: the band mirror's gate took vbn through 250 kΩ and 40 fF (16 MHz). The
+   supply bench then read 3.42, 4.97, 6.69, 6.96 and 2.17 ps at tt, ss, ss_cold, ff and ff_cold in the
+   clean-clone CI run on 5664952, but the loop at ss moved: untrimmed skew 52.55 ps, skew after trim
+   14.13 ps, alignment in 14 cycles against 4, with the mean skew still moving 1.4 ps over 8 cycles at
+   the end (6.23 ps and 3 cycles before), while the model's fits of the crossing and replica latencies
+   did not move. Second attempt: the same filter with 20 fF (32 MHz) read 3.08, 5.80, 6.09 and 7.40 ps
+   at tt, ss, ss_cold and ff (``--corner`` runs), but the supply bench's clean run found no operating
+   point at ff_cold (trouble at the receiver's first inverter); its loop runs were stopped unfinished.
+   The filter is taken out; the cause of the loop's shift is not found. Tried on the way, on the supply
+   bench alone: 1 MΩ with 50 fF and 250 kΩ with 200 fF (6.34 and 6.56 ps at ss, but the band current
+   lagged vbn by 50 ns, and 20 ns after the start-up bench's reset C1 swung 19.5 mV at tt against 156
+   mV); a switch across the resistor during reset (no operating point at ss_cold and ff_cold with any
+   of four devices); 100 kΩ (no operating point at ss_cold); the corrector's bias resistor on a clean
+   supply, which cut CKI's movement to 3.8 ps but read 17.18 ps at ss without the filter and 6.80 ps
+   with it. Third attempt: each integrator's band mirror took its gate from its own copy of the
+   reference (a 2-fin PMOS on vbp into a 2-fin diode, 1 pF on the diode, a pole near 18 MHz), with a
+   copy nine times wider joined during the capacitor reset so that the node settles within 20 ns of the
+   reference. The supply bench read 3.39, 5.07, 6.60, 7.01 and 2.16 ps at tt, ss, ss_cold, ff and
+   ff_cold, and the integrator and hold benches at ss read as before; the loop at ss aligned in 14
+   cycles against 4, with 14.01 ps after trim and 52.16 ps untrimmed (``--corner`` runs, made before
+   the reset copy was added, which is off outside the reset). A probe with 500 fF in place of 50 fF on
+   vbn in the reference read 3.64, 5.45, 6.25, 7.50 and 2.39 ps, and the loop at ss and ss_cold aligned
+   in 3 cycles with 11.22 and 9.45 ps after trim (51.05 and 36.38 ps untrimmed), but the reference then
+   took 40 to 110 ns to start after the supply ramp, against about 10 ns, and the model bench's outbuf
+   fit at ss, which starts from the ramp, found no settled output edge. Each filter whose loop ran at
+   ss moved its untrimmed skew by about 11 ps in the loop while the block benches did not move; the
+   cause is not found. Not fixed; the filters are taken out.
 
 Supply bench without an operating point at ff_cold
    With the 48-fin detector the supply bench's clean run found no operating point at ff_cold (trouble
