@@ -464,3 +464,8 @@ who had only the specification and the plan (K8 to K12). A held-out loop run of 
      - high
      - Not fixed after three attempts; each band-current filter met it but moved the loop at ss.
      - Supply bench; ``supply_jitter`` pending.
+   * - K16
+     - LOCK at start-up waited for the walk's end, long after alignment.
+     - low
+     - LOCK rises during the walk on three clean samples; TRIP2 stays masked until the walk ends.
+     - Logic bench: every start-up case times LOCK from alignment.

@@ -1191,3 +1191,15 @@ Blocked step counts read from a log line
    sequence's log line, which also counted the one after the step count, so they reported four
    blocked counts where the sequence had blocked three. The chosen trees did not change. Fix: the
    sequence returns the first escape check's blocked counts, and the cases take them from there.
+
+LOCK at start-up after the walk's last step
+   domsaw_ctrl raised LOCK at start-up only after the latency walk had ended: the walk's last clear and
+   stale cycle, the reversal's three agreeing samples, the clear before TRIP2 is unmasked, its stale
+   cycle and three clean samples, 52 input cycles after the last code took effect. The walk's last ten
+   or so codes already lie within 15 ps, so timed from the first CKL cycle with every FB edge within 15
+   ps, as the relock cases are, LOCK came 368 to 624 input cycles after alignment in the five start-up
+   cases; the bench timed LOCK from alignment in its relock cases alone. Fix: every start-up case times
+   it, and the walk starts with a flag clear and raises LOCK once three samples in a row show neither
+   EARLY nor LATE, with TRIP2 still masked until the walk ends; EARLY or LATE clears LOCK again. LOCK
+   now comes at most 28 input cycles after alignment, and at tt, ss and ss_cold up to 172 input cycles
+   before it, with the skew inside the trip threshold.

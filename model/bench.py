@@ -70,9 +70,9 @@ def model_bench(corner):
     rise, fall = core.skews()
     static = max(abs(float(np.mean(rise))), abs(float(np.mean(fall))))
     log(f"calibration: band {band}, offset steps {found['steps']} (blocked {found['blocked']}), offset codes "
-        f"{offsets[0]}, {offsets[1]}, latency codes {codes[0]}, {codes[1]}, LOCK after {found['lock_cycles']} "
-        f"CKL cycles, {found['cycles']} CKL cycles in all, skew in lock {np.mean(rise) * 1e12:+.2f} and "
-        f"{np.mean(fall) * 1e12:+.2f} ps")
+        f"{offsets[0]}, {offsets[1]}, latency codes {codes[0]}, {codes[1]}, clean wait after the walk "
+        f"{found['lock_cycles']} CKL cycles, {found['cycles']} CKL cycles in all, skew in lock "
+        f"{np.mean(rise) * 1e12:+.2f} and {np.mean(fall) * 1e12:+.2f} ps")
     print(f"calibration_band = {band}", flush=True)
     print(f"calibration_steps = {found['steps']}", flush=True)
     print(f"calibration_offset_r = {offsets[0]}", flush=True)

@@ -357,6 +357,8 @@ def calibrate(core, waits=None, driver=None):
     if not acquire(driver, waits):
         raise SequenceError("no acquisition: a detector did not fire")
     codes = latency_walk(driver, waits)
+    # The logic raises LOCK during the walk once three samples are clean; the model's walk leaves
+    # that out, and this is the clean wait after the walk that unmasks TRIP2.
     locked_after = lock(driver, waits)
     return {"band": band, "failed": False, "steps": driver.pins["steps"], "blocked": blocked,
             "first_blocked": first_blocked, "losses": driver.losses, "offsets": offsets, "codes": codes,

@@ -433,7 +433,9 @@ module domsaw_ctrl #(
           go(S_LOCK_CLR, ZERO);
         end else begin
           walk_in_lock <= 1'b0;
-          go(S_WALK, ZERO);
+          clean        <= '0;
+          // the walk starts with a clear, so that its first samples can count as clean
+          go(S_WALK_CLR, ZERO);
         end
       end
       default: go(S_LOCK_CLR, ZERO);
@@ -654,6 +656,15 @@ module domsaw_ctrl #(
         // latency walk: one LSB at a time on SIGN until each edge's sign reverses
         S_WALK: begin
           tripen_q <= walk_in_lock && mode == MODE_LOCK;
+          // At start-up LOCK comes on three clean samples during the walk, because the walk's last
+          // codes already lie inside the alignment window; EARLY or LATE clears it again.
+          if (fresh && !walk_in_lock) begin
+            if (s_early || s_late) begin
+              clean  <= '0;
+              lock_q <= 1'b0;
+            end else if (clean == 4'(CLEAN - 1)) lock_q <= 1'b1;
+            else clean <= clean + 4'd1;
+          end
           if (!fresh) ;
           else if (walk_in_lock && s_trip2 && mode == MODE_LOCK) start_relock(CTX_LOCK);
           else if (lost_now && walk_in_lock) lose_crossing(CTX_LOCK);

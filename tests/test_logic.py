@@ -73,6 +73,42 @@ def test_alignment_is_the_first_record_with_every_edge_inside():
     assert Records([record([40], [40])]).first_aligned(0) is None
 
 
+class QuietDut:
+    """Stands in for the cocotb handle whose log a check writes to"""
+    class _log:
+        @staticmethod
+        def info(text):
+            pass
+
+
+def lock_records(aligned, locked, count=16):
+    """Records with every edge at 40 ps until aligned, 1 ps after, and LOCK from locked on"""
+    return [record([40 if index < aligned else 1], [40 if index < aligned else 1], int(index >= locked))
+            for index in range(count)]
+
+
+def timed(aligned, locked, count=16):
+    import cases
+    bench = Records(lock_records(aligned, locked, count))
+    bench.checks = []
+    bench.dut = QuietDut()
+    cases.lock_after_alignment(bench, 0)
+    return bench.checks[-1]
+
+
+def test_lock_is_timed_in_input_cycles_from_alignment():
+    # alignment at CKL 2: LOCK at CKL 10 is 32 input cycles and passes, at CKL 11 it is 36 and fails
+    assert timed(2, 10)["ok"] and "32 input cycles" in timed(2, 10)["detail"]
+    assert not timed(2, 11)["ok"] and "36 input cycles" in timed(2, 11)["detail"]
+    # a LOCK before alignment is not late
+    assert timed(9, 3)["ok"]
+
+
+def test_no_alignment_or_no_lock_fails_the_timing():
+    assert not timed(20, 3)["ok"]
+    assert not timed(2, 20)["ok"]
+
+
 def test_no_edges_give_no_skew():
     bench = Records([record([], [])])
     assert math.isnan(bench.skew(1)[0]) and math.isnan(bench.worst_skew(1))

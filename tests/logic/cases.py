@@ -51,8 +51,9 @@ async def locked(dut, corner, settle=32):
 
 
 async def start_and_lock(bench, name="LOCK after start-up"):
+    """Start-up through the walk to the tracking state; LOCK can come during the walk"""
     await bench.start()
-    cycles = await bench.run_until(lambda b: b.out["lock"], STARTUP_LIMIT)
+    cycles = await bench.run_until(lambda b: b.out["lock"] and b.state() == "locked", STARTUP_LIMIT)
     bench.check(name, cycles is not None, f"{cycles} CKL cycles, state {bench.state()}, codes {bench.codes()}")
     return cycles
 
@@ -95,12 +96,17 @@ def relock_timing(bench, start):
     retrack = 4 * (armed - bypass)
     bench.check(f"relock re-tracks at least {RETRACK_CYCLES} input cycles before ARM", retrack >= RETRACK_CYCLES,
                 f"{retrack} input cycles from BYP to ARM")
-    aligned = bench.first_aligned(start + armed)
-    locked = next((start + armed + i for i, r in enumerate(records[armed:]) if r["lock"]), None)
+    lock_after_alignment(bench, start + armed)
+
+
+def lock_after_alignment(bench, armed, name="LOCK within 32 input cycles of alignment"):
+    """LOCK no later than 32 input cycles after the first CKL cycle with every FB edge within 15 ps"""
+    aligned = bench.first_aligned(armed)
+    locked = next((armed + i for i, r in enumerate(bench.records[armed:]) if r["lock"]), None)
     if aligned is None or locked is None:
-        bench.check("LOCK within 32 input cycles of alignment", False, f"aligned {aligned}, LOCK {locked}")
+        bench.check(name, False, f"aligned {aligned}, LOCK {locked}")
         return
-    bench.check("LOCK within 32 input cycles of alignment", 4 * (locked - aligned) <= LOCK_BUDGET,
+    bench.check(name, 4 * (locked - aligned) <= LOCK_BUDGET,
                 f"{4 * (locked - aligned)} input cycles (alignment at CKL {aligned}, LOCK at {locked})")
 
 
@@ -119,6 +125,8 @@ async def startup(dut, corner, frequency=2.0e9, duty=0.5, offsets=(0.0, 0.0)):
     bench.check("TRIP2 stays masked from ARM until the calibration ends", armed is not None and
                 walk_end is not None and not unmasked, f"ARM at CKL {armed}, walk ends at {walk_end}, "
                 f"TRIPEN before it at {unmasked[:4]}")
+    if armed is not None:
+        lock_after_alignment(bench, armed, "LOCK at start-up within 32 input cycles of alignment")
     check_mirror(bench, mirror(fit, bench.tree, frequency, duty, offsets))
     await settle_and_check_skew(bench)
     status = await bench.read_register("status")

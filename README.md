@@ -83,8 +83,10 @@ removed one at a time below the starting count. The auto-zero then freezes both 
 detector at one instant and walks each offset code down from +28 until its FIRED flag sets. After a
 second escape check it arms with TRIP2 masked, and once both detectors have fired it walks each
 latency code one LSB at a time on SIGN (three synchronised samples that agree, or a majority of eight)
-until the sign reverses. It then clears the flags, unmasks TRIP2 and asserts LOCK after three clean
-samples.
+until the sign reverses. The walk starts with a flag clear, and LOCK rises during it once three
+samples in a row show neither EARLY nor LATE, that is with the skew inside the trip threshold; EARLY or
+LATE clears it again. TRIP2 stays masked until the walk ends; the logic then clears the flags, unmasks
+TRIP2 and enters lock after three clean samples.
 
 In lock the refinement goes on: a latency code steps by one LSB on a majority of eight SIGN samples, at
 most once in 64 input cycles. A step against the previous one waits four times as long and parks the
@@ -264,7 +266,8 @@ The model's core (`model/core.py`) is event-driven: `Core.step(pins)` advances o
 input cycles with the logic's pins held and returns the flags the logic reads, for any tree delay,
 input frequency, input duty and detector offsets. `model/sequence.py` drives it as the plan's logic
 will: capacitor reset, band search, escape check on NEAR, offset auto-zero on FIRED, acquisition, the
-latency walk on SIGN one LSB at a time, LOCK, refinement in lock and relock with the codes in hand.
+latency walk on SIGN one LSB at a time (without the LOCK that the logic raises during it), LOCK,
+refinement in lock and relock with the codes in hand.
 Its phase comparator takes SIGN as an ideal sample of FB at each CLK_IN edge, while the arbiters of
 the circuit reverse within a few ps of that point, by the FB edge rate (`model_sign` in
 `signoff/pending`). The loop bench makes its own calibration on transistors and does not start from
@@ -369,18 +372,19 @@ for failing.
 | logic_cases (≥ 6) | 42 of 42 cases run to their end |
 | logic_reset (0) | 0 unknown output bits |
 | planted fault `logic_lock_clear` | caught (the relocks never hold LOCK) |
-| LOCK after alignment in the eight relock checks (plan 32 input cycles) | 28 input cycles in seven, 32 in one (`half_period`, the step across T/2) |
+| LOCK after alignment in the eight relock checks (32 input cycles) | 28 input cycles in seven, 32 in one (`half_period`, the step across T/2) |
+| LOCK after alignment in the five start-up and six duty cases (32 input cycles) | 28 input cycles at most (`startup_ff_cold`, `duty_55_1.6GHz`); at tt, ss and ss_cold LOCK comes 44 to 172 input cycles before alignment, with the skew inside the trip threshold but not yet within 15 ps |
 | bench time | 28 s on up to 8 cores beside the other benches |
 
 | Cases | What each checks |
 |---|---|
-| `startup_<corner>` (tt, ss, ss_cold, ff, ff_cold) | LOCK from reset at 150 ps initial skew; TRIP2 masked from ARM to the walk's end; band, steps and codes as the model's own sequence finds them (offsets within 1 LSB, latency codes within 2); skew within 15 ps; STATUS |
+| `startup_<corner>` (tt, ss, ss_cold, ff, ff_cold) | lock from reset at 150 ps initial skew; LOCK within 32 input cycles of the first CKL cycle with every FB edge within 15 ps; TRIP2 masked from ARM to the walk's end; band, steps and codes as the model's own sequence finds them (offsets within 1 LSB, latency codes within 2); skew within 15 ps; STATUS |
 | `tree_step_100ps_<corner>`, `tree_step_250ps`, `forced_relock`, `half_period` | LOCK falls, the relock re-tracks at least 20 input cycles before ARM, LOCK within 32 input cycles of the first CKL cycle with every FB edge within 15 ps, skew after |
 | `below_range` (0.2 GHz), `above_range` (12 GHz) | band search fails with BYP high, ARM and LOCK low, STATUS[5] set |
 | `clock_stop_200ns` | CLK_LOST clears LOCK, forces BYP, STATUS reads 15; a new start-up locks |
 | `reset_in_<state>` (nine states) | outputs at their reset values in reset, LOCK after it, MODE back to 0 |
 | `register_writes` | every register read, written with its own value and with values that mean nothing: dropped writes set STATUS[6], nothing moves, no relock |
-| `duty_<45, 55>_<1.6, 2.0, 2.4>GHz` | start-up and skew at input duty of 45 and 55 % |
+| `duty_<45, 55>_<1.6, 2.0, 2.4>GHz` | start-up, as the `startup_<corner>` cases, and skew at input duty of 45 and 55 % |
 | `duty_step_50_to_45` | tracked in lock with no relock; two forced relocks at 45 % duty, the second rerunning the walk under LOCK; RELOCKS stays at 2 |
 | `trough_1.6GHz_45` | a tree where the walk brings a crossing to a switching edge: the logic steps back, adds an offset step, relocks and locks |
 | `drift_in_lock` | 8 ps of crossing latency over 16,000 input cycles: no relock, skew within 15 ps, codes follow; afterwards one code for at least 85 % of the cycles, one-LSB probes only (93 % on both edges in this run) |
