@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import harness  # noqa: E402
+import cases  # noqa: E402
 import logic  # noqa: E402
 from model import fit_file  # noqa: E402
 from test_model_core import PS, make_fit  # noqa: E402
@@ -47,9 +48,19 @@ def test_sign_magnitude_and_register_bytes():
 
 
 # skew readings on records of known skews
+class QuietDut:
+    """Stands in for the cocotb handle whose log a check writes to"""
+    class _log:
+        @staticmethod
+        def info(text):
+            pass
+
+
 class Records(harness.Bench):
     def __init__(self, records):
         self.records = records
+        self.checks = []
+        self.dut = QuietDut()
 
 
 def record(rise, fall, lock=0):
@@ -73,14 +84,6 @@ def test_alignment_is_the_first_record_with_every_edge_inside():
     assert Records([record([40], [40])]).first_aligned(0) is None
 
 
-class QuietDut:
-    """Stands in for the cocotb handle whose log a check writes to"""
-    class _log:
-        @staticmethod
-        def info(text):
-            pass
-
-
 def lock_records(aligned, locked, count=16):
     """Records with every edge at 40 ps until aligned, 1 ps after, and LOCK from locked on"""
     return [record([40 if index < aligned else 1], [40 if index < aligned else 1], int(index >= locked))
@@ -88,10 +91,7 @@ def lock_records(aligned, locked, count=16):
 
 
 def timed(aligned, locked, count=16):
-    import cases
     bench = Records(lock_records(aligned, locked, count))
-    bench.checks = []
-    bench.dut = QuietDut()
     cases.lock_after_alignment(bench, 0)
     return bench.checks[-1]
 

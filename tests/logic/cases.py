@@ -125,8 +125,9 @@ async def startup(dut, corner, frequency=2.0e9, duty=0.5, offsets=(0.0, 0.0)):
     bench.check("TRIP2 stays masked from ARM until the calibration ends", armed is not None and
                 walk_end is not None and not unmasked, f"ARM at CKL {armed}, walk ends at {walk_end}, "
                 f"TRIPEN before it at {unmasked[:4]}")
-    if armed is not None:
-        lock_after_alignment(bench, armed, "LOCK at start-up within 32 input cycles of alignment")
+    # without an ARM the timing is searched from past the last record, so it fails
+    lock_after_alignment(bench, len(bench.records) if armed is None else armed,
+                         "LOCK at start-up within 32 input cycles of alignment")
     check_mirror(bench, mirror(fit, bench.tree, frequency, duty, offsets))
     await settle_and_check_skew(bench)
     status = await bench.read_register("status")
