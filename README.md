@@ -356,7 +356,7 @@ clean-clone run on commit 89bee88, whose jitter figures the run above repeats.
 ### Logic
 
 The logic rows come from the `logic` bench (`benches/logic.py`) of the clean-clone run of `.ci/run`
-on commit 319fd10, which took 2,756 s and ended SIGNOFF OPEN, every failed row listed in
+on commit bd75a5a, which took 2,879 s and ended SIGNOFF OPEN, every failed row listed in
 `signoff/pending` and the three planted faults caught. The bench compiles domsaw_ctrl with its
 default waits (none is shortened) in Icarus and runs each case as its own cocotb simulation, one
 process a case on up to eight cores. Each case closes the loop around the model's core
@@ -375,7 +375,7 @@ for failing.
 | planted fault `logic_lock_clear` | caught (the relocks never hold LOCK) |
 | LOCK after alignment in the eight relock checks (32 input cycles) | 28 input cycles in seven, 32 in one (`half_period`, the step across T/2) |
 | LOCK after alignment in the five start-up and six duty cases (32 input cycles) | 28 input cycles at most (`startup_ff_cold`, `duty_55_1.6GHz`); at tt, ss and ss_cold LOCK comes 44 to 172 input cycles before alignment, with the skew inside the trip threshold but not yet within 15 ps |
-| bench time | 22 s on up to 8 cores beside the other benches |
+| bench time | 23 s on up to 8 cores beside the other benches |
 
 | Cases | What each checks |
 |---|---|
